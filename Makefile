@@ -1,0 +1,41 @@
+# 4.0 GHz sampling-clock PLL on IHP SG13G2.
+#   make loop      the whole loop on transistors at tt (writes docs/plots/lock_tt.png)
+#   make test      what CI runs: pytest, then signoff on every configuration, then the pending list
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: test pytest signoff tables loop loop-behavioural bench-% clean
+
+test:
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+# gm/ID and inverter delay tables from the kit at tt (generated CSVs in docs/tables/)
+tables:
+	$(PYTHON) tools/tables.py
+
+# development aid: the loop with behavioural blocks; never feeds a signoff row
+loop-behavioural:
+	$(PYTHON) benches/behavioural/run.py
+
+# the main job: the whole transistor loop at the typical corner
+loop:
+	CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot
+
+# one signoff bench at one corner while designing: make bench-vco CORNER=ss_hot
+bench-%:
+	signoff sim signoff/pll.toml $* --corner $(CORNER)
+
+clean:
+	rm -rf build

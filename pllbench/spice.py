@@ -1,0 +1,208 @@
+"""Run a plain ngspice deck at one corner of the locked limits file.
+
+A deck in benches/ includes three files from its run folder:
+  header.spice  the kit's corner models, temperature and supply (the one signoff writes, or the same lines made here)
+  cells.spice   the project's cells (the netlist signoff writes, or circuits/*.sp read here)
+  params.spice  the bench's own .param lines
+and prints its figures as 'name = number'.  Under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST are used as they
+are; outside it, the same lines are made from signoff/pll.limits.toml so that a designer's run equals CI's.
+One thread a run, one run folder a run.
+"""
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+# Cells in the order of the architecture's table; circuits/pll.sp is the level above and is included, not listed.
+CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lf", "vco", "div_cml", "cml2cmos", "tspc", "div4", "clkbuf", "pemon"]
+# The coil is a model outside every drawn block, given to every deck like the kit's models.
+MODEL_INCLUDES = [ROOT / "circuits" / "coil.sp"]
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot give its figure: it stops the run with a clear message."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set: the kit's models cannot be found")
+    kit = Path(root) / KIT
+    if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise BenchError(f"kit {KIT} not found under PDK_ROOT={root}")
+    return kit
+
+
+def corners():
+    """The corners of the locked limits file, by name."""
+    if not LIMITS.is_file():
+        raise BenchError(f"missing {LIMITS}")
+    with open(LIMITS, "rb") as f:
+        data = tomllib.load(f)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def corner_header(name):
+    """The same model lines that signoff writes for a corner."""
+    table = corners()
+    if name not in table:
+        raise BenchError(f"unknown corner {name!r}; the limits file has {sorted(table)}")
+    c = table[name]
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    proc = c["process"]
+    res, cap, hbt = c.get("res", "typ"), c.get("cap", "typ"), c.get("hbt", "typ")
+    lines = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{proc}",
+        f".lib {models}/cornerMOShv.lib mos_{proc}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{proc}",
+        f".include {models}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    lines += [f'.include "{p}"' for p in MODEL_INCLUDES]
+    return "\n".join(lines) + "\n"
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt"
+
+
+def corner_vdd(name=None):
+    if os.environ.get("SIGNOFF_VDD") and (name is None or name == os.environ.get("SIGNOFF_CORNER")):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[name or corner_name()]["vdd"])
+
+
+def corner_temp(name=None):
+    if os.environ.get("SIGNOFF_TEMP") and (name is None or name == os.environ.get("SIGNOFF_CORNER")):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(corners()[name or corner_name()]["temp"])
+
+
+def header_text(name=None):
+    """Under signoff: its header as written; else the corner's lines made here."""
+    h = os.environ.get("SIGNOFF_HEADER")
+    if h and (name is None or name == os.environ.get("SIGNOFF_CORNER")):
+        p = Path(h)
+        if not p.is_file():
+            raise BenchError(f"SIGNOFF_HEADER {h} does not exist")
+        return p.read_text()
+    return corner_header(name or corner_name())
+
+
+def cells_text(cells=None):
+    """Under signoff: its netlist of the listed cells; else circuits/CELL.sp for each cell."""
+    n = os.environ.get("SIGNOFF_NETLIST")
+    if n:
+        p = Path(n)
+        if not p.is_file():
+            raise BenchError(f"SIGNOFF_NETLIST {n} does not exist")
+        return p.read_text()
+    out = []
+    for cell in cells or CELLS:
+        p = ROOT / "circuits" / f"{cell}.sp"
+        if not p.is_file():
+            raise BenchError(f"cell {cell}: missing {p}")
+        out.append(p.read_text())
+    return "\n".join(out)
+
+
+def run_folder(bench, tag=None):
+    """One folder a run: $SIGNOFF_DIR/bench[/tag] under signoff, else build/run/bench/corner[/tag]."""
+    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "run" / corner_name()
+    d = base / bench
+    if tag:
+        d = d / tag
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+_ERRORS = [
+    re.compile(r"^\s*Error[: ]", re.I),
+    re.compile(r"\berror:", re.I),
+    re.compile(r"measure .* failed", re.I),
+    re.compile(r"Error on line", re.I),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"no such vector", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"Timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+]
+
+
+def parse_figures(text):
+    """'name = number' lines of a run's output; a name printed twice keeps its last value."""
+    figs = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs
+
+
+def check_log(text, may_fail=()):
+    """Raise on any ngspice error in a run's output, except measures the bench expects may fail."""
+    for line in text.splitlines():
+        if any(name in line for name in may_fail):
+            continue
+        for pat in _ERRORS:
+            if pat.search(line):
+                raise BenchError(f"ngspice: {line.strip()}")
+
+
+def run_deck(deck, folder, params=None, cells=None, corner=None, extra_files=None, may_fail=(), needs=()):
+    """Run one deck in its own folder and return its figures.
+
+    deck: path of a deck in benches/, or the text of one.  params: {name: value} written to params.spice.
+    needs: figure names that must be printed; a missing one is an error, never a zero.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = pdk_root()
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "header.spice").write_text(header_text(corner))
+    (folder / "cells.spice").write_text(cells_text(cells))
+    lines = [f".param {k}={v}" for k, v in (params or {}).items()]
+    (folder / "params.spice").write_text("* bench parameters\n" + "\n".join(lines) + "\n")
+    for name, text in (extra_files or {}).items():
+        (folder / name).write_text(text)
+    if isinstance(deck, Path) or (isinstance(deck, str) and "\n" not in deck):
+        src = Path(deck)
+        if not src.is_absolute():
+            src = ROOT / src
+        if not src.is_file():
+            raise BenchError(f"missing deck {src}")
+        text = src.read_text()
+        name = src.name
+    else:
+        text, name = deck, "deck.sp"
+    (folder / name).write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    proc = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
+    log = proc.stdout + "\n" + proc.stderr
+    (folder / "ngspice.log").write_text(log)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited {proc.returncode} in {folder}; see ngspice.log")
+    check_log(log, may_fail)
+    figs = parse_figures(proc.stdout)
+    missing = [n for n in needs if n not in figs]
+    if missing:
+        raise BenchError(f"{folder}: the run printed no {', '.join(missing)}")
+    bad = [n for n in needs if figs[n] != figs[n]]
+    if bad:
+        raise BenchError(f"{folder}: {', '.join(bad)} is nan")
+    return figs
