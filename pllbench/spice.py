@@ -109,7 +109,7 @@ def cells_text(cells=None):
             raise BenchError(f"SIGNOFF_NETLIST {n} does not exist")
         return p.read_text()
     out = []
-    for cell in cells or CELLS:
+    for cell in (CELLS if cells is None else cells):
         p = ROOT / "circuits" / f"{cell}.sp"
         if not p.is_file():
             raise BenchError(f"cell {cell}: missing {p}")

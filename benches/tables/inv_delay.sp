@@ -4,7 +4,8 @@
 * inverters besides their next stage, so every edge is a real edge of the same fan-out.
 * The dut's input current runs through vsense; its charge over the input's rising and falling half-periods,
 * over 2 vdd, is the dut's effective input capacitance (gate, overlap with its Miller swing, as in use).
-* Period 1 ns, far above any delay here; measured on the second period.  Parameters: wn, wp (um), fo (1 or more).
+* Period 1 ns, far above any delay here; measured on the second period.
+* Parameters: wn, wp (um), nfn, nfp (fingers), fo (1 or more).
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -12,10 +13,11 @@
 .option method=trap
 .param tper=1n
 
-* inverter; k identical inverters in parallel (the kit's device multiplier m), junctions of one finger
+* inverter; k identical inverters in parallel (the kit's device multiplier m).  Fingers of at most 1 um, as in
+* the gm/ID tables; as, ad, ps, pd left to the kit, which shares the diffusions between fingers
 .subckt tinv a y vdd k=1
-xn y a 0 0 sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34e-12} ad={wn*0.34e-12} ps={2*(wn+0.34)*1e-6} pd={2*(wn+0.34)*1e-6} m={k}
-xp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u ng=1 as={wp*0.34e-12} ad={wp*0.34e-12} ps={2*(wp+0.34)*1e-6} pd={2*(wp+0.34)*1e-6} m={k}
+xn y a 0 0 sg13_lv_nmos w={wn*1u} l=0.13u ng={nfn} m={k}
+xp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u ng={nfp} m={k}
 .ends
 
 vdd vdd 0 {vdd}
