@@ -138,7 +138,7 @@ _ERRORS = [
     re.compile(r"no such vector", re.I),
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"Timestep too small", re.I),
-    re.compile(r"singular matrix", re.I),
+    re.compile(r"iteration limit reached", re.I),
 ]
 
 
