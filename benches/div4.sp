@@ -1,0 +1,74 @@
+* div4 dev deck: the static divide-by-4 at 500 MHz, with reset and release.
+* clk: a CMOS edge source (30 ps edges) through a 1.0/2.0 um inverter (tspc's output stage) and 20 um of wire.
+* rstb: the logic's reset, an edge source (50 ps edges) through a 0.5/1.0 um inverter pair; low from the start,
+* released at trel in the middle of a clock-low half.  Load on o: the real PFD's fb input (ref held low, rst
+* high) plus 100 um of wire.  div4 has its own supply source for its power.
+* Figures: nedge = the rising clk edge after release (counted at div4's clk pin) on which o first rises
+* (2 by design); held_v = highest o while rstb is low; ratio = f(o)/fin (0.25); duty (o, 4 periods);
+* tdr_ps, tdf_ps = clk rising edge to o rising / falling (50 % to 50 %); p_uw = div4 power over 4 periods.
+.include header.spice
+.include cells.spice
+.param fin=500e6 tstep=2p trel=6n
+* params.spice comes after the defaults so that -p name=value overrides them
+.include params.spice
+.param tclk={1/fin} tr=30p
+
+vsup vdd 0 {vdd}
+vs4 vdd4 0 {vdd}
+vfin nfin 0 {fin}
+vtrel ntrel 0 {trel}
+* clock edge source, inverted by the driver: clk rises at tclk/4 + tclk/2 + k*tclk
+vsrc src 0 pulse({vdd} 0 {tclk/4} {tr} {tr} {tclk/2-tr} {tclk})
+xdp clk src vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn clk src 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wire tspc #2 -> div4: 20 um at 0.2 fF/um
+cw_clk clk 0 4f
+* reset from the logic: low until trel
+vrs rsrc 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
+xr1p rs1 rsrc vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xr1n rs1 rsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xr2p rstb rs1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xr2n rstb rs1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* wire from the logic: 100 um at 0.2 fF/um
+cw_rstb rstb 0 20f
+xdiv clk rstb fb vdd4 0 div4
+* load: the PFD's fb input (ref low, rst high) and 100 um of wire at 0.2 fF/um
+cw_fb fb 0 20f
+xpfd 0 fb vdd up upb dn dnb vdd 0 pfd
+
+.tran {tstep} {trel+10*4*tclk}
+.options method=trap
+
+.control
+set num_threads=1
+run
+let vh = 0.5*v(vdd)[0]
+let tc = 1/v(nfin)[0]
+let trel = v(ntrel)[0]
+meas tran held_v max v(fb) from=0 to=$&trel
+meas tran c1 when v(clk)=$&vh rise=1 td=$&trel
+meas tran c2 when v(clk)=$&vh rise=2 td=$&trel
+meas tran c3 when v(clk)=$&vh rise=3 td=$&trel
+meas tran c4 when v(clk)=$&vh rise=4 td=$&trel
+meas tran o1 when v(fb)=$&vh rise=1 td=$&trel
+meas tran of1 when v(fb)=$&vh fall=1 td=$&trel
+let nedge = (c1 lt o1) + (c2 lt o1) + (c3 lt o1)
+let tdr_ps = 1e12*(o1 - c2)
+let tdf_ps = 1e12*(of1 - c4)
+meas tran oa when v(fb)=$&vh rise=3 td=$&trel
+meas tran ob when v(fb)=$&vh rise=7 td=$&trel
+meas tran ofa when v(fb)=$&vh fall=1 td=$&oa
+meas tran i4 avg i(vs4) from=$&oa to=$&ob
+let ratio = (4/(ob-oa))*tc
+let duty = (ofa-oa)/((ob-oa)/4)
+let p_uw = -i4*v(vdd)[0]*1e6
+let held_v = held_v
+echo "nedge = $&nedge"
+echo "held_v = $&held_v"
+echo "ratio = $&ratio"
+echo "duty = $&duty"
+echo "tdr_ps = $&tdr_ps"
+echo "tdf_ps = $&tdf_ps"
+echo "p_uw = $&p_uw"
+.endc
+.end

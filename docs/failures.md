@@ -1,3 +1,84 @@
 # Design failures
 
 Each failure met while designing, with its cause and fix, under the block where it was met.
+
+## bias
+
+- **First DC iteration singular.** With the V/R divider as 15 equal rppd segments and 2 R_x as two rppd in
+  series, ngspice warned "singular matrix" on the first operating-point iteration (each rppd brings an internal
+  node held by 1 pS), which the runner rightly stops on. Fix: the divider is two long rppd (11:4 in length) and
+  2 R_x is one rppd of R_p's width and twice its body; the warning is gone at tt, ss_hot and ff_cold.
+- **V/R stage offset of 9 mV (I_cpp 3 % low).** The OTA's plain NMOS mirror load sat at VDS 0.39 V on one side
+  and 0.65 V on the other, and its L = 1 um input pair had little gain. Fix: load cascoded from the output
+  mirrors' cascode bias, input pair L = 2 um; x1 − vref is now −1.5 mV at tt (+6.8 mV at ss_hot).
+- **V/R loop rang on start-up (ib_cpp 40 % overshoot).** The OTA output pole (the follower's gate, about 70 fF)
+  sat close to the load mirror's pole. Fix: 0.5 pF cap_cmim at each OTA output makes it dominant; overshoot 1 %.
+- **The core does not start by itself at ff_cold.** With the injector removed, the start-up bench ends with
+  ib_vco at 0.0003 uA at ff_cold (tt starts on leakage alone). The weak-PMOS start-up is therefore required;
+  the start-up bench fails (exit 1, "never starts") on that netlist.
+
+## cp_int
+- Dump buffer could not hold the dump node in a static DN-only (or UP-only) state: the unswitched source's 20 uA
+  flows into the dump node and the 3.3 uA OTA tail cannot sink it, so the node rails. Cause: a shared dump node
+  balances only while both pumps dump. Fix: none needed in lock (single-sided states last tens of ps, absorbed by
+  the 0.3 pF dump capacitor); the dev deck measures the buffer's error in the both-dumping state.
+- NMOS source alone at L = 4 um moved the DN current 7 % over 0.35-0.85 V (NMOS gds/ID 0.14-0.22 /V in the
+  gm/ID sweep), past the 3 % mismatch budget. Fix: a self-biased cascode on the NMOS side (rppd between the
+  cascode's gate and the main device's gate), no extra bias branch; the PMOS side stays a plain L = 4 um source.
+
+## cp_prop
+- A plain diode reference at 7x mirror ratio left the reference and output devices 0.3 V apart in VDS, worth
+  6-12 % of mismatch at L = 0.5 um. Fix: self-biased cascodes in both reference branches (I*R = 0.16 V from an
+  rppd), which puts the ib pin at about vdd - 0.64 V instead of vdd - 0.45 V.
+
+## lf
+- A plain rppd divider for vpref puts its Thevenin resistance in series with R_p at every frequency below its
+  decoupling corner; a 10 pF decoupling cap cannot make it an AC ground at the loop's 0.2-3 MHz. Fix: the drawn
+  R_p is 7 kOhm and the divider's Thevenin is 1 kOhm (two 2 kOhm rppd, 0.36 mW), so the proportional path sees
+  8 kOhm of tracking rppd; the decoupling corner is 16 MHz.
+
+## pump bench
+- The first transient at a 1 ps step ceiling took 4 min 50 s for five reference cycles. Fix: a 5 ps ceiling
+  (trap, adaptive), and two vi levels at a time; three levels then take two rounds of about 30 s each.
+- The DC mismatch read 20 % because the held vp source also carried R_p's current to vpref. Fix: subtract a
+  sweep with both pumps dumping.
+
+## pfd
+
+- **Complement output stuck.** The output transmission gates were netlisted with the signal on the gate pin
+  (d g s b order missed), so upb never switched. Fix: gate pins on vdd/vss, signal on drain and source.
+- **Reset pulse 480 ps at tt.** The flop output qu drove the 6 µm output-driver gates through the always-on
+  transmission gate, and the reset chain had four L 0.26 µm inverters (~60 ps each). Fix: drivers 2x unit, outputs
+  isolated from qu, chain removed: the pulse is set by the NANDs and the flop's own reset path (155 ps at tt).
+- **Lagging edge 16 ps late (gain error).** qu also drives the reset NAND; when the second flop fires, the NAND's
+  falling output couples back through its gate-drain charge and slows that qu. Fix: outputs taken from ybu
+  (before the qu inverter); the error at a 100 ps offset fell to 4 ps.
+
+## pemon
+
+- **Window about 210 ps at tt.** The fixed delay was four L 0.26 µm inverters (~50 ps each) after a slow NOR
+  output, plus a flop set-up of ~30 ps. Fix: two unit inverters; window about 100 ps at tt by probe runs.
+
+## clkbuf
+- First cut: the CML pair (3 um, input common mode 0.8 V) starved its tail (tail node 0.09 V, 0.37 mA of
+  0.8 mA) and the ib pin sat at vdd − 0.59 V. Cause: sizes guessed before the gm/ID tables; at L = 0.13 um an
+  NMOS needs VGS 0.67 V for 33 uA/um. Fix: 12 um pair, input common mode 3/4 vdd, 4u/0.26u tail units, a
+  20u/0.5u ib diode (the pin at vdd − 0.53 V).
+- One self-biased NOR stage followed by plain inverters never toggled ckout: the NOR's gain at 4 GHz is
+  about 2, and the next inverters' thresholds differ from the NOR's, so the small swing drifted off centre
+  stage by stage. Fix: plain self-biased inverters with an NMOS pd footer, and a second AC-coupled
+  self-biased stage before the taper; run at fan-out 2-2.3.
+- With Wp/Wn = 2 in every taper stage, duty at ckout was 53.5 % at tt: the stages driving large loads fall
+  slower than they rise. Fix: NMOS of i2 and i4 widened by 14 % (duty 50.4 % at tt).
+- Open: at ss_hot ckout does not toggle. Each linear-region inverter stage has a gain of only ~1.2-1.6 at
+  4 GHz there (1.14 V, threshold near VGS), and the AC coupling loses a quarter of the swing; the second
+  stage's output (0.76 V p-p) is not enough for the plain taper. DC-coupling replicas of the first stage
+  instead (same threshold) loaded the first stage more and was worse. Next: more swing from the CML side
+  (a second CML stage) before the self-biased stages.
+
+## div_cml
+- **Balanced state stable, no division at 3.3 and 3.65 GHz (tt), no self-oscillation.** Cause: first cut with
+  3 um pairs and 1.1 kOhm loads gave a hold-loop gain gm*R near 1 (gm/ID about 8 at 0.1 mA a side); the state
+  op = on, mp = mn was stable, so the start-up imbalance decayed and the outputs stayed equal. Fix: pairs 6 um
+  (gm/ID about 11) and loads 1.6 kOhm (0.5 V swing): gm*R about 1.5-2; divides 3.3-4.8 GHz at tt, ss_hot and
+  ff_cold, and free-runs at 2.7-3.0 GHz, above the 2.4 GHz top of the output range.
