@@ -1,0 +1,367 @@
+"""Pump bench: static phase error of the integral pump, the pumps' currents and mismatch, and I_p*R_p.
+
+Cells: bias, pfd, cp_prop, cp_int, lf (each pump fed from its own bias output).  Two kinds of run:
+
+1. DC (one run): each pump's UP and DN currents with its output held by a bench source, over out = 0.4-0.8 V
+   (cp_prop) and 0.35-0.85 V (cp_int), less the held source's current with both pumps dumping (the filter's
+   R_p to vpref and leakage); the switches are held by static levels through 2 kOhm.  A second lf
+   instance, fed a +-10 uA test current into vp, gives the proportional path's resistance R_p (the drawn R_p
+   in series with the vpref divider), so iprp_v = I_p*R_p at this corner.
+2. Transient, one run per vi level: ref and fb from PWL sources through 2 kOhm with 100 ps edges into the
+   real PFD, which drives both pumps and the filter.  vi is a stiff held node (a bench source at 0.35, 0.6
+   or 0.85 V on the filter's C_i); the source's current over one reference period in steady state is the
+   integral pump's net charge per cycle.  Round 1 runs two offsets (fb - ref = -20 and +20 ps, two cycles
+   each, the second measured) and interpolates the zero of the charge; round 2 runs at that offset, and the
+   zero of the least-squares line through the three points is the static phase error at that vi.
+
+Prints spe_ps (the worst of the three, with its sign: positive when fb lags ref at lock), spe035_ps,
+spe060_ps, spe085_ps, ip_ua, ii_ua, rp_kohm, iprp_v, prop_mismatch_pct, int_mismatch_pct (worst
+(I_up - I_dn)/mean over each pump's range, signed), qsw_fc (net charge per cycle at vi = 0.6 V less the
+current mismatch times the measured overlap: the switch charge), and tovl_ps (UP/DN overlap at zero offset).
+All figures are schematic (transistor) figures of this corner.
+"""
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from pllbench import measure, spice  # noqa: E402
+from pllbench.spice import BenchError  # noqa: E402
+
+T_REF = 8e-9          # 125 MHz reference
+T_EDGE = 125e-12      # full-swing ramp: 100 ps 10-90 %
+R_SRC = "2k"          # source impedance of ref and fb
+VI_LEVELS = (0.35, 0.6, 0.85)
+OFFSETS_R1 = (-20e-12, 20e-12)
+CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lf"]
+
+# The blocks between the sources and the held nodes, with the loop's wire loads (circuits/pll.sp lengths)
+# and the consumers' diode PMOS on the bias outputs that this bench does not use.
+CORE = """
+vsup vdd 0 {vdd}
+vpd pd 0 0
+xb pd ib_vco ib_div ib_buf ib_cpp ib_cpi vdd 0 bias
+* consumers of the other bias outputs: diode PMOS at about their own densities
+xl1 ib_vco ib_vco vdd vdd sg13_lv_pmos w=10u l=0.5u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xl2 ib_div ib_div vdd vdd sg13_lv_pmos w=10u l=0.5u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xl3 ib_buf ib_buf vdd vdd sg13_lv_pmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 60 um to each pump
+cw_ib_cpp ib_cpp 0 12f
+cw_ib_cpi ib_cpi 0 12f
+xcpp up upb dn dnb ib_cpp vp vdd 0 cp_prop
+xcpi up upb dn dnb ib_cpi vi vdd 0 cp_int
+xlf vp vi pre vdd 0 lf
+vpre pre 0 0
+* 80 um from the pumps and filter to the oscillator's varactor inputs
+cw_vp vp 0 16f
+cw_vi vi 0 16f
+"""
+
+PFD = """
+vref0 ref0 0 pwl({refpwl})
+vfb0 fb0 0 pwl({fbpwl})
+rref ref0 ref {rsrc}
+rfb fb0 fb {rsrc}
+* 100 um of input wire each, doubled at the macro's edge; identical on both inputs
+cw_ref ref 0 40f
+cw_fb fb 0 40f
+vrst rst0 0 0
+rrst rst0 rst {rsrc}
+xpfd ref fb rst up upb dn dnb vdd 0 pfd
+* 30 um from the PFD to both pumps and the monitor, plus the monitor's input gate (about 2 fF)
+cw_up up 0 8f
+cw_upb upb 0 6f
+cw_dn dn 0 8f
+cw_dnb dnb 0 6f
+""".replace("{rsrc}", R_SRC)
+
+DC_DECK = """* pump bench, DC: pump currents, mismatch and R_p
+.include header.spice
+.include cells.spice
+.include params.spice
+""" + CORE + """
+* static switch levels through 2 kOhm: vu = 1 selects UP, vd = 1 selects DN
+vu u0 0 0
+vub ub0 0 {vdd}
+vdn d0 0 0
+vdb db0 0 {vdd}
+ru u0 up 2k
+rub ub0 upb 2k
+rdn d0 dn 2k
+rdb db0 dnb 2k
+vhp vp 0 0.6
+vhi vi 0 0.6
+* R_p: a second filter, a test current into its vp
+xlf2 vp2 vi2 0 vdd 0 lf
+vi2h vi2 0 0.6
+itest 0 vp2 0
+.control
+set num_threads=1
+op
+let vs = v(vdd)
+set vsv = $&vs
+* R_p from +-10 uA
+alter itest dc = 10u
+op
+let vpa = v(vp2)
+set vpav = $&vpa
+alter itest dc = -10u
+op
+let vpb = v(vp2)
+set vpbv = $&vpb
+alter itest dc = 0
+set wr_singlescale
+set wr_vecnames
+* both dumping: the filter's own currents at the held nodes (R_p to vpref, preset leakage), subtracted below
+dc vhp 0.4 0.8 0.05
+let ip0 = i(vhp)
+wrdata p0.txt ip0
+dc vhi 0.35 0.85 0.05
+let ii0 = i(vhi)
+wrdata i0.txt ii0
+* UP on
+alter vu dc = $vsv
+alter vub dc = 0
+dc vhp 0.4 0.8 0.05
+let ipu = i(vhp)
+wrdata pu.txt ipu
+dc vhi 0.35 0.85 0.05
+let iiu = i(vhi)
+wrdata iu.txt iiu
+* DN on
+alter vu dc = 0
+alter vub dc = $vsv
+alter vdn dc = $vsv
+alter vdb dc = 0
+dc vhp 0.4 0.8 0.05
+let ipd = -i(vhp)
+wrdata pd.txt ipd
+dc vhi 0.35 0.85 0.05
+let iid = -i(vhi)
+wrdata id.txt iid
+echo "vpa_v = $vpav"
+echo "vpb_v = $vpbv"
+.endc
+.end
+"""
+
+TRAN_DECK = """* pump bench, transient: net charge of the integral pump per reference cycle, vi held
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+""" + CORE + PFD + """
+vhi vi 0 {vi}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {tstop}
+let iq = i(vhi)
+wrdata q.txt iq v(up) v(dn)
+.endc
+.end
+"""
+
+
+def pwl_text(edges, vdd):
+    """PWL points (time, volt) of a clock whose rising edges are at `edges`, each high for half a period."""
+    pts = [(0.0, 0.0)]
+    for t in edges:
+        pts.append((t, 0.0))
+        pts.append((t + T_EDGE, vdd))
+        f = t + T_REF / 2
+        pts.append((f, vdd))
+        pts.append((f + T_EDGE, 0.0))
+    pts.sort()
+    out, last = [], -1.0
+    for t, v in pts:
+        if t <= last:
+            raise BenchError("PWL edges overlap: an offset is too large for the period")
+        out.append(f"+ {t:.6e} {v:.4f}")
+        last = t
+    return "\n" + "\n".join(out) + "\n+ "
+
+
+def schedule(offsets, cycles_each=2, warm=1, t0=2e-9):
+    """Reference edges and fb edges for a run: `warm` cycles at the first offset, then `cycles_each` at each.
+
+    Returns (ref_edges, fb_edges, windows): windows[k] is the (t0, t1) of the measured cycle of offsets[k],
+    the last cycle of its segment, taken from half a period before its reference edge to half a period after.
+    """
+    ref, fb, windows = [], [], []
+    k = 0
+    for i, off in enumerate(offsets):
+        n = cycles_each + (warm if i == 0 else 0)
+        for j in range(n):
+            t = t0 + k * T_REF
+            ref.append(t)
+            fb.append(t + off)
+            if j == n - 1:
+                windows.append((t - T_REF / 2 + T_EDGE, t + T_REF / 2 + T_EDGE))
+            k += 1
+    return ref, fb, windows
+
+
+def cycle_charge(t, i, window):
+    """Charge of i over one window (trapezoid over the simulator's own points), in C."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    a, b = window
+    if t.size < 2 or t[0] > a or t[-1] < b:
+        raise measure.MeasureError(f"waveform does not cover the window {a:.3e}-{b:.3e} s")
+    sel = (t > a) & (t < b)
+    ts = np.concatenate(([a], t[sel], [b]))
+    js = np.concatenate(([np.interp(a, t, i)], i[sel], [np.interp(b, t, i)]))
+    if ts.size < 10:
+        raise measure.MeasureError("too few points in a reference cycle to integrate its charge")
+    return float(np.sum((js[1:] + js[:-1]) * np.diff(ts)) / 2)
+
+
+def zero_offset(o1, q1, o2, q2):
+    """Offset at which a charge linear in offset through (o1, q1) and (o2, q2) is zero (secant step)."""
+    vals = [o1, q1, o2, q2]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in vals):
+        raise measure.MeasureError("secant step on a non-finite point")
+    if o1 == o2 or q1 == q2:
+        raise measure.MeasureError("secant step on two equal points: the charge does not move with offset")
+    if (q2 - q1) / (o2 - o1) <= 0:
+        raise measure.MeasureError("the net charge falls as fb lags more: UP and DN are swapped")
+    return o1 - q1 * (o2 - o1) / (q2 - q1)
+
+
+def fit_zero(offsets, charges):
+    """Zero of the least-squares line through (offset, charge) points: the offset of zero net charge."""
+    o = np.asarray(offsets, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if o.size < 2 or o.size != q.size or not (np.all(np.isfinite(o)) and np.all(np.isfinite(q))):
+        raise measure.MeasureError("line fit needs two or more finite (offset, charge) points")
+    if np.ptp(o) <= 0:
+        raise measure.MeasureError("line fit on a single offset")
+    slope, icpt = np.polyfit(o, q, 1)
+    if slope <= 0:
+        raise measure.MeasureError("the net charge falls as fb lags more: UP and DN are swapped")
+    return float(-icpt / slope)
+
+
+def overlap(t, up, dn, vdd, window):
+    """Time that UP and DN are both above vdd/2 within a window, in s."""
+    t = np.asarray(t, dtype=float)
+    a, b = window
+    sel = (t >= a) & (t <= b)
+    if sel.sum() < 10:
+        raise measure.MeasureError("too few points in the window for the UP/DN overlap")
+    both = ((np.asarray(up)[sel] > vdd / 2) & (np.asarray(dn)[sel] > vdd / 2)).astype(float)
+    ts = t[sel]
+    return float(np.sum((both[1:] + both[:-1]) * np.diff(ts)) / 2)
+
+
+def sweep_mismatch(up, dn, sweep, at):
+    """Pump currents from two DC sweeps of the held output: the current at `at` (mean of UP and DN, in A),
+    and the worst (I_up - I_dn)/mean over the sweep, in %, with its sign."""
+    for name, d in (("UP", up), ("DN", dn)):
+        if sweep not in d or len(d) != 2:
+            raise measure.MeasureError(f"{name} sweep: expected the sweep {sweep} and one current")
+    x_u, x_d = up[sweep], dn[sweep]
+    if x_u.size < 3 or x_u.size != x_d.size or not np.allclose(x_u, x_d):
+        raise measure.MeasureError("UP and DN sweeps are not over the same points")
+    order = np.argsort(x_u)
+    x_u = x_u[order]
+    iu = next(v for k, v in up.items() if k != sweep)[order]
+    idn = next(v for k, v in dn.items() if k != sweep)[order]
+    if np.any(iu <= 0) or np.any(idn <= 0):
+        raise measure.MeasureError("a pump current is not positive: the pump is off or its switches are swapped")
+    if not (x_u[0] - 1e-9 <= at <= x_u[-1] + 1e-9):
+        raise measure.MeasureError(f"{at} V is outside the sweep")
+    mean = (iu + idn) / 2
+    mm = 100 * (iu - idn) / mean
+    i_at = float(np.interp(at, x_u, mean))
+    return i_at, measure.worst_abs(mm), float(np.interp(at, x_u, mm))
+
+
+def run_dc(folder):
+    figs = spice.run_deck(DC_DECK, folder, cells=CELLS, needs=("vpa_v", "vpb_v"))
+    rd = {n: measure.read_wrdata(Path(folder) / f"{n}.txt") for n in ("pu", "pd", "iu", "id", "p0", "i0")}
+    for k, base, sign in (("pu", "p0", 1), ("pd", "p0", -1), ("iu", "i0", 1), ("id", "i0", -1)):
+        name = next(n for n in rd[k] if n != "v-sweep")
+        bname = next(n for n in rd[base] if n != "v-sweep")
+        if rd[k]["v-sweep"].size != rd[base]["v-sweep"].size:
+            raise measure.MeasureError(f"{k} and {base} sweeps differ in length")
+        rd[k][name] = rd[k][name] - sign * rd[base][bname]
+    ip, pmm, _ = sweep_mismatch(rd["pu"], rd["pd"], "v-sweep", 0.6)
+    ii, imm, imm06 = sweep_mismatch(rd["iu"], rd["id"], "v-sweep", 0.6)
+    rp = (figs["vpa_v"] - figs["vpb_v"]) / 20e-6
+    return ip * 1e6, ii * 1e6, rp, pmm, imm, imm06
+
+
+def run_charges(folder, vi, offsets, vdd, want_overlap=False):
+    """Net charge of the integral pump in the measured cycle of each offset, vi held."""
+    ref, fb, windows = schedule(offsets)
+    tstop = windows[-1][1] + 0.2e-9
+    deck = (TRAN_DECK.replace("{vi}", f"{vi}").replace("{tstop}", f"{tstop:.4e}")
+            .replace("{refpwl}", pwl_text(ref, vdd)).replace("{fbpwl}", pwl_text(fb, vdd)))
+    spice.run_deck(deck, folder, cells=CELLS)
+    data = measure.read_wrdata(Path(folder) / "q.txt")
+    for col in ("time", "iq", "v(up)", "v(dn)"):
+        if col not in data:
+            raise BenchError(f"{folder}/q.txt has no column {col}")
+    q = [cycle_charge(data["time"], data["iq"], w) for w in windows]
+    ovl = None
+    if want_overlap:
+        ovl = [overlap(data["time"], data["v(up)"], data["v(dn)"], vdd, w) for w in windows]
+    return q, ovl
+
+
+def main():
+    vdd = spice.corner_vdd()
+    ip, ii, rp, pmm, imm, imm06 = run_dc(spice.run_folder("pump", "dc"))
+    if not (ip > 0 and ii > 0 and rp > 0):
+        raise BenchError(f"pump currents or R_p not positive: ip {ip} uA, ii {ii} uA, rp {rp} Ohm")
+    o1, o2 = OFFSETS_R1
+    tags = {vi: f"vi{int(round(vi * 100)):03d}" for vi in VI_LEVELS}
+    # two ngspice runs at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        r1 = dict(zip(VI_LEVELS, pool.map(
+            lambda vi: run_charges(spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd, vi == 0.6),
+            VI_LEVELS)))
+        est = {vi: zero_offset(o1, r1[vi][0][0], o2, r1[vi][0][1]) for vi in VI_LEVELS}
+        r2 = dict(zip(VI_LEVELS, pool.map(
+            lambda vi: run_charges(spice.run_folder("pump", tags[vi] + "_r2"), vi, (est[vi],), vdd),
+            VI_LEVELS)))
+    spe = {}
+    for vi in VI_LEVELS:
+        (q1, q2), ovl = r1[vi]
+        q3 = r2[vi][0][0]
+        spe[vi] = fit_zero((o1, o2, est[vi]), (q1, q2, q3))
+        print(f"vi {vi}: q({o1 * 1e12:.0f} ps) {q1 * 1e15:.3f} fC, q({o2 * 1e12:.0f} ps) {q2 * 1e15:.3f} fC, "
+              f"q({est[vi] * 1e12:.2f} ps) {q3 * 1e15:.3f} fC", file=sys.stderr)
+        if vi == 0.6:
+            # charge at zero offset less the current mismatch times the overlap: the switches' net charge
+            q0 = q1 + (q2 - q1) * (0 - o1) / (o2 - o1)
+            tovl = (ovl[0] + ovl[1]) / 2
+            qsw = q0 - tovl * ii * 1e-6 * imm06 / 100
+    worst = measure.worst_abs(list(spe.values()))
+    print(f"spe_ps = {worst * 1e12:.4f}")
+    print(f"spe035_ps = {spe[0.35] * 1e12:.4f}")
+    print(f"spe060_ps = {spe[0.6] * 1e12:.4f}")
+    print(f"spe085_ps = {spe[0.85] * 1e12:.4f}")
+    print(f"ip_ua = {ip:.4f}")
+    print(f"ii_ua = {ii:.4f}")
+    print(f"rp_kohm = {rp / 1e3:.4f}")
+    print(f"iprp_v = {ip * 1e-6 * rp:.5f}")
+    print(f"prop_mismatch_pct = {pmm:.4f}")
+    print(f"int_mismatch_pct = {imm:.4f}")
+    print(f"tovl_ps = {tovl * 1e12:.3f}")
+    print(f"qsw_fc = {qsw * 1e15:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as e:
+        print(f"pump bench: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,165 @@
+"""Reference spur bench: ripple of the PFD, both pumps and the filter at lock, times the oscillator's gains.
+
+1. Static offset: as in the pump bench (benches/pump.py), vi held at 0.6 V, two offsets, one run at the interpolated zero, and a line through the three:
+   the fb - ref offset at which the integral pump's net charge per cycle is zero.
+2. Ripple: the same blocks at that offset with vi free on the filter's C_i (a 1 GOhm bench resistor to a 0.6 V
+   source sets its DC point and moves it by 0.01 % over the run); warm-up cycles, then the last reference
+   period.  The 125 MHz phasor of v(vp) and v(vi) over that period, each detrended by the line through the
+   period's ends (what is left of a net charge), is tone().
+3. Gains: K_p and K_i of the vco cell at this corner from short runs of the oscillator bench's own deck
+   (benches/vco.sp through benches/vco.py's one_run): code 4, d f/d vp over vp 0.55/0.65 V at vi 0.6 V and
+   d f/d vi over vi 0.55/0.65 V at vp 0.6 V.
+4. spur_dbc = 20 log10(|K_p V_p + K_i V_i| / (2 f_ref)), narrowband FM, phasors in peak volts (spur_dbc()).
+
+Prints spur_dbc, kp_mhz_v, ki_mhz_v, vp_ripple_uv and vi_ripple_uv (peak amplitudes of the 125 MHz
+components), spe060_ps (the offset used).  Schematic (transistor) figures of this corner.
+"""
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pllbench import measure, spice  # noqa: E402
+from pllbench.spice import BenchError  # noqa: E402
+
+import pump  # noqa: E402
+
+F_REF = 1 / pump.T_REF
+WARM_CYCLES = 6
+VCO_CODE = 4
+
+
+def tone(t, v, f, t0):
+    """Complex peak amplitude of the f component of v over one period [t0, t0 + 1/f].
+
+    v is first detrended by the straight line through its values at the period's ends; the integral is by the
+    trapezoid rule on the given (non-uniform) points.  A cosine A cos(2 pi f (t - t0) + phi) gives A e^{j phi}.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size != v.size or t.size < 2:
+        raise measure.MeasureError("tone: time and value must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise measure.MeasureError("tone: non-finite input")
+    if not (f > 0 and math.isfinite(f)):
+        raise measure.MeasureError("tone: frequency must be positive")
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("tone: time does not increase")
+    t1 = t0 + 1 / f
+    if t[0] > t0 or t[-1] < t1:
+        raise measure.MeasureError(f"tone: the waveform does not cover {t0:.4e}-{t1:.4e} s")
+    inside = (t > t0) & (t < t1)
+    if inside.sum() < 16:
+        raise measure.MeasureError("tone: fewer than 16 points in the period")
+    ts = np.concatenate(([t0], t[inside], [t1]))
+    vs = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    vs = vs - (vs[0] + (vs[-1] - vs[0]) * (ts - t0) * f)
+    g = vs * np.exp(-2j * np.pi * f * (ts - t0))
+    return complex(2 * f * np.sum((g[1:] + g[:-1]) * np.diff(ts)) / 2)
+
+
+def spur_dbc(kp, vp, ki, vi, fref):
+    """Reference spur of narrowband FM: 20 log10(|K_p V_p + K_i V_i| / (2 f_ref)), K in Hz/V, V peak phasors."""
+    for name, x in (("kp", kp), ("ki", ki), ("fref", fref)):
+        if not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise measure.MeasureError(f"spur: {name} is not a finite number")
+    for name, x in (("vp", vp), ("vi", vi)):
+        if not isinstance(x, complex) and not isinstance(x, (int, float)):
+            raise measure.MeasureError(f"spur: {name} is not a phasor")
+        if not cmath.isfinite(x):
+            raise measure.MeasureError(f"spur: {name} is not finite")
+    if kp <= 0 or ki <= 0:
+        raise measure.MeasureError("spur: the oscillator's gains must be positive (interface: K_p, K_i > 0)")
+    if fref <= 0:
+        raise measure.MeasureError("spur: f_ref must be positive")
+    dev = abs(kp * vp + ki * vi)
+    if dev == 0:
+        raise measure.MeasureError("spur: no ripple at all; the run did not pulse")
+    return 20 * math.log10(dev / (2 * fref))
+
+
+RIPPLE_DECK = """* spur bench: ripple of vp and vi at the static offset, vi free on C_i
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+""" + pump.CORE + pump.PFD + """
+* DC point of vi: 1 GOhm to a 0.6 V bench source (time constant 15 ms against a 0.1 us run)
+vvi0 vi0 0 0.6
+rvi0 vi0 vi 1G
+.ic v(vi)=0.6
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {tstop}
+wrdata rip.txt v(vp) v(vi) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def static_offset(vdd):
+    """Offset of zero net integral-pump charge at vi = 0.6 V (the pump bench's two rounds)."""
+    o1, o2 = pump.OFFSETS_R1
+    (q1, q2), _ = pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, (o1, o2), vdd)
+    est = pump.zero_offset(o1, q1, o2, q2)
+    (q3,), _ = pump.run_charges(spice.run_folder("spur", "spe_r2"), 0.6, (est,), vdd)
+    return pump.fit_zero((o1, o2, est), (q1, q2, q3))
+
+
+def ripple(offset, vdd):
+    """125 MHz phasors of vp and vi over the last reference period, at the given offset."""
+    ref, fb, windows = pump.schedule([offset], cycles_each=WARM_CYCLES, warm=0)
+    t0 = windows[-1][0]
+    tstop = t0 + pump.T_REF + 0.2e-9
+    deck = (RIPPLE_DECK.replace("{tstop}", f"{tstop:.4e}")
+            .replace("{refpwl}", pump.pwl_text(ref + [ref[-1] + pump.T_REF], vdd))
+            .replace("{fbpwl}", pump.pwl_text(fb + [fb[-1] + pump.T_REF], vdd)))
+    folder = spice.run_folder("spur", "ripple")
+    spice.run_deck(deck, folder, cells=pump.CELLS)
+    w = measure.read_wrdata(folder / "rip.txt")
+    for col in ("time", "v(vp)", "v(vi)"):
+        if col not in w:
+            raise BenchError(f"{folder}/rip.txt has no column {col}")
+    return tone(w["time"], w["v(vp)"], F_REF, t0), tone(w["time"], w["v(vi)"], F_REF, t0)
+
+
+def gains():
+    """K_p and K_i (Hz/V) of the vco cell at this corner, code 4, from the oscillator bench's own runs."""
+    import vco
+    cells = vco.available_cells()
+    deck = vco.deck_text(spice.cells_text(cells))
+    pts = {"spur_vp055": (0.6, 0.55, VCO_CODE, None), "spur_vp065": (0.6, 0.65, VCO_CODE, None),
+           "spur_vi055": (0.55, 0.6, VCO_CODE, None), "spur_vi065": (0.65, 0.6, VCO_CODE, None)}
+    r = vco.run_all(pts, deck, cells)
+    kp = (r["spur_vp065"]["f"] - r["spur_vp055"]["f"]) / 0.1
+    ki = (r["spur_vi065"]["f"] - r["spur_vi055"]["f"]) / 0.1
+    return kp, ki
+
+
+def main():
+    vdd = spice.corner_vdd()
+    off = static_offset(vdd)
+    vp, vi = ripple(off, vdd)
+    kp, ki = gains()
+    s = spur_dbc(kp, vp, ki, vi, F_REF)
+    print(f"spur_dbc = {s:.3f}")
+    print(f"kp_mhz_v = {kp / 1e6:.3f}")
+    print(f"ki_mhz_v = {ki / 1e6:.3f}")
+    print(f"vp_ripple_uv = {abs(vp) * 1e6:.3f}")
+    print(f"vi_ripple_uv = {abs(vi) * 1e6:.3f}")
+    print(f"spe060_ps = {off * 1e12:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as e:
+        print(f"spur bench: {e}", file=sys.stderr)
+        sys.exit(1)

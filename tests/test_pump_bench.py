@@ -1,0 +1,173 @@
+"""Short tests of the pump and spur benches' own reading and arithmetic: known answers tight enough to catch a
+factor of 2 or a swapped sign or edge, the worst picked in both orders, and garbled or missing input, which
+must fail."""
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pump  # noqa: E402
+import spur  # noqa: E402
+from pllbench import measure  # noqa: E402
+
+F = 125e6
+T = 1 / F
+
+
+def grid(n=4001, t0=0.0, span=2 * T, seed=1):
+    """Non-uniform time points, as a simulator writes them."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.8, n - 1)
+    t = t0 + np.concatenate(([0.0], np.cumsum(steps))) * span / steps.sum()
+    t[-1] = t0 + span
+    return t
+
+
+def test_tone_known_amplitude_and_phase():
+    t = grid()
+    v = 0.6 + 1e-3 * np.cos(2 * np.pi * F * (t - 1e-9) + 0.7) + 3e-4 * np.cos(4 * np.pi * F * t)
+    a = spur.tone(t, v, F, 1e-9)
+    assert abs(abs(a) - 1e-3) < 1e-5
+    assert abs(cmath.phase(a) - 0.7) < 1e-2
+
+
+def test_tone_factor_two_and_sign():
+    t = grid()
+    a1 = spur.tone(t, 1e-3 * np.cos(2 * np.pi * F * t), F, 0.0)
+    a2 = spur.tone(t, 2e-3 * np.cos(2 * np.pi * F * t), F, 0.0)
+    an = spur.tone(t, -1e-3 * np.cos(2 * np.pi * F * t), F, 0.0)
+    assert abs(a2 / a1 - 2) < 1e-3
+    assert abs(an / a1 + 1) < 1e-3
+
+
+def test_tone_removes_drift():
+    # a net charge left over the period is a ramp: it must not read as a tone
+    t = grid()
+    v = 0.6 + 1e-2 * (t / T)
+    assert abs(spur.tone(t, v, F, 0.0)) < 1e-7
+
+
+def test_tone_garbled_input_fails():
+    t = grid()
+    v = np.cos(2 * np.pi * F * t)
+    with pytest.raises(measure.MeasureError):
+        spur.tone(t[:100], v[:100], F, 0.0)          # does not cover the period
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        spur.tone(t, bad, F, 0.0)
+    with pytest.raises(measure.MeasureError):
+        spur.tone(t[::-1], v, F, 0.0)
+    with pytest.raises(measure.MeasureError):
+        spur.tone(t, v[:-1], F, 0.0)
+
+
+def test_spur_known_answer():
+    # 200 MHz/V and 100 uV: deviation 20 kHz, beta/2 = 20e3 / (2 * 125e6) = 8e-5: -81.94 dBc
+    s = spur.spur_dbc(200e6, 1e-4, 370e6, 0.0, F)
+    assert abs(s - 20 * math.log10(8e-5)) < 1e-9
+    assert abs(s - (-81.938)) < 1e-2
+    # factor 2 in ripple is 6.02 dB
+    assert abs(spur.spur_dbc(200e6, 2e-4, 370e6, 0.0, F) - s - 6.0206) < 1e-3
+
+
+def test_spur_phasors_add():
+    one = spur.spur_dbc(200e6, 1e-4, 200e6, 1e-4, F)
+    opposed = spur.spur_dbc(200e6, 1e-4, 200e6, -0.5e-4, F)
+    assert abs(one - (20 * math.log10(2 * 2e4 / (2 * F)))) < 1e-9
+    assert abs(opposed - (20 * math.log10(1e4 / (2 * F)))) < 1e-9
+
+
+def test_spur_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        spur.spur_dbc(float("nan"), 1e-4, 370e6, 0.0, F)
+    with pytest.raises(measure.MeasureError):
+        spur.spur_dbc(-200e6, 1e-4, 370e6, 0.0, F)
+    with pytest.raises(measure.MeasureError):
+        spur.spur_dbc(200e6, 0.0, 370e6, 0.0, F)
+    with pytest.raises(measure.MeasureError):
+        spur.spur_dbc(200e6, "1e-4", 370e6, 0.0, F)
+
+
+def test_cycle_charge_known():
+    t = grid(n=40001, span=T)
+    i = np.where((t > 2e-9) & (t < 2.5e-9), 20e-6, 0.0)
+    q = pump.cycle_charge(t, i, (0.0, T))
+    assert abs(q - 20e-6 * 0.5e-9) < 0.01 * 1e-14
+    assert abs(pump.cycle_charge(t, -i, (0.0, T)) + q) < 1e-20
+    with pytest.raises(measure.MeasureError):
+        pump.cycle_charge(t, i, (0.0, 2 * T))
+
+
+def test_zero_offset_known_and_sign():
+    # 20 uA pump, 0.4 fC of net DN charge at zero offset: balance when fb lags by +20 ps
+    q = lambda o: 20e-6 * o - 0.4e-15  # noqa: E731
+    assert abs(pump.zero_offset(-20e-12, q(-20e-12), 20e-12, q(20e-12)) - 20e-12) < 1e-16
+    assert abs(pump.zero_offset(20e-12, q(20e-12), -20e-12, q(-20e-12)) - 20e-12) < 1e-16
+    # swapped UP and DN: charge falls with lag, which must be refused
+    with pytest.raises(measure.MeasureError):
+        pump.zero_offset(-20e-12, -q(-20e-12), 20e-12, -q(20e-12))
+    with pytest.raises(measure.MeasureError):
+        pump.zero_offset(-20e-12, 1e-15, 20e-12, 1e-15)
+    with pytest.raises(measure.MeasureError):
+        pump.zero_offset(-20e-12, float("nan"), 20e-12, 1e-15)
+
+
+def test_sweep_mismatch_known_and_both_orders():
+    x = np.linspace(0.35, 0.85, 11)
+    iu = 20e-6 * (1 + 0.03 * (x - 0.35) / 0.5)          # +3 % at 0.85 V, equal at 0.35 V
+    idn = np.full_like(x, 20e-6)
+    i06, worst, at06 = pump.sweep_mismatch({"v-sweep": x, "iu": iu}, {"v-sweep": x, "id": idn}, "v-sweep", 0.6)
+    assert abs(i06 - 20e-6 * (1 + 0.015 / 2)) < 1e-11
+    assert abs(worst - 100 * 0.6 / 20.3) < 1e-6
+    assert abs(at06 - 100 * 0.3 / 20.15) < 1e-6
+    # the same worst with the sweep reversed, and the sign flips when UP and DN are swapped
+    r = pump.sweep_mismatch({"v-sweep": x[::-1], "iu": iu[::-1]}, {"v-sweep": x[::-1], "id": idn}, "v-sweep", 0.6)
+    assert abs(r[1] - worst) < 1e-9
+    s = pump.sweep_mismatch({"v-sweep": x, "iu": idn}, {"v-sweep": x, "id": iu}, "v-sweep", 0.6)
+    assert abs(s[1] + 100 * 0.6 / 20.3) < 1e-6
+
+
+def test_sweep_mismatch_bad_input_fails():
+    x = np.linspace(0.35, 0.85, 11)
+    good = {"v-sweep": x, "i": np.full_like(x, 20e-6)}
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_mismatch(good, {"v-sweep": x[:-1], "i": np.full(10, 20e-6)}, "v-sweep", 0.6)
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_mismatch(good, {"v-sweep": x, "i": -np.full_like(x, 20e-6)}, "v-sweep", 0.6)
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_mismatch(good, good, "v-sweep", 0.95)
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_mismatch({"x": x, "i": x}, good, "v-sweep", 0.6)
+
+
+def test_read_wrdata_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "q.txt")
+
+
+def test_schedule_windows_follow_offsets():
+    ref, fb, win = pump.schedule((-20e-12, 20e-12), cycles_each=2, warm=1)
+    assert len(ref) == 5 and len(win) == 2
+    assert abs((fb[2] - ref[2]) + 20e-12) < 1e-18 and abs((fb[4] - ref[4]) - 20e-12) < 1e-18
+    assert win[0][0] < ref[2] < win[0][1] and win[1][0] < ref[4] < win[1][1]
+    assert abs(win[1][1] - win[1][0] - pump.T_REF) < 1e-18
+
+
+def test_fit_zero_known_sign_and_noise():
+    q = lambda o: 20e-6 * o - 0.4e-15  # noqa: E731
+    pts = (-20e-12, 20e-12, 20.05e-12)
+    # a third point next to the second, with 0.005 fC of noise, must not upset the fit
+    z = pump.fit_zero(pts, (q(pts[0]), q(pts[1]), q(pts[2]) - 0.005e-15))
+    assert abs(z - 20e-12) < 0.5e-12
+    assert abs(pump.fit_zero(pts[::-1], [q(x) for x in pts[::-1]]) - 20e-12) < 1e-16
+    with pytest.raises(measure.MeasureError):
+        pump.fit_zero(pts, [-q(x) for x in pts])
+    with pytest.raises(measure.MeasureError):
+        pump.fit_zero((1e-12,), (1e-15,))
+    with pytest.raises(measure.MeasureError):
+        pump.fit_zero(pts, (1e-15, float("nan"), 0.0))

@@ -75,6 +75,14 @@ Each failure met while designing, with its cause and fix, under the block where 
   stage's output (0.76 V p-p) is not enough for the plain taper. DC-coupling replicas of the first stage
   instead (same threshold) loaded the first stage more and was worse. Next: more swing from the CML side
   (a second CML stage) before the self-biased stages.
+- The open item above, closed. Besides the low gain, the second self-biased stage (footed, threshold about
+  0.59 V at ss_hot) fed a plain inverter with a lower threshold, so t1 sat off centre (mean 0.47 V) and the
+  taper lost the swing. Fix: a second CML stage (1.0 mA, 700 ohm, DC-coupled) ahead of one AC-coupled
+  self-biased stage, then a DC-coupled replica of that stage (same footer, same threshold) into the taper.
+- With that stage added, the chain's parity flipped and the i2/i4 NMOS widening (8 and 42 um) now shortened
+  the high time: duty 46.5 % at ss_hot, 47.9 % at tt; at Wp/Wn = 2 (7 and 36 um) it was 53.1 and 51.0 %.
+  Cause: every taper stage's tphl - tplh adds to ckout's duty with one sign, about twice as strongly at
+  ss_hot. Fix: NMOS 7.5 and 39 um (49.7, 49.4 and 49.3 % at ss_hot, tt and ff_cold).
 
 ## div_cml
 - **Balanced state stable, no division at 3.3 and 3.65 GHz (tt), no self-oscillation.** Cause: first cut with
@@ -82,3 +90,23 @@ Each failure met while designing, with its cause and fix, under the block where 
   op = on, mp = mn was stable, so the start-up imbalance decayed and the outputs stayed equal. Fix: pairs 6 um
   (gm/ID about 11) and loads 1.6 kOhm (0.5 V swing): gm*R about 1.5-2; divides 3.3-4.8 GHz at tt, ss_hot and
   ff_cold, and free-runs at 2.7-3.0 GHz, above the 2.4 GHz top of the output range.
+
+## vco
+
+- **Tank common mode 0.38 V.** The first core had 160 um NMOS: at the tail's 2 mA they needed only 0.4 V of
+  VGS, and the swing pulls the mean lower still, below the receivers' 0.5-0.7 V. Fix: NMOS pair 32 um, PMOS pair
+  240 um (tail kept in saturation), tail 2.4 mA: common mode 0.52 V (benches/vco.sp, tt).
+- **First cut at 5.0 GHz in the middle band.** The core's and bank's capacitance came out well under the hand
+  estimate, so the 1.2 nH coil resonated high. Fix: a fixed cap_cmim across the tank (0.41 pF), which also dilutes
+  the devices' nonlinear capacitance.
+- **Bank branch Q of 1.4 when switched out.** A 1 um PMOS held the off branch's inner nodes at vdd with about
+  2 kOhm: a loss path from the tank through the bank capacitor. Fix: 0.3/3 um pull-ups (AC-open), branch Q 80.
+- **K_i 152 / 714 / 202 MHz/V at vi 0.35 / 0.6 / 0.85 V.** With one gate bias the swing-averaged C-V step of the
+  varactors is only about 0.3 V wide, so the gain peaks mid-range. Fix: each pair split in three sub-pairs whose
+  gates sit at three replica-tracked levels 0.15-0.175 V apart, the top one largest.
+
+## loop
+- **Runaway with the first transistor PFD and pumps.** With fb lagging 230 ps, vp and vi fell every cycle and
+  the error grew by about 35 ps a cycle (stand-in oscillator and dividers, tt). The first-cut PFD's reset pulse
+  was about 470 ps in the loop (UP 657 ps, DN 472 ps), and over that long overlap both pumps delivered net DN
+  charge. Fix: the PFD's reset path was resized (reset pulse about 190 ps); the loop bench now saves up and dn.
