@@ -14,7 +14,7 @@ Nominal values are at tt (1.2 V, 27 °C); each block's bench shows its own at it
 
 ## Bias currents
 Every ib_* output of `bias` **sinks** its current from the consumer's ib pin; each consumer holds its ib pin with
-a diode-connected sg13_lv_pmos to vdd (pin voltage about vdd − 0.45 V) and mirrors from it.
+a diode-connected sg13_lv_pmos to vdd (pin voltage vdd − 0.45 to vdd − 0.65 V; the outputs hold their current from pin 0.55 to 0.9 V) and mirrors from it.
 
 | output | nominal sink | consumer |
 |---|---|---|
