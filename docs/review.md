@@ -14,7 +14,7 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | DR-5 | start error and preset frequency not controlled | loop bench prints start_err_ps and trim_err_mhz | being built |
 | DR-6 | band search too coarse | cocotb with a nonlinear off-centre table; model lock_us | not yet: logic not built |
 | DR-7 | drift after lock with the band frozen | vco bench drift_mhz | not yet |
-| DR-8 | CML divider narrower than the oscillator | divider bench at three corners | being built |
+| DR-8 | CML divider narrower than the oscillator | divider bench (rows divider_range_low/high, cml2cmos_duty_low/high): div_cml → cml2cmos → tspc divide 3.3–4.8 GHz at tt, ss_hot and ff_cold; self-oscillation 2.7–3.0 GHz at the CML output, outside the 1.65–2.4 GHz divided range | shown (schematic) |
 | DR-9 | reference loss undetected | cocotb: reference stopped 5 µs in lock | not yet: logic not built |
 | DR-10 | benches feeding the model had no bias cell | pump bench prints I_p·R_p; bias in every bench's cell list | being built |
 | DR-11 | switch charge sets the static phase error | pump bench spe at vi 0.35/0.6/0.85, worst printed | being built |
