@@ -100,13 +100,24 @@ Each failure met while designing, with its cause and fix, under the block where 
   estimate, so the 1.2 nH coil resonated high. Fix: a fixed cap_cmim across the tank (0.41 pF), which also dilutes
   the devices' nonlinear capacitance.
 - **Bank branch Q of 1.4 when switched out.** A 1 um PMOS held the off branch's inner nodes at vdd with about
-  2 kOhm: a loss path from the tank through the bank capacitor. Fix: 0.3/3 um pull-ups (AC-open), branch Q 80.
+  2 kOhm: a loss path from the tank through the bank capacitor. Fix: 0.3/3 um pull-ups (AC-open): the switched-out branch's Q at 4 GHz rose to about 80.
 - **K_i 152 / 714 / 202 MHz/V at vi 0.35 / 0.6 / 0.85 V.** With one gate bias the swing-averaged C-V step of the
   varactors is only about 0.3 V wide, so the gain peaks mid-range. Fix: each pair split in three sub-pairs whose
-  gates sit at three replica-tracked levels 0.15-0.175 V apart, the top one largest.
+  gates sit at three replica-tracked levels about 0.19 V apart, the middle sub-pair smallest and the top one
+  largest: 363 / 503 / 258 MHz/V (benches/vco.py, tt); still peaked mid-range, so a fourth level is the next step.
 
 ## loop
 - **Runaway with the first transistor PFD and pumps.** With fb lagging 230 ps, vp and vi fell every cycle and
   the error grew by about 35 ps a cycle (stand-in oscillator and dividers, tt). The first-cut PFD's reset pulse
   was about 470 ps in the loop (UP 657 ps, DN 472 ps), and over that long overlap both pumps delivered net DN
   charge. Fix: the PFD's reset path was resized (reset pulse about 190 ps); the loop bench now saves up and dn.
+- **Pre-run frequency drifting through the trim window.** The first transistor pre-runs drifted by -6 to -8 MHz
+  inside their 24 ns window (and about -30 MHz from 4 to 40 ns), so a vi trimmed there would not hold in the
+  closed run. Cause: the tank started by .ic about 0.6 V against its 0.52 V oscillating common mode, and the
+  oscillator's AC-coupled varactor gates and bias nodes starting from the DC operating point, which settle over
+  tens of ns. Fix: each pre-run starts the oscillator (tank, vp, the vco's inner nodes) from the previous
+  pre-run's state at its last tank peak; drift in the window fell to -1.3 and then -0.08 MHz.
+- **Window 120-132 ps at tt, 172-192 ps at ss_hot (monitor bench, schematic).** The flop's set-up (~35-45 ps)
+  and the slow NOR rise of the OR path add more than the probe runs showed; ss_hot leaves 12 ps to the 200 ps
+  limit and misses the 150 ps stretch and the 60-170 ps budget. Fix (open): cut about 40 ps from the D path
+  (faster NOR pull-down, one delay stage replaced by the OR inverter's own load), then rerun all three corners.
