@@ -22,7 +22,7 @@ All figures are schematic (transistor) figures of this corner.
 """
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -161,7 +161,7 @@ set wr_singlescale
 set wr_vecnames
 tran 5p {tstop}
 let iq = i(vhi)
-wrdata q.txt iq v(up) v(dn)
+wrdata q.txt iq v(up) v(dn) v(upb) v(dnb)
 .endc
 .end
 """
@@ -247,16 +247,56 @@ def fit_zero(offsets, charges):
     return float(-icpt / slope)
 
 
+def _high_intervals(t, v, level, window, low=False):
+    """Intervals (start, end) within a window over which v is above level (below it, if low), with the
+    crossings interpolated between the simulator's points."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    a, b = window
+    if t.size < 2 or t.size != v.size or t[0] > a or t[-1] < b:
+        raise measure.MeasureError(f"waveform does not cover the window {a:.3e}-{b:.3e} s")
+    if np.sum((t >= a) & (t <= b)) < 10:
+        raise measure.MeasureError("too few points in the window for a pulse width")
+    x = (level - v) if low else (v - level)
+    on_edges = measure.crossings(t, x, 0.0, "rise")
+    off_edges = measure.crossings(t, x, 0.0, "fall")
+    marks = sorted([(e, 1) for e in on_edges if a < e < b] + [(e, 0) for e in off_edges if a < e < b])
+    state = float(np.interp(a, t, x)) > 0
+    out, start = [], (a if state else None)
+    for e, kind in marks:
+        if kind == 1 and start is None:
+            start = e
+        elif kind == 0 and start is not None:
+            out.append((start, e))
+            start = None
+    if start is not None:
+        out.append((start, b))
+    return out
+
+
+def high_time(t, v, level, window, low=False):
+    """Time that v is above level (below it, if low) within a window, in s: one pulse's width."""
+    return float(sum(e - s for s, e in _high_intervals(t, v, level, window, low)))
+
+
 def overlap(t, up, dn, vdd, window):
     """Time that UP and DN are both above vdd/2 within a window, in s."""
-    t = np.asarray(t, dtype=float)
-    a, b = window
-    sel = (t >= a) & (t <= b)
-    if sel.sum() < 10:
-        raise measure.MeasureError("too few points in the window for the UP/DN overlap")
-    both = ((np.asarray(up)[sel] > vdd / 2) & (np.asarray(dn)[sel] > vdd / 2)).astype(float)
-    ts = t[sel]
-    return float(np.sum((both[1:] + both[:-1]) * np.diff(ts)) / 2)
+    iu = _high_intervals(t, up, vdd / 2, window)
+    idn = _high_intervals(t, dn, vdd / 2, window)
+    return float(sum(max(0.0, min(b1, b2) - max(a1, a2)) for a1, b1 in iu for a2, b2 in idn))
+
+
+def switch_charge(q, i_up, w_up, i_dn, w_dn):
+    """Net charge of a cycle beyond the ideal pump's: q - (I_up w_up - I_dn w_dn), in C.
+
+    w_up and w_dn are the UP and DN pulse widths as the pump's inputs see them, so the PFD's own path skew and
+    the current mismatch times the overlap are both taken out, and what is left is the switches' charge."""
+    for name, x in (("q", q), ("i_up", i_up), ("w_up", w_up), ("i_dn", i_dn), ("w_dn", w_dn)):
+        if not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise measure.MeasureError(f"switch charge: {name} is not a finite number")
+    if i_up <= 0 or i_dn <= 0 or w_up <= 0 or w_dn <= 0:
+        raise measure.MeasureError("switch charge: pump currents and pulse widths must be positive")
+    return q - (i_up * w_up - i_dn * w_dn)
 
 
 def sweep_mismatch(up, dn, sweep, at):
@@ -283,6 +323,9 @@ def sweep_mismatch(up, dn, sweep, at):
 
 
 def run_dc(folder):
+    """Pump currents, mismatch and R_p.  Returns (ip, ii, rp, pmm, imm, cur): ip and ii the mean currents at
+    0.6 V in uA, rp in Ohm, the worst signed mismatches in %, and cur(v) -> (I_up, I_dn) of the integral pump
+    at a held vi, in A."""
     figs = spice.run_deck(DC_DECK, folder, cells=CELLS, needs=("vpa_v", "vpb_v"))
     rd = {n: measure.read_wrdata(Path(folder) / f"{n}.txt") for n in ("pu", "pd", "iu", "id", "p0", "i0")}
     for k, base, sign in (("pu", "p0", 1), ("pd", "p0", -1), ("iu", "i0", 1), ("id", "i0", -1)):
@@ -292,57 +335,78 @@ def run_dc(folder):
             raise measure.MeasureError(f"{k} and {base} sweeps differ in length")
         rd[k][name] = rd[k][name] - sign * rd[base][bname]
     ip, pmm, _ = sweep_mismatch(rd["pu"], rd["pd"], "v-sweep", 0.6)
-    ii, imm, imm06 = sweep_mismatch(rd["iu"], rd["id"], "v-sweep", 0.6)
+    ii, imm, _ = sweep_mismatch(rd["iu"], rd["id"], "v-sweep", 0.6)
     rp = (figs["vpa_v"] - figs["vpb_v"]) / 20e-6
-    return ip * 1e6, ii * 1e6, rp, pmm, imm, imm06
+    x = rd["iu"]["v-sweep"]
+    order = np.argsort(x)
+    iu = next(v for k, v in rd["iu"].items() if k != "v-sweep")[order]
+    idn = next(v for k, v in rd["id"].items() if k != "v-sweep")[order]
+    x = x[order]
+
+    def cur(v):
+        if not (x[0] - 1e-9 <= v <= x[-1] + 1e-9):
+            raise measure.MeasureError(f"{v} V is outside the integral pump's sweep")
+        return float(np.interp(v, x, iu)), float(np.interp(v, x, idn))
+    return ip * 1e6, ii * 1e6, rp, pmm, imm, cur
 
 
-def run_charges(folder, vi, offsets, vdd, want_overlap=False):
-    """Net charge of the integral pump in the measured cycle of each offset, vi held."""
+def run_charges(folder, vi, offsets, vdd):
+    """Net charge of the integral pump in the measured cycle of each offset, vi held, and the UP and DN pulse
+    widths at the pumps' inputs (each the mean of the true and the complement input) and their overlap."""
     ref, fb, windows = schedule(offsets)
     tstop = windows[-1][1] + 0.2e-9
     deck = (TRAN_DECK.replace("{vi}", f"{vi}").replace("{tstop}", f"{tstop:.4e}")
             .replace("{refpwl}", pwl_text(ref, vdd)).replace("{fbpwl}", pwl_text(fb, vdd)))
     spice.run_deck(deck, folder, cells=CELLS)
     data = measure.read_wrdata(Path(folder) / "q.txt")
-    for col in ("time", "iq", "v(up)", "v(dn)"):
+    for col in ("time", "iq", "v(up)", "v(dn)", "v(upb)", "v(dnb)"):
         if col not in data:
             raise BenchError(f"{folder}/q.txt has no column {col}")
-    q = [cycle_charge(data["time"], data["iq"], w) for w in windows]
-    ovl = None
-    if want_overlap:
-        ovl = [overlap(data["time"], data["v(up)"], data["v(dn)"], vdd, w) for w in windows]
-    return q, ovl
+    t = data["time"]
+    out = []
+    for w in windows:
+        q = cycle_charge(t, data["iq"], w)
+        wu = (high_time(t, data["v(up)"], vdd / 2, w) + high_time(t, data["v(upb)"], vdd / 2, w, low=True)) / 2
+        wd = (high_time(t, data["v(dn)"], vdd / 2, w) + high_time(t, data["v(dnb)"], vdd / 2, w, low=True)) / 2
+        ov = overlap(t, data["v(up)"], data["v(dn)"], vdd, w)
+        out.append({"q": q, "wu": wu, "wd": wd, "ovl": ov})
+    return out
 
 
 def main():
     vdd = spice.corner_vdd()
-    ip, ii, rp, pmm, imm, imm06 = run_dc(spice.run_folder("pump", "dc"))
+    ip, ii, rp, pmm, imm, cur = run_dc(spice.run_folder("pump", "dc"))
     if not (ip > 0 and ii > 0 and rp > 0):
         raise BenchError(f"pump currents or R_p not positive: ip {ip} uA, ii {ii} uA, rp {rp} Ohm")
     o1, o2 = OFFSETS_R1
     tags = {vi: f"vi{int(round(vi * 100)):03d}" for vi in VI_LEVELS}
-    # two ngspice runs at a time
+    # two ngspice runs at a time; each level's second round starts as soon as its first is done
+    r1, r2, est = {}, {}, {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        r1 = dict(zip(VI_LEVELS, pool.map(
-            lambda vi: run_charges(spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd, vi == 0.6),
-            VI_LEVELS)))
-        est = {vi: zero_offset(o1, r1[vi][0][0], o2, r1[vi][0][1]) for vi in VI_LEVELS}
-        r2 = dict(zip(VI_LEVELS, pool.map(
-            lambda vi: run_charges(spice.run_folder("pump", tags[vi] + "_r2"), vi, (est[vi],), vdd),
-            VI_LEVELS)))
-    spe = {}
+        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd): vi
+              for vi in VI_LEVELS}
+        f2 = {}
+        for fu in as_completed(f1):
+            vi = f1[fu]
+            r1[vi] = fu.result()
+            est[vi] = zero_offset(o1, r1[vi][0]["q"], o2, r1[vi][1]["q"])
+            f2[vi] = pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r2"), vi, (est[vi],), vdd)
+        for vi, fu in f2.items():
+            r2[vi] = fu.result()
+    spe, qsw, skew = {}, {}, {}
     for vi in VI_LEVELS:
-        (q1, q2), ovl = r1[vi]
-        q3 = r2[vi][0][0]
-        spe[vi] = fit_zero((o1, o2, est[vi]), (q1, q2, q3))
-        print(f"vi {vi}: q({o1 * 1e12:.0f} ps) {q1 * 1e15:.3f} fC, q({o2 * 1e12:.0f} ps) {q2 * 1e15:.3f} fC, "
-              f"q({est[vi] * 1e12:.2f} ps) {q3 * 1e15:.3f} fC", file=sys.stderr)
-        if vi == 0.6:
-            # charge at zero offset less the current mismatch times the overlap: the switches' net charge
-            q0 = q1 + (q2 - q1) * (0 - o1) / (o2 - o1)
-            tovl = (ovl[0] + ovl[1]) / 2
-            qsw = q0 - tovl * ii * 1e-6 * imm06 / 100
+        pts = r1[vi] + r2[vi]
+        offs = (o1, o2, est[vi])
+        spe[vi] = fit_zero(offs, [p["q"] for p in pts])
+        i_up, i_dn = cur(vi)
+        qs = [switch_charge(p["q"], i_up, p["wu"], i_dn, p["wd"]) for p in pts]
+        qsw[vi] = float(np.mean(qs))
+        # UP width less DN width less the offset: the PFD's path skew as the pumps see it (positive: UP longer)
+        skew[vi] = float(np.mean([p["wu"] - p["wd"] - o for p, o in zip(pts, offs)]))
+        print(f"vi {vi}: " + ", ".join(f"q({o * 1e12:.2f} ps) {p['q'] * 1e15:.3f} fC" for o, p in zip(offs, pts))
+              + f"; switch charge {', '.join(f'{x * 1e15:.3f}' for x in qs)} fC; I_up {i_up * 1e6:.3f} uA,"
+              f" I_dn {i_dn * 1e6:.3f} uA; UP - DN width less offset {skew[vi] * 1e12:.2f} ps", file=sys.stderr)
+    tovl = float(np.mean([p["ovl"] for p in r1[0.6]]))
     worst = measure.worst_abs(list(spe.values()))
     print(f"spe_ps = {worst * 1e12:.4f}")
     print(f"spe035_ps = {spe[0.35] * 1e12:.4f}")
@@ -355,7 +419,11 @@ def main():
     print(f"prop_mismatch_pct = {pmm:.4f}")
     print(f"int_mismatch_pct = {imm:.4f}")
     print(f"tovl_ps = {tovl * 1e12:.3f}")
-    print(f"qsw_fc = {qsw * 1e15:.4f}")
+    print(f"skew_ps = {skew[0.6] * 1e12:.3f}")
+    print(f"qsw_fc = {measure.worst_abs(list(qsw.values())) * 1e15:.4f}")
+    print(f"qsw035_fc = {qsw[0.35] * 1e15:.4f}")
+    print(f"qsw060_fc = {qsw[0.6] * 1e15:.4f}")
+    print(f"qsw085_fc = {qsw[0.85] * 1e15:.4f}")
     return 0
 
 

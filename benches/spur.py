@@ -6,9 +6,13 @@
    source sets its DC point and moves it by 0.01 % over the run); warm-up cycles, then the last reference
    period.  The 125 MHz phasor of v(vp) and v(vi) over that period, each detrended by the line through the
    period's ends (what is left of a net charge), is tone().
-3. Gains: K_p and K_i of the vco cell at this corner from short runs of the oscillator bench's own deck
-   (benches/vco.sp through benches/vco.py's one_run): code 4, d f/d vp over vp 0.55/0.65 V at vi 0.6 V and
-   d f/d vi over vi 0.55/0.65 V at vp 0.6 V.
+3. Gains: K_p and K_i of the vco cell at this corner from four short runs of this bench's own deck (GAIN_DECK):
+   the bias cell's ib_vco feeding the vco, the coil (`xcoil tp tn coil`) across the tank, the tank loaded by
+   its receivers (div_cml with cml2cmos, clkbuf with its 200 fF), band code 4 (b2 b1 b0 = 100), vp and vi
+   through the filter's impedances.  The tank starts from a small differential kick (.ic); the frequency is
+   taken from the tank's differential zero crossings over the last 3 ns of 8 ns.  K_p = d f/d vp over vp
+   0.55/0.65 V at vi 0.6 V, K_i = d f/d vi over vi 0.55/0.65 V at vp 0.6 V.  A run whose tank does not
+   oscillate stops the bench with that message.
 4. spur_dbc = 20 log10(|K_p V_p + K_i V_i| / (2 f_ref)), narrowband FM, phasors in peak volts (spur_dbc()).
 
 Prints spur_dbc, kp_mhz_v, ki_mhz_v, vp_ripple_uv and vi_ripple_uv (peak amplitudes of the 125 MHz
@@ -17,6 +21,7 @@ components), spe060_ps (the offset used).  Schematic (transistor) figures of thi
 import cmath
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -106,9 +111,9 @@ wrdata rip.txt v(vp) v(vi) v(up) v(dn)
 def static_offset(vdd):
     """Offset of zero net integral-pump charge at vi = 0.6 V (the pump bench's two rounds)."""
     o1, o2 = pump.OFFSETS_R1
-    (q1, q2), _ = pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, (o1, o2), vdd)
+    q1, q2 = (r["q"] for r in pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, (o1, o2), vdd))
     est = pump.zero_offset(o1, q1, o2, q2)
-    (q3,), _ = pump.run_charges(spice.run_folder("spur", "spe_r2"), 0.6, (est,), vdd)
+    q3 = pump.run_charges(spice.run_folder("spur", "spe_r2"), 0.6, (est,), vdd)[0]["q"]
     return pump.fit_zero((o1, o2, est), (q1, q2, q3))
 
 
@@ -129,24 +134,94 @@ def ripple(offset, vdd):
     return tone(w["time"], w["v(vp)"], F_REF, t0), tone(w["time"], w["v(vi)"], F_REF, t0)
 
 
+GAIN_DECK = """* spur bench, oscillator gain: bias -> vco (band code 4) with the coil, the tank loaded by its receivers
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+vsup vdd 0 {vdd}
+* pd and band bits from logic drivers through 1 kOhm (static here); code 4: b2 = 1, b1 = b0 = 0
+vpd pds 0 0
+rpd pds pd 1k
+vb0 b0s 0 0
+rb0 b0s b0 1k
+vb1 b1s 0 0
+rb1 b1s b1 1k
+vb2 b2s 0 {vdd}
+rb2 b2s b2 1k
+xbias pd ib_vco ib_div ib_buf ib_cpp ib_cpi vdd 0 bias
+* the pumps' ib pins, stood in by their diode PMOS so that the bias cell runs at its own operating point
+xdcpp ib_cpp ib_cpp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdcpi ib_cpi ib_cpi vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* control voltages through the loop filter's impedances: vp through R_p (8 kOhm) with C_p, vi onto C_i
+vvp vps 0 {vp}
+rvp vps vp 8k
+cvp vp 0 0.8p
+vvi vis 0 {vi}
+rvi vis vi 1k
+cvi vi 0 15p
+xvco tp tn vp vi b0 b1 b2 ib_vco pd vdd 0 vco
+xcoil tp tn coil
+* 100 um of Metal5 from the tank to each receiver, 0.2 fF/um
+cw_tpr tp 0 20f
+cw_tnr tn 0 20f
+xdiv tp tn dop don ib_div vdd 0 div_cml
+xc2c dop don dco ib_div vdd 0 cml2cmos
+* the first TSPC stage's clock input
+cld dco 0 5f
+xbuf tp tn ib_buf pd ckout vdd 0 clkbuf
+cck ckout 0 200f
+.ic v(tp)=0.62 v(tn)=0.52
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {tstop} {tmeas} 5p
+wrdata osc.txt v(tp) v(tn)
+.endc
+.end
+"""
+GAIN_CELLS = ["bias", "vco", "div_cml", "cml2cmos", "clkbuf"]
+GAIN_TSTOP, GAIN_TMEAS = 8e-9, 5e-9
+
+
+def vco_frequency(tag, vp, vi):
+    """Frequency (Hz) of the vco cell at band code 4 with vp and vi held, from one short run."""
+    folder = spice.run_folder("spur", tag)
+    (folder / "osc.txt").unlink(missing_ok=True)
+    deck = (GAIN_DECK.replace("{vp}", f"{vp}").replace("{vi}", f"{vi}")
+            .replace("{tstop}", f"{GAIN_TSTOP:.4e}").replace("{tmeas}", f"{GAIN_TMEAS:.4e}"))
+    spice.run_deck(deck, folder, cells=GAIN_CELLS)
+    w = measure.read_wrdata(folder / "osc.txt")
+    for col in ("time", "v(tp)", "v(tn)"):
+        if col not in w:
+            raise BenchError(f"{folder}/osc.txt has no column {col}")
+    try:
+        return measure.differential_frequency(w["time"], w["v(tp)"], w["v(tn)"], GAIN_TMEAS, GAIN_TSTOP)
+    except measure.MeasureError as e:
+        raise BenchError(f"{tag}: the oscillator does not oscillate ({e})") from None
+
+
 def gains():
-    """K_p and K_i (Hz/V) of the vco cell at this corner, code 4, from the oscillator bench's own runs."""
-    import vco
-    cells = vco.available_cells()
-    deck = vco.deck_text(spice.cells_text(cells))
-    pts = {"spur_vp055": (0.6, 0.55, VCO_CODE, None), "spur_vp065": (0.6, 0.65, VCO_CODE, None),
-           "spur_vi055": (0.55, 0.6, VCO_CODE, None), "spur_vi065": (0.65, 0.6, VCO_CODE, None)}
-    r = vco.run_all(pts, deck, cells)
-    kp = (r["spur_vp065"]["f"] - r["spur_vp055"]["f"]) / 0.1
-    ki = (r["spur_vi065"]["f"] - r["spur_vi055"]["f"]) / 0.1
+    """K_p and K_i (Hz/V) of the vco cell at this corner, code 4, over +-0.05 V about 0.6 V (one run at a time:
+    main() runs them beside the pump runs, two ngspice runs in all)."""
+    pts = {"vco_vp055": (0.55, 0.6), "vco_vp065": (0.65, 0.6), "vco_vi055": (0.6, 0.55), "vco_vi065": (0.6, 0.65)}
+    f = {tag: vco_frequency(tag, *pt) for tag, pt in pts.items()}
+    kp = (f["vco_vp065"] - f["vco_vp055"]) / 0.1
+    ki = (f["vco_vi065"] - f["vco_vi055"]) / 0.1
+    print(f"vco code 4: f(vp 0.55) {f['vco_vp055'] / 1e9:.4f} GHz, f(vp 0.65) {f['vco_vp065'] / 1e9:.4f} GHz, "
+          f"f(vi 0.55) {f['vco_vi055'] / 1e9:.4f} GHz, f(vi 0.65) {f['vco_vi065'] / 1e9:.4f} GHz", file=sys.stderr)
     return kp, ki
 
 
 def main():
     vdd = spice.corner_vdd()
-    off = static_offset(vdd)
-    vp, vi = ripple(off, vdd)
-    kp, ki = gains()
+    # two ngspice runs at a time: the pump chain (offset, then ripple) beside the four oscillator runs
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fo = pool.submit(lambda: (lambda off: (off, ripple(off, vdd)))(static_offset(vdd)))
+        fg = pool.submit(gains)
+        off, (vp, vi) = fo.result()
+        kp, ki = fg.result()
     s = spur_dbc(kp, vp, ki, vi, F_REF)
     print(f"spur_dbc = {s:.3f}")
     print(f"kp_mhz_v = {kp / 1e6:.3f}")

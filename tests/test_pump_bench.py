@@ -171,3 +171,48 @@ def test_fit_zero_known_sign_and_noise():
         pump.fit_zero((1e-12,), (1e-15,))
     with pytest.raises(measure.MeasureError):
         pump.fit_zero(pts, (1e-15, float("nan"), 0.0))
+
+
+def pulse(t, t_on, t_off, vdd=1.2, edge=100e-12):
+    """A trapezoid pulse crossing vdd/2 at t_on (rising) and t_off (falling)."""
+    return np.clip((t - t_on) / edge + 0.5, 0, 1) * vdd - np.clip((t - t_off) / edge + 0.5, 0, 1) * vdd
+
+
+def test_high_time_interpolates_known_width():
+    # coarse, uneven points: the width must come from interpolated crossings, not from the point spacing
+    t = grid(n=400, span=T)
+    v = pulse(t, 2.0e-9, 2.1737e-9)
+    assert abs(pump.high_time(t, v, 0.6, (0.0, T)) - 173.7e-12) < 0.2e-12
+    # the complement, measured low, gives the same width; a pulse twice as long reads twice as long
+    assert abs(pump.high_time(t, 1.2 - v, 0.6, (0.0, T), low=True) - 173.7e-12) < 0.2e-12
+    v2 = pulse(t, 2.0e-9, 2.3474e-9)
+    assert abs(pump.high_time(t, v2, 0.6, (0.0, T)) - 2 * 173.7e-12) < 0.4e-12
+
+
+def test_overlap_known_and_both_orders():
+    t = grid(n=2000, span=T)
+    up = pulse(t, 2.0e-9, 2.2e-9)
+    dn = pulse(t, 2.05e-9, 2.2e-9)
+    assert abs(pump.overlap(t, up, dn, 1.2, (0.0, T)) - 150e-12) < 0.2e-12
+    assert abs(pump.overlap(t, dn, up, 1.2, (0.0, T)) - 150e-12) < 0.2e-12
+
+
+def test_high_time_bad_input_fails():
+    t = grid(n=400, span=T)
+    v = pulse(t, 2.0e-9, 2.2e-9)
+    with pytest.raises(measure.MeasureError):
+        pump.high_time(t, v, 0.6, (0.0, 2 * T))
+    with pytest.raises(measure.MeasureError):
+        pump.high_time(t[:5], v[:5], 0.6, (0.0, t[4]))
+
+
+def test_switch_charge_known_sign_and_bad_input():
+    # 20 uA UP for 180 ps and 20.2 uA DN for 170 ps: ideal 3.6 - 3.434 = 0.166 fC; 0.1 fC more was measured
+    q = 20e-6 * 180e-12 - 20.2e-6 * 170e-12 + 0.1e-15
+    assert abs(pump.switch_charge(q, 20e-6, 180e-12, 20.2e-6, 170e-12) - 0.1e-15) < 1e-21
+    # UP and DN swapped must not give the same answer
+    assert abs(pump.switch_charge(q, 20.2e-6, 170e-12, 20e-6, 180e-12) - 0.1e-15) > 0.3e-15
+    with pytest.raises(measure.MeasureError):
+        pump.switch_charge(float("nan"), 20e-6, 180e-12, 20e-6, 170e-12)
+    with pytest.raises(measure.MeasureError):
+        pump.switch_charge(q, -20e-6, 180e-12, 20e-6, 170e-12)

@@ -25,6 +25,20 @@ Each failure met while designing, with its cause and fix, under the block where 
 - NMOS source alone at L = 4 um moved the DN current 7 % over 0.35-0.85 V (NMOS gds/ID 0.14-0.22 /V in the
   gm/ID sweep), past the 3 % mismatch budget. Fix: a self-biased cascode on the NMOS side (rppd between the
   cascode's gate and the main device's gate), no extra bias branch; the PMOS side stays a plain L = 4 um source.
+- Net switch charge -0.5 fC a cycle (second look: -0.43 fC at vi = 0.6 V, -0.63 at 0.35 V, once the PFD's
+  own width difference was taken out; it had been read as PFD skew). Cause: the PFD's 100 ps edges drove the
+  steering switches directly; a switch whose source sits near out conducts only near the end of its gate's
+  swing, so both switches of a pair were off for about 50 ps at each edge and the source's current piled up on
+  the large steering node and reached the dump, not out. Fix: local skewed drivers (make-before-break),
+  switches 0.5 um, dummies 0.3 um: -0.16 / -0.05 / +0.15 fC at vi 0.85 / 0.6 / 0.35 V (pump bench, tt).
+- A driver output named `gnd` was ngspice's ground: the DN dump switch never turned on and the first run
+  read 28 fC a cycle. Fix: the node is gnx; no node in a cell is called gnd.
+- Dump buffer error -29 mV at out = 0.85 V: the five-transistor OTA's input device on the diode side had its
+  drain (bx, 0.6 V) below its source there. Longer devices did not help (the error follows the pair's unequal
+  VDS, about -30 mV/V). Fix: wider PMOS loads put bx at 0.75 V: +11 to -3 mV over 0.35-0.85 V.
+- Open: UP/DN mismatch -8.6 % at out = 0.85 V at ss_hot (1.14 V): the UP source has about 0.25 V left beside
+  the 0.5 um switch's drop, and spe085 is 33 ps there. A 1 um switch gives -3.2 % but 0.3 fC more switch
+  charge; next: a lower-Vdsat UP source (wider, same L) with its drain junction kept small.
 
 ## cp_prop
 - A plain diode reference at 7x mirror ratio left the reference and output devices 0.3 V apart in VDS, worth
@@ -42,6 +56,12 @@ Each failure met while designing, with its cause and fix, under the block where 
   (trap, adaptive), and two vi levels at a time; three levels then take two rounds of about 30 s each.
 - The DC mismatch read 20 % because the held vp source also carried R_p's current to vpref. Fix: subtract a
   sweep with both pumps dumping.
+- The UP/DN widths and overlap came from a 0/1 signal integrated on the simulator's 5 ps points (tovl read
+  exactly 170.000 ps). Fix: widths and overlap from interpolated crossings; the switch charge is now the net
+  charge less I_up w_up - I_dn w_dn with the widths seen at the pump's inputs, so PFD skew no longer counts
+  as switch charge.
+- The spur bench's gain runs borrowed benches/vco.py's runner, which read a node the vco cell no longer has.
+  Fix: the spur bench runs its own four short oscillator runs (bias, vco, coil, receivers as loads, code 4).
 
 ## pfd
 
@@ -53,11 +73,25 @@ Each failure met while designing, with its cause and fix, under the block where 
 - **Lagging edge 16 ps late (gain error).** qu also drives the reset NAND; when the second flop fires, the NAND's
   falling output couples back through its gate-drain charge and slows that qu. Fix: outputs taken from ybu
   (before the qu inverter); the error at a 100 ps offset fell to 4 ps.
+- **fb path 20 ps faster than the ref path with the real pumps.** The flops were equal (ybu and ybd fell within
+  0.1 ps), but the pumps hang 15 um of PMOS switch gate on up and upb and only 5 um of NMOS on dn and dnb, so the UP
+  drivers were the slower (benches/pfd.sp, tt). Fix: each output also carries the other side's gates as dummies,
+  drivers 3x unit; path skew -0.3 to +2 ps over tt, ss_hot and ff_cold (schematic, 5 ps step).
+- **Net width 15-18 % above the offset with the pumps attached (open).** At +-100 ps the leading output falls
+  18-27 ps after the lagging one (tt to ss_hot); without the pumps the difference is 2 ps, with 5x drivers still
+  13 ps and a 200 ps reset pulse. Cause: the pumps' switch loads change while one side conducts alone. Next:
+  measure the pumps' charge against the offset (the loop sees charge, not width) before resizing the drivers.
 
 ## pemon
 
 - **Window about 210 ps at tt.** The fixed delay was four L 0.26 µm inverters (~50 ps each) after a slow NOR
   output, plus a flop set-up of ~30 ps. Fix: two unit inverters; window about 100 ps at tt by probe runs.
+- **Window 120-132 ps at tt, 172-192 ps at ss_hot (monitor bench).** The NOR's series pmos shared the charge of
+  their inner node into orb when up led (13 ps more window for one sign), the D path had four stages and a rising
+  D met the master's pmos, which closes first. Fix: NOR and NAND split into two stacks with the inputs in both
+  orders, NOR pull-down 2x, three-stage D path falling at the leading edge (set-up about 20 ps at tt).
+- **Three unit stages made the window 46-61 ps at tt (benches/pemon.sp).** Too narrow for ff_cold. Fix: the two
+  delay inverters at L 0.22 um (0.26 um gave 103-118 ps).
 
 ## clkbuf
 - First cut: the CML pair (3 um, input common mode 0.8 V) starved its tail (tail node 0.09 V, 0.37 mA of
