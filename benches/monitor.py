@@ -13,8 +13,10 @@ the lagging edge and held until the next).  Prints, in ps:
 A flag that never rises (on either side), that rises at zero error, or that is never clear stops the bench
 with an error: none of these gives a figure.
 
-Loads: up, upb, dn and dnb carry 15 fF each standing for the switch gates of both pumps (cells not in this
-bench) plus a 50 um wire each (cw_*, 0.2 fF/um); flag carries a 100 um wire to the logic and 2 fF of its input.
+Loads: up, upb, dn and dnb carry the switch gates of both pumps (cells not in this bench) as kit devices of the
+pumps' sizes (PMOS 15 and 14 um on up and upb, NMOS 5 and 5.5 um on dn and dnb) with sources and drains on the
+pump output held at 0.6 V, plus a 50 um wire each (cw_*, 0.2 fF/um); flag carries a 100 um wire to the logic and
+2 fF of its input.
 Trap, at most 2 ps a step, one thread a run.
 """
 import sys
@@ -74,11 +76,13 @@ rr sref ref {RSRC}
 rf sfb fb {RSRC}
 x1 ref fb rst up upb dn dnb vdd 0 pfd
 x2 up dn flag vdd 0 pemon
-* pump switch gates (stand-ins) and 50 um wires at 0.2 fF/um
-cp1 up 0 15f
-cp2 upb 0 15f
-cp3 dn 0 15f
-cp4 dnb 0 15f
+* the pumps' switch gates (cp_prop and cp_int, cells not in this bench): kit devices of the same sizes, their
+* sources and drains on the pump output held at 0.6 V; and 50 um wires at 0.2 fF/um
+vpo po 0 0.6
+xgu po up po vdd sg13_lv_pmos w=5u l=0.13u m=3 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xgub po upb po vdd sg13_lv_pmos w=7u l=0.13u m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xgd po dn po 0 sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xgdb po dnb po 0 sg13_lv_nmos w=5.5u l=0.13u as=1.87p ad=1.87p ps=11.68u pd=11.68u
 cw_up up 0 10f
 cw_upb upb 0 10f
 cw_dn dn 0 10f

@@ -76,7 +76,7 @@ Each failure met while designing, with its cause and fix, under the block where 
 - **fb path 20 ps faster than the ref path with the real pumps.** The flops were equal (ybu and ybd fell within
   0.1 ps), but the pumps hang 15 um of PMOS switch gate on up and upb and only 5 um of NMOS on dn and dnb, so the UP
   drivers were the slower (benches/pfd.sp, tt). Fix: each output also carries the other side's gates as dummies,
-  drivers 3x unit; path skew -0.3 to +2 ps over tt, ss_hot and ff_cold (schematic, 5 ps step).
+  drivers 3x unit; path skew -0.5 ps at tt (2 ps step), -0.3 and 0.0 ps at ss_hot and ff_cold (5 ps step), schematic.
 - **Net width 15-18 % above the offset with the pumps attached (open).** At +-100 ps the leading output falls
   18-27 ps after the lagging one (tt to ss_hot); without the pumps the difference is 2 ps, with 5x drivers still
   13 ps and a 200 ps reset pulse. Cause: the pumps' switch loads change while one side conducts alone. Next:
@@ -92,6 +92,10 @@ Each failure met while designing, with its cause and fix, under the block where 
   orders, NOR pull-down 2x, three-stage D path falling at the leading edge (set-up about 20 ps at tt).
 - **Three unit stages made the window 46-61 ps at tt (benches/pemon.sp).** Too narrow for ff_cold. Fix: the two
   delay inverters at L 0.22 um (0.26 um gave 103-118 ps).
+- **Stretch missed at ss_hot: 136-164 ps, clear_max 160 > 150 (monitor bench, open).** The two signs differ by
+  20 ps at tt and 28 ps at ss_hot: the PFD's dn rises about 10-14 ps before up under the bench's pump stand-in
+  gates, while its dummies null the net UP-DN width with the real pumps. Next: the monitor bench with the real
+  pumps on the PFD, then the dummies set for equal rises, with the net-width gain error fixed first.
 
 ## clkbuf
 - First cut: the CML pair (3 um, input common mode 0.8 V) starved its tail (tail node 0.09 V, 0.37 mA of
