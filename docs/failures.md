@@ -39,6 +39,21 @@ Each failure met while designing, with its cause and fix, under the block where 
 - Open: UP/DN mismatch -8.6 % at out = 0.85 V at ss_hot (1.14 V): the UP source has about 0.25 V left beside
   the 0.5 um switch's drop, and spe085 is 33 ps there. A 1 um switch gives -3.2 % but 0.3 fC more switch
   charge; next: a lower-Vdsat UP source (wider, same L) with its drain junction kept small.
+- Static phase error 3 sigma 54 ps with mismatch (pump bench, tt, 5 samples; sigma of the switch charge
+  0.41 fC). Cause: each steering node sat at a different voltage in its two states, set by the saturated
+  0.5u/0.13u switches' VT (sigma 9-15 mV) and the five-transistor buffer's error (-30 to -57 mV per V of out,
+  from the input pair's unequal VDS), and handed C*dV (10-30 fF) to out at each pulse. Fix: switches of
+  0.3-0.5 um2 (PMOS 1.5u/0.2u, NMOS 1u/0.5u) and a two-stage dump buffer whose pair drains both sit one VSG
+  below vdd (error within 1.1 mV over the range and corners): 3 sigma 39.6 ps over 8 samples (tt, schematic),
+  sigma of the spe 12.4 ps. The pump bench's switch charge still spreads 0.16-0.19 fC (sigma); cp_int and
+  bias mismatch alone, driven by ideal equal edges, give 0.03-0.07 fC, so most of the rest comes with the
+  PFD's edges (the pump moves about 0.01 fC per ps of up/upb or dn/dnb skew).
+- The open ss_hot item above, closed. Switches alone (3u/0.26u PMOS) gave -3.4 %; the rest was the DN
+  cascode's own gds at L = 0.5 um (DN 2 % high at out = 0.85 V). Fix: UP source, reference and copy 120u/4u
+  (gm/ID 14), DN cascode 24u/1u, DN mains 24u/4u for matching: -2.7 % at ss_hot, -2.1 % at tt.
+- PMOS switches at 3u/0.26u and 2u/0.26u left -0.55 and -0.24 fC a cycle at vi = 0.85 V (tt): their channel
+  charge, drawn from out at turn-on and only partly given back at turn-off. Fix: 1.5u/0.2u, the same W/L with
+  58 % of the channel: -0.11 fC at tt, -0.14 fC at ss_hot, +0.13 fC at ff_cold (worst of the three levels).
 
 ## cp_prop
 - A plain diode reference at 7x mirror ratio left the reference and output devices 0.3 V apart in VDS, worth
