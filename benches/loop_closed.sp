@@ -1,0 +1,46 @@
+* loop closed run: the whole PLL from the pre-run's state (band code, trimmed vi by .ic, tank and divider
+* latches by .ic), pre low, pd low, div_rstb high; pfd_rst falls 2 ns before the first compared reference edge,
+* which arrives at the PFD the set phase error ahead of the first fb edge; then 40 reference cycles.
+* Filled by benches/loop.py: params.spice (tstop, tref, trel, vb0..vb2), ic.spice, pll.spice.
+.include header.spice
+.include cells.spice
+.include params.spice
+.include pll.spice
+.include ic.spice
+.option method=trap
+.csparam tstop={tstop}
+
+vdd vdd 0 {vdd}
+* reference: 125 MHz through a 2 kOhm source with 100 ps edges, delayed to set the starting phase error
+vrefs refs 0 pulse(0 {vdd} {tref} 100p 100p 3.9n 8n)
+rrefs refs ref 2k
+* the logic's outputs, each through a 1 kOhm driver resistance; pfd_rst released with a 100 ps edge
+vb0 b0s 0 {vb0}
+rb0 b0s b0 1k
+vb1 b1s 0 {vb1}
+rb1 b1s b1 1k
+vb2 b2s 0 {vb2}
+rb2 b2s b2 1k
+vpre pres 0 0
+rpre pres pre 1k
+vrst rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
+rrst rsts pfd_rst 1k
+vdrb drbs 0 {vdd}
+rdrb drbs div_rstb 1k
+vpd pds 0 0
+rpd pds pd 1k
+* the converter's clock load
+cload ckout 0 200f
+
+xpll ref ckout pe_flag b0 b1 b2 pre pfd_rst div_rstb pd vdd 0 pll
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) i(vdd) v(ckout) v(pe_flag) v(xpll.up) v(xpll.dn)
+tran 5p $&tstop 0 5p
+wrdata closed.txt v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) i(vdd) v(ckout) v(pe_flag) v(xpll.up) v(xpll.dn)
+echo "closed_done = 1"
+.endc
+.end

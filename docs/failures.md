@@ -174,3 +174,9 @@ Each failure met while designing, with its cause and fix, under the block where 
   and the slow NOR rise of the OR path add more than the probe runs showed; ss_hot leaves 12 ps to the 200 ps
   limit and misses the 150 ps stretch and the 60-170 ps budget. Fix (open): cut about 40 ps from the D path
   (faster NOR pull-down, one delay stage replaced by the OR inverter's own load), then rerun all three corners.
+- **Hold error 108.8 ps at ss_hot (loop bench, schematic; tt 11.3 ps, ff_cold 15.4 ps).** The error crosses zero
+  at cycle 12 and settles towards about -110 ps (fb leading), with vp 21 mV below vpref: the proportional path
+  is cancelling about 5 MHz (or about 4 uA into vp) that the trim did not see, and the integral path is far too
+  slow to take it over within 40 cycles. Suspected: the oscillator still settling upwards in frequency (its last
+  pre-run drifted +0.58 MHz in 12 ns) and pump leakage at 125 C. Fix: open; an open-loop 300 ns run at ss_hot
+  separates the two.
