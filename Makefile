@@ -27,7 +27,7 @@ tables:
 
 # development aid: the loop with behavioural blocks; never feeds a signoff row
 loop-behavioural:
-	$(PYTHON) benches/behavioural/run.py
+	$(PYTHON) benches/loop.py --standins all
 
 # the main job: the whole transistor loop at the typical corner
 loop:

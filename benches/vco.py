@@ -12,6 +12,7 @@ Figures (schematic, transistors):
   codes_monotonic                 1 if frequency rises with code at both vi ends, else 0
   kp_mhz_v                        d f / d vp at vp 0.55 / 0.65, vi 0.6, code 4
   ki035_mhz_v, ki060_mhz_v, ki085_mhz_v   d f / d vi at code 4, vp 0.6, over +-0.05 V about 0.35, 0.6, 0.85
+  ki_avg_cK_mhz_v                 band K's mean K_i over vi 0.35-0.85 V, vp 0.6, for K = 0..7
   f_c4_mid_ghz, vi_4g0_code4_v    code 4 at vi = vp = 0.6 V, and the vi at which code 4 gives 4.0 GHz
   power_mw, cm_v, amp_se_v        the vco's own supply (ib included), tank common mode and single-ended peak,
                                   at code 4, vi = vp = 0.6 V
@@ -129,6 +130,8 @@ def main(argv=None):
         lo = [r[f"c{k}_lo"]["f"] for k in range(8)]
         hi = [r[f"c{k}_hi"]["f"] for k in range(8)]
         figs = band_figures(lo, hi)
+        for k in range(8):  # each band's mean K_i over the pumps' range (DR-2: no band loses its tuning)
+            figs[f"ki_avg_c{k}_mhz_v"] = (hi[k] - lo[k]) / (VI_HI - VI_LO) / 1e6
         f4 = {v: r[f"c4_vi{v:.2f}"]["f"] for v in ki_vi}
         f4[0.6] = r["c4_mid"]["f"]
         f4[VI_LO], f4[VI_HI] = r["c4_lo"]["f"], r["c4_hi"]["f"]
