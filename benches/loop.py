@@ -3,8 +3,9 @@
 As in the architecture's section 6, "The transistor run":
 1. band preset for the corner; tank and every divider latch started by .ic;
 2. short open-loop pre-runs on the same transistor deck (benches/loop_prerun.sp: pfd_rst high, pre low, vi
-   started by .ic at the trial value and held on C_i: the preset is the .ic, not a source) trim vi by secant
-   until the output is within +-0.5 MHz of 4.0 GHz over 16-40 ns, and give the first fb edge after T_FIRST
+   started by .ic at the trial value and held on C_i: the preset is the .ic, not a source) trim vi by Newton
+   steps (the secant slope where it is plausible, else the oscillator's typical K_i) until the output is
+   within +-0.5 MHz of 4.0 GHz over 16-40 ns, and give the first fb edge after T_FIRST
    and the reference's arrival delay at the PFD input.  The divider latches start in one fixed state every
    run; the oscillator (tank, vp and the vco's inner nodes) starts each run from the previous pre-run's state
    at its last tank peak, so that the AC-coupled varactor gates and the vco's bias nodes start settled (started
@@ -175,19 +176,29 @@ class LoopError(spice.BenchError):
 # ---------------------------------------------------------------------------------------------------------
 # Measurement and trim arithmetic (tested in tests/test_loop_bench.py)
 
-def secant_next(v0, f0, v1, f1, target, lo, hi):
-    """Next vi of the secant search for f(vi) = target, kept inside [lo, hi]; fails on a flat or reversed
-    tuning curve (the oscillator's frequency must rise with vi)."""
-    if not all(np.isfinite([v0, f0, v1, f1])):
-        raise LoopError("trim: non-finite point")
-    if v1 == v0:
-        raise LoopError("trim: two trial points at the same vi")
-    slope = (f1 - f0) / (v1 - v0)
-    if not slope > 0:
-        raise LoopError(f"trim: frequency does not rise with vi ({slope / 1e6:.1f} MHz/V between "
-                        f"{v0:.4f} V and {v1:.4f} V)")
-    v = v1 + (target - f1) / slope
-    return float(min(max(v, lo), hi))
+# The trim's slope where the last two points give none it can trust: the oscillator bench's K_i at code 4 lies
+# within 258-535 MHz/V over vi 0.35-0.85 V and the three corners.  A secant slope outside K_RANGE comes from a
+# pre-run still settling (its frequency moves by a few MHz within the run), not from the tuning curve.
+K_EST = 400e6
+K_RANGE = (150e6, 900e6)
+MAX_STEP = 0.06  # V: one trim step moves vi by no more than this
+
+
+def trim_step(pts, target, lo, hi):
+    """Next vi of the trim: a Newton step from the last point (vi, f), with the secant slope of the last two
+    points where it lies in K_RANGE, else K_EST; the step is limited to MAX_STEP and vi kept inside [lo, hi]."""
+    if not pts or not all(np.isfinite(x) for p in pts for x in p):
+        raise LoopError("trim: no finite point to step from")
+    v1, f1 = pts[-1]
+    slope = K_EST
+    if len(pts) >= 2:
+        v0, f0 = pts[-2]
+        if v1 != v0:
+            s = (f1 - f0) / (v1 - v0)
+            if K_RANGE[0] <= s <= K_RANGE[1]:
+                slope = s
+    dv = min(max((target - f1) / slope, -MAX_STEP), MAX_STEP)
+    return float(min(max(v1 + dv, lo), hi))
 
 
 def first_edge_after(edges, t):
@@ -381,13 +392,13 @@ class Bench:
             if "vco" not in self.standins:
                 # the next run (and, once trimmed, the closed run) starts from this one's oscillator state
                 self.tank, self.snap = tank, snap
-            if len(pts) == 1:
-                # second point 20 mV towards the target (K_i > 0)
-                v = v + (0.02 if f < F_TARGET else -0.02)
-                continue
-            (v0, f0), (v1, f1) = pts[-2], pts[-1]
-            v = secant_next(v0, f0, v1, f1, F_TARGET, lo, hi)
-            if v == pts[-1][0]:
+            v = trim_step(pts, F_TARGET, lo, hi)
+            pinned = v == pts[-1][0]
+            if k == 0:
+                # the first pre-run starts the oscillator from a guessed state and is still settling: its
+                # frequency sets the first step but no slope
+                pts = []
+            if pinned:
                 step = 1 if f < F_TARGET else -1
                 if moves >= MAX_BAND_MOVES or not 0 <= self.code + step <= 7:
                     raise LoopError(f"trim: vi pinned at {v:.3f} V with {f / 1e9:.4f} GHz in band {self.code}: "

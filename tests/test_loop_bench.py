@@ -42,22 +42,32 @@ def closed_waves(errs, f_tank=4.001e9, t_first=10e-9, dt=0.5e-12, i_vdd=-10e-3):
     }
 
 
-def test_secant_known_root():
-    # f = 4.0 GHz + 370 MHz/V * (v - 0.62): from 0.60 and 0.58 the root is 0.62 exactly
+def test_trim_step_known_root():
+    # f = 4.0 GHz + 370 MHz/V * (v - 0.62): from 0.60 and 0.58 the secant lands on 0.62 exactly
     f = lambda v: 4.0e9 + 370e6 * (v - 0.62)  # noqa: E731
-    v = loop.secant_next(0.60, f(0.60), 0.58, f(0.58), 4.0e9, 0.3, 0.9)
+    v = loop.trim_step([(0.60, f(0.60)), (0.58, f(0.58))], 4.0e9, 0.3, 0.9)
     assert abs(v - 0.62) < 1e-9
+    # one point: a step at the typical K_i (400 MHz/V), in the right direction
+    v = loop.trim_step([(0.60, 4.004e9)], 4.0e9, 0.3, 0.9)
+    assert abs(v - 0.59) < 1e-9
+    v = loop.trim_step([(0.60, 3.996e9)], 4.0e9, 0.3, 0.9)
+    assert abs(v - 0.61) < 1e-9
 
 
-def test_secant_clamps_and_rejects_reversed_or_flat():
-    f = lambda v: 4.0e9 + 370e6 * (v - 1.5)  # noqa: E731
-    assert loop.secant_next(0.60, f(0.60), 0.62, f(0.62), 4.0e9, 0.3, 0.9) == 0.9
+def test_trim_step_distrusts_implausible_slope_and_clamps():
+    # a falling or flat pair (a pre-run still settling) gives no slope: the typical K_i is used, never a
+    # step the wrong way
+    v = loop.trim_step([(0.58, 3.9927e9), (0.5865, 3.9922e9)], 4.0e9, 0.3, 0.9)
+    assert abs(v - (0.5865 + 7.8e6 / 400e6)) < 1e-9
+    v = loop.trim_step([(0.60, 4.01e9), (0.62, 4.01e9)], 4.0e9, 0.3, 0.9)
+    assert v < 0.62
+    # a step is at most 60 mV, and vi stays in range
+    assert abs(loop.trim_step([(0.60, 3.9e9)], 4.0e9, 0.3, 0.9) - 0.66) < 1e-9
+    assert loop.trim_step([(0.88, 3.99e9)], 4.0e9, 0.3, 0.9) == 0.9
     with pytest.raises(loop.LoopError):
-        loop.secant_next(0.60, 4.01e9, 0.62, 4.00e9, 4.0e9, 0.3, 0.9)  # falls with vi: a swapped sign
+        loop.trim_step([], 4.0e9, 0.3, 0.9)
     with pytest.raises(loop.LoopError):
-        loop.secant_next(0.60, 4.01e9, 0.62, 4.01e9, 4.0e9, 0.3, 0.9)
-    with pytest.raises(loop.LoopError):
-        loop.secant_next(0.60, 4.01e9, 0.60, 4.02e9, 4.0e9, 0.3, 0.9)
+        loop.trim_step([(0.6, float("nan"))], 4.0e9, 0.3, 0.9)
 
 
 def test_first_edge_after():

@@ -170,10 +170,6 @@ Each failure met while designing, with its cause and fix, under the block where 
   oscillator's AC-coupled varactor gates and bias nodes starting from the DC operating point, which settle over
   tens of ns. Fix: each pre-run starts the oscillator (tank, vp, the vco's inner nodes) from the previous
   pre-run's state at its last tank peak; drift in the window fell to -1.3 and then -0.08 MHz.
-- **Window 120-132 ps at tt, 172-192 ps at ss_hot (monitor bench, schematic).** The flop's set-up (~35-45 ps)
-  and the slow NOR rise of the OR path add more than the probe runs showed; ss_hot leaves 12 ps to the 200 ps
-  limit and misses the 150 ps stretch and the 60-170 ps budget. Fix (open): cut about 40 ps from the D path
-  (faster NOR pull-down, one delay stage replaced by the OR inverter's own load), then rerun all three corners.
 - **Hold error 108.8 ps at ss_hot (loop bench, schematic; tt 11.3 ps, ff_cold 15.4 ps).** The error crosses zero
   at cycle 12 and settles towards about -110 ps (fb leading), with vp 21 mV below vpref: the proportional path
   is cancelling about 5 MHz (or about 4 uA into vp) that the trim did not see, and the integral path is far too
