@@ -7,10 +7,13 @@ As in the architecture's section 6, "The transistor run":
    steps (the secant slope where it is plausible, else the oscillator's typical K_i) until the output is
    within +-0.5 MHz of 4.0 GHz over 16-40 ns, and give the first fb edge after T_FIRST
    and the reference's arrival delay at the PFD input.  The divider latches start in one fixed state every
-   run; the oscillator (tank, vp and the vco's inner nodes) starts each run from the previous pre-run's state
-   at its last tank peak, so that the AC-coupled varactor gates and the vco's bias nodes start settled (started
-   from the operating point they drifted the output by -30 MHz from 4 to 40 ns at tt).  The closed run
-   starts from exactly the state of the pre-run that met the trim;
+   run; the oscillator (tank, vp and the vco's inner nodes) starts the second pre-run from the first's state
+   at its last tank peak and the third from the second's; from then on every pre-run and the closed run
+   start from that same state, so that they differ in vi alone (frequencies carried forward run by run
+   scattered by 1-2 MHz, more than the trim's tolerance).  Carrying the state lets the AC-coupled varactor
+   gates and the vco's bias nodes start settled (started from the operating point they drifted the output by
+   -30 MHz from 4 to 40 ns at tt).  The closed run starts from exactly the state of the pre-run that met the
+   trim.  A pre-run that ngspice cannot start is run again 0.5 mV higher in vi, at most twice;
 3. the reference is delayed so that it reaches the PFD 230 ps before that fb edge (fb lags: UP pulses, the
    error is positive), pfd_rst is released 2 ns before it, and 40 reference cycles run closed
    (benches/loop_closed.sp; trap, 5 ps maximum step, one thread).
@@ -47,6 +50,9 @@ HOLD = 8  # "hold" is the last 8 reference cycles
 START_ERR = 230e-12  # fb lags the reference by this much at the first compared edge
 TRIM_TOL = 0.5e6  # pre-run trim: |f - 4.0 GHz| below this
 TRIM_RUNS = 8
+SETTLE_RUNS = 2  # the first pre-runs carry the oscillator's state forward; later ones start from the same state
+PRERUN_RETRIES = 2
+RETRY_DV = 0.5e-3
 MAX_BAND_MOVES = 2  # bands the trim may step when vi runs out of range
 T_FIRST = 16e-9  # first compared fb edge no earlier: tank amplitude, bias and vp settled
 PRE_STOP = 40e-9  # pre-run length
@@ -355,6 +361,20 @@ class Bench:
                        extra_files=files, needs=[done])
         return folder
 
+    def prerun_retry(self, vi, k):
+        """A pre-run; where ngspice cannot start the transient from the .ic state at this vi (seen once at
+        ss_hot: 'Timestep too small' at 50 fs), the same run at vi + 0.5 mV (about 0.2 MHz), at most
+        PRERUN_RETRIES times, each said in the log.  Returns the pre-run's figures and the vi it ran at."""
+        for r in range(PRERUN_RETRIES + 1):
+            try:
+                return (*self.prerun(vi, k if r == 0 else f"{k}r{r}"), vi)
+            except spice.BenchError as e:
+                if r == PRERUN_RETRIES or "ngspice exited" not in str(e):
+                    raise
+                print(f"pre-run {k}: ngspice could not start at vi {vi:.5f} V ({e}); again at "
+                      f"{vi + RETRY_DV:.5f} V", flush=True)
+                vi += RETRY_DV
+
     def prerun(self, vi, k):
         folder = self.deck("loop_prerun.sp", f"prerun{k}", {"tstop": PRE_STOP, "tref": REF_SRC_DELAY}, vi)
         w = m.read_wrdata(folder / "prerun.txt")
@@ -385,18 +405,20 @@ class Bench:
         v = self.vi0
         moves = 0
         for k in range(TRIM_RUNS):
-            f, t_fb, delay, tank, snap = self.prerun(v, k)
+            f, t_fb, delay, tank, snap, v = self.prerun_retry(v, k)
             pts.append((v, f))
             if abs(f - F_TARGET) < TRIM_TOL:
                 return v, f, t_fb, delay, k + 1
-            if "vco" not in self.standins:
-                # the next run (and, once trimmed, the closed run) starts from this one's oscillator state
+            settling = k < SETTLE_RUNS and "vco" not in self.standins
+            if settling:
+                # the next run starts from this one's oscillator state; after SETTLE_RUNS the state is frozen,
+                # so that every later pre-run (and the closed run) starts from the same oscillator state and
+                # differs from the others in vi alone
                 self.tank, self.snap = tank, snap
             v = trim_step(pts, F_TARGET, lo, hi)
             pinned = v == pts[-1][0]
-            if k == 0:
-                # the first pre-run starts the oscillator from a guessed state and is still settling: its
-                # frequency sets the first step but no slope
+            if settling:
+                # a run from a state that the next run does not share gives a step but no slope
                 pts = []
             if pinned:
                 step = 1 if f < F_TARGET else -1
