@@ -172,7 +172,23 @@ Each failure met while designing, with its cause and fix, under the block where 
   pre-run's state at its last tank peak; drift in the window fell to -1.3 and then -0.08 MHz.
 - **Hold error 108.8 ps at ss_hot (loop bench, schematic; tt 11.3 ps, ff_cold 15.4 ps).** The error crosses zero
   at cycle 12 and settles towards about -110 ps (fb leading), with vp 21 mV below vpref: the proportional path
-  is cancelling about 5 MHz (or about 4 uA into vp) that the trim did not see, and the integral path is far too
-  slow to take it over within 40 cycles. Suspected: the oscillator still settling upwards in frequency (its last
-  pre-run drifted +0.58 MHz in 12 ns) and pump leakage at 125 C. Fix: open; an open-loop 300 ns run at ss_hot
-  separates the two.
+  is cancelling about 5 MHz that the trim did not see, and the integral path is far too slow to take it over
+  within 40 cycles. Cause, found by one open-loop run of 300 ns on the whole ss_hot deck from the last trimmed
+  pre-run's state (pfd_rst high, vp steady at 0.570 V, vi drifting only -1 mV): the oscillator itself keeps
+  settling, 4.0004 GHz at 20-40 ns to 4.0044 GHz at 260-280 ns, a slow rise with a time constant of the order of
+  100-200 ns; every ss_hot pre-run shows the same +0.6 MHz in 12 ns because the nodes outside the vco's snapshot
+  start each run afresh. Fix: open. Next: find the slow node (the bias cell's 50 kOhm / 1 pF mirror filter and the
+  varactor gates' bias ladder are the candidates) and either speed it or start the closed run from the whole
+  deck's settled state.
+- **Trim stopped at tt: 'frequency does not rise with vi' (CI run).** With the second cp_int the first pre-run
+  (started from a guessed oscillator state, drifting -5.5 MHz within its window) and the next gave a secant
+  slope of 1.1 GHz/V, the step fell short, and two settled points 6 mV apart gave a reversed slope. Fix: the
+  trim takes Newton steps with the secant slope only where it lies in 150-900 MHz/V (else 400 MHz/V, the
+  oscillator bench's typical K_i), and the first pre-run gives a step but no slope.
+- **Trim chasing 1-2 MHz of scatter at tt (CI run).** With each pre-run starting from the previous one's end
+  state, the frequency at nearly the same vi moved by 1-2 MHz from run to run (3.9980 GHz at 0.5999 V, 3.9988 GHz
+  at 0.6021 V after 4.0020 GHz at 0.6043 V), more than the ±0.5 MHz tolerance. Fix: the state is carried only
+  through the first two pre-runs; every later pre-run and the closed run start from that one state.
+- **ngspice could not start one ss_hot pre-run (CI run):** 'Timestep too small' at 50 fs on an inner node of a
+  coupling cap_cmim, with the oscillator's carried state and vi 0.7659 V. Fix: a pre-run that ngspice cannot
+  start is run again 0.5 mV higher in vi, at most twice, and says so in the log.
