@@ -26,4 +26,4 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | RC-1 | a reference pause in SEARCH sends the sequencer to ACQUIRE on an unfinished trial band | rule in docs/logic.md (band_valid); cocotb case to come | not built yet |
 | RC-2 | the reference-activity detector samples the ref toggle at the aligned edge and can trip in lock | rule in docs/logic.md (sample on fb's falling edge, constrained delays) | not built yet |
 | RC-3 | no bench shows that the bias and oscillator start from 0 V | startup bench (row bias_starts): supply ramp from 0 V, pd falling, no .ic, at three corners; a netlist without the start-up injector stays dead at ff_cold and the bench fails | bias shown; oscillator start and lock_us not yet |
-| RC-4 | band-code direction undefined; search and bank may run opposite ways | direction stated in docs/interfaces.md and docs/logic.md (code 0 slowest, a set bit switches its capacitor out); vco bench prints band<code>_lo/hi_ghz by code and codes_monotonic | vco part shown (schematic, monotonic at three corners); the model's table by code not built yet |
+| RC-4 | band-code direction undefined; search and bank may run opposite ways | direction stated in docs/interfaces.md and docs/logic.md (code 0 slowest, a set bit switches its capacitor out); vco bench prints band<code>_lo/hi_ghz by code, and the row vco_band_code_direction holds codes_monotonic = 1 at every corner | vco part shown (schematic, monotonic at three corners); the model's table by code not built yet |
