@@ -13,7 +13,8 @@ As in the architecture's section 6, "The transistor run":
    scattered by 1-2 MHz, more than the trim's tolerance).  Carrying the state lets the AC-coupled varactor
    gates and the vco's bias nodes start settled (started from the operating point they drifted the output by
    -30 MHz from 4 to 40 ns at tt).  The closed run starts from exactly the state of the pre-run that met the
-   trim.  A pre-run that ngspice cannot start is run again 0.5 mV higher in vi, at most twice;
+   trim.  A pre-run that ngspice cannot start from the carried state runs again, once, from the state the
+   previous pre-run started from;
 3. the reference is delayed so that it reaches the PFD 230 ps before that fb edge (fb lags: UP pulses, the
    error is positive), pfd_rst is released 2 ns before it, and 40 reference cycles run closed
    (benches/loop_closed.sp; trap, 5 ps maximum step, one thread).
@@ -51,8 +52,6 @@ START_ERR = 230e-12  # fb lags the reference by this much at the first compared 
 TRIM_TOL = 0.5e6  # pre-run trim: |f - 4.0 GHz| below this
 TRIM_RUNS = 8
 SETTLE_RUNS = 2  # the first pre-runs carry the oscillator's state forward; later ones start from the same state
-PRERUN_RETRIES = 2
-RETRY_DV = 0.5e-3
 MAX_BAND_MOVES = 2  # bands the trim may step when vi runs out of range
 T_FIRST = 16e-9  # first compared fb edge no earlier: tank amplitude, bias and vp settled
 PRE_STOP = 40e-9  # pre-run length
@@ -335,6 +334,7 @@ class Bench:
             self.code, self.vi0 = PRESET[corner]
         self.tank = TANK_START
         self.snap = None
+        self.prev_state = None  # the oscillator state the last carried-state pre-run started from
         # the oscillator's state is carried from one pre-run to the next by a snapshot of these nodes
         if "vco" in self.standins:
             self.snap_nodes = ["xpll.vp"]
@@ -362,18 +362,20 @@ class Bench:
         return folder
 
     def prerun_retry(self, vi, k):
-        """A pre-run; where ngspice cannot start the transient from the .ic state at this vi (seen once at
-        ss_hot: 'Timestep too small' at 50 fs), the same run at vi + 0.5 mV (about 0.2 MHz), at most
-        PRERUN_RETRIES times, each said in the log.  Returns the pre-run's figures and the vi it ran at."""
-        for r in range(PRERUN_RETRIES + 1):
-            try:
-                return (*self.prerun(vi, k if r == 0 else f"{k}r{r}"), vi)
-            except spice.BenchError as e:
-                if r == PRERUN_RETRIES or "ngspice exited" not in str(e):
-                    raise
-                print(f"pre-run {k}: ngspice could not start at vi {vi:.5f} V ({e}); again at "
-                      f"{vi + RETRY_DV:.5f} V", flush=True)
-                vi += RETRY_DV
+        """A pre-run; where ngspice cannot start the transient from the carried oscillator state (seen at
+        ss_hot: 'Timestep too small' at 50 fs on an inner node of a coupling cap_cmim, at any vi), the same run
+        from the state that the previous pre-run started from, once, said in the log.  Returns the pre-run's
+        figures and the vi it ran at."""
+        try:
+            return (*self.prerun(vi, k), vi)
+        except spice.BenchError as e:
+            if "ngspice exited" not in str(e) or self.prev_state is None:
+                raise
+            print(f"pre-run {k}: ngspice could not start from the carried state ({e}); again from the state "
+                  "the previous pre-run started from", flush=True)
+            self.tank, self.snap = self.prev_state
+            self.prev_state = None
+            return (*self.prerun(vi, f"{k}r"), vi)
 
     def prerun(self, vi, k):
         folder = self.deck("loop_prerun.sp", f"prerun{k}", {"tstop": PRE_STOP, "tref": REF_SRC_DELAY}, vi)
@@ -414,6 +416,7 @@ class Bench:
                 # the next run starts from this one's oscillator state; after SETTLE_RUNS the state is frozen,
                 # so that every later pre-run (and the closed run) starts from the same oscillator state and
                 # differs from the others in vi alone
+                self.prev_state = (self.tank, self.snap)
                 self.tank, self.snap = tank, snap
             v = trim_step(pts, F_TARGET, lo, hi)
             pinned = v == pts[-1][0]
