@@ -10,8 +10,8 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | DR-1 | divider held in reset during the band search | cocotb: counts non-zero in SEARCH; a held fb must fail | not yet: logic not built |
 | DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; at tt K_p 214, K_i 363/503/258 MHz/V, every band spans 184–242 MHz | shown (schematic); K_i/K_p varies by about ±33 % over vi, beyond the ±25 % budget |
 | DR-3 | transistor run can't close with the logic from reset | loop bench in forced-acquire mode; cocotb strap case | not yet: logic not built |
-| DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench at three corners; loop bench hold_err | tt shown by the loop bench (hold 11.3 ps from a 230 ps start, schematic); corners need the model bench |
-| DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic, open-loop pre-runs on the same transistor deck trim vi by secant to ±0.5 MHz, reference delayed to a 230 ps start; prints start_err_ps and trim_err_mhz | shown (schematic): 230.0–230.1 ps, trim −0.37 to +0.36 MHz at three corners |
+| DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench at three corners; loop bench hold_err | tt shown by the loop bench (hold 5.3 ps from a 230 ps start, schematic); corners need the model bench |
+| DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic, open-loop pre-runs on the same transistor deck trim vi by secant to ±0.5 MHz, reference delayed to a 230 ps start; prints start_err_ps and trim_err_mhz | shown (schematic): 230.0–230.1 ps, trim −0.11 to +0.15 MHz at three corners |
 | DR-6 | band search too coarse | cocotb with a nonlinear off-centre table; model lock_us | not yet: logic not built |
 | DR-7 | drift after lock with the band frozen | vco bench drift_mhz | not yet |
 | DR-8 | CML divider narrower than the oscillator | divider bench (rows divider_range_low/high, cml2cmos_duty_low/high): div_cml → cml2cmos → tspc divide 3.3–4.8 GHz at tt, ss_hot and ff_cold; self-oscillation 2.7–3.0 GHz at the CML output, outside the 1.65–2.4 GHz divided range | shown (schematic) |
