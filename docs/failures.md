@@ -190,5 +190,7 @@ Each failure met while designing, with its cause and fix, under the block where 
   at 0.6021 V after 4.0020 GHz at 0.6043 V), more than the ±0.5 MHz tolerance. Fix: the state is carried only
   through the first two pre-runs; every later pre-run and the closed run start from that one state.
 - **ngspice could not start one ss_hot pre-run (CI run):** 'Timestep too small' at 50 fs on an inner node of a
-  coupling cap_cmim, with the oscillator's carried state and vi 0.7659 V. Fix: a pre-run that ngspice cannot
-  start is run again 0.5 mV higher in vi, at most twice, and says so in the log.
+  coupling cap_cmim, with the oscillator's carried state and vi 0.7659 V. Running it again 0.5 mV higher in vi
+  failed the same way: the carried state, not vi, was at fault. Fix: a pre-run that ngspice cannot start from
+  the carried state runs again, once, from the state that the previous pre-run started from, and says so in
+  the log (ss_hot then trimmed in 3 pre-runs).
