@@ -399,7 +399,7 @@ class Bench:
         return f, t_fb, delay, tank, snap
 
     def trim(self):
-        """Secant on vi; when vi runs into the end of its range, the next band towards the target (as the
+        """Newton steps on vi (trim_step); when vi runs into the end of its range, the next band towards the target (as the
         logic's search would pick) and vi from mid-range.  Returns vi, f, the first fb edge, the reference's
         path delay and the number of pre-runs."""
         lo, hi = VI_RANGE
