@@ -1,0 +1,363 @@
+"""The loop stepped one reference period at a time: the z-domain model with exact discretisation between edges.
+
+State between events (constant pump currents I_P into the RC node, I_I into C_i):
+
+    u  = vp - vpref         du/dt  = -u/(R_p C_p) + I_P/C_p          the RC node relaxes with R_p C_p
+    vi                      dvi/dt = I_I/C_i                          clamped to [vi_min, vi_max]; pre holds vi_preset
+    c  = f(band, vi) + K_p u                                          control frequency (band table, linear in vi
+                                                                      within a table segment)
+    g                       dg/dt  = w_p (c - g)                      doublet: f = a c + (1 - a) g, a = f_p/f_z, so
+                                                                      f/c = (1 + s/w_z)/(1 + s/w_p)
+    b                       db/dt  = -b/tau_b                         band-switch settling, tau_b = band_settle_s/4
+    phi                     dphi/dt = a c + (1 - a) g + b             oscillator phase in cycles
+
+is linear with constant coefficients between events, so x(t) = expm(A t) x(0) exactly (an augmented matrix
+carries the constant inputs).  Events are the reference edge at the start of each period, fb edges (phi
+reaching the divider's next count), the end of the PFD's reset pulse, a rail or a table breakpoint reached,
+and the oscillator's start.  The PFD is tri-state: the reference sets UP, fb sets DN, both set start a reset
+of t_pfd_reset_s that clears them (edges in it are lost; no net charge flows in it); UP drives +i_p and +i_i,
+DN -i_p and -i_i, so the charge of a cycle is i times the phase error.
+
+Controls of a cycle apply from just after the reference edge that starts the period (the logic's outputs
+change on that edge): that edge meets the previous cycle's pfd_rst.  ref_on describes that edge itself.
+Before the first cycle the logic is in reset: pd, pre and pfd_rst high, div_rstb low.  A pd fall starts
+the oscillator bias_start_s + osc_start_s + phase0_s later (pd powers the bias down too); it starts at phase 0.
+div_rstb low stops fb; on its release the first fb edge is on the 2nd rising edge of the 500 MHz divider
+clock (phi a multiple of 8) after the release, then every n_div cycles.
+"""
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+from scipy.linalg import expm
+
+from .params import Params
+
+DIV_PRE = 8            # oscillator cycles per period of the divider's 500 MHz clock (div_cml and two TSPC)
+BAND_TAU_SHARE = 4.0   # band_settle_s is four time constants of the band switch's settling (2 % left)
+
+
+@dataclass
+class Controls:
+    band: int
+    pd: bool
+    pre: bool
+    pfd_rst: bool
+    div_rstb: bool
+    ref_on: bool = True
+
+
+@dataclass
+class CycleOut:
+    fb_edges: list = field(default_factory=list)
+    pe_flag: bool = False
+    phase_err_s: float = math.nan
+    f_vco_hz: float = 0.0
+    vi: float = 0.0
+    vp: float = 0.0
+
+
+RESET = Controls(band=0, pd=True, pre=True, pfd_rst=True, div_rstb=False)
+
+# state vector indices
+U, VI, G, B, PHI, ONE = range(6)
+
+
+class Stepper:
+    def __init__(self, params: Params, phase0_s=0.0):
+        p = params
+        self.p = p
+        self.phase0_s = float(phase0_s)
+        self.t = 0.0
+        self.T = 1.0 / p.f_ref
+        self.n = int(round(p.n_div))
+        self.tau_p = p.r_p * p.c_p
+        self.tau_b = max(p.band_settle_s / BAND_TAU_SHARE, 1e-15)
+        if p.doublet_fz_hz > 0:
+            self.a, self.wp = p.doublet_fp_hz / p.doublet_fz_hz, 2 * math.pi * p.doublet_fp_hz
+        else:
+            self.a, self.wp = 1.0, 0.0
+        self.x = np.zeros(6)
+        self.x[U] = 0.0
+        self.x[VI] = p.vi_preset
+        self.x[ONE] = 1.0
+        self.band = None
+        self.prev = RESET
+        self.osc_at = math.inf          # oscillator start time (s); inf while pd is high
+        self.osc_on = False
+        self.next_fb = math.inf         # phi of the next fb edge; inf while the divider is held
+        self.up = self.dn = False
+        self.t_up = self.t_dn = math.nan
+        self.reset_end = math.nan       # end of the PFD's reset pulse, nan when none
+        self._settle_doublet()
+
+    # ---- frequency -------------------------------------------------------------------------------------------
+    def _control(self, x):
+        return self.p.band_freq(self.band or 0, x[VI]) + self.p.kp_hz_v * x[U]
+
+    def _settle_doublet(self):
+        self.x[G] = self._control(self.x)
+
+    def freq(self):
+        """Instantaneous oscillator frequency (Hz); 0 while it is not running."""
+        if not self.osc_on:
+            return 0.0
+        return self.a * self._control(self.x) + (1 - self.a) * self.x[G] + self.x[B]
+
+    # ---- exact advance between events ------------------------------------------------------------------------
+    def _matrix(self, ip, ii, vi_held):
+        p = self.p
+        A = np.zeros((6, 6))
+        # the table segment that vi moves into (a breakpoint belongs to the segment ahead)
+        v = self.x[VI] + (0.0 if vi_held else math.copysign(1e-9, ii) if ii else 0.0)
+        k = _seg(p.band_vi, v)
+        xk, sk = p.band_vi[k], p.band_slope(self.band or 0, v)
+        fk = p.band_freq(self.band or 0, xk)
+        A[U, U] = -1.0 / self.tau_p
+        A[U, ONE] = ip / p.c_p
+        if not vi_held:
+            A[VI, ONE] = ii / p.c_i
+        # control c = fk + sk (vi - xk) + kp u, as a row
+        c = np.zeros(6)
+        c[VI], c[U], c[ONE] = sk, p.kp_hz_v, fk - sk * xk
+        A[G] = self.wp * c
+        A[G, G] -= self.wp
+        A[B, B] = -1.0 / self.tau_b
+        if self.osc_on:
+            A[PHI] = self.a * c
+            A[PHI, G] += 1 - self.a
+            A[PHI, B] += 1.0
+        return A, k
+
+    def _limits(self, ip, ii, vi_held, k):
+        """Time until u reaches a rail, vi a rail or a table breakpoint (inf when none), for constant currents."""
+        p = self.p
+        dt = math.inf
+        u0, uinf = self.x[U], ip * self.p.r_p
+        lo, hi = -p.vpref, p.vdd - p.vpref
+        for rail in (lo, hi):
+            if (uinf - rail) * (u0 - rail) < 0 and abs(u0 - rail) > 1e-12:
+                r = (rail - uinf) / (u0 - uinf)
+                if 0 < r < 1:
+                    dt = min(dt, -self.tau_p * math.log(r))
+        if not vi_held and ii != 0:
+            rate = ii / p.c_i
+            marks = [p.vi_min, p.vi_max] + list(p.band_vi[1:-1])
+            for m in marks:
+                d = (m - self.x[VI]) / rate
+                if d > 1e-15:
+                    dt = min(dt, d)
+        return dt
+
+    def _advance(self, dt, ip, ii, vi_held):
+        """Advance by dt (s) with constant currents; stop early at an fb edge.  Returns the time advanced and
+        whether it stopped on an fb edge."""
+        done = 0.0
+        while done < dt - 1e-18:
+            # a rail already reached holds the current that pushes beyond it
+            p = self.p
+            ip_eff, ii_eff = ip, ii
+            if (self.x[U] >= p.vdd - p.vpref - 1e-12 and ip > 0) or (self.x[U] <= -p.vpref + 1e-12 and ip < 0):
+                ip_eff = self.x[U] / p.r_p      # the pump's current balances R_p: u holds
+            held = vi_held or (self.x[VI] >= p.vi_max - 1e-12 and ii > 0) or (self.x[VI] <= p.vi_min + 1e-12 and ii < 0)
+            A, k = self._matrix(ip_eff, ii_eff, held)
+            step = min(dt - done, self._limits(ip_eff, ii_eff, held, k))
+            step = max(step, 1e-16)
+            E = expm(A * step)
+            x1 = E @ self.x
+            if self.osc_on and x1[PHI] >= self.next_fb:
+                # the fb edge lies in this step: Newton on phi(t) = next_fb (phi rises monotonically), kept
+                # inside the bracket
+                lo_t, hi_t = 0.0, step
+                th = step * (self.next_fb - self.x[PHI]) / max(x1[PHI] - self.x[PHI], 1e-30)
+                for _ in range(50):
+                    xt = expm(A * th) @ self.x
+                    r = xt[PHI] - self.next_fb
+                    if r >= 0:
+                        hi_t = th
+                    else:
+                        lo_t = th
+                    if abs(r) < 1e-9 or hi_t - lo_t < 1e-17:
+                        hi_t = th
+                        break
+                    fr = (A @ xt)[PHI]
+                    tn = th - r / fr if fr > 0 else math.nan
+                    th = tn if lo_t < tn < hi_t else 0.5 * (lo_t + hi_t)
+                self.x = expm(A * hi_t) @ self.x
+                self.x[PHI] = max(self.x[PHI], self.next_fb)
+                self._clip()
+                return done + hi_t, True
+            self.x = x1
+            self._clip()
+            done += step
+        return dt, False
+
+    def _clip(self):
+        p = self.p
+        self.x[U] = min(max(self.x[U], -p.vpref), p.vdd - p.vpref)
+        self.x[VI] = min(max(self.x[VI], p.vi_min), p.vi_max)
+
+    # ---- one reference period --------------------------------------------------------------------------------
+    def cycle(self, ctl: Controls) -> CycleOut:
+        p, T = self.p, self.T
+        if not 0 <= int(ctl.band) <= 7:
+            raise ValueError(f"band {ctl.band} is not a code 0..7")
+        out = CycleOut()
+        errs = []
+        # the reference edge that starts the period, with the previous controls
+        if ctl.ref_on:
+            self._ref_edge(0.0, self.prev.pfd_rst, errs)
+        # the logic's outputs for this period
+        self._apply(ctl)
+        tl = 0.0
+        while tl < T:
+            cands = [T]
+            if not math.isnan(self.reset_end):
+                cands.append(self.reset_end - self.t)
+            if not self.osc_on and self.osc_at < math.inf:
+                cands.append(self.osc_at - self.t)
+            t_next = max(min(cands), tl)
+            if self.up and self.dn:
+                ip = ii = 0.0
+            elif self.up:
+                ip, ii = p.i_p, p.i_i
+            elif self.dn:
+                ip, ii = -p.i_p, -p.i_i
+            else:
+                ip = ii = 0.0
+            adv, fb = self._advance(t_next - tl, ip, ii, ctl.pre)
+            tl += adv
+            if ctl.pre:
+                self.x[VI] = p.vi_preset
+            if fb:
+                # the divider's edge: on to the next count
+                self.next_fb += self.n
+                if tl < T:
+                    out.fb_edges.append(tl)
+                self._fb_edge(tl, ctl.pfd_rst, errs)
+                continue
+            if not math.isnan(self.reset_end) and tl >= self.reset_end - self.t - 1e-18:
+                self.up = self.dn = False
+                self.reset_end = math.nan
+            if not self.osc_on and tl >= self.osc_at - self.t - 1e-18:
+                self._start_osc()
+        self.t += T
+        self.prev = ctl
+        if errs:
+            out.phase_err_s = errs[-1]
+            out.pe_flag = any(abs(e) > p.pe_threshold_s for e in errs)
+        out.f_vco_hz = self.freq()
+        out.vi = float(self.x[VI])
+        out.vp = float(self.x[U] + p.vpref)
+        return out
+
+    def _apply(self, ctl):
+        p = self.p
+        band = int(ctl.band)
+        if self.band is None:
+            self.band = band
+            self._settle_doublet()
+        elif band != self.band:
+            # the tank's frequency moves by the tables' difference, settling with tau_b; the doublet sees no step
+            d = p.band_freq(band, self.x[VI]) - p.band_freq(self.band, self.x[VI])
+            self.band = band
+            self.x[G] += d
+            self.x[B] -= d
+        if ctl.pd:
+            self.osc_on, self.osc_at = False, math.inf
+            self.x[PHI] = 0.0
+        elif self.osc_at == math.inf and not self.osc_on:
+            self.osc_at = self.t + p.bias_start_s + p.osc_start_s + self.phase0_s
+        if ctl.pre:
+            self.x[VI] = p.vi_preset
+        if ctl.pfd_rst:
+            self.up = self.dn = False
+            self.reset_end = math.nan
+        if not ctl.div_rstb:
+            self.next_fb = math.inf
+        elif not self.prev.div_rstb or self.next_fb == math.inf:
+            # released on this edge: the 2nd rising edge of the 500 MHz clock after the release
+            self.next_fb = DIV_PRE * (math.floor(self.x[PHI] / DIV_PRE + 1e-12) + 2)
+
+    def _start_osc(self):
+        self.osc_on = True
+        self.x[PHI] = 0.0
+        self.x[B] = 0.0
+        if self.next_fb < math.inf:
+            self.next_fb = 2 * DIV_PRE
+
+    def _ref_edge(self, tl, pfd_rst, errs):
+        if pfd_rst or not math.isnan(self.reset_end) or self.up:
+            return
+        self.up, self.t_up = True, self.t + tl
+        if self.dn:
+            errs.append(self.t_dn - self.t_up)
+            self.reset_end = self.t + tl + self.p.t_pfd_reset_s
+
+    def _fb_edge(self, tl, pfd_rst, errs):
+        if pfd_rst or not math.isnan(self.reset_end) or self.dn:
+            return
+        self.dn, self.t_dn = True, self.t + tl
+        if self.up:
+            errs.append(self.t_dn - self.t_up)
+            self.reset_end = self.t + tl + self.p.t_pfd_reset_s
+
+
+def _seg(x, v):
+    k = 0
+    while k < len(x) - 2 and v > x[k + 1]:
+        k += 1
+    return k
+
+
+def lock_point(params, band=None, vi0=None):
+    """Band and vi of the locked loop: the given ones, else the band whose 4.0 GHz (n_div f_ref) lies nearest
+    vi_preset on its table."""
+    f0 = params.n_div * params.f_ref
+    if band is None:
+        cands = [(abs(params.vi_for(b, f0) - params.vi_preset), b) for b in range(8)]
+        band = min(cands)[1]
+    if vi0 is None:
+        vi0 = params.vi_for(band, f0)
+    return int(band), float(vi0)
+
+
+def linearised(params, band, vi0):
+    """The params with band's table replaced by the line through (vi0, n_div f_ref) of slope ki_hz_v: the loop
+    at its lock point, with the gains the loop sees there."""
+    f0 = params.n_div * params.f_ref
+    row = tuple(f0 + params.ki_hz_v * (v - vi0) for v in params.band_vi)
+    bf = list(params.band_f)
+    bf[band] = row
+    return replace(params, band_f=tuple(bf))
+
+
+def step_response(params, err0_s, cycles, band=None, vi0=None):
+    """Phase error (s) at each of `cycles` reference edges of the closed loop, the first being err0_s: the
+    loop at the locked frequency (vp at vpref, vi at the lock point, the doublet settled), pfd_rst released
+    just before the first compared edge, fb lagging by err0_s (leading when negative)."""
+    if cycles < 1:
+        raise ValueError("cycles must be 1 or more")
+    band, vi0 = lock_point(params, band, vi0)
+    lp = linearised(params, band, vi0)
+    s = Stepper(lp)
+    run = Controls(band=band, pd=False, pre=False, pfd_rst=False, div_rstb=True)
+    s.band = band
+    s.x[VI] = vi0
+    s.x[U] = 0.0
+    s.x[B] = 0.0
+    s._settle_doublet()
+    s.osc_on, s.osc_at = True, -math.inf
+    s.prev = run
+    f0 = s.freq()
+    s.next_fb = float(s.n)
+    s.x[PHI] = s.next_fb - err0_s * f0
+    if err0_s < 0:
+        # fb's edge came before the reference's: DN is already high
+        s.next_fb += s.n
+        s.dn, s.t_dn = True, err0_s
+    out = []
+    for _ in range(cycles):
+        o = s.cycle(run)
+        out.append(o.phase_err_s)
+    return np.asarray(out, dtype=float)
