@@ -1,35 +1,49 @@
-* div4: static CMOS divide-by-4, a 2-bit Johnson counter of two positive-edge master-slave flops with
-* asynchronous reset.  Ports: clk rstb o vdd vss.  500 MHz in, o = fb at 125 MHz, duty 50% by construction
-* (both edges of o follow rising edges of clk).
+* div4: static CMOS divide-by-4, a 2-bit Johnson counter of two positive-edge master-slave flops, with an
+* asynchronous reset whose release is taken only while clk is low (finding DR-15).  Ports: clk rstb o vdd vss.
+* 500 MHz in, o = fb at 125 MHz, duty 50 % by construction (both edges of o follow rising edges of clk).
 *
-* Flop k (k = 1, 2), transmission-gate master-slave, positive edge:
-*   master: tg (on while clk low) d -> ak;  bk = NOR(ak, rst);  feedback ak <- inv(bk) = mk through a tg on
-*           while clk high
-*   slave:  tg (on while clk high) bk -> sk;  qk = NOR(sk, rst);  feedback sk <- inv(qk) = nk through a tg on
-*           while clk low
-* Counter: d1 = not q2 (node d1), d2 = q1; o = not d1 (buffer).  States q1 q2: 00 -> 10 -> 11 -> 01 -> 00.
-* Reset: rstb = 0 forces b1 = b2 = 0 and q1 = q2 = 0 (state 00, o low) whatever clk does.
-* After rstb rises (clk low, release >= 100 ps before the next rising edge): the 1st rising clk edge sets
-* q1, the 2nd rising clk edge sets q2 and o rises; o falls on the 4th and rises again on the 6th.
-*
-* Storage nodes for .ic (DR-5), state 00 with clk low and rstb high (the state just after reset):
+* Latch nodes for .ic (the loop bench starts every divider latch by .ic, DR-5): the state just after reset,
+* clk low and rstb high (counter in state 00):
+*   at vdd: a1 m1 s1 n1 b2 s2 n2 d1 clkb
+*   at 0:   b1 q1 a2 m2 q2 clkd rst, and the net on the o port
 *   .ic v(X.a1)=vdd v(X.b1)=0 v(X.m1)=vdd v(X.s1)=vdd v(X.q1)=0 v(X.n1)=vdd
 *   .ic v(X.a2)=0 v(X.b2)=vdd v(X.m2)=0 v(X.s2)=vdd v(X.q2)=0 v(X.n2)=vdd v(X.d1)=vdd v(O)=0
 *   .ic v(X.clkb)=vdd v(X.clkd)=0 v(X.rst)=0
-* (X = the instance path; O = the net on its o port, which has no inner name).  From it, o rises at the 2nd rising edge of clk.
+* (X = the instance path; O = the net on its o port, which has no inner name.)  The same nodes and values as
+* the first landing's cell.  From it, o rises on the 2nd rising edge of clk.
+*
+* Flop k (k = 1, 2), transmission-gate master-slave, positive edge; reset to 0 in every latch:
+*   master: tg (on while clk low) d -> ak;  bk = NAND(ak, rstb);  feedback ak <- inv(bk) = mk through a tg on
+*           while clk high.  Reset forces bk = 1: the master holds 0.
+*   slave:  tg (on while clk high) bk -> sk;  qk = NOR(sk, rst);  feedback sk <- inv(qk) = nk through a tg on
+*           while clk low.  Reset forces qk = 0, and sk = 1 through whichever tg is on (bk = 1 or nk = 1).
+* Release (DR-15): in reset every latch holds 0 at either clk level, so rstb's rise changes no node but b1, and
+* b1 only while clk is low, when flop 1's master is open to d1 = 1: flop 1's master is the retiming latch, and
+* a release while clk is high is taken at clk's falling edge.  So the 1st rising clk edge after the release
+* sets q1 and the 2nd sets q2 and o, whatever the release's phase; a release within flop 1's setup time before
+* a rising edge is taken one edge later, never earlier, and a latch left undecided there settles while clk is
+* high, a whole period before flop 2 samples q1, so o shows no runt.  The first landing reset the masters to 1
+* and only the slaves' outputs to 0: released while clk was high, both slaves passed the masters' 1 and o rose
+* at the release (docs/failures.md, div4).  A separate release latch on clk's falling edge was tried first and
+* dropped: its NAND and inverter put three more gates between rstb and flop 1, and a release 76 ps before a
+* rising edge missed it at tt (benches/div4_release.py, schematic).
+* Counter: d1 = not q2 (node d1), d2 = q1; o = not d1 (buffer).  States q1 q2: 00 -> 10 -> 11 -> 01 -> 00.
 *
 * Sizes: L = 0.13 um.  At 500 MHz the half period is 1 ns and a flop's clk-to-q is ~60 ps even with
 * minimum devices, so sizes are set by power (<= 0.3 mW: switched capacitance <= 0.4 pF a clock cycle) and by a
 * clean clock edge at the transmission gates: NMOS 0.3 um, PMOS 0.6 um in logic (PMOS/NMOS current ratio ~0.45
-* at equal width, gmid_pmos.csv vs gmid_nmos.csv at VGS = vdd), NOR pull-ups 1.0 um stacked.
+* at equal width, gmid_pmos.csv vs gmid_nmos.csv at VGS = vdd), NOR pull-ups 1.0 um stacked, NAND pull-downs
+* 0.6 um stacked (two in series ~ one 0.3 um NMOS) under single 0.6 um pull-ups.
 .subckt div4 clk rstb o vdd vss
 * local clock phases: clkb = not clk, clkd = not clkb; each drives 4 tg gates (~2.4 fF) plus wire
 xpc1 clkb clk  vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnc1 clkb clk  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpc2 clkd clkb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnc2 clkd clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 0.5/1.0 um clock inverters: fanout ~3 into the tg gates, edges ~40 ps (inv_delay.csv, fanout 3 row)
-* reset: rst = not rstb; drives four NOR inputs (~2 fF), minimum inverter
+* 0.5/1.0 um clock inverters: fanout ~3 into the tg gates, edges ~40 ps (inv_delay.csv, between the FO1 and
+* FO4 rows of the 0.5/1 um inverter)
+
+* reset: rst = not rstb; drives the two slaves' NOR inputs (2 x 1.3 um of gate, ~2 fF), minimum inverter
 xpr  rst  rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnr  rst  rstb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -37,11 +51,11 @@ xnr  rst  rstb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * master input tg, on while clk low (n gate clkb, p gate clkd); 0.3/0.3 um, drives ~1 fF
 xn1a a1 clkb d1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp1a a1 clkd d1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* b1 = NOR(a1, rst): stacked pull-up 1.0 um each (two in series ~ one 0.5 um PMOS ~ one 0.3 um NMOS)
-xp1b1 p1b a1  vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp1b2 b1  rst p1b vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn1b1 b1  a1  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn1b2 b1  rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* b1 = NAND(a1, rstb): stacked pull-down 0.6 um each (two in series ~ one 0.3 um NMOS), pull-ups 0.6 um
+xp1b1 b1  a1   vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp1b2 b1  rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn1b1 b1  a1   n1b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn1b2 n1b rstb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * master feedback m1 = not b1 (minimum keeper inverter 0.3/0.3 um, weaker than the input tg's driver)
 xp1m m1 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn1m m1 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -51,7 +65,8 @@ xp1f a1 clkb m1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * slave input tg, on while clk high
 xn1s s1 clkd b1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp1s s1 clkb b1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* q1 = NOR(s1, rst), same sizes as b1's gate; q1 drives flop 2's input tg and the keeper (~1.5 fF)
+* q1 = NOR(s1, rst): stacked pull-up 1.0 um each (two in series ~ one 0.5 um PMOS ~ one 0.3 um NMOS);
+* q1 drives flop 2's input tg and the keeper (~1.5 fF)
 xp1q1 p1q s1  vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp1q2 q1  rst p1q vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn1q1 q1  s1  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -65,10 +80,10 @@ xp1g s1 clkd n1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * ---------------- flop 2: d = q1, q = q2 (same sizes as flop 1) ----------------
 xn2a a2 clkb q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp2a a2 clkd q1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp2b1 p2b a2  vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2b2 b2  rst p2b vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2b1 b2  a2  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn2b2 b2  rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2b1 b2  a2   vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp2b2 b2  rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn2b1 b2  a2   n2b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn2b2 n2b rstb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xp2m m2 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn2m m2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn2f a2 clkd m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -88,8 +103,8 @@ xp2g s2 clkd n2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * d1 = not q2: 0.5/1.0 um, drives flop 1's input tg and the output inverter (~3 fF)
 xpd d1 q2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd d1 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* o = not d1 = q2: 1.0/2.0 um, drives the PFD's fb input buffer (~5 fF) plus ~100 um of wire (~20 fF) with
-* ~50 ps edges (inv_delay.csv, fanout 8 row)
+* o = not d1 = q2: 1.0/2.0 um, drives the PFD's fb input buffer (~3 fF) plus ~100 um of wire (~20 fF) with
+* ~80 ps edges (inv_delay.csv, 1/2 um FO4 row: 22.6 fF, 78/75 ps 20-80 %)
 xpo o d1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xno o d1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends div4
