@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff tables loop loop-behavioural bench-% clean
+.PHONY: test pytest signoff tables loop loop-drift loop-behavioural bench-% clean
 
 test:
 	@status=0; \
@@ -32,6 +32,11 @@ loop-behavioural:
 # the main job: the whole transistor loop at the typical corner
 loop:
 	CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot
+
+# open-loop drift of the whole transistor deck over 1 us from the loop's start, slow nodes written and ranked
+# (a development run whose results are recorded in docs/runs.md): make loop-drift CORNER=ss_hot
+loop-drift:
+	$(PYTHON) benches/loop.py --corner $(CORNER) --drift
 
 # one signoff bench at one corner while designing: make bench-vco CORNER=ss_hot
 bench-%:

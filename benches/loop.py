@@ -1,20 +1,18 @@
 """Loop bench: the whole PLL on transistors, started near lock with a phase error, run for 40 reference cycles.
 
 As in the architecture's section 6, "The transistor run":
-1. band preset for the corner; tank and every divider latch started by .ic;
-2. short open-loop pre-runs on the same transistor deck (benches/loop_prerun.sp: pfd_rst high, pre low, vi
-   started by .ic at the trial value and held on C_i: the preset is the .ic, not a source) trim vi by Newton
-   steps (the secant slope where it is plausible, else the oscillator's typical K_i) until the output is
-   within +-0.5 MHz of 4.0 GHz over 16-40 ns, and give the first fb edge after T_FIRST
-   and the reference's arrival delay at the PFD input.  The divider latches start in one fixed state every
-   run; the oscillator (tank, vp and the vco's inner nodes) starts the second pre-run from the first's state
-   at its last tank peak and the third from the second's; from then on every pre-run and the closed run
-   start from that same state, so that they differ in vi alone (frequencies carried forward run by run
-   scattered by 1-2 MHz, more than the trim's tolerance).  Carrying the state lets the AC-coupled varactor
-   gates and the vco's bias nodes start settled (started from the operating point they drifted the output by
-   -30 MHz from 4 to 40 ns at tt).  The closed run starts from exactly the state of the pre-run that met the
-   trim.  A pre-run that ngspice cannot start from the carried state runs again, once, from the state the
-   previous pre-run started from;
+1. band preset for the corner (the code that the band search picks there); the tank and every divider latch
+   started by .ic.  .ic without uic is a DC condition and the coil a DC short, so the tank starts at a zero
+   crossing of tp - tn: common mode at its oscillating value and tp - tn = I_L * R_s (about 64 mV), I_L the
+   coil's steady peak current (DR-12).  Every other node starts at the operating point.  Every pre-run and the
+   closed run of a corner start from this one state and differ in vi alone, so no state is carried from run to
+   run and no run is retried from an earlier state (the first landing's snapshots and retry made up for a start
+   that put 0.24 A into the coil; with the consistent start no run has needed them).  Each run prints the
+   coil's current at t = 0 against its steady peak, and a ratio outside 0.5-2 stops the bench;
+2. open-loop pre-runs on the same transistor deck (benches/loop_prerun.sp: pfd_rst high, pre low, vi started by
+   .ic at the trial value and held on C_i) trim vi by Newton steps (the secant slope where it is plausible, else
+   the oscillator's typical K_i) until the output is within +-0.5 MHz of 4.0 GHz over 16-40 ns (two or three
+   pre-runs), and give the first fb edge after T_FIRST and the reference's arrival delay at the PFD input;
 3. the reference is delayed so that it reaches the PFD 230 ps before that fb edge (fb lags: UP pulses, the
    error is positive), pfd_rst is released 2 ns before it, and 40 reference cycles run closed
    (benches/loop_closed.sp; trap, 5 ps maximum step, one thread).
@@ -22,9 +20,16 @@ As in the architecture's section 6, "The transistor run":
 Figures: start_err_ps (|error| at the first compared edge), hold_err_ps (largest |error| over the last 8
 reference cycles), f_out_ghz (mean tank frequency over the last 8 reference cycles), power_mw (the IP's vdd
 source over the last 8 cycles, 200 fF clock load driven), trim_err_mhz (the pre-run's final frequency error),
-wall_s (wall time of the closed run).  The per-cycle error with vp and vi goes to lock.csv in the run folder;
---plot (outside signoff) draws docs/plots/lock_CORNER.png, and --plot-csv LOCK_CSV draws it from a finished
-run's table without simulating.
+wall_s (wall time of the closed run), cpu_s (user + system time of the bench's ngspice runs), vi_trim_v, band,
+prerun_count, coil_i0_ratio (the closed run's coil current at t = 0 over its steady peak).  The per-cycle error
+with vp and vi goes to lock.csv in the run folder; --plot (outside signoff) draws docs/plots/lock_CORNER.png, and
+--plot-csv LOCK_CSV draws it from a finished run's table without simulating.  run_transistor_loop(corner) gives
+the same figures and the per-cycle table to another script (benches/pll_model.py).
+
+--drift (outside signoff; `make loop-drift CORNER=C`): the pre-run deck from the same start at the preset band
+and vi, open loop for 1 us (benches/loop_drift.sp), the tank's frequency in 50 ns windows and every slow node
+(the vco cell's inner nodes, vp, vi, the bias outputs) ranked by its move, with the correlation of its course
+with the frequency's.
 
 Development aids, refused under signoff: --standins CELLS (or 'all') takes those cells from the behavioural
 stand-ins in benches/behavioural/ instead of circuits/ (`--standins all` is the fast behavioural loop: the
@@ -33,6 +38,8 @@ plan's loop numbers, about 15 s); --cycles shortens the closed run; --band and -
 import argparse
 import csv
 import os
+import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -50,12 +57,13 @@ N_CYCLES = 40
 HOLD = 8  # "hold" is the last 8 reference cycles
 START_ERR = 230e-12  # fb lags the reference by this much at the first compared edge
 TRIM_TOL = 0.5e6  # pre-run trim: |f - 4.0 GHz| below this
-TRIM_RUNS = 8
-SETTLE_RUNS = 2  # the first pre-runs carry the oscillator's state forward; later ones start from the same state
+TRIM_RUNS = 5  # every pre-run starts from one state, so the secant converges in two or three
 MAX_BAND_MOVES = 2  # bands the trim may step when vi runs out of range
 T_FIRST = 16e-9  # first compared fb edge no earlier: tank amplitude, bias and vp settled
 PRE_STOP = 40e-9  # pre-run length
 F_WIN = (16e-9, 40e-9)  # pre-run frequency window
+DRIFT_STOP = 1e-6  # open-loop drift run (--drift): length and window
+DRIFT_WIN = 50e-9
 T_REL = 2e-9  # pfd_rst falls this long before the first compared reference edge
 REF_SRC_DELAY = 2e-9  # reference source delay in the pre-run (it only measures the path to the PFD)
 VI_RANGE = (0.30, 0.90)  # vi the trim may use (pumps' usable range 0.35-0.85 V, a little room for the search)
@@ -64,81 +72,100 @@ VI_RANGE = (0.30, 0.90)  # vi the trim may use (pumps' usable range 0.35-0.85 V,
 # the oscillator bench; the pre-run trims vi from here.  Code 0 is the slowest band.
 PRESET = {
     "tt": (4, 0.60),  # loop pre-run trim at tt: 3.9996 GHz at vi 0.604 V (vco bench: 4.014 GHz at 0.6 V)
-    "ss_hot": (4, 0.70),  # not yet from the oscillator bench: the trim steps the band if vi runs out
+    "ss_hot": (5, 0.60),  # the search's pick at ss_hot: code 4 needs vi about 0.77 V (near the pumps' top)
     "ff_cold": (4, 0.47),  # oscillator bench at ff_cold: code 4 reaches 4.0 GHz at vi 0.462 V
 }
 PRESET_STANDIN = (4, 0.60)  # the stand-in oscillator's 4.0 GHz point
 
 
-# Tank start (common mode, single-ended peak) before the first pre-run; each pre-run then measures the
-# oscillating tank's own and the next run starts there.  A tank started off its oscillating common mode steps
-# the AC-coupled varactor gates, whose 26 kOhm bias resistors take about 130 ns to recover: the frequency
-# drifts through the whole run (seen: -16 MHz over 30 ns with the tank started about 0.6 V at tt).  Started at
-# its own common mode it still drifted (-30 MHz from 4 to 40 ns): hence the snapshot of the whole oscillator.
-TANK_START = (0.52, 0.33)
+# Tank start by corner: the oscillating tank's common mode and single-ended peak (V), read from the loop
+# pre-runs of the first landing (schematic: tt 0.52 / 0.33 V) and the oscillator bench (tt 0.522 / 0.364 V;
+# ss_hot peak 0.30-0.33 V in the review's runs of benches/vco.sp).  The tank starts at the instant its
+# differential voltage crosses zero, where the coil's current is at its peak: .ic without uic is a DC condition
+# and the coil a DC short, so the .ic difference tp - tn is the drop I_L * R_s across the coil's series
+# resistance (about 64 mV), not the peak (a peak start put (tp - tn) / R_s, about 0.24 A, into the coil: DR-12).
+# Every pre-run and the closed run of a corner start from this one state and differ in vi alone.
+TANK = {"tt": (0.52, 0.33), "ss_hot": (0.52, 0.31), "ff_cold": (0.52, 0.35)}
+TANK_DEFAULT = (0.52, 0.33)
+COIL_FILE = ROOT / "circuits" / "coil.sp"
+COIL_RATIO = (0.5, 2.0)  # coil current at t = 0 over its steady peak: a consistent start lies within 2x
 
 
-def tank_ic(vdd, tank):
-    """Tank started at its oscillating common mode and amplitude (from the previous pre-run)."""
-    cm, amp = tank
-    return [("xpll.tp", cm + amp), ("xpll.tn", cm - amp)]
-
-
-def subckt_nodes(netlist, name):
-    """Inner nodes of one subcircuit of a netlist (ports excluded), from its device lines."""
-    lines, inside, ports = [], False, []
-    for raw in netlist.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
+def coil_values(text):
+    """Series inductance (H) and resistance (ohm) of the coil's pi model: its one l and its one r in series
+    with it (the r that shares the l's inner node)."""
+    ls, rs = [], []
+    inside = False
+    for raw in text.splitlines():
+        tok = raw.split(";")[0].split()
+        if not tok or tok[0].startswith("*"):
             continue
-        low = line.lower().split()
-        if low[0] == ".subckt" and len(low) > 1 and low[1] == name:
-            inside, ports = True, low[2:]
+        low = [x.lower() for x in tok]
+        if low[0] == ".subckt" and len(low) > 1 and low[1] == "coil":
+            inside = True
             continue
         if inside and low[0].startswith(".ends"):
             break
-        if inside:
-            lines.append(low)
-    if not inside:
-        raise LoopError(f"no subcircuit {name} in the netlist")
-    nodes = []
-    for tok in lines:
-        if tok[0].startswith("x"):
-            k = next((i for i, x in enumerate(tok) if "=" in x), len(tok))
-            devnodes = tok[1:k - 1]
-        elif tok[0][0] in "rcl":
-            devnodes = tok[1:3]
-        elif tok[0].startswith("+") or tok[0].startswith("."):
-            continue
-        else:
-            raise LoopError(f"{name}: device line not understood: {' '.join(tok)}")
-        for n in devnodes:
-            if n not in ports and n not in nodes and n != "0":
-                nodes.append(n)
-    if not nodes:
-        raise LoopError(f"{name}: no inner nodes found")
-    return nodes
+        if inside and low[0][0] == "l" and len(tok) >= 4:
+            ls.append((low[1], low[2], spice_number(tok[3])))
+        if inside and low[0][0] == "r" and len(tok) >= 4:
+            rs.append((low[1], low[2], spice_number(tok[3])))
+    if len(ls) != 1:
+        raise LoopError(f"coil: {len(ls)} inductors in the coil model, one expected")
+    a, b, lval = ls[0]
+    series = [r for r in rs if {a, b} & {r[0], r[1]} and "0" not in (r[0], r[1])]
+    if len(series) != 1:
+        raise LoopError("coil: no single resistor in series with the inductor")
+    return lval, series[0][2]
 
 
-def snapshot(w, names, t0, t1):
-    """Node values at the instant in [t0, t1] where the tank's differential voltage peaks."""
-    t = w["time"]
-    sel = np.nonzero((t >= t0) & (t <= t1))[0]
-    if sel.size < 3:
-        raise LoopError("snapshot: window outside the run")
-    d = w["v(xpll.tp)"] - w["v(xpll.tn)"]
-    i = sel[int(np.argmax(d[sel]))]
-    out = {}
-    for n in names:
-        key = f"v({n})"
-        if key not in w:
-            raise LoopError(f"snapshot: no column {key}")
-        out[n] = float(w[key][i])
-    return out
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-# .ic of the tank and every divider latch, by transistor cell: (net under xpll, value as a share of vdd or
-# a function of vdd).  Stand-ins start from their own code-model states.
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.2n, 2.925, 4.7meg)."""
+    t = text.strip().lower()
+    mt = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", t)
+    if not mt:
+        raise LoopError(f"not a number: {text!r}")
+    return float(mt.group(1)) * _SUFFIX.get(mt.group(2) or "", 1.0)
+
+
+def tank_start(cm, amp, l_coil, r_coil, f=4.0e9):
+    """(tp, tn) of a tank started at a zero crossing of its differential voltage: the coil's current there is
+    its peak, 2 * amp / (2 pi f L), and the difference tp - tn is that current times R_s."""
+    if not (cm > 0 and amp > 0 and l_coil > 0 and r_coil > 0):
+        raise LoopError("tank start: common mode, peak, L and R_s must be positive")
+    i_pk = 2 * amp / (2 * np.pi * f * l_coil)
+    dv = i_pk * r_coil
+    return cm + dv / 2, cm - dv / 2
+
+
+def tank_ic(vdd, tank):
+    """Tank at its oscillating common mode, started at a zero crossing of tp - tn (DR-12)."""
+    lval, rval = coil_values(COIL_FILE.read_text())
+    tp, tn = tank_start(*tank, lval, rval)
+    return [("xpll.tp", tp), ("xpll.tn", tn)]
+
+
+def coil_ratio(t, i_coil, t0, t1):
+    """Coil current at the run's first point over its steady peak (mean of the positive and negative peaks of
+    the coil's current over [t0, t1]); returns (i0, peak, |i0| / peak)."""
+    t, i = np.asarray(t, dtype=float), np.asarray(i_coil, dtype=float)
+    if t.size < 2 or t.size != i.size or not np.all(np.isfinite(i)):
+        raise LoopError("coil current: no usable waveform")
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 20:
+        raise LoopError(f"coil current: too few points between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    seg = i[sel]
+    if seg.max() <= 0 or seg.min() >= 0:
+        raise LoopError("coil current: not oscillating in the window")
+    peak = (seg.max() - seg.min()) / 2
+    return float(i[0]), float(peak), float(abs(i[0]) / peak)
+
+
+# .ic of the tank and every divider latch, by transistor cell: (net under xpll, value).  Stand-ins start from
+# their own code-model states.
 def div_cml_ic(vdd, tank):
     """Both latches holding op high: master mp/mn and slave op/on at vdd and vdd - 0.33 V (1.1 kOhm x 0.3 mA)."""
     lo = vdd - 0.33
@@ -155,13 +182,56 @@ def tspc_ic(vdd, tank):
     return out
 
 
+DIV4_FILE = ROOT / "circuits" / "div4.sp"
+DIV4_HEADERS = ("latch nodes for .ic", "storage nodes for .ic")
+_IC_ITEM = re.compile(r"v\(\s*([A-Za-z0-9_.]+)\s*\)\s*=\s*([A-Za-z0-9_.+-]+)")
+
+
+def div4_ic_nodes(text, inst="xpll.xdiv4", out_net="xpll.fb", vdd=1.2):
+    """The .ic list that div4's own notes give (a comment block headed "Latch nodes for .ic"; the first landing's
+    "Storage nodes for .ic"): the '.ic v(X.node)=vdd|0|number' lines after the header, X the instance path and O
+    the net on the o port.  Returns [(node, value)]."""
+    lines = text.splitlines()
+    k = next((n for n, ln in enumerate(lines) if any(h in ln.lower() for h in DIV4_HEADERS)), None)
+    if k is None:
+        raise LoopError("div4: no comment block headed 'Latch nodes for .ic' in the cell")
+    out = []
+    for ln in lines[k + 1:]:
+        body = ln.lstrip()
+        if not body.startswith("*"):
+            break
+        body = body.lstrip("*").strip()
+        if not body.lower().startswith(".ic"):
+            if out:
+                break
+            continue
+        items = _IC_ITEM.findall(body)
+        if not items:
+            raise LoopError(f"div4: .ic line not understood: {body}")
+        for node, val in items:
+            if node.upper() == "O":
+                name = out_net
+            elif node.upper().startswith("X."):
+                name = f"{inst}.{node[2:].lower()}"
+            else:
+                raise LoopError(f"div4: .ic node {node} is neither X.<node> nor O")
+            v = val.lower()
+            if v == "vdd":
+                x = vdd
+            else:
+                try:
+                    x = float(v)
+                except ValueError:
+                    raise LoopError(f"div4: .ic value {val} is neither vdd nor a number") from None
+            out.append((name, x))
+    if not out:
+        raise LoopError("div4: the .ic block lists no node")
+    return out
+
+
 def div4_ic(vdd, tank):
-    """div4 in state 00 with clk low and rstb high, the state just after reset (the cell's notes)."""
-    x = "xpll.xdiv4"
-    hi = {"a1", "m1", "s1", "n1", "b2", "s2", "n2", "d1", "clkb"}
-    lo = {"b1", "q1", "a2", "m2", "q2", "clkd", "rst"}
-    return ([(f"{x}.{n}", vdd) for n in sorted(hi)] + [(f"{x}.{n}", 0.0) for n in sorted(lo)]
-            + [("xpll.fb", 0.0)])
+    """div4 in the state its notes give for .ic (the state just after reset)."""
+    return div4_ic_nodes(DIV4_FILE.read_text(), vdd=vdd)
 
 
 IC = {
@@ -294,17 +364,13 @@ def cell_netlist(standins):
     return "\n".join(out)
 
 
-def ic_text(vi, vdd, standins, tank=TANK_START, snap=None):
-    """.ic lines: vi at its trial value; the oscillator (tank, vp and the vco's inner nodes) from a snapshot of
-    the previous pre-run at a tank peak when there is one, else the tank alone; the divider latches in their
-    fixed known state."""
-    lines = ["* .ic of the integral node, the oscillator and the divider latches (written by benches/loop.py)",
+def ic_text(vi, vdd, standins, tank=TANK_DEFAULT):
+    """.ic lines: vi at its trial value, the tank at a zero crossing of tp - tn (DR-12), the divider latches in
+    their fixed known state.  Nothing else: every other node starts at the operating point."""
+    lines = ["* .ic of the integral node, the tank and the divider latches (written by benches/loop.py)",
              f".ic v(xpll.vi)={vi:.6f}"]
     for cell, fn in IC.items():
         if cell in standins:
-            continue
-        if cell == "vco" and snap:
-            lines += [f".ic v({n})={v:.6f}" for n, v in snap.items()]
             continue
         for node, val in fn(vdd, tank):
             lines.append(f".ic v({node})={val:.6f}")
@@ -313,6 +379,70 @@ def ic_text(vi, vdd, standins, tank=TANK_START, snap=None):
 
 def band_params(code, vdd):
     return {f"vb{k}": (vdd if (code >> k) & 1 else 0) for k in range(3)}
+
+
+def subckt_nodes(netlist, name):
+    """Inner nodes of one subcircuit of a netlist (ports excluded), from its device lines."""
+    lines, inside, ports = [], False, []
+    for raw in netlist.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        low = line.lower().split()
+        if low[0] == ".subckt" and len(low) > 1 and low[1] == name:
+            inside, ports = True, low[2:]
+            continue
+        if inside and low[0].startswith(".ends"):
+            break
+        if inside:
+            lines.append(low)
+    if not inside:
+        raise LoopError(f"no subcircuit {name} in the netlist")
+    nodes = []
+    for tok in lines:
+        if tok[0].startswith("x"):
+            k = next((i for i, x in enumerate(tok) if "=" in x), len(tok))
+            devnodes = tok[1:k - 1]
+        elif tok[0][0] in "rcl":
+            devnodes = tok[1:3]
+        elif tok[0][0] in "ve":
+            devnodes = tok[1:3]
+        elif tok[0].startswith("+") or tok[0].startswith("."):
+            continue
+        else:
+            raise LoopError(f"{name}: device line not understood: {' '.join(tok)}")
+        for n in devnodes:
+            if n not in ports and n not in nodes and n != "0":
+                nodes.append(n)
+    if not nodes:
+        raise LoopError(f"{name}: no inner nodes found")
+    return nodes
+
+
+def window_means(t, v, edges):
+    """Time-mean of v over each window [edges[k], edges[k+1]] (trapezoid rule)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    out = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        sel = (t >= a) & (t <= b)
+        if sel.sum() < 2:
+            raise LoopError(f"window {a * 1e9:.1f}-{b * 1e9:.1f} ns: fewer than two points")
+        ts, vs = t[sel], v[sel]
+        out.append(float(np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2 / (ts[-1] - ts[0])))
+    return np.array(out)
+
+
+def settling_match(f, v):
+    """How well a node's window means v follow the frequency's f over the same windows: the correlation of
+    the two sequences (1: same shape, -1: mirrored), and the node's move from the first window to the last.
+    A node that stays put (move under 0.1 mV) gives correlation 0."""
+    f, v = np.asarray(f, dtype=float), np.asarray(v, dtype=float)
+    if f.size != v.size or f.size < 3:
+        raise LoopError("settling match: at least three windows of equal count")
+    move = float(v[-1] - v[0])
+    if np.ptp(v) < 1e-4 or np.ptp(f) == 0:
+        return 0.0, move
+    return float(np.corrcoef(f, v)[0, 1]), move
 
 
 class Bench:
@@ -332,50 +462,39 @@ class Bench:
             if corner not in PRESET:
                 raise LoopError(f"no band preset for corner {corner}")
             self.code, self.vi0 = PRESET[corner]
-        self.tank = TANK_START
-        self.snap = None
-        self.prev_state = None  # the oscillator state the last carried-state pre-run started from
-        # the oscillator's state is carried from one pre-run to the next by a snapshot of these nodes
-        if "vco" in self.standins:
-            self.snap_nodes = ["xpll.vp"]
-        else:
-            netlist = self.files.get("cells.spice") or spice.cells_text()
-            self.snap_nodes = (["xpll.tp", "xpll.tn", "xpll.vp"]
-                               + [f"xpll.xvco.{n}" for n in subckt_nodes(netlist, "vco")])
+        self.tank = TANK.get(corner, TANK_DEFAULT)
+        self.coil = "vco" not in self.standins  # the coil check needs the transistor oscillator
+        self.runs = []  # (name, wall s) of every ngspice run of the bench
 
     def folder(self, name):
         tag = f"{self.tag}/{name}" if self.tag else name
         return spice.run_folder("loop", tag)
 
-    def deck(self, deck, name, params, vi):
-        files = dict(self.files, **{"ic.spice": ic_text(vi, self.vdd, self.standins, self.tank, self.snap)})
+    def deck(self, deck, name, params, vi, extra=None):
+        files = dict(self.files, **{"ic.spice": ic_text(vi, self.vdd, self.standins, self.tank)}, **(extra or {}))
         folder = self.folder(name)
         p = dict(band_params(self.code, self.vdd), **params)
-        done = "prerun_done" if "prerun" in deck else "closed_done"
-        text = (ROOT / "benches" / deck).read_text()
-        vecs = " ".join(f"v({n})" for n in self.snap_nodes if f"v({n}) " not in text)
-        if "SNAPSHOT_VECTORS" in text:
-            text = text.replace("SNAPSHOT_VECTORS", vecs)
-        (folder / deck).write_text(text)
-        spice.run_deck(folder / deck, folder, params=p, cells=[], corner=self.corner,
+        done = deck.split(".")[0].replace("loop_", "") + "_done"
+        t0 = time.monotonic()
+        spice.run_deck(ROOT / "benches" / deck, folder, params=p, cells=[], corner=self.corner,
                        extra_files=files, needs=[done])
+        self.runs.append((name, time.monotonic() - t0))
         return folder
 
-    def prerun_retry(self, vi, k):
-        """A pre-run; where ngspice cannot start the transient from the carried oscillator state (seen at
-        ss_hot: 'Timestep too small' at 50 fs on an inner node of a coupling cap_cmim, at any vi), the same run
-        from the state that the previous pre-run started from, once, said in the log.  Returns the pre-run's
-        figures and the vi it ran at."""
-        try:
-            return (*self.prerun(vi, k), vi)
-        except spice.BenchError as e:
-            if "ngspice exited" not in str(e) or self.prev_state is None:
-                raise
-            print(f"pre-run {k}: ngspice could not start from the carried state ({e}); again from the state "
-                  "the previous pre-run started from", flush=True)
-            self.tank, self.snap = self.prev_state
-            self.prev_state = None
-            return (*self.prerun(vi, f"{k}r"), vi)
+    def check_coil(self, w, t1, what):
+        """The coil's current at t = 0 against its steady peak over the 4 ns before t1 (DR-12): within 2x."""
+        if not self.coil:
+            return None
+        key = "i(l.xpll.xcoil.ls)"
+        if key not in w:
+            raise LoopError(f"{what}: no column {key}")
+        i0, pk, ratio = coil_ratio(w["time"], w[key], t1 - 4e-9, t1)
+        print(f"{what}: coil current at t = 0 {i0 * 1e3:+.2f} mA against its steady peak {pk * 1e3:.2f} mA "
+              f"(ratio {ratio:.2f})", flush=True)
+        if not COIL_RATIO[0] <= ratio <= COIL_RATIO[1]:
+            raise LoopError(f"{what}: coil current at t = 0 is {ratio:.2f} of its steady peak, outside "
+                            f"{COIL_RATIO[0]}-{COIL_RATIO[1]}: the tank's start is not consistent")
+        return ratio
 
     def prerun(self, vi, k):
         folder = self.deck("loop_prerun.sp", f"prerun{k}", {"tstop": PRE_STOP, "tref": REF_SRC_DELAY}, vi)
@@ -391,39 +510,29 @@ class Bench:
         half = (F_WIN[0] + F_WIN[1]) / 2
         drift = (m.differential_frequency(t, w["v(xpll.tp)"], w["v(xpll.tn)"], half, F_WIN[1])
                  - m.differential_frequency(t, w["v(xpll.tp)"], w["v(xpll.tn)"], F_WIN[0], half))
-        tank = tank_state(t, w["v(xpll.tp)"], w["v(xpll.tn)"], F_WIN[1] - 4e-9, F_WIN[1])
-        print(f"pre-run {k}: vi {vi:.5f} V -> {f / 1e9:.6f} GHz (second half minus first {drift / 1e6:+.2f} MHz), "
-              f"first fb edge {t_fb * 1e9:.4f} ns, reference path {delay * 1e12:.1f} ps, tank started "
-              f"{self.tank[0]:.3f} +- {self.tank[1]:.3f} V, ends {tank[0]:.3f} +- {tank[1]:.3f} V", flush=True)
-        snap = snapshot(w, self.snap_nodes, PRE_STOP - 2e-9, PRE_STOP)
-        return f, t_fb, delay, tank, snap
+        tank = tank_state(t, w["v(xpll.tp)"], w["v(xpll.tn)"], PRE_STOP - 4e-9, PRE_STOP)
+        print(f"pre-run {k}: band {self.code}, vi {vi:.5f} V -> {f / 1e9:.6f} GHz (second half minus first "
+              f"{drift / 1e6:+.2f} MHz), first fb edge {t_fb * 1e9:.4f} ns, reference path {delay * 1e12:.1f} ps, "
+              f"tank ends {tank[0]:.3f} +- {tank[1]:.3f} V, {self.runs[-1][1]:.0f} s", flush=True)
+        ratio = self.check_coil(w, PRE_STOP, f"pre-run {k}")
+        return f, t_fb, delay, ratio
 
     def trim(self):
-        """Newton steps on vi (trim_step); when vi runs into the end of its range, the next band towards the target (as the
+        """Newton steps on vi (trim_step: the secant of the last two pre-runs, which start from one state and
+        differ in vi alone); when vi runs into the end of its range, the next band towards the target (as the
         logic's search would pick) and vi from mid-range.  Returns vi, f, the first fb edge, the reference's
-        path delay and the number of pre-runs."""
+        path delay, the coil ratio and the number of pre-runs."""
         lo, hi = VI_RANGE
         pts = []
         v = self.vi0
         moves = 0
         for k in range(TRIM_RUNS):
-            f, t_fb, delay, tank, snap, v = self.prerun_retry(v, k)
+            f, t_fb, delay, ratio = self.prerun(v, k)
             pts.append((v, f))
             if abs(f - F_TARGET) < TRIM_TOL:
-                return v, f, t_fb, delay, k + 1
-            settling = k < SETTLE_RUNS and "vco" not in self.standins
-            if settling:
-                # the next run starts from this one's oscillator state; after SETTLE_RUNS the state is frozen,
-                # so that every later pre-run (and the closed run) starts from the same oscillator state and
-                # differs from the others in vi alone
-                self.prev_state = (self.tank, self.snap)
-                self.tank, self.snap = tank, snap
+                return v, f, t_fb, delay, ratio, k + 1
             v = trim_step(pts, F_TARGET, lo, hi)
-            pinned = v == pts[-1][0]
-            if settling:
-                # a run from a state that the next run does not share gives a step but no slope
-                pts = []
-            if pinned:
+            if v == pts[-1][0]:
                 step = 1 if f < F_TARGET else -1
                 if moves >= MAX_BAND_MOVES or not 0 <= self.code + step <= 7:
                     raise LoopError(f"trim: vi pinned at {v:.3f} V with {f / 1e9:.4f} GHz in band {self.code}: "
@@ -432,9 +541,8 @@ class Bench:
                 moves += 1
                 print(f"trim: band {self.code - step} does not reach 4.0 GHz; band {self.code}", flush=True)
                 pts, v = [], (lo + hi) / 2
-        raise LoopError(f"trim: {TRIM_RUNS} pre-runs without reaching +-{TRIM_TOL / 1e6:.1f} MHz "
-                        f"(last {pts[-1][1] / 1e9:.6f} GHz at {pts[-1][0]:.5f} V)" if pts else
-                        f"trim: {TRIM_RUNS} pre-runs without reaching +-{TRIM_TOL / 1e6:.1f} MHz")
+        last = f"(last {pts[-1][1] / 1e9:.6f} GHz at {pts[-1][0]:.5f} V)" if pts else ""
+        raise LoopError(f"trim: {TRIM_RUNS} pre-runs without reaching +-{TRIM_TOL / 1e6:.1f} MHz {last}")
 
     def closed(self, vi, t_fb, delay, cycles):
         t_first = t_fb - START_ERR
@@ -443,11 +551,13 @@ class Bench:
             "trel": t_first - T_REL,
             "tstop": t_first + cycles * T_REF + 0.3e-9,
         }
-        t0 = time.monotonic()
         folder = self.deck("loop_closed.sp", "closed", params, vi)
-        wall = time.monotonic() - t0
+        wall = self.runs[-1][1]
         w = m.read_wrdata(folder / "closed.txt")
         figs, per = loop_figures(w, self.vdd, t_first, cycles)
+        ratio = self.check_coil(w, t_first, "closed run")
+        if ratio is not None:
+            figs["coil_i0_ratio"] = ratio
         with open(folder / "lock.csv", "w", newline="") as fh:
             out = csv.writer(fh)
             out.writerow(["cycle", "t_ref_ns", "err_ps", "vp_v", "vi_v"])
@@ -455,6 +565,46 @@ class Bench:
                 out.writerow([k + 1, f"{per['t_ref'][k] * 1e9:.4f}", f"{per['err'][k] * 1e12:.3f}",
                               f"{per['vp'][k]:.5f}", f"{per['vi'][k]:.5f}"])
         return figs, per, wall, folder
+
+    def drift(self, vi, tstop, window):
+        """Open loop (pfd_rst high) from the loop's start for tstop: the tank's frequency and the mean of every
+        slow node in windows of `window`; prints each node's move and how its course matches the frequency's."""
+        netlist = self.files.get("cells.spice") or spice.cells_text()
+        inner = [f"xpll.xvco.{n}" for n in subckt_nodes(netlist, "vco")]
+        pins = ["xpll.tp", "xpll.tn", "xpll.vp", "xpll.vi", "xpll.ib_vco", "xpll.ib_div", "xpll.ib_buf",
+                "xpll.ib_cpp", "xpll.ib_cpi"]
+        nodes = pins + [n for n in inner if n not in pins]
+        save = "* nodes written by the drift run (benches/loop.py)\n" + "".join(f".save v({n})\n" for n in nodes)
+        folder = self.deck("loop_drift.sp", "drift", {"tstop": tstop, "tref": REF_SRC_DELAY}, vi,
+                           {"save.spice": save})
+        w = m.read_wrdata(folder / "drift.txt")
+        col = lambda n: w.get(f"v({n})", w.get(n))  # noqa: E731  (wrdata 'all' names node voltages bare)
+        missing = [n for n in nodes if col(n) is None]
+        if missing:
+            raise LoopError(f"drift run: no column for {', '.join(missing[:5])}")
+        t = w["time"]
+        edges = np.arange(0.0, tstop + 1e-15, window)
+        if edges.size < 4:
+            raise LoopError("drift run: fewer than three windows")
+        f = np.array([m.differential_frequency(t, col("xpll.tp"), col("xpll.tn"), a, b)
+                      for a, b in zip(edges[:-1], edges[1:])])
+        print("drift: window (ns) and tank frequency (GHz), open loop, band "
+              f"{self.code}, vi {vi:.4f} V:", flush=True)
+        for a, b, x in zip(edges[:-1], edges[1:], f):
+            print(f"  {a * 1e9:6.0f}-{b * 1e9:6.0f}  {x / 1e9:.6f}")
+        rows = []
+        # the first window holds the start's own fast transient: shapes are compared from the second on
+        for n in nodes:
+            if n in ("xpll.tp", "xpll.tn"):
+                continue
+            v = window_means(t, col(n), edges)
+            r, move = settling_match(f[1:], v[1:])
+            rows.append((n, v[1], v[-1], move, r))
+        rows.sort(key=lambda x: -abs(x[3]))
+        print("drift: node, mean in the second window and the last (V), move (mV), correlation with f:")
+        for n, a, b, mv, r in rows:
+            print(f"  {n:28s} {a:8.4f} {b:8.4f} {mv * 1e3:+8.2f} {r:+.3f}")
+        return f, edges, rows, folder
 
 
 def read_lock_csv(path):
@@ -495,6 +645,52 @@ def plot(per, path, title):
     plt.close(fig)
 
 
+def run_transistor_loop(corner=None, standins=(), cycles=N_CYCLES, band=None, vi0=None):
+    """The transistor loop at one corner: pre-runs trim vi, then the closed run.  Returns (figs, per):
+    figs start_err_ps, hold_err_ps, f_out_ghz, power_mw, trim_err_mhz, wall_s (closed run), cpu_s (user +
+    system of this call's ngspice runs), vi_trim_v, band, prerun_count, coil_i0_ratio (transistor oscillator
+    only); per {"t_ref", "err", "vp", "vi"} at each reference cycle (s, s, V, V).  Under signoff it reads
+    $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR through pllbench.spice; corner must then be the run's."""
+    under = os.environ.get("SIGNOFF_CORNER")
+    if corner and under and corner != under:
+        raise LoopError(f"corner {corner} asked under signoff's {under}")
+    corner = corner or spice.corner_name()
+    bad = [c for c in standins if c not in spice.CELLS]
+    if bad:
+        raise LoopError(f"unknown cells {bad}")
+    if cycles < HOLD + 1:
+        raise LoopError(f"at least {HOLD + 1} cycles")
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench = Bench(standins, corner)
+    if band is not None:
+        bench.code = band
+    if vi0 is not None:
+        bench.vi0 = vi0
+    kind = "behavioural stand-ins: " + ",".join(standins) if standins else "transistors"
+    print(f"loop at {corner} ({kind}); band {bench.code}, vi from {bench.vi0:.3f} V", flush=True)
+    vi, f, t_fb, delay, ratio, runs = bench.trim()
+    print(f"trimmed: band {bench.code}, vi {vi:.5f} V, {f / 1e9:.6f} GHz after {runs} pre-runs", flush=True)
+    figs, per, wall, folder = bench.closed(vi, t_fb, delay, cycles)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figs.update({
+        "trim_err_mhz": (f - F_TARGET) / 1e6,
+        "wall_s": wall,
+        "cpu_s": (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime),
+        "vi_trim_v": vi,
+        "band": bench.code,
+        "prerun_count": runs,
+    })
+    LAST_RUN.update(folder=folder, kind=kind, corner=corner)
+    return figs, per
+
+
+LAST_RUN = {}  # run folder, kind and corner of the last run_transistor_loop call (for the script's own output)
+
+
+FIG_ORDER = ("start_err_ps", "hold_err_ps", "f_out_ghz", "power_mw", "trim_err_mhz", "wall_s", "cpu_s",
+             "vi_trim_v", "band", "prerun_count", "coil_i0_ratio")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=None)
@@ -505,6 +701,8 @@ def main(argv=None):
     ap.add_argument("--plot", action="store_true", help="draw docs/plots/lock_CORNER.png (outside signoff)")
     ap.add_argument("--plot-csv", default=None, metavar="LOCK_CSV",
                     help="draw docs/plots/lock_CORNER.png from a finished run's lock.csv, without simulating")
+    ap.add_argument("--drift", action="store_true",
+                    help="open-loop drift run from the loop's start (1 us, pfd_rst high; outside signoff)")
     a = ap.parse_args(argv)
     under_signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
     if a.corner:
@@ -524,34 +722,36 @@ def main(argv=None):
         return 0
     standins = spice.CELLS if a.standins == "all" else [c for c in a.standins.split(",") if c]
     try:
-        bad = [c for c in standins if c not in spice.CELLS]
-        if bad:
-            raise LoopError(f"unknown cells {bad}")
         if under_signoff and (standins or a.cycles != N_CYCLES or a.plot or a.band is not None
-                              or a.vi0 is not None):
-            raise LoopError("stand-ins, shortened runs, band or vi overrides and plots are development aids: not under signoff")
-        if a.cycles < HOLD + 1:
-            raise LoopError(f"at least {HOLD + 1} cycles")
-        corner = spice.corner_name()
-        bench = Bench(standins, corner)
-        if a.band is not None:
-            bench.code = a.band
-        if a.vi0 is not None:
-            bench.vi0 = a.vi0
-        kind = "behavioural stand-ins: " + ",".join(standins) if standins else "transistors"
-        print(f"loop at {corner} ({kind}); band {bench.code}, vi from {bench.vi0:.3f} V", flush=True)
-        vi, f, t_fb, delay, runs = bench.trim()
-        print(f"trimmed: band {bench.code}, vi {vi:.5f} V, {f / 1e9:.6f} GHz after {runs} pre-runs", flush=True)
-        figs, per, wall, folder = bench.closed(vi, t_fb, delay, a.cycles)
+                              or a.vi0 is not None or a.drift):
+            raise LoopError("stand-ins, shortened runs, band or vi overrides, drift runs and plots are "
+                            "development aids: not under signoff")
+        if a.drift:
+            ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            bench = Bench(standins, spice.corner_name())
+            if a.band is not None:
+                bench.code = a.band
+            vi = a.vi0 if a.vi0 is not None else bench.vi0
+            print(f"drift run at {bench.corner}: band {bench.code}, vi {vi:.4f} V, {DRIFT_STOP * 1e9:.0f} ns open "
+                  "loop", flush=True)
+            f, edges, rows, folder = bench.drift(vi, DRIFT_STOP, DRIFT_WIN)
+            ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"drift_mhz = {(f[-1] - f[1]) / 1e6:.6g}")
+            print(f"drift_first_mhz = {(f[1] - f[0]) / 1e6:.6g}")
+            print(f"wall_s = {bench.runs[-1][1]:.6g}")
+            print(f"cpu_s = {(ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime):.6g}")
+            print(f"drift waveforms: {folder / 'drift.txt'}")
+            return 0
+        figs, per = run_transistor_loop(None, standins, a.cycles, a.band, a.vi0)
     except (spice.BenchError, m.MeasureError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     for k in range(per["err"].size):
         print(f"cycle {k + 1:2d}: error {per['err'][k] * 1e12:8.2f} ps  vp {per['vp'][k]:.4f} V  vi {per['vi'][k]:.4f} V")
-    figs["trim_err_mhz"] = (f - F_TARGET) / 1e6
-    figs["wall_s"] = wall
-    for k in ("start_err_ps", "hold_err_ps", "f_out_ghz", "power_mw", "trim_err_mhz", "wall_s"):
-        print(f"{k} = {figs[k]:.6g}")
+    for k in FIG_ORDER:
+        if k in figs:
+            print(f"{k} = {figs[k]:.6g}")
+    folder, kind, corner = LAST_RUN["folder"], LAST_RUN["kind"], LAST_RUN["corner"]
     print(f"per-cycle errors: {folder / 'lock.csv'}")
     if a.plot:
         name = f"lock_{corner}.png" if not standins else f"lock_{corner}_standins.png"

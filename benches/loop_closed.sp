@@ -1,7 +1,8 @@
 * loop closed run: the whole PLL from the pre-run's state (band code, trimmed vi by .ic, tank and divider
 * latches by .ic), pre low, pd low, div_rstb high; pfd_rst falls 2 ns before the first compared reference edge,
 * which arrives at the PFD the set phase error ahead of the first fb edge; then 40 reference cycles.
-* Filled by benches/loop.py: params.spice (tstop, tref, trel, vb0..vb2), ic.spice, pll.spice.
+* Filled by benches/loop.py: params.spice (tstop, tref, trel, vb0..vb2), ic.spice (the pre-runs' start, with the
+* trimmed vi), pll.spice.  The coil's current is written for the start check (DR-12).
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -38,9 +39,9 @@ xpll ref ckout pe_flag b0 b1 b2 pre pfd_rst div_rstb pd vdd 0 pll
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) i(vdd) v(ckout) v(pe_flag) v(xpll.up) v(xpll.dn)
+save v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) i(vdd) v(ckout) v(pe_flag) v(xpll.up) v(xpll.dn) i(l.xpll.xcoil.ls)
 tran 5p $&tstop 0 5p
-wrdata closed.txt v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) i(vdd) v(ckout) v(pe_flag) v(xpll.up) v(xpll.dn)
+wrdata closed.txt v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) i(vdd) v(ckout) v(pe_flag) v(xpll.up) v(xpll.dn) i(l.xpll.xcoil.ls)
 echo "closed_done = 1"
 .endc
 .end

@@ -2,8 +2,9 @@
 * value and held on C_i (pre low), vp at its own operating point (vpref through R_p), tank and divider latches
 * started by .ic.  It gives the output frequency at that vi, the first fb edges, and the reference's arrival
 * at the PFD input (2 kOhm source, 100 ps edges), which the closed run uses to set the starting phase error.
-* Filled by benches/loop.py: params.spice (tstop, tref, vb0..vb2), ic.spice (.ic lines), pll.spice (top level),
-* and SNAPSHOT_VECTORS (the oscillator's inner nodes, whose state at a late tank peak starts the next run).
+* Filled by benches/loop.py: params.spice (tstop, tref, vb0..vb2), ic.spice (.ic lines: vi, the tank at a zero
+* crossing of tp - tn, the divider latches), pll.spice (top level).  The coil's current is written so that the
+* bench can check the start: at t = 0 it must lie within 2x of its steady peak (DR-12).
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -40,9 +41,9 @@ xpll ref ckout pe_flag b0 b1 b2 pre pfd_rst div_rstb pd vdd 0 pll
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) SNAPSHOT_VECTORS
+save v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) i(l.xpll.xcoil.ls)
 tran 5p $&tstop 0 5p
-wrdata prerun.txt v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) SNAPSHOT_VECTORS
+wrdata prerun.txt v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) i(l.xpll.xcoil.ls)
 echo "prerun_done = 1"
 .endc
 .end

@@ -116,10 +116,115 @@ def test_loop_figures_fail_on_missing_or_short_input():
 
 
 def test_ic_lines_skip_standins():
-    text = loop.ic_text(0.61, VDD, set())
-    assert ".ic v(xpll.vi)=0.610000" in text and "xpll.xdiv4.q2" in text and "xpll.tp" in text
+    text = loop.ic_text(0.61, VDD, set(), (0.52, 0.33))
+    assert ".ic v(xpll.vi)=0.610000" in text and "xpll.xdiv4." in text and "xpll.tp" in text
+    # the tank starts at a zero crossing: tp - tn is I_L * R_s, tens of mV, never a peak apart
+    tp = float(text.split("v(xpll.tp)=")[1].split()[0])
+    tn = float(text.split("v(xpll.tn)=")[1].split()[0])
+    assert 0.03 < tp - tn < 0.1 and abs((tp + tn) / 2 - 0.52) < 1e-6
     text = loop.ic_text(0.61, VDD, set(loop.spice.CELLS))
     assert "xpll.tp" not in text and "xdiv4" not in text
+
+
+COIL = """* coil
+.subckt coil a b
+ls   a   m   1.2n
+rs   m   b   2.925
+csa  a   sa  40f
+rsa  sa  0   100
+csb  b   sb  40f
+rsb  sb  0   100
+.ends coil
+"""
+
+
+def test_coil_values_and_numbers():
+    lval, rval = loop.coil_values(COIL)
+    assert abs(lval - 1.2e-9) < 1e-15 and abs(rval - 2.925) < 1e-9  # the substrate 100 ohm are not R_s
+    assert abs(loop.spice_number("4.7meg") - 4.7e6) < 1e-6 and abs(loop.spice_number("40f") - 40e-15) < 1e-27
+    assert loop.spice_number("1e-3") == 1e-3 and loop.spice_number("2.5k") == 2500
+    with pytest.raises(loop.LoopError):
+        loop.spice_number("abc")
+    with pytest.raises(loop.LoopError):
+        loop.coil_values(COIL.replace("ls   a   m   1.2n\n", ""))  # no inductor
+    with pytest.raises(loop.LoopError):
+        loop.coil_values(COIL.replace("rs   m   b   2.925\n", ""))  # no series resistor
+
+
+def test_tank_start_at_zero_crossing():
+    # 0.33 V single-ended peak at 4 GHz in 1.2 nH: i_pk = 0.66 / (2 pi 4e9 1.2e-9) = 21.88 mA; x 2.925 ohm = 64.0 mV
+    tp, tn = loop.tank_start(0.52, 0.33, 1.2e-9, 2.925)
+    assert abs((tp - tn) - 0.06400) < 2e-4 and tp > tn
+    assert abs((tp + tn) / 2 - 0.52) < 1e-12
+    tp2, tn2 = loop.tank_start(0.52, 0.66, 1.2e-9, 2.925)  # twice the peak, twice the drop
+    assert abs((tp2 - tn2) - 2 * (tp - tn)) < 1e-9
+    with pytest.raises(loop.LoopError):
+        loop.tank_start(0.52, -0.33, 1.2e-9, 2.925)
+
+
+def test_coil_ratio_known_answer():
+    t = np.arange(0, 20e-9, 1e-12)
+    i = 0.022 * np.cos(2 * np.pi * 4e9 * t)  # starts at its peak: ratio 1
+    i0, pk, r = loop.coil_ratio(t, i, 16e-9, 20e-9)
+    assert abs(pk - 0.022) < 1e-4 and abs(r - 1.0) < 0.01 and abs(i0 - 0.022) < 1e-9
+    # the inconsistent start of the first landing: 0.24 A at t = 0 against a 24 mA peak, ratio 10
+    i_bad = i.copy()
+    i_bad[0] = 0.24
+    assert abs(loop.coil_ratio(t, i_bad, 16e-9, 20e-9)[2] - 0.24 / 0.022) < 0.1
+    # a start at half the peak (tp = tn with a kick) and a negative start both give |i0| / peak
+    i_neg = i.copy()
+    i_neg[0] = -0.011
+    assert abs(loop.coil_ratio(t, i_neg, 16e-9, 20e-9)[2] - 0.5) < 0.01
+    with pytest.raises(loop.LoopError):
+        loop.coil_ratio(t, np.full_like(t, 0.01), 16e-9, 20e-9)  # no oscillation
+    with pytest.raises(loop.LoopError):
+        loop.coil_ratio(t, i, 30e-9, 40e-9)  # window outside the run
+    with pytest.raises(loop.LoopError):
+        loop.coil_ratio(t, i[:-1], 16e-9, 20e-9)  # garbled: unequal lengths
+
+
+DIV4_NOTES = """* div4: notes
+*
+* Latch nodes for .ic (DR-5), state 00 with clk low and rstb high:
+*   .ic v(X.a1)=vdd v(X.b1)=0 v(X.q1)=0
+*   .ic v(X.n2)=vdd v(O)=0 v(X.r)=0.6
+* (X = the instance path; O = the net on its o port)
+.subckt div4 clk rstb o vdd vss
+.ends div4
+"""
+
+
+def test_div4_ic_nodes_from_the_cells_notes():
+    ic = dict(loop.div4_ic_nodes(DIV4_NOTES, vdd=1.14))
+    assert ic == {"xpll.xdiv4.a1": 1.14, "xpll.xdiv4.b1": 0.0, "xpll.xdiv4.q1": 0.0, "xpll.xdiv4.n2": 1.14,
+                  "xpll.fb": 0.0, "xpll.xdiv4.r": 0.6}
+    with pytest.raises(loop.LoopError):
+        loop.div4_ic_nodes(DIV4_NOTES.replace("Latch nodes", "Other nodes"))  # no block
+    with pytest.raises(loop.LoopError):
+        loop.div4_ic_nodes(DIV4_NOTES.replace("v(X.a1)=vdd", "v(X.a1)=high"))  # garbled value
+    with pytest.raises(loop.LoopError):
+        loop.div4_ic_nodes(DIV4_NOTES.replace("v(X.b1)", "v(Y.b1)"))  # neither X.node nor O
+    # the committed cell's own block reads
+    assert len(loop.div4_ic_nodes(loop.DIV4_FILE.read_text())) >= 8
+
+
+def test_window_means_and_settling_match():
+    t = np.arange(0, 100e-9, 1e-12)
+    v = 0.5 + 0.01 * (1 - np.exp(-t / 20e-9))
+    edges = np.arange(0, 100e-9 + 1e-15, 20e-9)
+    w = loop.window_means(t, v, edges)
+    assert w.size == 5 and np.all(np.diff(w) > 0) and abs(w[-1] - (0.5 + 0.01 * (1 - np.exp(-4.5)))) < 2e-4
+    f = 4e9 + 4e6 * (1 - np.exp(-(edges[:-1] + 10e-9) / 20e-9))  # same course: correlation near +1
+    r, move = loop.settling_match(f, w)
+    assert r > 0.99 and move > 0
+    r2, _ = loop.settling_match(f, 1.0 - w)  # mirrored course: near -1
+    assert r2 < -0.99
+    r3, _ = loop.settling_match(f, np.full(5, 0.7))  # a node that stays put
+    assert r3 == 0.0
+    with pytest.raises(loop.LoopError):
+        loop.settling_match(f, w[:3])
+    with pytest.raises(loop.LoopError):
+        loop.window_means(t, v, np.array([200e-9, 300e-9]))
 
 
 def test_tank_state_known_answer():
@@ -151,16 +256,6 @@ xm9 k z vss vss sg13_lv_nmos w=1u l=0.13u
         loop.subckt_nodes(net, "c")
     with pytest.raises(loop.LoopError):
         loop.subckt_nodes(".subckt d x\nq1 a b c npn\n.ends d\n", "d")
-
-
-def test_snapshot_at_tank_peak():
-    t = np.arange(0, 4e-9, 1e-12)
-    s = np.sin(2 * np.pi * 4e9 * t)
-    w = {"time": t, "v(xpll.tp)": 0.5 + 0.3 * s, "v(xpll.tn)": 0.5 - 0.3 * s, "v(xpll.xvco.g)": 0.7 + 0.1 * s}
-    snap = loop.snapshot(w, ["xpll.tp", "xpll.xvco.g"], 2e-9, 4e-9)
-    assert abs(snap["xpll.tp"] - 0.8) < 1e-4 and abs(snap["xpll.xvco.g"] - 0.8) < 1e-4
-    with pytest.raises(loop.LoopError):
-        loop.snapshot(w, ["xpll.xvco.h"], 2e-9, 4e-9)
 
 
 def test_lock_csv_round_trip_and_garbled(tmp_path):
