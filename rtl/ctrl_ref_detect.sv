@@ -1,7 +1,8 @@
 // Reference-activity detector (RC-2, DR-9).  A refclk toggle flop is sampled on fb's falling edge, half a
 // reference period away from the edges that the loop aligns, through two fb flops; a third fb flop shows
 // whether it toggled.  MISS_LIMIT fb cycles in a row with no toggle raise ref_lost; HIT_LIMIT in a row with a
-// toggle clear it.  With fb between 0.6 and 4 times f_ref (the search's 103-154 MHz against 125 MHz) no two
+// toggle clear it.  Misses count once the detector is armed by the first toggle seen after reset (the
+// synchroniser fills on the first fb edges after the fb-domain reset).  With fb between 0.6 and 4 times f_ref (the search's 103-154 MHz against 125 MHz) no two
 // fb cycles in a row see no toggle while the reference runs.
 //
 // ref_lost leaves the fb domain on ref_lost_r, a two-flop chain on refclk whose flops are set asynchronously
@@ -21,6 +22,7 @@ module ctrl_ref_detect #(
   logic       s1, s2, s3;
   logic [2:0] miss, hit;
   logic       lost;
+  logic       armed;
   logic       c1;
 
   // refclk domain: the toggle flop
@@ -31,18 +33,20 @@ module ctrl_ref_detect #(
   // fb domain, falling edge
   always_ff @(negedge fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
-      s1   <= 1'b0;
-      s2   <= 1'b0;
-      s3   <= 1'b0;
+      s1    <= 1'b0;
+      s2    <= 1'b0;
+      s3    <= 1'b0;
       miss <= '0;
-      hit  <= '0;
-      lost <= 1'b0;
+      hit   <= '0;
+      lost  <= 1'b0;
+      armed <= 1'b0;
     end else begin
       s1 <= ref_tog;
       s2 <= s1;
       s3 <= s2;
       if (s2 != s3) begin
-        miss <= '0;
+        armed <= 1'b1;
+        miss  <= '0;
         if (lost) begin
           if (hit == 3'(HIT_LIMIT - 1)) begin
             lost <= 1'b0;
@@ -51,7 +55,7 @@ module ctrl_ref_detect #(
         end else hit <= '0;
       end else begin
         hit <= '0;
-        if (!lost) begin
+        if (armed && !lost) begin
           if (miss == 3'(MISS_LIMIT - 1)) begin
             lost <= 1'b1;
             miss <= '0;

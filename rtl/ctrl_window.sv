@@ -47,7 +47,7 @@ module ctrl_window #(
       done    <= 1'b0;
       case (st)
         IDLE:
-          if (req && !kill) begin
+          if (req && !kill && !done) begin  // not on the done cycle: the requester has not seen it yet
             st      <= OPEN;
             en      <= 1'b1;
             snap    <= cnt_bin;

@@ -1,0 +1,344 @@
+"""Self-checking cases of pll_ctrl, its loops closed through model.stepper (see harness.py).
+
+Each case names the rule of docs/logic.md or the review finding that it shows.  cases.CASES lists them in
+order; benches/logic.py checks that cocotb ran exactly these.
+"""
+from dataclasses import replace
+
+import cocotb
+
+from harness import ADDR, STATES, LoopBench, case_params, count_for, lock_time, nearest_bands
+
+US = 125                 # reference cycles a microsecond
+MAX_COLD = 40 * US       # a cold start that has not locked by 40 us has failed (limit 30 us)
+HOLD = 2 * US            # lock held this long at the end of a run
+
+
+def states_seen(recs):
+    out = []
+    for r in recs:
+        if not out or out[-1] != r.state:
+            out.append(r.state)
+    return out
+
+
+async def bring_up(dut, params, **reset):
+    b = LoopBench(dut, params)
+    await b.start()
+    await b.reset(**reset)
+    return b
+
+
+async def run_to_lock(b, max_cycles=MAX_COLD):
+    """Run until lock has been high for HOLD cycles; returns lock_us (from reset release) or fails."""
+    held = 0
+
+    def done(r):
+        nonlocal held
+        held = held + 1 if r.lock else 0
+        return held >= HOLD
+
+    await b.cycles(max_cycles, until=done)
+    assert held >= HOLD, f"no lock within {max_cycles / US:.0f} us; states {states_seen(b.recs)}"
+    recs = [r for r in b.recs if r.t_s >= b.release_s]
+    t = lock_time(recs, b.release_s)
+    assert t is not None, "lock is low at the end"
+    return t * 1e6
+
+
+def check_no_false_ref_lost(b):
+    """RC-2: the detector never trips while the reference runs (search, acquisition and lock)."""
+    bad = [r.t_s for r in b.recs if r.ref_on and r.ref_lost and r.rst_n]
+    assert not bad, f"ref_lost raised with the reference running at {bad[0] * 1e6:.3f} us"
+
+
+def check_search_outputs(b):
+    """DR-1: in SEARCH the divider runs (div_rstb high), the loop is open (pfd_rst, pre high) and fb toggles."""
+    srch = [r for r in b.recs if r.state == "SEARCH"]
+    assert srch, "no SEARCH state"
+    assert all(r.div_rstb and r.pfd_rst and r.pre and not r.pd for r in srch), "SEARCH outputs wrong"
+    late = srch[len(srch) // 2:]
+    assert sum(r.n_fb for r in late) > 0.9 * len(late), "fb does not toggle in SEARCH"
+
+
+async def cold_start(dut, name):
+    p = case_params(name)
+    b = await bring_up(dut, p)
+    lock_us = await run_to_lock(b)
+    seq = states_seen([r for r in b.recs if r.t_s >= b.release_s])
+    dut._log.info("%s: lock_us = %.3f, band %d, states %s", name, lock_us, b.recs[-1].band, seq)
+    assert seq[:5] == ["OFF", "BIAS", "SEARCH", "ACQUIRE", "LOCKED"] or seq[:4] == ["BIAS", "SEARCH", "ACQUIRE", "LOCKED"], seq
+    assert "FAIL" not in seq and "REFWAIT" not in seq and "LOST" not in seq, seq
+    assert b.recs[-1].band in nearest_bands(p), f"band {b.recs[-1].band}, expected one of {nearest_bands(p)}"
+    assert lock_us <= 30.0, f"lock_us {lock_us:.2f} over the 30 us limit"
+    check_search_outputs(b)
+    check_no_false_ref_lost(b)
+    return b, lock_us
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    """Cold start to lock at the tt-like set: sequence, band, lock time, phase error after lock."""
+    await cold_start(dut, "tt")
+
+
+@cocotb.test()
+async def cold_start_slow(dut):
+    """Cold start to lock at the slow-like set (ss_hot band table, 1 us band settling)."""
+    await cold_start(dut, "slow")
+
+
+@cocotb.test()
+async def cold_start_fast(dut):
+    """Cold start to lock at the fast-like set (ff_cold band table)."""
+    await cold_start(dut, "fast")
+
+
+async def run_to_state(b, state, max_cycles):
+    await b.cycles(max_cycles, until=lambda r: r.state == state)
+    assert b.recs[-1].state == state, f"{state} not reached; states {states_seen(b.recs)}"
+
+
+async def check_fail_open(dut, b, cycles=2 * US):
+    """search_fail reported and the loop left open: FAIL, pfd_rst and pre high, no lock, for `cycles` more."""
+    st = await b.read(ADDR["STATUS"])
+    assert st & 0x08, f"search_fail not set in STATUS {st:#04x}"
+    assert not st & 0x80, f"band_valid set after search_fail, STATUS {st:#04x}"
+    await b.cycles(cycles)
+    tail = [r for r in b.recs if r.t_s >= b.release_s and r.state == "FAIL"]
+    assert len(tail) >= cycles, "FAIL not held"
+    assert all(r.pfd_rst and r.pre and r.div_rstb and not r.lock for r in tail), "loop not left open in FAIL"
+    assert not any(r.lock for r in b.recs), "lock rose"
+    return st
+
+
+@cocotb.test()
+async def search_cannot_succeed(dut):
+    """No band reaches 4.0 GHz (every band 500 MHz low): search_fail, loop left open, nearest band (7)."""
+    p = case_params("noreach")
+    b = await bring_up(dut, p)
+    await run_to_state(b, "FAIL", 20 * US)
+    st = await check_fail_open(dut, b)
+    assert (st >> 4) & 7 == 7, f"band {(st >> 4) & 7}, the nearest is 7"
+    check_no_false_ref_lost(b)
+
+
+@cocotb.test()
+async def fb_held_must_fail(dut):
+    """DR-1, planted: fb held low by the bench (a divider that never leaves reset).  Every count is 0, so the
+    logic must report search_fail and never lock."""
+    b = await bring_up(dut, case_params("tt"))
+    b.fb_hold = True
+    await run_to_state(b, "FAIL", 20 * US)
+    await check_fail_open(dut, b)
+
+
+@cocotb.test()
+async def search_counts_nonzero(dut):
+    """DR-1: the divider runs in SEARCH; each of the four windows' counts, read through SCNTL/SCNTH, is near
+    the table's count for the trial band."""
+    p = case_params("tt")
+    b = await bring_up(dut, p)
+    counts = []
+    for _ in range(4):
+        await b.cycles(20 * US, until=lambda r: int(dut.u_search.st.value) == 2 and int(dut.u_win.done.value) == 1)
+        assert int(dut.u_win.done.value) == 1, f"window not done; states {states_seen(b.recs)}"
+        trial = b.recs[-1].band
+        await b.cycles(2)
+        n = await b.read(ADDR["SCNTL"]) | (await b.read(ADDR["SCNTH"])) << 8
+        want = count_for(p, p.band_freq(trial, p.vi_preset))
+        dut._log.info("window on band %d: count %d (table %.1f)", trial, n, want)
+        counts.append(n)
+        assert abs(n - want) <= 1.5, f"band {trial}: count {n}, table gives {want:.1f}"
+    assert all(c > 0 for c in counts)
+    check_search_outputs(b)
+
+
+@cocotb.test()
+async def ref_loss_in_lock_5us(dut):
+    """DR-9: the reference stops for 5 us in lock.  ref_lost rises within 8 fb cycles, pfd_rst goes high and lock
+    low at once, vi holds; on return the sequencer goes to ACQUIRE with the same band (no search) and relocks."""
+    p = case_params("tt")
+    band = min(nearest_bands(p))
+    b = await bring_up(dut, p, force_acq=1, force_band=band)
+    await run_to_lock(b)
+    t_stop = b.recs[-1].t_s + 8e-9
+    b.ref_on = False
+    await b.cycles(5 * US)
+    lost = b.since(t_stop)
+    first = next((k for k, r in enumerate(lost) if r.ref_lost), None)
+    assert first is not None and first <= 8, f"ref_lost after {first} cycles"
+    assert all(r.ref_lost and r.pfd_rst and not r.lock for r in lost[first:]), "ref_lost, pfd_rst or lock wrong"
+    dvi = max(r.vi for r in lost[first:]) - min(r.vi for r in lost[first:])
+    dut._log.info("ref_lost after %d cycles; vi moved %.2f mV while lost", first, dvi * 1e3)
+    assert dvi < 2e-3, f"vi moved {dvi * 1e3:.2f} mV with the reference lost"
+    t_back = b.recs[-1].t_s + 8e-9
+    b.ref_on = True
+    await run_to_lock(b, max_cycles=10 * US)
+    seq = states_seen(b.since(t_back))
+    dut._log.info("after return: %s", seq)
+    assert seq[:3] == ["REFWAIT", "ACQUIRE", "LOCKED"], seq
+    assert all(r.band == band for r in b.since(t_stop)), "band changed"
+    assert not b.recs[-1].ref_lost
+
+
+@cocotb.test()
+async def ref_loss_in_search(dut):
+    """RC-1: the reference stops for 1 us during the last window of the search (the neighbour comparison).  On
+    return the sequencer restarts SEARCH (no band is valid), never ACQUIRE on the unfinished trial, and locks."""
+    p = case_params("tt")
+    b = await bring_up(dut, p)
+    await b.cycles(20 * US, until=lambda r: int(dut.u_search.neigh.value) == 1 and int(dut.u_search.st.value) == 2)
+    await b.cycles(100)
+    t_stop = b.recs[-1].t_s + 8e-9
+    b.ref_on = False
+    await b.cycles(1 * US)
+    b.ref_on = True
+    lock_us = await run_to_lock(b)
+    seq = states_seen(b.since(t_stop))
+    dut._log.info("after the stop: %s; lock_us %.2f", seq, lock_us)
+    assert seq[:3] == ["SEARCH", "REFWAIT", "SEARCH"], seq
+    assert "ACQUIRE" in seq and seq.index("ACQUIRE") > 2, seq
+    assert b.recs[-1].band in nearest_bands(p)
+
+
+@cocotb.test()
+async def forced_acquire_strap(dut):
+    """DR-3: with the strap, reset goes straight to ACQUIRE with pd and pre low and the forced band; div_rstb is
+    low for >= 2 reference cycles with pfd_rst high and released with pfd_rst on one edge; the loop locks."""
+    p = case_params("tt")
+    band = min(nearest_bands(p))
+    b = await bring_up(dut, p, force_acq=1, force_band=band)
+    in_reset = [r for r in b.recs if not r.rst_n]
+    assert all(not r.pd and not r.pre and r.band == band and r.pfd_rst and not r.div_rstb for r in in_reset[1:]), \
+        "reset pattern with the strap"
+    await run_to_lock(b, max_cycles=10 * US)
+    after = b.since(b.release_s)
+    seq = states_seen(after)
+    assert seq[-2:] == ["ACQUIRE", "LOCKED"] and set(seq) <= {"OFF", "ACQUIRE", "LOCKED"}, seq
+    assert all(not r.pd and not r.pre for r in after), "pd or pre high after release"
+    k = next(i for i, r in enumerate(after) if r.div_rstb)
+    low = [r for r in after[:k] if r.state == "ACQUIRE"]
+    assert len(low) >= 2 and all(r.pfd_rst for r in low), f"div_rstb low {len(low)} ACQUIRE cycles"
+    assert not after[k].pfd_rst, "pfd_rst and div_rstb not released on one edge"
+    assert all(r.band == band for r in after)
+    st = await b.read(ADDR["STATE"])
+    assert st & 0x08, "strap not reported"
+
+
+@cocotb.test()
+async def offcentre_nonlinear_table(dut):
+    """DR-6: a nonlinear band table with uneven steps (45 to 198 MHz) and 4.0 GHz in band 6, near its
+    neighbour: the search picks the band nearest 4.0 GHz at vi_preset and the loop locks."""
+    p = case_params("offcentre")
+    assert nearest_bands(p) == {6}
+    await cold_start(dut, "offcentre")
+
+
+@cocotb.test()
+async def reset_mid_search(dut):
+    """Reset in the middle of a search: the outputs take the reset pattern at once, and after release the
+    sequence starts again from OFF and the search picks the right band."""
+    p = case_params("tt")
+    b = await bring_up(dut, p)
+    await b.cycles(20 * US, until=lambda r: r.state == "SEARCH")
+    await b.cycles(500)
+    b.rst_n = 0
+    t_rst = b.recs[-1].t_s + 8e-9
+    await b.cycles(10)
+    b.rst_n = 1
+    during = [r for r in b.since(t_rst) if not r.rst_n]
+    assert during and all(r.pd and r.pre and r.pfd_rst and not r.div_rstb and not r.lock and r.band == 0
+                          for r in during), "reset pattern"
+    await b.cycles(30 * US, until=lambda r: r.state == "ACQUIRE")
+    seq = states_seen(b.since(b.release_s))
+    assert seq == ["OFF", "BIAS", "SEARCH", "ACQUIRE"] or seq == ["BIAS", "SEARCH", "ACQUIRE"], seq
+    assert b.recs[-1].band in nearest_bands(p)
+
+
+@cocotb.test()
+async def registers(dut):
+    """Register block: reset values, writes and reads, refused and saturated writes (wr_err), read-only and
+    unmapped addresses, run low powering down."""
+    b = await bring_up(dut, case_params("tt"), force_band=5)
+    await b.cycles(2)
+    got = {k: await b.read(a) for k, a in ADDR.items()}
+    assert got["CTRL"] == 0x01 and got["FBAND"] == 5 and got["WINK"] == 8 and got["SETTLE"] == 16, got
+    assert got["STATE"] & 0x07 == 1 and not got["STATE"] & 0x18, got
+    await b.write(ADDR["FBAND"], 3)
+    assert await b.read(ADDR["FBAND"]) == 3
+    await b.write(ADDR["FBAND"], 9)                      # out of range: refused
+    assert await b.read(ADDR["FBAND"]) == 3
+    assert await b.read(ADDR["STATE"]) & 0x10, "wr_err not set by a refused write"
+    await b.write(ADDR["CTRL"], 0x09)                    # clear
+    assert not await b.read(ADDR["STATE"]) & 0x10, "wr_err not cleared"
+    await b.write(ADDR["WINK"], 3)                       # saturates to 8
+    assert await b.read(ADDR["WINK"]) == 8
+    await b.write(ADDR["WINK"], 200)                     # saturates to 12
+    assert await b.read(ADDR["WINK"]) == 12
+    await b.write(ADDR["WINK"], 10)
+    assert await b.read(ADDR["WINK"]) == 10
+    await b.write(ADDR["SETTLE"], 0)                     # saturates to 1
+    assert await b.read(ADDR["SETTLE"]) == 1
+    assert await b.read(ADDR["STATE"]) & 0x10
+    await b.write(ADDR["CTRL"], 0x09)
+    await b.write(ADDR["STATUS"], 0xFF)                  # read-only: refused
+    assert await b.read(ADDR["STATE"]) & 0x10
+    await b.write(0xC, 0x55)                             # unmapped: refused, reads 0
+    assert await b.read(0xC) == 0
+    await b.write(ADDR["CTRL"], 0x0E)                    # run low, relock, restart and clear
+    assert await b.read(ADDR["CTRL"]) == 0x02, "restart and clear must read 0"
+    assert b.recs[-1].pd == 1 and b.recs[-1].state == "OFF", "run low must power down"
+    await b.write(ADDR["CTRL"], 0x01)
+    await b.cycles(3)
+    assert b.recs[-1].state == "BIAS" and b.recs[-1].pd == 0
+
+
+@cocotb.test()
+async def freq_monitor_known_offset(dut):
+    """Frequency monitor against a known offset: after search_fail (loop open, vi at vi_preset, vp at vpref) the
+    oscillator runs at the table's frequency of the left band; FERR must equal its count error over 2^k cycles
+    (k = 8 and 10) within one count, and PERR must be 0."""
+    p = case_params("noreach")
+    b = await bring_up(dut, p)
+    await run_to_state(b, "FAIL", 20 * US)
+    for k in (8, 10):
+        await b.write(ADDR["WINK"], k)
+        await b.cycles(2 * (1 << k) + 40)                # a whole window opened after the write
+        st = await b.read(ADDR["STATUS"])
+        band = (st >> 4) & 7
+        ferr = await b.read(ADDR["FERR"])
+        ferr = ferr - 256 if ferr >= 128 else ferr
+        want = count_for(p, p.band_freq(band, p.vi_preset), 1 << k) - (1 << k)
+        want = max(-128, min(127, want))
+        dut._log.info("k %d band %d: FERR %d, table %.2f", k, band, ferr, want)
+        assert abs(ferr - want) <= 1.0, f"k {k}: FERR {ferr}, expected {want:.2f}"
+        assert await b.read(ADDR["PERR"]) == 0
+
+
+@cocotb.test()
+async def lost_after_freq_step(dut):
+    """Loss of lock after a frequency step: in lock after a cold start, every band's frequency steps up by
+    300 MHz (beyond what vi can pull back); lock falls and lost is set; with relock low the sequencer stays in
+    LOST; with relock high it searches again, picks the band nearest 4.0 GHz of the stepped table and locks."""
+    p = case_params("tt")
+    b = await bring_up(dut, p)
+    await run_to_lock(b)
+    band0 = b.recs[-1].band
+    t_step = b.recs[-1].t_s + 8e-9
+    stepped = replace(p, band_f=tuple(tuple(f + 300e6 for f in row) for row in p.band_f))
+    b.model.p = stepped
+    await b.cycles(6 * US, until=lambda r: r.state == "LOST")
+    after = b.since(t_step)
+    assert after[-1].state == "LOST" and not after[-1].lock, f"lock not lost: {states_seen(after)}"
+    dut._log.info("lost %.2f us after the step", (after[-1].t_s - t_step) * 1e6)
+    assert await b.read(ADDR["STATUS"]) & 0x02, "lost not set"
+    await b.cycles(300)
+    assert b.recs[-1].state == "LOST", "left LOST with relock low"
+    t_relock = b.recs[-1].t_s + 8e-9
+    await b.write(ADDR["CTRL"], 0x03)                    # run, relock
+    await run_to_lock(b)
+    seq = states_seen(b.since(t_relock))
+    dut._log.info("relock: %s, band %d -> %d", seq, band0, b.recs[-1].band)
+    assert seq[:4] == ["LOST", "SEARCH", "ACQUIRE", "LOCKED"], seq
+    assert b.recs[-1].band in nearest_bands(stepped) and b.recs[-1].band < band0
