@@ -1,6 +1,7 @@
 # 4.0 GHz sampling-clock PLL on IHP SG13G2.
 #   make loop      the whole loop on transistors at tt (writes docs/plots/lock_tt.png)
 #   make test      what CI runs: pytest, then signoff on every configuration, then the pending list
+#   make logic     the logic bench (pll_ctrl in Icarus around the model, and its reset test)
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
@@ -37,6 +38,10 @@ loop:
 # (a development run whose results are recorded in docs/runs.md): make loop-drift CORNER=ss_hot
 loop-drift:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --drift
+
+# the logic bench: pll_ctrl's cocotb cases around the model and the Icarus reset test (build/run/logic)
+logic:
+	$(PYTHON) benches/logic.py
 
 # one signoff bench at one corner while designing: make bench-vco CORNER=ss_hot
 bench-%:

@@ -7,8 +7,8 @@
 //   SEARCH   0  1   1       1        0      search done: ACQUIRE with its band; search_fail: FAIL
 //   ACQUIRE  0  0   1 / 0   0 / 1    0      pfd_rst high and div_rstb low for ACQ_RST cycles, both released on
 //                                           one reference edge; QUAL cycles in a row with no pe_flag, and the
-//                                           last monitor window (opened after the release) within +-1 count
-//                                           and FLAG_LIMIT flags: LOCKED; ACQ_MAX cycles without: LOST
+//                                           last monitor window (opened after the release and after the last
+//                                           flag) within +-1 count: LOCKED; ACQ_MAX cycles without: LOST
 //   LOCKED   0  0   0       1        1      a monitor window (opened in LOCKED) with more than FLAG_LIMIT
 //                                           flags or a frequency error beyond +-1 count: LOST
 //   LOST     0  0   0       1        0      relock: a new search (strap: ACQUIRE)
@@ -220,7 +220,9 @@ module ctrl_seq #(
       search_fail <= sf_d;
       lost        <= lost_d;
       srch_start  <= go_search;
-      win_kill    <= (state_d != state) || go_acq || go_search;
+      // in ACQUIRE a flag also restarts the monitor's window, so that the window that qualifies lock follows
+      // the last flag, as the no-flag count does
+      win_kill    <= (state_d != state) || go_acq || go_search || (state == ACQUIRE && flag);
       mon_armed   <= (state_d == state) && (state == LOCKED) && (mon_armed || win_started);
       if (state_d != ACQUIRE || go_acq) freq_ok <= 1'b0;
       else if (mon_result) freq_ok <= !(mon_freq_bad || mon_flags_bad);

@@ -228,7 +228,7 @@ async def forced_acquire_strap(dut):
 
 @cocotb.test()
 async def offcentre_nonlinear_table(dut):
-    """DR-6: a nonlinear band table with uneven steps (45 to 198 MHz) and 4.0 GHz in band 6, near its
+    """DR-6: a nonlinear band table with uneven steps (55 to 198 MHz) and 4.0 GHz in band 6, near its
     neighbour: the search picks the band nearest 4.0 GHz at vi_preset and the loop locks."""
     p = case_params("offcentre")
     assert nearest_bands(p) == {6}

@@ -1,19 +1,185 @@
-# pll_ctrl: the logic's description (not built yet)
+# pll_ctrl: the logic's description
 
-The sequencer, band search, lock detection, register block and frequency monitor, in SystemVerilog on the
-125 MHz reference. This page holds the rules the RTL must keep; each is also a pending row until its cocotb case
-passes.
+The sequencer, band search, lock detection, register block, frequency and phase monitor and the reference-activity
+detector, in synthesisable SystemVerilog on the 125 MHz reference (rtl/, one module a file, top `pll_ctrl`).
+Its bench is `python3 benches/logic.py` (`make logic`): every cocotb case below, with the logic's loops closed
+through the model's per-cycle stepper (model/stepper.py), and the Icarus reset test. Figures on this page come
+from that bench (the RTL in Icarus 13 under cocotb 2.1, around the model at the parameter sets of
+tests/cases/logic_*.json); none comes from transistors.
 
-- OFF → BIAS → SEARCH → ACQUIRE → LOCKED, with LOST and a forced-acquire strap, as in the plan of record.
+## Pins
+
+| pin | dir | meaning |
+|---|---|---|
+| refclk | in | 125 MHz reference |
+| rst_n | in | asynchronous reset, active low; released in step with refclk (two flops), and with fb in the fb domain |
+| fb | in | divider output, 103–154 MHz (the oscillator's 3.3–4.8 GHz range over 32) |
+| pe_flag | in | pemon's flag, synchronised by two refclk flops |
+| force_acq, force_band[2:0] | in | forced-acquire strap and forced band, sampled on the first refclk edge after the synchronised release |
+| psel, penable, pwrite, paddr[3:0], pwdata[7:0] / prdata[7:0] | in / out | APB-style register port on refclk |
+| band[2:0] | out | oscillator band, code 0 the slowest |
+| pre | out | 1: vi preset to mid-rail |
+| pfd_rst | out | 1: the PFD's outputs held low (pumps idle) |
+| div_rstb | out | 0: div4 held in reset (fb stops) |
+| pd | out | 1: powered down |
+| lock, ref_lost | out | lock detected; reference lost |
+
+Every output is a flop, or a flop gated by reset or by ref_lost, so none glitches. From reset until the first
+refclk edge after the synchronised release the pins hold the reset pattern: pd, pre, pfd_rst high, div_rstb
+low, band 0; with the strap, pd and pre low and band = force_band (DR-3).
+
+## States and transitions (rtl/ctrl_seq.sv)
+
+| state (code) | pd | pre | pfd_rst | div_rstb | lock | leaves to |
+|---|---|---|---|---|---|---|
+| OFF (0) | 1 | 1 | 1 | 0 | 0 | BIAS when CTRL.run (reset value 1); with the strap ACQUIRE, band = forced band |
+| BIAS (1) | 0 | 1 | 1 | 0 | 0 | SEARCH after 188 cycles (1.5 µs: bias 1 µs and oscillator 0.5 µs of the cold-start budget) |
+| SEARCH (2) | 0 | 1 | 1 | **1** | 0 | ACQUIRE with the search's band (band_valid set); FAIL on search_fail |
+| ACQUIRE (3) | 0 | 0 | 1, then 0 | 0, then 1 | 0 | LOCKED (below); LOST after 8000 cycles (64 µs) without |
+| LOCKED (4) | 0 | 0 | 0 | 1 | 1 | LOST (below) |
+| LOST (5) | 0 | 0 | 0 | 1 | 0 | with CTRL.relock a new search (with the strap ACQUIRE with the forced band); else stays, loop closed |
+| FAIL (6) | 0 | 1 | 1 | 1 | 0 | CTRL.restart or reset only: the loop stays open on the nearest band |
+| REFWAIT (7) | 0 | held | 1 | 1 | 0 | when the reference is back: ACQUIRE if band_valid, else SEARCH (RC-1) |
+
+- **ACQUIRE**: pre is released on entry; div_rstb is low and pfd_rst high for 4 reference cycles (≥ 2), then both
+  are released on one reference edge. LOCKED once 256 cycles in a row (2.05 µs) pass with no pe_flag **and** the
+  last monitor window, opened after the release and after the last flag, counts within ±1 of its target. The
+  window keeps an oscillator that has not started (no fb, so no flag) from qualifying.
+- **LOCKED → LOST**: a monitor window opened in LOCKED ends with more than 8 pe_flag cycles, or with a frequency
+  error beyond ±1 count (±1 is the window's own uncertainty, DR-6). LOST clears lock and sets the sticky
+  STATUS.lost.
+- **Reference lost**: ref_lost sends SEARCH, ACQUIRE, LOCKED and LOST to REFWAIT; it forces pfd_rst high and lock
+  low at the pins at once, whether or not refclk runs (DR-9), so the pumps stop and vi holds on C_i. OFF, BIAS
+  (no fb yet) and FAIL (loop already open) ignore it.
+- CTRL.restart starts a new acquisition (SEARCH, or with the strap ACQUIRE) from any state but OFF; CTRL.run low
+  goes to OFF from any state.
+- band_valid is set only by a search that succeeds or by the forced band, and cleared on entering SEARCH (RC-1).
+
+## Rules the RTL keeps
+
 - **Divider released in SEARCH** (DR-1): div_rstb is released on entry to SEARCH so that fb toggles while the
-  bands are counted; ACQUIRE pulses it low for at least 2 reference cycles and releases it with pfd_rst on one
+  bands are counted; ACQUIRE pulses it low for at least 2 reference cycles (4) and releases it with pfd_rst on one
   reference edge.
 - **Band code direction** (RC-4): band[2:0] = 0 is the slowest band and 7 the fastest; a set bit switches its
   capacitor out. The search raises a bit when the count is too low. The model's band table is indexed by this
   code, from the oscillator bench's figures band<code>_lo_ghz and band<code>_hi_ghz, never by frequency order.
 - **Reference loss during a search** (RC-1): a band_valid bit is set only by a successful search or a forced band
   and cleared on entering SEARCH. When the reference returns after ref_lost, the sequencer goes to ACQUIRE if
-  band_valid is set, and restarts SEARCH otherwise; after search_fail the loop stays open.
-- **Reference-activity detector** (RC-2): a ref-clocked toggle flop is sampled on fb's falling edge, half a
-  reference period from the edges the loop aligns, and the clock-tree and data delays of that crossing are
-  constrained so that the half-period margin holds at every corner; 4 fb cycles with no toggle raise ref_lost.
+  band_valid is set, and restarts SEARCH otherwise; after search_fail the loop stays open. ref_lost reaches the
+  refclk domain through flops set asynchronously, so the first refclk edge after the reference returns already
+  sees it: no window or decision of the search runs on that edge.
+- **Reference-activity detector** (RC-2, rtl/ctrl_ref_detect.sv): a ref-clocked toggle flop is sampled on fb's
+  falling edge, half a reference period from the edges the loop aligns, through two fb flops, and a third shows
+  a toggle; the clock-tree and data delays of that crossing are to be constrained in the flow so that the
+  half-period margin holds at every corner. 4 fb cycles in a row with no toggle raise ref_lost; 4 in a row with
+  a toggle clear it; misses count once the detector has seen its first toggle after reset (its synchroniser
+  fills on the first fb edges). For fb between about 0.6 and 4 times f_ref (the search's 103–154 MHz) no two fb
+  cycles in a row see no toggle while the reference runs, so it cannot trip in the search either.
+
+## Band search (rtl/ctrl_search.sv, rtl/ctrl_window.sv)
+
+Successive approximation on the three bits, then one comparison with the neighbour band: four windows.
+
+- Each trial band is held for the settling wait SETTLE × 8 reference cycles (reset value 16: 1.024 µs), then
+  counted over one window of 256 reference cycles. At 4.0 GHz / 32 against 125 MHz the **target count is 256**;
+  one count is 15.6 MHz.
+- The SETTLE reset value is no shorter than the oscillator's band-switch settling: 1 µs is taken until the vco
+  bench measures it (DR-14's estimate is 0.7–1 µs at ss_hot; the block target is 100 ns). At 1.024 µs the search
+  takes 12.6 µs against the budget's 9 µs; at SETTLE = 2 (128 ns) it would take 9.0 µs.
+- Trial 4 first; a count at or below 256 keeps the trial bit (the band is too slow), a count above clears it.
+  After three windows the search has counted C or C + 1, C being the last code whose count did not exceed the
+  target; the fourth window counts the other (C = 7: band 6).
+- The nearer of the two counts to 256 wins (a tie goes to the lower code). **search_fail** when the upper band's
+  count is not above the lower's (counts that do not rise with frequency: a held divider counts 0 everywhere), or
+  when the two do not bracket the target and the nearer is more than 2 counts (31 MHz) from it (no band
+  reaches 4.0 GHz); the search then leaves that nearest band, and the sequencer stays in FAIL with the loop open.
+- The window engine reads the fb counter's synchronised value when the window opens, holds the enable high for
+  the window, then low for 8 drain cycles, and takes end − start: both reads are of a still counter. A window
+  never opens on the cycle of the previous window's done pulse (docs/failures.md, logic).
+
+## Frequency and phase monitor (rtl/ctrl_monitor.sv)
+
+In ACQUIRE (after the release), LOCKED, LOST and FAIL the window engine runs windows of 2^k reference cycles
+(k = WINK, 8–12) back to back. FERR is the signed count error against the target 2^k (fb edges in the window
+minus 2^k, saturated to −128…127); PERR the pe_flag cycles in the same window (saturated at 255). A state change
+abandons the window in progress (it drains with no result).
+
+## Register map (rtl/ctrl_regs.sv)
+
+APB-style, no wait states: a write takes effect on the edge of the access phase; read data is taken in the setup
+phase and held through the access phase.
+
+| addr | name | access | reset | bits | out-of-range write |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | RW | 0x01 | [0] run, [1] relock, [2] restart (write 1, reads 0), [3] clear (write 1: clears lost and wr_err; reads 0) | bits 7:4 ignored |
+| 0x1 | FBAND | RW | force_band pins | [2:0] forced band, taken at ACQUIRE entry with the strap | above 7: **refused** (value kept), wr_err set |
+| 0x2 | WINK | RW | 8 | monitor window 2^k, k 8–12, taken at the next window | below 8: **saturates** to 8; above 12: to 12; wr_err set |
+| 0x3 | SETTLE | RW | 16 | settling wait before each search window, × 8 reference cycles | 0: **saturates** to 1; wr_err set |
+| 0x4 | STATUS | RO | 0x00 | [0] lock, [1] lost (sticky), [2] ref_lost, [3] search_fail, [6:4] band, [7] band_valid | refused, wr_err set |
+| 0x5 | FERR | RO | 0x00 | last monitor window's frequency error, counts, two's complement | refused, wr_err set |
+| 0x6 | PERR | RO | 0x00 | last monitor window's pe_flag cycles | refused, wr_err set |
+| 0x7 | STATE | RO | 0x00 | [2:0] state code, [3] strap as sampled, [4] wr_err | refused, wr_err set |
+| 0x8 | SCNTL | RO | 0x00 | last search window's count, bits 7:0 | refused, wr_err set |
+| 0x9 | SCNTH | RO | 0x00 | last search window's count, bits 9:8 in [1:0] | refused, wr_err set |
+| 0xA–0xF | — | — | — | read 0 | refused, wr_err set |
+
+No register ever holds or returns x: every flop has a reset, and a refused write leaves the value it had.
+
+## Clock crossings
+
+| from → to | signal | scheme |
+|---|---|---|
+| refclk → fb | window enable | two fb flops (rtl/ctrl_fb_count.sv) |
+| fb → refclk | fb edge count (14 bits) | registered Gray code, two refclk flops, then binary (rtl/ctrl_gray_sync.sv); read only while still |
+| refclk → fb (falling edge) | reference toggle | two fb flops, a third for the toggle (rtl/ctrl_ref_detect.sv) |
+| fb → refclk | ref_lost | two refclk flops set asynchronously by ref_lost, released in step with refclk |
+| pemon → refclk | pe_flag | two refclk flops (rtl/ctrl_sync2.sv) |
+| rst_n → refclk, fb | reset | asynchronous assertion, release through two flops of each clock (rtl/ctrl_rst_sync.sv) |
+
+The flow constrains refclk at 8 ns and fbclk at 6.5 ns, with the crossings bounded by set_max_delay.
+
+## The bench's cases and what each shows
+
+benches/logic/test_pll_ctrl.py, listed in benches/logic/cases.py; the harness (benches/logic/harness.py) reads
+the outputs just after each reference edge, steps the model one period with them, drives fb's edges at the
+returned times (falling half an fb period later) and pe_flag from mid-period, and stops refclk while the
+reference is lost (the model then steps with ref_on = False).
+
+| case | parameter set | shows |
+|---|---|---|
+| cold_start_tt, cold_start_slow, cold_start_fast | logic_tt, logic_slow, logic_fast | OFF → BIAS → SEARCH → ACQUIRE → LOCKED, the band nearest 4.0 GHz at vi_preset, lock within 30 µs with the phase error ≤ 50 ps after it; DR-1 (div_rstb high and fb toggling in SEARCH); RC-2 (ref_lost never raised while the reference runs, the search's fb included) |
+| search_cannot_succeed | logic_noreach (every band 500 MHz low) | search_fail, band_valid low, the nearest band (7) left, FAIL with pfd_rst and pre high, no lock |
+| fb_held_must_fail | logic_tt, fb held low by the bench | DR-1's failing case (a divider that never leaves reset): the logic reports search_fail and never locks |
+| search_counts_nonzero | logic_tt | DR-1: each of the four windows' counts, read through SCNTL/SCNTH, within 1.5 counts of the table's count of its band |
+| ref_loss_in_lock_5us | logic_tt, strap | DR-9: reference stopped 5 µs in lock: ref_lost within 8 fb cycles, pfd_rst high and lock low throughout, vi held; on return REFWAIT → ACQUIRE with the same band and relock |
+| ref_loss_in_search | logic_tt | RC-1: reference stopped 1 µs in the search's last window: REFWAIT → SEARCH again, never ACQUIRE on the unfinished trial; locks on the right band |
+| forced_acquire_strap | logic_tt, strap | DR-3: reset pattern with pd and pre low and the forced band; ACQUIRE straight after release; div_rstb low ≥ 2 cycles with pfd_rst high, both released on one edge; lock |
+| offcentre_nonlinear_table | logic_offcentre | DR-6: uneven band steps (55–198 MHz), curved in vi, 4.0 GHz in band 6: the search picks band 6 and locks |
+| reset_mid_search | logic_tt | reset in a search: the reset pattern at once, then OFF → BIAS → SEARCH → ACQUIRE on the right band |
+| registers | logic_tt | reset values, writes and reads, refused and saturated writes, read-only and unmapped addresses, run low to OFF |
+| freq_monitor_known_offset | logic_noreach | FERR against the table's offset of the band left open: −14 at k = 8 (table −14.21), −56 at k = 10 (table −56.83); PERR 0 |
+| lost_after_freq_step | logic_tt | every band stepped +300 MHz in lock: LOST (0.21 µs later), stays LOST while relock is low, then searches again, picks band 0 and relocks |
+
+The Icarus reset test (benches/logic/tb_reset.sv) checks every output bit for x or z in reset, at the release,
+after the synchronised release and 20 cycles later, without and with the strap; x_outputs counts the bits that
+were unknown at any check (a copy of the RTL whose prdata resets to x gives 8).
+
+## Parameter sets of the cases (tests/cases/logic_*.json)
+
+Written for these cases from the schematic figures of README.md and docs/runs.md (commit 9bac69d); they feed
+the model only in this bench. logic_tt: the band table of tests/cases/model_tt_plan.json, I_p 278.7 µA, I_i
+20.16 µA, R_p 7955 Ω (I_p·R_p 2.217 V), K_p 214 MHz/V, K_i 363 MHz/V, monitor threshold 100 ps, PFD reset 169 ps,
+bias start 0.40 µs. logic_slow and logic_fast: that table mapped linearly onto the ss_hot and ff_cold ends
+(3.536–4.330 and 3.698–4.432 GHz) with those corners' pump figures (I_p·R_p 2.138 and 2.337 V), K_p and K_i
+scaled −15 % and +15 %, thresholds 148 and 74 ps, PFD reset 234 and 120 ps, bias start 0.46 and 0.33 µs.
+Band settling 0.7, 1.0 and 0.5 µs: DR-14's estimate, until the vco bench measures it. logic_noreach: logic_tt
+with every band 500 MHz lower. logic_offcentre: logic_tt with band centres 3.580, 3.660, 3.730, 3.840, 3.900,
+3.955, 4.012, 4.210 GHz and f = centre + 380 MHz/V·(vi − 0.6) − 320 MHz/V²·(vi − 0.6)².
+
+## Figures (logic bench, RTL in Icarus around the model; commit of this page)
+
+Cold start, from reset release to lock rising for good with |phase error| ≤ 50 ps from then on
+(`python3 benches/logic.py --cold-start tests/cases/logic_C.json --workdir DIR`): 17.56 µs (tt), 16.81 µs
+(slow), 18.49 µs (fast), of which BIAS 1.5 µs and the search 12.6 µs with the 1 µs settling wait; the rest is
+acquisition and the 2.05 µs qualification. Limit 30 µs; the architecture's budget is 16 µs, which needs the
+oscillator's measured settling in SETTLE.
