@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff tables loop loop-drift loop-behavioural bench-% clean
+.PHONY: test pytest signoff tables loop loop-drift loop-behavioural logic bench-% clean
 
 test:
 	@status=0; \
