@@ -194,3 +194,17 @@ Each failure met while designing, with its cause and fix, under the block where 
   failed the same way: the carried state, not vi, was at fault. Fix: a pre-run that ngspice cannot start from
   the carried state runs again, once, from the state that the previous pre-run started from, and says so in
   the log (ss_hot then trimmed in 3 pre-runs).
+
+## logic
+- **The search counted during its band switch (logic bench, case search_counts_nonzero).** Band 6's window
+  counted 266 against the table's 267.9, and band 5's 263 against 262.2 (tt set): the window engine saw the
+  search's request, still held on the cycle of its own done pulse, and opened the next window at once, on the
+  edge that switched the band, so the 1 µs settling wait ran inside the window instead of before it. Fix: a
+  window never opens on the cycle of the previous done pulse (rtl/ctrl_window.sv); the counts are now 256, 267,
+  263, 257 against 256.8, 267.9, 262.2, 256.8.
+- **ref_lost raised at the start of the search with the reference running (logic bench, cold_start_fast).**
+  After the fb-domain reset the detector's synchroniser fills on fb's first falling edges, and those edges read
+  as fb cycles with no reference toggle: four of them raised ref_lost 6 cycles into SEARCH, and the search
+  restarted from REFWAIT (the tt and slow sets escaped by the phase of fb's first edges). Fix: misses count only
+  once the detector has seen its first toggle after reset (rtl/ctrl_ref_detect.sv); every case now checks that
+  ref_lost never rises while the reference runs (RC-2).
