@@ -11,7 +11,7 @@ from harness import ADDR, STATES, LoopBench, case_params, count_for, lock_time, 
 
 US = 125                 # reference cycles a microsecond
 MAX_COLD = 40 * US       # a cold start that has not locked by 40 us has failed (limit 30 us)
-HOLD = 2 * US            # lock held this long at the end of a run
+HOLD = 5 * US            # lock held this long at the end of a run: two monitor windows of 2^8 cycles in LOCKED
 
 
 def states_seen(recs):
@@ -73,12 +73,20 @@ async def cold_start(dut, name):
     assert lock_us <= 30.0, f"lock_us {lock_us:.2f} over the 30 us limit"
     check_search_outputs(b)
     check_no_false_ref_lost(b)
+    # the monitor in lock: within the +-1 count that LOST treats as zero (DR-6), no flags
+    ferr = await b.read(ADDR["FERR"])
+    ferr = ferr - 256 if ferr >= 128 else ferr
+    perr = await b.read(ADDR["PERR"])
+    dut._log.info("%s in lock: FERR %d, PERR %d", name, ferr, perr)
+    assert abs(ferr) <= 1 and perr == 0, f"monitor in lock: FERR {ferr}, PERR {perr}"
+    assert b.recs[-1].lock and b.recs[-1].state == "LOCKED"
     return b, lock_us
 
 
 @cocotb.test()
 async def cold_start_tt(dut):
-    """Cold start to lock at the tt-like set: sequence, band, lock time, phase error after lock."""
+    """Cold start to lock at the tt-like set: sequence, band, lock time, phase error after lock, lock held over
+    two monitor windows with FERR within +-1 and PERR 0."""
     await cold_start(dut, "tt")
 
 
@@ -174,7 +182,7 @@ async def ref_loss_in_lock_5us(dut):
     assert dvi < 2e-3, f"vi moved {dvi * 1e3:.2f} mV with the reference lost"
     t_back = b.recs[-1].t_s + 8e-9
     b.ref_on = True
-    await run_to_lock(b, max_cycles=10 * US)
+    await run_to_lock(b, max_cycles=15 * US)
     seq = states_seen(b.since(t_back))
     dut._log.info("after return: %s", seq)
     assert seq[:3] == ["REFWAIT", "ACQUIRE", "LOCKED"], seq
@@ -212,7 +220,9 @@ async def forced_acquire_strap(dut):
     in_reset = [r for r in b.recs if not r.rst_n]
     assert all(not r.pd and not r.pre and r.band == band and r.pfd_rst and not r.div_rstb for r in in_reset[1:]), \
         "reset pattern with the strap"
-    await run_to_lock(b, max_cycles=10 * US)
+    lock_us = await run_to_lock(b, max_cycles=15 * US)
+    dut._log.info("strap: lock_us = %.3f (the model's oscillator starts %.2f us after pd falls)", lock_us,
+                  (p.bias_start_s + p.osc_start_s) * 1e6)
     after = b.since(b.release_s)
     seq = states_seen(after)
     assert seq[-2:] == ["ACQUIRE", "LOCKED"] and set(seq) <= {"OFF", "ACQUIRE", "LOCKED"}, seq

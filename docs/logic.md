@@ -147,13 +147,13 @@ reference is lost (the model then steps with ref_on = False).
 
 | case | parameter set | shows |
 |---|---|---|
-| cold_start_tt, cold_start_slow, cold_start_fast | logic_tt, logic_slow, logic_fast | OFF → BIAS → SEARCH → ACQUIRE → LOCKED, the band nearest 4.0 GHz at vi_preset, lock within 30 µs with the phase error ≤ 50 ps after it; DR-1 (div_rstb high and fb toggling in SEARCH); RC-2 (ref_lost never raised while the reference runs, the search's fb included) |
+| cold_start_tt, cold_start_slow, cold_start_fast | logic_tt, logic_slow, logic_fast | OFF → BIAS → SEARCH → ACQUIRE → LOCKED, the band nearest 4.0 GHz at vi_preset, lock within 30 µs with the phase error ≤ 50 ps after it, lock held 5 µs (two monitor windows) with FERR within ±1 and PERR 0 (DR-6's ±1 count); DR-1 (div_rstb high and fb toggling in SEARCH); RC-2 (ref_lost never raised while the reference runs, the search's fb included) |
 | search_cannot_succeed | logic_noreach (every band 500 MHz low) | search_fail, band_valid low, the nearest band (7) left, FAIL with pfd_rst and pre high, no lock |
 | fb_held_must_fail | logic_tt, fb held low by the bench | DR-1's failing case (a divider that never leaves reset): the logic reports search_fail and never locks |
 | search_counts_nonzero | logic_tt | DR-1: each of the four windows' counts, read through SCNTL/SCNTH, within 1.5 counts of the table's count of its band |
 | ref_loss_in_lock_5us | logic_tt, strap | DR-9: reference stopped 5 µs in lock: ref_lost within 8 fb cycles, pfd_rst high and lock low throughout, vi held; on return REFWAIT → ACQUIRE with the same band and relock |
 | ref_loss_in_search | logic_tt | RC-1: reference stopped 1 µs in the search's last window: REFWAIT → SEARCH again, never ACQUIRE on the unfinished trial; locks on the right band |
-| forced_acquire_strap | logic_tt, strap | DR-3: reset pattern with pd and pre low and the forced band; ACQUIRE straight after release; div_rstb low ≥ 2 cycles with pfd_rst high, both released on one edge; lock |
+| forced_acquire_strap | logic_tt, strap | DR-3: reset pattern with pd and pre low and the forced band; ACQUIRE straight after release; div_rstb low ≥ 2 cycles with pfd_rst high, both released on one edge; lock (5.34 µs from release, the model's oscillator starting 0.9 µs after pd falls) |
 | offcentre_nonlinear_table | logic_offcentre | DR-6: uneven band steps (55–198 MHz), curved in vi, 4.0 GHz in band 6: the search picks band 6 and locks |
 | reset_mid_search | logic_tt | reset in a search: the reset pattern at once, then OFF → BIAS → SEARCH → ACQUIRE on the right band |
 | registers | logic_tt | reset values, writes and reads, refused and saturated writes, read-only and unmapped addresses, run low to OFF |
