@@ -37,11 +37,11 @@ module pll_ctrl (
   logic         flag;
   logic         ref_lost_r;
   logic [W-1:0] gray, cnt_bin;
-  logic         win_en, win_req, win_kill, win_busy, win_started, win_done;
+  logic         win_en, win_req, win_kill, win_started, win_done;
   logic [W-1:0] win_count, win_flags;
   logic [3:0]   win_len;
   logic         owner_search, mon_active;
-  logic         srch_start, srch_stop, srch_req, srch_busy, srch_done, srch_fail;
+  logic         srch_start, srch_stop, srch_req, srch_done, srch_fail;
   logic [2:0]   srch_band;
   logic [9:0]   scnt;
   logic [7:0]   ferr, perr;
@@ -71,12 +71,12 @@ module pll_ctrl (
 
   ctrl_window #(.W(W)) u_win (
       .clk(refclk), .rst_n(rst_ref_n), .req(win_req), .kill(win_kill), .len_log2(win_len), .flag(flag),
-      .cnt_bin(cnt_bin), .en(win_en), .busy(win_busy), .started(win_started), .done(win_done),
+      .cnt_bin(cnt_bin), .en(win_en), .busy(), .started(win_started), .done(win_done),
       .count(win_count), .flags(win_flags));
 
   ctrl_search #(.W(W)) u_search (
       .clk(refclk), .rst_n(rst_ref_n), .start(srch_start), .stop(srch_stop), .settle(settle),
-      .win_done(win_done && owner_search), .win_count(win_count), .win_req(srch_req), .busy(srch_busy),
+      .win_done(win_done && owner_search), .win_count(win_count), .win_req(srch_req), .busy(),
       .band(srch_band), .done(srch_done), .fail(srch_fail), .last_count(scnt));
 
   ctrl_monitor #(.W(W)) u_mon (
