@@ -3,9 +3,10 @@
 1. Static offset: as in the pump bench (benches/pump.py), vi held at 0.6 V, two offsets, one run at the interpolated zero, and a line through the three:
    the fb - ref offset at which the integral pump's net charge per cycle is zero.
 2. Ripple: the same blocks at that offset with vi free on the filter's C_i (a 1 GOhm bench resistor to a 0.6 V
-   source sets its DC point and moves it by 0.01 % over the run); warm-up cycles, then the last reference
-   period.  The 125 MHz phasor of v(vp) and v(vi) over that period, each detrended by the line through the
-   period's ends (what is left of a net charge), is tone().
+   source sets its DC point and moves it by 0.01 % over the run); warm-up cycles, then the last two reference
+   periods.  The 125 MHz phasor of v(vp) and v(vi) over each period, each detrended by the line through the
+   period's ends (what is left of a net charge), is tone() (read_ripple()); the worse period's spur is kept
+   (worst_spur()).
 3. Gains: K_p and K_i of the vco cell at this corner from four short runs of this bench's own deck (GAIN_DECK):
    the bias cell's ib_vco feeding the vco, the coil (`xcoil tp tn coil`) across the tank, the tank loaded by
    its receivers (div_cml with cml2cmos, clkbuf with its 200 fF), band code 4 (b2 b1 b0 = 100), vp and vi
@@ -117,8 +118,36 @@ def static_offset(vdd):
     return pump.fit_zero((o1, o2, est), (q1, q2, q3))
 
 
+def read_ripple(path, starts, f=F_REF):
+    """Phasors (vp, vi) of the f component over each period [t0, t0 + 1/f], t0 in starts, read from the ripple
+    run's waveform file (columns time, v(vp), v(vi)).  A missing file or column, no period, or a period that the
+    waveform does not cover fails."""
+    w = measure.read_wrdata(path)
+    for col in ("time", "v(vp)", "v(vi)"):
+        if col not in w:
+            raise measure.MeasureError(f"{path} has no column {col}")
+    starts = list(starts)
+    if not starts:
+        raise measure.MeasureError("no period to read the ripple over")
+    return [(tone(w["time"], w["v(vp)"], f, t0), tone(w["time"], w["v(vi)"], f, t0)) for t0 in starts]
+
+
+def worst_spur(kp, ki, pairs, fref):
+    """The largest spur_dbc over several periods' phasor pairs (vp, vi): returns (spur_dbc, vp, vi)."""
+    pairs = list(pairs)
+    if not pairs:
+        raise measure.MeasureError("spur: no ripple phasors")
+    best = None
+    for vp, vi in pairs:
+        s = spur_dbc(kp, vp, ki, vi, fref)
+        if best is None or s > best[0]:
+            best = (s, vp, vi)
+    return best
+
+
 def ripple(offset, vdd):
-    """125 MHz phasors of vp and vi over the last reference period, at the given offset."""
+    """125 MHz phasors (vp, vi) over each of the last two reference periods, at the given offset: a run not yet
+    periodic is read at its worse period (worst_spur)."""
     ref, fb, windows = pump.schedule([offset], cycles_each=WARM_CYCLES, warm=0)
     t0 = windows[-1][0]
     tstop = t0 + pump.T_REF + 0.2e-9
@@ -126,12 +155,9 @@ def ripple(offset, vdd):
             .replace("{refpwl}", pump.pwl_text(ref + [ref[-1] + pump.T_REF], vdd))
             .replace("{fbpwl}", pump.pwl_text(fb + [fb[-1] + pump.T_REF], vdd)))
     folder = spice.run_folder("spur", "ripple")
+    (folder / "rip.txt").unlink(missing_ok=True)
     spice.run_deck(deck, folder, cells=pump.CELLS)
-    w = measure.read_wrdata(folder / "rip.txt")
-    for col in ("time", "v(vp)", "v(vi)"):
-        if col not in w:
-            raise BenchError(f"{folder}/rip.txt has no column {col}")
-    return tone(w["time"], w["v(vp)"], F_REF, t0), tone(w["time"], w["v(vi)"], F_REF, t0)
+    return read_ripple(folder / "rip.txt", (t0 - pump.T_REF, t0))
 
 
 GAIN_DECK = """* spur bench, oscillator gain: bias -> vco (band code 4) with the coil, the tank loaded by its receivers
@@ -220,9 +246,9 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         fo = pool.submit(lambda: (lambda off: (off, ripple(off, vdd)))(static_offset(vdd)))
         fg = pool.submit(gains)
-        off, (vp, vi) = fo.result()
+        off, pairs = fo.result()
         kp, ki = fg.result()
-    s = spur_dbc(kp, vp, ki, vi, F_REF)
+    s, vp, vi = worst_spur(kp, ki, pairs, F_REF)
     print(f"spur_dbc = {s:.3f}")
     print(f"kp_mhz_v = {kp / 1e6:.3f}")
     print(f"ki_mhz_v = {ki / 1e6:.3f}")
