@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff tables loop loop-drift loop-behavioural logic bench-% clean
+.PHONY: test pytest signoff tables loop loop-drift loop-behavioural logic noise bench-% clean
 
 test:
 	@status=0; \
@@ -42,6 +42,10 @@ loop-drift:
 # the logic bench: pll_ctrl's cocotb cases around the model and the Icarus reset test (build/run/logic)
 logic:
 	$(PYTHON) benches/logic.py
+
+# the loop's noise sources at one corner, each through the plan's loop (estimates): make noise CORNER=ss_hot
+noise:
+	$(PYTHON) benches/noise.py --corner $(CORNER)
 
 # one signoff bench at one corner while designing: make bench-vco CORNER=ss_hot
 bench-%:
