@@ -143,14 +143,16 @@ async def fb_held_must_fail(dut):
 
 @cocotb.test()
 async def search_counts_nonzero(dut):
-    """DR-1: the divider runs in SEARCH; each of the four windows' counts, read through SCNTL/SCNTH, is near
-    the table's count for the trial band."""
+    """DR-1: the divider runs in SEARCH; the count of each of the search's windows (three, or four when the
+    result is band 0), read through SCNTL/SCNTH, is within 1.5 counts of the table's count for its band."""
     p = case_params("tt")
     b = await bring_up(dut, p)
     counts = []
-    for _ in range(4):
-        await b.cycles(20 * US, until=lambda r: int(dut.u_search.st.value) == 2 and int(dut.u_win.done.value) == 1)
-        assert int(dut.u_win.done.value) == 1, f"window not done; states {states_seen(b.recs)}"
+    while True:
+        await b.cycles(20 * US, until=lambda r: (int(dut.u_search.st.value) == 2 and int(dut.u_win.done.value) == 1)
+                       or r.state not in ("OFF", "BIAS", "SEARCH"))
+        if b.recs[-1].state not in ("OFF", "BIAS", "SEARCH"):
+            break
         trial = b.recs[-1].band
         await b.cycles(2)
         n = await b.read(ADDR["SCNTL"]) | (await b.read(ADDR["SCNTH"])) << 8
@@ -158,8 +160,20 @@ async def search_counts_nonzero(dut):
         dut._log.info("window on band %d: count %d (table %.1f)", trial, n, want)
         counts.append(n)
         assert abs(n - want) <= 1.5, f"band {trial}: count {n}, table gives {want:.1f}"
+    assert len(counts) in (3, 4), f"{len(counts)} windows"
     assert all(c > 0 for c in counts)
     check_search_outputs(b)
+
+
+@cocotb.test()
+async def search_counts_not_rising(dut):
+    """DR-8: counts that do not rise with the band code (band 6 counts 243, below band 4's 254, as a divider past
+    its range would) make the search fail, with the loop left open, rather than lock on a band the count chose."""
+    p = case_params("nonmono")
+    b = await bring_up(dut, p)
+    await run_to_state(b, "FAIL", 20 * US)
+    st = await check_fail_open(dut, b)
+    dut._log.info("not rising: search_fail, band %d left", (st >> 4) & 7)
 
 
 @cocotb.test()
@@ -192,11 +206,11 @@ async def ref_loss_in_lock_5us(dut):
 
 @cocotb.test()
 async def ref_loss_in_search(dut):
-    """RC-1: the reference stops for 1 us during the last window of the search (the neighbour comparison).  On
-    return the sequencer restarts SEARCH (no band is valid), never ACQUIRE on the unfinished trial, and locks."""
+    """RC-1: the reference stops for 1 us during the last window of the search (its third).  On return the
+    sequencer restarts SEARCH (no band is valid), never ACQUIRE on the unfinished trial, and locks."""
     p = case_params("tt")
     b = await bring_up(dut, p)
-    await b.cycles(20 * US, until=lambda r: int(dut.u_search.neigh.value) == 1 and int(dut.u_search.st.value) == 2)
+    await b.cycles(20 * US, until=lambda r: int(dut.u_search.bitidx.value) == 0 and int(dut.u_search.st.value) == 2)
     await b.cycles(100)
     t_stop = b.recs[-1].t_s + 8e-9
     b.ref_on = False

@@ -78,21 +78,26 @@ low, band 0; with the strap, pd and pre low and band = force_band (DR-3).
 
 ## Band search (rtl/ctrl_search.sv, rtl/ctrl_window.sv)
 
-Successive approximation on the three bits, then one comparison with the neighbour band: four windows.
+Successive approximation on the three bits, then the comparison with the neighbour band: three windows, or four
+when the result is band 0.
 
 - Each trial band is held for the settling wait SETTLE × 8 reference cycles (reset value 16: 1.024 µs), then
   counted over one window of 256 reference cycles. At 4.0 GHz / 32 against 125 MHz the **target count is 256**;
   one count is 15.6 MHz.
 - The SETTLE reset value is no shorter than the oscillator's band-switch settling: 1 µs is taken until the vco
-  bench measures it (DR-14's estimate is 0.7–1 µs at ss_hot; the block target is 100 ns). At 1.024 µs the search
-  takes 12.6 µs against the budget's 9 µs; at SETTLE = 2 (128 ns) it would take 9.0 µs.
+  bench measures it (DR-14's estimate is 0.7–1 µs at ss_hot; the block target is 100 ns). At 1.024 µs a
+  three-window search takes 9.5 µs (12.6 µs with a fourth window); at SETTLE = 2 (128 ns) 6.8 µs.
 - Trial 4 first; a count at or below 256 keeps the trial bit (the band is too slow), a count above clears it.
-  After three windows the search has counted C or C + 1, C being the last code whose count did not exceed the
-  target; the fourth window counts the other (C = 7: band 6).
-- The nearer of the two counts to 256 wins (a tie goes to the lower code). **search_fail** when the upper band's
-  count is not above the lower's (counts that do not rise with frequency: a held divider counts 0 everywhere), or
-  when the two do not bracket the target and the nearer is more than 2 counts (31 MHz) from it (no band
-  reaches 4.0 GHz); the search then leaves that nearest band, and the sequencer stays in FAIL with the loop open.
+  The three windows leave C, the last code whose count did not exceed the target. The pair to compare is
+  (C, C + 1), or (6, 7) when C = 7. The SAR has already counted both bands of the pair for every result but
+  C = 0 (trials 4, 2, 1 never count band 0), which takes a fourth window on band 0; counting a band again would
+  only repeat a count already taken, so no other result takes one.
+- The nearer of the pair's counts to 256 wins (a tie goes to the lower code). **search_fail** when the counts
+  taken do not rise with the band code (any band counted at or below a slower band counted: a held divider
+  counts 0 everywhere, a divider past its range counts low, DR-8), or when the pair does not bracket the target
+  and the nearer count is more than 2 counts (31 MHz) from it (no band reaches 4.0 GHz); the search then leaves
+  that nearest band, and the sequencer stays in FAIL with the loop open. An end band within 2 counts of the
+  target at vi_preset is accepted: each band spans about ±90 MHz (±6 counts) about it over vi.
 - The window engine reads the fb counter's synchronised value when the window opens, holds the enable high for
   the window, then low for 8 drain cycles, and takes end − start: both reads are of a still counter. A window
   never opens on the cycle of the previous window's done pulse (docs/failures.md, logic).
@@ -150,15 +155,16 @@ reference is lost (the model then steps with ref_on = False).
 | cold_start_tt, cold_start_slow, cold_start_fast | logic_tt, logic_slow, logic_fast | OFF → BIAS → SEARCH → ACQUIRE → LOCKED, the band nearest 4.0 GHz at vi_preset, lock within 30 µs with the phase error ≤ 50 ps after it, lock held 5 µs (two monitor windows) with FERR within ±1 and PERR 0 (DR-6's ±1 count); DR-1 (div_rstb high and fb toggling in SEARCH); RC-2 (ref_lost never raised while the reference runs, the search's fb included) |
 | search_cannot_succeed | logic_noreach (every band 500 MHz low) | search_fail, band_valid low, the nearest band (7) left, FAIL with pfd_rst and pre high, no lock |
 | fb_held_must_fail | logic_tt, fb held low by the bench | DR-1's failing case (a divider that never leaves reset): the logic reports search_fail and never locks |
-| search_counts_nonzero | logic_tt | DR-1: each of the four windows' counts, read through SCNTL/SCNTH, within 1.5 counts of the table's count of its band |
+| search_counts_nonzero | logic_tt | DR-1: each window's count (256, 267, 263 on bands 4, 6, 5), read through SCNTL/SCNTH, within 1.5 counts of the table's (256.8, 267.9, 262.2) |
+| search_counts_not_rising | logic_nonmono (band 6 at 3.80 GHz, below band 4) | DR-8: counts that do not rise with the code (band 6 counts 243 after band 4's 254) give search_fail with the loop open, not a lock on band 6 |
 | ref_loss_in_lock_5us | logic_tt, strap | DR-9: reference stopped 5 µs in lock: ref_lost within 8 fb cycles, pfd_rst high and lock low throughout, vi held; on return REFWAIT → ACQUIRE with the same band and relock |
-| ref_loss_in_search | logic_tt | RC-1: reference stopped 1 µs in the search's last window: REFWAIT → SEARCH again, never ACQUIRE on the unfinished trial; locks on the right band |
+| ref_loss_in_search | logic_tt | RC-1: reference stopped 1 µs in the search's last (third) window: REFWAIT → SEARCH again, never ACQUIRE on the unfinished trial; locks on the right band |
 | forced_acquire_strap | logic_tt, strap | DR-3: reset pattern with pd and pre low and the forced band; ACQUIRE straight after release; div_rstb low ≥ 2 cycles with pfd_rst high, both released on one edge; lock (5.34 µs from release, the model's oscillator starting 0.9 µs after pd falls) |
 | offcentre_nonlinear_table | logic_offcentre | DR-6: uneven band steps (55–198 MHz), curved in vi, 4.0 GHz in band 6: the search picks band 6 and locks |
 | reset_mid_search | logic_tt | reset in a search: the reset pattern at once, then OFF → BIAS → SEARCH → ACQUIRE on the right band |
 | registers | logic_tt | reset values, writes and reads, refused and saturated writes, read-only and unmapped addresses, run low to OFF |
 | freq_monitor_known_offset | logic_noreach | FERR against the table's offset of the band left open: −14 at k = 8 (table −14.21), −56 at k = 10 (table −56.83); PERR 0 |
-| lost_after_freq_step | logic_tt | every band stepped +300 MHz in lock: LOST (0.21 µs later), stays LOST while relock is low, then searches again, picks band 0 and relocks |
+| lost_after_freq_step | logic_tt | every band stepped +300 MHz in lock: LOST (1.46 µs later, at the end of the monitor window), stays LOST while relock is low, then searches again (four windows: the result is band 0), picks band 0 and relocks |
 
 The Icarus reset test (benches/logic/tb_reset.sv) checks every output bit for x or z in reset, at the release,
 after the synchronised release and 20 cycles later, without and with the strap; x_outputs counts the bits that
@@ -173,13 +179,13 @@ bias start 0.40 µs. logic_slow and logic_fast: that table mapped linearly onto 
 (3.536–4.330 and 3.698–4.432 GHz) with those corners' pump figures (I_p·R_p 2.138 and 2.337 V), K_p and K_i
 scaled −15 % and +15 %, thresholds 148 and 74 ps, PFD reset 234 and 120 ps, bias start 0.46 and 0.33 µs.
 Band settling 0.7, 1.0 and 0.5 µs: DR-14's estimate, until the vco bench measures it. logic_noreach: logic_tt
-with every band 500 MHz lower. logic_offcentre: logic_tt with band centres 3.580, 3.660, 3.730, 3.840, 3.900,
+with every band 500 MHz lower. logic_nonmono: logic_tt with band 4 32 MHz lower and band 6 at 3.78–3.82 GHz. logic_offcentre: logic_tt with band centres 3.580, 3.660, 3.730, 3.840, 3.900,
 3.955, 4.012, 4.210 GHz and f = centre + 380 MHz/V·(vi − 0.6) − 320 MHz/V²·(vi − 0.6)².
 
-## Figures (logic bench, RTL in Icarus around the model; commit of this page)
+## Figures (logic bench, RTL in Icarus around the model)
 
 Cold start, from reset release to lock rising for good with |phase error| ≤ 50 ps from then on
-(`python3 benches/logic.py --cold-start tests/cases/logic_C.json --workdir DIR`): 17.56 µs (tt), 16.81 µs
-(slow), 18.49 µs (fast), of which BIAS 1.5 µs and the search 12.6 µs with the 1 µs settling wait; the rest is
-acquisition and the 2.05 µs qualification. Limit 30 µs; the architecture's budget is 16 µs, which needs the
-oscillator's measured settling in SETTLE.
+(`python3 benches/logic.py --cold-start tests/cases/logic_C.json --workdir DIR`, and the same in the cases
+cold_start_C): 14.86 µs (tt), 14.02 µs (slow), 15.01 µs (fast), of which BIAS 1.5 µs and the three-window search
+9.5 µs with the 1 µs settling wait; the rest is acquisition and the 2.05 µs qualification. Limit 30 µs,
+budget 16 µs. The whole bench (15 cases and the reset test) takes about 10 s of wall time and 17 s of CPU time.
