@@ -208,3 +208,9 @@ Each failure met while designing, with its cause and fix, under the block where 
   restarted from REFWAIT (the tt and slow sets escaped by the phase of fb's first edges). Fix: misses count only
   once the detector has seen its first toggle after reset (rtl/ctrl_ref_detect.sv); every case now checks that
   ref_lost never rises while the reference runs (RC-2).
+- **Cold start over the budget: 17.56 µs at tt against 16 µs (logic bench, first search).** The search took
+  four windows of 256 cycles after 1 µs settling waits, 12.6 µs, the fourth counting the neighbour of the
+  successive approximation's result; but the three SAR windows have already counted both bands of the final
+  pair for every result except band 0, so the fourth window only repeated a count. Fix: the comparison uses the
+  SAR's counts, a fourth window is taken only for band 0, and every count taken must rise with the code (a
+  stronger DR-8 check than the pair alone): 14.86 / 14.02 / 15.01 µs at the tt, slow and fast sets.
