@@ -8,7 +8,7 @@ module ctrl_monitor #(
 ) (
     input  logic         clk,
     input  logic         rst_n,
-    input  logic [3:0]   k,          // window 2^k, k in 8..12
+    input  logic [3:0]   k,          // the ended window's 2^k, k in 8..12 (WINK as it was when it opened)
     input  logic         win_done,   // a monitor window ended
     input  logic [W-1:0] win_count,
     input  logic [W-1:0] win_flags,

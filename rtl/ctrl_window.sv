@@ -20,6 +20,7 @@ module ctrl_window #(
     output logic         started,    // pulse: a window opened this cycle
     output logic         done,       // pulse: count and flags are valid
     output logic [W-1:0] count,      // fb edges in the last window
+    output logic [3:0]   len_q,      // len_log2 of the window in progress or last done
     output logic [W-1:0] flags       // pe_flag cycles in the last window (saturating)
 );
   localparam logic [1:0] IDLE = 2'd0, OPEN = 2'd1, DRN = 2'd2;
@@ -42,6 +43,7 @@ module ctrl_window #(
       done    <= 1'b0;
       count   <= '0;
       flags   <= '0;
+      len_q   <= 4'd8;
     end else begin
       started <= 1'b0;
       done    <= 1'b0;
@@ -52,6 +54,7 @@ module ctrl_window #(
             en      <= 1'b1;
             snap    <= cnt_bin;
             timer   <= 13'((1 << len_log2) - 1);
+            len_q   <= len_log2;
             flags   <= '0;
             quiet   <= 1'b0;
             started <= 1'b1;

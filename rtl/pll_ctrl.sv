@@ -39,7 +39,7 @@ module pll_ctrl (
   logic [W-1:0] gray, cnt_bin;
   logic         win_en, win_req, win_kill, win_started, win_done;
   logic [W-1:0] win_count, win_flags;
-  logic [3:0]   win_len;
+  logic [3:0]   win_len, win_len_q;
   logic         owner_search, mon_active;
   logic         srch_start, srch_stop, srch_req, srch_done, srch_fail;
   logic [2:0]   srch_band;
@@ -72,7 +72,7 @@ module pll_ctrl (
   ctrl_window #(.W(W)) u_win (
       .clk(refclk), .rst_n(rst_ref_n), .req(win_req), .kill(win_kill), .len_log2(win_len), .flag(flag),
       .cnt_bin(cnt_bin), .en(win_en), .busy(), .started(win_started), .done(win_done),
-      .count(win_count), .flags(win_flags));
+      .count(win_count), .flags(win_flags), .len_q(win_len_q));
 
   ctrl_search #(.W(W)) u_search (
       .clk(refclk), .rst_n(rst_ref_n), .start(srch_start), .stop(srch_stop), .settle(settle),
@@ -80,7 +80,7 @@ module pll_ctrl (
       .band(srch_band), .done(srch_done), .fail(srch_fail), .last_count(scnt));
 
   ctrl_monitor #(.W(W)) u_mon (
-      .clk(refclk), .rst_n(rst_ref_n), .k(wink), .win_done(win_done && !owner_search), .win_count(win_count),
+      .clk(refclk), .rst_n(rst_ref_n), .k(win_len_q), .win_done(win_done && !owner_search), .win_count(win_count),
       .win_flags(win_flags), .ferr(ferr), .perr(perr), .result(mon_result), .freq_bad(mon_freq_bad),
       .flags_bad(mon_flags_bad));
 

@@ -118,7 +118,7 @@ phase and held through the access phase.
 |---|---|---|---|---|---|
 | 0x0 | CTRL | RW | 0x01 | [0] run, [1] relock, [2] restart (write 1, reads 0), [3] clear (write 1: clears lost and wr_err; reads 0) | bits 7:4 ignored |
 | 0x1 | FBAND | RW | force_band pins | [2:0] forced band, taken at ACQUIRE entry with the strap | above 7: **refused** (value kept), wr_err set |
-| 0x2 | WINK | RW | 8 | monitor window 2^k, k 8–12, taken at the next window | below 8: **saturates** to 8; above 12: to 12; wr_err set |
+| 0x2 | WINK | RW | 8 | monitor window 2^k, k 8–12, taken when the next window opens (a window in progress keeps its k) | below 8: **saturates** to 8; above 12: to 12; wr_err set |
 | 0x3 | SETTLE | RW | 16 | settling wait before each search window, × 8 reference cycles | 0: **saturates** to 1; wr_err set |
 | 0x4 | STATUS | RO | 0x00 | [0] lock, [1] lost (sticky), [2] ref_lost, [3] search_fail, [6:4] band, [7] band_valid | refused, wr_err set |
 | 0x5 | FERR | RO | 0x00 | last monitor window's frequency error, counts, two's complement | refused, wr_err set |
