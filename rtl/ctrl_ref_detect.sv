@@ -2,8 +2,8 @@
 // reference period away from the edges that the loop aligns, through two fb flops; a third fb flop shows
 // whether it toggled.  MISS_LIMIT fb cycles in a row with no toggle raise ref_lost; HIT_LIMIT in a row with a
 // toggle clear it.  Misses count once the detector is armed by the first toggle seen after reset (the
-// synchroniser fills on the first fb edges after the fb-domain reset).  With fb between 0.6 and 4 times f_ref (the search's 103-154 MHz against 125 MHz) no two
-// fb cycles in a row see no toggle while the reference runs.
+// synchroniser fills on the first fb edges after the fb-domain reset).  With fb between 0.6 and 4 times f_ref
+// (the search's 103-154 MHz against 125 MHz) no two fb cycles in a row see no toggle while the reference runs.
 //
 // ref_lost leaves the fb domain on ref_lost_r, a two-flop chain on refclk whose flops are set asynchronously
 // by ref_lost: it rises as soon as ref_lost does (refclk may have stopped), and falls on the second refclk edge

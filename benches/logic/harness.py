@@ -9,7 +9,6 @@ it on the next reference edge.  APB accesses, the reset and the pins are driven 
 While the reference is lost refclk stays low and the model steps with ref_on = False.
 """
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path

@@ -67,7 +67,9 @@ async def cold_start(dut, name):
     lock_us = await run_to_lock(b)
     seq = states_seen([r for r in b.recs if r.t_s >= b.release_s])
     dut._log.info("%s: lock_us = %.3f, band %d, states %s", name, lock_us, b.recs[-1].band, seq)
-    assert seq[:5] == ["OFF", "BIAS", "SEARCH", "ACQUIRE", "LOCKED"] or seq[:4] == ["BIAS", "SEARCH", "ACQUIRE", "LOCKED"], seq
+    if seq[0] == "OFF":
+        seq = seq[1:]
+    assert seq[:4] == ["BIAS", "SEARCH", "ACQUIRE", "LOCKED"], seq
     assert "FAIL" not in seq and "REFWAIT" not in seq and "LOST" not in seq, seq
     assert b.recs[-1].band in nearest_bands(p), f"band {b.recs[-1].band}, expected one of {nearest_bands(p)}"
     assert lock_us <= 30.0, f"lock_us {lock_us:.2f} over the 30 us limit"
