@@ -188,4 +188,6 @@ Cold start, from reset release to lock rising for good with |phase error| ≤ 50
 (`python3 benches/logic.py --cold-start tests/cases/logic_C.json --workdir DIR`, and the same in the cases
 cold_start_C): 14.86 µs (tt), 14.02 µs (slow), 15.01 µs (fast), of which BIAS 1.5 µs and the three-window search
 9.5 µs with the 1 µs settling wait; the rest is acquisition and the 2.05 µs qualification. Limit 30 µs,
-budget 16 µs. The whole bench (15 cases and the reset test) takes about 10 s of wall time and 17 s of CPU time.
+budget 16 µs. The whole bench (15 cases and the reset test) took 13 s of wall time and 18 s of CPU time on the
+shared 8-core machine. These figures are from the runs of `make logic` and of the cold-start runner at commit
+053e06d; the model's stepper is that of model/stepper.py at that commit.
