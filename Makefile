@@ -3,6 +3,10 @@
 #   make test      what CI runs: pytest, then signoff on every configuration, then the pending list
 #   make logic     the logic bench (pll_ctrl in Icarus around the model, and its reset test)
 PYTHON ?= python3
+# one thread a process: the model's small matrix work is 500x slower with OpenBLAS threads on a loaded machine
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+export MKL_NUM_THREADS = 1
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -50,6 +54,20 @@ noise:
 # one signoff bench at one corner while designing: make bench-vco CORNER=ss_hot
 bench-%:
 	signoff sim signoff/pll.toml $* --corner $(CORNER)
+
+# oscillator sweeps outside CI (their results are recorded in docs/runs.md): settling from the start (DR-13),
+# after a band switch (DR-14), the two short model-bench measurements, drift (DR-7), and the tuning plot at tt
+.PHONY: vco-settle vco-switch vco-short vco-drift vco-plot
+vco-settle:
+	$(PYTHON) benches/vco_settle.py --case start --corner $(CORNER)
+vco-switch:
+	$(PYTHON) benches/vco_settle.py --case switch --corner $(CORNER)
+vco-short:
+	$(PYTHON) benches/vco_settle.py --case short --corner $(CORNER)
+vco-drift:
+	$(PYTHON) benches/vco.py --drift --corner $(CORNER)
+vco-plot:
+	$(PYTHON) benches/vco.py --corner tt --plot docs/plots/vco_tuning.png
 
 clean:
 	rm -rf build
