@@ -67,8 +67,8 @@ PUMP_ON_CELLS = ["bias", "cp_prop", "cp_int"]
 LF_CELLS = ["lf"]
 EDGE_CELLS = ["bias", "pfd", "cp_prop", "cp_int", "clkbuf"]
 
-# operating point of the oscillator's runs: band code 4 with vp and vi at mid-range (the lock point's neighbourhood)
-VCO_POINT = {"vi": 0.6, "vp": 0.6, "code": 4}
+# the designer's run (no band table): band code 4 with vp and vi at mid-range
+PLAN_POINT = {"vi": 0.6, "vp": 0.6, "code": 4}
 NKICK, MCYC, QK, TWARM = 32, 5, 5e-15, 5e-9
 T_RISE_KICK = 4.05e-12        # centroid of the kick (4 ps rise, 0.1 ps top, 4 ps fall)
 SETTLE = 2.0                  # periods after a kick before its after-line starts
@@ -308,11 +308,34 @@ def vco_phase_noise(x_pts, h_p, h_n, spp, snn, sss, f_osc, groups=GROUPS_VCO):
     return out
 
 
-def oscillator(corner, folder):
-    """The oscillator's sources: {'vco': psd, 'bias': psd} on F_SRC, and a dict of figures for the designer."""
+def lock_point(gains):
+    """The oscillator's lock point from the gains' band table: the band that reaches f_ref * N nearest the middle
+    of vi_min..vi_max, its vi there, and vp at vpref."""
+    missing = [n for n in ("f_ref", "n_div", "vi_min", "vi_max", "vpref", "band_f", "vi_for") if not hasattr(gains, n)]
+    if missing:
+        raise BenchError(f"gains without {', '.join(missing)}: no band table to find the lock point (pass Params, "
+                         "or the point)")
+    f_out = gains.f_ref * gains.n_div
+    mid = (gains.vi_min + gains.vi_max) / 2
+    best = None
+    for k in range(len(gains.band_f)):
+        try:
+            vi = gains.vi_for(k, f_out)
+        except ValueError:
+            continue
+        if gains.vi_min <= vi <= gains.vi_max and (best is None or abs(vi - mid) < abs(best[1] - mid)):
+            best = (k, vi)
+    if best is None:
+        raise BenchError(f"no band of the table reaches {f_out / 1e9:.3f} GHz within vi {gains.vi_min}-{gains.vi_max} V")
+    return {"vi": round(best[1], 4), "vp": gains.vpref, "code": best[0]}
+
+
+def oscillator(corner, folder, point):
+    """The oscillator's sources at an operating point {vi, vp, code}: {'vco': psd, 'bias': psd} on F_SRC, and a
+    dict of figures for the designer."""
     folder = Path(folder)
     d1 = folder / "vco_kicks"
-    params = dict(VCO_POINT, qk=QK, nkick=NKICK, mcyc=MCYC, twarm=TWARM)
+    params = dict(point, qk=QK, nkick=NKICK, mcyc=MCYC, twarm=TWARM)
     d1.mkdir(parents=True, exist_ok=True)
     (d1 / "isf.dat").unlink(missing_ok=True)
     figs = spice.run_deck(spice.ROOT / "benches" / "noise_vco.sp", d1, params=params, cells=VCO_CELLS,
@@ -333,7 +356,7 @@ def oscillator(corner, folder):
     h_n = fourier_eval(a0, a, b, x_pts + math.pi)
     # device noise at the bias points
     d2 = folder / "vco_op"
-    op = dict(VCO_POINT)
+    op = dict(point)
     for k in range(N_BIAS):
         op[f"tp{k + 1}"] = f"{tp[k]:.6f}"
         op[f"tn{k + 1}"] = f"{tn[k]:.6f}"
@@ -354,7 +377,7 @@ def oscillator(corner, folder):
         if g not in psd:
             raise BenchError(f"no device of group {g} in the oscillator's noise")
     info = {"f_osc_ghz": f_osc / 1e9, "isf_rms": rms, "isf_dc": a0, "isf_fit_resid": resid,
-            "l1m_dbc_hz": 10 * math.log10(loglog(F_SRC, psd["vco"] + psd["bias"], 1e6) / 2)}
+            "l1m_dbc_hz": 10 * math.log10(loglog(F_SRC, psd["vco"] + psd["bias"], 1e6) / 2), "point": point}
     return psd, info
 
 
@@ -537,18 +560,21 @@ def edge_sources(corner, folder, f_ref=125e6, f_out=nz.F_OUT_HZ):
 
 # ---------------------------------------------------------------------------------------------------------------
 
-def measure_sources(corner, folder, gains):
-    """The loop's noise sources at a corner (estimates): a list of model.noise.Source.  Runs at most two ngspice
-    runs at a time; prints nothing."""
+def measure_sources(corner, folder, gains, point=None):
+    """The loop's noise sources at a corner (estimates): a list of model.noise.Source.  The oscillator runs at
+    point {vi, vp, code}, by default the lock point of the gains' band table (lock_point()).  Runs at most two
+    ngspice runs at a time; prints nothing."""
     for name in ("i_p", "i_i", "kp_hz_v", "ki_hz_v", "r_p", "c_p"):
         v = getattr(gains, name, None)
         if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
             raise BenchError(f"gains: {name} is missing or not a positive number")
+    if point is None:
+        point = lock_point(gains)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # two ngspice runs at a time: the oscillator's two runs beside the pumps' and the filter's five
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fo = pool.submit(oscillator, corner, folder)
+        fo = pool.submit(oscillator, corner, folder, point)
         fp = pool.submit(pumps_and_filter, corner, folder, gains)
         psd, info = fo.result()
         others, pinfo = fp.result()
@@ -572,12 +598,13 @@ def main(argv=None):
     os.environ["CORNER"] = a.corner
     from model import loop
     folder = spice.run_folder("noise")
-    srcs = measure_sources(a.corner, folder, PLAN)
+    srcs = measure_sources(a.corner, folder, PLAN, PLAN_POINT)
     info = measure_sources.info
     print(f"noise sources at {a.corner} (estimates: schematic sensitivities and .noise device noise), shaped by "
           f"the plan's loop (I_p 280 uA, R_p 8 kOhm, C_p 1.3 pF, K_p 200 MHz/V, I_i 20 uA, C_i 15 pF, "
           f"K_i 370 MHz/V, N 32); rms jitter 10 kHz - 62.5 MHz at 4 GHz")
-    print(f"  oscillator: {info['f_osc_ghz']:.4f} GHz, free-running L(1 MHz) {info['l1m_dbc_hz']:.1f} dBc/Hz, "
+    print(f"  oscillator at code {info['point']['code']}, vi {info['point']['vi']} V, vp {info['point']['vp']} V: "
+          f"{info['f_osc_ghz']:.4f} GHz, free-running L(1 MHz) {info['l1m_dbc_hz']:.1f} dBc/Hz, "
           f"ISF rms {info['isf_rms']:.3e} rad/C, DC {info['isf_dc']:.3e} rad/C (fit residual "
           f"{info['isf_fit_resid']:.2e})")
     total = np.zeros_like(F_SRC)

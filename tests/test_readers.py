@@ -163,3 +163,19 @@ def test_raw_reader(tmp_path):
         noise_bench.Spectrum(short)                           # the devices do not add up to the total
     with pytest.raises(BenchError):
         noise_bench.read_raw(tmp_path / "none")
+
+
+def test_lock_point_from_band_table():
+    from types import SimpleNamespace
+
+    def vi_for(k, f):
+        # band k: 3.6 + 0.1 k GHz at vi 0.35, rising 0.4 GHz/V
+        return 0.35 + (f - (3.6e9 + 0.1e9 * k)) / 0.4e9
+
+    g = SimpleNamespace(f_ref=125e6, n_div=32, vi_min=0.35, vi_max=0.85, vpref=0.6, band_f=[0] * 8, vi_for=vi_for)
+    pt = noise_bench.lock_point(g)
+    # band 3 reaches 4.0 GHz at vi 0.6 (mid-range); band 2 at 0.85 and band 4 at 0.35 lose
+    assert pt == {"vi": 0.6, "vp": 0.6, "code": 3}
+    g.n_div = 40                                               # 5 GHz: no band reaches it inside the range
+    with pytest.raises(BenchError):
+        noise_bench.lock_point(g)
