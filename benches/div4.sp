@@ -1,11 +1,21 @@
 * div4 dev deck: the static divide-by-4 at 500 MHz, with reset and release.
-* clk: a CMOS edge source (30 ps edges) through a 1.0/2.0 um inverter (tspc's output stage) and 20 um of wire.
-* rstb: the logic's reset, an edge source (50 ps edges) through a 0.5/1.0 um inverter pair; low from the start,
-* released at trel in the middle of a clock-low half.  Load on o: the real PFD's fb input (ref held low, rst
-* high) plus 100 um of wire.  div4 has its own supply source for its power.
+* clk: a CMOS edge source (30 ps edges) through a 1.0/2.0 um inverter (tspc's output stage) and 20 um of wire;
+* the source falls at tclk/4 + k*tclk, so clk rises at div4's pin about 35 ps after 0.5 + 2k ns and falls about
+* 1 ns later.
+* rstb: the logic's reset, an edge source (50 ps edges) through a 0.5/1.0 um inverter pair and 100 um of wire;
+* low from the start, released at trel: trel = 6n reaches the pin in the middle of a clock-low half, trel = 5n
+* in the middle of a clock-high half (the case of finding DR-15, where the first landing's cell raised o at the
+* release).  benches/div4_release.py sweeps sixteen release phases (the sign-off rows).
+* Load on o: the real PFD's fb input (ref held low, rst high) plus 100 um of wire.  div4 has its own supply
+* source for its power.
 * Figures: nedge = the rising clk edge after release (counted at div4's clk pin) on which o first rises
-* (2 by design); held_v = highest o while rstb is low; ratio = f(o)/fin (0.25); duty (o, 4 periods);
-* tdr_ps, tdf_ps = clk rising edge to o rising / falling (50 % to 50 %); p_uw = div4 power over 4 periods.
+* (2 by design; 0 when o rises before any clock edge); held_v = highest o while rstb is low; ratio = f(o)/fin
+* (0.25); duty (o, 4 periods); tdr_ps, tdf_ps = clk rising edge to o rising / falling (50 % to 50 %);
+* p_uw = div4 power over 4 periods.
+* Figures of the cell with every latch reset to 0 (DR-15), schematic, this deck with trel = 6n and 5n (equal
+* but for tdr_ps within 0.4 ps): tt: nedge 2, held_v 1.4 mV, ratio 0.25, duty 50.1 %, tdr/tdf 299/310 ps,
+* 23.1 uW; ss_hot: nedge 2, duty 50.3 %, tdr/tdf 425/446 ps, 20.5 uW; ff_cold: nedge 2, duty 50.1 %, tdr/tdf
+* 214/221 ps, 26.0 uW.  The first landing's cell gave nedge 0 at trel = 5n (tt): o rose at the release.
 .include header.spice
 .include cells.spice
 .param fin=500e6 tstep=2p trel=6n
