@@ -26,7 +26,14 @@
 * and only the slaves' outputs to 0: released while clk was high, both slaves passed the masters' 1 and o rose
 * at the release (docs/failures.md, div4).  A separate release latch on clk's falling edge was tried first and
 * dropped: its NAND and inverter put three more gates between rstb and flop 1, and a release 76 ps before a
-* rising edge missed it at tt (benches/div4_release.py, schematic).
+* rising edge missed it at tt (benches/div4_release.py run on that cell, schematic).
+* Figures (schematic; benches/div4_release.py, 16 releases a corner): o first rises on the 2nd rising clk edge
+* after the release at all 8 phases 125-1875 ps after a rising edge, at tt, ss_hot and ff_cold; no runt; 4 clk
+* edges per o period.  Within 0-30 ps of a rising edge the edge taking the release shifts by one: at tt a
+* release up to 7.3 ps after the edge's 50 % crossing at the pins is still taken by it (o on the 1st edge
+* counted after the release), one 7.7 ps after is not (o on the 2nd), with o's timing the same to 0.1 ps and
+* no runt (the release deck run by hand at 0.3 ps steps); ss_hot and ff_cold take a release 0 ps after.
+* Power 22.3 / 20.0 / 24.6 uW at tt / ss_hot / ff_cold (one o period, mean of 8 cells in that bench).
 * Counter: d1 = not q2 (node d1), d2 = q1; o = not d1 (buffer).  States q1 q2: 00 -> 10 -> 11 -> 01 -> 00.
 *
 * Sizes: L = 0.13 um.  At 500 MHz the half period is 1 ns and a flop's clk-to-q is ~60 ps even with
