@@ -1,0 +1,616 @@
+"""The model bench and the loop bench: block benches at the corner, then the loop model (model/).
+
+    python3 benches/pll_model.py model     measure the loop's gains at the corner, write the corner's parameters
+                                           (params.json in the run folder), print bandwidth, peaking, jitter by
+                                           source and the cold-start lock time
+    python3 benches/pll_model.py loop      measure the gains again (nothing shared with the model bench), run
+                                           the whole transistor loop (benches/loop.py), and print its figures
+                                           with agree_pct, the largest gap between the model's phase-step
+                                           response and the transistors' over the 40 cycles, in % of the step
+
+Gains, each from its own short deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (pllbench.spice), at most two
+ngspice runs at a time:
+  benches/model_pump.sp    the pumps' net charge per cycle through the real PFD at offsets -100, -20, +20,
+                           +100 and +230 ps, nodes held (vi at the lock point): i_p, i_i = the slope between
+                           -20 and +20 ps, the small-signal gain of the loop in lock (the model's charge per
+                           cycle is i times the phase error); the slope of the least-squares line over all five
+                           (the transistor run's range) is printed beside it; the PFD's reset pulse
+  benches/model_rails.sp   the integral node's rails: where the pump's current falls to half (DC sweep)
+  benches/model_lf.sp      AC on the filter with the pumps idle: R_p, C_p, C_i (the varactors' share added below)
+  benches/model_vco.sp     the band table: 8 codes at vi = 0.35 and 0.85 V, vp at vpref (16 runs)
+  benches/model_kstep.sp   at the lock point (the code whose 4.0 GHz lies nearest vpref on the table, vi there):
+                           a vp step, a vi step and a run with no step (drift, subtracted): K_p and K_i as the
+                           frequency 40-50 ns after the step; the short-time gain (1-4 ns after) against it is
+                           the varactor coupling's doublet; the charge each step draws is the oscillator's
+                           capacitance on vp and vi
+  benches/model_pemon.sp   the monitor's window: +-50 .. 190 ps in 20 ps steps through the real PFD
+  benches/startup.py       bias start-up from 0 V; benches/vco.py: band_switch_settle_s, osc_start_s
+Figures (model unless named): bw_mhz, peaking_db, fc_mhz, pm_deg, jitter_ps and jitter_<source>_ps (model,
+estimate; benches/noise.py's sources), lock_us (the logic's RTL around model.stepper, benches/logic.py), and the
+gains (schematic, transistors): ip_ua, ii_ua (slope at zero offset, +-20 ps), ip_step_ua, ii_step_ua (over
+-100 .. +230 ps),
+rp_kohm, cp_pf, ci_pf, kp_mhz_v, ki_mhz_v, kp_short_mhz_v, ki_short_mhz_v, doublet_fz_mhz, doublet_fp_mhz,
+pe_threshold_ps, t_pfd_reset_ps, vi_min_v, vi_max_v, vpref_v, lock_code, vi_lock_v, band<k>_lo_ghz,
+band<k>_hi_ghz; bw_step_mhz and peaking_step_db with the slopes over -100 .. +230 ps (not judged).
+A missing or non-numeric parameter or figure stops the bench with a message and exit status 1, never a default.
+
+Options outside signoff: --corner NAME; --plot PNG (phase noise at the output by source, model, estimate);
+--lock-csv LOCK_CSV --band CODE (loop mode: agree_pct against a finished transistor run's lock.csv, its vi from
+the file's first row, in place of a new transistor run).
+"""
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from model import loop as mloop  # noqa: E402
+from model import params as mparams  # noqa: E402
+from model import stepper as mstep  # noqa: E402
+from pllbench import measure, spice  # noqa: E402
+from pllbench.spice import BenchError  # noqa: E402
+
+F_REF = 125e6
+N_DIV = 32
+F_TARGET = N_DIV * F_REF
+WORKERS = 2                      # ngspice runs at a time
+PUMP_OFFSETS = (-100e-12, -20e-12, 20e-12, 100e-12, 230e-12)   # the deck's o1..o5
+BAND_VI = (0.35, 0.85)           # the pumps' usable range of vi: the oscillator bench's band rows
+BAND_TMEAS = 5e-9                # band point: 12 periods from 5 ns after the kick
+KSTEP = {"dvp": 0.04, "dvi": 0.05, "tstep": 14e-9, "w": (10.5e-9, 15e-9, 24e-9, 58e-9)}
+KSTEP_NP = 12
+DOUBLET_TOL = 0.03               # short- and long-time gains within 3 %: no doublet
+PEMON_E = (50, 70, 90, 110, 130, 150, 170, 190)   # ps, the deck's e1..e8
+RAIL_SHARE = 0.5                 # a rail: where the pump's current falls to half its mid-supply value
+CELLS_PUMP = ["bias", "pfd", "cp_prop", "cp_int", "lf", "pemon"]
+CELLS_LF = ["bias", "cp_prop", "cp_int", "lf"]
+CELLS_VCO = ["bias", "vco", "div_cml", "cml2cmos", "clkbuf"]
+CW_VP = CW_VI = 16e-15           # circuits/pll.sp: cw_vp and cw_vi (80 um); model_lf.sp carries them too
+AGREE_CYCLES = 40
+
+
+class ModelBenchError(RuntimeError):
+    """The bench cannot give a figure: it stops with this message."""
+
+
+def number(figs, name, where):
+    """A figure that a run must have printed, finite."""
+    if name not in figs:
+        raise ModelBenchError(f"{where}: no figure {name}")
+    v = figs[name]
+    if not isinstance(v, float) or not math.isfinite(v):
+        raise ModelBenchError(f"{where}: {name} is not a finite number ({v!r})")
+    return v
+
+
+# ---- arithmetic on the decks' figures (tested in tests/test_model_bench.py) -----------------------------------
+def charge_slope(offsets, charges):
+    """Least-squares slope of charge per cycle (C) against phase offset (s): the pump's effective current (A)."""
+    o = np.asarray(offsets, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if o.size < 2 or o.size != q.size or not (np.all(np.isfinite(o)) and np.all(np.isfinite(q))):
+        raise ModelBenchError("charge slope: two or more finite (offset, charge) pairs needed")
+    if np.ptp(o) <= 0:
+        raise ModelBenchError("charge slope: all offsets equal")
+    slope = float(np.polyfit(o, q, 1)[0])
+    if slope <= 0:
+        raise ModelBenchError("charge slope: the net charge falls as fb lags more (UP and DN swapped)")
+    return slope
+
+
+def rail(v, i, share=RAIL_SHARE, top=True):
+    """The held voltage where a pump's current, from a DC sweep over the supply, falls to `share` of its value at
+    mid-supply: the highest such point below the top (top=True) or the lowest above the bottom."""
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if v.size < 3 or v.size != i.size or np.any(np.diff(v) <= 0):
+        raise ModelBenchError("rail: a rising sweep of three or more points needed")
+    mid = float(np.interp((v[0] + v[-1]) / 2, v, i))
+    if not mid > 0:
+        raise ModelBenchError("rail: the pump gives no current at mid-supply")
+    x = i - share * mid
+    if top:
+        k = np.nonzero((x[:-1] > 0) & (x[1:] <= 0))[0]
+        if k.size == 0:
+            raise ModelBenchError("rail: the current never falls to half towards the top")
+        k = k[-1]
+    else:
+        k = np.nonzero((x[:-1] <= 0) & (x[1:] > 0))[0]
+        if k.size == 0:
+            raise ModelBenchError("rail: the current never falls to half towards the bottom")
+        k = k[0]
+    return float(v[k] + (0 - x[k]) * (v[k + 1] - v[k]) / (x[k + 1] - x[k]))
+
+
+def step_gain(d_short, d_mid, d_long, dv, t_mid, tol=DOUBLET_TOL):
+    """Gain and doublet from a step: frequency changes (Hz, drift removed) just after, t_mid after and long after
+    a step of dv (V).  The frequency follows K dv (1 - (1 - a) exp(-t/tau)), a = short/long gain.  Returns
+    (K_long Hz/V, K_short Hz/V, fz, fp): the doublet (1 + s/w_z)/(1 + s/w_p) with f_p = 1/(2 pi tau) and
+    f_z = f_p/a, or fz = fp = 0 when short and long agree within tol."""
+    for name, x in (("d_short", d_short), ("d_mid", d_mid), ("d_long", d_long), ("dv", dv), ("t_mid", t_mid)):
+        if not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise ModelBenchError(f"step gain: {name} is not a finite number")
+    if dv == 0 or t_mid <= 0:
+        raise ModelBenchError("step gain: a zero step or a read at or before the step")
+    k_long, k_short = d_long / dv, d_short / dv
+    if k_long <= 0 or k_short <= 0:
+        raise ModelBenchError(f"step gain: frequency falls as the control rises ({k_short / 1e6:.1f} MHz/V just "
+                              f"after, {k_long / 1e6:.1f} MHz/V later)")
+    a = k_short / k_long
+    if abs(a - 1) < tol:
+        return k_long, k_short, 0.0, 0.0
+    r = (d_mid / d_long - 1) / (a - 1)
+    if not 0 < r < 1:
+        raise ModelBenchError(f"step gain: the read {t_mid * 1e9:.0f} ns after the step ({d_mid / dv / 1e6:.1f} "
+                              f"MHz/V) does not lie between the short- ({k_short / 1e6:.1f}) and the long-time "
+                              f"gain ({k_long / 1e6:.1f}): no single time constant")
+    tau = -t_mid / math.log(r)
+    fp = 1 / (2 * math.pi * tau)
+    return k_long, k_short, fp / a, fp
+
+
+def window_threshold(errors, flags_pos, flags_neg):
+    """The monitor's window (s) from flag decisions at +e and -e for each e (ascending): on each side the midpoint
+    between the largest clear error and the smallest flagged one, which must split the errors in two (all clear
+    below, all flagged above); the smaller side is the window (flags first there)."""
+    e = np.asarray(errors, dtype=float)
+    if e.size < 2 or np.any(np.diff(e) <= 0) or len(flags_pos) != e.size or len(flags_neg) != e.size:
+        raise ModelBenchError("monitor window: ascending errors with a decision at each, both signs")
+    out = []
+    for side, flags in (("positive", flags_pos), ("negative", flags_neg)):
+        f = [bool(x) for x in flags]
+        if not any(f):
+            raise ModelBenchError(f"monitor window: no flag on the {side} side up to {e[-1] * 1e12:.0f} ps")
+        if all(f):
+            raise ModelBenchError(f"monitor window: flagged on the {side} side already at {e[0] * 1e12:.0f} ps")
+        k = f.index(True)
+        if not all(f[k:]):
+            raise ModelBenchError(f"monitor window: the {side} side's flags are not monotonic: {f}")
+        out.append((e[k - 1] + e[k]) / 2)
+    return min(out)
+
+
+def flag_level(v, vdd):
+    """A flag read as a logic level: True above 80 % of the supply, False below 20 %, else an error."""
+    if not math.isfinite(v):
+        raise ModelBenchError(f"flag level {v!r} is not a number")
+    if v > 0.8 * vdd:
+        return True
+    if v < 0.2 * vdd:
+        return False
+    raise ModelBenchError(f"flag at {v:.3f} V is not a logic level")
+
+
+def lock_point(band_vi, band_f, vpref, f_target=F_TARGET):
+    """(code, vi) of the band whose f_target lies nearest vpref on the table (within its vi range), as the
+    search would pick it; ModelBenchError when no band reaches f_target."""
+    best = None
+    for code, row in enumerate(band_f):
+        lo, hi = row[0], row[-1]
+        if not lo <= f_target <= hi:
+            continue
+        vi = float(np.interp(f_target, row, band_vi))
+        if best is None or abs(vi - vpref) < abs(best[1] - vpref):
+            best = (code, vi)
+    if best is None:
+        raise ModelBenchError(f"no band reaches {f_target / 1e9:.3f} GHz over vi {band_vi[0]}-{band_vi[-1]} V")
+    return best
+
+
+def agree_pct(err_transistor, err_model, cycles=AGREE_CYCLES):
+    """100 * max |err_t - err_m| / |err_t[0]| over the cycles: the model's gap on the phase-step response as a
+    share of the step.  Every cycle must be there and finite in both."""
+    t = np.asarray(err_transistor, dtype=float)
+    m = np.asarray(err_model, dtype=float)
+    if t.ndim != 1 or m.ndim != 1:
+        raise ModelBenchError("agree_pct: one error a cycle")
+    if t.size != cycles or m.size != cycles:
+        raise ModelBenchError(f"agree_pct: {t.size} transistor and {m.size} model cycles, {cycles} needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(m))):
+        raise ModelBenchError("agree_pct: a cycle without a compared edge")
+    if t[0] == 0:
+        raise ModelBenchError("agree_pct: no step (zero error at the first compared edge)")
+    return float(100 * np.max(np.abs(t - m)) / abs(t[0]))
+
+
+# ---- runs -----------------------------------------------------------------------------------------------------
+def _run(deck, tag, params, cells, needs=()):
+    folder = spice.run_folder("model", tag)
+    return spice.run_deck(ROOT / "benches" / deck, folder, params=params, cells=cells, needs=needs), folder
+
+
+def run_pump(vi):
+    names = [f"q{p}{k}_fc" for p in "pi" for k in range(1, 6)] + ["dnw_ps", "upw_ps"]
+    figs, _ = _run("model_pump.sp", "pump", {"vih": f"{vi:.4f}"}, CELLS_PUMP, names)
+    qp = [number(figs, f"qp{k}_fc", "model_pump") * 1e-15 for k in range(1, 6)]
+    qi = [number(figs, f"qi{k}_fc", "model_pump") * 1e-15 for k in range(1, 6)]
+    o = np.array(PUMP_OFFSETS)
+    near = [1, 2]   # -20 and +20 ps
+    return {
+        "i_p": charge_slope(o[near], np.array(qp)[near]), "i_i": charge_slope(o[near], np.array(qi)[near]),
+        "i_p_step": charge_slope(o, qp), "i_i_step": charge_slope(o, qi),
+        "t_pfd_reset_s": number(figs, "dnw_ps", "model_pump") * 1e-12,
+    }
+
+
+def run_rails():
+    _, folder = _run("model_rails.sp", "rails", {}, ["bias", "cp_int"], ("sweep_points",))
+    d = measure.read_wrdata(folder / "rails.txt")
+    for k in ("v-sweep", "iu", "idn"):
+        if k not in d:
+            raise ModelBenchError(f"{folder}/rails.txt has no column {k}")
+    return {"vi_max": rail(d["v-sweep"], d["iu"], top=True), "vi_min": rail(d["v-sweep"], d["idn"], top=False)}
+
+
+def run_lf():
+    figs, _ = _run("model_lf.sp", "lf", {}, CELLS_LF, ("rp_kohm", "cp_pf", "ci_pf", "vpref_v"))
+    return {"r_p": number(figs, "rp_kohm", "model_lf") * 1e3, "c_p_lf": number(figs, "cp_pf", "model_lf") * 1e-12,
+            "c_i_lf": number(figs, "ci_pf", "model_lf") * 1e-12, "vpref": number(figs, "vpref_v", "model_lf")}
+
+
+def run_band_point(code, vi, vp):
+    figs, _ = _run("model_vco.sp", f"band{code}_vi{int(round(vi * 100)):03d}",
+                   {"code": code, "vi": f"{vi:.4f}", "vp": f"{vp:.4f}", "tmeas": BAND_TMEAS}, CELLS_VCO, ("f_ghz",))
+    return number(figs, "f_ghz", f"model_vco code {code} vi {vi}") * 1e9
+
+
+def run_kstep(tag, code, vp0, vi0, dvp, dvi):
+    w = KSTEP["w"]
+    p = {"code": code, "vp0": f"{vp0:.5f}", "vi0": f"{vi0:.5f}", "dvp": f"{dvp:g}", "dvi": f"{dvi:g}",
+         "tstep": KSTEP["tstep"], "np": KSTEP_NP, "w1": w[0], "w2": w[1], "w3": w[2], "w4": w[3]}
+    names = ("f1_ghz", "f2_ghz", "f3_ghz", "f4_ghz", "qvp_fc", "qvi_fc")
+    figs, _ = _run("model_kstep.sp", tag, p, CELLS_VCO, names)
+    return {n: number(figs, n, f"model_kstep {tag}") for n in names}
+
+
+def run_pemon(vdd):
+    names = [f"f{s}{j}_v" for s in "pn" for j in range(1, 9)]
+    figs, _ = _run("model_pemon.sp", "pemon", {}, CELLS_PUMP, names)
+    e = [number(figs, f"e{j}_ps", "model_pemon") * 1e-12 for j in range(1, 9)]
+    if not np.allclose(e, np.array(PEMON_E) * 1e-12):
+        raise ModelBenchError(f"model_pemon: errors {e} differ from the bench's {PEMON_E} ps")
+    fp = [flag_level(number(figs, f"fp{j}_v", "model_pemon"), vdd) for j in range(1, 9)]
+    fn = [flag_level(number(figs, f"fn{j}_v", "model_pemon"), vdd) for j in range(1, 9)]
+    return window_threshold(e, fp, fn)
+
+
+def run_startup():
+    import startup
+    figs = startup.main()
+    return number({k: float(v) for k, v in figs.items()}, "bias_start_us", "startup") * 1e-6
+
+
+def vco_times(corner):
+    """band_settle_s and osc_start_s from the oscillator bench's functions; None (with a message) where the
+    oscillator bench does not have them."""
+    import vco
+    out = {}
+    for key, fn in (("band_settle_s", "band_switch_settle_s"), ("osc_start_s", "osc_start_s")):
+        f = getattr(vco, fn, None)
+        if f is None:
+            print(f"pll_model: benches/vco.py has no {fn}(corner): {key} is not measured", file=sys.stderr)
+            out[key] = None
+            continue
+        v = f(corner)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+            raise ModelBenchError(f"vco.{fn}({corner}) gave {v!r}, not a time")
+        out[key] = float(v)
+    return out
+
+
+def measure_gains(corner, vdd):
+    """Every block figure the model needs at the corner (dict of Params fields and a few more); fields that
+    could not be measured are None."""
+    g = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "n_div": N_DIV}
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        f_lf = ex.submit(run_lf)
+        f_rails = ex.submit(run_rails)
+        f_pemon = ex.submit(run_pemon, vdd)
+        lf = f_lf.result()
+        bands = {(c, vi): ex.submit(run_band_point, c, vi, lf["vpref"]) for c in range(8) for vi in BAND_VI}
+        f_start = ex.submit(run_startup)
+        band_f = [[bands[(c, vi)].result() for vi in BAND_VI] for c in range(8)]
+        code, vi_lock = lock_point(BAND_VI, band_f, lf["vpref"])
+        f_pump = ex.submit(run_pump, vi_lock)
+        kp_run = ex.submit(run_kstep, "kstep_vp", code, lf["vpref"], vi_lock, KSTEP["dvp"], 0.0)
+        ki_run = ex.submit(run_kstep, "kstep_vi", code, lf["vpref"], vi_lock, 0.0, KSTEP["dvi"])
+        k0_run = ex.submit(run_kstep, "kstep_none", code, lf["vpref"], vi_lock, 0.0, 0.0)
+        rails = f_rails.result()
+        pump = f_pump.result()
+        kp, ki, k0 = kp_run.result(), ki_run.result(), k0_run.result()
+        pe = f_pemon.result()
+        g["bias_start_s"] = f_start.result()
+    g.update(vco_times(corner))
+    w = KSTEP["w"]
+    t_mid = w[2] + KSTEP_NP / F_TARGET / 2 - KSTEP["tstep"]
+
+    def deltas(run):
+        d = [((run[f"f{k}_ghz"] - run["f1_ghz"]) - (k0[f"f{k}_ghz"] - k0["f1_ghz"])) * 1e9 for k in (2, 3, 4)]
+        return d
+
+    dp, di = deltas(kp), deltas(ki)
+    kp_long, kp_short, fz, fpole = step_gain(dp[0], dp[1], dp[2], KSTEP["dvp"], t_mid)
+    ki_long, ki_short, fz_i, fp_i = step_gain(di[0], di[1], di[2], KSTEP["dvi"], t_mid)
+    c_vp = -(kp["qvp_fc"] - k0["qvp_fc"]) * 1e-15 / KSTEP["dvp"]
+    c_vi = -(ki["qvi_fc"] - k0["qvi_fc"]) * 1e-15 / KSTEP["dvi"]
+    if not (c_vp > 0 and c_vi > 0):
+        raise ModelBenchError(f"the oscillator's capacitance on vp ({c_vp:.3g} F) or vi ({c_vi:.3g} F) is not "
+                              "positive: the step's charge has the wrong sign")
+    g.update({
+        "i_p": pump["i_p"], "i_i": pump["i_i"], "r_p": lf["r_p"], "c_p": lf["c_p_lf"] + c_vp,
+        "c_i": lf["c_i_lf"] + c_vi, "vpref": lf["vpref"], "kp_hz_v": kp_long, "ki_hz_v": ki_long,
+        "doublet_fz_hz": fz, "doublet_fp_hz": fpole, "vi_min": rails["vi_min"], "vi_max": rails["vi_max"],
+        "vi_preset": lf["vpref"], "band_vi": list(BAND_VI), "band_f": band_f, "pe_threshold_s": pe,
+        "t_pfd_reset_s": pump["t_pfd_reset_s"],
+    })
+    extra = {"i_p_step": pump["i_p_step"], "i_i_step": pump["i_i_step"], "kp_short": kp_short,
+             "ki_short": ki_short, "ki_doublet": (fz_i, fp_i), "lock_code": code, "vi_lock": vi_lock,
+             "c_vp": c_vp, "c_vi": c_vi}
+    return g, extra
+
+
+def as_params(g):
+    """Params from the measured fields; ParamError names the first one missing."""
+    return mparams.from_dict({k: v for k, v in g.items() if v is not None})
+
+
+def gains_view(g):
+    """The loop's gains as attributes, for bandwidth and peaking before every field of Params is there."""
+    keys = ("f_ref", "n_div", "i_p", "i_i", "r_p", "c_p", "c_i", "kp_hz_v", "ki_hz_v", "doublet_fz_hz",
+            "doublet_fp_hz", "vpref", "vdd", "corner")
+    return SimpleNamespace(**{k: g[k] for k in keys})
+
+
+# ---- noise ----------------------------------------------------------------------------------------------------
+def shaped_sources(p, sources):
+    """Each source at the output on one grid over the integration band: {name: (f, S_out)}."""
+    from model import noise as mnoise
+    f = np.logspace(math.log10(mnoise.BAND_LO_HZ), math.log10(mnoise.BAND_HI_HZ), 1500)
+    out = {}
+    for s in sources:
+        if s.f_hz[0] > f[0] * (1 + 1e-9) or s.f_hz[-1] < f[-1] * (1 - 1e-9):
+            raise ModelBenchError(f"noise source {s.name} covers {s.f_hz[0]:.3g}-{s.f_hz[-1]:.3g} Hz, not the "
+                                  "integration band")
+        sf = np.exp(np.interp(np.log(f), np.log(s.f_hz), np.log(np.maximum(s.s_rad2_hz, 1e-300))))
+        name = re.sub(r"[^A-Za-z0-9_]", "_", s.name)
+        if name in out:
+            raise ModelBenchError(f"two noise sources named {name}")
+        out[name] = (f, mloop.shape(p, s.where, f, sf))
+    if not out:
+        raise ModelBenchError("the noise bench gave no source")
+    return out
+
+
+def jitter(p, sources):
+    """(jitter_ps, {name: jitter_ps}) of S_out = |N H|^2 S_input + |1 - H|^2 S_vco + S_output."""
+    from model import noise as mnoise
+    shaped = shaped_sources(p, sources)
+    f = next(iter(shaped.values()))[0]
+    total = np.sum([s for _, s in shaped.values()], axis=0)
+    by = {n: mnoise.integrate_jitter_s(f, s) * 1e12 for n, (_, s) in shaped.items()}
+    return mnoise.integrate_jitter_s(f, total) * 1e12, by, shaped
+
+
+def noise_sources(corner, gains):
+    """benches/noise.py's sources, or None (with a message) while it is not there."""
+    try:
+        import noise as bnoise
+    except ImportError as e:
+        print(f"pll_model: no noise bench ({e}): no jitter figure", file=sys.stderr)
+        return None
+    fn = getattr(bnoise, "measure_sources", None)
+    if fn is None:
+        print("pll_model: benches/noise.py has no measure_sources: no jitter figure", file=sys.stderr)
+        return None
+    return fn(corner, spice.run_folder("model", "noise"), gains)
+
+
+def lock_time_us(params_json):
+    """The cold start by the logic's RTL around model.stepper; None (with a message) while the runner is not
+    there.  A runner that fails or prints no lock_us stops the bench."""
+    runner = ROOT / "benches" / "logic.py"
+    if not runner.is_file():
+        print("pll_model: no benches/logic.py (the logic's cold-start runner): no lock_us figure", file=sys.stderr)
+        return None
+    work = spice.run_folder("model", "logic")
+    proc = subprocess.run([sys.executable, str(runner), "--cold-start", str(params_json), "--workdir", str(work)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (work / "logic.log").write_text(proc.stdout + "\n" + proc.stderr)
+    if proc.returncode != 0:
+        raise ModelBenchError(f"the cold start did not lock (benches/logic.py exited {proc.returncode}; "
+                              f"{work / 'logic.log'})")
+    figs = spice.parse_figures(proc.stdout)
+    return number(figs, "lock_us", "benches/logic.py --cold-start")
+
+
+# ---- output ---------------------------------------------------------------------------------------------------
+def print_gains(g, extra):
+    rows = [("ip_ua", g["i_p"] * 1e6), ("ii_ua", g["i_i"] * 1e6), ("ip_step_ua", extra["i_p_step"] * 1e6),
+            ("ii_step_ua", extra["i_i_step"] * 1e6), ("rp_kohm", g["r_p"] / 1e3), ("cp_pf", g["c_p"] * 1e12),
+            ("ci_pf", g["c_i"] * 1e12), ("cvp_vco_pf", extra["c_vp"] * 1e12), ("cvi_vco_pf", extra["c_vi"] * 1e12),
+            ("kp_mhz_v", g["kp_hz_v"] / 1e6), ("ki_mhz_v", g["ki_hz_v"] / 1e6),
+            ("kp_short_mhz_v", extra["kp_short"] / 1e6), ("ki_short_mhz_v", extra["ki_short"] / 1e6),
+            ("doublet_fz_mhz", g["doublet_fz_hz"] / 1e6), ("doublet_fp_mhz", g["doublet_fp_hz"] / 1e6),
+            ("pe_threshold_ps", g["pe_threshold_s"] * 1e12), ("t_pfd_reset_ps", g["t_pfd_reset_s"] * 1e12),
+            ("vi_min_v", g["vi_min"]), ("vi_max_v", g["vi_max"]), ("vpref_v", g["vpref"]),
+            ("lock_code", extra["lock_code"]), ("vi_lock_v", extra["vi_lock"]),
+            ("bias_start_us", g["bias_start_s"] * 1e6)]
+    for k in ("band_settle_s", "osc_start_s"):
+        if g.get(k) is not None:
+            rows.append((k.replace("_s", "_ns"), g[k] * 1e9))
+    for code, row in enumerate(g["band_f"]):
+        rows.append((f"band{code}_lo_ghz", row[0] / 1e9))
+        rows.append((f"band{code}_hi_ghz", row[-1] / 1e9))
+    for k, v in rows:
+        print(f"{k} = {v:.6g}")
+
+
+def print_loop(p, extra):
+    print(f"bw_mhz = {mloop.bw_hz(p) / 1e6:.6g}")
+    print(f"peaking_db = {mloop.peaking_db(p):.6g}")
+    print(f"fc_mhz = {mloop.unity_gain_hz(p) / 1e6:.6g}")
+    print(f"pm_deg = {mloop.phase_margin_deg(p):.6g}")
+    big = SimpleNamespace(**dict(vars(p), i_p=extra["i_p_step"], i_i=extra["i_i_step"]))
+    print(f"bw_step_mhz = {mloop.bw_hz(big) / 1e6:.6g}")
+    print(f"peaking_step_db = {mloop.peaking_db(big):.6g}")
+
+
+def cpu_s():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime
+
+
+def model_bench(corner, plot=None):
+    t0 = time.time()
+    vdd = spice.corner_vdd(corner)
+    g, extra = measure_gains(corner, vdd)
+    print(f"# corner {corner}: gains from schematic (transistor) benches; loop figures from the model",
+          file=sys.stderr)
+    print_gains(g, extra)
+    view = gains_view(g)
+    print_loop(view, extra)
+    missing = None
+    try:
+        p = as_params(g)
+    except mparams.ParamError as e:
+        p, missing = None, str(e)
+    sources = noise_sources(corner, p if p is not None else view)
+    if sources is not None:
+        total, by, shaped = jitter(view, sources)
+        print(f"jitter_ps = {total:.6g}")
+        for n, v in by.items():
+            print(f"jitter_{n}_ps = {v:.6g}")
+        if plot:
+            plot_noise(view, shaped, total, corner, Path(plot))
+    elif plot:
+        raise ModelBenchError("no noise sources: no phase-noise plot")
+    if p is None:
+        raise ModelBenchError(f"the corner's parameters are incomplete ({missing}): no params.json, no lock_us")
+    pj = spice.run_folder("model") / f"params_{corner}.json"
+    p.to_json(pj)
+    print(f"# parameters: {pj}", file=sys.stderr)
+    lt = lock_time_us(pj)
+    if lt is not None:
+        print(f"lock_us = {lt:.6g}")
+    print(f"model_wall_s = {time.time() - t0:.6g}")
+    print(f"model_cpu_s = {cpu_s():.6g}")
+    return 0
+
+
+def loop_bench(corner, lock_csv=None, band=None):
+    import loop as bloop
+    t0 = time.time()
+    vdd = spice.corner_vdd(corner)
+    g, extra = measure_gains(corner, vdd)
+    print_gains(g, extra)
+    view = gains_view(g)
+    print_loop(view, extra)
+    if lock_csv is not None:
+        per = bloop.read_lock_csv(lock_csv)
+        figs = {"band": band, "vi_trim_v": float(per["vi"][0])}
+        print(f"# transistor response from {lock_csv} (a finished run), band {band}", file=sys.stderr)
+    else:
+        figs, per = bloop.run_transistor_loop(corner)
+        for k in bloop.FIG_ORDER:
+            if k in figs:
+                print(f"{k} = {figs[k]:.6g}")
+    err_t = np.asarray(per["err"], dtype=float)
+    if err_t.size != AGREE_CYCLES:
+        raise ModelBenchError(f"the transistor run gave {err_t.size} cycles, {AGREE_CYCLES} needed")
+    if not np.isfinite(err_t[0]):
+        raise ModelBenchError("the transistor run has no first compared edge")
+    p = SimpleNamespace(**{**g, "band_vi": tuple(g["band_vi"]), "band_f": tuple(tuple(r) for r in g["band_f"])})
+    err_m = step_response_view(p, float(err_t[0]), AGREE_CYCLES, int(figs["band"]), float(figs["vi_trim_v"]))
+    for k in range(AGREE_CYCLES):
+        print(f"# cycle {k + 1:2d}: transistors {err_t[k] * 1e12:8.2f} ps  model {err_m[k] * 1e12:8.2f} ps",
+              file=sys.stderr)
+    print(f"agree_pct = {agree_pct(err_t, err_m):.6g}")
+    print(f"model_wall_s = {time.time() - t0:.6g}")
+    print(f"model_cpu_s = {cpu_s():.6g}")
+    return 0
+
+
+def step_response_view(g, err0, cycles, band, vi0):
+    """model.stepper.step_response on the measured gains: the times the step response does not use
+    (oscillator start, band settling) are not needed, so the gains need not hold every field of Params."""
+    d = {k: getattr(g, k) for k in ("corner", "vdd", "f_ref", "n_div", "i_p", "i_i", "r_p", "c_p", "c_i", "vpref",
+                                    "kp_hz_v", "ki_hz_v", "doublet_fz_hz", "doublet_fp_hz", "vi_min", "vi_max",
+                                    "vi_preset", "band_vi", "band_f", "bias_start_s", "pe_threshold_s",
+                                    "t_pfd_reset_s")}
+    d["band_vi"] = list(d["band_vi"])
+    d["band_f"] = [list(r) for r in d["band_f"]]
+    for k in ("band_settle_s", "osc_start_s"):
+        v = getattr(g, k, None)
+        d[k] = v if v is not None else math.inf
+    p = mparams.Params(**{k: (tuple(v) if k == "band_vi" else tuple(tuple(r) for r in v) if k == "band_f" else v)
+                          for k, v in d.items()})
+    return mstep.step_response(p, err0, cycles, band=band, vi0=vi0)
+
+
+def plot_noise(p, shaped, total_ps, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from model import noise as mnoise
+
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
+    f = next(iter(shaped.values()))[0]
+    tot = np.zeros_like(f)
+    for n, (ff, s) in shaped.items():
+        ax.semilogx(ff, 10 * np.log10(np.maximum(s, 1e-30) / 2), lw=1, label=n)
+        tot = tot + s
+    ax.semilogx(f, 10 * np.log10(tot / 2), "k", lw=2, label=f"total ({total_ps:.2f} ps rms)")
+    for x in (mnoise.BAND_LO_HZ, mnoise.BAND_HI_HZ):
+        ax.axvline(x, color="gray", ls="--", lw=0.8)
+    ax.set_xlabel("offset from 4.0 GHz (Hz)")
+    ax.set_ylabel("L(f) at the output (dBc/Hz)")
+    ax.set_title(f"phase noise by source, {corner}: model, estimate; band 10 kHz - 62.5 MHz", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"# plot: {path} (generated by benches/pll_model.py model --plot)", file=sys.stderr)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("mode", choices=("model", "loop"))
+    ap.add_argument("--corner", default=None, help="outside signoff: the corner (default tt)")
+    ap.add_argument("--plot", default=None, metavar="PNG", help="outside signoff: phase noise by source")
+    ap.add_argument("--lock-csv", default=None, help="outside signoff, loop mode: a finished run's lock.csv")
+    ap.add_argument("--band", type=int, default=None, help="with --lock-csv: the run's band code")
+    a = ap.parse_args(argv)
+    under = bool(os.environ.get("SIGNOFF_NETLIST") or os.environ.get("SIGNOFF_DIR"))
+    try:
+        if under and (a.corner or a.plot or a.lock_csv):
+            raise ModelBenchError("--corner, --plot and --lock-csv are for runs outside signoff")
+        if a.lock_csv and (a.mode != "loop" or a.band is None):
+            raise ModelBenchError("--lock-csv goes with the loop mode and --band CODE")
+        if a.corner:
+            os.environ["CORNER"] = a.corner
+        corner = spice.corner_name()
+        if a.mode == "model":
+            return model_bench(corner, a.plot)
+        return loop_bench(corner, a.lock_csv, a.band)
+    except (ModelBenchError, BenchError, measure.MeasureError, mparams.ParamError, ValueError) as e:
+        print(f"pll_model: error: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

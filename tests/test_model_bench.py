@@ -1,0 +1,134 @@
+"""benches/pll_model.py: the arithmetic on the decks' figures, with known answers, both orders, bad input."""
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import pll_model as pm  # noqa: E402
+from model import params  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "model_tt_plan.json"
+
+
+def test_charge_slope():
+    o = np.array([-100, -20, 20, 100, 230]) * 1e-12
+    q = 280e-6 * o + 3e-15
+    assert pm.charge_slope(o, q) == pytest.approx(280e-6)
+    assert pm.charge_slope(o[1:3], q[1:3]) == pytest.approx(280e-6)
+    with pytest.raises(pm.ModelBenchError, match="swapped"):
+        pm.charge_slope(o, -q)
+    with pytest.raises(pm.ModelBenchError):
+        pm.charge_slope(o, q[:4])
+    with pytest.raises(pm.ModelBenchError):
+        pm.charge_slope(o, np.where(o > 0, np.nan, q))
+
+
+def test_rail():
+    v = np.linspace(0, 1.2, 121)
+    i_up = 20e-6 * np.clip((1.1 - v) / 0.1, 0, 1)       # falls from full at 1.0 V to 0 at 1.1 V: half at 1.05
+    i_dn = 20e-6 * np.clip(v / 0.1, 0, 1)               # half at 0.05 V
+    assert pm.rail(v, i_up, top=True) == pytest.approx(1.05, abs=1e-6)
+    assert pm.rail(v, i_dn, top=False) == pytest.approx(0.05, abs=1e-6)
+    with pytest.raises(pm.ModelBenchError):
+        pm.rail(v, np.full_like(v, 20e-6), top=True)
+    with pytest.raises(pm.ModelBenchError):
+        pm.rail(v[::-1], i_up)
+
+
+def test_step_gain_recovers_doublet():
+    k, dv, a, tau = 200e6, 0.04, 0.8, 20e-9
+    resp = lambda t: k * dv * (1 - (1 - a) * math.exp(-t / tau))   # noqa: E731
+    kl, ks, fz, fp = pm.step_gain(resp(0), resp(10e-9), resp(1e-6), dv, 10e-9)
+    assert kl == pytest.approx(k, rel=1e-6)
+    assert ks == pytest.approx(a * k, rel=1e-6)
+    assert fp == pytest.approx(1 / (2 * math.pi * tau), rel=1e-6)
+    assert fz == pytest.approx(fp / a, rel=1e-6)
+    # the same with the step down: the gain is a slope, its sign kept
+    kl2, _, fz2, fp2 = pm.step_gain(-resp(0), -resp(10e-9), -resp(1e-6), -dv, 10e-9)
+    assert (kl2, fz2, fp2) == pytest.approx((kl, fz, fp))
+
+
+def test_step_gain_no_doublet_and_errors():
+    assert pm.step_gain(8e6, 8.05e6, 8.1e6, 0.04, 10e-9)[2:] == (0.0, 0.0)
+    with pytest.raises(pm.ModelBenchError, match="falls"):
+        pm.step_gain(-8e6, -8e6, -8e6, 0.04, 10e-9)
+    with pytest.raises(pm.ModelBenchError, match="between"):
+        pm.step_gain(6e6, 9e6, 8e6, 0.04, 10e-9)
+    with pytest.raises(pm.ModelBenchError):
+        pm.step_gain(6e6, float("nan"), 8e6, 0.04, 10e-9)
+
+
+def test_window_threshold_both_orders():
+    e = np.array([50, 70, 90, 110, 130]) * 1e-12
+    pos = [False, False, True, True, True]        # flags from 90: window 80 ps
+    neg = [False, False, False, True, True]       # from 110: 100 ps
+    assert pm.window_threshold(e, pos, neg) == pytest.approx(80e-12)
+    assert pm.window_threshold(e, neg, pos) == pytest.approx(80e-12)
+    with pytest.raises(pm.ModelBenchError, match="monotonic"):
+        pm.window_threshold(e, [False, True, False, True, True], neg)
+    with pytest.raises(pm.ModelBenchError, match="no flag"):
+        pm.window_threshold(e, [False] * 5, neg)
+    with pytest.raises(pm.ModelBenchError, match="already"):
+        pm.window_threshold(e, [True] * 5, neg)
+    with pytest.raises(pm.ModelBenchError):
+        pm.window_threshold(e, pos[:4], neg)
+
+
+def test_flag_level():
+    assert pm.flag_level(1.19, 1.2) is True
+    assert pm.flag_level(0.01, 1.2) is False
+    with pytest.raises(pm.ModelBenchError):
+        pm.flag_level(0.6, 1.2)
+    with pytest.raises(pm.ModelBenchError):
+        pm.flag_level(float("nan"), 1.2)
+
+
+def test_lock_point():
+    vi = [0.35, 0.85]
+    f = [[3.6e9 + 0.1e9 * c, 3.85e9 + 0.1e9 * c] for c in range(8)]
+    # code 2 reaches 4.0 GHz at 0.75 V, code 3 at 0.55 V, code 4 at 0.35 V: nearest 0.6 V is code 3
+    code, v = pm.lock_point(vi, f, 0.6)
+    assert code == 3 and v == pytest.approx(0.55)
+    assert pm.lock_point(vi, f[::-1], 0.6)[0] == 4          # a table in the wrong order picks another code
+    with pytest.raises(pm.ModelBenchError, match="no band"):
+        pm.lock_point(vi, [[3.0e9, 3.1e9]] * 8, 0.6)
+
+
+def test_agree_pct():
+    t = np.full(40, 10e-12)
+    t[0] = 200e-12
+    m = t.copy()
+    m[0] = 190e-12
+    m[5] = 40e-12                     # 30 ps off at cycle 6
+    assert pm.agree_pct(t, m) == pytest.approx(15.0)
+    # the step is the transistor's first error: the other order divides by the model's
+    assert pm.agree_pct(m, t) == pytest.approx(100 * 30 / 190)
+    with pytest.raises(pm.ModelBenchError, match="without a compared edge"):
+        pm.agree_pct(np.where(np.arange(40) == 7, np.nan, t), m)
+    with pytest.raises(pm.ModelBenchError, match="39"):
+        pm.agree_pct(t[:39], m[:39])
+    with pytest.raises(pm.ModelBenchError, match="no step"):
+        pm.agree_pct(np.zeros(40), m)
+
+
+def test_jitter_by_source():
+    from model import noise
+    p = params.load(CASE)
+    f = np.logspace(3, 8, 200)
+    flat = 1e-12 * np.ones_like(f)
+    # an output source is unshaped: its jitter is that of its own PSD
+    out = noise.Source("buf", "output", f, flat)
+    vco = noise.Source("vco", "vco", f, 1e-6 * (1e6 / f) ** 2)
+    total, by, _ = pm.jitter(p, [out, vco])
+    assert by["buf"] == pytest.approx(noise.integrate_jitter_s(f, flat) * 1e12, rel=1e-3)
+    assert total == pytest.approx(math.hypot(by["buf"], by["vco"]), rel=1e-3)
+    with pytest.raises(pm.ModelBenchError, match="band"):
+        pm.jitter(p, [noise.Source("x", "input", f[50:], flat[50:])])
+    with pytest.raises(pm.ModelBenchError, match="no source"):
+        pm.jitter(p, [])
