@@ -1,7 +1,7 @@
 * div4 dev deck: the static divide-by-4 at 500 MHz, with reset and release.
 * clk: a CMOS edge source (30 ps edges) through a 1.0/2.0 um inverter (tspc's output stage) and 20 um of wire;
-* the source falls at tclk/4 + k*tclk, so clk rises at div4's pin about 40 ps after 0.5 + 2k ns (tt) and falls about
-* 1 ns later.
+* the source falls at tclk/4 + k*tclk, so clk rises at div4's pin about 40 ps after 0.5 + 2k ns (tt) and falls
+* about 1 ns later.
 * rstb: the logic's reset, an edge source (50 ps edges) through a 0.5/1.0 um inverter pair and 100 um of wire;
 * low from the start, released at trel: trel = 6n reaches the pin in the middle of a clock-low half, trel = 5n
 * in the middle of a clock-high half (the case of finding DR-15, where the first landing's cell raised o at the

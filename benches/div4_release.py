@@ -219,7 +219,8 @@ def main():
         corner = spice.corner_name()
         w0 = time.time()
         with ThreadPoolExecutor(max_workers=2) as ex:
-            (dg, grid), (_, edge) = list(ex.map(lambda a: run(a[0], a[1], vdd, corner), (("grid", GRID), ("edge", EDGE))))
+            runs = (("grid", GRID), ("edge", EDGE))
+            (dg, grid), (_, edge) = list(ex.map(lambda a: run(a[0], a[1], vdd, corner), runs))
         wall = time.time() - w0
         for tag, cases in (("grid", grid), ("edge", edge)):
             for c in cases:

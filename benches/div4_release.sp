@@ -64,7 +64,9 @@ save v(xc0.clk) v(xc0.rstb) v(xc0.fb) v(xc1.clk) v(xc1.rstb) v(xc1.fb) v(xc2.clk
 run
 set wr_singlescale
 set wr_vecnames
-wrdata div4_release.txt v(xc0.clk) v(xc0.rstb) v(xc0.fb) v(xc1.clk) v(xc1.rstb) v(xc1.fb) v(xc2.clk) v(xc2.rstb) v(xc2.fb) v(xc3.clk) v(xc3.rstb) v(xc3.fb) v(xc4.clk) v(xc4.rstb) v(xc4.fb) v(xc5.clk) v(xc5.rstb) v(xc5.fb) v(xc6.clk) v(xc6.rstb) v(xc6.fb) v(xc7.clk) v(xc7.rstb) v(xc7.fb) i(vs4)
+wrdata div4_release.txt v(xc0.clk) v(xc0.rstb) v(xc0.fb) v(xc1.clk) v(xc1.rstb) v(xc1.fb) v(xc2.clk) v(xc2.rstb)
++ v(xc2.fb) v(xc3.clk) v(xc3.rstb) v(xc3.fb) v(xc4.clk) v(xc4.rstb) v(xc4.fb) v(xc5.clk) v(xc5.rstb) v(xc5.fb)
++ v(xc6.clk) v(xc6.rstb) v(xc6.fb) v(xc7.clk) v(xc7.rstb) v(xc7.fb) i(vs4)
 let tend = time[length(time)-1]
 let tend_ns = tend*1e9
 echo "tend_ns = $&tend_ns"

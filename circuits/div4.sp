@@ -31,8 +31,9 @@
 * after the release at all 8 phases 125-1875 ps after a rising edge, at tt, ss_hot and ff_cold; no runt; 4 clk
 * edges per o period.  Within 0-30 ps of a rising edge the edge taking the release shifts by one: at tt a
 * release up to 7.3 ps after the edge's 50 % crossing at the pins is still taken by it (o on the 1st edge
-* counted after the release), one 7.7 ps after is not (o on the 2nd), with o's timing the same to 0.1 ps and
-* no runt (the release deck run by hand at 0.3 ps steps); ss_hot and ff_cold take a release 0 ps after.
+* counted after the release), one 7.7 ps after is not (o on the 2nd), o's delay from its clock edge the same
+* within 0.5 ps and no runt (the release deck run by hand at 0.3 ps steps); ss_hot and ff_cold take a release
+* 0 ps after.
 * Power 22.3 / 20.0 / 24.6 uW at tt / ss_hot / ff_cold (one o period, mean of 8 cells in that bench).
 * Counter: d1 = not q2 (node d1), d2 = q1; o = not d1 (buffer).  States q1 q2: 00 -> 10 -> 11 -> 01 -> 00.
 *
