@@ -220,13 +220,13 @@ Each failure met while designing, with its cause and fix, under the block where 
   masters to 1 (b = NOR(a, rst)) and only the slaves' outputs to 0 (q = NOR(s, rst)); held in reset with clk
   high, each transparent slave held s = b = 0 against q = 0, so the release let q1 and q2 rise at once. The
   release bench (benches/div4_release.py on that cell, schematic) read first edge 0 at the four releases while
-  clk was high (113-863 ps after a rising edge) and 1 at releases 10-20 ps either side of the falling edge, at
-  tt and ss_hot; benches/div4.sp with trel = 5n gave nedge 0 at tt. Fix: every latch is reset to 0 (masters by
+  clk was high (111-863 ps after a rising edge) and 1 at releases 0-24 ps before the falling edge, at tt and
+  ss_hot; benches/div4.sp with trel = 5n gave nedge 0 at tt. Fix: every latch is reset to 0 (masters by
   b = NAND(a, rstb), slaves by q = NOR(s, rst)), so the release changes only flop 1's open master: first edge 2
   at all eight grid phases, no runt, at tt, ss_hot and ff_cold.
 - **A release latch on clk's falling edge missed releases 76 ps before a rising edge (tt).** The first fix put
   a latch (open while clk is low) with a NAND and an inverter between rstb and the counter's reset; those three
   gates before flop 1's master made the release 76 ps before a rising edge miss it (first edge 3; release bench
   on that cell, schematic). Fix: the latch was dropped; flop 1's master, open while clk is low and reset by rstb
-  through one NAND, is the retiming latch itself: the edge taking the release now changes within 0-8 ps after
-  the edge at the pins.
+  through one NAND, is the retiming latch itself: the edge taking the release now changes between 7.3 and
+  7.7 ps after the edge at the pins at tt, and between 0 and 16 ps after it at ss_hot and ff_cold.
