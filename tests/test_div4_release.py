@@ -197,3 +197,24 @@ def test_power_known_current():
     # 8 cells drawing 160 uA in all at 1.2 V: 24 uW each; the supply's current is negative into its + node
     d = {"time": T, "i(vs4)": np.full_like(T, -160e-6)}
     assert rel.power_uw(d, VDD, 5 * NS) == pytest.approx(24.0, rel=1e-6)
+
+
+def test_ic_block_names_nodes_of_the_cell():
+    # the "Latch nodes for .ic" block of circuits/div4.sp names only nets of the subcircuit, each once, and
+    # every device of the cell carries its junction areas and perimeters
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "div4.sp").read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if "Latch nodes for .ic" in line)
+    hi = next(line for line in text[start:] if line.startswith("*   at vdd:")).split(":", 1)[1].split()
+    lo = next(line for line in text[start:] if line.startswith("*   at 0:")).split(":", 1)[1]
+    lo = lo.split(",")[0].split()
+    body = text[next(i for i, line in enumerate(text) if line.startswith(".subckt div4")) + 1:]
+    body = body[:next(i for i, line in enumerate(body) if line.startswith(".ends"))]
+    nets = set()
+    for line in body:
+        if line.startswith("x"):
+            tok = line.split()
+            assert all(f"{k}=" in line for k in ("as", "ad", "ps", "pd")), line
+            nets.update(tok[1:5])
+    assert len(hi) + len(lo) == len(set(hi) | set(lo))
+    assert set(hi) | set(lo) <= nets
+    assert {"a1", "b1", "s1", "q1", "a2", "b2", "s2", "q2"} <= set(hi) | set(lo)
