@@ -6,8 +6,8 @@
 * PFD: ref and fb from bench clocks through 2 kOhm (noiseless: the reference's own noise is not the IP's),
 * 100 ps (10-90 %) edges, the loop's wire loads, both pumps on up and dn (outputs held at VDD/2).  A DC sweep
 * finds the input level at which the first buffer stage's output (xpfd.r1) crosses VDD/2; ref is held there with
-* fb at 0 V (the fb flop stays put), and the noise of r1 and of the second stage's output cku (the flop's clock)
-* is written by device; then the same on the fb side (f1, ckd) with ref at 0 V.
+* fb at 0 V and rst at VDD (both flops held cleared: a defined DC state), and the noise of r1 and of the second
+* stage's output cku (the flop's clock) is written by device; then the same on the fb side (f1, ckd).
 * Clock buffer: bias cell -> clkbuf, its inputs from a bench tank stand-in (0.52 V common mode) through 150 ohm
 * each, the converter's 200 fF at ckout.  Its stage A (an AC-coupled inverter held at its own threshold by an
 * rppd) sits at its crossing at the DC point: the noise of its output oa by device.
@@ -69,17 +69,22 @@ set wr_vecnames
 op
 let vh = v(vdd)/2
 set vhs = $&vh
+let vv = v(vdd)
+set vds = $&vv
 let oam = v(xbuf.oa)
 echo "buf_oa_v = $&oam"
 tran 5p 5.9n
 wrdata edge.dat v(xpfd.r1) v(xpfd.cku) v(xpfd.f1) v(xpfd.ckd) v(xbuf.oa)
+* the DC points below hold the PFD in reset (rst = 1: both flops cleared, a defined state; the input buffers are
+* static and see the same gates)
+alter vrst dc = $vds
 * clock buffer at its DC point (inputs equal): stage A at its threshold
 op
 noise v(xbuf.oa) vsup dec 10 1k 100g 1
 setplot previous
 write nzoa
 * PFD, ref side: the input level of the first stage's crossing, fb at 0 V
-dc vrefdc 0.3 0.9 1m
+dc vrefdc 0.4 0.85 1m
 meas dc vin when v(xpfd.r1)=$vhs
 set vinv = $&vin
 echo "pfd_vin_v = $vinv"
@@ -95,7 +100,8 @@ setplot previous
 write nzcku
 * fb side, ref at 0 V
 alter vrefdc dc = 0
-dc vfbdc 0.3 0.9 1m
+op
+dc vfbdc 0.4 0.85 1m
 meas dc fin when v(xpfd.f1)=$vhs
 set finv = $&fin
 echo "pfd_fin_v = $finv"
