@@ -230,3 +230,31 @@ Each failure met while designing, with its cause and fix, under the block where 
   on that cell, schematic). Fix: the latch was dropped; flop 1's master, open while clk is low and reset by rstb
   through one NAND, is the retiming latch itself: the edge taking the release now changes between 7.3 and
   7.7 ps after the edge at the pins at tt, and between 0 and 16 ps after it at ss_hot and ff_cold.
+
+## noise bench
+- **A kick with a pulse width of 0 set by `alter` stayed on (benches/noise_vco.sp, tt).** The first 5 fC kick
+  left 1.25 mA flowing into tp: the tank's amplitude rose 10 % and its period 0.9 % for good, and that kick read
+  0.04 rad. Fix: 0.1 ps at the top of each pulse; the kicks read -3.8 to +2.0 mrad with a fit residual of 2 % of
+  the sensitivity's rms (tt, schematic).
+- **.noise wrote no device's part, then lost every MOSFET's flicker.** Without the points-per-summary count the
+  spectrum holds the totals alone; with it, the PSP model lists two flicker generators under one name, and
+  reading one copy (zero here) left the oscillator at -115.4 dBc/Hz at 1 MHz instead of -100.7 (tt, code 4).
+  Fix: the trailing 1 on every noise line, every copy counted, and the devices' parts checked to add up to the
+  total within 2 %.
+- **A stage held at its crossing by DC read a gain-inflated noise.** With ref at the first buffer stage's crossing
+  the second sat at 0.9 V, and the clock buffer's taper railed (ckout 1.19 V); the integrated noise of cku read
+  41.7 mV rms, about 1 ps an edge. Fix: each stage's own noise current integrated on its node over its edge's
+  transition, at the DC point where that stage crosses (node_jitter): 87 fs a PFD path and 52 fs for the clock
+  buffer's stage A at tt (estimates).
+- **ff_cold: the PFD's DC point on the fb side did not converge** (the flops, D tied high and no clock edge, are
+  bistable at DC). Fix: the DC points are taken with rst = 1, both flops cleared.
+- **The pumps pulsing at zero offset stopped with 'Timestep too small' on the held vi source** (2 ps maximum
+  step). Fix: a 5 ps print step and no maximum step, as the pump bench.
+- **Over the architecture's jitter budget (noise bench with the plan's loop, schematic sources, estimates; tt,
+  ss_hot, ff_cold):** cp_int 0.52, 0.58, 0.47 ps (budget 0.4), cp_prop 0.45, 0.44, 0.44 ps (budget 0.2), the
+  bias cell's three outputs 0.41, 0.33, 0.44 ps together (budget 0.2); the sum of every source 0.83, 0.82,
+  0.82 ps (budget 0.8, limit 1.5, stretch 1.1). Causes: a pump's noise referred through K_det = I/2pi reaches
+  the output through the whole loop H, while cp_int's passes only the integral path N L_i/(1 + L) (0.16 ps that
+  way at tt) and cp_prop's only the proportional one (0.36 ps); the oscillator's tail takes ib_vco's flicker at
+  24 times through an unfiltered output mirror, and a common-mode charge into the tank shifts its phase (the
+  sensitivity's DC term is -2.0e11 rad/C against an rms of 4.6e11 at tt). Open.
