@@ -252,7 +252,7 @@ Each failure met while designing, with its cause and fix, under the block where 
   step). Fix: a 5 ps print step and no maximum step, as the pump bench.
 - **Over the architecture's jitter budget (noise bench with the plan's loop, schematic sources, estimates; tt,
   ss_hot, ff_cold):** cp_int 0.52, 0.58, 0.47 ps (budget 0.4), cp_prop 0.45, 0.44, 0.44 ps (budget 0.2), the
-  bias cell's three outputs 0.41, 0.33, 0.44 ps together (budget 0.2); the sum of every source 0.83, 0.82,
+  bias cell's three outputs 0.40, 0.31, 0.44 ps together (budget 0.2); the sum of every source 0.83, 0.82,
   0.82 ps (budget 0.8, limit 1.5, stretch 1.1). Causes: a pump's noise referred through K_det = I/2pi reaches
   the output through the whole loop H, while cp_int's passes only the integral path N L_i/(1 + L) (0.16 ps that
   way at tt) and cp_prop's only the proportional one (0.36 ps); the oscillator's tail takes ib_vco's flicker at
