@@ -44,6 +44,9 @@ modulation through the varactors' C-V, which the held-tank .noise does not see),
 varactor gate levels to the tank's common mode (the kicks' after-lines start two periods after a kick), and the
 reference.  measure_sources() prints nothing; `python3 benches/noise.py --corner tt` prints each source's
 contribution through the plan's loop.
+
+Sources, by name (Source.where): vco, bias_vco, rp (vco); cp_prop, bias_cpp, cp_int, bias_cpi, pfd_edges
+(input); clkbuf (output).
 """
 import argparse
 import math
@@ -439,8 +442,7 @@ def pump_sources(shares, spectra, gains):
     """Input-referred sources of each pump and of its bias output, the worst of the offsets kept."""
     out = []
     for pump, label, i_pump in (("cpp", "cp_prop", gains.i_p), ("cpi", "cp_int", gains.i_i)):
-        for part, title in ((label, f"{label} (pump noise, worst of +-{OFFSET * 1e12:.0f} and 0 ps)"),
-                            ("bias", f"bias ib_{pump} (referred like {label})")):
+        for part, title in ((label, label), ("bias", f"bias_{pump}")):
             cases = []
             for off, sh in shares.items():
                 s_i = np.zeros_like(F_SRC)
@@ -471,7 +473,7 @@ def rp_source(corner, folder, gains):
     s_v = sum(loglog(sp.f, v, F_SRC) for n, v in sp.device.items() if group_of(n, GROUPS_LF) == "lf")
     if gains.kp_hz_v <= 0:
         raise BenchError("K_p must be positive")
-    return nz.Source("R_p thermal (filter, through K_p)", "vco", F_SRC, gains.kp_hz_v ** 2 * s_v / F_SRC ** 2)
+    return nz.Source("rp", "vco", F_SRC, gains.kp_hz_v ** 2 * s_v / F_SRC ** 2)
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -551,9 +553,9 @@ def edge_sources(corner, folder, f_ref=125e6, f_out=nz.F_OUT_HZ):
         sig[k] = node_jitter(sp[k], devs, slew, vdd)
     s_ref = math.hypot(sig["r1"], sig["cku"])
     s_fb = math.hypot(sig["f1"], sig["ckd"])
-    pfd = nz.Source("pfd input buffers, ref and fb edges", "input", F_SRC,
+    pfd = nz.Source("pfd_edges", "input", F_SRC,
                     np.full_like(F_SRC, white_edge_psd(math.hypot(s_ref, s_fb), f_ref)))
-    buf = nz.Source("clkbuf additive (stage A's edge)", "output", F_SRC,
+    buf = nz.Source("clkbuf", "output", F_SRC,
                     np.full_like(F_SRC, white_edge_psd(sig["oa"], f_out)))
     return [pfd, buf], {"pfd_ref_fs": s_ref * 1e15, "pfd_fb_fs": s_fb * 1e15, "buf_fs": sig["oa"] * 1e15}
 
@@ -578,14 +580,23 @@ def measure_sources(corner, folder, gains, point=None):
         fp = pool.submit(pumps_and_filter, corner, folder, gains)
         psd, info = fo.result()
         others, pinfo = fp.result()
-    sources = [nz.Source("vco (core, coil, receivers: ISF x device noise)", "vco", F_SRC, psd["vco"]),
-               nz.Source("bias ib_vco (tail noise into the ISF)", "vco", F_SRC, psd["bias"])]
+    sources = [nz.Source("vco", "vco", F_SRC, psd["vco"]), nz.Source("bias_vco", "vco", F_SRC, psd["bias"])]
     measure_sources.info = dict(info, **pinfo)
     return sources + others
 
 
 # ---------------------------------------------------------------------------------------------------------------
 # a designer's run at one corner, with the plan's loop
+
+LABELS = {"vco": "oscillator: core, coil, receivers (ISF x device noise)",
+          "bias_vco": "bias ib_vco: tail noise into the ISF",
+          "cp_prop": f"cp_prop: pump noise, worst of +-{OFFSET * 1e12:.0f} and 0 ps",
+          "bias_cpp": "bias ib_cpp, referred like cp_prop",
+          "cp_int": f"cp_int: pump noise, worst of +-{OFFSET * 1e12:.0f} and 0 ps",
+          "bias_cpi": "bias ib_cpi, referred like cp_int",
+          "rp": "R_p thermal through K_p",
+          "pfd_edges": "pfd input buffers, ref and fb edges",
+          "clkbuf": "clkbuf additive, stage A's edge"}
 
 PLAN = SimpleNamespace(f_ref=125e6, n_div=32, i_p=280e-6, r_p=8e3, c_p=1.3e-12, kp_hz_v=200e6, i_i=20e-6,
                        c_i=15e-12, ki_hz_v=370e6, doublet_fz_hz=0.0, doublet_fp_hz=0.0)
@@ -612,8 +623,9 @@ def main(argv=None):
         out = loop.shape(PLAN, s.where, s.f_hz, s.s_rad2_hz)
         total = total + out
         j = nz.integrate_jitter_s(s.f_hz, out) * 1e12
-        print(f"  {s.name:60s} {s.where:6s} {j:7.3f} ps")
-    print(f"  {'all of the above (uncorrelated)':60s} {'':6s} {nz.integrate_jitter_s(F_SRC, total) * 1e12:7.3f} ps")
+        print(f"  {s.name:10s} {LABELS.get(s.name, ''):52s} {s.where:6s} {j:7.3f} ps")
+    print(f"  {'all':10s} {'the sum of the above (uncorrelated)':52s} {'':6s} "
+          f"{nz.integrate_jitter_s(F_SRC, total) * 1e12:7.3f} ps")
     return 0
 
 
