@@ -7,15 +7,15 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 
 | ID | finding | test or run that shows it | state |
 |---|---|---|---|
-| DR-1 | divider held in reset during the band search | cocotb: counts non-zero in SEARCH; a held fb must fail | not yet: logic not built |
+| DR-1 | divider held in reset during the band search | logic bench (`python3 benches/logic.py`, pll_ctrl in Icarus around the model's stepper): the cold-start cases check div_rstb high and fb toggling in SEARCH; search_counts_nonzero reads 256/267/263 against the band table's 256.8/267.9/262.2; the planted case fb_held_must_fail ends in search_fail; the fault logic_divider_held_in_search (div_rstb held low through SEARCH) fails the logic bench | shown (RTL around the model) |
 | DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; at tt K_p 214, K_i 363/503/258 MHz/V, every band spans 184–242 MHz | shown (schematic); K_i/K_p varies by about ±33 % over vi, beyond the ±25 % budget |
-| DR-3 | transistor run can't close with the logic from reset | loop bench in forced-acquire mode; cocotb strap case | not yet: logic not built |
+| DR-3 | transistor run can't close with the logic from reset | cocotb forced_acquire_strap: pd and pre low in reset with the forced band, ACQUIRE right after release, div_rstb low 4 cycles and released with pfd_rst on one reference edge, lock at 5.34 µs (model) | cocotb part shown; the transistor loop running the logic by d_cosim not built yet |
 | DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench at three corners; loop bench hold_err | tt shown by the loop bench (hold 5.3 ps from a 230 ps start, schematic); corners need the model bench |
 | DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic, open-loop pre-runs on the same transistor deck trim vi by secant to ±0.5 MHz, reference delayed to a 230 ps start; prints start_err_ps and trim_err_mhz | shown (schematic): 230.0–230.1 ps, trim −0.11 to +0.15 MHz at three corners |
-| DR-6 | band search too coarse | cocotb with a nonlinear off-centre table; model lock_us | not yet: logic not built |
+| DR-6 | band search too coarse | cocotb offcentre_nonlinear_table (steps 55–198 MHz, curved in vi, 4.0 GHz in band 6) picks band 6 and locks; ±1 count treated as zero (cold starts hold lock over two monitor windows with frequency error 0); model bench lock_us at three corners | cocotb part shown; lock_us: see the model row |
 | DR-7 | drift after lock with the band frozen | vco bench drift_mhz | not yet |
 | DR-8 | CML divider narrower than the oscillator | divider bench (rows divider_range_low/high, cml2cmos_duty_low/high): div_cml → cml2cmos → tspc divide 3.3–4.8 GHz at tt, ss_hot and ff_cold; self-oscillation 2.7–3.0 GHz at the CML output, outside the 1.65–2.4 GHz divided range | shown (schematic) |
-| DR-9 | reference loss undetected | cocotb: reference stopped 5 µs in lock | not yet: logic not built |
+| DR-9 | reference loss undetected | cocotb ref_loss_in_lock_5us: ref_lost within 6 reference cycles, pfd_rst high and lock low throughout, vi moved 0.00 mV over 5 µs (model); on return ACQUIRE with the same band, relock | shown (RTL around the model) |
 | DR-10 | benches feeding the model had no bias cell | pump bench prints iprp_v; bias is in the cell list of the vco, pump, spur, divider, startup and loop benches, each block fed from its own ib_* output | shown (schematic): I_p·R_p −3.5 % at ss_hot, +5.4 % at ff_cold against tt (budget ±12 %) |
 | DR-11 | switch charge sets the static phase error | pump bench: spe at vi 0.35/0.6/0.85, worst printed, and net switch charge qsw_fc at each | shown (schematic): cp_int current-steering with buffered dump node and half-size dummies; net switch charge within ±0.14 fC, spe 9.1/14.5/6.5 ps at tt/ss_hot/ff_cold |
 
@@ -23,7 +23,19 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 
 | ID | case, in brief | test or run that shows it | state |
 |---|---|---|---|
-| RC-1 | a reference pause in SEARCH sends the sequencer to ACQUIRE on an unfinished trial band | rule in docs/logic.md (band_valid); cocotb case to come | not built yet |
-| RC-2 | the reference-activity detector samples the ref toggle at the aligned edge and can trip in lock | rule in docs/logic.md (sample on fb's falling edge, constrained delays) | not built yet |
+| RC-1 | a reference pause in SEARCH sends the sequencer to ACQUIRE on an unfinished trial band | cocotb ref_loss_in_search: reference stopped 1 µs in the search's third window → SEARCH again, never ACQUIRE; lock on the right band | shown (RTL around the model) |
+| RC-2 | the reference-activity detector samples the ref toggle at the aligned edge and can trip in lock | rtl/ctrl_ref_detect.sv samples the reference toggle on fb's falling edge through two fb flops; in all 15 cocotb cases ref_lost never rises while the reference runs (search fb 114–135 MHz included) and trips within 6 cycles when it stops | RTL shown; the flow's constraint on the crossing not built yet |
 | RC-3 | no bench shows that the bias and oscillator start from 0 V | startup bench (row bias_starts): supply ramp from 0 V, pd falling, no .ic, at three corners; a netlist without the start-up injector stays dead at ff_cold and the bench fails | bias shown; oscillator start and lock_us not yet |
 | RC-4 | band-code direction undefined; search and bank may run opposite ways | direction stated in docs/interfaces.md and docs/logic.md (code 0 slowest, a set bit switches its capacitor out); vco bench prints band<code>_lo/hi_ghz by code, and the row vco_band_code_direction holds codes_monotonic = 1 at every corner | vco part shown (schematic, monotonic at three corners); the model's table by code not built yet |
+
+## Findings of the review of the first landing (DR-12 to DR-17)
+
+| ID | finding | test or run that shows it | state |
+|---|---|---|---|
+| DR-12 | the loop bench started the coil with about 0.24 A in it | LOOP_DR12 | LOOP_DR12_STATE |
+| DR-13 | the varactor gate-bias levels are a slow mode that turns tank common mode into frequency | VCO_DR13 | VCO_DR13_STATE |
+| DR-14 | a switched-out bank branch recovers slowly and its off switch sees about 1.5 V | VCO_DR14 | VCO_DR14_STATE |
+| DR-15 | div4 released while its clock is high makes fb rise at once | bench div4_release (rows div4_first_edge_min/max, div4_no_runt): 8 releases 125–1875 ps after a rising clk edge and 8 within 60 ps of clk's edges, at each corner; every latch now resets to 0 and flop 1's master is the retiming latch; the fault div4_master2_reset_to_one (flop 2's master reset to 1, as the first landing's masters were) gives first edge 0 and fails div4_first_edge_min | shown (schematic): first edge on the 2nd rising clock edge at every grid phase, no runt, at tt, ss_hot and ff_cold |
+| DR-16 | the oscillator's tail may be in triode at ss_hot | VCO_DR16 | VCO_DR16_STATE |
+| DR-17 | CI time will not fit a two-core machine | docs/runs.md records CI's wall and CPU time at each landing (`.ci/run` prints both at its end) | CI_DR17_STATE |
+| p-well | the varactors' isolated p-well junctions belong in the schematic | VCO_PWELL | VCO_PWELL_STATE |
