@@ -76,3 +76,81 @@ def test_conditions_follow_params():
     assert ".param vdd=1.14" in d
     with pytest.raises(vb.spice.BenchError):
         vb.with_conditions("t\nr1 a 0 1\n", 125, 1.26)
+
+
+def test_span_steps_known():
+    lo, hi = table(step=75e6, span=200e6)
+    assert vb.band_figures(lo, hi)["span_steps_min"] == pytest.approx(200 / 75)
+    hi[5] -= 50e6              # one narrow band: 150 MHz over the same mean step
+    assert vb.band_figures(lo, hi)["span_steps_min"] == pytest.approx(150 / 75, rel=0.02)
+
+
+def test_search_pick_nearest_mid_both_orders():
+    # code 3 crosses 4.0 GHz at vi 0.55 (near mid), code 4 at 0.80: code 3 wins
+    lo = [3.5e9, 3.6e9, 3.7e9, 3.9e9, 3.95e9, 4.2e9, 4.3e9, 4.4e9]
+    hi = [3.7e9, 3.8e9, 3.9e9, 4.1e9, 4.0125e9, 4.4e9, 4.5e9, 4.6e9]
+    k, v = vb.search_pick(lo, hi)
+    assert k == 3 and v == pytest.approx(0.6)
+    # the same gap the other way round: code 4 now nearer mid-range
+    lo2, hi2 = list(lo), list(hi)
+    lo2[3], hi2[3] = 3.99e9, 4.04e9      # code 3 crosses at 0.45
+    lo2[4], hi2[4] = 3.95e9, 4.05e9      # code 4 crosses at 0.60
+    assert vb.search_pick(lo2, hi2)[0] == 4
+
+
+def test_search_pick_none_fails():
+    lo = [3.0e9 + k * 1e6 for k in range(8)]
+    hi = [f + 10e6 for f in lo]
+    with pytest.raises(vb.spice.BenchError):
+        vb.search_pick(lo, hi)
+
+
+def test_local_slope_known():
+    vis = [0.35, 0.475, 0.6, 0.725, 0.85]
+    fs = [3.9e9 + 400e6 * (v - 0.35) + (0 if v < 0.6 else 50e6 * (v - 0.6)) for v in vis]
+    assert vb.local_slope(vis, fs, 0.5) == pytest.approx(400e6)
+    assert vb.local_slope(vis[::-1], fs[::-1], 0.7) == pytest.approx(450e6)
+
+
+def test_tail_margin_worst_both_orders():
+    a = {"x": {"vsd": 0.30, "vdsat": 0.15}, "y": {"vsd": 0.20, "vdsat": 0.16}}
+    b = {"y": {"vsd": 0.20, "vdsat": 0.16}, "x": {"vsd": 0.30, "vdsat": 0.15}}
+    for d in (a, b):
+        m, tag = vb.tail_margin(d)
+        assert tag == "y" and m == pytest.approx(0.04)
+    with pytest.raises(vb.spice.BenchError):
+        vb.tail_margin({})
+
+
+def test_bank_stress_known_and_missing():
+    import numpy as np
+    t = np.linspace(0, 1e-9, 1001)
+    w = {}
+    for k in range(3):
+        w[f"v(xvco.g{k})"] = np.zeros_like(t)
+        w[f"v(xvco.x{k})"] = 0.75 + 0.3 * np.sin(2 * np.pi * 4e9 * t)
+        w[f"v(xvco.y{k})"] = 0.75 - 0.3 * np.sin(2 * np.pi * 4e9 * t)
+    w["v(xvco.g2)"] = np.full_like(t, 1.2)      # bit 2 on: its gate at vdd over terminals at 0.75 +- 0.3
+    sel = t >= 0
+    vg, vds = vb.bank_stress(w, sel)
+    assert vg == pytest.approx(1.05, abs=2e-3)   # |0 - (0.75 + 0.3)| beats |1.2 - 0.45|
+    assert vds == pytest.approx(0.6, abs=2e-3)
+    del w["v(xvco.y1)"]
+    with pytest.raises(vb.spice.BenchError):
+        vb.bank_stress(w, sel)
+
+
+def test_bank_stress_worst_from_either_state():
+    import numpy as np
+    t = np.linspace(0, 1e-9, 1001)
+    w = {}
+    for k in range(3):                          # every bit on: gate 1.3 V over terminals near 0 V
+        w[f"v(xvco.g{k})"] = np.full_like(t, 1.3)
+        w[f"v(xvco.x{k})"] = 0.02 * np.sin(2 * np.pi * 4e9 * t)
+        w[f"v(xvco.y{k})"] = -0.02 * np.sin(2 * np.pi * 4e9 * t)
+    w["v(xvco.g0)"] = np.zeros_like(t)          # bit 0 off, its terminals at 0.75 +- 0.2
+    w["v(xvco.x0)"] = 0.75 + 0.2 * np.sin(2 * np.pi * 4e9 * t)
+    w["v(xvco.y0)"] = 0.75 - 0.2 * np.sin(2 * np.pi * 4e9 * t)
+    vg, vds = vb.bank_stress(w, t >= 0)
+    assert vg == pytest.approx(1.32, abs=2e-3)  # the on gate over its terminal's -20 mV beats 0.95 V
+    assert vds == pytest.approx(0.4, abs=2e-3)

@@ -1,0 +1,70 @@
+* vco_start: oscillator start after pd falls, with the bias cell running.  The same cells, loads and sources as
+* benches/vco.sp, but the vco's pd pin is driven apart from the bias cell's (which stays low): the vco sits
+* powered down at the operating point, and its pd falls at tpd (1 kOhm source, 50 ps edge).  No `.ic`: the tank
+* starts from a 2 fF imbalance on tp (a wire mismatch of 10 um), which the rising common mode turns into a
+* small differential kick, as a real tank starts from its mismatch and noise.
+* Parameters (params.spice, all required): vi, vp (V), code, tpd (s), tstop (s).
+* Waveforms: start.dat (tp, tn), read by benches/vco_settle.py (time until the amplitude stays within 10 % of its
+*   final value).
+* Use: python3 -m pllbench.run benches/vco_start.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
+*   -p vi=0.6 -p vp=0.6 -p code=4 -p tpd=2n -p tstop=60n
+.include header.spice
+.include cells.spice
+.include params.spice
+
+.param b0v={vdd*(code - 2*floor(code/2))}
+.param b1v={vdd*(floor(code/2) - 2*floor(code/4))}
+.param b2v={vdd*floor(code/4)}
+.param tpd1={tpd + 50p}
+
+vddo vddo 0 {vdd}
+vdda vdda 0 {vdd}
+
+vvp vps 0 {vp}
+rvp vps vp 8k
+cvp vp 0 0.8p
+vvi vis 0 {vi}
+rvi vis vi 1k
+cvi vi 0 15p
+vb0 b0s 0 {b0v}
+rb0 b0s b0 1k
+vb1 b1s 0 {b1v}
+rb1 b1s b1 1k
+vb2 b2s 0 {b2v}
+rb2 b2s b2 1k
+* the bias cell's power-down stays low; the vco's falls at tpd
+vpdb pdbs 0 0
+rpdb pdbs pdbias 1k
+vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd1} 0)
+rpd pds pd 1k
+
+xbias pdbias ib_vco ib_div ib_buf ib_cpp ib_cpi vdda 0 bias
+xdcpp ib_cpp ib_cpp vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdcpi ib_cpi ib_cpi vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+xvco tp tn vp vi b0 b1 b2 ib_vco pd vddo 0 vco
+xcoil tp tn coil
+* receivers' wires, 100 um each, and a 10 um (2 fF) wire imbalance on tp
+cw_tpr tp 0 22f
+cw_tnr tn 0 20f
+
+xdiv tp tn dop don ib_div vdda 0 div_cml
+xc2c dop don dco ib_div vdda 0 cml2cmos
+cld dco 0 5f
+* the clock buffer's pd follows the bias (its own stage runs); it loads the tank as in the other decks
+xbuf tp tn ib_buf pdbias ckout vdda 0 clkbuf
+cck ckout 0 200f
+
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+option method=trap
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn)
+tran 1p $&tstop 0 5p
+wrdata start.dat v(tp) v(tn)
+echo "start_done = 1"
+.endc
+.end

@@ -158,6 +158,37 @@ Each failure met while designing, with its cause and fix, under the block where 
   varactors is only about 0.3 V wide, so the gain peaks mid-range. Fix: each pair split in three sub-pairs whose
   gates sit at three replica-tracked levels about 0.19 V apart, the middle sub-pair smallest and the top one
   largest: 363 / 503 / 258 MHz/V (benches/vco.py, tt); still peaked mid-range, so a fourth level is the next step.
+- **Frequency drifting 9.7 MHz over the first microsecond at ss_hot (DR-13).** One 1 us run of the first cell
+  (benches/vco.sp at ss_hot, code 4, vi = vp = 0.6 V, tank started by `.ic` 0.62 / 0.52 V; schematic) with the
+  slow nodes saved: 3.9392 GHz in 0-50 ns, 3.9302 GHz in 950-1000 ns.  Between 20-30 ns and 990-1000 ns the
+  integral varactor gates rose 40-42 mV and a proportional gate 21 mV, the three gate levels vb1-vb3 9-10 mV and
+  the ladder taps 6 mV (through the replicas), all on one time constant of about 250-300 ns; the tail gate rose
+  4 mV but had settled by 100 ns, the tail node 0.1 mV, ib_vco 0.5 mV, the bias cell's filtered mirror gate not at
+  all; bit 2's off branch moved +24 / -40 mV (mean -11 mV) on its weak pull-ups.  Cause: the start left the
+  AC-coupled gates about 50 mV below their levels, and the gates and levels recover only through the levels'
+  22-41 kOhm sources, which carry all the gates' 5.5-7 pF; 40 mV on the gates acts as 40 mV less vi, about
+  -9 MHz.  Fix: each level from a PMOS flipped voltage follower through 2 kOhm into 5 pF (tau 10 ns), the
+  replica reference on its own node; the benches start the tank at its oscillating common mode with the coil
+  current at its peak (benches/vco_settle.py --case start reads the settling).
+- **Operating point with vi at -5.8 V.** With the varactors' isolated p-wells drawn as the kit's isolbox with
+  the n-isolation on vdd, the ss_hot operating point put vi at -5.84 V and the first picosecond of the transient
+  drove the tank to 2.1 V.  The same isolbox alone, its p-well fed from 0.6 V through 1 kOhm, settles at -5.9 V
+  (27 and 125 C): the kit's p-well junction model (dinneredge, soft breakdown near 9.7 V behind 50 kOhm) has a
+  spurious root that the solver finds.  Fix: each n-isolation is tied to its own p-well (vi, vp, the replicas'
+  taps), so only the isolation-to-substrate junction is biased (0.35-0.85 V); the operating point is right at
+  every corner, vi and vp lose the 0.2 pF p-well junction and any coupling from vdd, and the well leaks 0.7 nA
+  at 125 C.
+- **Tail still in triode at ss_hot at half the current density.** With the tail at 2.5 uA/um (2 x W) its VSD
+  was 0.138 V against a Vdsat of 0.181 V at ss_hot (benches/vco.sp, code 4): the bias gives ib_vco 121 uA there,
+  and the tail node sits at the tank common mode (0.57 V) plus the PMOS pair's VSG.  Fix: tail at 1.25 uA/um and a
+  20x mirror (2.0 mA at tt), PMOS pair 360 um with its bulk at ts, NMOS pair 40 um (common mode 0.52 V at ss_hot):
+  VSD 0.231 V against 0.181 V at ss_hot, 0.350 / 0.143 V at tt, 0.459 / 0.118 V at ff_cold (benches/vco.sp,
+  code 4, vi = vp = 0.6 V, 20-30 ns); the padding and the bank were then resized to keep the bands on 4 GHz.
+- **A start off the oscillating common mode is a 60 ns transient.** Started 57 mV above its common mode
+  (ff_cold), the cell read 4.0428 GHz at 5-10 ns and 4.0194 GHz at 145-150 ns: the varactor gates start about
+  70 mV off their levels and return through their own 26 kOhm with 1.9-2.3 pF (tau 50-60 ns), which DR-13's fix
+  keeps on purpose.  Fix: benches/vco.py measures the common mode and amplitude in a first run and starts every
+  other run from them; benches/vco_settle.py keeps each corner's measured start.
 
 ## loop
 - **Runaway with the first transistor PFD and pumps.** With fb lagging 230 ps, vp and vi fell every cycle and
