@@ -35,6 +35,9 @@ Figures (schematic, transistors):
                                   at 10 x 0.13 um (section 2.1)
   drift_mhz (with --drift)        band and vi frozen at the lock point: largest |f - f(corner)| at -40/125 C
                                   and 1.14/1.26 V, each alone
+Functions for the model bench (defined in benches/vco_settle.py, one ngspice run each at the corner):
+  band_switch_settle_s(corner)    settling time (s) to within 2 MHz after the search's slowest band switch
+  osc_start_s(corner)             time (s) from pd falling, bias running, until the amplitude is within 10 %
 Options: --corner NAME (outside signoff), --plot PNG (8 codes x 5 vi points, frequency against vi), --drift.
 A run that fails or a window without edges stops the bench with a message and exit status 1.
 """
@@ -53,6 +56,9 @@ from pllbench import measure, spice  # noqa: E402
 _spec = importlib.util.spec_from_file_location("vco_settle", Path(__file__).resolve().parent / "vco_settle.py")
 vco_settle = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(vco_settle)
+# the model bench's two short measurements (one ngspice run each at the corner; see benches/vco_settle.py)
+band_switch_settle_s = vco_settle.band_switch_settle_s
+osc_start_s = vco_settle.osc_start_s
 
 DECK = spice.ROOT / "benches" / "vco.sp"
 CELLS = ["bias", "vco", "div_cml", "cml2cmos", "clkbuf"]

@@ -154,3 +154,10 @@ def test_bank_stress_worst_from_either_state():
     vg, vds = vb.bank_stress(w, t >= 0)
     assert vg == pytest.approx(1.32, abs=2e-3)  # the on gate over its terminal's -20 mV beats 0.95 V
     assert vds == pytest.approx(0.4, abs=2e-3)
+
+
+def test_model_bench_functions_exposed():
+    # the model bench looks them up on benches/vco.py by name
+    assert callable(vb.band_switch_settle_s) and callable(vb.osc_start_s)
+    assert vb.band_switch_settle_s.__name__ == "band_switch_settle_s"
+    assert vb.osc_start_s.__name__ == "osc_start_s"
