@@ -71,21 +71,29 @@ VI_RANGE = (0.30, 0.90)  # vi the trim may use (pumps' usable range 0.35-0.85 V,
 # Band preset and starting vi by corner: the code and vi at which the oscillator reaches 4.0 GHz there, from
 # the oscillator bench; the pre-run trims vi from here.  Code 0 is the slowest band.
 PRESET = {
-    "tt": (4, 0.60),  # loop pre-run trim at tt: 3.9996 GHz at vi 0.604 V (vco bench: 4.014 GHz at 0.6 V)
-    "ss_hot": (5, 0.60),  # the search's pick at ss_hot: code 4 needs vi about 0.77 V (near the pumps' top)
-    "ff_cold": (4, 0.47),  # oscillator bench at ff_cold: code 4 reaches 4.0 GHz at vi 0.462 V
+    "tt": (4, 0.597),  # loop bench at tt (schematic, first landing's cells): trimmed to 4.0 GHz at vi 0.5966 V
+    "ss_hot": (5, 0.549),  # the search's pick at ss_hot (code 4 would need vi about 0.77 V, near the pumps'
+    #                        top); loop bench at ss_hot: code 5 trimmed at vi 0.5492 V
+    "ff_cold": (4, 0.477),  # loop bench at ff_cold: code 4 trimmed at vi 0.4774 V
 }
 PRESET_STANDIN = (4, 0.60)  # the stand-in oscillator's 4.0 GHz point
 
 
-# Tank start by corner: the oscillating tank's common mode and single-ended peak (V), read from the loop
-# pre-runs of the first landing (schematic: tt 0.52 / 0.33 V) and the oscillator bench (tt 0.522 / 0.364 V;
-# ss_hot peak 0.30-0.33 V in the review's runs of benches/vco.sp).  The tank starts at the instant its
-# differential voltage crosses zero, where the coil's current is at its peak: .ic without uic is a DC condition
-# and the coil a DC short, so the .ic difference tp - tn is the drop I_L * R_s across the coil's series
-# resistance (about 64 mV), not the peak (a peak start put (tp - tn) / R_s, about 0.24 A, into the coil: DR-12).
-# Every pre-run and the closed run of a corner start from this one state and differ in vi alone.
-TANK = {"tt": (0.52, 0.33), "ss_hot": (0.52, 0.31), "ff_cold": (0.52, 0.35)}
+# Tank start by corner: the oscillating tank's common mode and single-ended peak (V), read from the loop bench's
+# own runs (schematic): tt 0.520 / 0.322 V and ff_cold 0.496 / 0.299 V (pre-runs, the first landing's cells),
+# ss_hot 0.554 / 0.314 V (the drift run, 16-40 ns).  The tank starts at the instant its differential voltage
+# crosses zero, where the coil's current is at its peak: .ic without uic is a DC condition and the coil a DC
+# short, so the .ic difference tp - tn is the drop I_L * R_s across the coil's series resistance (about 64 mV),
+# not the peak (a peak start put (tp - tn) / R_s, about 0.24 A, into the coil: DR-12).
+# The common mode must be the oscillating one to about a millivolt: the varactor gates are AC-coupled, so a start
+# off it leaves every coupling cap charged wrong, and the gates and their bias levels recover over the bias
+# levels' time constant (0.2 us at ss_hot): a 34 mV error at ss_hot drifted the open-loop frequency by +14.5 MHz
+# over 1 us (make loop-drift, schematic).  So the first pre-run measures the tank's own common mode and peak over
+# its last 4 ns; if the common mode is more than CM_TOL off the start, every later run starts from the measured
+# pair instead (the only quantity taken from one run to the next; the first run then gives a step, no slope).
+# Every pre-run from then on, and the closed run, start from one state and differ in vi alone.
+TANK = {"tt": (0.520, 0.322), "ss_hot": (0.554, 0.314), "ff_cold": (0.496, 0.299)}
+CM_TOL = 2e-3
 TANK_DEFAULT = (0.52, 0.33)
 COIL_FILE = ROOT / "circuits" / "coil.sp"
 COIL_RATIO = (0.5, 2.0)  # coil current at t = 0 over its steady peak: a consistent start lies within 2x
@@ -511,28 +519,38 @@ class Bench:
         drift = (m.differential_frequency(t, w["v(xpll.tp)"], w["v(xpll.tn)"], half, F_WIN[1])
                  - m.differential_frequency(t, w["v(xpll.tp)"], w["v(xpll.tn)"], F_WIN[0], half))
         tank = tank_state(t, w["v(xpll.tp)"], w["v(xpll.tn)"], PRE_STOP - 4e-9, PRE_STOP)
-        print(f"pre-run {k}: band {self.code}, vi {vi:.5f} V -> {f / 1e9:.6f} GHz (second half minus first "
+        print(f"pre-run {k}: band {self.code}, vi {vi:.5f} V, tank started {self.tank[0]:.4f} +- {self.tank[1]:.3f} V "
+              f"-> {f / 1e9:.6f} GHz (second half minus first "
               f"{drift / 1e6:+.2f} MHz), first fb edge {t_fb * 1e9:.4f} ns, reference path {delay * 1e12:.1f} ps, "
-              f"tank ends {tank[0]:.3f} +- {tank[1]:.3f} V, {self.runs[-1][1]:.0f} s", flush=True)
+              f"tank ends {tank[0]:.4f} +- {tank[1]:.3f} V, {self.runs[-1][1]:.0f} s", flush=True)
         ratio = self.check_coil(w, PRE_STOP, f"pre-run {k}")
-        return f, t_fb, delay, ratio
+        return f, t_fb, delay, ratio, tank
 
     def trim(self):
         """Newton steps on vi (trim_step: the secant of the last two pre-runs, which start from one state and
         differ in vi alone); when vi runs into the end of its range, the next band towards the target (as the
         logic's search would pick) and vi from mid-range.  Returns vi, f, the first fb edge, the reference's
-        path delay, the coil ratio and the number of pre-runs."""
+        path delay, the coil ratio and the number of pre-runs.  A first pre-run whose tank oscillates about
+        another common mode than its start (CM_TOL) gives a step but no slope, and later runs start from its
+        measured common mode and peak."""
         lo, hi = VI_RANGE
         pts = []
         v = self.vi0
         moves = 0
         for k in range(TRIM_RUNS):
-            f, t_fb, delay, ratio = self.prerun(v, k)
+            f, t_fb, delay, ratio, tank = self.prerun(v, k)
             pts.append((v, f))
-            if abs(f - F_TARGET) < TRIM_TOL:
+            restart = k == 0 and abs(tank[0] - self.tank[0]) > CM_TOL and self.coil
+            if abs(f - F_TARGET) < TRIM_TOL and not restart:
                 return v, f, t_fb, delay, ratio, k + 1
             v = trim_step(pts, F_TARGET, lo, hi)
-            if v == pts[-1][0]:
+            pinned = v == pts[-1][0] and abs(f - F_TARGET) >= TRIM_TOL
+            if restart:
+                print(f"pre-run {k}: the tank oscillates about {tank[0]:.4f} V, not the start's {self.tank[0]:.4f} V: "
+                      "later runs start from the measured common mode and peak", flush=True)
+                self.tank = tank
+                pts = []
+            if pinned:
                 step = 1 if f < F_TARGET else -1
                 if moves >= MAX_BAND_MOVES or not 0 <= self.code + step <= 7:
                     raise LoopError(f"trim: vi pinned at {v:.3f} V with {f / 1e9:.4f} GHz in band {self.code}: "
