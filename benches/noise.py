@@ -18,8 +18,12 @@ Oscillator (benches/noise_vco.sp, benches/noise_vco_op.sp; bias, vco, coil, the 
      term: for each device's flicker generators, the signed mean over the cycle of h_p g_p + h_n g_n (g the
      generator's transfer to each node at that bias point, its sign taken as fixed over the cycle, the relative
      sign of g_p and g_n from the correlation), squared, over (2 pi f)^2.
-  Sources: "vco" (devices of the vco cell, the coil, the tank's receivers) and "bias ib_vco" (the bias cell's
-  devices, reaching the tail through ib_vco), both vco-kind.  The bench's own resistors (the stand-ins for the
+  4. The varactors' gate levels (their references, buffers and gate resistors): the noise of the twelve gates,
+     each weighted by -K/6 of its path (the three sub-pairs of a path taken to share its gain; a gate moving
+     by dv moves the frequency as its control moving by -dv would), at the first bias point: S_phi = S_f / f^2.
+  Sources: "vco" (devices of the vco cell, the coil, the tank's receivers) and "bias_vco" (the bias cell's
+  devices, reaching the tail through ib_vco) by the ISF, and "vco_gates" by the gates' frequency modulation,
+  all vco-kind.  The bench's own resistors (the stand-ins for the
   filter at vp and vi, the logic drivers) are left out; R_p has its own source.
 
 Pumps (benches/noise_pump.sp, benches/noise_pump_on.sp; bias, pfd, cp_prop, cp_int), the charge-pump noise
@@ -39,13 +43,12 @@ transient.  The PFD's timing error, once a reference period on ref and on fb, is
 input (input-kind); the clock buffer's, once an output period, is additive at the output (output-kind).
 
 Not modelled here: the PFD's flops and output drivers and the divider's edges (only the PFD's input buffers are
-counted), the clock buffer's CML stages and later inverters, the varactor gate-bias levels' noise (frequency
-modulation through the varactors' C-V, which the held-tank .noise does not see), the slow response of the
-varactor gate levels to the tank's common mode (the kicks' after-lines start two periods after a kick), and the
-reference.  measure_sources() prints nothing; `python3 benches/noise.py --corner tt` prints each source's
+counted), the clock buffer's CML stages and later inverters, the uneven share of each path's gain among its three
+varactor sub-pairs, the slow response of the varactor gate levels to the tank's common mode (the kicks'
+after-lines start two periods after a kick), and the reference.  measure_sources() prints nothing; `python3 benches/noise.py --corner tt` prints each source's
 contribution through the plan's loop.
 
-Sources, by name (Source.where): vco, bias_vco, rp (vco); cp_prop, bias_cpp, cp_int, bias_cpi, pfd_edges
+Sources, by name (Source.where): vco, bias_vco, vco_gates, rp (vco); cp_prop, bias_cpp, cp_int, bias_cpi, pfd_edges
 (input); clkbuf (output).
 """
 import argparse
@@ -333,9 +336,9 @@ def lock_point(gains):
     return {"vi": round(best[1], 4), "vp": gains.vpref, "code": best[0]}
 
 
-def oscillator(corner, folder, point):
-    """The oscillator's sources at an operating point {vi, vp, code}: {'vco': psd, 'bias': psd} on F_SRC, and a
-    dict of figures for the designer."""
+def oscillator(corner, folder, point, gains):
+    """The oscillator's sources at an operating point {vi, vp, code}: {'vco': psd, 'bias': psd, 'gates': psd} on
+    F_SRC, and a dict of figures for the designer."""
     folder = Path(folder)
     d1 = folder / "vco_kicks"
     params = dict(point, qk=QK, nkick=NKICK, mcyc=MCYC, twarm=TWARM)
@@ -359,7 +362,7 @@ def oscillator(corner, folder, point):
     h_n = fourier_eval(a0, a, b, x_pts + math.pi)
     # device noise at the bias points
     d2 = folder / "vco_op"
-    op = dict(point)
+    op = dict(point, kp=f"{gains.kp_hz_v:.6e}", ki=f"{gains.ki_hz_v:.6e}")
     for k in range(N_BIAS):
         op[f"tp{k + 1}"] = f"{tp[k]:.6f}"
         op[f"tn{k + 1}"] = f"{tn[k]:.6f}"
@@ -367,6 +370,7 @@ def oscillator(corner, folder, point):
     for k in range(N_BIAS):
         for s in "pns":
             (d2 / f"nz{s}{k}").unlink(missing_ok=True)
+    (d2 / "nzfm").unlink(missing_ok=True)
     spice.run_deck(spice.ROOT / "benches" / "noise_vco_op.sp", d2, params=op, cells=VCO_CELLS, corner=corner,
                    needs=["points_done"])
     spp = [Spectrum(d2 / f"nzp{k}") for k in range(N_BIAS)]
@@ -379,6 +383,9 @@ def oscillator(corner, folder, point):
     for g in ("vco", "bias"):
         if g not in psd:
             raise BenchError(f"no device of group {g} in the oscillator's noise")
+    fm = Spectrum(d2 / "nzfm")
+    s_f = sum(loglog(fm.f, v, F_SRC) for n, v in fm.device.items() if group_of(n, GROUPS_VCO) != "bench")
+    psd["gates"] = s_f / F_SRC ** 2
     info = {"f_osc_ghz": f_osc / 1e9, "isf_rms": rms, "isf_dc": a0, "isf_fit_resid": resid,
             "l1m_dbc_hz": 10 * math.log10(loglog(F_SRC, psd["vco"] + psd["bias"], 1e6) / 2), "point": point}
     return psd, info
@@ -576,11 +583,12 @@ def measure_sources(corner, folder, gains, point=None):
     folder.mkdir(parents=True, exist_ok=True)
     # two ngspice runs at a time: the oscillator's two runs beside the pumps' and the filter's five
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fo = pool.submit(oscillator, corner, folder, point)
+        fo = pool.submit(oscillator, corner, folder, point, gains)
         fp = pool.submit(pumps_and_filter, corner, folder, gains)
         psd, info = fo.result()
         others, pinfo = fp.result()
-    sources = [nz.Source("vco", "vco", F_SRC, psd["vco"]), nz.Source("bias_vco", "vco", F_SRC, psd["bias"])]
+    sources = [nz.Source("vco", "vco", F_SRC, psd["vco"]), nz.Source("bias_vco", "vco", F_SRC, psd["bias"]),
+               nz.Source("vco_gates", "vco", F_SRC, psd["gates"])]
     measure_sources.info = dict(info, **pinfo)
     return sources + others
 
@@ -590,6 +598,7 @@ def measure_sources(corner, folder, gains, point=None):
 
 LABELS = {"vco": "oscillator: core, coil, receivers (ISF x device noise)",
           "bias_vco": "bias ib_vco: tail noise into the ISF",
+          "vco_gates": "varactor gate levels: FM through K_p, K_i",
           "cp_prop": f"cp_prop: pump noise, worst of +-{OFFSET * 1e12:.0f} and 0 ps",
           "bias_cpp": "bias ib_cpp, referred like cp_prop",
           "cp_int": f"cp_int: pump noise, worst of +-{OFFSET * 1e12:.0f} and 0 ps",

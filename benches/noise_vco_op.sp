@@ -6,12 +6,14 @@
 * (ss), which gives the correlation of the two.  Every device's contribution is written with the totals.
 * The coil stays across the tank: a DC short between the held nodes, so the holding sources carry
 * (tp - tn)/2.9 ohm at a point; its resistors' noise is counted like any device's.
-* Parameters (params.spice, all required): vi, vp (V), code (band 0..7), tp1..tp8, tn1..tn8 (V).
+* Parameters (params.spice, all required): vi, vp (V), code (band 0..7), tp1..tp8, tn1..tn8 (V), kp, ki (Hz/V:
+*   the oscillator's gains, for the gates' frequency modulation).
 * The trailing 1 of each noise line writes every device's contribution at every frequency.
 * Output: files nzp<k>, nzn<k>, nzs<k> (k = 0..7, ASCII raw, the spectrum plot: onoise_spectrum and each
-*   device's onoise_<device>, A/sqrt(Hz)), from 1 kHz to 10 GHz, 4 points a decade.
+*   device's onoise_<device>, A/sqrt(Hz)), from 1 kHz to 10 GHz, 4 points a decade; nzfm, the same for v(fm)
+*   (Hz/sqrt(Hz)) at the first point.
 * Use: python3 -m pllbench.run benches/noise_vco_op.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*       -p vi=0.6 -p vp=0.6 -p code=4 -p tp1=0.9 ... -p tn8=0.3
+*       -p vi=0.6 -p vp=0.6 -p code=4 -p tp1=0.9 ... -p tn8=0.3 -p kp=200e6 -p ki=370e6
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -62,6 +64,13 @@ hsn sn 0 vsn 1
 hs1 ss sm vsp 1
 hs2 sm 0 vsn 1
 
+* frequency modulation by the varactors' gate levels: each varactor's capacitance follows its gate-to-control
+* voltage, so a gate moving by dv moves the frequency as its control moving by -dv would.  The three sub-pairs of
+* each path are taken to share its gain equally (each gate -K/6: a sub-pair's two gates together -K/3), so
+* v(fm) is the frequency deviation in Hz of the twelve gates' noise
+bfm fm 0 v = -{ki}/6*(v(xvco.gi1p)+v(xvco.gi1n)+v(xvco.gi2p)+v(xvco.gi2n)+v(xvco.gi3p)+v(xvco.gi3n))
++ -{kp}/6*(v(xvco.gp1p)+v(xvco.gp1n)+v(xvco.gp2p)+v(xvco.gp2n)+v(xvco.gp3p)+v(xvco.gp3n))
+
 .csparam tp1={tp1}
 .csparam tp2={tp2}
 .csparam tp3={tp3}
@@ -103,6 +112,12 @@ while k < 8
   setplot const
   let k = k + 1
 end
+* the gates' frequency modulation at the first bias point (the gates are AC-coupled: the tank's point barely moves them)
+alter vtp dc = $&tp1
+alter vtn dc = $&tn1
+noise v(fm) vtp dec 4 1k 10g 1
+setplot previous
+write nzfm
 echo "points_done = 8"
 .endc
 .end
