@@ -1,18 +1,19 @@
 * model_kstep: the oscillator's gains K_p and K_i at the lock point, from a step over the loop's time scale.
 * Bias cell -> vco, coil outside the cell, tank loaded by its receivers (as benches/vco.sp).  vp and vi come from
-* bench sources through 100 ohm (stiff beside the varactor inputs: tau about 0.1 ns); at tstep vp steps from
-* vp0 - dvp/2 to vp0 + dvp/2 and vi from vi0 - dvi/2 to vi0 + dvi/2, with 50 ps edges.  benches/pll_model.py runs
-* it three times from one start: a vp step alone, a vi step alone, and no step (the oscillator's own drift
-* from its start, subtracted from the other two).  Frequency is read in windows of np periods: w1 before the
-* step, w2 just after it (short-time gain), w3 about 10 ns after, w4 40-50 ns after (long-time gain).  A
-* difference between the short- and long-time gains is the AC-coupled varactors' doublet.  The charge each
-* source gives over 2 ns (8 cycles) from just before the step, less that of the run without a step, over the
-* step is the oscillator's capacitance on that control input.
-* Parameters (params.spice): code, vp0, vi0, dvp, dvi (V); tstep, w1 .. w4 (s).
+* bench sources through 100 ohm (stiff beside the varactor inputs: tau about 0.1 ns); at tstep vp steps from vpa
+* to vpb and vi from via to vib, with 50 ps edges.  benches/pll_model.py runs it three times from one start
+* (vpa, via): a vp step alone, a vi step alone, and no step.  Up to the step the three runs are the same run, so
+* the oscillator's own drift from its start is common to them and the run without a step takes it out of the
+* other two.  Frequency is read in windows of np periods: w1 before the step, w2 just after it (short-time
+* gain), w3 about 10 ns after, w4 40-50 ns after (long-time gain).  A difference between the short- and
+* long-time gains is the AC-coupled varactors' doublet.  The charge each source gives over 2 ns (8 cycles) from
+* just before the step, less that of the run without a step, over the step is the oscillator's capacitance on
+* that control input.
+* Parameters (params.spice): code, vpa, vpb, via, vib (V); tstep, w1 .. w4 (s).
 * Figures: fK_ghz (K = 1..4), qvp_fc, qvi_fc (charge from each source over the 2 ns span).
 * Trap, 5 ps maximum step, one thread.
 * Use: python3 -m pllbench.run benches/model_kstep.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*       -p code=4 -p vp0=0.6 -p vi0=0.58 -p dvp=40m -p dvi=0
+*       -p code=4 -p vpa=0.58 -p vpb=0.62 -p via=0.56 -p vib=0.56
 .include header.spice
 .include cells.spice
 .param np=12 tstep=14n
@@ -27,9 +28,9 @@ vddo vddo 0 {vdd}
 vdda vdda 0 {vdd}
 
 * control steps through 100 ohm
-vvp vps 0 pwl(0 {vp0-dvp/2} {tstep} {vp0-dvp/2} {tstep+50p} {vp0+dvp/2})
+vvp vps 0 pwl(0 {vpa} {tstep} {vpa} {tstep+50p} {vpb})
 rvp vps vp 100
-vvi vis 0 pwl(0 {vi0-dvi/2} {tstep} {vi0-dvi/2} {tstep+50p} {vi0+dvi/2})
+vvi vis 0 pwl(0 {via} {tstep} {via} {tstep+50p} {vib})
 rvi vis vi 100
 * band bits and power-down from logic drivers: 1 kOhm source (static here)
 vb0 b0s 0 {b0v}

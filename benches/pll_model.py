@@ -19,7 +19,8 @@ ngspice runs at a time:
   benches/model_lf.sp      AC on the filter with the pumps idle: R_p, C_p, C_i (the varactors' share added below)
   benches/model_vco.sp     the band table: 8 codes at vi = 0.35 and 0.85 V, vp at vpref (16 runs)
   benches/model_kstep.sp   at the lock point (the code whose 4.0 GHz lies nearest vpref on the table, vi there):
-                           a vp step, a vi step and a run with no step (drift, subtracted): K_p and K_i as the
+                           a vp step, a vi step and a run with no step, from one start (the oscillator's drift
+                           from its start is common to the three and subtracted): K_p and K_i as the
                            frequency 40-50 ns after the step; the short-time gain (1-4 ns after) against it is
                            the varactor coupling's doublet; the charge each step draws is the oscillator's
                            capacitance on vp and vi
@@ -48,8 +49,8 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import fields, replace
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 
@@ -266,9 +267,9 @@ def run_band_point(code, vi, vp):
     return number(figs, "f_ghz", f"model_vco code {code} vi {vi}") * 1e9
 
 
-def run_kstep(tag, code, vp0, vi0, dvp, dvi):
+def run_kstep(tag, code, vpa, vpb, via, vib):
     w = KSTEP["w"]
-    p = {"code": code, "vp0": f"{vp0:.5f}", "vi0": f"{vi0:.5f}", "dvp": f"{dvp:g}", "dvi": f"{dvi:g}",
+    p = {"code": code, "vpa": f"{vpa:.5f}", "vpb": f"{vpb:.5f}", "via": f"{via:.5f}", "vib": f"{vib:.5f}",
          "tstep": KSTEP["tstep"], "np": KSTEP_NP, "w1": w[0], "w2": w[1], "w3": w[2], "w4": w[3]}
     names = ("f1_ghz", "f2_ghz", "f3_ghz", "f4_ghz", "qvp_fc", "qvi_fc")
     figs, _ = _run("model_kstep.sp", tag, p, CELLS_VCO, names)
@@ -324,9 +325,11 @@ def measure_gains(corner, vdd):
         band_f = [[bands[(c, vi)].result() for vi in BAND_VI] for c in range(8)]
         code, vi_lock = lock_point(BAND_VI, band_f, lf["vpref"])
         f_pump = ex.submit(run_pump, vi_lock)
-        kp_run = ex.submit(run_kstep, "kstep_vp", code, lf["vpref"], vi_lock, KSTEP["dvp"], 0.0)
-        ki_run = ex.submit(run_kstep, "kstep_vi", code, lf["vpref"], vi_lock, 0.0, KSTEP["dvi"])
-        k0_run = ex.submit(run_kstep, "kstep_none", code, lf["vpref"], vi_lock, 0.0, 0.0)
+        # one start for the three runs, half a step below the lock point on each control
+        vpa, via = lf["vpref"] - KSTEP["dvp"] / 2, vi_lock - KSTEP["dvi"] / 2
+        kp_run = ex.submit(run_kstep, "kstep_vp", code, vpa, vpa + KSTEP["dvp"], via, via)
+        ki_run = ex.submit(run_kstep, "kstep_vi", code, vpa, vpa, via, via + KSTEP["dvi"])
+        k0_run = ex.submit(run_kstep, "kstep_none", code, vpa, vpa, via, via)
         rails = f_rails.result()
         pump = f_pump.result()
         kp, ki, k0 = kp_run.result(), ki_run.result(), k0_run.result()
@@ -340,6 +343,10 @@ def measure_gains(corner, vdd):
         d = [((run[f"f{k}_ghz"] - run["f1_ghz"]) - (k0[f"f{k}_ghz"] - k0["f1_ghz"])) * 1e9 for k in (2, 3, 4)]
         return d
 
+    for name, run in (("vp", kp), ("vi", ki)):
+        if abs(run["f1_ghz"] - k0["f1_ghz"]) > 1e-5:
+            raise ModelBenchError(f"model_kstep: the {name} step run differs from the run without a step before "
+                                  f"the step ({run['f1_ghz']:.6f} against {k0['f1_ghz']:.6f} GHz)")
     dp, di = deltas(kp), deltas(ki)
     kp_long, kp_short, fz, fpole = step_gain(dp[0], dp[1], dp[2], KSTEP["dvp"], t_mid)
     ki_long, ki_short, fz_i, fp_i = step_gain(di[0], di[1], di[2], KSTEP["dvi"], t_mid)
@@ -367,10 +374,13 @@ def as_params(g):
 
 
 def gains_view(g):
-    """The loop's gains as attributes, for bandwidth and peaking before every field of Params is there."""
-    keys = ("f_ref", "n_div", "i_p", "i_i", "r_p", "c_p", "c_i", "kp_hz_v", "ki_hz_v", "doublet_fz_hz",
-            "doublet_fp_hz", "vpref", "vdd", "corner")
-    return SimpleNamespace(**{k: g[k] for k in keys})
+    """The measured fields as a Params for the figures that do not need every field (bandwidth, peaking, the
+    noise sources, the step response): a field not measured (the oscillator's start and band-switch times
+    while benches/vco.py does not give them) is nan here.  Never written to a parameter file."""
+    d = {f.name: g.get(f.name) for f in fields(mparams.Params)}
+    d["band_vi"] = tuple(d["band_vi"])
+    d["band_f"] = tuple(tuple(r) for r in d["band_f"])
+    return mparams.Params(**{k: (math.nan if v is None else v) for k, v in d.items()})
 
 
 # ---- noise ----------------------------------------------------------------------------------------------------
@@ -462,7 +472,7 @@ def print_loop(p, extra):
     print(f"peaking_db = {mloop.peaking_db(p):.6g}")
     print(f"fc_mhz = {mloop.unity_gain_hz(p) / 1e6:.6g}")
     print(f"pm_deg = {mloop.phase_margin_deg(p):.6g}")
-    big = SimpleNamespace(**dict(vars(p), i_p=extra["i_p_step"], i_i=extra["i_i_step"]))
+    big = replace(p, i_p=extra["i_p_step"], i_i=extra["i_i_step"])
     print(f"bw_step_mhz = {mloop.bw_hz(big) / 1e6:.6g}")
     print(f"peaking_step_db = {mloop.peaking_db(big):.6g}")
 
@@ -532,8 +542,8 @@ def loop_bench(corner, lock_csv=None, band=None):
         raise ModelBenchError(f"the transistor run gave {err_t.size} cycles, {AGREE_CYCLES} needed")
     if not np.isfinite(err_t[0]):
         raise ModelBenchError("the transistor run has no first compared edge")
-    p = SimpleNamespace(**{**g, "band_vi": tuple(g["band_vi"]), "band_f": tuple(tuple(r) for r in g["band_f"])})
-    err_m = step_response_view(p, float(err_t[0]), AGREE_CYCLES, int(figs["band"]), float(figs["vi_trim_v"]))
+    err_m = mstep.step_response(view, float(err_t[0]), AGREE_CYCLES, band=int(figs["band"]),
+                                vi0=float(figs["vi_trim_v"]))
     for k in range(AGREE_CYCLES):
         print(f"# cycle {k + 1:2d}: transistors {err_t[k] * 1e12:8.2f} ps  model {err_m[k] * 1e12:8.2f} ps",
               file=sys.stderr)
@@ -541,23 +551,6 @@ def loop_bench(corner, lock_csv=None, band=None):
     print(f"model_wall_s = {time.time() - t0:.6g}")
     print(f"model_cpu_s = {cpu_s():.6g}")
     return 0
-
-
-def step_response_view(g, err0, cycles, band, vi0):
-    """model.stepper.step_response on the measured gains: the times the step response does not use
-    (oscillator start, band settling) are not needed, so the gains need not hold every field of Params."""
-    d = {k: getattr(g, k) for k in ("corner", "vdd", "f_ref", "n_div", "i_p", "i_i", "r_p", "c_p", "c_i", "vpref",
-                                    "kp_hz_v", "ki_hz_v", "doublet_fz_hz", "doublet_fp_hz", "vi_min", "vi_max",
-                                    "vi_preset", "band_vi", "band_f", "bias_start_s", "pe_threshold_s",
-                                    "t_pfd_reset_s")}
-    d["band_vi"] = list(d["band_vi"])
-    d["band_f"] = [list(r) for r in d["band_f"]]
-    for k in ("band_settle_s", "osc_start_s"):
-        v = getattr(g, k, None)
-        d[k] = v if v is not None else math.inf
-    p = mparams.Params(**{k: (tuple(v) if k == "band_vi" else tuple(tuple(r) for r in v) if k == "band_f" else v)
-                          for k, v in d.items()})
-    return mstep.step_response(p, err0, cycles, band=band, vi0=vi0)
 
 
 def plot_noise(p, shaped, total_ps, corner, path):

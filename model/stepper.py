@@ -72,7 +72,8 @@ class Stepper:
         self.T = 1.0 / p.f_ref
         self.n = int(round(p.n_div))
         self.tau_p = p.r_p * p.c_p
-        self.tau_b = max(p.band_settle_s / BAND_TAU_SHARE, 1e-15)
+        # a zero settling time is a jump within 1 fs; an unknown one (nan) is usable only without band switches
+        self.tau_b = max(p.band_settle_s / BAND_TAU_SHARE, 1e-15) if p.band_settle_s == p.band_settle_s else math.inf
         if p.doublet_fz_hz > 0:
             self.a, self.wp = p.doublet_fp_hz / p.doublet_fz_hz, 2 * math.pi * p.doublet_fp_hz
         else:
