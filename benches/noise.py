@@ -5,7 +5,8 @@ model.noise.Source (single-sided phase PSD, rad^2/Hz, at the PFD input, the free
 output).
 
 Oscillator (benches/noise_vco.sp, benches/noise_vco_op.sp; bias, vco, coil, the tank's receivers):
-  1. Impulse sensitivity: NKICK kicks of QK into tp in one transient, each at a known phase (the kick spacing is
+  1. Impulse sensitivity: the tank started at its oscillating state (benches/vco_settle.py's table, as the
+     oscillator bench), then NKICK kicks of QK into tp in one transient, each at a known phase (the kick spacing is
      MCYC + 1/NKICK periods).  The phase step of a kick is the jump between straight lines fitted to the tank's
      zero crossings (both edges) before it and after SETTLE periods, h_p(x) = dphi / q (rad/C), x the phase from
      the rising zero crossing of tp - tn; a Fourier series of FOURIER harmonics is fitted to the points.  The
@@ -63,7 +64,9 @@ from types import SimpleNamespace
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pllbench import measure, spice  # noqa: E402
+import vco_settle  # noqa: E402  (the tank's oscillating state by corner, as the oscillator bench starts it)
 from pllbench.spice import BenchError  # noqa: E402
 from model import noise as nz  # noqa: E402
 
@@ -341,7 +344,8 @@ def oscillator(corner, folder, point, gains):
     F_SRC, and a dict of figures for the designer."""
     folder = Path(folder)
     d1 = folder / "vco_kicks"
-    params = dict(point, qk=QK, nkick=NKICK, mcyc=MCYC, twarm=TWARM)
+    cm0, dv0 = vco_settle.corner_start(corner)
+    params = dict(point, qk=QK, nkick=NKICK, mcyc=MCYC, twarm=TWARM, cm0=f"{cm0:.4f}", dv0=f"{dv0:.5f}")
     d1.mkdir(parents=True, exist_ok=True)
     (d1 / "isf.dat").unlink(missing_ok=True)
     figs = spice.run_deck(spice.ROOT / "benches" / "noise_vco.sp", d1, params=params, cells=VCO_CELLS,

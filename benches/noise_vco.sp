@@ -6,12 +6,14 @@
 * (4 ps rise, 0.1 ps top, 4 ps fall), the first at twarm and then every (mcyc + 1/nkick) T0, so that kick k lands about
 * k/nkick of a cycle later in its cycle than kick 0.  benches/noise.py reads the phase step of each kick from
 * the zero crossings (isf.dat) and the kick's phase from the crossing before it.
-* Parameters (params.spice, all required): vi, vp (V), code (band 0..7), qk (C), nkick, mcyc, twarm (s).
+* Parameters (params.spice, all required): vi, vp (V), code (band 0..7), qk (C), nkick, mcyc, twarm (s),
+*   cm0 (V: the tank's oscillating common mode), dv0 (V: tp - tn at t = 0), as benches/vco.sp.
 * Figures: t0_ps (period of the first run), tk0_ps, per_ps (first kick and kick spacing of the second run),
 *   tstop_ns.  Waveforms: isf.dat (time, v(tp), v(tn)) from two periods before the first kick.
-* Trap, 2 ps maximum step (125 a cycle at 4 GHz); the tank is started by a small differential kick (.ic).
+* Trap, 2 ps maximum step (125 a cycle at 4 GHz).
 * Use: python3 -m pllbench.run benches/noise_vco.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*       -p vi=0.6 -p vp=0.6 -p code=4 -p qk=5e-15 -p nkick=32 -p mcyc=5 -p twarm=5n
+*       -p vi=0.6 -p vp=0.6 -p code=4 -p qk=5e-15 -p nkick=32 -p mcyc=5 -p twarm=5n -p cm0=0.485
+*       -p dv0=0.061
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -59,7 +61,9 @@ cck ckout 0 200f
 * the charge kicks into tp (the test charge of this bench; off in the first run)
 ikick 0 tp pulse(0 0 1n 4p 4p 0 1n 1)
 
-.ic v(tp)=0.62 v(tn)=0.52
+* the tank starts at its oscillating state: .ic without uic holds tp and tn at cm0 +- dv0/2 for the operating
+* point, the coil's series drop at its current's peak (a zero crossing of tp - tn; DR-12)
+.ic v(tp)={cm0 + dv0/2} v(tn)={cm0 - dv0/2}
 .csparam qk={qk}
 .csparam nkick={nkick}
 .csparam mcyc={mcyc}
