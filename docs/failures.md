@@ -289,3 +289,15 @@ Each failure met while designing, with its cause and fix, under the block where 
   way at tt) and cp_prop's only the proportional one (0.36 ps); the oscillator's tail takes ib_vco's flicker at
   24 times through an unfiltered output mirror, and a common-mode charge into the tank shifts its phase (the
   sensitivity's DC term is -2.0e11 rad/C against an rms of 4.6e11 at tt). Open.
+- **The varactors' gate levels modulate the frequency more than any other source (noise bench, vco_gates; the
+  vco cell of 4c2f8ae, code 4, vi = vp = 0.6 V, the plan's K_p and K_i; estimates).** Through the plan's loop:
+  1.08, 1.15, 1.00 ps at tt, ss_hot, ff_cold (free-running about -96 dBc/Hz at 1 MHz at tt), and the sum of
+  every source 1.37, 1.44, 1.29 ps against the limit of 1.5 ps; on the first cell (fd994c2) 0.70 ps at tt.
+  Cause: the flicker of the replicas' current sources (xmr1-3) and of the followers (xmd, xsd), and the bias
+  core's noise through the tail gate, move each level, and the varactors follow a gate as they would follow
+  their control the other way. Open (a filter between each replica and its follower, and larger replica
+  sources, would cut it; the three sub-pairs of a path are taken to share its gain equally).
+- **ff_cold: the kicks' phase steps scattered by 40 % about the fit (new vco cell).** Started at 0.62/0.52 V the
+  tank's amplitude still fell from 0.75 to 0.58 V over the 45 ns run, so the later kicks met a smaller swing.
+  Fix: the tank starts at its oscillating state by corner (benches/vco_settle.py's table, as the oscillator
+  bench): 13 % at ff_cold, 3 % at tt.
