@@ -26,7 +26,8 @@ Figures (schematic, transistors):
   power_mw, cm_v, amp_se_v        the vco's own supply (ib included), tank common mode and single-ended peak,
                                   at code 4, vi = vp = 0.6 V
   tail_vsd_v, tail_vdsat_v        the tail's VSD and the model's Vdsat (means over the window), code 4 mid
-  tail_margin_min_v               least VSD - Vdsat of the tail over every run of the bench (DR-16)
+  tail_margin_min_v               least VSD - Vdsat of the tail over the bench's runs at the corner's own supply
+                                  and temperature (DR-16)
   il0_ratio                       coil current at t = 0 over its steady peak, code 4 mid (DR-12: near 1)
   bank_vg_max_v, bank_vds_max_v   largest |V_GS|, |V_GD| (gate to either terminal) and |V_DS| of the bank switches
                                   over the windows of the 16 band-table runs (every bit on and off; DR-14).  The
@@ -34,7 +35,7 @@ Figures (schematic, transistors):
                                   Specification Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS); BVDSS 2.0 V minimum
                                   at 10 x 0.13 um (section 2.1)
   drift_mhz (with --drift)        band and vi frozen at the lock point: largest |f - f(corner)| at -40/125 C
-                                  and 1.14/1.26 V, each alone
+                                  and 1.14/1.26 V, each alone; drift_cold/hot/vlo/vhi_mhz each signed
 Functions for the model bench (defined in benches/vco_settle.py, one ngspice run each at the corner):
   band_switch_settle_s(corner)    settling time (s) to within 2 MHz after the search's slowest band switch
   osc_start_s(corner)             time (s) from pd falling, bias running, until the amplitude is within 10 %
@@ -67,6 +68,8 @@ VI_LO, VI_HI, VP_REF = 0.35, 0.85, 0.6
 F_TARGET = 4.0e9
 # ngspice runs at a time (one thread each); VCO_WORKERS lowers it when other runs share the machine
 WORKERS = int(os.environ.get("VCO_WORKERS", "3"))
+# runs at a temperature or supply other than the corner's
+COND_TAGS = ("lock_v1.14", "lock_v1.26", "lock_cold", "lock_hot")
 
 
 def with_conditions(deck, temp, vdd):
@@ -282,10 +285,13 @@ def main(argv=None):
             base = rl["lock_base"]["f"]
             figs["drift_mhz"] = max(abs(rl[t]["f"] - base)
                                     for t in ("lock_cold", "lock_hot", "lock_v1.14", "lock_v1.26")) / 1e6
+            for t, name in (("lock_cold", "cold"), ("lock_hot", "hot"), ("lock_v1.14", "vlo"), ("lock_v1.26", "vhi")):
+                figs[f"drift_{name}_mhz"] = (rl[t]["f"] - base) / 1e6
         band_runs = [r[f"c{k}_{e}"] for k in range(8) for e in ("lo", "hi")]
         figs["bank_vg_max_v"] = max(d["vg"] for d in band_runs)
         figs["bank_vds_max_v"] = max(d["vds"] for d in band_runs)
-        margin, _ = tail_margin({t: d for t, d in r.items()})
+        # the tail's headroom at the corner's own supply and temperature (the drift and pushing runs go beyond it)
+        margin, _ = tail_margin({t: d for t, d in r.items() if t not in COND_TAGS})
         figs["tail_margin_min_v"] = margin
         if a.plot:
             plot(a.plot, r, corner)

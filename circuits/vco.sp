@@ -62,15 +62,19 @@ xcts ts vdd cap_cmim w=18u l=18u
 * their C-V steps fall at vi (vp) about 0.43, 0.64 and 0.81 V and the sum tunes nearly linearly over 0.35-0.85 V.  The
 * step is sharp on its high-vi side and slow on its low side, so the top level carries the largest integral
 * sub-pair, and the middle one the smallest (with equal ones the gain peaked at 527 MHz/V mid-range, 270 at 0.85).
-* Reference: ladder of rppd (w = 0.5 um, about 520 ohm per um of length, 70 ohm a head) from vdd, taps
-* r3 0.85 V, r2 0.675 V, r1 0.47 V at 20-29 uA; into each tap a diode-connected copy of the varactor device
+* Reference: ladder of rppd (w = 2 um, about 130 ohm per um of length, 18 ohm a head) from vdd, 6.0 kOhm and
+* 200 uA, taps r3 0.85 V, r2 0.675 V, r1 0.47 V at tt.  The first ladder ran 25 uA (49 kOhm): the replicas' 3 uA
+* each, which follow ib_vco (+50 % from 27 to 125 C), lifted its taps by 70-82 mV, r2 rose 37 mV from 27 to
+* 125 C against the replicas' 56 mV fall, and the oscillator fell 58 MHz (benches/vco.sp, tt, code 4); at 8x the
+* current the taps move 5 mV and the oscillator 42 MHz.  The taps follow vdd, which sets the supply pushing
+* (about -470 MHz/V, benches/vco.py).  Into each tap a diode-connected copy of the varactor device
 * (L = 0.5 um, source and bulk tied in their own isolated p-well) at 0.6 uA/um (gmid_nmos.csv L = 0.5, VGS 0.275 V):
 * a_k = r_k + VGS(replica), so each step stays at vi = r_k - 0.04 V as the threshold moves.  The top replica's
 * source has 0.1-0.15 V across it: its current, and VGS by log, fall a little.
-xrl4 vdd r3 vss rppd w=0.5u l=33.4u
-xrl3 r3 r2 vss rppd w=0.5u l=14.4u
-xrl2 r2 r1 vss rppd w=0.5u l=14.9u
-xrl1 r1 vss vss rppd w=0.5u l=30.9u
+xrl4 vdd r3 vss rppd w=2u l=13.7u
+xrl3 r3 r2 vss rppd w=2u l=6.6u
+xrl2 r2 r1 vss rppd w=2u l=7.67u
+xrl1 r1 vss vss rppd w=2u l=17.6u
 * 4 uA into each a_k from the tail mirror (3.2/80 of the diode at the same L): 3 uA in the replica, 1 uA in the
 * level shifter below.
 xmr1 a1 tg vdd vdd sg13_lv_pmos w=3.2u l=0.26u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u

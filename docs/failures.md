@@ -189,6 +189,14 @@ Each failure met while designing, with its cause and fix, under the block where 
   70 mV off their levels and return through their own 26 kOhm with 1.9-2.3 pF (tau 50-60 ns), which DR-13's fix
   keeps on purpose.  Fix: benches/vco.py measures the common mode and amplitude in a first run and starts every
   other run from them; benches/vco_settle.py keeps each corner's measured start.
+- **Gate-level ladder rising with temperature (DR-7).** At tt the oscillator fell 58.4 MHz from 27 to 125 C
+  (benches/vco.sp, code 4, vi = vp = 0.6 V, 12-18 ns; schematic).  With the three gate levels held at their
+  27 C values it fell 74.0 MHz: the levels compensate, but the middle tap rose 37 mV while its replica's VGS fell
+  56 mV.  Cause: the replicas' 3 uA each flow into a 25 uA ladder of 49 kOhm and lift its taps by 70-82 mV, and
+  that current follows ib_vco, which rises about 50 % from 27 to 125 C.  Fix: the ladder at 200 uA (6 kOhm, w =
+  2 um): the taps now move 5 mV and the oscillator 42.1 MHz over the same step.  Open: the taps follow vdd, so the
+  supply pushing is about -470 MHz/V (benches/vco.py) and DR-7's 1.14/1.26 V cases alone move 55-58 MHz at
+  ss_hot and ff_cold; the rest of the temperature drift wants levels that fall faster with temperature.
 
 ## loop
 - **Runaway with the first transistor PFD and pumps.** With fb lagging 230 ps, vp and vi fell every cycle and
