@@ -9,11 +9,13 @@
 * long-time gains is the AC-coupled varactors' doublet.  The charge each source gives over 2 ns (8 cycles) from
 * just before the step, less that of the run without a step, over the step is the oscillator's capacitance on
 * that control input.
-* Parameters (params.spice): code, vpa, vpb, via, vib (V); tstep, w1 .. w4 (s).
+* The tank starts in its oscillating state, as in benches/vco.sp: `.ic` without `uic` holds tp and tn at
+* cm0 +- dv0/2 (the coil's steady peak current at a zero crossing of tp - tn, DR-12).
+* Parameters (params.spice): code, vpa, vpb, via, vib, cm0, dv0 (V); tstep, w1 .. w4 (s).
 * Figures: fK_ghz (K = 1..4), qvp_fc, qvi_fc (charge from each source over the 2 ns span).
 * Trap, 5 ps maximum step, one thread.
 * Use: python3 -m pllbench.run benches/model_kstep.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*       -p code=4 -p vpa=0.58 -p vpb=0.62 -p via=0.56 -p vib=0.56
+*       -p code=4 -p vpa=0.58 -p vpb=0.62 -p via=0.56 -p vib=0.56 -p cm0=0.485 -p dv0=0.061
 .include header.spice
 .include cells.spice
 .param np=12 tstep=14n
@@ -59,7 +61,7 @@ cld dco 0 5f
 xbuf tp tn ib_buf pd ckout vdda 0 clkbuf
 cck ckout 0 200f
 
-.ic v(tp)=0.62 v(tn)=0.52
+.ic v(tp)={cm0 + dv0/2} v(tn)={cm0 - dv0/2}
 .csparam tstop={w4 + (np + 2)/3.5e9}
 .csparam npr={np + 1} npv={np}
 .csparam w1v={w1} w2v={w2} w3v={w3} w4v={w4}

@@ -2,13 +2,15 @@
 * the filter's vpref.  Bias cell -> vco (tail from ib_vco), coil pi model outside the cell, tank loaded by its
 * receivers (div_cml with cml2cmos, and clkbuf driving the converter's 200 fF), as benches/vco.sp.
 * vp and vi from bench sources through the filter's own impedances (vp: 8 kOhm with 0.8 pF; vi: 1 kOhm onto
-* 15 pF), started at their values by the operating point; the tank is started by a small differential kick.
-* Parameters (params.spice, all required): code (band 0..7, code 0 slowest), vi, vp (V), tmeas (s: start of the
-* window of np periods).
+* 15 pF), started at their values by the operating point.  The tank starts in its oscillating state, as in
+* benches/vco.sp: `.ic` without `uic` holds tp and tn at cm0 +- dv0/2, so the coil starts with its steady peak
+* current at a zero crossing of tp - tn (DR-12); cm0 and dv0 come from benches/vco_settle.py's start values.
+* Parameters (params.spice, all required): code (band 0..7, code 0 slowest), vi, vp, cm0, dv0 (V), tmeas (s:
+* start of the window of np periods).
 * Figures: f_ghz (np periods of differential zero crossings from tmeas), amp_se_v (single-ended peak of tp).
 * Trap, 5 ps maximum step (50 a cycle at 4 GHz), one thread.
 * Use: python3 -m pllbench.run benches/model_vco.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*       -p code=4 -p vi=0.6 -p vp=0.6 -p tmeas=5n
+*       -p code=4 -p vi=0.6 -p vp=0.6 -p tmeas=5n -p cm0=0.485 -p dv0=0.061
 .include header.spice
 .include cells.spice
 .param np=12
@@ -55,7 +57,7 @@ cld dco 0 5f
 xbuf tp tn ib_buf pd ckout vdda 0 clkbuf
 cck ckout 0 200f
 
-.ic v(tp)=0.62 v(tn)=0.52
+.ic v(tp)={cm0 + dv0/2} v(tn)={cm0 - dv0/2}
 .csparam tstop={tmeas + (np + 2)/3.5e9}
 .csparam tmeasv={tmeas}
 .csparam npr={np + 1}

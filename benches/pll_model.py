@@ -66,7 +66,7 @@ from pllbench.spice import BenchError  # noqa: E402
 F_REF = 125e6
 N_DIV = 32
 F_TARGET = N_DIV * F_REF
-WORKERS = 2                      # ngspice runs at a time
+WORKERS = 2 if os.environ.get("PLL_MODEL_WORKERS") != "1" else 1   # ngspice runs at a time (1 on request)
 PUMP_OFFSETS = (-100e-12, -20e-12, 20e-12, 100e-12, 230e-12)   # the deck's o1..o5
 BAND_VI = (0.35, 0.85)           # the pumps' usable range of vi: the oscillator bench's band rows
 BAND_TMEAS = 5e-9                # band point: 12 periods from 5 ns after the kick
@@ -261,16 +261,24 @@ def run_lf():
             "c_i_lf": number(figs, "ci_pf", "model_lf") * 1e-12, "vpref": number(figs, "vpref_v", "model_lf")}
 
 
-def run_band_point(code, vi, vp):
+def tank_start(corner):
+    """cm0 and dv0 of the oscillator's consistent start at the corner (benches/vco_settle.py, as benches/vco.py)."""
+    import vco_settle
+    cm0, dv0 = vco_settle.corner_start(corner)
+    return {"cm0": f"{cm0:.4f}", "dv0": f"{dv0:.5f}"}
+
+
+def run_band_point(code, vi, vp, start):
     figs, _ = _run("model_vco.sp", f"band{code}_vi{int(round(vi * 100)):03d}",
-                   {"code": code, "vi": f"{vi:.4f}", "vp": f"{vp:.4f}", "tmeas": BAND_TMEAS}, CELLS_VCO, ("f_ghz",))
+                   {"code": code, "vi": f"{vi:.4f}", "vp": f"{vp:.4f}", "tmeas": BAND_TMEAS, **start}, CELLS_VCO,
+                   ("f_ghz",))
     return number(figs, "f_ghz", f"model_vco code {code} vi {vi}") * 1e9
 
 
-def run_kstep(tag, code, vpa, vpb, via, vib):
+def run_kstep(tag, code, vpa, vpb, via, vib, start):
     w = KSTEP["w"]
     p = {"code": code, "vpa": f"{vpa:.5f}", "vpb": f"{vpb:.5f}", "via": f"{via:.5f}", "vib": f"{vib:.5f}",
-         "tstep": KSTEP["tstep"], "np": KSTEP_NP, "w1": w[0], "w2": w[1], "w3": w[2], "w4": w[3]}
+         "tstep": KSTEP["tstep"], "np": KSTEP_NP, "w1": w[0], "w2": w[1], "w3": w[2], "w4": w[3], **start}
     names = ("f1_ghz", "f2_ghz", "f3_ghz", "f4_ghz", "qvp_fc", "qvi_fc")
     figs, _ = _run("model_kstep.sp", tag, p, CELLS_VCO, names)
     return {n: number(figs, n, f"model_kstep {tag}") for n in names}
@@ -293,49 +301,54 @@ def run_startup():
     return number({k: float(v) for k, v in figs.items()}, "bias_start_us", "startup") * 1e-6
 
 
-def vco_times(corner):
-    """band_settle_s and osc_start_s from the oscillator bench's functions; None (with a message) where the
-    oscillator bench does not have them."""
+def vco_time(corner, key):
+    """band_settle_s or osc_start_s from the oscillator bench's function (benches/vco.py); None (with a message)
+    where it does not have it."""
     import vco
-    out = {}
-    for key, fn in (("band_settle_s", "band_switch_settle_s"), ("osc_start_s", "osc_start_s")):
-        f = getattr(vco, fn, None)
-        if f is None:
-            print(f"pll_model: benches/vco.py has no {fn}(corner): {key} is not measured", file=sys.stderr)
-            out[key] = None
-            continue
-        v = f(corner)
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
-            raise ModelBenchError(f"vco.{fn}({corner}) gave {v!r}, not a time")
-        out[key] = float(v)
-    return out
+    fn = {"band_settle_s": "band_switch_settle_s", "osc_start_s": "osc_start_s"}[key]
+    f = getattr(vco, fn, None)
+    if f is None:
+        print(f"pll_model: benches/vco.py has no {fn}(corner): {key} is not measured", file=sys.stderr)
+        return None
+    v = f(corner)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+        raise ModelBenchError(f"vco.{fn}({corner}) gave {v!r}, not a time")
+    return float(v)
 
 
 def measure_gains(corner, vdd):
     """Every block figure the model needs at the corner (dict of Params fields and a few more); fields that
     could not be measured are None."""
     g = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "n_div": N_DIV}
+    start = tank_start(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         f_lf = ex.submit(run_lf)
         f_rails = ex.submit(run_rails)
+        f_times = {k: ex.submit(vco_time, corner, k) for k in ("band_settle_s", "osc_start_s")}
         f_pemon = ex.submit(run_pemon, vdd)
         lf = f_lf.result()
-        bands = {(c, vi): ex.submit(run_band_point, c, vi, lf["vpref"]) for c in range(8) for vi in BAND_VI}
+        bands = {(c, vi): ex.submit(run_band_point, c, vi, lf["vpref"], start) for c in range(8) for vi in BAND_VI}
         f_start = ex.submit(run_startup)
         band_f = [[bands[(c, vi)].result() for vi in BAND_VI] for c in range(8)]
         code, vi_lock = lock_point(BAND_VI, band_f, lf["vpref"])
         f_pump = ex.submit(run_pump, vi_lock)
         # one start for the three runs, half a step below the lock point on each control
         vpa, via = lf["vpref"] - KSTEP["dvp"] / 2, vi_lock - KSTEP["dvi"] / 2
-        kp_run = ex.submit(run_kstep, "kstep_vp", code, vpa, vpa + KSTEP["dvp"], via, via)
-        ki_run = ex.submit(run_kstep, "kstep_vi", code, vpa, vpa, via, via + KSTEP["dvi"])
-        k0_run = ex.submit(run_kstep, "kstep_none", code, vpa, vpa, via, via)
+        kp_run = ex.submit(run_kstep, "kstep_vp", code, vpa, vpa + KSTEP["dvp"], via, via, start)
+        ki_run = ex.submit(run_kstep, "kstep_vi", code, vpa, vpa, via, via + KSTEP["dvi"], start)
+        k0_run = ex.submit(run_kstep, "kstep_none", code, vpa, vpa, via, via, start)
         rails = f_rails.result()
         pump = f_pump.result()
         kp, ki, k0 = kp_run.result(), ki_run.result(), k0_run.result()
         pe = f_pemon.result()
         g["bias_start_s"] = f_start.result()
-    g.update(vco_times(corner))
+        for k, fu in f_times.items():
+            try:
+                g[k] = fu.result()
+            except (BenchError, measure.MeasureError) as e:
+                # the rest of the figures are still made and printed; the bench fails at its end
+                print(f"pll_model: {k} not measured: {e}", file=sys.stderr)
+                g[k] = None
     w = KSTEP["w"]
     t_mid = w[2] + KSTEP_NP / F_TARGET / 2 - KSTEP["tstep"]
 
@@ -459,7 +472,7 @@ def print_gains(g, extra):
             ("bias_start_us", g["bias_start_s"] * 1e6)]
     for k in ("band_settle_s", "osc_start_s"):
         if g.get(k) is not None:
-            rows.append((k.replace("_s", "_ns"), g[k] * 1e9))
+            rows.append((k[:-2] + "_ns", g[k] * 1e9))
     for code, row in enumerate(g["band_f"]):
         rows.append((f"band{code}_lo_ghz", row[0] / 1e9))
         rows.append((f"band{code}_hi_ghz", row[-1] / 1e9))
@@ -602,6 +615,7 @@ def main(argv=None):
         return loop_bench(corner, a.lock_csv, a.band)
     except (ModelBenchError, BenchError, measure.MeasureError, mparams.ParamError, ValueError) as e:
         print(f"pll_model: error: {e}", file=sys.stderr)
+        print(f"pll_model: {cpu_s():.0f} CPU-s until the error", file=sys.stderr)
         return 1
 
 
