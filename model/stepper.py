@@ -29,7 +29,6 @@ import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
-from scipy.linalg import expm
 
 from .params import Params
 
@@ -55,6 +54,23 @@ class CycleOut:
     f_vco_hz: float = 0.0
     vi: float = 0.0
     vp: float = 0.0
+
+
+def expm(m):
+    """exp(m) of a small matrix by scaling and squaring of its Taylor series (order 14 at norm 1/4 or less: error
+    below 1e-20 of the norm).  Plain numpy products: scipy's expm is slow where BLAS threads compete."""
+    m = np.asarray(m, dtype=float)
+    norm = float(np.max(np.sum(np.abs(m), axis=0))) if m.size else 0.0
+    sq = max(0, int(math.ceil(math.log2(norm / 0.25)))) if norm > 0.25 else 0
+    x = m / (2.0 ** sq)
+    e = np.eye(m.shape[0])
+    term = np.eye(m.shape[0])
+    for k in range(1, 15):
+        term = term @ x / k
+        e = e + term
+    for _ in range(sq):
+        e = e @ e
+    return e
 
 
 RESET = Controls(band=0, pd=True, pre=True, pfd_rst=True, div_rstb=False)
@@ -352,11 +368,14 @@ def step_response(params, err0_s, cycles, band=None, vi0=None):
     s.prev = run
     f0 = s.freq()
     s.next_fb = float(s.n)
-    s.x[PHI] = s.next_fb - err0_s * f0
-    if err0_s < 0:
-        # fb's edge came before the reference's: DN is already high
+    if err0_s >= 0:
+        s.x[PHI] = s.next_fb - err0_s * f0
+    else:
+        # fb's edge comes |err0_s| before the first reference edge: DN pulses from there to it
+        s.x[PHI] = s.next_fb
         s.next_fb += s.n
         s.dn, s.t_dn = True, err0_s
+        s._advance(-err0_s, -lp.i_p, -lp.i_i, False)
     out = []
     for _ in range(cycles):
         o = s.cycle(run)
