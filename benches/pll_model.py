@@ -3,7 +3,8 @@
     python3 benches/pll_model.py model     measure the loop's gains at the corner, write the corner's parameters
                                            (params.json in the run folder), print bandwidth, peaking, jitter by
                                            source and the cold-start lock time
-    python3 benches/pll_model.py loop      measure the gains again (nothing shared with the model bench), run
+    python3 benches/pll_model.py loop      measure the gains the phase-step response uses again (nothing shared
+                                           with the model bench; no start or band-switch times, no monitor), run
                                            the whole transistor loop (benches/loop.py), and print its figures
                                            with agree_pct, the largest gap between the model's phase-step
                                            response and the transistors' over the 40 cycles, in % of the step
@@ -316,19 +317,20 @@ def vco_time(corner, key):
     return float(v)
 
 
-def measure_gains(corner, vdd):
+def measure_gains(corner, vdd, step_only=False):
     """Every block figure the model needs at the corner (dict of Params fields and a few more); fields that
-    could not be measured are None."""
+    could not be measured are None.  step_only (the loop bench): only what the phase-step response uses, so the
+    oscillator's start and band-switch times, the bias start and the monitor's window are not run (None)."""
     g = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "n_div": N_DIV}
     start = tank_start(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         f_lf = ex.submit(run_lf)
         f_rails = ex.submit(run_rails)
-        f_times = {k: ex.submit(vco_time, corner, k) for k in ("band_settle_s", "osc_start_s")}
-        f_pemon = ex.submit(run_pemon, vdd)
+        f_times = {} if step_only else {k: ex.submit(vco_time, corner, k) for k in ("band_settle_s", "osc_start_s")}
+        f_pemon = None if step_only else ex.submit(run_pemon, vdd)
         lf = f_lf.result()
         bands = {(c, vi): ex.submit(run_band_point, c, vi, lf["vpref"], start) for c in range(8) for vi in BAND_VI}
-        f_start = ex.submit(run_startup)
+        f_start = None if step_only else ex.submit(run_startup)
         band_f = [[bands[(c, vi)].result() for vi in BAND_VI] for c in range(8)]
         code, vi_lock = lock_point(BAND_VI, band_f, lf["vpref"])
         f_pump = ex.submit(run_pump, vi_lock)
@@ -340,8 +342,8 @@ def measure_gains(corner, vdd):
         rails = f_rails.result()
         pump = f_pump.result()
         kp, ki, k0 = kp_run.result(), ki_run.result(), k0_run.result()
-        pe = f_pemon.result()
-        g["bias_start_s"] = f_start.result()
+        pe = None if step_only else f_pemon.result()
+        g["bias_start_s"] = None if step_only else f_start.result()
         for k, fu in f_times.items():
             try:
                 g[k] = fu.result()
@@ -466,10 +468,13 @@ def print_gains(g, extra):
             ("kp_mhz_v", g["kp_hz_v"] / 1e6), ("ki_mhz_v", g["ki_hz_v"] / 1e6),
             ("kp_short_mhz_v", extra["kp_short"] / 1e6), ("ki_short_mhz_v", extra["ki_short"] / 1e6),
             ("doublet_fz_mhz", g["doublet_fz_hz"] / 1e6), ("doublet_fp_mhz", g["doublet_fp_hz"] / 1e6),
-            ("pe_threshold_ps", g["pe_threshold_s"] * 1e12), ("t_pfd_reset_ps", g["t_pfd_reset_s"] * 1e12),
+            ("t_pfd_reset_ps", g["t_pfd_reset_s"] * 1e12),
             ("vi_min_v", g["vi_min"]), ("vi_max_v", g["vi_max"]), ("vpref_v", g["vpref"]),
-            ("lock_code", extra["lock_code"]), ("vi_lock_v", extra["vi_lock"]),
-            ("bias_start_us", g["bias_start_s"] * 1e6)]
+            ("lock_code", extra["lock_code"]), ("vi_lock_v", extra["vi_lock"])]
+    if g.get("pe_threshold_s") is not None:
+        rows.append(("pe_threshold_ps", g["pe_threshold_s"] * 1e12))
+    if g.get("bias_start_s") is not None:
+        rows.append(("bias_start_us", g["bias_start_s"] * 1e6))
     for k in ("band_settle_s", "osc_start_s"):
         if g.get(k) is not None:
             rows.append((k[:-2] + "_ns", g[k] * 1e9))
@@ -537,7 +542,7 @@ def loop_bench(corner, lock_csv=None, band=None):
     import loop as bloop
     t0 = time.time()
     vdd = spice.corner_vdd(corner)
-    g, extra = measure_gains(corner, vdd)
+    g, extra = measure_gains(corner, vdd, step_only=True)
     print_gains(g, extra)
     view = gains_view(g)
     print_loop(view, extra)
