@@ -16,11 +16,12 @@ Measurements (functions; each one ngspice run at the corner):
   band_switch_settle_s(corner)  the band switch at the slowest case of the search, code 3 -> 4 at vi = vp =
       0.6 V (bit 2's off-going branch is the largest capacitor that must charge through its 40 kOhm pull-ups to
       the bank bias, while bits 0 and 1 switch in), at tsw = 30 ns, run to 160 ns: time from tsw until the
-      frequency, in 5 ns windows, stays within 2 MHz of its final value (the mean of the last 30 ns).  About
-      2 CPU-minutes at a corner.
-  osc_start_s(corner)  pd falls at 2 ns with the bias running (benches/vco_start.sp; the tank starts from a
-      2 fF wire imbalance): time from pd's edge until the differential amplitude, per half period, stays within
-      10 % of its final value (the mean over the last 10 ns of a 60 ns run).  About 1 CPU-minute.
+      frequency, in 5 ns windows, stays within 2 MHz of its final value (final_value: the last 30 ns, extrapolated
+      where they still follow an exponential tail).  About 2 CPU-minutes at a corner.
+  osc_start_s(corner)  pd falls at 2 ns with the bias running (benches/vco_start.sp; the tank's seed is a
+      0.1 fC differential kick every ns, its thermal charge sqrt(kTC), standing in for its noise): time from pd's
+      edge until the differential amplitude, per half period, stays within 10 % of its final value (the mean
+      over the last 10 ns of a 100 ns run).  About 1.5 CPU-minutes.
 Each raises spice.BenchError when the run fails or the signal never settles inside its run (never a default).
 
 Long runs (make targets, not in CI):
@@ -112,21 +113,38 @@ def window_frequencies(t, vp, vn, t0, t1, win):
     return np.array(starts), np.array(fs)
 
 
+def final_value(starts, fs, win, final_span):
+    """The value a settling frequency tends to, from the windows inside the last final_span split in three equal
+    parts: where the three part means step the same way by shrinking steps (an exponential tail), Aitken's
+    extrapolation m3 + d2 * r / (1 - r) with d1 = m2 - m1, d2 = m3 - m2, r = d2 / d1; else the mean of the span.
+    Error if the span holds fewer than three windows."""
+    starts, fs = np.asarray(starts, float), np.asarray(fs, float)
+    t_end = starts[-1] + win
+    last = np.nonzero(starts >= t_end - final_span - 1e-15)[0]
+    if last.size < 3:
+        raise measure.MeasureError("the final span holds fewer than three windows")
+    parts = np.array_split(fs[last], 3)
+    m1, m2, m3 = (float(np.mean(p)) for p in parts)
+    d1, d2 = m2 - m1, m3 - m2
+    if d1 != 0 and d2 * d1 > 0 and abs(d2) < abs(d1):
+        r = d2 / d1
+        return m3 + d2 * r / (1 - r)
+    return float(np.mean(fs[last]))
+
+
 def settle_time(starts, fs, win, t_from, final_span, tol):
-    """Time from t_from until every window frequency stays within tol of the final value (the mean of the
-    windows inside the last final_span): the end of the last window outside tol, minus t_from (0 if none).
-    Error if the final span holds fewer than two windows or a window inside it is itself outside tol."""
+    """Time from t_from until every window frequency stays within tol of the final value (final_value over the
+    last final_span): the end of the last window outside tol, minus t_from (0 if none).  Error if the final
+    span holds fewer than three windows or its last window is itself outside tol (not settled in the run)."""
     starts, fs = np.asarray(starts, float), np.asarray(fs, float)
     if starts.size != fs.size or starts.size < 3:
         raise measure.MeasureError("settling needs at least three windows")
     t_end = starts[-1] + win
     last = starts >= t_end - final_span - 1e-15
-    if last.sum() < 2:
-        raise measure.MeasureError("the final span holds fewer than two windows")
-    final = float(np.mean(fs[last]))
+    final = final_value(starts, fs, win, final_span)
     after = starts >= t_from - 1e-15
     out = np.nonzero(after & (np.abs(fs - final) > tol))[0]
-    if out.size and last[out[-1]]:
+    if out.size and out[-1] == fs.size - 1:
         raise measure.MeasureError(f"still outside {tol / 1e6:g} MHz in the final span: not settled in the run")
     if not out.size:
         return 0.0, final
@@ -151,9 +169,10 @@ def amplitude_envelope(t, vp, vn):
     return np.array(tk), np.array(pk)
 
 
-def start_time(tk, pk, t_edge, final_span, frac):
+def start_time(tk, pk, t_edge, final_span, frac, min_final=0.1):
     """Time from t_edge until the envelope stays within frac of its final value (mean over the last
-    final_span).  Error if the final span is not itself within frac (still growing or ringing)."""
+    final_span).  Error if the final amplitude is under min_final (V, differential: no oscillation) or the
+    final span is not itself within frac (still growing or ringing)."""
     tk, pk = np.asarray(tk, float), np.asarray(pk, float)
     if tk.size < 4:
         raise measure.MeasureError("too few envelope points")
@@ -161,8 +180,8 @@ def start_time(tk, pk, t_edge, final_span, frac):
     if last.sum() < 4:
         raise measure.MeasureError("the final span holds too few envelope points")
     final = float(np.mean(pk[last]))
-    if final <= 0:
-        raise measure.MeasureError("no amplitude")
+    if final < min_final:
+        raise measure.MeasureError(f"final differential amplitude {final:.3g} V: the tank does not oscillate")
     bad = np.nonzero(np.abs(pk - final) > frac * final)[0]
     if bad.size and last[bad[-1]]:
         raise measure.MeasureError("amplitude still outside its band at the end of the run")
@@ -198,7 +217,7 @@ def settle_run(tag, corner, code, code2, tsw, tstop, vi=0.6, vp=0.6):
 
 def band_switch_settle_s(corner):
     """Settling time (s) after the search's slowest band switch, code 3 -> 4 at vi = vp = 0.6 V, to within
-    2 MHz of the final frequency (5 ns windows; final = mean of the last 30 ns of a 160 ns run, switch at 30 ns).
+    2 MHz of the final frequency (5 ns windows; final_value over the last 30 ns of a 160 ns run, switch at 30 ns).
     One ngspice run of about 2 CPU-minutes at the corner (schematic)."""
     tsw, tstop = 30e-9, 160e-9
     w = settle_run("switch_short", corner, 3, 4, tsw, tstop)
@@ -212,10 +231,10 @@ def band_switch_settle_s(corner):
 
 def osc_start_s(corner):
     """Start time (s) of the oscillator after pd falls with the bias running: until the differential
-    amplitude stays within 10 % of its final value (mean of the last 10 ns of a 60 ns run).  One ngspice run of
-    about 1 CPU-minute at the corner (schematic)."""
+    amplitude stays within 10 % of its final value (mean of the last 10 ns of a 100 ns run).  One ngspice run of
+    about 1.5 CPU-minutes at the corner (schematic)."""
     _set_corner(corner)
-    tpd, tstop = 2e-9, 60e-9
+    tpd, tstop = 2e-9, 100e-9
     folder = spice.run_folder("vco_start", "start_short")
     (folder / "start.dat").unlink(missing_ok=True)
     params = {"vi": 0.6, "vp": 0.6, "code": 4, "tpd": tpd, "tstop": tstop}

@@ -1,13 +1,14 @@
 * vco_start: oscillator start after pd falls, with the bias cell running.  The same cells, loads and sources as
 * benches/vco.sp, but the vco's pd pin is driven apart from the bias cell's (which stays low): the vco sits
-* powered down at the operating point, and its pd falls at tpd (1 kOhm source, 50 ps edge).  No `.ic`: the tank
-* starts from a 2 fF imbalance on tp (a wire mismatch of 10 um), which the rising common mode turns into a
-* small differential kick, as a real tank starts from its mismatch and noise.
+* powered down at the operating point, and its pd falls at tpd (1 kOhm source, 50 ps edge).  No `.ic`: a
+* noiseless tank would start only from rounding, so a seed stands in for its thermal noise: 0.1 fC across the
+* tank every ns from tpd on (5 uA for 20 ps), the tank's thermal charge sqrt(kTC) with C about 2.6 pF a side.
+* The seed is 1e-4 of the tank's charge at full swing and leaves the steady amplitude unchanged.
 * Parameters (params.spice, all required): vi, vp (V), code, tpd (s), tstop (s).
 * Waveforms: start.dat (tp, tn), read by benches/vco_settle.py (time until the amplitude stays within 10 % of its
 *   final value).
 * Use: python3 -m pllbench.run benches/vco_start.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*   -p vi=0.6 -p vp=0.6 -p code=4 -p tpd=2n -p tstop=60n
+*   -p vi=0.6 -p vp=0.6 -p code=4 -p tpd=2n -p tstop=100n
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -44,9 +45,11 @@ xdcpi ib_cpi ib_cpi vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps
 
 xvco tp tn vp vi b0 b1 b2 ib_vco pd vddo 0 vco
 xcoil tp tn coil
-* receivers' wires, 100 um each, and a 10 um (2 fF) wire imbalance on tp
-cw_tpr tp 0 22f
+* receivers' wires, 100 um each
+cw_tpr tp 0 20f
 cw_tnr tn 0 20f
+* the seed standing in for the tank's thermal noise (see above)
+ikick tn tp pulse(0 5u {tpd} 10p 10p 10p 1n)
 
 xdiv tp tn dop don ib_div vdda 0 div_cml
 xc2c dop don dco ib_div vdda 0 cml2cmos

@@ -90,6 +90,27 @@ def test_start_time_known():
     assert ts == pytest.approx(3e-9 * np.log(10), abs=0.15e-9)
 
 
+def test_final_value_extrapolates_an_exponential_tail_both_signs():
+    win = 5e-9
+    st = np.arange(0, 160e-9, win)
+    for sign in (1, -1):
+        fs = 4e9 + sign * 10e6 * np.exp(-(st + win / 2) / 40e-9)
+        # the plain mean of the last 30 ns is about 0.2 MHz off; the extrapolation lands within 20 kHz
+        assert vs.final_value(st, fs, win, 30e-9) == pytest.approx(4e9, abs=2e4)
+    flat = np.full(st.size, 4e9)
+    assert vs.final_value(st, flat, win, 30e-9) == pytest.approx(4e9)
+    with pytest.raises(vs.measure.MeasureError):
+        vs.final_value(st[:2], flat[:2], win, 30e-9)
+
+
+def test_start_time_fails_on_a_tiny_final_amplitude():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = 2e-4 * np.sin(2 * np.pi * 4e9 * t)     # 0.2 mV: a tank that never started
+    tk, pk = vs.amplitude_envelope(t, 0.5 + v / 2, 0.5 - v / 2)
+    with pytest.raises(vs.measure.MeasureError):
+        vs.start_time(tk, pk, 0.0, 5e-9, 0.10)
+
+
 def test_start_time_fails_without_oscillation_or_when_still_growing():
     t = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(vs.measure.MeasureError):
