@@ -8,7 +8,7 @@
 * Waveforms: start.dat (tp, tn), read by benches/vco_settle.py (time until the amplitude stays within 10 % of its
 *   final value).
 * Use: python3 -m pllbench.run benches/vco_start.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*   -p vi=0.6 -p vp=0.6 -p code=4 -p tpd=2n -p tstop=100n
+*   -p vi=0.6 -p vp=0.6 -p code=4 -p tpd=2n -p tstop=160n
 .include header.spice
 .include cells.spice
 .include params.spice
