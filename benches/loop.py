@@ -59,32 +59,36 @@ START_ERR = 230e-12  # fb lags the reference by this much at the first compared 
 TRIM_TOL = 0.5e6  # pre-run trim: |f - 4.0 GHz| below this
 TRIM_RUNS = 5  # every pre-run starts from one state, so the secant converges in two or three
 MAX_BAND_MOVES = 2  # bands the trim may step when vi runs out of range
-T_FIRST = 16e-9  # first compared fb edge no earlier: tank amplitude, bias and vp settled
-PRE_STOP = 40e-9  # pre-run length
-F_WIN = (16e-9, 40e-9)  # pre-run frequency window
+# The oscillator's start transient (tank amplitude, tail node, the AC-coupled varactor gates' own offsets) is
+# over by about 50 ns: +5.8 MHz from 0-10 ns to 50-60 ns, then within 0.3 MHz to 1 us (make loop-drift at ss_hot,
+# schematic).  Closed at 16 ns, the loop took that rise as an error: hold 92.3 ps at ss_hot (lock_hold attempts).
+T_FIRST = 56e-9  # first compared fb edge no earlier
+PRE_STOP = 72e-9  # pre-run length
+F_WIN = (56e-9, 72e-9)  # pre-run frequency window: where the closed run starts
 DRIFT_STOP = 1e-6  # open-loop drift run (--drift): length and window
 DRIFT_WIN = 50e-9
 T_REL = 2e-9  # pfd_rst falls this long before the first compared reference edge
 REF_SRC_DELAY = 2e-9  # reference source delay in the pre-run (it only measures the path to the PFD)
 VI_RANGE = (0.30, 0.90)  # vi the trim may use (pumps' usable range 0.35-0.85 V, a little room for the search)
 
-# Band preset and starting vi by corner: the code and vi at which the oscillator reaches 4.0 GHz there, from
-# the oscillator bench; the pre-run trims vi from here.  Code 0 is the slowest band.
+# Band preset and starting vi by corner: the code that the band search picks there and the vi at which it gives
+# 4.0 GHz, from the oscillator bench (benches/vco.py figures search_code and vi_4g0_v, schematic) or the loop
+# bench's own trim; the pre-runs trim vi from here.  Code 0 is the slowest band.
 PRESET = {
-    "tt": (4, 0.597),  # loop bench at tt (schematic, first landing's cells): trimmed to 4.0 GHz at vi 0.5966 V
-    "ss_hot": (5, 0.549),  # the search's pick at ss_hot (code 4 would need vi about 0.77 V, near the pumps'
-    #                        top); loop bench at ss_hot: code 5 trimmed at vi 0.5492 V
-    "ff_cold": (4, 0.477),  # loop bench at ff_cold: code 4 trimmed at vi 0.4774 V
+    "tt": (4, 0.578),  # loop bench at tt: code 4 trimmed to 4.0 GHz at vi 0.5779 V
+    "ss_hot": (4, 0.627),  # benches/vco.py at ss_hot: search_code 4 (vi_4g0_v 0.667 V at vp 0.6 V); the loop
+    #                        bench (vp at its own 0.570 V) trimmed code 4 to 4.0 GHz at vi 0.6269 V
+    "ff_cold": (4, 0.543),  # loop bench at ff_cold: code 4 trimmed to 4.0 GHz at vi 0.5430 V
 }
 PRESET_STANDIN = (4, 0.60)  # the stand-in oscillator's 4.0 GHz point
 
 
-# Tank start by corner: the oscillating tank's common mode and single-ended peak (V), read from the loop bench's
-# own runs (schematic): tt 0.520 / 0.322 V and ff_cold 0.496 / 0.299 V (pre-runs, the first landing's cells),
-# ss_hot 0.554 / 0.314 V (the drift run, 16-40 ns).  The tank starts at the instant its differential voltage
-# crosses zero, where the coil's current is at its peak: .ic without uic is a DC condition and the coil a DC
-# short, so the .ic difference tp - tn is the drop I_L * R_s across the coil's series resistance (about 64 mV),
-# not the peak (a peak start put (tp - tn) / R_s, about 0.24 A, into the coil: DR-12).
+# Tank start by corner: the oscillating tank's common mode and single-ended peak (V) at the trimmed point, from
+# the loop bench's own pre-runs (schematic): tt 0.483 / 0.297 V, ss_hot 0.515 / 0.339 V, ff_cold 0.460 / 0.279 V.
+# The tank starts at the instant its differential voltage crosses zero, where the coil's current is at its peak:
+# .ic without uic is a DC condition and the coil a DC short, so the .ic difference tp - tn is the drop I_L * R_s
+# across the coil's series resistance (about 64 mV), not the peak (a peak start put (tp - tn) / R_s, about
+# 0.24 A, into the coil: DR-12).
 # The common mode must be the oscillating one to about a millivolt: the varactor gates are AC-coupled, so a start
 # off it leaves every coupling cap charged wrong, and the gates and their bias levels recover over the bias
 # levels' time constant (0.2 us at ss_hot): a 34 mV error at ss_hot drifted the open-loop frequency by +14.5 MHz
@@ -92,7 +96,7 @@ PRESET_STANDIN = (4, 0.60)  # the stand-in oscillator's 4.0 GHz point
 # its last 4 ns; if the common mode is more than CM_TOL off the start, every later run starts from the measured
 # pair instead (the only quantity taken from one run to the next; the first run then gives a step, no slope).
 # Every pre-run from then on, and the closed run, start from one state and differ in vi alone.
-TANK = {"tt": (0.520, 0.322), "ss_hot": (0.554, 0.314), "ff_cold": (0.496, 0.299)}
+TANK = {"tt": (0.483, 0.297), "ss_hot": (0.515, 0.339), "ff_cold": (0.460, 0.279)}
 CM_TOL = 2e-3
 TANK_DEFAULT = (0.52, 0.33)
 COIL_FILE = ROOT / "circuits" / "coil.sp"
