@@ -234,6 +234,30 @@ Each failure met while designing, with its cause and fix, under the block where 
   the carried state runs again, once, from the state that the previous pre-run started from, and says so in
   the log (ss_hot then trimmed in 3 pre-runs).
 
+- **The tank started with 0.24 A in its coil (DR-12).** The first landing started tp and tn 0.7 V apart at a
+  peak by `.ic`; without uic that is a DC condition and the coil a DC short, so the operating point drove
+  (tp - tn)/R_s, about 0.24 A, against a 24 mA steady peak. The carried oscillator snapshots, and the rerun
+  from an earlier state after ngspice failed to start at ss_hot, were workarounds for that start. Fix: the
+  tank starts at a zero crossing of tp - tn, tp - tn = I_L * R_s (64 mV), and every run prints the coil's
+  current at t = 0 against its steady peak (0.92-1.19 in every run since; a ratio outside 0.5-2 stops the
+  bench). No state is carried and no run is retried: every pre-run and the closed run of a corner start from
+  one state and differ in vi alone, and no run has failed to start since (tt, ss_hot, ff_cold; schematic).
+- **Open-loop drift of 14.5 MHz over 1 us at ss_hot from a start off the tank's common mode (first landing's
+  vco).** `make loop-drift CORNER=ss_hot` (band 5, vi 0.6 V, tank started at 0.52 V against its 0.554 V
+  oscillating common mode; schematic): 4.0098 GHz at 0-50 ns, 4.0243 GHz at 950-1000 ns, tau about 0.22 us.
+  vb1-vb3 fell 15 mV with a correlation of -1.000 against the frequency, the ladder taps 9-10 mV and the
+  varactor gates with them; (K_i + K_p) x 15 mV is about 9 MHz of it. Cause: the AC-coupled gates start as far
+  off their levels as the start's common mode is off the oscillating one, and recover through the levels'
+  22-41 kOhm (DR-13). The same at ff_cold (start 24 mV high: -12 MHz over 1 us) gave a hold error of 89.0 ps.
+  Fix: each corner's start common mode is the tank's own (a first pre-run ending more than 2 mV off moves the
+  start of every later run); ss_hot hold 34.6 ps, ff_cold 1.8 ps.
+- **Hold error 92.3 ps at ss_hot with the new vco (tt 36.4 ps).** The new cell has no slow mode left (the ss_hot
+  drift run: within 0.3 MHz over 100-1000 ns) but a start transient over in about 50 ns (+5.8 MHz from 0-10 ns
+  to 50-60 ns: tank amplitude, tail node, the gates' own offsets through their 26 kOhm). The 16-40 ns trim
+  window read it still rising (+1.6 MHz between its halves), and the loop, closed at 16 ns, took the rest as
+  error: -96 ps at cycle 27 with vp 17 mV below its rest. Fix: the loop closes at 56 ns and the trim reads
+  56-72 ns (docs/attempts/lock_hold.md, attempt 4).
+
 ## logic
 - **The search counted during its band switch (logic bench, case search_counts_nonzero).** Band 6's window
   counted 266 against the table's 267.9, and band 5's 263 against 262.2 (tt set): the window engine saw the
