@@ -197,6 +197,15 @@ Each failure met while designing, with its cause and fix, under the block where 
   2 um): the taps now move 5 mV and the oscillator 42.1 MHz over the same step.  Open: the taps follow vdd, so the
   supply pushing is about -470 MHz/V (benches/vco.py) and DR-7's 1.14/1.26 V cases alone move 55-58 MHz at
   ss_hot and ff_cold; the rest of the temperature drift wants levels that fall faster with temperature.
+- **Oscillator start read from a tank that never started (vco_settle.py, first cut).** With a 2 fF imbalance as
+  the only seed, the tank at ss_hot stayed at 0.2 mV for 60 ns after pd fell: the common mode rises over 20-40 ns
+  (the bias's 100 uA discharging the tail gate's 5 pF), too slowly to ring the tank, so the seed was a DC offset.
+  The envelope reader still gave 34 ns from that noise floor.  Fix: a 0.1 fC kick every ns stands in for the
+  tank's thermal noise, and a final amplitude under 0.1 V fails the measurement.  Seen then: the amplitude keeps
+  rising for 200-300 ns after pd (0.627 V at 140-160 ns, 0.645 V from 300 ns, ss_hot) while the gate-level
+  references recharge from the replicas' 4 uA into 0.73 pF; to within 10 % of the 400 ns amplitude the start
+  takes 86 ns at ss_hot, against 74.5 ns from osc_start_s's 160 ns run.  Open: references that stay up in pd, or
+  a smaller reference capacitor, would shorten it.
 
 ## loop
 - **Runaway with the first transistor PFD and pumps.** With fb lagging 230 ps, vp and vi fell every cycle and
