@@ -8,12 +8,12 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | ID | finding | test or run that shows it | state |
 |---|---|---|---|
 | DR-1 | divider held in reset during the band search | logic bench (`python3 benches/logic.py`, pll_ctrl in Icarus around the model's stepper): the cold-start cases check div_rstb high and fb toggling in SEARCH; search_counts_nonzero reads 256/267/263 against the band table's 256.8/267.9/262.2; the planted case fb_held_must_fail ends in search_fail; the fault logic_divider_held_in_search (div_rstb held low through SEARCH) fails the logic bench | shown (RTL around the model) |
-| DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; at tt K_p 214, K_i 363/503/258 MHz/V, every band spans 184–242 MHz | shown (schematic); K_i/K_p varies by about ±33 % over vi, beyond the ±25 % budget |
+| DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; on the repaired cell at tt K_p 212.5 MHz/V at vpref and K_i 295/492/311 MHz/V at vi 0.35/0.6/0.85 V (code 4), bands spanning at least 2.61 band steps at every corner | shown (schematic); K_i/K_p still varies by about ±25–30 % over vi, beyond the ±25 % budget |
 | DR-3 | transistor run can't close with the logic from reset | cocotb forced_acquire_strap: pd and pre low in reset with the forced band, ACQUIRE right after release, div_rstb low 4 cycles and released with pfd_rst on one reference edge, lock at 5.34 µs (model) | cocotb part shown; the transistor loop running the logic by d_cosim not built yet |
 | DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench at three corners; loop bench hold_err | tt shown by the loop bench (hold 5.3 ps from a 230 ps start, schematic); corners need the model bench |
 | DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic, open-loop pre-runs on the same transistor deck trim vi by secant to ±0.5 MHz, reference delayed to a 230 ps start; prints start_err_ps and trim_err_mhz | shown (schematic): 230.0–230.1 ps, trim −0.11 to +0.15 MHz at three corners |
 | DR-6 | band search too coarse | cocotb offcentre_nonlinear_table (steps 55–198 MHz, curved in vi, 4.0 GHz in band 6) picks band 6 and locks; ±1 count treated as zero (cold starts hold lock over two monitor windows with frequency error 0); model bench lock_us at three corners | cocotb part shown; lock_us: see the model row |
-| DR-7 | drift after lock with the band frozen | vco bench drift_mhz | not yet |
+| DR-7 | drift after lock with the band frozen | vco bench --drift (`make vco-drift CORNER=C`): band and vi frozen at the search's lock point, −40/125 °C and 1.14/1.26 V each alone, read from the settled state | not met: 43.3/53.4/88.6 MHz at tt/ss_hot/ff_cold against the 40 MHz budget (schematic); at tt 125 °C gives −43.3 MHz and 1.14/1.26 V +30.1/−26.6 MHz; the gate-level ladder follows vdd |
 | DR-8 | CML divider narrower than the oscillator | divider bench (rows divider_range_low/high, cml2cmos_duty_low/high): div_cml → cml2cmos → tspc divide 3.3–4.8 GHz at tt, ss_hot and ff_cold; self-oscillation 2.7–3.0 GHz at the CML output, outside the 1.65–2.4 GHz divided range | shown (schematic) |
 | DR-9 | reference loss undetected | cocotb ref_loss_in_lock_5us: ref_lost within 6 reference cycles, pfd_rst high and lock low throughout, vi moved 0.00 mV over 5 µs (model); on return ACQUIRE with the same band, relock | shown (RTL around the model) |
 | DR-10 | benches feeding the model had no bias cell | pump bench prints iprp_v; bias is in the cell list of the vco, pump, spur, divider, startup and loop benches, each block fed from its own ib_* output | shown (schematic): I_p·R_p −3.5 % at ss_hot, +5.4 % at ff_cold against tt (budget ±12 %) |
@@ -33,9 +33,9 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | ID | finding | test or run that shows it | state |
 |---|---|---|---|
 | DR-12 | the loop bench started the coil with about 0.24 A in it | LOOP_DR12 | LOOP_DR12_STATE |
-| DR-13 | the varactor gate-bias levels are a slow mode that turns tank common mode into frequency | VCO_DR13 | VCO_DR13_STATE |
-| DR-14 | a switched-out bank branch recovers slowly and its off switch sees about 1.5 V | VCO_DR14 | VCO_DR14_STATE |
+| DR-13 | the varactor gate-bias levels are a slow mode that turns tank common mode into frequency | benches/vco_settle.py --case start (`make vco-settle CORNER=ss_hot`), code 4, vi = vp = 0.6 V, 1 µs from the oscillating start: 3.98124 GHz over 0–50 ns, 3.98371 GHz final, +0.34 MHz from final at 100 ns, within 2 MHz from 25 ns; the levels moved −1.9 mV over the run. Each gate level (vb1–vb3) now comes from a PMOS flipped voltage follower through 2 kΩ into 5 pF (τ 10 ns), the per-gate 26 kΩ kept. The old cell's 9.0 MHz over 1 µs came from the varactor gates and gate levels recovering from the start on one 250–300 ns time constant (docs/failures.md, vco) | shown (schematic) |
+| DR-14 | a switched-out bank branch recovers slowly and its off switch sees about 1.5 V | benches/vco_settle.py --case switch (`make vco-switch CORNER=ss_hot`): band 4 → 6 at 20 ns, within 2 MHz 30 ns after the switch, +0.20 MHz at 100 ns; band_switch_settle_s (the search's slowest step, code 3 → 4, run by the model bench) 75/95/55 ns at tt/ss_hot/ff_cold; off branches on 40 kΩ rppd to a 0.75 V bank bias; the bank switches' largest gate-to-terminal voltage 1.210/1.154/1.268 V (vco bench, bank_vg_max_v) against the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections 2.1 and 2.2) | shown (schematic) |
 | DR-15 | div4 released while its clock is high makes fb rise at once | bench div4_release (rows div4_first_edge_min/max, div4_no_runt): 8 releases 125–1875 ps after a rising clk edge and 8 within 60 ps of clk's edges, at each corner; every latch now resets to 0 and flop 1's master is the retiming latch; the fault div4_master2_reset_to_one (flop 2's master reset to 1, as the first landing's masters were) gives first edge 0 and fails div4_first_edge_min | shown (schematic): first edge on the 2nd rising clock edge at every grid phase, no runt, at tt, ss_hot and ff_cold |
-| DR-16 | the oscillator's tail may be in triode at ss_hot | VCO_DR16 | VCO_DR16_STATE |
+| DR-16 | the oscillator's tail may be in triode at ss_hot | vco bench prints the tail's VSD against its Vdsat: 0.347/0.144, 0.228/0.182, 0.456/0.119 V at tt/ss_hot/ff_cold (least margin 0.033 V at ss_hot, tail_margin_min_v), and the supply pushing −472/−445/−503 MHz/V; tail now 1.25 µA/µm with a lower-VSG core | tail saturated at every corner (schematic); the pushing is set by the gate-level ladder following vdd and stays open under DR-7 |
 | DR-17 | CI time will not fit a two-core machine | docs/runs.md records CI's wall and CPU time at each landing (`.ci/run` prints both at its end) | CI_DR17_STATE |
-| p-well | the varactors' isolated p-well junctions belong in the schematic | VCO_PWELL | VCO_PWELL_STATE |
+| p-well | the varactors' isolated p-well junctions belong in the schematic | circuits/vco.sp: the kit's isolbox junction model (the device its LVS extracts for an isolated NMOS) on each varactor pair's and replica's well, sized from the wells a designer would draw (29.8 × 20.1 µm integral, 19.7 × 15.1 µm proportional, 9.1 × 6.1 µm a replica); each n-isolation tied to its own p-well, since with the isolation on vdd the junction model gave a spurious operating point at ss_hot (vi at −5.84 V); about 0.05 pF on vp and 0.09 pF on vi | shown (schematic, operating point correct at three corners) |
