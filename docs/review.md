@@ -8,7 +8,7 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | ID | finding | test or run that shows it | state |
 |---|---|---|---|
 | DR-1 | divider held in reset during the band search | logic bench (`python3 benches/logic.py`, pll_ctrl in Icarus around the model's stepper): the cold-start cases check div_rstb high and fb toggling in SEARCH; search_counts_nonzero reads 256/267/263 against the band table's 256.8/267.9/262.2; the planted case fb_held_must_fail ends in search_fail; the fault logic_divider_held_in_search (div_rstb held low through SEARCH) fails the logic bench | shown (RTL around the model) |
-| DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; on the repaired cell at tt K_p 212.5 MHz/V at vpref and K_i 295/492/311 MHz/V at vi 0.35/0.6/0.85 V (code 4), bands spanning at least 2.61 band steps at every corner | shown (schematic); K_i/K_p still varies by about ±25–30 % over vi, beyond the ±25 % budget |
+| DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; on the repaired cell at tt K_p 212.5 MHz/V at vpref and K_i 295/492/311 MHz/V at vi 0.35/0.6/0.85 V (code 4), bands spanning at least 2.61 band steps at every corner | shown (schematic); K_i still varies from 295 to 492 MHz/V over vi at tt (about ±25 % about its mean at 0.35–0.85 V is the budget; the mid-range peak exceeds it), beyond the ±25 % budget |
 | DR-3 | transistor run can't close with the logic from reset | cocotb forced_acquire_strap: pd and pre low in reset with the forced band, ACQUIRE right after release, div_rstb low 4 cycles and released with pfd_rst on one reference edge, lock at 5.34 µs (model) | cocotb part shown; the transistor loop running the logic by d_cosim not built yet |
 | DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench at three corners; loop bench hold_err | tt shown by the loop bench (hold 5.3 ps from a 230 ps start, schematic); corners need the model bench |
 | DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic, open-loop pre-runs on the same transistor deck trim vi by secant to ±0.5 MHz, reference delayed to a 230 ps start; prints start_err_ps and trim_err_mhz | shown (schematic): 230.0–230.1 ps, trim −0.11 to +0.15 MHz at three corners |
