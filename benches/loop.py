@@ -33,7 +33,8 @@ with the frequency's.
 
 Development aids, refused under signoff: --standins CELLS (or 'all') takes those cells from the behavioural
 stand-ins in benches/behavioural/ instead of circuits/ (`--standins all` is the fast behavioural loop: the
-plan's loop numbers, about 15 s); --cycles shortens the closed run; --band and --vi0 override the preset.
+plan's loop numbers, about 15 s); --cycles shortens the closed run; --band and --vi0 override the preset;
+--trim-tol tightens the trim.
 """
 import argparse
 import csv
@@ -57,6 +58,7 @@ N_CYCLES = 40
 HOLD = 8  # "hold" is the last 8 reference cycles
 START_ERR = 230e-12  # fb lags the reference by this much at the first compared edge
 TRIM_TOL = 0.5e6  # pre-run trim: |f - 4.0 GHz| below this
+TRIM_TOL_RUN = TRIM_TOL  # the tolerance a run uses (--trim-tol, a development aid, may tighten it)
 TRIM_RUNS = 5  # every pre-run starts from one state, so the secant converges in two or three
 MAX_BAND_MOVES = 2  # bands the trim may step when vi runs out of range
 # The oscillator's start transient (tank amplitude, tail node, the AC-coupled varactor gates' own offsets) is
@@ -545,10 +547,10 @@ class Bench:
             f, t_fb, delay, ratio, tank = self.prerun(v, k)
             pts.append((v, f))
             restart = k == 0 and abs(tank[0] - self.tank[0]) > CM_TOL and self.coil
-            if abs(f - F_TARGET) < TRIM_TOL and not restart:
+            if abs(f - F_TARGET) < TRIM_TOL_RUN and not restart:
                 return v, f, t_fb, delay, ratio, k + 1
             v = trim_step(pts, F_TARGET, lo, hi)
-            pinned = v == pts[-1][0] and abs(f - F_TARGET) >= TRIM_TOL
+            pinned = v == pts[-1][0] and abs(f - F_TARGET) >= TRIM_TOL_RUN
             if restart:
                 print(f"pre-run {k}: the tank oscillates about {tank[0]:.4f} V, not the start's {self.tank[0]:.4f} V: "
                       "later runs start from the measured common mode and peak", flush=True)
@@ -720,6 +722,8 @@ def main(argv=None):
     ap.add_argument("--cycles", type=int, default=N_CYCLES, help="development aid: a shorter closed run")
     ap.add_argument("--band", type=int, default=None, help="development aid: band code in place of the preset")
     ap.add_argument("--vi0", type=float, default=None, help="development aid: starting vi in place of the preset")
+    ap.add_argument("--trim-tol", type=float, default=None, metavar="MHZ",
+                    help="development aid: trim tolerance in place of +-0.5 MHz")
     ap.add_argument("--plot", action="store_true", help="draw docs/plots/lock_CORNER.png (outside signoff)")
     ap.add_argument("--plot-csv", default=None, metavar="LOCK_CSV",
                     help="draw docs/plots/lock_CORNER.png from a finished run's lock.csv, without simulating")
@@ -745,7 +749,7 @@ def main(argv=None):
     standins = spice.CELLS if a.standins == "all" else [c for c in a.standins.split(",") if c]
     try:
         if under_signoff and (standins or a.cycles != N_CYCLES or a.plot or a.band is not None
-                              or a.vi0 is not None or a.drift):
+                              or a.vi0 is not None or a.drift or a.trim_tol is not None):
             raise LoopError("stand-ins, shortened runs, band or vi overrides, drift runs and plots are "
                             "development aids: not under signoff")
         if a.drift:
@@ -764,6 +768,11 @@ def main(argv=None):
             print(f"cpu_s = {(ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime):.6g}")
             print(f"drift waveforms: {folder / 'drift.txt'}")
             return 0
+        if a.trim_tol is not None:
+            if not 0 < a.trim_tol <= TRIM_TOL / 1e6:
+                raise LoopError(f"--trim-tol must lie in (0, {TRIM_TOL / 1e6:g}] MHz")
+            global TRIM_TOL_RUN
+            TRIM_TOL_RUN = a.trim_tol * 1e6
         figs, per = run_transistor_loop(None, standins, a.cycles, a.band, a.vi0)
     except (spice.BenchError, m.MeasureError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -1,0 +1,66 @@
+# lock_hold: hold error of the transistor loop (≤ 50 ps over the last 8 of 40 cycles)
+
+Every figure is a schematic (transistor) figure from the loop bench (`benches/loop.py`, by hand with the same
+netlist as `signoff sim signoff/pll.toml loop --corner C`), 230 ps start, fb lagging. Each attempt says what was
+changed, what it gave and why.
+
+| # | cells | change | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 0 | first landing | tank started at a peak of tp − tn (0.24 A in the coil), the oscillator's inner nodes carried from pre-run to pre-run | 5.3 | **151.6** | 43.0 |
+| 1 | first landing | tank at a zero crossing of tp − tn (DR-12), 0.52 V common mode at every corner, no carried state | 4.5 | (open-loop drift run instead) | **89.0** |
+| 2 | first landing (ss_hot), new vco 4c2f8ae (ff_cold) | each corner's own oscillating common mode | | 34.6 | 1.8 |
+| 3 | new vco (tt 4c2f8ae, ss_hot f918697), new div4 | as 2 | 36.4 | **92.3** | (1.8, attempt 2) |
+| 4 | vco f918697, new div4 | loop closed at 56 ns instead of 16 ns; pre-runs 72 ns, trim window 56–72 ns | 19.8 | 45.1 | 6.1 |
+
+## Attempt 1: consistent start, one common mode for every corner
+
+Changed: the tank starts by `.ic` at a zero crossing of tp − tn, with tp − tn = I_L·R_s (64 mV) and the coil's
+current at t = 0 within 0.96–1.19 of its steady peak; every pre-run and the closed run start from that one state.
+Gave: tt 4.5 ps (3 pre-runs, closed run 518 s); ff_cold 89.0 ps, the error falling to 50 ps at cycle 15 and then
+growing by 1–1.5 ps a cycle with vp held 42 mV above vpref. Why: the start's common mode (0.52 V) was 24 mV
+above ff_cold's oscillating one (0.496 V); the AC-coupled varactor gates then start off their levels and the
+levels recover through their 22–41 kΩ sources: the open-loop drift run at ff_cold (`make loop-drift`, 1 µs)
+fell 12 MHz with τ ≈ 0.2 µs, and at ss_hot (start 34 mV below its 0.554 V) rose 14.5 MHz, the three gate
+levels vb1–vb3 moving 15 mV with a correlation of −1.000 against the frequency (DR-13).
+
+## Attempt 2: each corner's oscillating common mode
+
+Changed: the tank's start common mode and peak by corner, from the bench's own runs; a first pre-run that ends
+more than 2 mV off its start moves the start of every later run to the measured pair. Gave: ss_hot 34.6 ps (first
+landing's cells, band 5 trimmed at vi 0.549 V, 3 pre-runs), the error crossing zero at cycle 12 and settling
+from −39 ps; ff_cold 1.8 ps (new vco cell, 4 pre-runs). Why it worked: no coupling cap starts charged wrong,
+so the slow level mode is not excited.
+
+## Attempt 3: the new vco (low-impedance gate levels) and the retimed div4
+
+Changed: nothing in the bench but the start pairs and presets for the new cells. Gave: tt 36.4 ps, ss_hot
+92.3 ps (band 4 at vi 0.627 V; error −96 ps at cycle 27, vp 17 mV below its rest: the proportional path
+holding about 3 MHz). Why: the new cell has no slow mode left (the ss_hot drift run: within 0.3 MHz over
+100–1000 ns), but its start transient, over in about 50 ns (+5.8 MHz from 0–10 ns to 50–60 ns at ss_hot: tank
+amplitude, tail node, the gates' own offsets through their 26 kΩ), fell inside the 16–40 ns trim window; the
+trim read a frequency that was still rising (+1.6 MHz between the window's halves) and the loop, closed at
+16 ns, took the rest of the rise as error.
+
+## Attempt 4: close the loop after the start transient
+
+Changed: the first compared edge no earlier than 56 ns, pre-runs 72 ns long, trim window 56–72 ns. Gave, by
+hand with the same netlist as signoff (vco f918697, div4 803c9fc and later):
+
+| corner | pre-runs | trim_err_mhz | start_err_ps | hold_err_ps | f_out_ghz | power_mw | closed run wall_s | bench cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2 | +0.311 | 230.23 | 19.8 | 3.99977 | 11.83 | 609 | 857 |
+| ss_hot | 2 | −0.486 | 230.22 | 45.1 | 3.99969 | (10.95) | 560 | 800 |
+| ff_cold | 3 | −0.019 | 230.17 | 6.1 | 3.99986 | (13.17) | 622 | 1046 |
+
+The drift between the trim window's halves fell from +0.9 / +1.6 MHz (tt / ss_hot, attempt 3) to +0.11 / +0.26
+MHz. Why it worked: the frequency the trim reads is the one the closed run starts with.
+
+What is left at ss_hot: the error crosses zero at cycle 12, reaches −49 ps at cycle 24 and returns by about
+0.6 ps a cycle (−40.7 ps at cycle 40). At cycle 40 vp sits 1.5 mV above its open-loop rest (0.5745 V in the
+pre-run) while the error is −40 ps: with I_p about 240 µA and R_p + 1 kΩ = 8 kΩ, −40 ps of DN alone would hold
+vp about 10 mV below its rest, so the proportional path nets about +1.4 µA at zero error, the equivalent of
+about 46 ps of error. The integral path (f_z about 0.18 MHz) takes that offset over only on a microsecond
+scale, so the hold window still sees it. This is an estimate from the run's own vp and the pumps' nominal
+figures, not a measurement of the proportional pump's static offset, which no bench measures yet; the trim
+landing at −0.49 MHz (fb slightly slow, about +10 ps) also helped the ss_hot figure. A run with the trim
+tightened to ±0.1 MHz (`--trim-tol 0.1`, a development aid) tests that sensitivity: see attempt 5.
