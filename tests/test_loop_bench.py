@@ -270,3 +270,39 @@ def test_lock_csv_round_trip_and_garbled(tmp_path):
     p.write_text("\n".join(rows[:3] + ["4,32,x,0.6,0.55"] + rows[4:]) + "\n")
     with pytest.raises(loop.LoopError):
         loop.read_lock_csv(p)
+
+
+def test_trim_restarts_once_from_the_measured_common_mode(monkeypatch):
+    # a synthetic oscillator: f = 4.0 GHz + 400 MHz/V (vi - 0.60) + 5 MHz if the tank started off its 0.480 V
+    b = loop.Bench([], "tt")
+    b.tank, b.vi0, b.coil = (0.500, 0.30), 0.60, True
+    starts = []
+
+    def prerun(vi, k):
+        starts.append(b.tank[0])
+        off = 5e6 if abs(b.tank[0] - 0.480) > 1e-3 else 0.0
+        return 4.0e9 + 400e6 * (vi - 0.60) + off, 60e-9, 63e-12, 1.0, (0.480, 0.29)
+
+    monkeypatch.setattr(b, "prerun", prerun)
+    vi, f, _, _, _, runs = b.trim()
+    # the first run (20 mV off) moves the start; its point gives a step but no slope; later runs share one start
+    assert starts[0] == 0.500 and all(s == 0.480 for s in starts[1:])
+    assert abs(f - 4.0e9) < loop.TRIM_TOL and abs(vi - 0.60) < 0.5e6 / 400e6 and runs == len(starts)
+    # a start on the common mode is kept, and a run within tolerance ends the trim at once
+    b2 = loop.Bench([], "tt")
+    b2.tank, b2.vi0, b2.coil = (0.480, 0.29), 0.60, True
+    monkeypatch.setattr(b2, "prerun", lambda vi, k: (4.0001e9, 60e-9, 63e-12, 1.0, (0.4805, 0.29)))
+    assert b2.trim()[-1] == 1
+
+
+def test_check_coil_stops_an_inconsistent_start():
+    b = loop.Bench([], "tt")
+    t = np.arange(0, 20e-9, 1e-12)
+    i = 0.02 * np.cos(2 * np.pi * 4e9 * t)
+    assert abs(b.check_coil({"time": t, "i(l.xpll.xcoil.ls)": i}, 20e-9, "test") - 1.0) < 0.01
+    bad = i.copy()
+    bad[0] = 0.24  # the first landing's peak start
+    with pytest.raises(loop.LoopError):
+        b.check_coil({"time": t, "i(l.xpll.xcoil.ls)": bad}, 20e-9, "test")
+    with pytest.raises(loop.LoopError):
+        b.check_coil({"time": t}, 20e-9, "test")  # no coil column
