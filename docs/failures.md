@@ -342,3 +342,25 @@ Each failure met while designing, with its cause and fix, under the block where 
   tank's amplitude still fell from 0.75 to 0.58 V over the 45 ns run, so the later kicks met a smaller swing.
   Fix: the tank starts at its oscillating state by corner (benches/vco_settle.py's table, as the oscillator
   bench): 13 % at ff_cold, 3 % at tt.
+
+## model
+
+- **Loop bandwidth in lock above the 5 MHz limit (model bench, gains from the schematic benches of the corner):
+  6.25 MHz at tt, 5.33 at ss_hot, 6.92 at ff_cold; peaking 0.39, 0.33, 0.40 dB.** Cause: through the real
+  PFD the pumps' charge per cycle rises about 1.7 times faster than the phase offset within about 40 ps of zero
+  (benches/model_pump.sp, tt: 471 uA of proportional charge per second of offset between -20 and +20 ps, 338 uA
+  over -100 to +230 ps, against the pump bench's DC I_p of 279 uA; the integral pump 33 uA against 20 uA): the
+  PFD's net-width gain error (its open entry above) as the loop sees it, in charge. The model takes the slope at
+  zero offset, the loop's small-signal gain in lock, so f_c is 3.85 MHz at tt against the plan's 2.24 MHz; with
+  the slope over the transistor run's range the bandwidth would read 4.16 MHz. The transistor loop shows the
+  larger gain: its 230 ps step falls faster below about 80 ps than a model with the DC currents (tt loop run of
+  the first vco cell). Open: the PFD and pumps (net charge linear in the offset near zero), or I_p R_p lowered
+  about 1.3 times.
+- **The oscillator gains read 3-4 times off on the start transient.** A vp step 14 ns after the tank's start
+  gave 86 MHz/V 44 ns later against 199 MHz/V just after it: the oscillator drifted 14 MHz by itself over the
+  same span, and a run without a step started from other control levels drifted otherwise. Fix: the vp-step,
+  vi-step and no-step runs share one start (both controls half a step below the lock point), so they are one
+  run up to the step and the drift cancels exactly (benches/model_kstep.sp).
+- **scipy's expm took about 10 ms for a 6 x 6 matrix on the loaded machine** (12 us on one BLAS thread), so the
+  stepper's tests ran 11 minutes instead of 4 s. Fix: the stepper's own scaling-and-squaring exponential on
+  plain numpy products (within 0.002 ps of scipy's over a 40-cycle step response).
