@@ -1,7 +1,7 @@
 * model_vco: one point of the model's band table: the oscillator's frequency at one band code and vi, vp at
 * the filter's vpref.  Bias cell -> vco (tail from ib_vco), coil pi model outside the cell, tank loaded by its
 * receivers (div_cml with cml2cmos, and clkbuf driving the converter's 200 fF), as benches/vco.sp.
-* vp and vi from bench sources through the filter's own impedances (vp: 8 kOhm with 0.8 pF; vi: 1 kOhm onto
+* vp and vi from bench sources through the filter's own impedances (vp: 5.5 kOhm with 1.0 pF; vi: 1 kOhm onto
 * 15 pF), started at their values by the operating point.  The tank starts in its oscillating state, as in
 * benches/vco.sp: `.ic` without `uic` holds tp and tn at cm0 +- dv0/2, so the coil starts with its steady peak
 * current at a zero crossing of tp - tn (DR-12); cm0 and dv0 come from benches/vco_settle.py's start values.
@@ -25,8 +25,8 @@ vdda vdda 0 {vdd}
 
 * control voltages through the loop filter's own impedances
 vvp vps 0 {vp}
-rvp vps vp 8k
-cvp vp 0 0.8p
+rvp vps vp 5.5k
+cvp vp 0 1.0p
 vvi vis 0 {vi}
 rvi vis vi 1k
 cvi vi 0 15p

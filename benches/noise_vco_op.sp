@@ -25,8 +25,8 @@
 vddo vddo 0 {vdd}
 vdda vdda 0 {vdd}
 vvp vps 0 {vp}
-rvp vps vp 8k
-cvp vp 0 0.8p
+rvp vps vp 5.5k
+cvp vp 0 1.0p
 vvi vis 0 {vi}
 rvi vis vi 1k
 cvi vi 0 15p

@@ -26,8 +26,8 @@ vdda vdda 0 {vdd}
 
 * control voltages through the loop filter's own impedances (as benches/vco.sp)
 vvp vps 0 {vp}
-rvp vps vp 8k
-cvp vp 0 0.8p
+rvp vps vp 5.5k
+cvp vp 0 1.0p
 vvi vis 0 {vi}
 rvi vis vi 1k
 cvi vi 0 15p
