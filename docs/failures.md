@@ -266,6 +266,12 @@ Each failure met while designing, with its cause and fix, under the block where 
   window read it still rising (+1.6 MHz between its halves), and the loop, closed at 16 ns, took the rest as
   error: -96 ps at cycle 27 with vp 17 mV below its rest. Fix: the loop closes at 56 ns and the trim reads
   56-72 ns (docs/attempts/lock_hold.md, attempt 4).
+- **Hold error 51.0 ps at ss_hot with the trim centred (loop bench, schematic; 45.1 ps with the ±0.5 MHz trim's
+  own landing at -0.49 MHz; tt 19.8, ff_cold 6.1 ps).** The error crosses zero at cycle 12 and undershoots to
+  -55 ps, with vp back at its open-loop rest while the error is -46 ps at cycle 40: the proportional path nets
+  about +1.4 uA at zero error (an estimate from vp and the pumps' nominal I_p and R_p), which the slow integral
+  path takes over only on a microsecond scale. Open: cp_prop's and the PFD's static offset at ss_hot are not
+  measured by any bench yet (docs/attempts/lock_hold.md, attempt 5).
 
 ## logic
 - **The search counted during its band switch (logic bench, case search_counts_nonzero).** Band 6's window

@@ -11,6 +11,7 @@ changed, what it gave and why.
 | 2 | first landing (ss_hot), new vco 4c2f8ae (ff_cold) | each corner's own oscillating common mode | | 34.6 | 1.8 |
 | 3 | new vco (tt 4c2f8ae, ss_hot f918697), new div4 | as 2 | 36.4 | **92.3** | (1.8, attempt 2) |
 | 4 | vco f918697, new div4 | loop closed at 56 ns instead of 16 ns; pre-runs 72 ns, trim window 56–72 ns | 19.8 | 45.1 | 6.1 |
+| 5 | as 4 | ss_hot only: trim tightened to ±0.1 MHz (`--trim-tol 0.1`, a development aid) | | **51.0** | |
 
 ## Attempt 1: consistent start, one common mode for every corner
 
@@ -64,3 +65,20 @@ scale, so the hold window still sees it. This is an estimate from the run's own 
 figures, not a measurement of the proportional pump's static offset, which no bench measures yet; the trim
 landing at −0.49 MHz (fb slightly slow, about +10 ps) also helped the ss_hot figure. A run with the trim
 tightened to ±0.1 MHz (`--trim-tol 0.1`, a development aid) tests that sensitivity: see attempt 5.
+
+## Attempt 5: the trim centred at ss_hot
+
+Changed: ss_hot only, the trim's tolerance ±0.1 MHz instead of ±0.5 MHz (3 pre-runs, trim −0.002 MHz, vi 0.6206
+V). Gave: hold 51.0 ps (start 230.22 ps, 3.99966 GHz, 10.95 mW; closed run 552 s, bench 868 s of CPU); the
+error reaches −55.0 ps at cycle 24 and is −46.3 ps at cycle 40, vp 0.5743 V against its 0.5745 V rest. Why: the
+−0.49 MHz landing of attempt 4 left fb slightly slow, which offsets the undershoot by about 6 ps; centred, the
+undershoot itself is about 55 ps. So ss_hot is at the limit, not inside it: 45.1 ps is what the bench gives
+with its ±0.5 MHz trim (the architecture's tolerance, unchanged), 51.0 ps with the frequency trimmed exactly.
+
+State: met at tt (19.8 ps) and ff_cold (6.1 ps); at ss_hot 45.1 ps as the bench runs and 51.0 ps centred, best
+figure 45.1 ps. The undershoot after the zero crossing (cycle 12) is set by the loop, not the start: the
+oscillator's frequency no longer moves in the trim window (+0.25 MHz between its halves) and vi moves under
+3 mV in the whole run. The estimate above points at the proportional path's static offset at ss_hot (about
+1.4 µA net at zero error) held until the slow integral path takes it over; next: a pump-bench measurement of
+cp_prop's (and the PFD's) static offset at ss_hot, and the model bench's step response at ss_hot from the same
+start, which shows how much of the 55 ps the linear loop itself gives.
