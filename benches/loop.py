@@ -37,7 +37,7 @@ with the frequency's.
 Development aids, refused under signoff: --standins CELLS (or 'all') takes those cells from the behavioural
 stand-ins in benches/behavioural/ instead of circuits/ (`--standins all` is the fast behavioural loop: the
 plan's loop numbers, about 15 s); --cycles shortens the closed run; --band and --vi0 override the preset;
---trim-tol tightens the trim.
+--trim-tol tightens the trim; --t-first moves the first compared edge (and the pre-runs' window) later.
 """
 import argparse
 import csv
@@ -65,8 +65,9 @@ TRIM_TOL_RUN = TRIM_TOL  # the tolerance a run uses (--trim-tol, a development a
 TRIM_RUNS = 5  # every pre-run starts from one state, so the secant converges in two or three
 MAX_BAND_MOVES = 2  # bands the trim may step when vi runs out of range
 # The oscillator's start transient (tank amplitude, tail node, the AC-coupled varactor gates' own offsets) is
-# over by about 50 ns: +5.8 MHz from 0-10 ns to 50-60 ns, then within 0.3 MHz to 1 us (make loop-drift at ss_hot,
-# schematic).  Closed at 16 ns, the loop took that rise as an error: hold 92.3 ps at ss_hot (lock_hold attempts).
+# mostly over by 50 ns: +3.6 MHz from 0-50 ns to 50-100 ns and +0.5 MHz more to 100-150 ns, then within 0.35 MHz
+# to 1 us (make loop-drift at ss_hot, vco f918697, schematic).  Closed at 16 ns, the loop took that rise as an
+# error: hold 92.3 ps at ss_hot (docs/attempts/lock_hold.md).
 T_FIRST = 56e-9  # first compared fb edge no earlier
 PRE_STOP = 72e-9  # pre-run length
 F_WIN = (56e-9, 72e-9)  # pre-run frequency window: where the closed run starts
@@ -725,6 +726,8 @@ def main(argv=None):
     ap.add_argument("--cycles", type=int, default=N_CYCLES, help="development aid: a shorter closed run")
     ap.add_argument("--band", type=int, default=None, help="development aid: band code in place of the preset")
     ap.add_argument("--vi0", type=float, default=None, help="development aid: starting vi in place of the preset")
+    ap.add_argument("--t-first", type=float, default=None, metavar="NS",
+                    help="development aid: first compared edge no earlier than this (pre-runs 16 ns longer)")
     ap.add_argument("--trim-tol", type=float, default=None, metavar="MHZ",
                     help="development aid: trim tolerance in place of +-0.5 MHz")
     ap.add_argument("--plot", action="store_true", help="draw docs/plots/lock_CORNER.png (outside signoff)")
@@ -752,7 +755,8 @@ def main(argv=None):
     standins = spice.CELLS if a.standins == "all" else [c for c in a.standins.split(",") if c]
     try:
         if under_signoff and (standins or a.cycles != N_CYCLES or a.plot or a.band is not None
-                              or a.vi0 is not None or a.drift or a.trim_tol is not None):
+                              or a.vi0 is not None or a.drift or a.trim_tol is not None
+                              or a.t_first is not None):
             raise LoopError("stand-ins, shortened runs, band or vi overrides, drift runs and plots are "
                             "development aids: not under signoff")
         if a.drift:
@@ -771,6 +775,13 @@ def main(argv=None):
             print(f"cpu_s = {(ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime):.6g}")
             print(f"drift waveforms: {folder / 'drift.txt'}")
             return 0
+        if a.t_first is not None:
+            global T_FIRST, PRE_STOP, F_WIN
+            if not 16 <= a.t_first <= 200:
+                raise LoopError("--t-first must lie in 16-200 ns")
+            T_FIRST = a.t_first * 1e-9
+            PRE_STOP = T_FIRST + 16e-9
+            F_WIN = (T_FIRST, PRE_STOP)
         if a.trim_tol is not None:
             if not 0 < a.trim_tol <= TRIM_TOL / 1e6:
                 raise LoopError(f"--trim-tol must lie in (0, {TRIM_TOL / 1e6:g}] MHz")
