@@ -1,5 +1,7 @@
 """Window detector bench (monitor): the PFD and pemon on transistors at one corner; schematic figures.
 
+The deck is benches/monitor.sp; this script writes each direction's ref and fb sources (monitor_pwl.spice) and
+the cycle count and step ceiling (params.spice) into the run's folder, runs it, and reads the flag.
 The reference and feedback clocks come from PWL sources through 2 kOhm (the reference port's source impedance)
 with 100 ps edges at 125 MHz.  The phase error (fb edge minus ref edge, positive when fb lags) is ramped 4 ps a
 cycle from 0 to +260 ps in one run and from 0 to -260 ps in another (the two runs go side by side), after
@@ -17,8 +19,13 @@ Loads: up, upb, dn and dnb carry the switch gates of both pumps (cells not in th
 pumps' sizes (PMOS 15 and 14 um on up and upb, NMOS 5 and 5.5 um on dn and dnb) with sources and drains on the
 pump output held at 0.6 V, plus a 50 um wire each (cw_*, 0.2 fF/um); flag carries a 100 um wire to the logic and
 2 fF of its input.
-Trap, at most 2 ps a step, one thread a run.
+Trap, at most 20 ps a step, one thread a run.  Every corner of the sources' PWL is a breakpoint, so each edge
+starts on a simulator point and the step there is set by the truncation error, not by the ceiling: at tt a 2 ps
+ceiling gave the same flag in every cycle and the same errors at the pins within 0.06 ps (and took 6.7 times the
+CPU).
 """
+import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -40,7 +47,8 @@ N_RAMP = 66            # 0, 4, ..., 260 ps
 WARMUP = 3             # cycles at zero error, not judged
 RSRC = "2k"
 ZERO_TOL = 2e-12       # an error this small counts as zero: a flag there is a failure
-TMAX = "2p"
+TMAX = "20p"          # step ceiling; each PWL corner is a breakpoint (2p gave the same decisions at tt)
+DECK = ROOT / "benches" / "monitor.sp"
 
 
 def ramp(sign):
@@ -57,50 +65,12 @@ def pwl(edges, vdd):
     return "\n+ ".join(pts)
 
 
-def deck_text(errors, vdd):
-    n = len(errors)
-    ref = [T_FIRST + k * PERIOD for k in range(n)]
+def pwl_file_text(errors, vdd):
+    """monitor_pwl.spice: the ref and fb sources of benches/monitor.sp for one ramp (an error a cycle, in s)."""
+    ref = [T_FIRST + k * PERIOD for k in range(len(errors))]
     fb = [r + e for r, e in zip(ref, errors)]
-    stop = ref[-1] + PERIOD / 2 + 0.5e-9
-    return f"""* monitor bench: pfd + pemon, error ramp of {n} cycles
-.include header.spice
-.include cells.spice
-.include params.spice
-vdd vdd 0 {vdd:g}
-vrst rst 0 0
-vr sref 0 pwl(
-+ {pwl(ref, vdd)} )
-vf sfb 0 pwl(
-+ {pwl(fb, vdd)} )
-rr sref ref {RSRC}
-rf sfb fb {RSRC}
-x1 ref fb rst up upb dn dnb vdd 0 pfd
-x2 up dn flag vdd 0 pemon
-* the pumps' switch gates (cp_prop and cp_int, cells not in this bench): kit devices of the same sizes, their
-* sources and drains on the pump output held at 0.6 V; and 50 um wires at 0.2 fF/um
-vpo po 0 0.6
-xgu po up po vdd sg13_lv_pmos w=5u l=0.13u m=3 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xgub po upb po vdd sg13_lv_pmos w=7u l=0.13u m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xgd po dn po 0 sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xgdb po dnb po 0 sg13_lv_nmos w=5.5u l=0.13u as=1.87p ad=1.87p ps=11.68u pd=11.68u
-cw_up up 0 10f
-cw_upb upb 0 10f
-cw_dn dn 0 10f
-cw_dnb dnb 0 10f
-* flag: 100 um wire to the logic and its input
-cw_flag flag 0 20f
-cl_flag flag 0 2f
-.control
-set num_threads=1
-save v(ref) v(fb) v(flag)
-tran 1p {stop:.6e} 0 {TMAX}
-set wr_singlescale
-set wr_vecnames
-wrdata monitor.txt v(ref) v(fb) v(flag)
-echo "stop_ns = {stop * 1e9:.3f}"
-.endc
-.end
-"""
+    return (f"* ref and fb of the monitor bench: {len(errors)} cycles, fb - ref from {errors[0] * 1e12:g} to "
+            f"{errors[-1] * 1e12:g} ps\nvr sref 0 pwl(\n+ {pwl(ref, vdd)} )\nvf sfb 0 pwl(\n+ {pwl(fb, vdd)} )\n")
 
 
 def cycle_decisions(t, v_ref, v_fb, v_flag, vdd, period=PERIOD, skip=WARMUP):
@@ -162,7 +132,9 @@ def run_direction(sign, vdd):
     tag = "pos" if sign > 0 else "neg"
     errors = ramp(sign)
     folder = spice.run_folder("monitor", tag)
-    spice.run_deck(deck_text(errors, vdd), folder, cells=["pfd", "pemon"], needs=("stop_ns",))
+    (folder / "monitor.txt").unlink(missing_ok=True)
+    spice.run_deck(DECK, folder, params={"ncyc": len(errors), "tmax": TMAX}, cells=["pfd", "pemon"],
+                   extra_files={"monitor_pwl.spice": pwl_file_text(errors, vdd)}, needs=("stop_ns",))
     d = measure.read_wrdata(folder / "monitor.txt")
     for name in ("time", "v(ref)", "v(fb)", "v(flag)"):
         if name not in d:
@@ -178,8 +150,15 @@ def run_direction(sign, vdd):
     return cycles
 
 
-def main():
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="window detector bench at one corner")
+    ap.add_argument("--corner", default=None, help="corner of the limits file (default $SIGNOFF_CORNER, else tt)")
+    a = ap.parse_args(argv)
     try:
+        if a.corner:
+            if os.environ.get("SIGNOFF_CORNER") and os.environ["SIGNOFF_CORNER"] != a.corner:
+                raise spice.BenchError("--corner differs from $SIGNOFF_CORNER")
+            os.environ["CORNER"] = a.corner
         vdd = spice.corner_vdd()
         with ThreadPoolExecutor(max_workers=2) as ex:
             runs = list(ex.map(lambda s: run_direction(s, vdd), (+1, -1)))

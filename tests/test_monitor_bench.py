@@ -147,10 +147,44 @@ def test_deck_ramp_and_sources():
     errs = mon.ramp(-1)
     assert len(errs) == mon.WARMUP + 66
     assert errs[-1] == pytest.approx(-260 * PS)
-    text = mon.deck_text(errs, 1.2)
-    assert "x1 ref fb rst up upb dn dnb vdd 0 pfd" in text
-    assert "x2 up dn flag vdd 0 pemon" in text
-    assert f"tran 1p" in text and " 2p" in text
+    deck = mon.DECK.read_text()
+    assert "x1 ref fb rst up upb dn dnb vdd 0 pfd" in deck
+    assert "x2 up dn flag vdd 0 pemon" in deck
+    assert ".include monitor_pwl.spice" in deck and ".include params.spice" in deck
+    assert "set num_threads=1" in deck
+
+
+def pwl_points(text, name):
+    """(t, v) points of source `name` in a monitor_pwl.spice text."""
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.startswith(name + " "))
+    pts = []
+    for ln in lines[i + 1:]:
+        if not ln.startswith("+"):
+            break
+        body = ln[1:].replace(")", "").split()
+        if body:
+            pts.append((float(body[0]), float(body[1])))
+    return np.array(pts)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_pwl_file_edges(sign):
+    errs = mon.ramp(sign)
+    text = mon.pwl_file_text(errs, 1.2)
+    ref = pwl_points(text, "vr")
+    fb = pwl_points(text, "vf")
+    assert np.all(np.diff(ref[:, 0]) > 0) and np.all(np.diff(fb[:, 0]) > 0)
+    # rising edges start where the level leaves 0 for 1.2 V
+    r_up = ref[1:][(ref[1:, 1] > 0.6) & (ref[:-1, 1] < 0.6)][:, 0] - mon.EDGE
+    f_up = fb[1:][(fb[1:, 1] > 0.6) & (fb[:-1, 1] < 0.6)][:, 0] - mon.EDGE
+    assert r_up.size == f_up.size == len(errs)
+    assert r_up[0] == pytest.approx(mon.T_FIRST)
+    assert np.allclose(np.diff(r_up), mon.PERIOD)
+    # fb lags by the ramp (positive errors) or leads (negative): a swapped sign fails here
+    assert np.allclose((f_up - r_up) / PS, np.array(errs) / PS, atol=1e-3)
+    assert (f_up[-1] - r_up[-1]) / PS == pytest.approx(sign * 260, abs=1e-3)
+    assert np.max(ref[:, 1]) == pytest.approx(1.2)
 
 
 def test_missing_waveform_fails(tmp_path):
