@@ -19,10 +19,11 @@ Loads: up, upb, dn and dnb carry the switch gates of both pumps (cells not in th
 pumps' sizes (PMOS 15 and 14 um on up and upb, NMOS 5 and 5.5 um on dn and dnb) with sources and drains on the
 pump output held at 0.6 V, plus a 50 um wire each (cw_*, 0.2 fF/um); flag carries a 100 um wire to the logic and
 2 fF of its input.
-Trap, at most 20 ps a step, one thread a run.  Every corner of the sources' PWL is a breakpoint, so each edge
-starts on a simulator point and the step there is set by the truncation error, not by the ceiling: at tt a 2 ps
-ceiling gave the same flag in every cycle and the same errors at the pins within 0.06 ps (and took 6.7 times the
-CPU).
+Trap, at most 10 ps a step, one thread a run.  Every corner of the sources' PWL is a breakpoint, so each edge
+starts on a simulator point, and the step near the edges is set by the truncation error.  Against a 2 ps ceiling
+(four times the CPU), 10 ps gave the same flag in every cycle of the negative ramp at ff_cold and the same errors
+at the pins within 0.03 ps; 20 ps matched at tt and ss_hot but missed the flag at -68 ps at ff_cold, whose
+threshold lies closest to a ramp step.
 """
 import argparse
 import os
@@ -47,7 +48,7 @@ N_RAMP = 66            # 0, 4, ..., 260 ps
 WARMUP = 3             # cycles at zero error, not judged
 RSRC = "2k"
 ZERO_TOL = 2e-12       # an error this small counts as zero: a flag there is a failure
-TMAX = "20p"          # step ceiling; each PWL corner is a breakpoint (2p gave the same decisions at tt)
+TMAX = "10p"          # step ceiling; each PWL corner is a breakpoint (see the docstring)
 DECK = ROOT / "benches" / "monitor.sp"
 
 

@@ -9,7 +9,7 @@
 * one thread.
 .include header.spice
 .include cells.spice
-.param tper=8n t0=2n rsrc=2k ncyc=69 tmax=2p
+.param tper=8n t0=2n rsrc=2k ncyc=69 tmax=10p
 .include params.spice
 .include monitor_pwl.spice
 
