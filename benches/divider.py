@@ -4,7 +4,8 @@ The corner is $SIGNOFF_CORNER or --corner (default tt).  The divider is driven f
 sine (0.25 V peak a side at the tank's 0.6 V common mode, through about 200 Ohm a side) at 3.3, 3.65, 4.0, 4.35
 and 4.8 GHz, with the bias cell's ib_div output feeding div_cml and cml2cmos, and the first TSPC stage as the
 converter's load.  A run with no input (tank held at its common mode) gives the self-oscillation frequency.
-Each input frequency is one run in its own folder.
+Each input frequency is one run of benches/divider.sp in its own folder (fin, ampl, nset, nmeas and the step
+ceiling in params.spice).
 
 A frequency divides when the CML output is f_in/2, the converter's output f_in/2 and the TSPC output f_in/4,
 each within 0.1% over the measured window.
@@ -35,62 +36,11 @@ CELLS = ["bias", "div_cml", "cml2cmos", "tspc"]
 TOL = 1e-3
 NSET, NMEAS = 60, 96  # input cycles to settle, input cycles measured (24 TSPC output cycles)
 
-DECK = """* divider range run: one input frequency (fin) and amplitude (ampl) at the corner of header.spice
-.include header.spice
-.include cells.spice
-.param fin=4e9 ampl=0.25 vcm=0.6 nset=60 nmeas=96
-.include params.spice
-.param tstop={(nset+nmeas)/fin}
-.csparam p_tstop={tstop}
-
-vddd vddd 0 {vdd}
-vddc vddc 0 {vdd}
-vddt vddt 0 {vdd}
-vddb vddb 0 {vdd}
-* bias cell powered up; its other outputs sink from diode PMOS like their consumers' pins
-vpd pd 0 0
-xbias pd ib_vco ib_div ib_buf ib_cpp ib_cpi vddb 0 bias
-xlv ib_vco ib_vco vddb vddb sg13_lv_pmos w=30u l=0.5u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
-xlb ib_buf ib_buf vddb vddb sg13_lv_pmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-xlp ib_cpp ib_cpp vddb vddb sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xli ib_cpi ib_cpi vddb vddb sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 120 um from the bias cell to the divider
-cw_ib_div ib_div 0 24f
-
-* tank-like drive: about 200 Ohm a side (rppd 1 x 0.55 um)
-vsp sp 0 dc {vcm} sin({vcm} {ampl} {fin} 0 0 0)
-vsn sn 0 dc {vcm} sin({vcm} {ampl} {fin} 0 0 180)
-xrsp sp tp 0 rppd w=1u l=0.55u
-xrsn sn tn 0 rppd w=1u l=0.55u
-* 50 um from the tank to the divider
-cw_tp tp 0 10f
-cw_tn tn 0 10f
-xdiv tp tn op on ib_div vddd 0 div_cml
-* 20 um each
-cw_op op 0 4f
-cw_on on 0 4f
-xc2c op on c2 ib_div vddc 0 cml2cmos
-* 20 um
-cw_c2 c2 0 4f
-xt1 c2 c1 vddt 0 tspc
-* 15 um, and the second TSPC's clock input
-cw_c1 c1 0 3f
-xt2 c1 c500 vddt 0 tspc
-cw_c500 c500 0 3f
-
-* a small imbalance so that a free-running latch pair starts
-.ic v(xdiv.mp)=0.9 v(xdiv.mn)=1.1 v(xdiv.op)=1.1 v(xdiv.on)=0.9
-
-.control
-set num_threads=1
-tran 2p $&p_tstop 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata div.txt v(tp) v(op) v(on) v(c2) v(c1) i(vsp) i(vddd) i(vddc)
-echo "points_written = 1"
-.endc
-.end
-"""
+# Step ceiling: 4 ps is 52 steps a cycle at 4.8 GHz (the project's 50 a cycle for frequency).  Against 2 ps at tt
+# (run of the divider bench, schematic), every frequency divided alike, the duty moved by at most 0.004 %, the power
+# by less than 0.01 %, cin by 0.05 fF and the self-oscillation by 0.03 %, for 0.71 times the CPU.
+TMAX = "4p"
+DECK = Path(__file__).resolve().parent / "divider.sp"
 
 
 def input_capacitance(t, i_in, v, t0, t1):
@@ -146,7 +96,8 @@ def dividing_run(freqs, ok, centre=4.0):
 
 def one_run(fin_ghz, ampl, tag):
     folder = run_folder("divider", tag)
-    params = {"fin": f"{fin_ghz}e9", "ampl": ampl, "nset": NSET, "nmeas": NMEAS}
+    params = {"fin": f"{fin_ghz}e9", "ampl": ampl, "nset": NSET, "nmeas": NMEAS, "tmax": TMAX}
+    (folder / "div.txt").unlink(missing_ok=True)
     run_deck(DECK, folder, params=params, cells=CELLS, needs=["points_written"])
     return measure.read_wrdata(folder / "div.txt")
 

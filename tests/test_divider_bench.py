@@ -73,3 +73,14 @@ def test_selfosc_static_and_running():
     run = {"time": t, "v(op)": 0.9 + 0.2 * np.sin(2 * np.pi * 2.9e9 * t),
            "v(on)": 0.9 - 0.2 * np.sin(2 * np.pi * 2.9e9 * t)}
     assert d.selfosc(run) == pytest.approx(2.9e9, rel=1e-3)
+
+
+def test_deck_file_and_step():
+    deck = d.DECK.read_text()
+    assert "xdiv tp tn op on ib_div vddd 0 div_cml" in deck
+    assert "xc2c op on c2 ib_div vddc 0 cml2cmos" in deck
+    assert ".include params.spice" in deck and "set num_threads=1" in deck
+    assert "tran 2p $&p_tstop 0 $&p_tmax" in deck
+    # 50 steps a cycle or more at the highest tested input
+    step = float(d.TMAX.rstrip("p")) * 1e-12
+    assert 1 / (max(d.FREQS_GHZ) * 1e9) / step >= 50
