@@ -370,3 +370,7 @@ Each failure met while designing, with its cause and fix, under the block where 
 - **scipy's expm took about 10 ms for a 6 x 6 matrix on the loaded machine** (12 us on one BLAS thread), so the
   stepper's tests ran 11 minutes instead of 4 s. Fix: the stepper's own scaling-and-squaring exponential on
   plain numpy products (within 0.002 ps of scipy's over a 40-cycle step response).
+- **The bandwidth above 5 MHz, after the filter's change (lf 9d6d33f: R_p 4.5 kOhm drawn, C_p 1.0 pF).** Model
+  bench under `signoff sim signoff/pll.toml model` (gains from the corner's schematic benches): bandwidth 3.91,
+  3.32, 4.30 MHz and peaking 0.72, 0.63, 0.74 dB at tt, ss_hot, ff_cold, all within 2-5 MHz and 2 dB; jitter
+  0.96, 1.10, 0.77 ps (model, estimate); lock_us 14.5, 13.9, 14.5 us.
