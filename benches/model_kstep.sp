@@ -4,11 +4,12 @@
 * to vpb and vi from via to vib, with 50 ps edges.  benches/pll_model.py runs it three times from one start
 * (vpa, via): a vp step alone, a vi step alone, and no step.  Up to the step the three runs are the same run, so
 * the oscillator's own drift from its start is common to them and the run without a step takes it out of the
-* other two.  Frequency is read in windows of np periods: w1 before the step, w2 just after it (short-time
-* gain), w3 about 10 ns after, w4 40-50 ns after (long-time gain).  A difference between the short- and
-* long-time gains is the AC-coupled varactors' doublet.  The charge each source gives over 2 ns (8 cycles) from
-* just before the step, less that of the run without a step, over the step is the oscillator's capacitance on
-* that control input.
+* other two, and the step need not wait for the drift to end: it comes 6 ns after the start (at 14 ns K_p and K_i
+* read 215 and 502 MHz/V, at 6 ns 214.5 and 501; tt, schematic).  Frequency is read in windows of np periods:
+* w1 before the step, w2 just after it (short-time gain), w3 about 10 ns after, w4 40-50 ns after (long-time
+* gain).  A difference between the short- and long-time gains is the AC-coupled varactors' doublet.  The
+* charge each source gives over 2 ns (8 cycles) from just before the step, less that of the run without a step,
+* over the step is the oscillator's capacitance on that control input.
 * The tank starts in its oscillating state, as in benches/vco.sp: `.ic` without `uic` holds tp and tn at
 * cm0 +- dv0/2 (the coil's steady peak current at a zero crossing of tp - tn, DR-12).
 * Parameters (params.spice): code, vpa, vpb, via, vib, cm0, dv0 (V); tstep, w1 .. w4 (s).
@@ -18,8 +19,8 @@
 *       -p code=4 -p vpa=0.58 -p vpb=0.62 -p via=0.56 -p vib=0.56 -p cm0=0.485 -p dv0=0.061
 .include header.spice
 .include cells.spice
-.param np=12 tstep=14n
-.param w1=10.5n w2=15n w3=24n w4=58n
+.param np=12 tstep=6n
+.param w1=2.5n w2=7n w3=16n w4=50n
 .include params.spice
 
 .param b0v={vdd*(code - 2*floor(code/2))}

@@ -71,7 +71,9 @@ WORKERS = 2 if os.environ.get("PLL_MODEL_WORKERS") != "1" else 1   # ngspice run
 PUMP_OFFSETS = (-100e-12, -20e-12, 20e-12, 100e-12, 230e-12)   # the deck's o1..o5
 BAND_VI = (0.35, 0.85)           # the pumps' usable range of vi: the oscillator bench's band rows
 BAND_TMEAS = 5e-9                # band point: 12 periods from 5 ns after the kick
-KSTEP = {"dvp": 0.04, "dvi": 0.05, "tstep": 14e-9, "w": (10.5e-9, 15e-9, 24e-9, 58e-9)}
+# step 6 ns after the start (14 ns before: the shared start cancels the drift either way; K_p 214.5 against
+# 215, K_i 501 against 502 MHz/V at tt, model_kstep runs, schematic), windows at the same times after it
+KSTEP = {"dvp": 0.04, "dvi": 0.05, "tstep": 6e-9, "w": (2.5e-9, 7e-9, 16e-9, 50e-9)}
 KSTEP_NP = 12
 DOUBLET_TOL = 0.03               # short- and long-time gains within 3 %: no doublet
 PEMON_E = (50, 70, 90, 110, 130, 150, 170, 190)   # ps, the deck's e1..e8
