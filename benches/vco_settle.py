@@ -21,8 +21,9 @@ Measurements (functions; each one ngspice run at the corner):
   osc_start_s(corner)  pd falls at 2 ns with the bias running (benches/vco_start.sp; the tank's seed is a
       0.1 fC differential kick every ns, its thermal charge sqrt(kTC), standing in for its noise): time from pd's
       edge until the differential amplitude, per half period, stays within 10 % of its final value (the mean
-      over the last 10 ns of a 160 ns run).  About 2 CPU-minutes.  After pd the gate-level references recharge
-      from the replicas' 4 uA into 0.73 pF, so the amplitude keeps rising slowly after the tail is on.
+      over the last 10 ns of a 160 ns run; 7 ps step ceiling).  About 1.6 CPU-minutes.  After pd the gate-level
+      references recharge from the replicas' 4 uA into 0.73 pF, so the amplitude keeps rising slowly after the
+      tail is on.
 Each raises spice.BenchError when the run fails or the signal never settles inside its run (never a default).
 
 Long runs (make targets, not in CI):
@@ -233,7 +234,7 @@ def band_switch_settle_s(corner):
 def osc_start_s(corner):
     """Start time (s) of the oscillator after pd falls with the bias running: until the differential
     amplitude stays within 10 % of its final value (mean of the last 10 ns of a 160 ns run).  One ngspice run of
-    about 2 CPU-minutes at the corner (schematic)."""
+    about 1.6 CPU-minutes at the corner (schematic)."""
     _set_corner(corner)
     tpd, tstop = 2e-9, 160e-9
     folder = spice.run_folder("vco_start", "start_short")

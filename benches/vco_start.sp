@@ -7,6 +7,8 @@
 * Parameters (params.spice, all required): vi, vp (V), code, tpd (s), tstop (s).
 * Waveforms: start.dat (tp, tn), read by benches/vco_settle.py (time until the amplitude stays within 10 % of its
 *   final value).
+* Trap, 7 ps maximum step (36 a cycle at 4 GHz; the amplitude is read per half period): the start time of a 5 ps
+* run within 0.3 % (74.6 against 74.4 ns at ss_hot, schematic) in 84 % of its CPU; 10 ps moved it to 82.6 ns.
 * Use: python3 -m pllbench.run benches/vco_start.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
 *   -p vi=0.6 -p vp=0.6 -p code=4 -p tpd=2n -p tstop=160n
 .include header.spice
@@ -66,7 +68,7 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn)
-tran 1p $&tstop 0 5p
+tran 1p $&tstop 0 7p
 wrdata start.dat v(tp) v(tn)
 echo "start_done = 1"
 .endc
