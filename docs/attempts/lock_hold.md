@@ -12,6 +12,7 @@ changed, what it gave and why.
 | 3 | new vco (tt 4c2f8ae, ss_hot f918697), new div4 | as 2 | 36.4 | **92.3** | (1.8, attempt 2) |
 | 4 | vco f918697, new div4 | loop closed at 56 ns instead of 16 ns; pre-runs 72 ns, trim window 56–72 ns | 19.8 | 45.1 | 6.1 |
 | 5 | as 4 | ss_hot only: trim tightened to ±0.1 MHz (`--trim-tol 0.1`, a development aid) | | **51.0** | |
+| 6 | as 4 | loop closed at 104 ns (`--t-first 104`, a development aid; pre-runs 120 ns) | 22.2 | not finished | not finished |
 
 ## Attempt 1: consistent start, one common mode for every corner
 
@@ -82,3 +83,12 @@ oscillator's frequency no longer moves in the trim window (+0.25 MHz between its
 1.4 µA net at zero error) held until the slow integral path takes it over; next: a pump-bench measurement of
 cp_prop's (and the PFD's) static offset at ss_hot, and the model bench's step response at ss_hot from the same
 start, which shows how much of the 55 ps the linear loop itself gives.
+
+## Attempt 6: close later still (104 ns)
+
+Changed: `--t-first 104` (pre-runs 120 ns, trim window 104-120 ns), since the ss_hot drift run on vco f918697
+still rose 0.5 MHz from 50-100 ns to 100-150 ns. Gave at tt: 2 pre-runs, trim +0.209 MHz, start 230.41 ps,
+hold 22.2 ps (19.8 ps at 56 ns), 3.99983 GHz, 11.83 mW; closed run 795 s, bench 1246 s of CPU (857 s at 56 ns).
+The ss_hot and ff_cold runs had not finished when this was written. Why it did not help at tt: the window's
+halves already agreed within 0.11 MHz at 56 ns; the undershoot comes from the loop, and the later close costs
+45 % more CPU. The bench stays at 56 ns.
