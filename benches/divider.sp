@@ -53,6 +53,8 @@ cw_c500 c500 0 3f
 .options method=trap
 .control
 set num_threads=1
+* only what is read: storing every node at every point costs CPU
+save v(tp) v(op) v(on) v(c2) v(c1) i(vsp) i(vddd) i(vddc)
 tran 2p $&p_tstop 0 $&p_tmax
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,8 @@
 """Pump bench: static phase error of the integral pump, the pumps' currents and mismatch, and I_p*R_p.
 
-Cells: bias, pfd, cp_prop, cp_int, lf (each pump fed from its own bias output).  Two kinds of run:
+Cells: bias, pfd, cp_prop, cp_int, lf (each pump fed from its own bias output).  Decks: benches/pump_dc.sp and
+benches/pump_tran.sp (the clock sources of each transient run written into its folder as pump_pwl.spice, vi,
+the stop time and the step ceiling into params.spice).  Two kinds of run:
 
 1. DC (one run): each pump's UP and DN currents with its output held by a bench source, over out = 0.4-0.8 V
    (cp_prop) and 0.35-0.85 V (cp_int), less the held source's current with both pumps dumping (the filter's
@@ -10,9 +12,18 @@ Cells: bias, pfd, cp_prop, cp_int, lf (each pump fed from its own bias output). 
 2. Transient, one run per vi level: ref and fb from PWL sources through 2 kOhm with 100 ps edges into the
    real PFD, which drives both pumps and the filter.  vi is a stiff held node (a bench source at 0.35, 0.6
    or 0.85 V on the filter's C_i); the source's current over one reference period in steady state is the
-   integral pump's net charge per cycle.  Round 1 runs two offsets (fb - ref = -20 and +20 ps, two cycles
-   each, the second measured) and interpolates the zero of the charge; round 2 runs at that offset, and the
-   zero of the least-squares line through the three points is the static phase error at that vi.
+   integral pump's net charge per cycle.  Round 1 runs two offsets (fb - ref = -20 and +20 ps: a warm-up
+   cycle, then two cycles each, the second measured) and interpolates the zero of the charge; round 2 runs two
+   cycles at that offset, the second measured, and the zero of the least-squares line through the three points
+   is the static phase error at that vi.  Trap, at most 7 ps a step (each PWL corner a breakpoint); only the
+   vectors read are saved.
+
+   Round 2 has no warm-up cycle: at the same offset from the start, the charge of its second cycle and of a
+   third differed by at most 0.0006 fC (0.02 ps) at tt (pump bench, schematic).  The step ceiling was 5 ps: at
+   tt, 7 ps with no warm-up in round 2 gave spe035/060/085 -0.735/2.681/9.016 ps against -0.743/2.647/9.043 ps
+   at 0.69 times the CPU of a run beside it; 10 ps moved spe035 by 0.51 ps at ff_cold and 20 ps spe060 by
+   1.1 ps at tt, and neither was taken.  spur.py's static offset keeps the 5 ps ceiling and the warm-up
+   (run_charges' defaults).
 
 Prints spe_ps (the worst of the three, with its sign: positive when fb lags ref at lock), spe035_ps,
 spe060_ps, spe085_ps, ip_ua, ii_ua, rp_kohm, iprp_v, prop_mismatch_pct, int_mismatch_pct (worst
@@ -20,7 +31,9 @@ spe060_ps, spe085_ps, ip_ua, ii_ua, rp_kohm, iprp_v, prop_mismatch_pct, int_mism
 current mismatch times the measured overlap: the switch charge), and tovl_ps (UP/DN overlap at zero offset).
 All figures are schematic (transistor) figures of this corner.
 """
+import argparse
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -33,138 +46,36 @@ from pllbench.spice import BenchError  # noqa: E402
 
 T_REF = 8e-9          # 125 MHz reference
 T_EDGE = 125e-12      # full-swing ramp: 100 ps 10-90 %
-R_SRC = "2k"          # source impedance of ref and fb
 VI_LEVELS = (0.35, 0.6, 0.85)
 OFFSETS_R1 = (-20e-12, 20e-12)
 CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lf"]
 
-# The blocks between the sources and the held nodes, with the loop's wire loads (circuits/pll.sp lengths)
-# and the consumers' diode PMOS on the bias outputs that this bench does not use.
-CORE = """
-vsup vdd 0 {vdd}
-vpd pd 0 0
-xb pd ib_vco ib_div ib_buf ib_cpp ib_cpi vdd 0 bias
-* consumers of the other bias outputs: diode PMOS at about their own densities
-xl1 ib_vco ib_vco vdd vdd sg13_lv_pmos w=10u l=0.5u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xl2 ib_div ib_div vdd vdd sg13_lv_pmos w=10u l=0.5u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xl3 ib_buf ib_buf vdd vdd sg13_lv_pmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 60 um to each pump
-cw_ib_cpp ib_cpp 0 12f
-cw_ib_cpi ib_cpi 0 12f
-xcpp up upb dn dnb ib_cpp vp vdd 0 cp_prop
-xcpi up upb dn dnb ib_cpi vi vdd 0 cp_int
-xlf vp vi pre vdd 0 lf
-vpre pre 0 0
-* 80 um from the pumps and filter to the oscillator's varactor inputs
-cw_vp vp 0 16f
-cw_vi vi 0 16f
-"""
+HERE = Path(__file__).resolve().parent
+DC_DECK = HERE / "pump_dc.sp"
+TRAN_DECK = HERE / "pump_tran.sp"
+TMAX_SPUR = "5p"      # the step ceiling of run_charges' default (spur.py's static offset)
+TMAX = "7p"           # the pump bench's own transient runs (see the docstring)
+WARM_R2 = 0           # warm-up cycles of a round-2 run before its two cycles at the interpolated offset
 
-PFD = """
-vref0 ref0 0 pwl({refpwl})
-vfb0 fb0 0 pwl({fbpwl})
-rref ref0 ref {rsrc}
-rfb fb0 fb {rsrc}
-* 100 um of input wire each, doubled at the macro's edge; identical on both inputs
-cw_ref ref 0 40f
-cw_fb fb 0 40f
-vrst rst0 0 0
-rrst rst0 rst {rsrc}
-xpfd ref fb rst up upb dn dnb vdd 0 pfd
-* 30 um from the PFD to both pumps and the monitor, plus the monitor's input gate (about 2 fF)
-cw_up up 0 8f
-cw_upb upb 0 6f
-cw_dn dn 0 8f
-cw_dnb dnb 0 6f
-""".replace("{rsrc}", R_SRC)
 
-DC_DECK = """* pump bench, DC: pump currents, mismatch and R_p
-.include header.spice
-.include cells.spice
-.include params.spice
-""" + CORE + """
-* static switch levels through 2 kOhm: vu = 1 selects UP, vd = 1 selects DN
-vu u0 0 0
-vub ub0 0 {vdd}
-vdn d0 0 0
-vdb db0 0 {vdd}
-ru u0 up 2k
-rub ub0 upb 2k
-rdn d0 dn 2k
-rdb db0 dnb 2k
-vhp vp 0 0.6
-vhi vi 0 0.6
-* R_p: a second filter, a test current into its vp
-xlf2 vp2 vi2 0 vdd 0 lf
-vi2h vi2 0 0.6
-itest 0 vp2 0
-.control
-set num_threads=1
-op
-let vs = v(vdd)
-set vsv = $&vs
-* R_p from +-10 uA
-alter itest dc = 10u
-op
-let vpa = v(vp2)
-set vpav = $&vpa
-alter itest dc = -10u
-op
-let vpb = v(vp2)
-set vpbv = $&vpb
-alter itest dc = 0
-set wr_singlescale
-set wr_vecnames
-* both dumping: the filter's own currents at the held nodes (R_p to vpref, preset leakage), subtracted below
-dc vhp 0.4 0.8 0.05
-let ip0 = i(vhp)
-wrdata p0.txt ip0
-dc vhi 0.35 0.85 0.05
-let ii0 = i(vhi)
-wrdata i0.txt ii0
-* UP on
-alter vu dc = $vsv
-alter vub dc = 0
-dc vhp 0.4 0.8 0.05
-let ipu = i(vhp)
-wrdata pu.txt ipu
-dc vhi 0.35 0.85 0.05
-let iiu = i(vhi)
-wrdata iu.txt iiu
-* DN on
-alter vu dc = 0
-alter vub dc = $vsv
-alter vdn dc = $vsv
-alter vdb dc = 0
-dc vhp 0.4 0.8 0.05
-let ipd = -i(vhp)
-wrdata pd.txt ipd
-dc vhi 0.35 0.85 0.05
-let iid = -i(vhi)
-wrdata id.txt iid
-echo "vpa_v = $vpav"
-echo "vpb_v = $vpbv"
-.endc
-.end
-"""
+def deck_section(path, name):
+    """The lines of a deck between '* ---- NAME...' and '* ---- end NAME ----', markers excluded."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        a = next(i for i, ln in enumerate(lines) if ln.startswith(f"* ---- {name}"))
+        b = next(i for i, ln in enumerate(lines) if ln.strip() == f"* ---- end {name} ----")
+    except StopIteration:
+        raise BenchError(f"{path}: no section {name}") from None
+    if b <= a:
+        raise BenchError(f"{path}: section {name} ends before it starts")
+    return "\n" + "\n".join(lines[a + 1:b]) + "\n"
 
-TRAN_DECK = """* pump bench, transient: net charge of the integral pump per reference cycle, vi held
-.include header.spice
-.include cells.spice
-.include params.spice
-.options method=trap
-""" + CORE + PFD + """
-vhi vi 0 {vi}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p {tstop}
-let iq = i(vhi)
-wrdata q.txt iq v(up) v(dn) v(upb) v(dnb)
-.endc
-.end
-"""
+
+# The pump bench's blocks as deck text (read from benches/pump_tran.sp), for decks that add their own
+# measurement around them (benches/spur.py): CORE is the bias, pumps and filter with their wires; PFD is the two
+# clock sources (points replaced for {refpwl} and {fbpwl}) and the PFD with its wires.
+CORE = deck_section(TRAN_DECK, "core")
+PFD = "\nvref0 ref0 0 pwl({refpwl})\nvfb0 fb0 0 pwl({fbpwl})" + deck_section(TRAN_DECK, "pfd")
 
 
 def pwl_text(edges, vdd):
@@ -326,6 +237,8 @@ def run_dc(folder):
     """Pump currents, mismatch and R_p.  Returns (ip, ii, rp, pmm, imm, cur): ip and ii the mean currents at
     0.6 V in uA, rp in Ohm, the worst signed mismatches in %, and cur(v) -> (I_up, I_dn) of the integral pump
     at a held vi, in A."""
+    for n in ("pu", "pd", "iu", "id", "p0", "i0"):
+        (Path(folder) / f"{n}.txt").unlink(missing_ok=True)
     figs = spice.run_deck(DC_DECK, folder, cells=CELLS, needs=("vpa_v", "vpb_v"))
     rd = {n: measure.read_wrdata(Path(folder) / f"{n}.txt") for n in ("pu", "pd", "iu", "id", "p0", "i0")}
     for k, base, sign in (("pu", "p0", 1), ("pd", "p0", -1), ("iu", "i0", 1), ("id", "i0", -1)):
@@ -350,14 +263,20 @@ def run_dc(folder):
     return ip * 1e6, ii * 1e6, rp, pmm, imm, cur
 
 
-def run_charges(folder, vi, offsets, vdd):
+def pwl_sources(ref, fb, vdd):
+    """pump_pwl.spice: the sources vref0 and vfb0 of benches/pump_tran.sp for a run's edges."""
+    return (f"* ref and fb edges of one run: {len(ref)} cycles\n"
+            f"vref0 ref0 0 pwl({pwl_text(ref, vdd)})\nvfb0 fb0 0 pwl({pwl_text(fb, vdd)})\n")
+
+
+def run_charges(folder, vi, offsets, vdd, tmax=TMAX_SPUR, warm=1):
     """Net charge of the integral pump in the measured cycle of each offset, vi held, and the UP and DN pulse
     widths at the pumps' inputs (each the mean of the true and the complement input) and their overlap."""
-    ref, fb, windows = schedule(offsets)
+    ref, fb, windows = schedule(offsets, warm=warm)
     tstop = windows[-1][1] + 0.2e-9
-    deck = (TRAN_DECK.replace("{vi}", f"{vi}").replace("{tstop}", f"{tstop:.4e}")
-            .replace("{refpwl}", pwl_text(ref, vdd)).replace("{fbpwl}", pwl_text(fb, vdd)))
-    spice.run_deck(deck, folder, cells=CELLS)
+    (Path(folder) / "q.txt").unlink(missing_ok=True)
+    spice.run_deck(TRAN_DECK, folder, params={"vih": vi, "tstop": f"{tstop:.4e}", "tmax": tmax}, cells=CELLS,
+                   extra_files={"pump_pwl.spice": pwl_sources(ref, fb, vdd)}, needs=("points_written",))
     data = measure.read_wrdata(Path(folder) / "q.txt")
     for col in ("time", "iq", "v(up)", "v(dn)", "v(upb)", "v(dnb)"):
         if col not in data:
@@ -373,7 +292,14 @@ def run_charges(folder, vi, offsets, vdd):
     return out
 
 
-def main():
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="pump bench at one corner")
+    ap.add_argument("--corner", default=None, help="corner of the limits file (default $SIGNOFF_CORNER, else tt)")
+    a = ap.parse_args(argv)
+    if a.corner:
+        if os.environ.get("SIGNOFF_CORNER") and os.environ["SIGNOFF_CORNER"] != a.corner:
+            raise BenchError("--corner differs from $SIGNOFF_CORNER")
+        os.environ["CORNER"] = a.corner
     vdd = spice.corner_vdd()
     ip, ii, rp, pmm, imm, cur = run_dc(spice.run_folder("pump", "dc"))
     if not (ip > 0 and ii > 0 and rp > 0):
@@ -383,14 +309,15 @@ def main():
     # two ngspice runs at a time; each level's second round starts as soon as its first is done
     r1, r2, est = {}, {}, {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd): vi
+        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd, TMAX): vi
               for vi in VI_LEVELS}
         f2 = {}
         for fu in as_completed(f1):
             vi = f1[fu]
             r1[vi] = fu.result()
             est[vi] = zero_offset(o1, r1[vi][0]["q"], o2, r1[vi][1]["q"])
-            f2[vi] = pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r2"), vi, (est[vi],), vdd)
+            f2[vi] = pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r2"), vi, (est[vi],), vdd,
+                                TMAX, WARM_R2)
         for vi, fu in f2.items():
             r2[vi] = fu.result()
     spe, qsw, skew = {}, {}, {}

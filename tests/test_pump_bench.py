@@ -216,3 +216,50 @@ def test_switch_charge_known_sign_and_bad_input():
         pump.switch_charge(float("nan"), 20e-6, 180e-12, 20e-6, 170e-12)
     with pytest.raises(measure.MeasureError):
         pump.switch_charge(q, -20e-6, 180e-12, 20e-6, 170e-12)
+
+
+def test_deck_sections_and_spur_text():
+    # the core block is the same in the DC and the transient deck, and spur.py's deck text keeps its placeholders
+    assert pump.deck_section(pump.DC_DECK, "core") == pump.CORE
+    assert "xcpi up upb dn dnb ib_cpi vi vdd 0 cp_int" in pump.CORE
+    assert "xpfd ref fb rst up upb dn dnb vdd 0 pfd" in pump.PFD
+    assert "pwl({refpwl})" in pump.PFD and "pwl({fbpwl})" in pump.PFD
+    assert "xpfd" not in pump.CORE and "cp_int" not in pump.PFD
+    for deck in (pump.DC_DECK, pump.TRAN_DECK):
+        assert "set num_threads=1" in deck.read_text()
+
+
+def test_deck_section_missing_fails(tmp_path):
+    p = tmp_path / "d.sp"
+    p.write_text("* x\n* ---- core: a\nr1 a 0 1k\n")
+    with pytest.raises(pump.BenchError):
+        pump.deck_section(p, "core")
+    with pytest.raises(pump.BenchError):
+        pump.deck_section(p, "pfd")
+    p.write_text("* ---- core: a\nr1 a 0 1k\n* ---- end core ----\n")
+    assert pump.deck_section(p, "core").strip() == "r1 a 0 1k"
+
+
+def test_pwl_sources_edges_and_sign():
+    ref, fb, windows = pump.schedule((-20e-12, 20e-12))
+    text = pump.pwl_sources(ref, fb, 1.2)
+    assert text.count("vref0 ref0 0 pwl(") == 1 and text.count("vfb0 fb0 0 pwl(") == 1
+    fb_part = text[text.index("vfb0"):]
+    pts = [tuple(map(float, ln[1:].split())) for ln in fb_part.splitlines() if ln.startswith("+ ") and
+           len(ln.split()) == 3]
+    rises = [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0 and v2 > 0.6]
+    # three cycles at -20 ps (one warm), then two at +20 ps: fb leads, then lags
+    assert len(rises) == 5
+    assert np.allclose(np.array(rises) - np.array(ref), [-20e-12] * 3 + [20e-12] * 2, atol=1e-16)
+    assert len(windows) == 2 and windows[0][1] < windows[1][0] + pump.T_REF
+
+
+def test_schedule_without_warmup():
+    ref, fb, w = pump.schedule((7e-12,), warm=0)
+    assert len(ref) == 2
+    assert np.allclose(np.array(fb) - np.array(ref), 7e-12)
+    # the measured cycle is the second: its window straddles the second reference edge
+    a, b = w[0]
+    assert a < ref[1] < b and b - a == pytest.approx(pump.T_REF)
+    ref1, _, w1 = pump.schedule((7e-12,))
+    assert len(ref1) == 3 and w1[0][0] == pytest.approx(w[0][0] + pump.T_REF)

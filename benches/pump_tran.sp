@@ -1,0 +1,61 @@
+* pump bench, transient: net charge of the integral pump per reference cycle, vi held.
+* The PFD drives both pumps (each fed from its own bias output) and the filter; vi is held by a stiff bench
+* source at param vih on the filter's C_i, and the source's current over one reference period in steady state
+* is the integral pump's net charge in that cycle.  ref and fb come from PWL sources (vref0, vfb0) through
+* 2 kOhm with 100 ps edges at 125 MHz; their points are in pump_pwl.spice, which benches/pump.py writes into
+* the run folder for each run's offsets (fb - ref); `python3 benches/pump.py --corner tt` runs the bench.
+* Trap, the step at most tmax (a PWL corner is a breakpoint), one thread.
+.include header.spice
+.include cells.spice
+.param vih=0.6 tstop=40n tmax=7p
+.include params.spice
+.options method=trap
+* ---- core: bias, pumps and filter ----
+vsup vdd 0 {vdd}
+vpd pd 0 0
+xb pd ib_vco ib_div ib_buf ib_cpp ib_cpi vdd 0 bias
+* consumers of the other bias outputs: diode PMOS at about their own densities
+xl1 ib_vco ib_vco vdd vdd sg13_lv_pmos w=10u l=0.5u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xl2 ib_div ib_div vdd vdd sg13_lv_pmos w=10u l=0.5u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xl3 ib_buf ib_buf vdd vdd sg13_lv_pmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 60 um to each pump
+cw_ib_cpp ib_cpp 0 12f
+cw_ib_cpi ib_cpi 0 12f
+xcpp up upb dn dnb ib_cpp vp vdd 0 cp_prop
+xcpi up upb dn dnb ib_cpi vi vdd 0 cp_int
+xlf vp vi pre vdd 0 lf
+vpre pre 0 0
+* 80 um from the pumps and filter to the oscillator's varactor inputs
+cw_vp vp 0 16f
+cw_vi vi 0 16f
+* ---- end core ----
+.include pump_pwl.spice
+* ---- pfd: ref and fb through 2 kOhm into the PFD ----
+rref ref0 ref 2k
+rfb fb0 fb 2k
+* 100 um of input wire each, doubled at the macro's edge; identical on both inputs
+cw_ref ref 0 40f
+cw_fb fb 0 40f
+vrst rst0 0 0
+rrst rst0 rst 2k
+xpfd ref fb rst up upb dn dnb vdd 0 pfd
+* 30 um from the PFD to both pumps and the monitor, plus the monitor's input gate (about 2 fF)
+cw_up up 0 8f
+cw_upb upb 0 6f
+cw_dn dn 0 8f
+cw_dnb dnb 0 6f
+* ---- end pfd ----
+vhi vi 0 {vih}
+.csparam tstopv={tstop} tmaxv={tmax}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* only what is read: storing every node at every point costs CPU
+save i(vhi) v(up) v(dn) v(upb) v(dnb)
+tran 5p $&tstopv 0 $&tmaxv
+let iq = i(vhi)
+wrdata q.txt iq v(up) v(dn) v(upb) v(dnb)
+echo "points_written = 1"
+.endc
+.end

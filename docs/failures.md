@@ -77,6 +77,12 @@ Each failure met while designing, with its cause and fix, under the block where 
   as switch charge.
 - The spur bench's gain runs borrowed benches/vco.py's runner, which read a node the vco cell no longer has.
   Fix: the spur bench runs its own four short oscillator runs (bias, vco, coil, receivers as loads, code 4).
+- A 20 ps step ceiling on the transient runs (to save CPU) moved spe060 from 2.65 to 3.74 ps and spe035 by 0.9 ps
+  at tt (pump bench, schematic): the charge of a reference cycle is read on the pulses, which a coarse step cuts.
+  A 10 ps ceiling moved spe035 by 0.51 ps at ff_cold (-1.83 to -1.32 ps). Kept: a 7 ps ceiling, no warm-up
+  cycle in round 2 and only the read vectors saved.
+- `python3 benches/pump.py --corner ss_hot` ran tt: the script read the corner only from the environment and
+  ignored its arguments. Fix: --corner, checked against $SIGNOFF_CORNER (the monitor bench had the same trap).
 
 ## pfd
 
@@ -374,3 +380,9 @@ Each failure met while designing, with its cause and fix, under the block where 
   bench under `signoff sim signoff/pll.toml model` (gains from the corner's schematic benches): bandwidth 3.91,
   3.32, 4.30 MHz and peaking 0.72, 0.63, 0.74 dB at tt, ss_hot, ff_cold, all within 2-5 MHz and 2 dB; jitter
   0.96, 1.10, 0.77 ps (model, estimate); lock_us 14.5, 13.9, 14.5 us.
+
+## monitor bench
+- A 20 ps step ceiling (to save CPU; the sources' PWL corners are breakpoints) gave the 2 ps run's flags at tt
+  and ss_hot but left the -68 ps cycle clear at ff_cold (flag_min 72 against 68 ps; monitor bench, schematic):
+  ff_cold's threshold lies nearest a ramp step. Fix: a 10 ps ceiling, whose flags equal the 2 ps run's in every
+  cycle of the ff_cold negative ramp.
