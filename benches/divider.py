@@ -36,9 +36,10 @@ CELLS = ["bias", "div_cml", "cml2cmos", "tspc"]
 TOL = 1e-3
 NSET, NMEAS = 60, 96  # input cycles to settle, input cycles measured (24 TSPC output cycles)
 
-# Step ceiling: 4 ps is 52 steps a cycle at 4.8 GHz (the project's 50 a cycle for frequency).  Against 2 ps at tt
-# (run of the divider bench, schematic), every frequency divided alike, the duty moved by at most 0.004 %, the power
-# by less than 0.01 %, cin by 0.05 fF and the self-oscillation by 0.03 %, for 0.71 times the CPU.
+# Step ceiling: 4 ps is 52 steps a cycle at 4.8 GHz (the project's 50 a cycle for frequency).  Against 2 ps at tt,
+# ss_hot and ff_cold (divider bench runs, schematic), every frequency divided alike, the duty moved by at most 0.006
+# points, the power by less than 0.01 %, cin by at most 0.06 fF and the self-oscillation by 0.03 %, for about 0.55
+# to 0.65 times the CPU.
 TMAX = "4p"
 DECK = Path(__file__).resolve().parent / "divider.sp"
 
