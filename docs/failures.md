@@ -380,6 +380,13 @@ Each failure met while designing, with its cause and fix, under the block where 
   bench under `signoff sim signoff/pll.toml model` (gains from the corner's schematic benches): bandwidth 3.91,
   3.32, 4.30 MHz and peaking 0.72, 0.63, 0.74 dB at tt, ss_hot, ff_cold, all within 2-5 MHz and 2 dB; jitter
   0.96, 1.10, 0.77 ps (model, estimate); lock_us 14.5, 13.9, 14.5 us.
+- **A 10 ps step ceiling moved the oscillator start at ss_hot by 11 %** (benches/vco_start.sp, to save CPU in
+  the model bench): 82.6 ns against 74.4 ns with 5 ps (tt 60.9, ff_cold 44.7 ns, as with 5 ps; schematic). The
+  start is read where the slowly rising envelope enters its 10 % band, so a small change in the envelope moves it
+  far. Fix: 7 ps (74.6 ns at ss_hot). The model bench by hand at three corners after this, the monitor deck's
+  10 ps ceiling and the gain steps at 6 ns (schematic gains, model figures): osc_start 60.3, 74.6, 44.4 ns,
+  K_p 215.3, 198.0, 215.5 and K_i 501.8, 429, 471 MHz/V, bandwidth 3.92, 3.31, 4.32 MHz, jitter 0.96, 1.10,
+  0.78 ps (estimate), monitor window 100, 140, 80 ps; 675, 632, 706 CPU-s at tt, ss_hot, ff_cold.
 
 ## monitor bench
 - A 20 ps step ceiling (to save CPU; the sources' PWL corners are breakpoints) gave the 2 ps run's flags at tt
