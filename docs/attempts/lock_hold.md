@@ -13,6 +13,7 @@ changed, what it gave and why.
 | 4 | vco f918697, new div4 | loop closed at 56 ns instead of 16 ns; pre-runs 72 ns, trim window 56–72 ns | 19.8 | 45.1 | 6.1 |
 | 5 | as 4 | ss_hot only: trim tightened to ±0.1 MHz (`--trim-tol 0.1`, a development aid) | | **51.0** | |
 | 6 | as 4 | loop closed at 104 ns (`--t-first 104`, a development aid; pre-runs 120 ns) | 22.2 | not finished | not finished |
+| 7 | as 4, loop filter 9d6d33f | R_p 4.5 kΩ drawn (5.5 kΩ with the vpref divider, was 8 kΩ) and C_p 1.0 pF, for the bandwidth row; bench as 4 | 29.5 | 48.8 | 3.7 |
 
 ## Attempt 1: consistent start, one common mode for every corner
 
@@ -92,3 +93,16 @@ hold 22.2 ps (19.8 ps at 56 ns), 3.99983 GHz, 11.83 mW; closed run 795 s, bench 
 The ss_hot and ff_cold runs had not finished when this was written. Why it did not help at tt: the window's
 halves already agreed within 0.11 MHz at 56 ns; the undershoot comes from the loop, and the later close costs
 45 % more CPU. The bench stays at 56 ns.
+
+## Attempt 7: the loop filter of the bandwidth row
+
+Changed: not the bench but the filter (circuits/lf.sp, commit 9d6d33f): R_p from 8 to 5.5 kOhm effective and C_p
+from 0.8 to 1.0 pF, because the model bench read the bandwidth in lock at 6.25/5.33/6.92 MHz (limit 5) with the
+pumps' charge gain near zero offset 1.7 times their DC current. Gave, by `benches/pll_model.py loop` run by hand
+with the same netlist as signoff (run folders build/lead/loop_C, commit cdc849e's benches): tt start 230.23 ps,
+hold 29.5 ps, 3.99981 GHz, 11.83 mW, agree_pct 8.8 %; ss_hot 230.23 ps, hold 48.8 ps, 3.99986 GHz, agree_pct
+14.4 %; ff_cold 230.17 ps, hold 3.7 ps, 3.99983 GHz, agree_pct 17.3 %. Bench CPU (the transistor part) 807/773/978
+s. Why ss_hot stays near the limit: the error settles at about -49 ps by cycle 28 and stays, with vi moving under
+2 mV (docs/plots/lock_ss_hot.png): a static offset held by the proportional path that the integral path (f_z
+about 0.2 MHz) removes only over microseconds; the lower R_p shrinks the frequency error a given offset current
+gives, but the proportional gain falls with it. State: met at every corner, ss_hot with 1.2 ps of margin.
