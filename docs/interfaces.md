@@ -10,7 +10,8 @@ Nominal values are at tt (1.2 V, 27 °C); each block's bench shows its own at it
   switches its capacitor out of the tank (its switch is driven by the bit's inverse inside the vco cell). The
   oscillator bench prints its table indexed by this code, never by frequency order.
 - pd = 1 powers a block down; pre = 1 presets vi to mid-rail; rst = 1 holds the PFD's outputs low;
-  rstb = 0 holds div4 in its reset state.
+  rstb = 0 holds div4 in its reset state; rstb may rise at any phase of div4's 500 MHz clock, and its output
+  first rises on the 2nd rising clock edge after the release (div4_release bench, DR-15).
 
 ## Bias currents
 Every ib_* output of `bias` **sinks** its current from the consumer's ib pin; each consumer holds its ib pin with
