@@ -10,8 +10,8 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | DR-1 | divider held in reset during the band search | logic bench (`python3 benches/logic.py`, pll_ctrl in Icarus around the model's stepper): the cold-start cases check div_rstb high and fb toggling in SEARCH; search_counts_nonzero reads 256/267/263 against the band table's 256.8/267.9/262.2; the planted case fb_held_must_fail ends in search_fail; the fault logic_divider_held_in_search (div_rstb held low through SEARCH) fails the logic bench | shown (RTL around the model) |
 | DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; on the repaired cell at tt K_p 212.5 MHz/V at vpref and K_i 295/492/311 MHz/V at vi 0.35/0.6/0.85 V (code 4), bands spanning at least 2.61 band steps at every corner | shown (schematic); K_i still varies from 295 to 492 MHz/V over vi at tt (about ±25 % about its mean at 0.35–0.85 V is the budget; the mid-range peak exceeds it), beyond the ±25 % budget |
 | DR-3 | transistor run can't close with the logic from reset | cocotb forced_acquire_strap: pd and pre low in reset with the forced band, ACQUIRE right after release, div_rstb low 4 cycles and released with pfd_rst on one reference edge, lock at 5.34 µs (model) | cocotb part shown; the transistor loop running the logic by d_cosim not built yet |
-| DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench at three corners; loop bench hold_err | tt shown by the loop bench (hold 5.3 ps from a 230 ps start, schematic); corners need the model bench |
-| DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic, open-loop pre-runs on the same transistor deck trim vi by secant to ±0.5 MHz, reference delayed to a 230 ps start; prints start_err_ps and trim_err_mhz | shown (schematic): 230.0–230.1 ps, trim −0.11 to +0.15 MHz at three corners |
+| DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench (`benches/pll_model.py model`, gains measured at each corner through the real PFD): bandwidth 3.92/3.31/4.32 MHz, peaking 0.72/0.63/0.74 dB at tt/ss_hot/ff_cold (model); loop bench hold over cycles 33–40 from a 230 ps start 29.5/48.8/3.7 ps (schematic, `pll_model.py loop` with the same netlist as signoff; docs/attempts/lock_hold.md, attempt 7). The bandwidth first read 6.25/5.33/6.92 MHz: the pumps' charge per cycle through the real PFD rises 1.7 times faster than the offset near zero, so R_p went from 8 to 5.5 kΩ effective (docs/failures.md, model) | shown (model and schematic); hold at ss_hot 1.2 ps inside its limit |
+| DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic (the tank at a zero crossing of tp − tn, DR-12), 2–3 open-loop pre-runs of 72 ns on the same transistor deck trim vi to ±0.5 MHz over 56–72 ns, reference delayed to a 230 ps start at the first compared edge (56 ns); prints start_err_ps and trim_err_mhz | shown (schematic): 230.17–230.23 ps at three corners |
 | DR-6 | band search too coarse | cocotb offcentre_nonlinear_table (steps 55–198 MHz, curved in vi, 4.0 GHz in band 6) picks band 6 and locks; ±1 count treated as zero (cold starts hold lock over two monitor windows with frequency error 0); model bench lock_us at three corners | cocotb part shown; lock_us: see the model row |
 | DR-7 | drift after lock with the band frozen | vco bench --drift (`make vco-drift CORNER=C`): band and vi frozen at the search's lock point, −40/125 °C and 1.14/1.26 V each alone, read from the settled state | not met: 43.3/53.4/88.6 MHz at tt/ss_hot/ff_cold against the 40 MHz budget (schematic); at tt 125 °C gives −43.3 MHz and 1.14/1.26 V +30.1/−26.6 MHz; the gate-level ladder follows vdd |
 | DR-8 | CML divider narrower than the oscillator | divider bench (rows divider_range_low/high, cml2cmos_duty_low/high): div_cml → cml2cmos → tspc divide 3.3–4.8 GHz at tt, ss_hot and ff_cold; self-oscillation 2.7–3.0 GHz at the CML output, outside the 1.65–2.4 GHz divided range | shown (schematic) |
@@ -25,14 +25,14 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 |---|---|---|---|
 | RC-1 | a reference pause in SEARCH sends the sequencer to ACQUIRE on an unfinished trial band | cocotb ref_loss_in_search: reference stopped 1 µs in the search's third window → SEARCH again, never ACQUIRE; lock on the right band | shown (RTL around the model) |
 | RC-2 | the reference-activity detector samples the ref toggle at the aligned edge and can trip in lock | rtl/ctrl_ref_detect.sv samples the reference toggle on fb's falling edge through two fb flops; in all 15 cocotb cases ref_lost never rises while the reference runs (search fb 114–135 MHz included) and trips within 6 cycles when it stops | RTL shown; the flow's constraint on the crossing not built yet |
-| RC-3 | no bench shows that the bias and oscillator start from 0 V | startup bench (row bias_starts): supply ramp from 0 V, pd falling, no .ic, at three corners; a netlist without the start-up injector stays dead at ff_cold and the bench fails | bias shown; oscillator start and lock_us not yet |
-| RC-4 | band-code direction undefined; search and bank may run opposite ways | direction stated in docs/interfaces.md and docs/logic.md (code 0 slowest, a set bit switches its capacitor out); vco bench prints band<code>_lo/hi_ghz by code, and the row vco_band_code_direction holds codes_monotonic = 1 at every corner | vco part shown (schematic, monotonic at three corners); the model's table by code not built yet |
+| RC-3 | no bench shows that the bias and oscillator start from 0 V | startup bench (row bias_starts): supply ramp from 0 V, pd falling, no .ic, at three corners; the model bench measures the oscillator's start after pd falls (osc_start_s, 60/75/44 ns) and the band-switch settling (75/95/55 ns) at each corner, and lock_us (RTL around the model) takes both with the bias start: 14.5/13.7/14.5 µs | shown (schematic start times, model lock time) |
+| RC-4 | band-code direction undefined; search and bank may run opposite ways | direction stated in docs/interfaces.md and docs/logic.md (code 0 slowest, a set bit switches its capacitor out); vco bench prints band<code>_lo/hi_ghz by code and the row vco_band_code_direction holds codes_monotonic = 1 at every corner; the model bench's band table is indexed by code (benches/model_vco.sp, band<k>_lo/hi_ghz) and the stepper reads band_f[code] (test_search_counts_frequency) | shown (schematic table, model) |
 
 ## Findings of the review of the first landing (DR-12 to DR-17)
 
 | ID | finding | test or run that shows it | state |
 |---|---|---|---|
-| DR-12 | the loop bench started the coil with about 0.24 A in it | LOOP_DR12 | LOOP_DR12_STATE |
+| DR-12 | the loop bench started the coil with about 0.24 A in it | loop bench: the tank starts at a zero crossing of tp − tn (tp − tn = I_L·R_s, about 64 mV, at the corner's oscillating common mode); every run prints coil_i0_ratio, the coil's current at t = 0 against its steady peak, and stops outside 0.5–2; carried snapshots and retries removed; `make loop-drift CORNER=ss_hot`: 1 µs open loop from that start on vco f918697, 3.9962 GHz over 0–50 ns, within 0.35 MHz over 100–1000 ns (the first cell's drift came from the gate levels vb1–vb3 recovering from an off-common-mode start) | shown (schematic): ratio 1.01–1.02 in the closed runs, 0.92–1.19 over every run |
 | DR-13 | the varactor gate-bias levels are a slow mode that turns tank common mode into frequency | benches/vco_settle.py --case start (`make vco-settle CORNER=ss_hot`), code 4, vi = vp = 0.6 V, 1 µs from the oscillating start: 3.98124 GHz over 0–50 ns, 3.98371 GHz final, +0.34 MHz from final at 100 ns, within 2 MHz from 25 ns; the levels moved −1.9 mV over the run. Each gate level (vb1–vb3) now comes from a PMOS flipped voltage follower through 2 kΩ into 5 pF (τ 10 ns), the per-gate 26 kΩ kept. The old cell's 9.0 MHz over 1 µs came from the varactor gates and gate levels recovering from the start on one 250–300 ns time constant (docs/failures.md, vco) | shown (schematic) |
 | DR-14 | a switched-out bank branch recovers slowly and its off switch sees about 1.5 V | benches/vco_settle.py --case switch (`make vco-switch CORNER=ss_hot`): band 4 → 6 at 20 ns, within 2 MHz 30 ns after the switch, +0.20 MHz at 100 ns; band_switch_settle_s (the search's slowest step, code 3 → 4, run by the model bench) 75/95/55 ns at tt/ss_hot/ff_cold; off branches on 40 kΩ rppd to a 0.75 V bank bias; the bank switches' largest gate-to-terminal voltage 1.210/1.154/1.268 V (vco bench, bank_vg_max_v) against the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections 2.1 and 2.2) | shown (schematic) |
 | DR-15 | div4 released while its clock is high makes fb rise at once | bench div4_release (rows div4_first_edge_min/max, div4_no_runt): 8 releases 125–1875 ps after a rising clk edge and 8 within 60 ps of clk's edges, at each corner; every latch now resets to 0 and flop 1's master is the retiming latch; the fault div4_master2_reset_to_one (flop 2's master reset to 1, as the first landing's masters were) gives first edge 0 and fails div4_first_edge_min | shown (schematic): first edge on the 2nd rising clock edge at every grid phase, no runt, at tt, ss_hot and ff_cold |
