@@ -17,65 +17,89 @@ from a large series capacitor. Supply 1.2 V ± 5 %, −40 to 125 °C.
                 └──────┘            125 MHz  500 MHz  1 GHz   2 GHz (CMOS)  2 GHz (CML)
    bias (rppd beta multiplier; pump references by a V/R stage on an rppd matched to Rp)
         ─► ib_vco, ib_div, ib_buf, ib_cpp, ib_cpi
+   pll_ctrl (SystemVerilog on refclk: sequencer, band search counting fb, lock and loss of lock, reference-activity
+        detector on fb, frequency and phase monitor, APB registers) ─► b2 b1 b0, pre, pfd_rst, div_rstb, pd
+        ◄─ fb, pe_flag;  lock, ref_lost
 ```
 
 ## Results
 
-Every figure below is a **schematic** (transistor) figure from `signoff run signoff/pll.toml` on a clean clone
-(`bash .ci/run`; the runs are named in docs/runs.md), at the three corners of the locked limits file: tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V,
-125 °C, wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs passives). No block is drawn yet and the model is not
-built yet, so no figure comes from an extracted layout or from the model. Rows not met or not built are listed in
-`signoff/pending`, which CI prints.
+Every figure below is from `signoff run signoff/pll.toml` on a clean clone of commit 66339a0 (`bash .ci/run`; the
+run is named in docs/runs.md), at the three corners of the locked limits file: tt (1.2 V, 27 °C), ss_hot (ss,
+1.14 V, 125 °C, wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs passives). **Schematic** figures come from
+transistor benches of the kit's devices; **model** figures from the sampled z-domain loop model (model/), whose
+gains, start times, band table and noise sources the model bench measures on transistors at the same corner;
+jitter is an estimate (simulated sensitivities and .noise device noise). No block is drawn yet, so no figure
+comes from an extracted layout. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
-| row (bench) | limit | tt | ss_hot | ff_cold | state |
-|---|---|---|---|---|---|
-| lowest band's lowest frequency (vco) | ≤ 3.9 GHz | 3.627 | 3.536 | 3.698 | met |
-| highest band's highest frequency (vco) | ≥ 4.1 GHz | 4.388 | 4.330 | 4.432 | met |
-| smallest overlap of adjacent bands (vco) | ≥ 0 MHz | 121.5 | 115.6 | 137.9 | met |
-| reference spur (spur: PFD, pumps, filter; K_p, K_i measured at the corner) | ≤ −42 dBc | −49.6 | −46.4 | −51.9 | met |
-| static phase error, no trim (pump) | ±50 ps | 9.0 | 14.5 | 6.5 | met |
-| static phase error, mean ± 3σ of 30 fixed-seed samples (pump) | ±50 ps | about 44 | | | met (tt) |
-| monitor: smallest error that flags (monitor) | ≥ 50 ps | 92 | 136 | 68 | met |
-| monitor: largest error that does not flag (monitor) | ≤ 200 ps | 108 | 160 | 80 | met; stretch ≤ 150 missed at ss_hot |
-| loop on transistors: start error (loop) | ≥ 200 ps | 230.06 | 230.07 | 229.98 | met |
-| loop on transistors: hold error, last 8 of 40 cycles (loop) | ≤ 50 ps | 5.3 | **151.6** | 43.0 | met at tt and ff_cold; **not met at ss_hot** (pending) |
-| loop on transistors: output frequency, last 8 cycles (loop) | 3.996–4.004 GHz | 3.99976 | 4.00056 | 3.99968 | met |
-| power of the whole IP in lock, 200 fF load driven (loop) | ≤ 36 mW at tt | 11.79 | (10.66) | (13.08) | met |
-| bias start-up from 0 V (startup; the project's row) | ≤ 1 µs | 0.40 | 0.46 | 0.33 | met |
-| band code direction, frequency rising with b2 b1 b0 (vco; the project's row) | = 1 | 1 | 1 | 1 | met |
-| divider range, CML ÷2 → converter → TSPC (divider; the project's rows) | 3.3–4.8 GHz | 3.3–4.8 | 3.3–4.8 | 3.3–4.8 | met |
-| cold-start lock, bandwidth, peaking, jitter, model agreement (model) | | | | | not built yet |
-| logic bench, reset test, flow (logic, flow) | | | | | not built yet |
+| row (bench) | source | limit | tt | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|---|
+| lowest band's lowest frequency (vco) | schematic | ≤ 3.9 GHz | 3.684 | 3.655 | 3.709 | met |
+| highest band's highest frequency (vco) | schematic | ≥ 4.1 GHz | 4.305 | 4.292 | 4.289 | met |
+| smallest overlap of adjacent bands (vco) | schematic | ≥ 0 MHz | 139.0 | 114.0 | 149.9 | met |
+| cold-start lock, band search included (model: pll_ctrl RTL in Icarus around the model) | model | ≤ 30 µs | 14.46 | 13.73 | 14.45 | met |
+| closed-loop bandwidth (model) | model | 2–5 MHz | 3.92 | 3.31 | 4.32 | met |
+| peaking (model) | model | ≤ 2 dB | 0.72 | 0.63 | 0.74 | met |
+| integrated rms jitter 10 kHz–62.5 MHz (model) | model, estimate | ≤ 1.5 ps (stretch 1.1) | 0.96 | 1.098 | 0.78 | met; stretch met by 0.002 ps at ss_hot |
+| reference spur (spur: PFD, pumps, filter; K_p, K_i at the corner) | schematic | ≤ −42 dBc | −51.9 | −49.1 | −54.5 | met |
+| static phase error, no trim (pump) | schematic | ±50 ps | 9.0 | 14.6 | 6.6 | met |
+| static phase error, mean ± 3σ of 30 fixed-seed samples (pump) | schematic | ±50 ps | −40.6 to 44.1 | | | met (tt) |
+| monitor: smallest error that flags (monitor) | schematic | ≥ 50 ps | 92 | 136 | 68 | met |
+| monitor: largest error that does not flag (monitor) | schematic | ≤ 200 ps (stretch 150) | 108 | 160 | 80 | met; stretch missed at ss_hot |
+| loop on transistors: start error (loop) | schematic | ≥ 200 ps | 230.23 | 230.23 | 230.17 | met |
+| loop on transistors: hold error, last 8 of 40 cycles (loop) | schematic | ≤ 50 ps | 29.5 | 48.8 | 3.7 | met; 1.2 ps of margin at ss_hot |
+| loop on transistors: output frequency, last 8 cycles (loop) | schematic | 3.996–4.004 GHz | 3.99981 | 3.99986 | 3.99983 | met |
+| model against transistors on the 230 ps phase step (loop) | model and schematic | ≤ 20 % | 8.8 | 14.4 | 17.3 | met |
+| power of the whole IP in lock, 200 fF load driven (loop) | schematic | ≤ 36 mW at tt | 11.83 | | | met |
+| logic bench: failed cases / cases / unknown outputs after reset (logic) | RTL around the model | 0 / ≥ 5 / 0 | 0 / 15 / 0 | | | met (one corner) |
+| logic through the stock OpenROAD flow (flow) | | no violation, no negative slack | | | | not built yet (pending) |
+| bias start-up from 0 V (startup; the project's row) | schematic | ≤ 1 µs | 0.40 | 0.46 | 0.33 | met |
+| band code direction, frequency rising with b2 b1 b0 (vco; the project's row) | schematic | = 1 | 1 | 1 | 1 | met |
+| divider range, CML ÷2 → converter → TSPC (divider; the project's rows) | schematic | 3.3–4.8 GHz | 3.3–4.8 | 3.3–4.8 | 3.3–4.8 | met |
+| cml2cmos duty over 1.65–2.4 GHz (divider; the project's rows) | schematic | 45–55 % | 50.03–50.45 | 50.07–50.53 | 49.92–50.81 | met |
+| div4: first output edge after a release at 8 clock phases; runts over 16 releases (div4_release; the project's rows) | schematic | = 2; 0 | 2; 0 | 2; 0 | 2; 0 | met |
 
-Figures in parentheses are printed but not judged (power is a tt row).
+Power is a tt row; the loop bench also prints 10.95 mW at ss_hot and 13.17 mW at ff_cold. Jitter by source at tt
+(model, estimate, ps rms): the varactor gate levels' frequency modulation 0.75, cp_int 0.35, the oscillator's tail
+bias 0.30, cp_prop 0.28, the oscillator core 0.18, the pumps' bias 0.11 each, R_p 0.06, PFD edges 0.04, clkbuf
+0.01; the reference is taken as noiseless.
 
 ![lock transient at tt](docs/plots/lock_tt.png)
 
-The loop locks on transistors from a 230 ps phase error (fb lagging) after open-loop pre-runs on the same
-deck trim vi to ±0.5 MHz of 4.0 GHz. At ss_hot it holds the frequency but not the phase: the oscillator there
-keeps settling (about +4 MHz over 240 ns open loop) and the hold error ends at 151.6 ps against 50 ps; this row
-is open in `signoff/pending`. The lock transient below is the tt loop run of the last CI run. Other measured figures (schematic, from the block benches named in
-docs/runs.md): oscillator 2.98 mW with K_p 214 MHz/V and K_i 363/503/258 MHz/V at vi 0.35/0.6/0.85 V (tt,
-code 4); I_p 278.7 µA and I_i 20.2 µA, I_p·R_p within −3.5/+5.4 % of tt over corners; PFD reset pulse
-120–234 ps over corners; clock buffer edges 24/22 ps and duty 49.4 % at the 200 fF load (tt).
+The loop locks on transistors from a 230 ps phase error (fb lagging) after two or three 72 ns open-loop pre-runs
+on the same deck trim vi to ±0.5 MHz of 4.0 GHz; the tank starts at a zero crossing of tp − tn and the loop closes
+at 56 ns, after the oscillator's start transient. At ss_hot the error settles near −49 ps by cycle 28 and holds
+there (docs/plots/lock_ss_hot.png): a static offset of the proportional path that the integral path removes only
+over microseconds; the row is met with little margin (docs/attempts/lock_hold.md). Other measured figures
+(schematic, from the block benches named in docs/runs.md): oscillator 3.09 mW with K_p 212.5 MHz/V and K_i
+295/492/311 MHz/V at vi 0.35/0.6/0.85 V (tt, code 4); its drift with band and vi frozen is 43/53/89 MHz at
+tt/ss_hot/ff_cold, over the plan's 40 MHz budget (pending DR-7); the pumps' charge gain through the real PFD near
+zero offset is 471/397/574 µA (proportional) and 33/27/40 µA (integral) at tt/ss_hot/ff_cold (model bench), which
+set the bandwidth with R_p 5.5 kΩ; PFD reset pulse 157/210/113 ps (model bench).
 
 ![tuning curves at tt](docs/plots/vco_tuning.png)
+
+![phase noise by source at tt](docs/plots/phase_noise_tt.png)
 
 ## Commands
 
     make loop     # the main job: the whole loop on transistors at tt; writes docs/plots/lock_tt.png
     make test     # what CI runs: pytest, then `signoff run` on each configuration, then signoff/pending
 
-`make tables` rebuilds the gm/ID and inverter delay tables from the kit; `make bench-NAME CORNER=ss_hot` runs one
-sign-off bench at one corner; `make loop-behavioural` runs the behavioural loop (a development aid that never
-feeds a sign-off row).
+`make bench-NAME CORNER=ss_hot` runs one sign-off bench at one corner (model, loop, vco, pump, spur, monitor,
+divider, div4_release, startup, logic); `make logic` runs the logic bench; `make noise CORNER=C` prints the noise
+sources at a corner; `make loop-drift`, `make vco-settle`, `make vco-switch` and `make vco-drift` (with
+`CORNER=C`) are the long settling and drift runs whose results docs/runs.md records; `make tables` rebuilds the
+gm/ID and inverter delay tables from the kit; `make loop-behavioural` runs the behavioural loop (a development aid
+that never feeds a sign-off row).
 
 ## Tools the project needs
 
 - `signoff`, the machine's sign-off command: `make test` runs `signoff run signoff/pll.toml`. Only a last line
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages
-  of `requirements.txt` (`.ci/run` installs them).
+  of `requirements.txt` (`.ci/run` installs them), Icarus Verilog for the logic's cocotb bench (`.ci/run`
+  installs it by apt when it is missing).
 
 ## Layout of the repository
 
@@ -83,5 +107,10 @@ feeds a sign-off row).
   (the top level, included by the decks).
 - `benches/`: plain ngspice decks, and the sign-off command benches that run them.
 - `pllbench/`: running a deck at a corner, and the measurements read from its output (with tests in `tests/`).
+- `model/`: the sampled z-domain loop model (parameters, loop transfer, per-cycle stepper, noise referral).
+- `rtl/`: pll_ctrl in SystemVerilog, one module a file; its cocotb bench is in `benches/logic/`.
+- `tests/`: pytest of the project's own measurements and model; `tests/cases/` the model parameter sets of the
+  logic's cases; `tests/faults/` the deliberate test bugs that signoff's fault check plants.
 - `signoff/`: the configuration, the locked limits and the pending list.
-- `docs/`: interfaces between blocks, the review table, design failures, tables and plots.
+- `docs/`: interfaces between blocks, the logic's description, the review table, design failures, attempts at
+  rows, runs, tables and plots.

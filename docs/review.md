@@ -37,5 +37,5 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | DR-14 | a switched-out bank branch recovers slowly and its off switch sees about 1.5 V | benches/vco_settle.py --case switch (`make vco-switch CORNER=ss_hot`): band 4 → 6 at 20 ns, within 2 MHz 30 ns after the switch, +0.20 MHz at 100 ns; band_switch_settle_s (the search's slowest step, code 3 → 4, run by the model bench) 75/95/55 ns at tt/ss_hot/ff_cold; off branches on 40 kΩ rppd to a 0.75 V bank bias; the bank switches' largest gate-to-terminal voltage 1.210/1.154/1.268 V (vco bench, bank_vg_max_v) against the kit's 1.65 V rating for sg13_lv devices (SG13G2 Process Specification, sections 2.1 and 2.2) | shown (schematic) |
 | DR-15 | div4 released while its clock is high makes fb rise at once | bench div4_release (rows div4_first_edge_min/max, div4_no_runt): 8 releases 125–1875 ps after a rising clk edge and 8 within 60 ps of clk's edges, at each corner; every latch now resets to 0 and flop 1's master is the retiming latch; the fault div4_master2_reset_to_one (flop 2's master reset to 1, as the first landing's masters were) gives first edge 0 and fails div4_first_edge_min | shown (schematic): first edge on the 2nd rising clock edge at every grid phase, no runt, at tt, ss_hot and ff_cold |
 | DR-16 | the oscillator's tail may be in triode at ss_hot | vco bench prints the tail's VSD against its Vdsat: 0.347/0.144, 0.228/0.182, 0.456/0.119 V at tt/ss_hot/ff_cold (least margin 0.033 V at ss_hot, tail_margin_min_v), and the supply pushing −472/−445/−503 MHz/V; tail now 1.25 µA/µm with a lower-VSG core | tail saturated at every corner (schematic); the pushing is set by the gate-level ladder following vdd and stays open under DR-7 |
-| DR-17 | CI time will not fit a two-core machine | docs/runs.md records CI's wall and CPU time at each landing (`.ci/run` prints both at its end) | CI_DR17_STATE |
+| DR-17 | CI time will not fit a two-core machine | docs/runs.md records CI's wall and CPU time at each landing (`.ci/run` prints both at its end) | not met: the clean-clone run of 66339a0 took 50 min 45 s of wall and, summed from its parts, about 214 core-minutes (docs/runs.md); the model bench (12.5–14 CPU-minutes a corner, run six times with the R_p fault) and the loop bench (19–23 a corner) are most of it |
 | p-well | the varactors' isolated p-well junctions belong in the schematic | circuits/vco.sp: the kit's isolbox junction model (the device its LVS extracts for an isolated NMOS) on each varactor pair's and replica's well, sized from the wells a designer would draw (29.8 × 20.1 µm integral, 19.7 × 15.1 µm proportional, 9.1 × 6.1 µm a replica); each n-isolation tied to its own p-well, since with the isolation on vdd the junction model gave a spurious operating point at ss_hot (vi at −5.84 V); about 0.05 pF on vp and 0.09 pF on vi | shown (schematic, operating point correct at three corners) |

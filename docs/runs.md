@@ -1,48 +1,51 @@
 # Runs and their wall times
 
-What was run to make the figures in README.md and the docs, with wall times. Machine: 8 cores, shared by the
-design runs of several blocks at once (load about 8 to 15), so the times are upper figures for an idle machine.
-All figures are schematic (transistor) figures unless marked; no layout is drawn yet and no model exists yet.
+What was run to make the figures in README.md and the docs, with wall and CPU times. Machine: 8 cores, shared by
+the design runs of several blocks at once (load about 8 to 16), so wall times are upper figures for an idle
+machine; CPU times (user + system) are the budget's measure. Schematic figures come from transistor benches,
+model figures from the loop model with gains measured at the same corner; no layout is drawn yet.
 
-## The transistor loop bench (`signoff sim signoff/pll.toml loop --corner C`)
+## Sign-off run of this landing (clean clone of 66339a0, `HOME=$(mktemp -d) CI=true bash .ci/run`)
 
-Each run: up to 8 open-loop pre-runs of 40 ns on the whole transistor deck (pfd_rst high) that trim vi by
-secant to ±0.5 MHz of 4.0 GHz, then 40 reference cycles closed (trap, 5 ps maximum step, one thread).
+Verdict **SIGNOFF OPEN** (spec 32 of 35 items passed, the three open ones the flow rows on the pending list; faults 3 of 3 caught: div4_master2_reset_to_one, lf_rp_decimal_slip, logic_divider_held_in_search); pytest 217 passed. Wall time 50 min 45 s (spec check 2223 s, faults 810 s). CPU time: this run's own line printed 0.0 core-minutes, because .ci/run read bash's `times` through a pipe (a subshell's zero); the script is mended and prints it from the next run on. Summed from the parts that print their own CPU, or were timed alone on the same code (table below), the run took about 214 core-minutes (an estimate: model 2365 s at three corners and about 2400 s again for the fault lf_rp_decimal_slip, loop 3694 s, vco about 1290 s, pump about 1850 s for 3 corners and 30 samples, monitor about 400 s, divider about 313 s, spur about 200 s, the rest under 350 s), over the 200 core-minute budget (pending DR-17).
 
-| corner | pre-runs | closed run wall time | whole bench wall time | start_err_ps | hold_err_ps | f_out_ghz | power_mw | trim_err_mhz |
-|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 1361 s | 39 min 12 s | 230.05 | 11.33 | 3.99972 | 11.72 | −0.374 |
-| ss_hot | 6 | 1025 s | about 33 min | 230.07 | **108.8** (limit 50) | 4.00024 | 10.63 | +0.302 |
-| ff_cold | 7 | 1188 s | 39 min 24 s | 230.00 | 15.41 | 3.99972 | 13.04 | +0.365 |
+Per bench and corner, from the run's own logs (build/signoff/pll/spec/BENCH/CORNER/command.log):
 
-No corner took over 30 minutes of closed-loop simulation, so the specification's two-run form is not used. These
-runs used the first cp_int; the cp_int that followed (larger switches and sources, two-stage dump buffer) is
-what CI runs: its figures are in the CI section below.
+| bench | tt | ss_hot | ff_cold | what it printed (schematic unless said) |
+|---|---|---|---|---|
+| model (CPU s) | 783 | 748 | 834 | bandwidth 3.92/3.31/4.32 MHz, peaking 0.72/0.63/0.74 dB, jitter 0.96/1.098/0.78 ps (estimate), lock_us 14.46/13.73/14.45 (model; gains from schematic decks) |
+| loop (CPU s, of which the transistor run) | 1173 (875) | 1120 (840) | 1401 (1086) | start 230.23/230.23/230.17 ps, hold 29.5/48.8/3.7 ps, 3.99981/3.99986/3.99983 GHz, 11.83 mW at tt, agree_pct 8.8/14.4/17.3 %, trim +0.32/−0.49/−0.02 MHz, 2/2/3 pre-runs, closed run 600/600/681 s wall, coil current at t = 0 1.02/1.02/1.01 of its steady peak |
 
-The behavioural loop (`make loop-behavioural`, stand-ins with the plan's loop numbers, a development aid that
-feeds no sign-off row): start 230.35 ps, hold 14.64 ps over cycles 33–40, f_out 4.00003 GHz, 12 s in all; the
-architecture's own arithmetic gives a 14 ps tail over cycles 33–40.
+The closed loop took 10 to 11.5 minutes of wall a corner (under the 30 minutes past which the specification's
+two-run form would replace it).
 
-## Block dev decks cited in README.md (schematic, `python3 -m pllbench.run benches/DECK.sp --corner C --cells ...`)
+## Bench costs measured by hand while cutting CI time (`/usr/bin/time -v python3 benches/X.py --corner C`)
 
-| deck | corner | figures |
+| bench | CPU s a corner before | after | what changed |
+|---|---|---|---|
+| monitor | 500 / 609 / about 607 | 128 / 132 / 139 | deck in benches/monitor.sp, step ceiling 2 → 10 ps with every PWL corner a breakpoint; every cycle's flag as at 2 ps |
+| pump (one run; 30 more samples at tt) | 76 / 71 / 82 | 53 / 62 / 54 | decks in benches/pump_dc.sp and pump_tran.sp, step ceiling 5 → 7 ps, no warm-up in round 2; spe within 0.08 ps |
+| divider | 158–174 / 202 / 190 | 102 / 104 / 107 | deck in benches/divider.sp, step ceiling 2 → 4 ps (52 steps a cycle at 4.8 GHz) |
+| model | 811 / 665 / 920 | 675 / 632 / 706 (by hand, one run at a time) | monitor deck 10 ps ceiling, gain steps 6 ns after the shared start, oscillator start deck 7 ps ceiling; figures within 1 % |
+| vco (sign-off form) | | 427 (tt), 430 (ff_cold) | |
+| div4_release | | 39–45 | new bench (DR-15) |
+| logic | | 18 (one corner) | new bench |
+
+## Design runs cited in README.md and docs/review.md (schematic unless said)
+
+| run | corner | figures |
 |---|---|---|
-| benches/vco.py (also the sign-off bench) | tt | vco 2.98 mW; K_p 214 MHz/V at vp 0.55/0.65 V; K_i 363/503/258 MHz/V at vi 0.35/0.6/0.85 V (code 4); tank common mode 0.522 V, 0.364 V single-ended; drift with band and vi frozen (`--drift`) 60.7 MHz |
-| benches/pump.py (also the sign-off bench) | tt / ss_hot / ff_cold | I_p 278.7/240.0/328.8 µA; I_i 20.16/17.53/23.76 µA; I_p·R_p 2.217/2.138/2.337 V |
-| benches/pfd.sp (cells bias, pfd, pemon, cp_prop, cp_int) | tt / ss_hot / ff_cold | reset pulse 169/234/120 ps; ref-to-fb path skew −0.5/−0.3/0.0 ps; net UP−DN width at +100 ps 122/130/117 ps (about 20 % above the offset: open); 0.054 mW at tt |
-| benches/clkbuf.sp (cells bias, clkbuf; 200 fF + 20 fF load, 0.25 V peak input) | tt / ss_hot / ff_cold | 20–80 % rise 23.8/32.8/17.3 ps, fall 21.8/30.7/16.1 ps; duty 49.4/49.7/49.3 %; 6.34 mW at tt |
-| benches/bias.sp (cell bias) | tt / ss_hot / ff_cold | ib_vco 100.7/120.7/93.7 µA; ib_cpp 40.0/34.9/46.9 µA; own power 0.067 mW at tt |
-| benches/div_cml.sp, benches/cml2cmos.sp | tt | div_cml 1.10 mW, 569 mV swing; cml2cmos duty 50.4 % over 1.65–2.4 GHz, 0.29 mW |
-| benches/tspc.sp, benches/div4.sp | ss_hot | tspc divides 2.6 GHz; div4 first output edge on the 2nd clock edge after rstb, 23.6 µW at tt |
+| `python3 benches/vco.py --drift` (vco f918697) | tt / ss_hot / ff_cold | f_min 3.684/3.655/3.709 GHz, f_max 4.306/4.292/4.290 GHz; K_p 212.5/188.5/208.4 MHz/V; K_i at 0.35/0.6/0.85 V 295/492/311 (tt); 3.09 mW at tt; tail VSD/Vdsat 0.347/0.144, 0.228/0.182, 0.456/0.119 V; pushing −472/−445/−503 MHz/V; drift 43.3/53.4/88.6 MHz |
+| `make vco-settle CORNER=ss_hot` (benches/vco_settle.py --case start, 1 µs, old cell and f918697) | ss_hot | old cell 3.9392 → 3.9302 GHz over 1 µs; new cell 3.98124 GHz over 0–50 ns, 3.98371 GHz final, within 2 MHz from 25 ns; 669 s CPU |
+| `make vco-switch CORNER=ss_hot` (band 4 → 6 at 20 ns, 2 µs) | ss_hot | within 2 MHz 30 ns after the switch, +0.20 MHz at 100 ns; 1383 s CPU |
+| `make loop-drift CORNER=ss_hot` (1 µs open loop, vco f918697) | ss_hot | 3.9962 GHz over 0–50 ns, within 0.35 MHz of 3.99995 GHz over 100–1000 ns; 1477 s CPU |
+| `python3 benches/noise.py --corner C` (the plan's loop, vco f918697) | tt / ss_hot / ff_cold | sum 1.37/1.44/1.29 ps through the plan's loop numbers (estimate); the model bench's figures with the measured gains are in the table above |
+| `python3 benches/pll_model.py loop` by hand with the same netlist (run folders build/lead/loop_C) | tt / ss_hot / ff_cold | the same figures as the sign-off run above (the runs are deterministic) |
+| `python3 benches/logic.py` | one corner | failures 0, tests 15, x_outputs 0; cold start 14.86/14.02/15.01 µs at the cases' tt/slow/fast sets |
 
-## Open-loop drift run at ss_hot (diagnosis of the ss_hot hold error)
+## Earlier landings
 
-The last trimmed ss_hot pre-run's deck, run open loop for 300 ns (pfd_rst high) from the same start: the tank's
-frequency rises from 4.0004 GHz (20–40 ns) to 4.0044 GHz (260–280 ns) with vp steady and vi falling 1 mV; see
-docs/failures.md (loop). This run is not a bench of the project; it was made once from a copy of the bench's run
-folder with the stop time raised.
-
-## Sign-off runs on a clean clone (`git clone`, then `HOME=$(mktemp -d) CI=true bash .ci/run`)
+### Sign-off runs of the first landing
 
 | commit | wall time | verdict | what it showed |
 |---|---|---|---|
