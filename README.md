@@ -24,7 +24,8 @@ from a large series capacitor. Supply 1.2 V ± 5 %, −40 to 125 °C.
 
 ## Results
 
-Every figure below is from `signoff run signoff/pll.toml` on a clean clone of commit 66339a0 (`bash .ci/run`; the
+Every figure below is from `signoff run signoff/pll.toml` on a clean clone of commit 66339a0 (`bash .ci/run`; later
+commits change docs, plots, the pending list's own rows and .ci/run's time report only; the
 run is named in docs/runs.md), at the three corners of the locked limits file: tt (1.2 V, 27 °C), ss_hot (ss,
 1.14 V, 125 °C, wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs passives). **Schematic** figures come from
 transistor benches of the kit's devices; **model** figures from the sampled z-domain loop model (model/), whose
