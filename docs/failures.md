@@ -393,3 +393,10 @@ Each failure met while designing, with its cause and fix, under the block where 
   and ss_hot but left the -68 ps cycle clear at ff_cold (flag_min 72 against 68 ps; monitor bench, schematic):
   ff_cold's threshold lies nearest a ramp step. Fix: a 10 ps ceiling, whose flags equal the 2 ps run's in every
   cycle of the ff_cold negative ramp.
+
+## CI
+
+- **CI's CPU time read as 0.0 core-minutes** (clean-clone run of 66339a0). Cause: .ci/run piped bash's `times`
+  into its parser, so `times` ran in a subshell, whose children had used nothing. Fix: `times` writes to a file
+  in the script's own shell and is parsed from there (checked on a script whose grandchild runs a 5 s Python
+  loop: 0.1 core-minutes printed).
