@@ -2,6 +2,7 @@
 #   make loop      the whole loop on transistors at tt (writes docs/plots/lock_tt.png)
 #   make test      what CI runs: pytest, then signoff on every configuration, then the pending list
 #   make logic     the logic bench (pll_ctrl in Icarus around the model, and its reset test)
+#   make layout    the drawn blocks pfd, cp_prop and cp_int from the layout script (build/gds/CELL.gds)
 PYTHON ?= python3
 # one thread a process: the model's small matrix work is 500x slower with OpenBLAS threads on a loaded machine
 export OPENBLAS_NUM_THREADS = 1
@@ -11,11 +12,12 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff tables loop loop-drift loop-behavioural logic noise bench-% clean
+.PHONY: test pytest signoff tables layout loop loop-drift loop-behavioural logic noise bench-% clean
 
 test:
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory layout || status=1; \
 	for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	exit $$status
@@ -23,8 +25,12 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+# the drawn blocks: GDS built from the layout script, never committed (signoff reads build/gds/CELL.gds)
+layout:
+	$(PYTHON) layout/draw.py --out build/gds
 
 # gm/ID and inverter delay tables from the kit at tt (generated CSVs in docs/tables/)
 tables:
