@@ -8,9 +8,11 @@ by its name in the deck; a size below a rule it cites stops the script with a me
 
     rppd(kit, w, l)      -> Passive: a straight resistor along y, body [0, w] x [0, l], heads below and above
     cap_cmim(kit, w, l)  -> Passive: MIM [0, w] x [0, l]; TopMetal1 top plate, Metal5 bottom plate
+    top_via(cell, kit, x0, y0, x1, y1) -> TopVia1 array from a TopMetal1 pad down to a Metal5 pad over that box
 
-kit gives kit.layer(name) -> (layer, datatype) for a layer of the kit's layer properties ("GatPoly",
-"PolyRes", "Metal1", ... the drawing purpose) and kit.rule(name) -> value in um for a rule of the tech JSON.
+kit is devices.load_kit()'s: kit.layer(name) -> (layer, datatype) ("GatPoly", "PolyRes", "Metal1", or a name
+of the deck's layer definitions such as "topvia1_drw") and kit.rule(name) -> a rule value in um.  A size below
+a rule raises RuleError, a devices.LayoutError, which the layout script reports and exits on.
 """
 
 import math
@@ -18,8 +20,10 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from devices import LayoutError
 
-class RuleError(SystemExit):
+
+class RuleError(LayoutError):
     """Geometry below a rule of the kit's deck: stops the layout script with the rule's name."""
 
 
@@ -154,3 +158,24 @@ def cap_cmim(kit, w, l, name=None, strap=None):
                "E": (box[2] - sw, box[1], box[2], box[3]), "W": (box[0], box[1], box[0] + sw, box[3])}[side]
         pins["top_strap"] = ("TopMetal1", end)
     return Passive(cell, pins, w, l)
+
+
+def top_via(cell, kit, x0, y0, x1, y1):
+    """TopVia1 squares (TV1_a, space TV1_b) from TopMetal1 down to Metal5 over the box, which is the TopMetal1
+    pad; the vias keep TV1_d inside it and the Metal5 pad encloses them by TV1_c.  Returns the Metal5 pad."""
+    for v in (x0, y0, x1, y1):
+        _grid(kit, "top_via edge", v)
+    a, b, d, c = kit.rule("TV1_a"), kit.rule("TV1_b"), kit.rule("TV1_d"), kit.rule("TV1_c")
+    _at_least("top_via TopMetal1 pad width", min(x1 - x0, y1 - y0), "TM1_a", kit)
+    nx = int(math.floor((x1 - x0 - 2 * d + b) / (a + b) + 1e-9))
+    ny = int(math.floor((y1 - y0 - 2 * d + b) / (a + b) + 1e-9))
+    if nx < 1 or ny < 1:
+        raise RuleError(f"passives: top_via pad {x1 - x0:g} x {y1 - y0:g} holds no TopVia1 (TV1_a + 2 TV1_d)")
+    ox = _snap(kit, x0 + (x1 - x0 - (nx * (a + b) - b)) / 2)
+    oy = _snap(kit, y0 + (y1 - y0 - (ny * (a + b) - b)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = ox + i * (a + b), oy + j * (a + b)
+            _rect(cell, kit, "topvia1_drw", x, y, x + a, y + a)
+    _rect(cell, kit, "TopMetal1", x0, y0, x1, y1)
+    return _rect(cell, kit, "Metal5", ox - c, oy - c, ox + nx * (a + b) - b + c, oy + ny * (a + b) - b + c)
