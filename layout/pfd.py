@@ -1,0 +1,442 @@
+"""pfd: placement and wires of the phase-frequency detector (circuits/pfd.sp), from layout/devices.py.
+
+Floor plan (x left to right, one PMOS row over one NMOS row, columns on a PX grid):
+
+    [ring][UP half: dummy, ref buffer, flop, output paths, drivers][UP loads][reset logic][DN loads][DN half][ring]
+
+The DN half is the UP half's cell placed mirrored about the reset logic's axis (the middle of NAND ra), so the
+ref and fb paths have the same devices and the same wires, one the mirror image of the other. The pumps'
+balancing loads (nmos on up/upb, pmos on dn/dnb, as the schematic has them) sit between each half and the
+reset logic, in mirrored columns. Each half ends outside in a shorted dummy pair (gate, source and drain on
+its rail; LVS drops it), so both halves' first devices see a neighbour as the others do.
+
+Columns: source/drain contacts on even columns, gates on odd ones (the keeper's long gate takes two), so that
+every pin has its own Metal2 column; a chain of fingers sharing diffusion takes consecutive columns and chains
+are two columns apart. Gates are contacted in the channel between the rows (NMOS-only gates in the lower pad
+row, PMOS-only and shared gates in the upper one). A net's pins go up a Metal2 column each to its own Metal3
+track, which the table TRACKS in this file names: tracks and columns are the designer's, checked here for
+crossings (Mn_b) before anything is drawn. Supplies are Metal1 rails with a Metal2 strap over them, stitched
+by Via1 arrays, over a full-length substrate tie (vss) and well tie (vdd); a substrate-tie ring closes the
+block.
+"""
+import math
+
+import gdstk
+
+from devices import (LayoutError, label, load_kit, mos, need, ntap, poly_contact, ptap, rect, strap,
+                     via_stack, guard_ring, snap)
+
+NAME = "pfd"
+
+
+def _up(v):
+    return math.ceil(v / 0.005 - 1e-6) * 0.005
+
+
+class Frame:
+    """The column grid and the row heights, from the kit's rules."""
+
+    def __init__(self, kit):
+        r = kit.rule
+        # column pitch: one Metal2 column per pin (Mn_a + Mn_b), vias side by side (V1_a + V1_b, Vn_a + Vn_b),
+        # and a Via1 pad (V1_a + 2 V1_c) beside a Metal1 strip (Cnt_a) at M1_b
+        self.px = _up(max(r("Mn_a") + r("Mn_b"), r("V1_a") + r("V1_b"), r("Vn_a") + r("Vn_b"),
+                          (r("V1_a") + 2 * r("V1_c")) / 2 + r("M1_b") + r("Cnt_a") / 2) + 0.005)
+        self.x0 = 3.0
+        # vss rail (Metal1 + Metal2) from 0 to rail, its substrate tie in the middle
+        self.rail = 1.0
+        # NMOS Activ tops aligned at yn (widest 2 um finger), its strips M1_b + margin above the rail
+        self.wn_max = 2.0
+        self.yn = self.rail + 0.25 + self.wn_max
+        # lower pad row: Cont on GatPoly Cnt_e from the NMOS Activ
+        pad_half = r("Cnt_a") / 2 + r("Cnt_d")
+        self.y_lo = _up(self.yn + r("Cnt_e") + r("Cnt_a") / 2 + 0.01)
+        # upper pad row: Metal1 pads (0.43 tall for M1_d) M1_b apart, poly pads Gat_b apart
+        m1_pad = 0.43
+        self.y_hi = _up(self.y_lo + m1_pad + r("M1_b"))
+        need(kit, (self.y_hi - pad_half) - (self.y_lo + pad_half), "Gat_b", "pfd pad rows")
+        # PMOS Activ bottoms aligned at yp: Cnt_e above the upper pads, NW_c + NW_d above the NMOS
+        self.yp = _up(max(self.y_hi + r("Cnt_e") + r("Cnt_a") / 2, self.yn + r("NW_c") + r("NW_d")) + 0.01)
+        self.wp_max = 3.0
+        # vdd rail above the widest PMOS, its well tie pSD_d1 from the PMOS pSD
+        self.v0 = _up(self.yp + self.wp_max + 0.25)
+        self.v1 = self.v0 + self.rail
+        # Metal3 tracks: pitch px (Mn_a + Mn_b), Mn_e (wide metal) clear of the Metal2 rails
+        first = self.rail + r("Mn_e") + (r("Vn_a") / 2 + r("Vn_c1")) + 0.05
+        self.tracks = [round(first + i * self.px, 3) for i in range(16)]
+        while self.tracks and self.tracks[-1] + r("Vn_a") / 2 + r("Vn_c1") + r("Mn_e") > self.v0 - EPS:
+            self.tracks.pop()
+
+    def x(self, col):
+        return round(self.x0 + col * self.px, 4)
+
+
+EPS = 1e-6
+
+# ---------------------------------------------------------------------------------------------------------
+# the UP half: chains (row, first column, finger width, gate length, [sd, gate, sd, gate, sd ...]);
+# '~net' is a series node (no contact); the long-gate keeper takes two columns a side.
+HALF_CHAINS = [
+    # shorted dummy pair at the outer edge (gates on the rails)
+    ("p", -4, 1.0, 0.13, ["vdd", "vdd", "vdd"]),
+    ("n", -4, 0.5, 0.13, ["vss", "vss", "vss"]),
+    # input buffer: unit inverter, then twice the unit
+    ("p", 0, 1.0, 0.13, ["vdd", "ref", "r1"]),          # xmbr1p
+    ("n", 0, 0.5, 0.13, ["vss", "ref", "r1"]),          # xmbr1n
+    ("p", 4, 2.0, 0.13, ["vdd", "r1", "cku"]),          # xmbr2p
+    ("n", 4, 1.0, 0.13, ["vss", "r1", "cku"]),          # xmbr2n
+    # flop stage 1: xmu1 + xmu2 in series, xmu3
+    ("p", 8, 1.0, 0.13, ["vdd", "rsti", "~nu1", "cku", "xu"]),
+    ("n", 8, 1.0, 0.13, ["vss", "rsti", "xu"]),
+    # flop stage 2: xmu5 + xmu6 in series, xmu4
+    ("n", 14, 1.0, 0.13, ["ybu", "cku", "~nu2", "xu", "vss"]),
+    ("p", 16, 2.0, 0.13, ["ybu", "xu", "vdd"]),
+    # keeper xmu7 (0.15/0.5)
+    ("p", 20, 0.15, 0.5, ["ybu", "qu", "vdd"]),
+    # qu inverter xmu8
+    ("p", 26, 1.0, 0.13, ["vdd", "ybu", "qu"]),
+    ("n", 26, 0.5, 0.13, ["vss", "ybu", "qu"]),
+    # transmission gate (always on): xmoutp gate vss, xmoutn gate vdd
+    ("p", 30, 1.0, 0.13, ["ybu", "vss", "otu"]),
+    ("n", 32, 0.5, 0.13, ["otu", "vdd", "ybu"]),
+    # complement inverter xmouc
+    ("p", 36, 1.0, 0.13, ["vdd", "ybu", "ouc"]),
+    ("n", 36, 0.5, 0.13, ["vss", "ybu", "ouc"]),
+    # drivers xmoud (otu -> up) and xmoue (ouc -> upb), back to back on one source
+    ("p", 40, 3.0, 0.13, ["up", "otu", "vdd", "ouc", "upb"]),
+    ("n", 40, 1.5, 0.13, ["up", "otu", "vss", "ouc", "upb"]),
+]
+HALF_COLS = 45          # columns 0..44 (and the dummy's -4..-2)
+
+# Metal3 track of each routed net of the half: (track index, extra columns the track reaches past its pins)
+HALF_TRACKS = {
+    "ref": (8, (-1, None)),       # to its port at the outer edge
+    "r1": (3, None),
+    "cku": (4, None),
+    "xu": (3, None),
+    "ybu": (9, None),
+    "otu": (3, None),
+    "ouc": (4, None),
+    "rsti": (10, (None, HALF_COLS)),  # to the reset logic
+    "qu": (11, (None, HALF_COLS)),
+    "up": (1, (None, HALF_COLS)),
+    "upb": (2, (None, HALF_COLS)),
+}
+
+# centre (absolute columns; the axis is column AXIS)
+AXIS = 76
+LOAD_CHAINS = [   # UP side's loads (mirrored for DN with pmos): xmbu 5u as 4 x 1.25, xmbub 5.5u as 5 x 1.1
+    ("n", 46, 1.25, 0.13, ["vss", "up"] * 4 + ["vss"]),
+    ("n", 56, 1.1, 0.13, ["vss", "upb"] * 5 + ["vss"]),
+]
+DN_LOAD_CHAINS = [  # xmbd, xmbdb: 4u m=2 each as 4 x 2 um, in the columns mirrored from the UP loads
+    ("p", 2 * AXIS - 54, 2.0, 0.13, ["vdd", "dn"] * 4 + ["vdd"]),
+    ("p", 2 * AXIS - 66, 2.0, 0.13, ["vdd", "dnb"] * 4 + ["vdd"]),
+]
+CENTRE_CHAINS = [
+    # NAND rsti = not(ra and rstb): xmrs1, xmrs2 in parallel; xmrs3 + xmrs4 in series
+    ("p", 68, 2.0, 0.13, ["vdd", "ra", "rsti", "rstb", "vdd"]),
+    ("n", 68, 2.0, 0.13, ["rsti", "ra", "~nrs", "rstb", "vss"]),
+    # NAND ra = not(qu and qd), on the axis: xmra1, xmra2; xmra3 + xmra4
+    ("p", 74, 1.0, 0.13, ["vdd", "qu", "ra", "qd", "vdd"]),
+    ("n", 74, 2.0, 0.13, ["ra", "qu", "~nra", "qd", "vss"]),
+    # rstb = not rst: xmrbp, xmrbn
+    ("p", 80, 1.0, 0.13, ["vdd", "rst", "rstb"]),
+    ("n", 80, 0.5, 0.13, ["vss", "rst", "rstb"]),
+]
+TOP_TRACKS = {
+    # nets whose pins are in the top cell (the halves' tracks are continued where they end)
+    "qu": (11, (HALF_COLS - 1, None)),
+    "qd": (11, (None, 2 * AXIS - HALF_COLS + 1)),
+    "rsti": (10, (HALF_COLS - 1, 2 * AXIS - HALF_COLS + 1)),
+    "ra": (12, None),
+    "rstb": (13, None),
+    "rst": (8, (None, 84)),
+    "up": (1, (HALF_COLS - 1, None)),
+    "upb": (2, (HALF_COLS - 1, None)),
+    "dn": (1, (None, 2 * AXIS - HALF_COLS + 1)),
+    "dnb": (2, (None, 2 * AXIS - HALF_COLS + 1)),
+}
+RIGHT = 2 * AXIS        # the DN half's column c is the UP half's column RIGHT - c
+MIRROR_NETS = {"ref": "fb", "r1": "f1", "cku": "ckd", "xu": "xd", "ybu": "ybd", "qu": "qd", "otu": "odt",
+               "ouc": "odc", "up": "dn", "upb": "dnb"}
+
+
+class Board:
+    """One cell's devices and wires on the frame: pins collected per net, then each net routed to its track."""
+
+    def __init__(self, kit, fr, cell):
+        self.kit, self.fr, self.cell = kit, fr, cell
+        self.pins = {}          # net -> list of (col, 'sd' (y0, y1) | 'pad' y)
+        self.m2 = {}            # col -> list of (y0, y1, net)
+        self.tracks = {}        # track -> list of (x0, x1, net)
+
+    # ---- devices
+    def chain(self, row, col, w, l, nets):
+        kit, fr = self.kit, self.fr
+        a = kit.rule("Cnt_a")
+        span = 2 if l > 0.2 else 1                 # columns from a contact to its gate
+        gap = span * fr.px - a / 2 - l / 2
+        nf = (len(nets) - 1) // 2
+        sds, gates = nets[0::2], nets[1::2]
+        pad_h = a + 2 * kit.rule("Cnt_c")         # a narrow finger's contact pads stay inside the row
+        y = fr.yp if row == "p" else fr.yn - w
+        if w < pad_h:
+            y += (pad_h - w) / 2 if row == "p" else -(pad_h - w) / 2
+        x = fr.x(col) - a / 2 - kit.rule("Cnt_c")
+        m = mos(self.cell, kit, "pmos" if row == "p" else "nmos", x, y, w, l, nf=nf, gap=gap,
+                pitch=2 * span * fr.px, contacts=[not s.startswith("~") for s in sds], implant=False,
+                well=False)
+        for i, (s, sd) in enumerate(zip(sds, m.sd)):
+            if sd is None:
+                continue
+            c = col + 2 * span * i
+            xc, y0, y1 = sd
+            if abs(xc - fr.x(c)) > 1e-4:
+                raise LayoutError(f"pfd: contact column {c} at {xc} off the grid {fr.x(c)}")
+            if s in ("vdd", "vss"):
+                self.to_rail(c, s, y0, y1)
+            else:
+                self.pins.setdefault(s, []).append((c, "sd", (y0, y1), row))
+        for i, g in enumerate(gates):
+            c = col + span + 2 * span * i
+            self.gate(c, g, row, l, m.poly)
+        return m
+
+    def to_rail(self, col, net, y0, y1):
+        x, a = self.fr.x(col), self.kit.rule("Cnt_a")
+        if net == "vss":
+            strap(self.cell, self.kit, "Metal1", x - a / 2, self.fr.rail - 0.1, x + a / 2, y1)
+        else:
+            strap(self.cell, self.kit, "Metal1", x - a / 2, y0, x + a / 2, self.fr.v0 + 0.1)
+
+    def gate(self, col, net, row, l, poly):
+        """GatPoly from the finger to its pad in the channel; one pad for a gate shared by both rows."""
+        fr, kit = self.fr, self.kit
+        x = fr.x(col)
+        key = ("g", col)
+        yp = fr.y_lo if row == "n" else fr.y_hi
+        if row == "n":
+            rect(self.cell, kit, "GatPoly", x - l / 2, poly[1] - 0.01, x + l / 2, fr.y_lo)
+        else:
+            rect(self.cell, kit, "GatPoly", x - l / 2, fr.y_hi, x + l / 2, poly[0] + 0.01)
+        prev = self.pins.get(key)
+        if prev is not None:             # the other row's finger on the same column
+            if prev[0] != net:
+                # different nets: both pads stay (N low, P high)
+                pass
+            else:
+                # shared gate: join the two polys, keep one pad (the upper)
+                rect(self.cell, kit, "GatPoly", x - l / 2, fr.y_lo, x + l / 2, fr.y_hi)
+                if prev[1] == "n":
+                    self._drop_pad(net, col)
+                    yp = fr.y_hi
+                else:
+                    return
+        self.pins[key] = (net, row)
+        self._pads.append((col, yp, net, l))
+        if net in ("vdd", "vss"):
+            self.tie(col, yp, net)
+        else:
+            self.pins.setdefault(net, []).append((col, "pad", yp, row))
+
+    _pads = None
+
+    def _drop_pad(self, net, col):
+        self._pads = [p for p in self._pads if p[0] != col]
+        self.pins[net] = [p for p in self.pins.get(net, []) if not (p[0] == col and p[1] == "pad")]
+
+    def draw_pads(self):
+        for col, y, net, l in self._pads:
+            poly_contact(self.cell, self.kit, self.fr.x(col), y)
+
+    def tie(self, col, y, net):
+        """A gate on a rail: its pad's Metal2 column down to the vss strap or up to the vdd strap."""
+        y1 = self.fr.rail - 0.1 if net == "vss" else self.fr.v0 + 0.1
+        self.m2_seg(col, y, y1, net, via_at=[y])
+
+    # ---- wires
+    def m2_seg(self, col, ya, yb, net, via_at=(), via2_at=()):
+        kit, fr = self.kit, self.fr
+        x = fr.x(col)
+        e = kit.rule("V1_a") / 2 + kit.rule("Vn_c1")         # M2.c1 endcap beyond a via's centre
+        y0, y1 = min(ya, yb) - e, max(ya, yb) + e
+        lmin = _up(kit.rule("Mn_d") / kit.rule("Mn_a"))
+        if y1 - y0 < lmin:
+            mid = (y0 + y1) / 2
+            y0, y1 = snap(mid - lmin / 2), snap(mid - lmin / 2) + lmin
+        y0, y1 = snap(y0), _up(y1)
+        for (o0, o1, other) in self.m2.get(col, []):
+            if other != net and y0 < o1 + kit.rule("Mn_b") - EPS and o0 < y1 + kit.rule("Mn_b") - EPS:
+                raise LayoutError(f"pfd: Metal2 of {net} and {other} cross in column {col}")
+        self.m2.setdefault(col, []).append((y0, y1, net))
+        hw = kit.rule("Mn_a") / 2
+        strap(self.cell, kit, "Metal2", x - hw, y0, x + hw, y1)
+        for y in via_at:
+            via_stack(self.cell, kit, x, y, "Metal1", "Metal2", pads=False)
+            self.m1_landing(x, y)
+        for y in via2_at:
+            via_stack(self.cell, kit, x, y, "Metal2", "Metal3", pads=False)
+
+    def m1_landing(self, x, y):
+        """Metal1 under a Via1: V1_c at the sides, V1_c1 endcaps."""
+        kit = self.kit
+        hs = _up(kit.rule("V1_a") / 2 + kit.rule("V1_c"))
+        he = _up(kit.rule("V1_a") / 2 + kit.rule("V1_c1"))
+        rect(self.cell, kit, "Metal1", x - hs, y - he, x + hs, y + he)
+
+    def route(self, net, track, reach=None, join_m1=True):
+        """Each pin of net up or down its Metal2 column to Metal3 track number 'track'; the track runs from the
+        first pin's column to the last (or to reach = (col_min, col_max) where given)."""
+        kit, fr = self.kit, self.fr
+        pins = self.pins.get(net, [])
+        ty = fr.tracks[track]
+        cols = {}
+        for p in pins:
+            cols.setdefault(p[0], []).append(p)
+        # same column, both rows: join the strips with Metal1 through the channel
+        for c, ps in cols.items():
+            sds = [p for p in ps if p[1] == "sd"]
+            if len(sds) == 2 and join_m1:
+                y0 = min(p[2][0] for p in sds)
+                y1 = max(p[2][1] for p in sds)
+                x, a = fr.x(c), kit.rule("Cnt_a")
+                strap(self.cell, kit, "Metal1", x - a / 2, y0, x + a / 2, y1)
+                cols[c] = [(c, "sd", (y0, y1), "np")] + [p for p in ps if p[1] != "sd"]
+        e = kit.rule("V1_a") / 2 + kit.rule("V1_c1")
+        for c, ps in cols.items():
+            if len(ps) != 1:
+                raise LayoutError(f"pfd: net {net} has {len(ps)} pins in column {c}")
+            p = ps[0]
+            if p[1] == "sd":
+                y0, y1 = p[2]
+                vy = min(max(ty, y0 + e), y1 - e)
+                vy = snap(vy)
+            else:
+                vy = p[2]
+            self.m2_seg(c, vy, ty, net, via_at=[vy], via2_at=[ty])
+        lo = min(cols) if cols else None
+        hi = max(cols) if cols else None
+        if reach:
+            lo = reach[0] if reach[0] is not None else lo
+            hi = reach[1] if reach[1] is not None else hi
+        e3 = kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
+        x0, x1 = snap(fr.x(lo) - e3), _up(fr.x(hi) + e3)
+        for (o0, o1, other) in self.tracks.get(track, []):
+            if other != net and x0 < o1 + kit.rule("Mn_b") - EPS and o0 < x1 + kit.rule("Mn_b") - EPS:
+                raise LayoutError(f"pfd: Metal3 track {track} holds {net} and {other} over one span")
+        self.tracks.setdefault(track, []).append((x0, x1, net))
+        hw = kit.rule("Mn_a") / 2
+        strap(self.cell, kit, "Metal3", x0, ty - hw, x1, ty + hw)
+        return x0, x1, ty
+
+
+def _board(kit, fr, name):
+    b = Board(kit, fr, gdstk.Cell(name))
+    b._pads = []
+    return b
+
+
+def draw_half(kit, fr):
+    """The UP half (ref path) as its own cell; the DN half is this cell mirrored."""
+    b = _board(kit, fr, "pfd_half")
+    for ch in HALF_CHAINS:
+        b.chain(*ch)
+    b.draw_pads()
+    for net, (t, reach) in HALF_TRACKS.items():
+        b.route(net, t, reach)
+    return b.cell
+
+
+def draw(kit):
+    fr = Frame(kit)
+    half = draw_half(kit, fr)
+    top = _board(kit, fr, NAME)
+    cell = top.cell
+    axis_x = fr.x(AXIS)
+    cell.add(gdstk.Reference(half, (0, 0)))
+    cell.add(gdstk.Reference(half, (2 * axis_x, 0), rotation=math.pi, x_reflection=True))
+
+    # loads and reset logic
+    for ch in LOAD_CHAINS + DN_LOAD_CHAINS + CENTRE_CHAINS:
+        top.chain(*ch)
+    top.draw_pads()
+    # pins that the halves bring to their inner edge: the tracks continue from there
+    for net, (t, reach) in TOP_TRACKS.items():
+        top.route(net, t, reach)
+
+    # ---- rails, ties, wells, implant, ring
+    r = kit.rule
+    left, right = snap(fr.x(-4) - 1.0), _up(fr.x(RIGHT + 4) + 1.0)   # inner edge of the ring
+    ring_w = 0.6
+    l0, r0 = left - ring_w, right + ring_w
+    tie_h = r("Cnt_a") + 2 * r("Cnt_c")
+    # vss: Metal1 + Metal2 rails from 0 to rail over a substrate tie that is also the ring's bottom side
+    strap(cell, kit, "Metal1", l0, 0, r0, fr.rail)
+    strap(cell, kit, "Metal2", l0, 0, r0, fr.rail)
+    yt0 = snap(fr.rail / 2 - tie_h / 2)
+    ptap(cell, kit, l0, yt0, r0, yt0 + tie_h)
+    _stitch(cell, kit, left, right, 0, fr.rail)
+    # vdd: Metal1 + Metal2 rails over the well tie
+    strap(cell, kit, "Metal1", left + 0.4, fr.v0, right - 0.4, fr.v1)
+    strap(cell, kit, "Metal2", left + 0.4, fr.v0, right - 0.4, fr.v1)
+    ymid = (fr.v0 + fr.v1) / 2
+    yn0 = snap(ymid - tie_h / 2)
+    ntap(cell, kit, left + 0.9, yn0, right - 0.9, yn0 + tie_h, well=False)
+    _stitch(cell, kit, left + 0.9, right - 0.9, fr.v0, fr.v1)
+    # one NWell over the PMOS row and the well tie (NW_c, NW_e); one pSD over the PMOS row (pSD_i)
+    nw0 = _up(fr.yp - r("NW_c"))
+    nw_top = _up(yn0 + tie_h + r("NW_e") + 0.06)
+    rect(cell, kit, "NWell", left + 0.4, nw0, right - 0.4, nw_top)
+    rect(cell, kit, "pSD", fr.x(-4) - 0.35, fr.yp - r("pSD_i"), fr.x(RIGHT + 4) + 0.35,
+         fr.yp + fr.wp_max + r("pSD_i"))
+    # substrate ring: sides and top, NW_f clear of the NWell, closed on the rail's tie
+    top_y = _up(nw_top + r("NW_f") + 0.16)
+    for xa in (l0, right):
+        ptap(cell, kit, xa, fr.rail, xa + ring_w, top_y)
+        rect(cell, kit, "Activ", xa, yt0, xa + ring_w, fr.rail)
+        rect(cell, kit, "pSD", xa - r("pSD_c"), yt0, xa + ring_w + r("pSD_c"), fr.rail)
+        strap(cell, kit, "Metal1", xa, 0, xa + ring_w, fr.rail)
+    ptap(cell, kit, l0, top_y, r0, top_y + ring_w)
+
+    # ---- ports, in the schematic's order: ref fb rst up upb dn dnb vdd vss (labels on Metal3 pins over
+    # the tracks, and on the rails' Metal2)
+    hw = r("Mn_a") / 2
+
+    def port(text, col, track):
+        y = fr.tracks[track]
+        x = fr.x(col)
+        label(cell, kit, "Metal3", text, snap(x - 0.3), y - hw, _up(x + 0.3), y + hw)
+
+    port("ref", -1, HALF_TRACKS["ref"][0])
+    port("fb", RIGHT + 1, HALF_TRACKS["ref"][0])
+    port("rst", 84, TOP_TRACKS["rst"][0])
+    port("up", 45, HALF_TRACKS["up"][0])
+    port("upb", 45, HALF_TRACKS["upb"][0])
+    port("dn", RIGHT - 45, HALF_TRACKS["up"][0])
+    port("dnb", RIGHT - 45, HALF_TRACKS["upb"][0])
+    label(cell, kit, "Metal2", "vdd", left + 0.4, fr.v0, left + 1.4, fr.v1)
+    label(cell, kit, "Metal2", "vss", left, 0, left + 1.0, fr.rail)
+    return cell
+
+
+def _stitch(cell, kit, x0, x1, y0, y1):
+    """Via1 array joining a Metal1 rail to the Metal2 strap over it (V1_a at V1_b1 spacing, V1_c inside)."""
+    a, s, e = kit.rule("V1_a"), kit.rule("V1_b1"), kit.rule("V1_c1")
+    pitch = a + s
+    ny = int((y1 - y0 - 2 * e + s) / pitch + 1e-6)
+    nx = int((x1 - x0 + s) / pitch + 1e-6)
+    yb = snap(y0 + (y1 - y0 - (ny * pitch - s)) / 2)
+    xb = snap(x0 + (x1 - x0 - (nx * pitch - s)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            xv, yv = xb + i * pitch, yb + j * pitch
+            rect(cell, kit, "Via1", xv, yv, xv + a, yv + a)
+
+
+if __name__ == "__main__":
+    k = load_kit()
+    c = draw(k)
+    lib = gdstk.Library()
+    lib.add(c, *c.dependencies(True))
+    lib.write_gds("/tmp/pfd.gds")
