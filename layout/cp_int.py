@@ -28,6 +28,9 @@ import devices as D
 import passives as P
 
 PORTS = ["up", "upb", "dn", "dnb", "ib", "out", "vdd", "vss"]
+# the fast nets by phase: high while a pulse is on (up, dn and the switch gates gpd = not upb, gno = not dnb),
+# low while it is on; tracks and columns keep the two groups apart
+PHASES = ["gno", "gpd", "dn", "up", None, "upb", "dnb", "gpo", "gnx"]
 SUPPLIES = ("vdd", "vss")
 
 T_SIG, T_SUP = 0.3, 0.8        # Metal2 track widths: signal, supply
@@ -37,6 +40,7 @@ ACT_GAP = 0.7                  # last source/drain track edge to the Activ, Acti
 SEG_GAP = 1.2                  # Activ to Activ between segments of a row
 ROW_GAP = 1.0                  # ring to ring between rows (2.0 across the NWell edge)
 COL_W, COL_PITCH = 0.4, 0.8    # channel Metal3 columns (signal)
+PHASE_GAP = 1.2                # extra space between fast nets of opposite phase
 SUP_W = 2.0                    # channel Metal3 columns (supply)
 
 
@@ -48,15 +52,18 @@ class Block:
     def __init__(self, kit):
         self.kit = kit
         self.cell = gdstk.Cell("cp_int")
-        self.tracks = []       # (net, y, x_right, width) on Metal2, to the channel
+        self.tracks = []       # (net, y, x_left, x_right, width) on Metal2, to the net's column
         self.stubs = []        # (net, y, x_left) on Metal4, from the capacitors to the channel
         self.x_left = 0.0      # rings' outer left edge
         self.x_right = 0.0
         self.nwell = []        # ring boxes of PMOS rows
+        self.rings = []        # ring boxes of all rows
 
     # ---- a row of transistors -----------------------------------------------------------------------------
-    def row(self, base, kind, segments):
-        """segments: [(w, l, gates, sds)] left to right, Activ bottoms aligned. Returns the ring's top."""
+    def row(self, base, kind, segments, gate_order=()):
+        """segments: [(w, l, gates, sds)] left to right, Activ bottoms aligned; gate_order: gate tracks upwards
+        from the Activ, a None in it for a wider gap (between nets switching in opposite phases). Returns the
+        ring's top."""
         kit, cell = self.kit, self.cell
         supply = "vss" if kind == "nmos" else "vdd"
         rw = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
@@ -86,7 +93,13 @@ class Block:
             top_act = max(top_act, y_act + w)
         y = top_act + ACT_GAP
         g_y = {}
+        if gate_order:
+            gate_nets = [n for n in gate_order if n is None or n in gate_nets] + \
+                [n for n in gate_nets if n not in gate_order]
         for n in gate_nets:
+            if n is None:
+                y += PHASE_GAP
+                continue
             w = T_SUP if n in SUPPLIES else T_SIG
             g_y[n] = _g(y + w / 2)
             y += w + T_SPACE
@@ -100,30 +113,32 @@ class Block:
                 yt = sd_y[n]
                 D.rect(cell, kit, "Metal1", xc - kit.rule("Cnt_a") / 2, yt, xc + kit.rule("Cnt_a") / 2, m0)
                 D.via_stack(cell, kit, xc, yt, "Metal1", "Metal2")
-                right[("sd", n)] = max(right.get(("sd", n), 0), xc + 0.3)
+                _extend(right, ("sd", n), xc)
             for xg, n in zip(m.gates, gates):
                 yt = g_y[n]
                 D.rect(cell, kit, "GatPoly", _g(xg - l / 2), y_act + w, _g(xg + l / 2), yt)
                 D.poly_contact(cell, kit, xg, yt)
                 D.via_stack(cell, kit, xg, yt, "Metal1", "Metal2")
-                right[("g", n)] = max(right.get(("g", n), 0), xg + 0.3)
+                _extend(right, ("g", n), xg)
         x_ring1 = _g(max(m.box[2] for m, *_ in placed) + RING_IN + rw)
-        for (side, n), xr in right.items():
+        for (side, n), (xl, xr) in right.items():
             y = sd_y[n] if side == "sd" else g_y[n]
-            self.tracks.append((n, y, _g(xr), T_SUP if n in SUPPLIES else T_SIG))
+            self.tracks.append((n, y, _g(xl - 0.3), _g(xr + 0.3), T_SUP if n in SUPPLIES else T_SIG))
         if ("sd", supply) not in right:
-            self.tracks.append((supply, sd_y[supply], _g(self.x_left + rw + 0.5), T_SUP))
+            self.tracks.append((supply, sd_y[supply], self.x_left, _g(self.x_left + rw + 0.5), T_SUP))
         return self._ring(kind, base, _g(top_inner + rw), x_ring1, supply,
                           [sd_y[supply]] + ([g_y[supply]] if supply in g_y else []))
 
     def _ring(self, kind, y0, y1, x1, supply, supply_ys):
         kit, cell = self.kit, self.cell
+        y1 = _ring_height(kit, y0, y1)
         D.guard_ring(cell, kit, "p" if kind == "nmos" else "n", self.x_left, y0, x1, y1)
         rw = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
         for y in supply_ys:      # the ring's left side to the supply's track
             D.via_stack(cell, kit, _g(self.x_left + rw / 2), y, "Metal1", "Metal2")
         if kind == "pmos":
             self.nwell.append((self.x_left, y0, x1, y1))
+        self.rings.append((self.x_left, y0, x1, y1))
         self.x_right = max(self.x_right, x1)
         return y1
 
@@ -164,8 +179,8 @@ class Block:
             xc = _g((x0 + x1) / 2)
             D.rect(cell, kit, "Metal1", x0, y1 - 0.1, x1, ty[n])
             D.via_stack(cell, kit, xc, ty[n], "Metal1", "Metal2")
-            self.tracks.append((n, ty[n], _g(xc + 0.3), T_SIG))
-        self.tracks.append(("vss", y_vss, _g(self.x_left + rw + 0.5), T_SUP))
+            self.tracks.append((n, ty[n], _g(xc - 0.3), _g(xc + 0.3), T_SIG))
+        self.tracks.append(("vss", y_vss, self.x_left, _g(self.x_left + rw + 0.5), T_SUP))
         x1 = _g(x + 0.5)
         return self._ring("nmos", base, _g(y - T_SPACE + RING_IN + rw), x1, "vss", [y_vss])
 
@@ -180,32 +195,39 @@ class Block:
             x -= w + (COL_PITCH - COL_W)
         return cols
 
-    def wire_channel(self, cols, label_top):
+    def wire_channel(self, cols, local):
+        """Metal2 tracks to their net's Metal3 column: a channel column (cols) or a local column beside the
+        devices (local, for the fast nets of the drivers and switches); Metal4 stubs from the capacitors; the
+        ports labelled at their column's top end, in the schematic's order."""
         kit, cell = self.kit, self.cell
         span = {}
-        for n, y, xr, w in self.tracks:
-            xc = cols[n]
-            cw = SUP_W if n in SUPPLIES else COL_W
-            D.strap(cell, kit, "Metal2", _g(xc - cw / 2), _g(y - w / 2), xr, _g(y + w / 2))
+
+        def column(n):
+            if n in local:
+                return local[n], COL_W, "y"
+            return cols[n], (SUP_W if n in SUPPLIES else COL_W), "x"
+
+        for n, y, xl, xr, w in self.tracks:
+            xc, cw, long = column(n)
+            D.strap(cell, kit, "Metal2", _g(min(xl, xc - cw / 2)), _g(y - w / 2), _g(max(xr, xc + cw / 2)),
+                    _g(y + w / 2))
             for xv in _vias_across(xc, cw):
-                D.via_stack(cell, kit, xv, y, "Metal2", "Metal3", long="x")
+                D.via_stack(cell, kit, xv, y, "Metal2", "Metal3", long=long)
             span.setdefault(n, []).append(y)
         for n, y, xl in self.stubs:
-            xc = cols[n]
-            cw = SUP_W if n in SUPPLIES else COL_W
+            xc, cw, long = column(n)
             w = T_SUP if n in SUPPLIES else T_SIG
             D.strap(cell, kit, "Metal4", xl, _g(y - w / 2), _g(xc + cw / 2), _g(y + w / 2))
             for xv in _vias_across(xc, cw):
-                D.via_stack(cell, kit, xv, y, "Metal3", "Metal4", long="x")
+                D.via_stack(cell, kit, xv, y, "Metal3", "Metal4", long=long)
             span.setdefault(n, []).append(y)
         for n, ys in span.items():
-            cw = SUP_W if n in SUPPLIES else COL_W
-            y1 = label_top if n in PORTS else max(ys) + 0.5
-            D.strap(cell, kit, "Metal3", _g(cols[n] - cw / 2), _g(min(ys) - 0.5), _g(cols[n] + cw / 2), _g(y1))
+            xc, cw, _ = column(n)
+            D.strap(cell, kit, "Metal3", _g(xc - cw / 2), _g(min(ys) - 0.5), _g(xc + cw / 2), _g(max(ys) + 0.5))
         for n in PORTS:
-            cw = SUP_W if n in SUPPLIES else COL_W
-            D.label(cell, kit, "Metal3", n, _g(cols[n] - cw / 2), _g(label_top - 1.0), _g(cols[n] + cw / 2),
-                    _g(label_top))
+            xc, cw, _ = column(n)
+            top = _g(max(span[n]) + 0.5)
+            D.label(cell, kit, "Metal3", n, _g(xc - cw / 2), _g(top - 1.0), _g(xc + cw / 2), top)
 
     # ---- the capacitors -----------------------------------------------------------------------------------
     def capacitor(self, x_right, y0, w, l, top_net, bottom_net):
@@ -230,6 +252,28 @@ class Block:
             D.via_stack(cell, kit, _g(tx0 + dx), ty, "Metal4", "Metal5", long="x")
         self.stubs.append((bottom_net, ty, _g(tx0 + 0.7)))
         return oy + l + m5
+
+
+def _ring_height(kit, y0, y1):
+    """The least top edge from y1 up at which devices.guard_ring's side contact columns end at least Cnt_b from
+    the contact rows of its top and bottom strips (the side column is centred on its strip, the rows on
+    theirs): with the ring's width w, a side column's end contact must keep Cnt_b - (w/2 - Cnt_a/2) more
+    than Cnt_c from its strip's end."""
+    a, b, c = kit.rule("Cnt_a"), kit.rule("Cnt_b"), kit.rule("Cnt_c")
+    w = a + 2 * c
+    need_margin = b - (w / 2 - a / 2)
+    while True:
+        side = y1 - y0 - 2 * w
+        n = int(math.floor((side - 2 * c + b) / (a + b) + 1e-6))
+        margin = (side - (n * a + (n - 1) * b)) / 2
+        if margin >= need_margin + D.GRID - 1e-6:     # one grid step for the snap of the column's start
+            return y1
+        y1 = _g(y1 + D.GRID)
+
+
+def _extend(spans, key, x):
+    x0, x1 = spans.get(key, (x, x))
+    spans[key] = (min(x0, x), max(x1, x))
 
 
 def _vias_across(xc, cw):
@@ -270,17 +314,26 @@ def draw(kit):
     casc1 = (8.0, 1.0, ["cnd", "nu", "nu", "nu", "sd"], ["cnd", "cnd", "sd", "cnd", "sd", "sd"])
     g, s = _pairs("ABBAAB", {"A": "o1", "B": "bx"}, "bt", {"A": "out", "B": "dmp"}, "bt")
     y = b.row(y, "nmos", [casc0, casc1, (8.0, 2.0, g, s)]) + ROW_GAP
-    # small NMOS: UP drivers, DN drivers, DN steering pair, its dummy
-    y = b.row(y, "nmos", [(2.0, 0.13, ["up", "upb"], ["gpo", "vss", "gpd"]),
-                          (0.6, 0.26, ["dnb", "dn"], ["gno", "vss", "gnx"]),
+    # small NMOS, left to right: the DN steering pair's out dummy, the pair on its shared sd (out | sd | dmp),
+    # the DN drivers, the UP drivers; the PMOS row above repeats the order, so UP and DN are drawn alike
+    y = b.row(y, "nmos", [(0.5, 0.5, ["gnx"], ["out", "out"]),
                           (1.0, 0.5, ["gno", "gnx"], ["out", "sd", "dmp"]),
-                          (0.5, 0.5, ["gnx"], ["out", "out"])]) + 2 * ROW_GAP
+                          (0.6, 0.26, ["dnb", "dn"], ["gno", "vss", "gnx"]),
+                          (2.0, 0.13, ["up", "upb"], ["gpo", "vss", "gpd"])], PHASES) + 2 * ROW_GAP
+    x_small = b.rings[-1][2]
     y_nw = y
-    # small PMOS: UP drivers, DN drivers, UP steering pair, its dummy
-    y = b.row(y, "pmos", [(1.0, 0.26, ["up", "upb"], ["gpo", "vdd", "gpd"]),
-                          (4.0, 0.13, ["dnb", "dn"], ["gno", "vdd", "gnx"]),
+    y = b.row(y, "pmos", [(0.75, 0.2, ["gpd"], ["out", "out"]),
                           (1.5, 0.2, ["gpo", "gpd"], ["out", "su", "dmp"]),
-                          (0.75, 0.2, ["gpd"], ["out", "out"])]) + ROW_GAP
+                          (4.0, 0.13, ["dnb", "dn"], ["gno", "vdd", "gnx"]),
+                          (1.0, 0.26, ["up", "upb"], ["gpo", "vdd", "gpd"])], PHASES) + ROW_GAP
+    # the drivers' and switches' fast nets on short Metal3 columns just right of these two rows
+    x_small = max(x_small, b.rings[-1][2]) + 1.2
+    local, x = {}, x_small
+    for n in PHASES:
+        if n is None:
+            x += PHASE_GAP
+        else:
+            local[n], x = _g(x), x + 1.2
     # buffer PMOS: mirror A B B A (A xmbl1 drain bx, B xmbl2 drain o1), second stage xmbo
     mirror = (10.0, 1.0, ["bx"] * 6, ["bx", "bx", "vdd", "o1", "vdd", "bx", "bx"])
     stage2 = (10.0, 1.0, ["vdd", "o1", "o1", "o1", "o1", "vdd"], ["vdd", "vdd", "dmp", "vdd", "dmp", "vdd", "vdd"])
@@ -298,12 +351,10 @@ def draw(kit):
     x1 = max(r[2] for r in b.nwell)
     D.rect(b.cell, kit, "NWell", _g(x0 - e), _g(y_nw - e), _g(x1 + e), _g(y_top - ROW_GAP + e))
     # channel and capacitors: the Miller capacitor xcc (oz over dmp) and the dump capacitor xcd (dmp over vss)
-    nets = ["vss", "vdd"] + PORTS[:6] + ["dmp", "su", "nu", "nw", "cn0", "cnd", "sd", "gpo", "gpd", "gno",
-                                          "gnx", "bt", "o1", "bx", "oz"]
-    nets = list(dict.fromkeys(nets))
+    nets = ["vss", "vdd", "out", "dmp", "sd", "su", "ib", "nu", "nw", "cn0", "cnd", "bt", "o1", "bx", "oz"]
     cols = b.channel(nets)
     x_cap = min(cols.values()) - SUP_W - 2.0
     yc = b.capacitor(x_cap, 2.0, 18.0, 18.0, "dmp", "vss") + 4.0
     b.capacitor(x_cap, yc, 36.0, 36.0, "oz", "dmp")
-    b.wire_channel(cols, _g(y_top + 2.0))
+    b.wire_channel(cols, local)
     return b.cell
