@@ -80,86 +80,85 @@ HALF_CHAINS = [
     # shorted dummy pair at the outer edge (gates on the rails)
     ("p", -4, 1.0, 0.13, ["vdd", "vdd", "vdd"]),
     ("n", -4, 0.5, 0.13, ["vss", "vss", "vss"]),
-    # input buffer: unit inverter, then twice the unit
-    ("p", 0, 1.0, 0.13, ["vdd", "ref", "r1"]),          # xmbr1p
-    ("n", 0, 0.5, 0.13, ["vss", "ref", "r1"]),          # xmbr1n
-    ("p", 4, 2.0, 0.13, ["vdd", "r1", "cku"]),          # xmbr2p
-    ("n", 4, 1.0, 0.13, ["vss", "r1", "cku"]),          # xmbr2n
-    # flop stage 1: xmu1 + xmu2 in series, xmu3
-    ("p", 8, 1.0, 0.13, ["vdd", "rsti", "~nu1", "cku", "xu"]),
-    ("n", 8, 1.0, 0.13, ["vss", "rsti", "xu"]),
-    # flop stage 2: xmu5 + xmu6 in series, xmu4
-    ("n", 14, 1.0, 0.13, ["ybu", "cku", "~nu2", "xu", "vss"]),
-    ("p", 16, 2.0, 0.13, ["ybu", "xu", "vdd"]),
-    # keeper xmu7 (0.15/0.5)
-    ("p", 20, 0.15, 0.5, ["ybu", "qu", "vdd"]),
-    # qu inverter xmu8
-    ("p", 26, 1.0, 0.13, ["vdd", "ybu", "qu"]),
-    ("n", 26, 0.5, 0.13, ["vss", "ybu", "qu"]),
-    # transmission gate (always on): xmoutp gate vss, xmoutn gate vdd
-    ("p", 30, 1.0, 0.13, ["ybu", "vss", "otu"]),
-    ("n", 32, 0.5, 0.13, ["otu", "vdd", "ybu"]),
-    # complement inverter xmouc
-    ("p", 36, 1.0, 0.13, ["vdd", "ybu", "ouc"]),
-    ("n", 36, 0.5, 0.13, ["vss", "ybu", "ouc"]),
     # drivers xmoud (otu -> up) and xmoue (ouc -> upb), back to back on one source
-    ("p", 40, 3.0, 0.13, ["up", "otu", "vdd", "ouc", "upb"]),
-    ("n", 40, 1.5, 0.13, ["up", "otu", "vss", "ouc", "upb"]),
+    ("p", 0, 3.0, 0.13, ["up", "otu", "vdd", "ouc", "upb"]),
+    ("n", 0, 1.5, 0.13, ["up", "otu", "vss", "ouc", "upb"]),
+    # complement inverter xmouc
+    ("p", 6, 1.0, 0.13, ["ouc", "ybu", "vdd"]),
+    ("n", 6, 0.5, 0.13, ["ouc", "ybu", "vss"]),
+    # transmission gate (always on): xmoutp gate vss, xmoutn gate vdd
+    ("p", 10, 1.0, 0.13, ["otu", "vss", "ybu"]),
+    ("n", 12, 0.5, 0.13, ["ybu", "vdd", "otu"]),
+    # input buffer: unit inverter, then twice the unit
+    ("p", 16, 1.0, 0.13, ["vdd", "ref", "r1"]),          # xmbr1p
+    ("n", 16, 0.5, 0.13, ["vss", "ref", "r1"]),          # xmbr1n
+    ("p", 20, 2.0, 0.13, ["vdd", "r1", "cku"]),          # xmbr2p
+    ("n", 20, 1.0, 0.13, ["vss", "r1", "cku"]),          # xmbr2n
+    # flop stage 1: xmu1 + xmu2 in series, xmu3
+    ("p", 24, 1.0, 0.13, ["vdd", "rsti", "~nu1", "cku", "xu"]),
+    ("n", 24, 1.0, 0.13, ["vss", "rsti", "xu"]),
+    # flop stage 2: xmu5 + xmu6 in series, xmu4
+    ("n", 30, 1.0, 0.13, ["ybu", "cku", "~nu2", "xu", "vss"]),
+    ("p", 32, 2.0, 0.13, ["ybu", "xu", "vdd"]),
+    # keeper xmu7 (0.15/0.5)
+    ("p", 36, 0.15, 0.5, ["ybu", "qu", "vdd"]),
+    # qu inverter xmu8, next to the reset logic
+    ("p", 42, 1.0, 0.13, ["vdd", "ybu", "qu"]),
+    ("n", 42, 0.5, 0.13, ["vss", "ybu", "qu"]),
 ]
-HALF_COLS = 45          # columns 0..44 (and the dummy's -4..-2)
+HALF_COLS = 45          # columns 0..44 (and the dummy's -4..-2); the reset logic lies beyond column 44
+OUTER = -5              # the half's outer edge column (its outputs' tracks reach it)
 
-# Metal3 track of each routed net of the half: (track index, extra columns the track reaches past its pins)
+# Metal3 track of each routed net of the half: (track index, (first, last) column the track must reach or None)
 HALF_TRACKS = {
-    "ref": (8, (-1, None)),       # to its port at the outer edge
+    "ref": (8, (15, None)),             # its port over the track at column 15
     "r1": (3, None),
     "cku": (4, None),
     "xu": (3, None),
     "ybu": (9, None),
     "otu": (3, None),
     "ouc": (4, None),
-    "rsti": (10, (None, HALF_COLS)),  # to the reset logic
+    "rsti": (10, (None, HALF_COLS)),    # to the reset logic
     "qu": (11, (None, HALF_COLS)),
-    "up": (1, (None, HALF_COLS)),
-    "upb": (2, (None, HALF_COLS)),
+    "up": (1, (OUTER, None)),           # to the loads outside
+    "upb": (2, (OUTER, None)),
 }
 
-# centre (absolute columns; the axis is column AXIS)
-AXIS = 76
-LOAD_CHAINS = [   # UP side's loads (mirrored for DN with pmos): xmbu 5u as 4 x 1.25, xmbub 5.5u as 5 x 1.1
-    ("n", 46, 1.25, 0.13, ["vss", "up"] * 4 + ["vss"]),
-    ("n", 56, 1.1, 0.13, ["vss", "upb"] * 5 + ["vss"]),
+# top cell, absolute columns: the UP half at its own columns, the DN half's column c at RIGHT - c
+AXIS = 54
+RIGHT = 2 * AXIS
+LOAD_CHAINS = [   # UP side's loads: xmbu 5u as 4 x 1.25 um on up, xmbub 5.5u as 5 x 1.1 um on upb
+    ("n", -14, 1.25, 0.13, ["vss", "up"] * 4 + ["vss"]),
+    ("n", -26, 1.1, 0.13, ["vss", "upb"] * 5 + ["vss"]),
+    # DN side's: xmbd, xmbdb (4u m=2 each) as 4 x 2 um, in the columns mirrored from the UP loads
+    ("p", RIGHT + 6, 2.0, 0.13, ["vdd", "dn"] * 4 + ["vdd"]),
+    ("p", RIGHT + 16, 2.0, 0.13, ["vdd", "dnb"] * 4 + ["vdd"]),
 ]
-DN_LOAD_CHAINS = [  # xmbd, xmbdb: 4u m=2 each as 4 x 2 um, in the columns mirrored from the UP loads
-    ("p", 2 * AXIS - 54, 2.0, 0.13, ["vdd", "dn"] * 4 + ["vdd"]),
-    ("p", 2 * AXIS - 66, 2.0, 0.13, ["vdd", "dnb"] * 4 + ["vdd"]),
-]
+FIRST, LAST = -26, RIGHT + 26       # the outermost columns
 CENTRE_CHAINS = [
     # NAND rsti = not(ra and rstb): xmrs1, xmrs2 in parallel; xmrs3 + xmrs4 in series
-    ("p", 68, 2.0, 0.13, ["vdd", "ra", "rsti", "rstb", "vdd"]),
-    ("n", 68, 2.0, 0.13, ["rsti", "ra", "~nrs", "rstb", "vss"]),
-    # NAND ra = not(qu and qd), on the axis: xmra1, xmra2; xmra3 + xmra4
-    ("p", 74, 1.0, 0.13, ["vdd", "qu", "ra", "qd", "vdd"]),
-    ("n", 74, 2.0, 0.13, ["ra", "qu", "~nra", "qd", "vss"]),
+    ("p", 46, 2.0, 0.13, ["vdd", "ra", "rsti", "rstb", "vdd"]),
+    ("n", 46, 2.0, 0.13, ["rsti", "ra", "~nrs", "rstb", "vss"]),
+    # NAND ra = not(qu and qd), centred on the axis: xmra1, xmra2; xmra3 + xmra4
+    ("p", 52, 1.0, 0.13, ["vdd", "qu", "ra", "qd", "vdd"]),
+    ("n", 52, 2.0, 0.13, ["ra", "qu", "~nra", "qd", "vss"]),
     # rstb = not rst: xmrbp, xmrbn
-    ("p", 80, 1.0, 0.13, ["vdd", "rst", "rstb"]),
-    ("n", 80, 0.5, 0.13, ["vss", "rst", "rstb"]),
+    ("p", 58, 1.0, 0.13, ["vdd", "rst", "rstb"]),
+    ("n", 58, 0.5, 0.13, ["vss", "rst", "rstb"]),
 ]
 TOP_TRACKS = {
-    # nets whose pins are in the top cell (the halves' tracks are continued where they end)
+    # nets with pins in the top cell; a half's track is continued from where it ends
     "qu": (11, (HALF_COLS - 1, None)),
-    "qd": (11, (None, 2 * AXIS - HALF_COLS + 1)),
-    "rsti": (10, (HALF_COLS - 1, 2 * AXIS - HALF_COLS + 1)),
-    "ra": (12, None),
+    "qd": (11, (None, RIGHT - HALF_COLS + 1)),
+    "rsti": (10, (HALF_COLS - 1, RIGHT - HALF_COLS + 1)),
+    "ra": (6, None),
     "rstb": (13, None),
-    "rst": (8, (None, 84)),
-    "up": (1, (HALF_COLS - 1, None)),
-    "upb": (2, (HALF_COLS - 1, None)),
-    "dn": (1, (None, 2 * AXIS - HALF_COLS + 1)),
-    "dnb": (2, (None, 2 * AXIS - HALF_COLS + 1)),
+    "rst": (8, (None, 62)),
+    "up": (1, (None, OUTER + 1)),
+    "upb": (2, (None, OUTER + 1)),
+    "dn": (1, (RIGHT - OUTER - 1, None)),
+    "dnb": (2, (RIGHT - OUTER - 1, None)),
 }
-RIGHT = 2 * AXIS        # the DN half's column c is the UP half's column RIGHT - c
-MIRROR_NETS = {"ref": "fb", "r1": "f1", "cku": "ckd", "xu": "xd", "ybu": "ybd", "qu": "qd", "otu": "odt",
-               "ouc": "odc", "up": "dn", "upb": "dnb"}
 
 
 class Board:
@@ -358,7 +357,7 @@ def draw(kit):
     cell.add(gdstk.Reference(half, (2 * axis_x, 0), rotation=math.pi, x_reflection=True))
 
     # loads and reset logic
-    for ch in LOAD_CHAINS + DN_LOAD_CHAINS + CENTRE_CHAINS:
+    for ch in LOAD_CHAINS + CENTRE_CHAINS:
         top.chain(*ch)
     top.draw_pads()
     # pins that the halves bring to their inner edge: the tracks continue from there
@@ -367,7 +366,7 @@ def draw(kit):
 
     # ---- rails, ties, wells, implant, ring
     r = kit.rule
-    left, right = snap(fr.x(-4) - 1.0), _up(fr.x(RIGHT + 4) + 1.0)   # inner edge of the ring
+    left, right = snap(fr.x(FIRST) - 1.0), _up(fr.x(LAST) + 1.0)   # inner edge of the ring
     ring_w = 0.6
     l0, r0 = left - ring_w, right + ring_w
     tie_h = r("Cnt_a") + 2 * r("Cnt_c")
@@ -388,7 +387,7 @@ def draw(kit):
     nw0 = _up(fr.yp - r("NW_c"))
     nw_top = _up(yn0 + tie_h + r("NW_e") + 0.06)
     rect(cell, kit, "NWell", left + 0.4, nw0, right - 0.4, nw_top)
-    rect(cell, kit, "pSD", fr.x(-4) - 0.35, fr.yp - r("pSD_i"), fr.x(RIGHT + 4) + 0.35,
+    rect(cell, kit, "pSD", fr.x(FIRST) - 0.35, fr.yp - r("pSD_i"), fr.x(LAST) + 0.35,
          fr.yp + fr.wp_max + r("pSD_i"))
     # substrate ring: sides and top, NW_f clear of the NWell, closed on the rail's tie
     top_y = _up(nw_top + r("NW_f") + 0.16)
@@ -408,13 +407,13 @@ def draw(kit):
         x = fr.x(col)
         label(cell, kit, "Metal3", text, snap(x - 0.3), y - hw, _up(x + 0.3), y + hw)
 
-    port("ref", -1, HALF_TRACKS["ref"][0])
-    port("fb", RIGHT + 1, HALF_TRACKS["ref"][0])
-    port("rst", 84, TOP_TRACKS["rst"][0])
-    port("up", 45, HALF_TRACKS["up"][0])
-    port("upb", 45, HALF_TRACKS["upb"][0])
-    port("dn", RIGHT - 45, HALF_TRACKS["up"][0])
-    port("dnb", RIGHT - 45, HALF_TRACKS["upb"][0])
+    port("ref", 15, HALF_TRACKS["ref"][0])
+    port("fb", RIGHT - 15, HALF_TRACKS["ref"][0])
+    port("rst", 62, TOP_TRACKS["rst"][0])
+    port("up", OUTER, HALF_TRACKS["up"][0])
+    port("upb", OUTER, HALF_TRACKS["upb"][0])
+    port("dn", RIGHT - OUTER, HALF_TRACKS["up"][0])
+    port("dnb", RIGHT - OUTER, HALF_TRACKS["upb"][0])
     label(cell, kit, "Metal2", "vdd", left + 0.4, fr.v0, left + 1.4, fr.v1)
     label(cell, kit, "Metal2", "vss", left, 0, left + 1.0, fr.rail)
     return cell
