@@ -1,30 +1,30 @@
 """pfd: placement and wires of the phase-frequency detector (circuits/pfd.sp), from layout/devices.py.
 
-Floor plan (x left to right, one PMOS row over one NMOS row, columns on a PX grid):
+Floor plan (x left to right, one PMOS row over one NMOS row, columns on a px grid):
 
-    [ring][UP half: dummy, ref buffer, flop, output paths, drivers][UP loads][reset logic][DN loads][DN half][ring]
+    [ring][UP loads][dummy][drivers][TG, inverter][ref buffer][flop][keeper, qu inverter][reset logic] ... mirrored
 
 The DN half is the UP half's cell placed mirrored about the reset logic's axis (the middle of NAND ra), so the
-ref and fb paths have the same devices and the same wires, one the mirror image of the other. The pumps'
-balancing loads (nmos on up/upb, pmos on dn/dnb, as the schematic has them) sit between each half and the
-reset logic, in mirrored columns. Each half ends outside in a shorted dummy pair (gate, source and drain on
-its rail; LVS drops it), so both halves' first devices see a neighbour as the others do.
+ref and fb paths have the same devices and the same wires, one the mirror image of the other; the flops and
+their qu inverters sit next to the reset logic (short qu, qd and rsti). The pumps' balancing loads (nmos on
+up/upb, pmos on dn/dnb, as the schematic has them) sit outside each half, in mirrored columns. Each half ends
+outside in a shorted dummy pair (gate, source and drain on its rail; LVS drops it), so both halves' outer
+devices see a neighbour as the inner ones do.
 
 Columns: source/drain contacts on even columns, gates on odd ones (the keeper's long gate takes two), so that
 every pin has its own Metal2 column; a chain of fingers sharing diffusion takes consecutive columns and chains
 are two columns apart. Gates are contacted in the channel between the rows (NMOS-only gates in the lower pad
 row, PMOS-only and shared gates in the upper one). A net's pins go up a Metal2 column each to its own Metal3
-track, which the table TRACKS in this file names: tracks and columns are the designer's, checked here for
-crossings (Mn_b) before anything is drawn. Supplies are Metal1 rails with a Metal2 strap over them, stitched
-by Via1 arrays, over a full-length substrate tie (vss) and well tie (vdd); a substrate-tie ring closes the
-block.
+track, which the tables HALF_TRACKS and TOP_TRACKS name: tracks and columns are the designer's, checked
+here for crossings (Mn_b) as they are drawn. Supplies are Metal1 rails with Metal2 and Metal3 straps over them,
+stitched by via arrays, over a full-length substrate tie (vss) and well tie (vdd); a substrate-tie ring closes the
+block. Ports are labelled on Metal3 over their tracks (ref fb rst up upb dn dnb) and on the rails' Metal2.
 """
 import math
 
 import gdstk
 
-from devices import (LayoutError, label, load_kit, mos, need, ntap, poly_contact, ptap, rect, strap,
-                     via_stack, guard_ring, snap)
+from devices import (LayoutError, label, mos, need, ntap, poly_contact, ptap, rect, strap, via_stack, snap)
 
 NAME = "pfd"
 
@@ -370,19 +370,26 @@ def draw(kit):
     ring_w = 0.6
     l0, r0 = left - ring_w, right + ring_w
     tie_h = r("Cnt_a") + 2 * r("Cnt_c")
-    # vss: Metal1 + Metal2 rails from 0 to rail over a substrate tie that is also the ring's bottom side
+    # supplies: Metal1 + Metal2 + Metal3 rails, 1 um wide (about 0.031 ohm/sq with the three in parallel: 2.2 ohm
+    # over the block's 70 um; the pfd draws 52 uA on average at 125 MHz, 1.24 mA at the peak of an edge, at tt
+    # extracted, so the mean drop end to end is 0.1 mV)
+    # vss: rails from 0 to rail over a substrate tie that is also the ring's bottom side
     strap(cell, kit, "Metal1", l0, 0, r0, fr.rail)
     strap(cell, kit, "Metal2", l0, 0, r0, fr.rail)
     yt0 = snap(fr.rail / 2 - tie_h / 2)
     ptap(cell, kit, l0, yt0, r0, yt0 + tie_h)
+    strap(cell, kit, "Metal3", l0, 0, r0, fr.rail)
     _stitch(cell, kit, left, right, 0, fr.rail)
-    # vdd: Metal1 + Metal2 rails over the well tie
+    _stitch(cell, kit, left, right, 0, fr.rail, "Via2")
+    # vdd: rails over the well tie
     strap(cell, kit, "Metal1", left + 0.4, fr.v0, right - 0.4, fr.v1)
     strap(cell, kit, "Metal2", left + 0.4, fr.v0, right - 0.4, fr.v1)
     ymid = (fr.v0 + fr.v1) / 2
     yn0 = snap(ymid - tie_h / 2)
     ntap(cell, kit, left + 0.9, yn0, right - 0.9, yn0 + tie_h, well=False)
+    strap(cell, kit, "Metal3", left + 0.4, fr.v0, right - 0.4, fr.v1)
     _stitch(cell, kit, left + 0.9, right - 0.9, fr.v0, fr.v1)
+    _stitch(cell, kit, left + 0.9, right - 0.9, fr.v0, fr.v1, "Via2")
     # one NWell over the PMOS row and the well tie (NW_c, NW_e); one pSD over the PMOS row (pSD_i)
     nw0 = _up(fr.yp - r("NW_c"))
     nw_top = _up(yn0 + tie_h + r("NW_e") + 0.06)
@@ -419,9 +426,13 @@ def draw(kit):
     return cell
 
 
-def _stitch(cell, kit, x0, x1, y0, y1):
-    """Via1 array joining a Metal1 rail to the Metal2 strap over it (V1_a at V1_b1 spacing, V1_c inside)."""
-    a, s, e = kit.rule("V1_a"), kit.rule("V1_b1"), kit.rule("V1_c1")
+def _stitch(cell, kit, x0, x1, y0, y1, via="Via1"):
+    """Via array joining a rail to the strap over it: Via1 (V1_a at V1_b1 spacing, V1_c1 inside) or Via2
+    (Vn_a at Vn_b1, Vn_c1)."""
+    if via == "Via1":
+        a, s, e = kit.rule("V1_a"), kit.rule("V1_b1"), kit.rule("V1_c1")
+    else:
+        a, s, e = kit.rule("Vn_a"), kit.rule("Vn_b1"), kit.rule("Vn_c1")
     pitch = a + s
     ny = int((y1 - y0 - 2 * e + s) / pitch + 1e-6)
     nx = int((x1 - x0 + s) / pitch + 1e-6)
@@ -430,12 +441,4 @@ def _stitch(cell, kit, x0, x1, y0, y1):
     for i in range(nx):
         for j in range(ny):
             xv, yv = xb + i * pitch, yb + j * pitch
-            rect(cell, kit, "Via1", xv, yv, xv + a, yv + a)
-
-
-if __name__ == "__main__":
-    k = load_kit()
-    c = draw(k)
-    lib = gdstk.Library()
-    lib.add(c, *c.dependencies(True))
-    lib.write_gds("/tmp/pfd.gds")
+            rect(cell, kit, via, xv, yv, xv + a, yv + a)
