@@ -400,3 +400,20 @@ Each failure met while designing, with its cause and fix, under the block where 
   into its parser, so `times` ran in a subshell, whose children had used nothing. Fix: `times` writes to a file
   in the script's own shell and is parsed from there (checked on a script whose grandchild runs a 5 s Python
   loop: 0.1 core-minutes printed).
+
+## pfd layout
+
+- **Reset pulse 286 ps at tt on the first extracted pfd** (schematic 163 ps; `signoff sim signoff/drawn.toml
+  pfd_skew --corner tt`). Cause: the first floor plan put the flops in the middle of each half, so rsti ran over the
+  whole block (18.4 fF of wire, against about 5 fF of reset gates) and qu/qd over half of it (8.5 fF). Fix: the
+  flop and its qu inverter next to the reset logic, the outputs outside: rsti 9.4 fF, qu 3.6 fF, reset pulse
+  216 / 305 / 148 ps at tt / ss_hot / ff_cold (extracted), still above the schematic's 169 / 234 / 120.
+- **Path skew -5.9 ps at tt on the extracted pfd, against -1.5 ps on the schematic** (limit +-5 ps; ss_hot -8.4,
+  ff_cold -4.6 ps). Not the wires: the two halves are one cell placed mirrored, their nets' capacitances agree to
+  0.1 fF, and the extracted netlist with every capacitor removed gives -5.4 ps. Cause: Magic writes its devices
+  with pre_layout=0, which drops the model's own fringe and overlap estimate (cfrw, lov); the schematic with
+  pre_layout=0 on every device gives -5.4 ps, and with pre_layout=0 on all but the four balancing loads -1.4 ps.
+  The loads (nmos 5u and 5.5u on up/upb, pmos 4u m=2 on dn/dnb) were tuned on pre_layout=1 and lose different
+  amounts of capacitance. Fix, not yet made (the schematic is not the layout's to change, and LVS must match
+  it): pmos loads of 6u m=2 on dn and dnb (4 fingers of 3 um in the layout, which the PMOS row takes) give
+  -0.5 / -1.0 / -0.5 ps at tt / ss_hot / ff_cold on the extracted netlist (5.5u m=2: -1.8 / -2.9 / -1.6 ps).
