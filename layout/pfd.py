@@ -127,12 +127,14 @@ HALF_TRACKS = {
 # top cell, absolute columns: the UP half at its own columns, the DN half's column c at RIGHT - c
 AXIS = 54
 RIGHT = 2 * AXIS
-LOAD_CHAINS = [   # UP side's loads: xmbu 5u as 4 x 1.25 um on up, xmbub 5.5u as 5 x 1.1 um on upb
-    ("n", -14, 1.25, 0.13, ["vss", "up"] * 4 + ["vss"]),
-    ("n", -26, 1.1, 0.13, ["vss", "upb"] * 5 + ["vss"]),
-    # DN side's: xmbd, xmbdb (4u m=2 each) as 4 x 2 um, in the columns mirrored from the UP loads
-    ("p", RIGHT + 6, 2.0, 0.13, ["vdd", "dn"] * 4 + ["vdd"]),
-    ("p", RIGHT + 16, 2.0, 0.13, ["vdd", "dnb"] * 4 + ["vdd"]),
+# the pumps' balancing loads as the schematic sizes them, (finger width, fingers): xmbu 5u on up, xmbub 5.5u on
+# upb (NMOS row, at most wn_max a finger), xmbd and xmbdb 4u m=2 on dn and dnb (PMOS row, at most wp_max)
+UP_LOAD, UPB_LOAD, DN_LOAD, DNB_LOAD = (1.25, 4), (1.1, 5), (2.0, 4), (2.0, 4)
+LOAD_CHAINS = [   # UP side's loads outside the UP half; the DN side's in the mirrored columns
+    ("n", -14, UP_LOAD[0], 0.13, ["vss", "up"] * UP_LOAD[1] + ["vss"]),
+    ("n", -26, UPB_LOAD[0], 0.13, ["vss", "upb"] * UPB_LOAD[1] + ["vss"]),
+    ("p", RIGHT + 6, DN_LOAD[0], 0.13, ["vdd", "dn"] * DN_LOAD[1] + ["vdd"]),
+    ("p", RIGHT + 16, DNB_LOAD[0], 0.13, ["vdd", "dnb"] * DNB_LOAD[1] + ["vdd"]),
 ]
 FIRST, LAST = -26, RIGHT + 26       # the outermost columns
 CENTRE_CHAINS = [
