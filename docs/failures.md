@@ -417,3 +417,21 @@ Each failure met while designing, with its cause and fix, under the block where 
   amounts of capacitance. Fix, not yet made (the schematic is not the layout's to change, and LVS must match
   it): pmos loads of 6u m=2 on dn and dnb (4 fingers of 3 um in the layout, which the PMOS row takes) give
   -0.5 / -1.0 / -0.5 ps at tt / ss_hot / ff_cold on the extracted netlist (5.5u m=2: -1.8 / -2.9 / -1.6 ps).
+
+## cp_prop layout
+
+- **pSD.b between the source islands** (first draw, 24 places): islands 0.6 um apart, each finger's pSD 0.18 um
+  beyond its Activ, left 0.24 um between the implants against pSD.b's 0.31 um. Fix: islands 0.7 um apart
+  (layout/cp_prop.py ISL_GAP, citing pSD_b).
+- **Cnt.b at guard ring corners** (4 places): devices.guard_ring centres each strip's contact row on its own
+  length, so a side's first contact came 0.14 um from the bottom strip's. Fix: the block raises each ring's top by
+  grid steps until both corners keep Cnt_b (layout/cp_prop.py _ring_top); devices.py is unchanged.
+- **cp_prop_mismatch 5.33 % at ss_hot** (limit +-5 %; worst at out = 0.4 V), extracted and schematic alike (tt
+  1.68 %, ff_cold -1.30 %; `signoff sim signoff/drawn.toml prop_mismatch --corner ss_hot`, and with
+  --schematic). Not the layout: its extracted netlist holds capacitance only and gives the schematic's figure to
+  0.001 %. Cause: the DN switch xmnsw (4u/0.13u) drops 0.155 V at 280 uA at ss_hot (0.11 V at tt; its comment
+  plans 0.05 V), so at out = 0.4 V sd sits at 0.245 V and the DN cascode xmndc has 0.10 V across it and leaves
+  saturation: cnd falls to 0.142 V against the reference's cn0 at 0.166 V (the bench's operating point at ss_hot,
+  schematic). Fix, not yet made (LVS matches the schematic as written): xmnsw and xmndd at w=2u m=3 give 1.10 /
+  2.97 / -1.70 % at tt / ss_hot / ff_cold on the schematic (m=4: -1.27 / -3.11 / -1.93 %); the PFD's
+  balancing loads, the switch load in benches/drawn_loads.sp and the layout's DN steering island follow it.
