@@ -15,7 +15,8 @@ ntap to vdd in one NWell over the PMOS rows):
                    (mirror of 12): centroids 12.33 and 12.52 of 0..25; a dummy island at each end
     rppd           xrp (pg-ib) and xrn (nu-nw), 1u x 15u each, side by side along x, heads alike
     NMOS small     DN steering pair on one island dmp|dnb|sd|dn|out|dn|sd|dnb|dmp (xmndd, xmnsw, xmnsw,
-                   xmndd: common centroid about out), a dmp dummy at each end; the buffer's input pair in
+                   xmndd: common centroid about out; SW_M fingers a switch, A B B A A B ... for
+                   another m), a dmp dummy at each end; the buffer's input pair in
                    4u fingers A B B A on the common tail bt (bx|out|bt|dmp|dmp|dmp|bt|out|bx), bx dummies
     PMOS small     UP steering pair drawn as the DN pair (dmp|up|su|upb|out|upb|su|up|dmp); the buffer's
                    mirror in 1u fingers A B B A on vdd (bx|bx|vdd|bx|dmp|bx|vdd|bx|bx), bx dummies
@@ -371,6 +372,25 @@ def _islands(order, units, supply, w, gap=ISL_GAP):
     return segs
 
 
+SW_M = 2        # fingers of each steering switch: the schematic's m of xmpsw, xmpdu, xmnsw, xmndd
+L_SW = 0.13     # their length
+
+
+def _steering(w, m, src, g_dump, g_out):
+    """A steering pair on one island: m fingers of the dump switch (A: dmp, gate g_dump) and m of the output
+    switch (B: out, gate g_out) on the shared source src, in the order A B B A A B B A ... (2m fingers; each
+    drain column serves the two fingers beside it, so neighbours across a drain are one device), and a dummy on
+    the end column's net at each end."""
+    seq = ("ABBA" * m)[:2 * m]
+    drain = {"A": "dmp", "B": "out"}
+    gate = {"A": g_dump, "B": g_out}
+    cols = [drain[seq[0]]]
+    for i, u in enumerate(seq):
+        cols.append(src if i % 2 == 0 else drain[u])
+    gates = [(cols[0], L_SW)] + [(gate[u], L_SW) for u in seq] + [(cols[-1], L_SW)]
+    return (w, gates, [cols[0]] + cols + [cols[-1]], SEG_GAP)
+
+
 # PMOS sources, 46 places (0..45 left to right): A xmp0/xmp0c, B xmpu/xmpuc, C xmp1/xmp1c, X a dummy half
 P_ORDER = "BBCABBBBBBBBACBBBBBBBBACXBBBBBBBACBBBBBBBBCABB"
 # NMOS sources, 26 places: A xmn0/xmn0c, B xmnd/xmndc, T xmbt (its cascode place a dummy on bt), X dummy half
@@ -391,16 +411,14 @@ def draw(kit):
     y = b.resistors(y, [(1.0, 15.0, "pg", "ib"), (1.0, 15.0, "nu", "nw")]) + ROW_GAP
     # small NMOS: the DN steering pair (A xmndd on dnb, B xmnsw on dn: A B B A about out, dmp dummies) and the
     # buffer's input pair (A xmb1 drain bx gate out, B xmb2 drain and gate dmp: A B B A on bt, bx dummies)
-    dn_sw = (2.0, [("dmp", 0.13), ("dnb", 0.13), ("dn", 0.13), ("dn", 0.13), ("dnb", 0.13), ("dmp", 0.13)],
-             ["dmp", "dmp", "sd", "out", "sd", "dmp", "dmp"], SEG_GAP)
+    dn_sw = _steering(2.0, SW_M, "sd", "dnb", "dn")
     pair = (4.0, [("bx", 0.5), ("out", 0.5), ("dmp", 0.5), ("dmp", 0.5), ("out", 0.5), ("bx", 0.5)],
             ["bx", "bx", "bt", "dmp", "bt", "bx", "bx"], SEG_GAP)
     y = b.row(y, "nmos", [dn_sw, pair]) + 2 * ROW_GAP
     y_nw = y
     # small PMOS: the UP steering pair drawn as the DN pair (A xmpdu on up, B xmpsw on upb), and the buffer's
     # mirror (A xmbl1 drain bx, B xmbl2 drain dmp, gates bx: A B B A on vdd, bx dummies)
-    up_sw = (6.0, [("dmp", 0.13), ("up", 0.13), ("upb", 0.13), ("upb", 0.13), ("up", 0.13), ("dmp", 0.13)],
-             ["dmp", "dmp", "su", "out", "su", "dmp", "dmp"], SEG_GAP)
+    up_sw = _steering(6.0, SW_M, "su", "up", "upb")
     mirror = (1.0, [("bx", 0.5)] * 6, ["bx", "bx", "vdd", "dmp", "vdd", "bx", "bx"], SEG_GAP)
     y = b.row(y, "pmos", [up_sw, mirror]) + ROW_GAP
     # PMOS sources: 360 uA of vdd (280 uA UP, 40 uA reference, 40 uA copy) on a 5 um Metal2 track
