@@ -28,9 +28,6 @@ import devices as D
 import passives as P
 
 PORTS = ["up", "upb", "dn", "dnb", "ib", "out", "vdd", "vss"]
-# the fast nets by phase: high while a pulse is on (up, dn and the switch gates gpd = not upb, gno = not dnb),
-# low while it is on; tracks and columns keep the two groups apart
-PHASES = ["gno", "gpd", "dn", "up", None, "upb", "dnb", "gpo", "gnx"]
 SUPPLIES = ("vdd", "vss")
 
 T_SIG, T_SUP = 0.3, 0.8        # Metal2 track widths: signal, supply
@@ -60,71 +57,73 @@ class Block:
         self.rings = []        # ring boxes of all rows
 
     # ---- a row of transistors -----------------------------------------------------------------------------
-    def row(self, base, kind, segments, gate_order=()):
-        """segments: [(w, l, gates, sds)] left to right, Activ bottoms aligned; gate_order: gate tracks upwards
-        from the Activ, a None in it for a wider gap (between nets switching in opposite phases). Returns the
-        ring's top."""
+    def row(self, base, kind, segments, gate_order=(), sd_order=(), flip=False, xs=None):
+        """segments: [(w, l, gates, sds)] left to right, Activ bottoms aligned, at the offsets xs from the
+        ring's inner edge (default one after the other).  Metal2 tracks: drains and sources below the Activ and
+        gates above it, or the other way round with flip.  gate_order and sd_order name the nets whose tracks
+        come nearest the Activ, in that order (a None for a wider gap between nets that switch in opposite
+        phases); the supply's track is the outermost.  Returns the ring's top."""
         kit, cell = self.kit, self.cell
         supply = "vss" if kind == "nmos" else "vdd"
         rw = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
-        sd_nets, gate_nets = [supply], []
-        for _, _, gates, sds in segments:
-            for n in sds:
-                if n is not None and n not in sd_nets:
-                    sd_nets.append(n)
-            for n in gates:
-                if n not in gate_nets:
-                    gate_nets.append(n)
-        y = base + rw + RING_IN
-        sd_y = {}
-        for n in sd_nets:
-            w = T_SUP if n in SUPPLIES else T_SIG
-            sd_y[n] = _g(y + w / 2)
-            y += w + T_SPACE
-        y_act = _g(y - T_SPACE + ACT_GAP)
-        x = self.x_left + rw + RING_IN
-        top_act = y_act
-        placed = []
-        for w, l, gates, sds in segments:
+        sd_nets = list(dict.fromkeys(n for *_, sds in segments for n in sds if n is not None and n != supply))
+        gate_nets = list(dict.fromkeys(n for _, _, gates, _ in segments for n in gates))
+        sd_nets = [n for n in sd_order if n is None or n in sd_nets] + [n for n in sd_nets if n not in sd_order]
+        sd_nets.append(supply)
+        gate_nets = [n for n in gate_order if n is None or n in gate_nets] + \
+            [n for n in gate_nets if n not in gate_order]
+        below, above = (gate_nets, sd_nets) if flip else (sd_nets, gate_nets)
+
+        def height(nets):
+            return sum(PHASE_GAP if n is None else (T_SUP if n in SUPPLIES else T_SIG) + T_SPACE for n in nets)
+
+        def stack(nets, start, sign):
+            """Track centres from start outwards (sign -1 down, +1 up), nearest first."""
+            at, y = {}, start
+            for n in nets:
+                if n is None:
+                    y += sign * PHASE_GAP
+                    continue
+                w = T_SUP if n in SUPPLIES else T_SIG
+                at[n] = _g(y + sign * w / 2)
+                y += sign * (w + T_SPACE)
+            return at
+
+        y_act = _g(base + rw + RING_IN + height(below) - T_SPACE + ACT_GAP)
+        x0 = self.x_left + rw + RING_IN
+        x, top_act, placed = x0, y_act, []
+        for k, (w, l, gates, sds) in enumerate(segments):
+            if xs is not None:
+                x = x0 + xs[k]
             m = D.mos(cell, kit, kind, _g(x), y_act, w, l, nf=len(gates), contacts=[s is not None for s in sds],
                       well=False)
             placed.append((m, w, l, gates, sds))
             x = m.box[2] + SEG_GAP
             top_act = max(top_act, y_act + w)
-        y = top_act + ACT_GAP
-        g_y = {}
-        if gate_order:
-            gate_nets = [n for n in gate_order if n is None or n in gate_nets] + \
-                [n for n in gate_nets if n not in gate_order]
-        for n in gate_nets:
-            if n is None:
-                y += PHASE_GAP
-                continue
-            w = T_SUP if n in SUPPLIES else T_SIG
-            g_y[n] = _g(y + w / 2)
-            y += w + T_SPACE
-        top_inner = y - T_SPACE + RING_IN
-        right = {}
+        lo, hi = stack(below, y_act - ACT_GAP, -1), stack(above, top_act + ACT_GAP, +1)
+        sd_y, g_y = (hi, lo) if flip else (lo, hi)
+        top_inner = top_act + ACT_GAP + height(above) - T_SPACE + RING_IN
+        spans = {}
+        a = kit.rule("Cnt_a")
         for m, w, l, gates, sds in placed:
             for col, n in zip(m.sd, sds):
                 if n is None:
                     continue
-                xc, m0, _ = col
+                xc, m0, m1 = col
                 yt = sd_y[n]
-                D.rect(cell, kit, "Metal1", xc - kit.rule("Cnt_a") / 2, yt, xc + kit.rule("Cnt_a") / 2, m0)
+                D.rect(cell, kit, "Metal1", xc - a / 2, min(yt, m0), xc + a / 2, max(yt, m1))
                 D.via_stack(cell, kit, xc, yt, "Metal1", "Metal2")
-                _extend(right, ("sd", n), xc)
+                _extend(spans, (yt, n), xc)
             for xg, n in zip(m.gates, gates):
                 yt = g_y[n]
-                D.rect(cell, kit, "GatPoly", _g(xg - l / 2), y_act + w, _g(xg + l / 2), yt)
+                D.rect(cell, kit, "GatPoly", _g(xg - l / 2), min(yt, y_act + w), _g(xg + l / 2), max(yt, y_act))
                 D.poly_contact(cell, kit, xg, yt)
                 D.via_stack(cell, kit, xg, yt, "Metal1", "Metal2")
-                _extend(right, ("g", n), xg)
+                _extend(spans, (yt, n), xg)
         x_ring1 = _g(max(m.box[2] for m, *_ in placed) + RING_IN + rw)
-        for (side, n), (xl, xr) in right.items():
-            y = sd_y[n] if side == "sd" else g_y[n]
+        for (y, n), (xl, xr) in spans.items():
             self.tracks.append((n, y, _g(xl - 0.3), _g(xr + 0.3), T_SUP if n in SUPPLIES else T_SIG))
-        if ("sd", supply) not in right:
+        if (sd_y[supply], supply) not in spans:
             self.tracks.append((supply, sd_y[supply], self.x_left, _g(self.x_left + rw + 0.5), T_SUP))
         return self._ring(kind, base, _g(top_inner + rw), x_ring1, supply,
                           [sd_y[supply]] + ([g_y[supply]] if supply in g_y else []))
@@ -315,25 +314,30 @@ def draw(kit):
     g, s = _pairs("ABBAAB", {"A": "o1", "B": "bx"}, "bt", {"A": "out", "B": "dmp"}, "bt")
     y = b.row(y, "nmos", [casc0, casc1, (8.0, 2.0, g, s)]) + ROW_GAP
     # small NMOS, left to right: the DN steering pair's out dummy, the pair on its shared sd (out | sd | dmp),
-    # the DN drivers, the UP drivers; the PMOS row above repeats the order, so UP and DN are drawn alike
+    # its drivers, the UP drivers' NMOS; drains and sources above (facing the PMOS row), gates below.  The PMOS
+    # row above mirrors it for UP: the out dummy, the UP pair on su, its drivers, the DN drivers' PMOS, drains
+    # and sources below.  The four switch-gate nets thus run from the drivers' drains, across the gap between
+    # the rows, to the switch gates next to them.
     y = b.row(y, "nmos", [(0.5, 0.5, ["gnx"], ["out", "out"]),
                           (1.0, 0.5, ["gno", "gnx"], ["out", "sd", "dmp"]),
                           (0.6, 0.26, ["dnb", "dn"], ["gno", "vss", "gnx"]),
-                          (2.0, 0.13, ["up", "upb"], ["gpo", "vss", "gpd"])], PHASES) + 2 * ROW_GAP
-    x_small = b.rings[-1][2]
+                          (2.0, 0.13, ["up", "upb"], ["gpo", "vss", "gpd"])],
+              gate_order=["gno", None, "gnx", None, "dn", "up", None, "upb", "dnb"],
+              sd_order=["gno", None, "gnx", None, "gpd", None, "gpo"], flip=True) + 2 * ROW_GAP
     y_nw = y
     y = b.row(y, "pmos", [(0.75, 0.2, ["gpd"], ["out", "out"]),
                           (1.5, 0.2, ["gpo", "gpd"], ["out", "su", "dmp"]),
-                          (4.0, 0.13, ["dnb", "dn"], ["gno", "vdd", "gnx"]),
-                          (1.0, 0.26, ["up", "upb"], ["gpo", "vdd", "gpd"])], PHASES) + ROW_GAP
-    # the drivers' and switches' fast nets on short Metal3 columns just right of these two rows
-    x_small = max(x_small, b.rings[-1][2]) + 1.2
-    local, x = {}, x_small
-    for n in PHASES:
-        if n is None:
-            x += PHASE_GAP
-        else:
-            local[n], x = _g(x), x + 1.2
+                          (1.0, 0.26, ["up", "upb"], ["gpo", "vdd", "gpd"]),
+                          (4.0, 0.13, ["dnb", "dn"], ["gno", "vdd", "gnx"])],
+              gate_order=["gpo", None, "gpd", None, "dn", "up", None, "upb", "dnb"],
+              sd_order=["gpo", None, "gpd", None, "gno", None, "gnx"]) + ROW_GAP
+    # the fast nets on short Metal3 columns where their devices are, at least 1.6 um apart
+    fast = ["gno", "gnx", "gpo", "gpd", "dn", "dnb", "up", "upb"]
+    at = {n: sum((t[2] + t[3]) / 2 for t in b.tracks if t[0] == n) / sum(1 for t in b.tracks if t[0] == n)
+          for n in fast}
+    local, last = {}, -1e9
+    for n in sorted(fast, key=at.get):
+        local[n] = last = _g(max(at[n], last + 1.6))
     # buffer PMOS: mirror A B B A (A xmbl1 drain bx, B xmbl2 drain o1), second stage xmbo
     mirror = (10.0, 1.0, ["bx"] * 6, ["bx", "bx", "vdd", "o1", "vdd", "bx", "bx"])
     stage2 = (10.0, 1.0, ["vdd", "o1", "o1", "o1", "o1", "vdd"], ["vdd", "vdd", "dmp", "vdd", "dmp", "vdd", "vdd"])
