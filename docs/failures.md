@@ -435,3 +435,21 @@ Each failure met while designing, with its cause and fix, under the block where 
   schematic). Fix, not yet made (LVS matches the schematic as written): xmnsw and xmndd at w=2u m=3 give 1.10 /
   2.97 / -1.70 % at tt / ss_hot / ff_cold on the schematic (m=4: -1.27 / -3.11 / -1.93 %); the PFD's
   balancing loads, the switch load in benches/drawn_loads.sp and the layout's DN steering island follow it.
+
+## cp_int layout
+
+- **The pins' pulses lost in the first extracted cp_int** (layout/cp_int.py of eea1de5, int_charge bench at tt,
+  extracted): up's pulse at the pin was 48 ps wide against 116 ps on the schematic, and dn's never crossed half
+  swing, so almost no charge moved and the net charge read near zero. Cause: the ports were labelled at the top
+  of Metal3 channel columns 80-100 um long, with up beside upb and dn beside dnb: 23-27 fF of wiring on each pin
+  (Magic), 11-12 fF of it between complementary pins. Fix: the ports labelled where their columns end, the
+  drivers' nets on short Metal3 columns beside the two small rows and their tracks grouped by phase (5.8-10.3 fF).
+- **-1.0 fC a cycle from the switch-gate wiring** (d443f65, int_charge at tt, extracted: -1.02, -1.06, -0.82 fC
+  at out 0.35, 0.6, 0.85 V; schematic +0.10, -0.08, -0.29). Runs of the extracted deck with its wiring
+  capacitors removed by net found the cause: devices alone -0.06 to -0.23 fC; su and sd's wiring -0.03 to -0.10;
+  the four switch-gate nets' wiring (gpo 12.7, gpd 7.8, gno 7.4, gnx 14.2 fF) -0.86 to -1.01, the UP pair's
+  (gpo, gpd) -1.09 to -1.17 alone. The gate tracks ran from the drivers to columns right of the rows and back,
+  across both small rows. Fix: the two small rows face each other (NMOS drains above its Activ, PMOS drains
+  below), each steering pair beside its own drivers, the four nets on spaced tracks and on Metal3 columns at
+  their devices (4.9, 6.6, 4.8, 6.9 fF): -0.26, -0.31, -0.22 fC (db2e3f2; still 0.01 fC past the -0.3 fC limit
+  at 0.6 V).
