@@ -5,20 +5,25 @@ Floorplan, bottom to top, every row in its own guard ring (ptap to vss under NMO
 vdd in one NWell over the PMOS rows):
     rppd row       xrn (9 kOhm, 1u x 34.5u) and xrz (4.9 kOhm, 1u x 19u), laid along x
     NMOS mains     xmn0, xmnd, xmbt, xmbs (4u/4u, 6 fingers each) in two rows of 12 gates, drain pairs ordered
-                   C A B B A D / D C A B C D (A xmn0, B xmnd: the DN mirror pair at centroids 3.4 and 3.6 of
+                   C A B B A D / D C A B C D (A xmn0, B xmnd: the DN mirror pair at centroids 3.3 and 3.7 of
                    six), a vss dummy at each end
     NMOS cascodes  xmn0c, xmndc (8u/1u, 3 fingers) and the buffer's input pair xmb1, xmb2 (8u/2u, 6 fingers,
                    drain pairs A B B A A B on the common tail bt), dummies at the ends
-    NMOS small     the DN and UP drivers' NMOS, the DN steering pair xmnsw/xmndd on a shared sd, its dummy
-    PMOS small     the UP and DN drivers' PMOS, the UP steering pair xmpsw/xmpdu on a shared su, its dummy:
-                   drawn as the DN pair is (out | shared source | dmp, the out switch on the left)
+    NMOS small     the DN steering pair xmnsw/xmndd on a shared sd beside its out dummy and its own drivers,
+                   then the UP drivers' NMOS; drains and sources above the Activ, facing the PMOS row
+    PMOS small     the UP steering pair xmpsw/xmpdu on a shared su beside its out dummy and its own drivers,
+                   then the DN drivers' PMOS (drawn as the DN side is: dummy | out, source, dmp | drivers);
+                   the four switch-gate nets cross the gap between the two rows on short Metal3 columns
     PMOS buffer    mirror xmbl1/xmbl2 common-centroid (A B B A), the second stage xmbo (4 fingers)
     PMOS sources   xmp0, xmpu, xmp1 (10u/4u, 12 fingers each) in two rows of 9 drain pairs, A B C A B C A B C
                    over C B A C B A C B A (common centroid), a vdd dummy at each end
 Dummies have drain, gate and source on one net, so LVS drops them. Left of the rows a channel holds one Metal3
-column a net; every row's nets run to it on Metal2 tracks (drains and sources below the row, gates above), and
-the MIM capacitors left of the channel reach it on Metal4. The ports are labelled on their Metal3 columns in the
+column a net; every row's nets run to it on Metal2 tracks (drains and sources below the Activ, gates above; the
+small NMOS row the other way round), and the MIM capacitors left of the channel reach it on Metal4. The ports are labelled on their Metal3 columns in the
 schematic's order: up upb dn dnb ib out vdd vss.
+Supplies: 2 um Metal3 columns labelled at their middle, 0.8 um Metal2 tracks, three Via2 a track: about 0.55 mV
+at most from a port to a source at the pump's DC currents (some 100 uA a rail), by hand from the sheet values of
+Magic's IHP extraction (Metal2/Metal3 103 mOhm/sq, Metal1 135 mOhm/sq, 9 Ohm a via).
 """
 import math
 
@@ -223,9 +228,9 @@ class Block:
         for n, ys in span.items():
             xc, cw, _ = column(n)
             D.strap(cell, kit, "Metal3", _g(xc - cw / 2), _g(min(ys) - 0.5), _g(xc + cw / 2), _g(max(ys) + 0.5))
-        for n in PORTS:
+        for n in PORTS:      # a supply's port at the middle of its column, the others at the top end
             xc, cw, _ = column(n)
-            top = _g(max(span[n]) + 0.5)
+            top = _g((min(span[n]) + max(span[n])) / 2 + 0.5) if n in SUPPLIES else _g(max(span[n]) + 0.5)
             D.label(cell, kit, "Metal3", n, _g(xc - cw / 2), _g(top - 1.0), _g(xc + cw / 2), top)
 
     # ---- the capacitors -----------------------------------------------------------------------------------
