@@ -19,8 +19,8 @@ vdd in one NWell over the PMOS rows):
                    over C B A C B A C B A (common centroid), a vdd dummy at each end
 Dummies have drain, gate and source on one net, so LVS drops them. Left of the rows a channel holds one Metal3
 column a net; every row's nets run to it on Metal2 tracks (drains and sources below the Activ, gates above; the
-small NMOS row the other way round), and the MIM capacitors left of the channel reach it on Metal4. The ports are labelled on their Metal3 columns in the
-schematic's order: up upb dn dnb ib out vdd vss.
+small NMOS row the other way round), and the MIM capacitors left of the channel reach it on Metal4. The ports
+are labelled on their Metal3 columns in the schematic's order: up upb dn dnb ib out vdd vss.
 Supplies: 2 um Metal3 columns labelled at their middle, 0.8 um Metal2 tracks, three Via2 a track: about 0.55 mV
 at most from a port to a source at the pump's DC currents (some 100 uA a rail), by hand from the sheet values of
 Magic's IHP extraction (Metal2/Metal3 103 mOhm/sq, Metal1 135 mOhm/sq, 9 Ohm a via).
