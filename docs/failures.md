@@ -453,3 +453,11 @@ Each failure met while designing, with its cause and fix, under the block where 
   below), each steering pair beside its own drivers, the four nets on spaced tracks and on Metal3 columns at
   their devices (4.9, 6.6, 4.8, 6.9 fF): -0.26, -0.31, -0.22 fC (db2e3f2; still 0.01 fC past the -0.3 fC limit
   at 0.6 V).
+- **The extracted cp_int misses the net-charge row at tt and ss_hot** (2bf94dc; int_charge bench of the working
+  tree, `signoff sim signoff/drawn.toml int_charge --corner C`, extracted against `--schematic`; fC at out 0.35,
+  0.6, 0.85 V): tt -0.256, -0.311, -0.219 against +0.101, -0.078, -0.287; ss_hot -0.694, -0.583, -0.338 against
+  -0.277, -0.253, -0.319 (the schematic misses too); ff_cold -0.059, -0.127, -0.072 against +0.157, +0.008,
+  -0.186. Cause: the layout moves the net charge by -0.05 to -0.42 fC, all of one sign: at tt the extracted
+  devices alone (Magic's source and drain areas) give -0.16 fC at 0.35 V and the remaining wiring -0.2 fC; the
+  schematic leaves no room for it at 0.85 V (tt) and none at ss_hot. Open: a margin in the circuit (the drivers'
+  skew or the out dummies), which the layout cannot give.
