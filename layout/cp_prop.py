@@ -14,11 +14,13 @@ ntap to vdd in one NWell over the PMOS rows):
                    cascode place a dummy on bt), one dummy half (X); A at 5, 12, 20 and the lone B at 13
                    (mirror of 12): centroids 12.33 and 12.52 of 0..25; a dummy island at each end
     rppd           xrp (pg-ib) and xrn (nu-nw), 1u x 15u each, side by side along x, heads alike
-    NMOS small     DN steering pair on one island dmp|dnb|sd|dn|out|dn|sd|dnb|dmp (xmndd, xmnsw, xmnsw,
-                   xmndd: common centroid about out; SW_M fingers a switch, A B B A A B ... for
-                   another m), a dmp dummy at each end; the buffer's input pair in
+    NMOS small     DN steering pair on one island of SW_M = 3 fingers a switch, w 2.5u, in the order A B B
+                   A A B (A xmndd on dnb, B xmnsw on dn): dmp|dnb|sd|dn|out|dn|sd|dnb|dmp|dnb|sd|dn|out,
+                   centroids 2.33 and 2.67 of 0..5 (an odd m cannot share every drain and keep one centre),
+                   a dummy on the end column's net at each end (dmp, out); the buffer's input pair in
                    4u fingers A B B A on the common tail bt (bx|out|bt|dmp|dmp|dmp|bt|out|bx), bx dummies
-    PMOS small     UP steering pair drawn as the DN pair (dmp|up|su|upb|out|upb|su|up|dmp); the buffer's
+    PMOS small     UP steering pair drawn as the DN pair, w 5u (dmp|up|su|upb|out|upb|su|up|dmp|up|su|upb|out,
+                   A xmpdu on up, B xmpsw on upb); the buffer's
                    mirror in 1u fingers A B B A on vdd (bx|bx|vdd|bx|dmp|bx|vdd|bx|bx), bx dummies
     PMOS sources   46 unit places (23 islands, w 5u): xmp0/xmp0c (A, 5), xmpu/xmpuc (B, 35), xmp1/xmp1c (C,
                    5), one dummy half X; A and C mirror each other about the centre (A at 3 12 22 32 43,
@@ -372,7 +374,9 @@ def _islands(order, units, supply, w, gap=ISL_GAP):
     return segs
 
 
-SW_M = 2        # fingers of each steering switch: the schematic's m of xmpsw, xmpdu, xmnsw, xmndd
+SW_M = 3        # fingers of each steering switch: the schematic's m of xmpsw, xmpdu, xmnsw, xmndd
+W_SW_N = 2.5    # a finger's width, NMOS pair (xmnsw, xmndd)
+W_SW_P = 5.0    # a finger's width, PMOS pair (xmpsw, xmpdu)
 L_SW = 0.13     # their length
 
 
@@ -409,16 +413,16 @@ def draw(kit):
     y = b.row(y, "nmos", _islands(N_ORDER, n_units, "vss", 2.0), sup_w=3.0, current=333e-6) + ROW_GAP
     # rppd: pg -> ib (xrp), nu -> nw (xrn), alike
     y = b.resistors(y, [(1.0, 15.0, "pg", "ib"), (1.0, 15.0, "nu", "nw")]) + ROW_GAP
-    # small NMOS: the DN steering pair (A xmndd on dnb, B xmnsw on dn: A B B A about out, dmp dummies) and the
+    # small NMOS: the DN steering pair (A xmndd on dnb, B xmnsw on dn: A B B A A B, end dummies) and the
     # buffer's input pair (A xmb1 drain bx gate out, B xmb2 drain and gate dmp: A B B A on bt, bx dummies)
-    dn_sw = _steering(2.0, SW_M, "sd", "dnb", "dn")
+    dn_sw = _steering(W_SW_N, SW_M, "sd", "dnb", "dn")
     pair = (4.0, [("bx", 0.5), ("out", 0.5), ("dmp", 0.5), ("dmp", 0.5), ("out", 0.5), ("bx", 0.5)],
             ["bx", "bx", "bt", "dmp", "bt", "bx", "bx"], SEG_GAP)
     y = b.row(y, "nmos", [dn_sw, pair]) + 2 * ROW_GAP
     y_nw = y
     # small PMOS: the UP steering pair drawn as the DN pair (A xmpdu on up, B xmpsw on upb), and the buffer's
     # mirror (A xmbl1 drain bx, B xmbl2 drain dmp, gates bx: A B B A on vdd, bx dummies)
-    up_sw = _steering(6.0, SW_M, "su", "up", "upb")
+    up_sw = _steering(W_SW_P, SW_M, "su", "up", "upb")
     mirror = (1.0, [("bx", 0.5)] * 6, ["bx", "bx", "vdd", "dmp", "vdd", "bx", "bx"], SEG_GAP)
     y = b.row(y, "pmos", [up_sw, mirror]) + ROW_GAP
     # PMOS sources: 360 uA of vdd (280 uA UP, 40 uA reference, 40 uA copy) on a 5 um Metal2 track
