@@ -461,3 +461,21 @@ Each failure met while designing, with its cause and fix, under the block where 
   devices alone (Magic's source and drain areas) give -0.16 fC at 0.35 V and the remaining wiring -0.2 fC; the
   schematic leaves no room for it at 0.85 V (tt) and none at ss_hot. Open: a margin in the circuit (the drivers'
   skew or the out dummies), which the layout cannot give.
+
+## cp_prop steering switches
+
+- **Both cascodes short of headroom at ss_hot, each at its own end of out's range; the switches' comments wrong**
+  (prop_mismatch, `signoff sim signoff/drawn.toml prop_mismatch --corner C`, schematic and extracted alike).
+  The comments planned "triode, about 0.05 V at 280 uA" for both pairs. An out switch is in triode only near its
+  own end: the PMOS one (gate at 0 V) is saturated at out = 0.4 V, su at the VSG of 280 uA (0.73-0.78 V), and
+  drops 0.11 V at out = 0.8 V at ss_hot (12u), leaving the UP cascode xmpuc 0.07 V (pu 0.986, su 0.913 V); the
+  NMOS one (4u) drops 0.155 V at out = 0.4 V, leaving the DN cascode 0.10 V, and saturates at 0.8 V (sd
+  0.32-0.47 V). The UP end read only -1.29 % because the DN side was short too: a wider DN pair raises sd and
+  I_dn everywhere, and its 0.8 V end then falls to -3.0 % (7.5u with the 12u PMOS pair; the 8u trial -3.11 %).
+  Fix (b06d79b): three fingers a switch, NMOS 3 x 2.5u and PMOS 3 x 5u, drops 0.091 V (DN, 0.4 V) and 0.093 V
+  (UP, 0.8 V) at ss_hot, cascodes 0.16 and 0.09 V: -1.128 / +2.360 / -1.865 % at tt / ss_hot / ff_cold,
+  extracted, and the schematic to 0.001 %. Trials on the schematic at ss_hot, DN/UP width, % at 0.4 and 0.8 V:
+  6u/12u +2.97 -2.50; 6u/15u +3.12 -1.44; 7.5u/13.5u +2.30 -2.41; 8u/16u +2.32 -1.76; 8u/20u +2.42 -1.20;
+  12u/18u +1.69 -1.99. Left: the DN main's drain at 0.154 V against the reference's 0.166 V at 0.4 V, which
+  a wider switch barely moves. Gates: +4.4 fF on up and upb, +6.2 fF on dn and dnb; the PFD's balancing loads
+  and benches/drawn_loads.sp follow the new widths.
