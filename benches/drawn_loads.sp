@@ -24,15 +24,17 @@ xen ob oc vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 .ends drv_pfd
 
 * ---- cp_prop's switch gates on up, upb, dn, dnb (circuits/cp_prop.sp, "steering switches") ----
-* Each switch's channel (drain and source) on sw, the pump's output and dump level that the deck holds (both
-* sit at out in the loop: the dump buffer holds dmp there, su and sd are within 0.05 V of it), bulk on its rail.
+* Each switch's channel (drain and source) on sw, the level that the deck holds for the pump's output and dump
+* node (the dump buffer holds dmp at out), bulk on its rail.  In the pump the steering nodes sit apart from out
+* (su 0.70-0.78 V at out 0.4 V, sd 0.40-0.54 V at out 0.8 V: cp_prop.sp's notes), so a channel on sw is the gate
+* load of a switch at out's level, not of each switch at its own bias.
 .subckt ld_cpp up upb dn dnb sw vdd vss
-* upb: PMOS out switch 12u/0.13u; up: PMOS dump switch 12u/0.13u
-xpsw sw upb sw vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpdu sw up sw vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* dn: NMOS out switch 4u/0.13u; dnb: NMOS dump switch 4u/0.13u
-xnsw sw dn sw vss sg13_lv_nmos w=2u l=0.13u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xndd sw dnb sw vss sg13_lv_nmos w=2u l=0.13u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* upb: PMOS out switch 15u/0.13u; up: PMOS dump switch 15u/0.13u (three 5u fingers each)
+xpsw sw upb sw vdd sg13_lv_pmos w=5u l=0.13u m=3 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpdu sw up sw vdd sg13_lv_pmos w=5u l=0.13u m=3 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* dn: NMOS out switch 7.5u/0.13u; dnb: NMOS dump switch 7.5u/0.13u (three 2.5u fingers each)
+xnsw sw dn sw vss sg13_lv_nmos w=2.5u l=0.13u m=3 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xndd sw dnb sw vss sg13_lv_nmos w=2.5u l=0.13u m=3 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 .ends ld_cpp
 
 * ---- cp_int's inputs (circuits/cp_int.sp, "local switch drivers"): each pin drives a skewed local inverter,
