@@ -387,6 +387,13 @@ Each failure met while designing, with its cause and fix, under the block where 
   10 ps ceiling and the gain steps at 6 ns (schematic gains, model figures): osc_start 60.3, 74.6, 44.4 ns,
   K_p 215.3, 198.0, 215.5 and K_i 501.8, 429, 471 MHz/V, bandwidth 3.92, 3.31, 4.32 MHz, jitter 0.96, 1.10,
   0.78 ps (estimate), monitor window 100, 140, 80 ps; 675, 632, 706 CPU-s at tt, ss_hot, ff_cold.
+- **A 7 ps step ceiling moved the band switch's settling time** (benches/vco_settle.sp, code 3 -> 4, to save CPU
+  in the model bench): 105 ns at ss_hot against 95 ns with 3.5 ps and with the 5 ps kept, 80 ns at tt against 75
+  ns with both (schematic, benches/vco_settle.py band_switch_settle_s by hand, KLU). Cause: the trapezoidal rule
+  lowers the tank's frequency by about (2 pi f h)^2/12, 7.3 MHz more at 7 ps than at 3.5 ps (final 3.9792
+  against 3.9865 GHz at ss_hot), and the slow tail after the switch is read against 2 MHz in 5 ns windows, so a
+  small change of its shape moves the last window outside. Fix: 5 ps kept; shortening the 160 ns run was no
+  better (150 ns gave 100 ns at ss_hot).
 
 ## monitor bench
 - A 20 ps step ceiling (to save CPU; the sources' PWL corners are breakpoints) gave the 2 ps run's flags at tt
