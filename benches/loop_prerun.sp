@@ -8,6 +8,9 @@
 .include header.spice
 .include cells.spice
 .include params.spice
+* KLU in place of the kit's default Sparse 1.3: the same figures to the digits printed, 5-13 % less CPU
+* (benches/pll_model.py model and loop at tt and ss_hot, schematic)
+.option klu
 .include pll.spice
 .include ic.spice
 .option method=trap

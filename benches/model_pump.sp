@@ -16,6 +16,9 @@
 .include cells.spice
 .param tper=8n tedge=100p t0=2n rsrc=2k o1=-100p o2=-20p o3=20p o4=100p o5=230p vih=0.6 tmax=5p
 .include params.spice
+* KLU in place of the kit's default Sparse 1.3: the same figures to the digits printed, 5-13 % less CPU
+* (benches/pll_model.py model and loop at tt and ss_hot, schematic)
+.option klu
 
 vddo vdd 0 {vdd}
 
