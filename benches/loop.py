@@ -79,12 +79,15 @@ VI_RANGE = (0.30, 0.90)  # vi the trim may use (pumps' usable range 0.35-0.85 V,
 
 # Band preset and starting vi by corner: the code that the band search picks there and the vi at which it gives
 # 4.0 GHz, from the oscillator bench (benches/vco.py figures search_code and vi_4g0_v, schematic) or the loop
-# bench's own trim; the pre-runs trim vi from here.  Code 0 is the slowest band.
+# bench's own trim; the pre-runs trim vi from here.  Code 0 is the slowest band.  Each vi is the last trimmed vi
+# of the loop bench at its corner (vco f918697, clean-clone sign-off run of 66339a0: 2, 2 and 3 pre-runs from
+# the earlier presets 0.578, 0.627 and 0.543 V), so the first pre-run is the last one of that run and, while it
+# lands within TRIM_TOL, the only one: one pre-run a corner in place of two or three, the same closed run.
 PRESET = {
-    "tt": (4, 0.578),  # loop bench at tt: code 4 trimmed to 4.0 GHz at vi 0.5779 V
-    "ss_hot": (4, 0.627),  # benches/vco.py at ss_hot: search_code 4 (vi_4g0_v 0.667 V at vp 0.6 V); the loop
-    #                        bench (vp at its own 0.570 V) trimmed code 4 to 4.0 GHz at vi 0.6269 V
-    "ff_cold": (4, 0.543),  # loop bench at ff_cold: code 4 trimmed to 4.0 GHz at vi 0.5430 V
+    "tt": (4, 0.581325),  # loop bench at tt: code 4 trimmed to +0.32 MHz at vi 0.581325 V
+    "ss_hot": (4, 0.619608),  # benches/vco.py at ss_hot: search_code 4 (vi_4g0_v 0.667 V at vp 0.6 V); the loop
+    #                           bench (vp at its own 0.570 V) trimmed code 4 to -0.49 MHz at vi 0.619608 V
+    "ff_cold": (4, 0.569705),  # loop bench at ff_cold: code 4 trimmed to -0.02 MHz at vi 0.569705 V
 }
 PRESET_STANDIN = (4, 0.60)  # the stand-in oscillator's 4.0 GHz point
 

@@ -4,7 +4,8 @@
                                            (params.json in the run folder), print bandwidth, peaking, jitter by
                                            source and the cold-start lock time
     python3 benches/pll_model.py loop      measure the gains the phase-step response uses again (nothing shared
-                                           with the model bench; no start or band-switch times, no monitor), run
+                                           with the model bench; no start or band-switch times, no monitor, and
+                                           of the band table only the codes that find the lock point), run
                                            the whole transistor loop (benches/loop.py), and print its figures
                                            with agree_pct, the largest gap between the model's phase-step
                                            response and the transistors' over the 40 cycles, in % of the step
@@ -18,7 +19,8 @@ ngspice runs at a time:
                            (the transistor run's range) is printed beside it; the PFD's reset pulse
   benches/model_rails.sp   the integral node's rails: where the pump's current falls to half (DC sweep)
   benches/model_lf.sp      AC on the filter with the pumps idle: R_p, C_p, C_i (the varactors' share added below)
-  benches/model_vco.sp     the band table: 8 codes at vi = 0.35 and 0.85 V, vp at vpref (16 runs)
+  benches/model_vco.sp     the band table: 8 codes at vi = 0.35 and 0.85 V, vp at vpref (16 runs; the loop bench
+                           measures only the codes around the lock point that lock_point_search() needs: 2 or 3)
   benches/model_kstep.sp   at the lock point (the code whose 4.0 GHz lies nearest vpref on the table, vi there):
                            a vp step, a vi step and a run with no step, from one start (the oscillator's drift
                            from its start is common to the three and subtracted): K_p and K_i as the
@@ -199,9 +201,12 @@ def flag_level(v, vdd):
 
 def lock_point(band_vi, band_f, vpref, f_target=F_TARGET):
     """(code, vi) of the band whose f_target lies nearest vpref on the table (within its vi range), as the
-    search would pick it; ModelBenchError when no band reaches f_target."""
+    search would pick it; ModelBenchError when no band reaches f_target.  A row that is None (a code not
+    measured) is passed over."""
     best = None
     for code, row in enumerate(band_f):
+        if row is None:
+            continue
         lo, hi = row[0], row[-1]
         if not lo <= f_target <= hi:
             continue
@@ -211,6 +216,59 @@ def lock_point(band_vi, band_f, vpref, f_target=F_TARGET):
     if best is None:
         raise ModelBenchError(f"no band reaches {f_target / 1e9:.3f} GHz over vi {band_vi[0]}-{band_vi[-1]} V")
     return best
+
+
+def lock_point_search(measure_code, code0, band_vi, vpref, n_codes=8, f_target=F_TARGET):
+    """The lock point (code, vi) of lock_point() from part of the band table, for the loop bench, which needs
+    the lock point alone: measure_code(c) gives code c's row (frequency at each of band_vi).  From code0 the
+    search walks to the codes that reach f_target, then on towards vpref while the next code reaches it nearer
+    vpref.  Where every code's row lies above the code below it at both vi ends (the oscillator bench's row
+    vco_band_code_direction), each code's crossing of f_target lies below the code before it, so the codes
+    that reach f_target are adjacent and their distance from vpref falls to one least and rises after it: the
+    codes left unmeasured cannot be nearer, and lock_point() over the measured rows is lock_point() over the
+    whole table.  Where two adjacent measured rows do not rise with the code, every code is measured.
+    Returns (code, vi, rows) with rows[c] None for a code not measured."""
+    rows = [None] * n_codes
+
+    def row(c):
+        if rows[c] is None:
+            rows[c] = [float(x) for x in measure_code(c)]
+        return rows[c]
+
+    def rising():
+        done = [c for c in range(n_codes) if rows[c] is not None]
+        return all(rows[b][k] > rows[a][k] for a, b in zip(done[:-1], done[1:]) if b == a + 1
+                   for k in (0, len(band_vi) - 1))
+
+    def reaches(c):
+        return row(c)[0] <= f_target <= row(c)[-1]
+
+    c = int(code0)
+    if not 0 <= c < n_codes:
+        raise ModelBenchError(f"lock-point search: start code {c} outside 0..{n_codes - 1}")
+    step = 0
+    while not reaches(c):
+        s = 1 if row(c)[-1] < f_target else -1
+        if step and s != step or not 0 <= c + s < n_codes:
+            break
+        step, c = s, c + s
+    if reaches(c):
+        vi = float(np.interp(f_target, row(c), band_vi))
+        s = 1 if vi > vpref else -1
+        best = abs(vi - vpref)
+        while 0 <= c + s < n_codes and reaches(c + s):
+            c += s
+            d = abs(float(np.interp(f_target, row(c), band_vi)) - vpref)
+            if d >= best:
+                break
+            best = d
+    if not rising():
+        print("pll_model: the measured bands do not rise with the code: the whole band table is measured",
+              file=sys.stderr)
+        for k in range(n_codes):
+            row(k)
+    code, vi = lock_point(band_vi, rows, vpref, f_target)
+    return code, vi, rows
 
 
 def agree_pct(err_transistor, err_model, cycles=AGREE_CYCLES):
@@ -319,10 +377,11 @@ def vco_time(corner, key):
     return float(v)
 
 
-def measure_gains(corner, vdd, step_only=False):
+def measure_gains(corner, vdd, step_only=False, code0=4):
     """Every block figure the model needs at the corner (dict of Params fields and a few more); fields that
     could not be measured are None.  step_only (the loop bench): only what the phase-step response uses, so the
-    oscillator's start and band-switch times, the bias start and the monitor's window are not run (None)."""
+    oscillator's start and band-switch times, the bias start and the monitor's window are not run (None), and
+    of the band table only the codes that lock_point_search() needs from code0 (the other rows nan)."""
     g = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "n_div": N_DIV}
     start = tank_start(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
@@ -331,10 +390,18 @@ def measure_gains(corner, vdd, step_only=False):
         f_times = {} if step_only else {k: ex.submit(vco_time, corner, k) for k in ("band_settle_s", "osc_start_s")}
         f_pemon = None if step_only else ex.submit(run_pemon, vdd)
         lf = f_lf.result()
-        bands = {(c, vi): ex.submit(run_band_point, c, vi, lf["vpref"], start) for c in range(8) for vi in BAND_VI}
         f_start = None if step_only else ex.submit(run_startup)
-        band_f = [[bands[(c, vi)].result() for vi in BAND_VI] for c in range(8)]
-        code, vi_lock = lock_point(BAND_VI, band_f, lf["vpref"])
+        if step_only:
+            def code_row(c):
+                runs = [ex.submit(run_band_point, c, vi, lf["vpref"], start) for vi in BAND_VI]
+                return [r.result() for r in runs]
+            code, vi_lock, rows = lock_point_search(code_row, code0, BAND_VI, lf["vpref"])
+            band_f = [r if r is not None else [math.nan] * len(BAND_VI) for r in rows]
+        else:
+            bands = {(c, vi): ex.submit(run_band_point, c, vi, lf["vpref"], start) for c in range(8)
+                     for vi in BAND_VI}
+            band_f = [[bands[(c, vi)].result() for vi in BAND_VI] for c in range(8)]
+            code, vi_lock = lock_point(BAND_VI, band_f, lf["vpref"])
         f_pump = ex.submit(run_pump, vi_lock)
         # one start for the three runs, half a step below the lock point on each control
         vpa, via = lf["vpref"] - KSTEP["dvp"] / 2, vi_lock - KSTEP["dvi"] / 2
@@ -481,6 +548,8 @@ def print_gains(g, extra):
         if g.get(k) is not None:
             rows.append((k[:-2] + "_ns", g[k] * 1e9))
     for code, row in enumerate(g["band_f"]):
+        if not all(math.isfinite(x) for x in row):
+            continue   # a code the loop bench's lock-point search did not measure
         rows.append((f"band{code}_lo_ghz", row[0] / 1e9))
         rows.append((f"band{code}_hi_ghz", row[-1] / 1e9))
     for k, v in rows:
@@ -544,7 +613,7 @@ def loop_bench(corner, lock_csv=None, band=None):
     import loop as bloop
     t0 = time.time()
     vdd = spice.corner_vdd(corner)
-    g, extra = measure_gains(corner, vdd, step_only=True)
+    g, extra = measure_gains(corner, vdd, step_only=True, code0=bloop.PRESET.get(corner, bloop.PRESET_STANDIN)[0])
     print_gains(g, extra)
     view = gains_view(g)
     print_loop(view, extra)

@@ -100,6 +100,36 @@ def test_lock_point():
         pm.lock_point(vi, [[3.0e9, 3.1e9]] * 8, 0.6)
 
 
+def test_lock_point_search_matches_the_whole_table():
+    vi = [0.35, 0.85]
+    f = [[3.6e9 + 0.1e9 * c, 3.85e9 + 0.1e9 * c] for c in range(8)]
+    asked = []
+
+    def code_row(c):
+        asked.append(c)
+        return f[c]
+
+    # nearest 0.6 V is code 3 (0.55 V); from code 0 the search walks up and stops past the crossing
+    for vpref in (0.6, 0.4, 0.8, 0.36):
+        whole = pm.lock_point(vi, f, vpref)
+        for code0 in range(8):
+            asked.clear()
+            code, v, rows = pm.lock_point_search(code_row, code0, vi, vpref)
+            assert (code, v) == pytest.approx(whole)
+            assert len(set(asked)) == len(asked)            # no code measured twice
+            assert sum(r is not None for r in rows) == len(asked)
+    asked.clear()
+    assert pm.lock_point_search(code_row, 3, vi, 0.6)[0] == 3 and sorted(asked) == [2, 3]
+    # two measured bands out of order: every code is measured and the whole table decides (a disorder among
+    # codes the search does not reach is the oscillator bench's row vco_band_code_direction, not this search's)
+    g = [f[c] for c in (0, 1, 2, 4, 3, 5, 6, 7)]
+    asked.clear()
+    code, v, rows = pm.lock_point_search(lambda c: (asked.append(c), g[c])[1], 4, vi, 0.6)
+    assert (code, v) == pytest.approx(pm.lock_point(vi, g, 0.6)) and sorted(asked) == list(range(8))
+    with pytest.raises(pm.ModelBenchError, match="no band"):
+        pm.lock_point_search(lambda c: [3.0e9 + 1e6 * c, 3.1e9 + 1e6 * c], 4, vi, 0.6)
+
+
 def test_agree_pct():
     t = np.full(40, 10e-12)
     t[0] = 200e-12
