@@ -13,7 +13,11 @@
 * Make-before-break: each steering switch has its own local driver, skewed so that a switch turns on fast and
 * off slowly, so the source's current is never stored on the steering node while both switches are off; the
 * turn-on edges (up and upb rising for the UP pair, dnb and dn falling for the DN pair) come from identical
-* drivers, so the steered width follows the PFD's pulse width.
+* drivers, so the steered width follows the PFD's pulse width.  The skew is not free: a switch conducts only in
+* the part of its gate's swing beyond its source's level plus VT (the bottom 0.25-0.5 V of gpo's swing, the top
+* 0.4-0.7 V of gno's), so a slow edge moves the pair's steering instant by tens of ps at ss_hot, where the
+* PFD's 150 ps pulses reach only 0.8-0.9 V at the pins.  The slow edges are sized so that UP and DN steer the
+* same charge: the UP out switch leaves conduction early in gpo's slow rise, so gno's fall is only half-slow.
 * Dummies on out (half a switch), driven by the other driver of their pair, take up part of the switches' gate
 * feed-through edge by edge (their net charge over a cycle is zero).
 * Single finger: as = ad = w*0.34u, ps = pd = 2*(w + 0.34u); ng fingers: ng/2 drain and ng/2 + 1 source regions of
@@ -54,12 +58,18 @@ xdup1p gpo up vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.
 xdup1n gpo up vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdup2p gpd upb vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdup2n gpd upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* DN pair (NMOS switches, on while the gate is high): fast rise, slow fall.  PMOS 4u/0.13u (inv_delay row
-* wp 4, about 20 ps into the 8 fF of a switch and a dummy), NMOS 0.6u/0.26u, about a quarter of the unit
-* pull-down: threshold about 0.75 V.
+* DN pair (NMOS switches, on while the gate is high): fast rise.  PMOS 4u/0.13u (inv_delay row wp 4, about
+* 20 ps into the 8 fF of a switch and a dummy).
 * gno = not dnb (out switch on while dn), gnx = not dn (dump switch on while dnb).
+* gno's pull-down NMOS 1.2u/0.13u, half the unit's strength against the 4u PMOS (threshold about 0.6 V): gno
+* falls in about 40 ps at ss_hot.  At 0.6u/0.26u (a quarter, threshold 0.75 V) gno took over 100 ps to fall, so
+* at turn-off the DN out switch shared the DN current with the dump switch some 60 ps longer than the UP out
+* switch conducted (a PMOS switch leaves conduction in the first 0.25 V of gpo's rise): -0.69 fC a cycle at
+* ss_hot on the extracted cell.  Same gate area as 0.6u/0.26u, so dnb's load stays that of dn.
 xddn1p gno dnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xddn1n gno dnb vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xddn1n gno dnb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* gnx's pull-down stays a quarter (0.6u/0.26u, threshold about 0.75 V): the DN dump switch turns off slowly, after
+* the out switch is on (make-before-break at the leading edge)
 xddn2p gnx dn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xddn2n gnx dn vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

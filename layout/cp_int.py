@@ -319,13 +319,14 @@ def draw(kit):
     g, s = _pairs("ABBAAB", {"A": "o1", "B": "bx"}, "bt", {"A": "out", "B": "dmp"}, "bt")
     y = b.row(y, "nmos", [casc0, casc1, (8.0, 2.0, g, s)]) + ROW_GAP
     # small NMOS, left to right: the DN steering pair's out dummy, the pair on its shared sd (out | sd | dmp),
-    # its drivers, the UP drivers' NMOS; drains and sources above (facing the PMOS row), gates below.  The PMOS
+    # its drivers (gno's pull-down 1.2u/0.13u and gnx's 0.6u/0.26u, two devices), the UP drivers' NMOS; drains and sources above (facing the PMOS row), gates below.  The PMOS
     # row above mirrors it for UP: the out dummy, the UP pair on su, its drivers, the DN drivers' PMOS, drains
     # and sources below.  The four switch-gate nets thus run from the drivers' drains, across the gap between
     # the rows, to the switch gates next to them.
     y = b.row(y, "nmos", [(0.5, 0.5, ["gnx"], ["out", "out"]),
                           (1.0, 0.5, ["gno", "gnx"], ["out", "sd", "dmp"]),
-                          (0.6, 0.26, ["dnb", "dn"], ["gno", "vss", "gnx"]),
+                          (1.2, 0.13, ["dnb"], ["gno", "vss"]),
+                          (0.6, 0.26, ["dn"], ["vss", "gnx"]),
                           (2.0, 0.13, ["up", "upb"], ["gpo", "vss", "gpd"])],
               gate_order=["gno", None, "gnx", None, "dn", "up", None, "upb", "dnb"],
               sd_order=["gno", None, "gnx", None, "gpd", None, "gpo"], flip=True) + 2 * ROW_GAP
@@ -336,12 +337,15 @@ def draw(kit):
                           (4.0, 0.13, ["dnb", "dn"], ["gno", "vdd", "gnx"])],
               gate_order=["gpo", None, "gpd", None, "dn", "up", None, "upb", "dnb"],
               sd_order=["gpo", None, "gpd", None, "gno", None, "gnx"]) + ROW_GAP
-    # the fast nets on short Metal3 columns where their devices are, at least 1.6 um apart
-    fast = ["gno", "gnx", "gpo", "gpd", "dn", "dnb", "up", "upb"]
+    # the fast nets on short Metal3 columns where their devices are, at least 1.6 um apart, in a fixed order: the
+    # UP pair's gates gpo and gpd (opposite edges, each with one weak edge) kept apart by gno.  Ordered by their
+    # tracks' mean x, a split of the DN drivers put gpd beside gpo (1.31 fF, 0.50 fF with gno between), which
+    # moved the net charge by -0.24 fC at out 0.35 V (ss_hot, extracted).
+    fast = ["gpo", "gno", "gpd", "gnx", "dnb", "up", "dn", "upb"]
     at = {n: sum((t[2] + t[3]) / 2 for t in b.tracks if t[0] == n) / sum(1 for t in b.tracks if t[0] == n)
           for n in fast}
     local, last = {}, -1e9
-    for n in sorted(fast, key=at.get):
+    for n in fast:
         local[n] = last = _g(max(at[n], last + 1.6))
     # buffer PMOS: mirror A B B A (A xmbl1 drain bx, B xmbl2 drain o1), second stage xmbo
     mirror = (10.0, 1.0, ["bx"] * 6, ["bx", "bx", "vdd", "o1", "vdd", "bx", "bx"])
