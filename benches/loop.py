@@ -13,9 +13,9 @@ As in the architecture's section 6, "The transistor run":
    coil's current at t = 0 against its steady peak, and a ratio outside 0.5-2 stops the bench;
 2. open-loop pre-runs on the same transistor deck (benches/loop_prerun.sp: pfd_rst high, pre low, vi started by
    .ic at the trial value and held on C_i) trim vi by Newton steps (the secant slope where it is plausible, else
-   the oscillator's typical K_i) until the output is within +-0.5 MHz of 4.0 GHz over 56-72 ns (two or three
-   pre-runs), and give the first fb edge after T_FIRST (56 ns, after the oscillator's start transient) and the
-   reference's arrival delay at the PFD input;
+   the oscillator's typical K_i) until the output is within +-0.5 MHz of 4.0 GHz over 56-72 ns (one pre-run
+   from the preset, the last trimmed vi; two or three from a vi off it), and give the first fb edge after
+   T_FIRST (56 ns, after the oscillator's start transient) and the reference's arrival delay at the PFD input;
 3. the reference is delayed so that it reaches the PFD 230 ps before that fb edge (fb lags: UP pulses, the
    error is positive), pfd_rst is released 2 ns before it, and 40 reference cycles run closed
    (benches/loop_closed.sp; trap, 5 ps maximum step, one thread).

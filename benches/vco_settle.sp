@@ -5,7 +5,8 @@
 *   no switch), tsw (s, the switch), tstop (s), cm0, dv0 (V: the tank's start, as in benches/vco.sp).
 * Waveforms: settle.dat (tp, tn, the three varactor gate levels vb1..vb3, bit 1's and bit 2's off-branch nodes),
 *   read by benches/vco_settle.py (frequency in windows, settling time to within 2 MHz of the final frequency).
-* Trap, 5 ps maximum step (7 ps moved the band switch's settling time at ss_hot: docs/failures.md, model).
+* Trap, 5 ps maximum step: with 7 ps the band switch's settling time read 105 ns at ss_hot against 95 ns with
+* 5 and 3.5 ps, 80 against 75 ns at tt (schematic).
 * Use: python3 benches/vco_settle.py --case start --corner ss_hot (DR-13), --case switch (DR-14); by hand:
 *   python3 -m pllbench.run benches/vco_settle.sp --corner ss_hot --cells bias,vco,div_cml,cml2cmos,clkbuf
 *   -p vi=0.6 -p vp=0.6 -p code=4 -p code2=6 -p tsw=20n -p tstop=2u -p cm0=0.56 -p dv0=0.058
