@@ -585,8 +585,10 @@ def measure_sources(corner, folder, gains, point=None):
         point = lock_point(gains)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # two ngspice runs at a time: the oscillator's two runs beside the pumps' and the filter's five
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # two ngspice runs at a time: the oscillator's two runs beside the pumps' and the filter's five (one at a time
+    # with PLL_MODEL_WORKERS=1, as benches/pll_model.py)
+    workers = 1 if os.environ.get("PLL_MODEL_WORKERS") == "1" else 2
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         fo = pool.submit(oscillator, corner, folder, point, gains)
         fp = pool.submit(pumps_and_filter, corner, folder, gains)
         psd, info = fo.result()
