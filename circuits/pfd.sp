@@ -1,16 +1,18 @@
 * pfd: tri-state phase-frequency detector with a reset delay (sg13_lv, 1.2 V).
 * Two dynamic resettable flops (D tied high through the reset input), identical input buffers on ref and fb,
 * AND of the two flop outputs (NAND, then NAND with rstb) into the flops' reset; rst = 1 holds both outputs low.
-* The reset delay is made of sized stages: the loop qu -> NAND -> NAND -> flop reset -> qu sets the pulse.
-* Outputs up/upb and dn/dnb are complements from matched paths: Yb -> inverter -> driver, and Yb -> always-on
-* transmission gate -> driver, so that the true and the complement leave their drivers within a few ps.
-* Reset pulse (the overlap of UP and DN in phase) = qu of the later flop + NAND + NAND + reset of the flop:
-* 169 ps at tt (2 ps step), 234 ps at ss_hot, 120 ps at ff_cold (5 ps step), loaded by both pumps and the monitor
-* (benches/pfd.sp, schematic; target 100-250 ps).
+* The reset delay is five sized gates and an RC: qu -> NAND ra -> NAND rs0 -> rppd into rsti -> flop reset -> ybu.
+* The gates alone change 2.1x in delay from ff_cold to ss_hot, the rppd's RC about 1.2x, so the RC's share narrows
+* the pulse's spread over the corners (extracted: five gates alone 148 to 306 ps, 2.07x; now 121 to 212 ps, 1.76x).
+* Reset pulse (the overlap of UP and DN in phase), extracted layout, benches/pfd_skew.sp (signoff sim, pumps' loads
+* of cp_prop 15u/7.5u switches and cp_int's drivers with gno's 1.2u/0.13u pull-down): 164 ps at tt, 212 ps at
+* ss_hot, 121 ps at ff_cold (plan budget 100-250 ps). Schematic, same bench: 109 / 134 / 83 ps (it lacks rsti's
+* 10 fF of wire, half of the RC's capacitance).
 * The ref and fb paths are mirror images up to the pumps' inputs: identical buffers and flops, and each output
 * carrying the same gates (the pumps' own and, as dummies, the other side's; see the end of the cell).
-* Ref-to-fb path skew (offset of zero net UP-DN width): -0.5 ps at tt (2 ps step), -0.3 ps at ss_hot and 0.0 ps
-* at ff_cold (5 ps step), same bench. Open: the net width exceeds the offset by 18-27 ps at +-100 ps (failures.md).
+* Ref-to-fb path skew (row pfd_path_skew, +-5 ps), extracted layout, same bench: -0.39 ps at tt, -0.84 ps at
+* ss_hot, -0.50 ps at ff_cold. Schematic: +5.9 / +8.2 / +4.2 ps (its pre_layout = 1 devices carry the overlap
+* estimate that the extracted devices drop; the balancing loads are sized on the extracted cell).
 * Junctions: as = ad = w*0.34u, ps = pd = 2*(w+0.34u), one finger each.
 * Sizes from the project's delay table (inv_delay: unit inverter Wn 0.5 um / Wp 1 um, L 0.13 um) and the
 * gm/ID tables (Wp/Wn = 2 for equal rise and fall at minimum length).
@@ -34,29 +36,32 @@ xmbf2n ckd f1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * (two in series: each twice the unit pmos width so the stack matches the unit pull-up)
 xmu1 nu1 rsti vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu2 xu cku nu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* reset pull-down of xu: one unit nmos (it sets half of the reset pulse's fall path)
-xmu3 xu rsti vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* stage 2: ybu = 0 on the clock's rising edge when xu is high; pulled high by xu low (reset)
-xmu4 ybu xu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* reset pull-down of xu: 2 um, so that xu falls within 25 ps of rsti at ff_cold and the reset time is set by the
+* rppd below, not by this gate (1 um: 36 ps at tt)
+xmu3 xu rsti vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stage 2: ybu = 0 on the clock's rising edge when xu is high; pulled high by xu low (reset): 3 um, the fifth
+* gate of the reset loop (2 um: 38 ps at tt into ybu's 15 fF)
+xmu4 ybu xu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * two nmos in series, each twice the unit nmos, so the clock-to-Q fall equals a unit inverter's
 xmu5 ybu cku nu2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu6 nu2 xu vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * weak keeper: holds ybu high while the clock is low (qu = 0); 0.15 um at L 0.5 um, ~1/10 of the pull-down
 xmu7 ybu qu vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* qu = UP inside the cell: unit inverter, fan-out 3 (output paths and reset NAND)
-xmu8p qu ybu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmu8n qu ybu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* qu = UP inside the cell, into the reset NAND (4.5 fF of gate, 3.6 fF of wire): 3x unit, the slowest gate of the
+* reset loop at 1x (67 ps at tt, extracted)
+xmu8p qu ybu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmu8n qu ybu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * ---- DN flop (clocked by fb), identical ----
 xmd1 nd1 rsti vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd2 xd ckd nd1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd3 xd rsti vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd4 ybd xd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd3 xd rsti vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd4 ybd xd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmd5 ybd ckd nd2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd6 nd2 xd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd7 ybd qd vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmd8p qd ybd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd8n qd ybd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmd8p qd ybd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmd8n qd ybd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * ---- reset: ra = NAND(qu, qd); rsti = NAND(ra, rstb) = (qu.qd) OR rst ----
 * NAND2: pmos 1 um each in parallel; nmos 2 um each in series (4x unit: the stack falls fast into rsti's NAND,
@@ -68,11 +73,17 @@ xmra4 nra qd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * rstb = NOT rst: unit inverter (static path, speed does not matter)
 xmrbp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrbn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* rsti = NAND(ra, rstb): drives four reset gates (about 5 fF); pmos 2 um each, nmos 2 um in series
-xmrs1 rsti ra vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrs2 rsti rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrs3 rsti ra nrs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rs0 = NAND(ra, rstb), into rsti through the rppd below: pmos 3 um each, so that its on-resistance (about 1 kOhm
+* at tt) stays under the rppd's; nmos 2 um in series (the release edge, not timed)
+xmrs1 rs0 ra vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmrs2 rs0 rstb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmrs3 rs0 ra nrs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrs4 nrs rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the reset delay's RC: rppd in series into rsti (four reset gates, 9 fF, and about 9 fF of wire). The gates of the
+* loop change 2.1x from ff_cold to ss_hot, rppd 1.26x (234 to 286 Ohm/sq over the res corners, tc1 170 ppm/K), so an
+* RC share of the pulse narrows its spread across the corners. Two 0.5u x 2.5u halves in series (the rows' height).
+xrs1 rs0 rsm vss rppd w=0.5u l=2.0u
+xrs2 rsti rsm vss rppd w=0.5u l=2.0u
 
 * ---- matched output paths, UP side ----
 * The outputs are taken from ybu, not qu: qu also drives the reset NAND, whose Miller charge slows the lagging
@@ -83,35 +94,34 @@ xmoutn otu vdd ybu vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xmoutp otu vss ybu vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoucp ouc ybu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoucn ouc ybu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* drivers: 3x unit (nmos 1.5 um, pmos 3 um, about 8.5 fF of input: inv_delay cin 5.7 fF at 1/2 um) into about
-* 42 fF each (pump switch gates and their balancing dummies below, 30 um of wire, the pemon input): fan-out
-* about 5 (inv_delay FO4 row)
-xmoudp up otu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmoudn up otu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmouep upb ouc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmouen upb ouc vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* drivers: 4x unit (nmos 2 um, pmos 4 um, about 11 fF of input: inv_delay cin 5.7 fF at 1/2 um) into about
+* 45 fF each (pump switch gates and their balancing dummies below, wire, the pemon input): fan-out about 4
+* (inv_delay FO4 row). 3x let up reach only 86 % of vdd within the pulse at ff_cold (4x: 92 %, extracted)
+xmoudp up otu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoudn up otu vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmouep upb ouc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmouen upb ouc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- matched output paths, DN side ----
 xmodtn odt vdd ybd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmodtp odt vss ybd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmodcp odc ybd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmodcn odc ybd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmoddp dn odt vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmoddn dn odt vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmodep dnb odc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmoden dnb odc vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmoddp dn odt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoddn dn odt vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmodep dnb odc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoden dnb odc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- balancing loads: the pumps hang PMOS switch gates on up and upb and NMOS ones on dn and dnb ----
-* cp_prop and cp_int switch gates: up 15 um PMOS (12 + 2 + 1 dummy), upb 14 um PMOS (12 + 2), dn 5 um NMOS (4 + 1),
-* dnb 5.5 um NMOS (4 + 1 + 0.5 dummy); about 1.5 fF/um PMOS and 1.7 fF/um NMOS (gmid tables, cgg at 1.2 V, L 0.13).
-* Left alone, up and upb carry about 15 fF more than dn and dnb and the ref path was 20 ps slower than the fb path
-* (benches/pfd.sp, tt). Each output gets the other side's gates as dummies, sources, drains and bulk on a rail:
-* NMOS of the pumps' widths on up and upb; PMOS on dn and dnb, 8 um each rather than 15 and 14 um, because a PMOS
-* with its source on vdd is inverted over the whole 0-0.6 V half of the swing, where the pumps' switches (source
-* near the 0.6 V output) are mostly off: 15 um put the fb path 9 ps behind, 8 um leaves 2 ps at tt.
-* The dummies follow the pumps' switch sizes.
-xmbu vss up vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* cp_prop: up and upb each a 15u/0.13u PMOS switch (3 x 5u), dn and dnb each a 7.5u/0.13u NMOS switch (3 x 2.5u);
+* cp_int: a local inverter on each pin (up, upb: 1u/0.26u PMOS + 2u NMOS; dn, dnb: 4u PMOS + 0.6u/0.26u or
+* 1.2u/0.13u NMOS); pemon on up and dn. Each output gets the other side's gates as dummies, sources, drains and
+* bulk on a rail: NMOS of cp_prop's DN switch width (7.5u) on up, PMOS on dn and dnb. Sized on the extracted cell
+* (its devices carry pre_layout = 0, no overlap estimate), benches/pfd_skew.sp: PMOS 14u on dn and dnb puts the
+* rise skew at -0.4 ps (tt; 10u: -4.8, 12u: -2.6); 5.5u NMOS on upb (not 7.5u) centres the complements' fall
+* skew (upb/dnb: -0.1 ps; 7.5u: -2.7). Each 2u of PMOS on dn moves the rise skew by +2.2 ps.
+xmbu vss up vss vss sg13_lv_nmos w=7.52u l=0.13u ng=1 as=2.557p ad=2.557p ps=15.72u pd=15.72u
 xmbub vss upb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
-xmbd vdd dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmbdb vdd dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbd vdd dn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xmbdb vdd dnb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 .ends pfd

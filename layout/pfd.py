@@ -2,12 +2,14 @@
 
 Floor plan (x left to right, one PMOS row over one NMOS row, columns on a px grid):
 
-    [ring][UP loads][dummy][drivers][TG, inverter][ref buffer][flop][keeper, qu inverter][reset logic] ... mirrored
+    [ring][UP loads][dummy][drivers][TG, inverter][ref buffer][flop][keeper, qu inverter][rppd][reset logic] ... mirrored
 
 The DN half is the UP half's cell placed mirrored about the reset logic's axis (the middle of NAND ra), so the
 ref and fb paths have the same devices and the same wires, one the mirror image of the other; the flops and
 their qu inverters sit next to the reset logic (short qu, qd and rsti). The pumps' balancing loads (nmos on
-up/upb, pmos on dn/dnb, as the schematic has them) sit outside each half, in mirrored columns. Each half ends
+up/upb, pmos on dn/dnb, as the schematic has them) sit outside each half, in mirrored columns. The reset delay's two
+rppd lie along x in the NMOS row between the UP half and NAND ra (the PMOS row above them is empty): the NMOS row's
+height holds two 0.5 um bodies with their EXTBlock 0.31 um (EXTB_c) from the rail tie's pSD and the PMOS pSD. Each half ends
 outside in a shorted dummy pair (gate, source and drain on its rail; LVS drops it), so both halves' outer
 devices see a neighbour as the inner ones do.
 
@@ -25,6 +27,7 @@ import math
 import gdstk
 
 from devices import (LayoutError, label, mos, need, ntap, poly_contact, ptap, rect, strap, via_stack, snap)
+import passives as P
 
 NAME = "pfd"
 
@@ -57,7 +60,7 @@ class Frame:
         need(kit, (self.y_hi - pad_half) - (self.y_lo + pad_half), "Gat_b", "pfd pad rows")
         # PMOS Activ bottoms aligned at yp: Cnt_e above the upper pads, NW_c + NW_d above the NMOS
         self.yp = _up(max(self.y_hi + r("Cnt_e") + r("Cnt_a") / 2, self.yn + r("NW_c") + r("NW_d")) + 0.01)
-        self.wp_max = 3.0
+        self.wp_max = 4.0            # the output drivers' 4 um PMOS
         # vdd rail above the widest PMOS, its well tie pSD_d1 from the PMOS pSD
         self.v0 = _up(self.yp + self.wp_max + 0.25)
         self.v1 = self.v0 + self.rail
@@ -81,8 +84,8 @@ HALF_CHAINS = [
     ("p", -4, 1.0, 0.13, ["vdd", "vdd", "vdd"]),
     ("n", -4, 0.5, 0.13, ["vss", "vss", "vss"]),
     # drivers xmoud (otu -> up) and xmoue (ouc -> upb), back to back on one source
-    ("p", 0, 3.0, 0.13, ["up", "otu", "vdd", "ouc", "upb"]),
-    ("n", 0, 1.5, 0.13, ["up", "otu", "vss", "ouc", "upb"]),
+    ("p", 0, 4.0, 0.13, ["up", "otu", "vdd", "ouc", "upb"]),
+    ("n", 0, 2.0, 0.13, ["up", "otu", "vss", "ouc", "upb"]),
     # complement inverter xmouc
     ("p", 6, 1.0, 0.13, ["ouc", "ybu", "vdd"]),
     ("n", 6, 0.5, 0.13, ["ouc", "ybu", "vss"]),
@@ -96,15 +99,15 @@ HALF_CHAINS = [
     ("n", 20, 1.0, 0.13, ["vss", "r1", "cku"]),          # xmbr2n
     # flop stage 1: xmu1 + xmu2 in series, xmu3
     ("p", 24, 1.0, 0.13, ["vdd", "rsti", "~nu1", "cku", "xu"]),
-    ("n", 24, 1.0, 0.13, ["vss", "rsti", "xu"]),
+    ("n", 24, 2.0, 0.13, ["vss", "rsti", "xu"]),
     # flop stage 2: xmu5 + xmu6 in series, xmu4
     ("n", 30, 1.0, 0.13, ["ybu", "cku", "~nu2", "xu", "vss"]),
-    ("p", 32, 2.0, 0.13, ["ybu", "xu", "vdd"]),
+    ("p", 32, 3.0, 0.13, ["ybu", "xu", "vdd"]),
     # keeper xmu7 (0.15/0.5)
     ("p", 36, 0.15, 0.5, ["ybu", "qu", "vdd"]),
     # qu inverter xmu8, next to the reset logic
-    ("p", 42, 1.0, 0.13, ["vdd", "ybu", "qu"]),
-    ("n", 42, 0.5, 0.13, ["vss", "ybu", "qu"]),
+    ("p", 42, 3.0, 0.13, ["vdd", "ybu", "qu"]),
+    ("n", 42, 1.5, 0.13, ["vss", "ybu", "qu"]),
 ]
 HALF_COLS = 45          # columns 0..44 (and the dummy's -4..-2); the reset logic lies beyond column 44
 OUTER = -5              # the half's outer edge column (its outputs' tracks reach it)
@@ -125,11 +128,12 @@ HALF_TRACKS = {
 }
 
 # top cell, absolute columns: the UP half at its own columns, the DN half's column c at RIGHT - c
-AXIS = 54
+AXIS = 60
 RIGHT = 2 * AXIS
-# the pumps' balancing loads as the schematic sizes them, (finger width, fingers): xmbu 5u on up, xmbub 5.5u on
-# upb (NMOS row, at most wn_max a finger), xmbd and xmbdb 4u m=2 on dn and dnb (PMOS row, at most wp_max)
-UP_LOAD, UPB_LOAD, DN_LOAD, DNB_LOAD = (1.25, 4), (1.1, 5), (2.0, 4), (2.0, 4)
+# the pumps' balancing loads as the schematic sizes them, (finger width, fingers): xmbu 7.52u on up, xmbub 5.5u on
+# upb (NMOS row, at most wn_max a finger, 10 nm steps), xmbd and xmbdb 7u m=2 on dn and dnb (PMOS row, at most
+# wp_max)
+UP_LOAD, UPB_LOAD, DN_LOAD, DNB_LOAD = (1.88, 4), (1.1, 5), (3.5, 4), (3.5, 4)
 LOAD_CHAINS = [   # UP side's loads outside the UP half; the DN side's in the mirrored columns
     ("n", -14, UP_LOAD[0], 0.13, ["vss", "up"] * UP_LOAD[1] + ["vss"]),
     ("n", -26, UPB_LOAD[0], 0.13, ["vss", "upb"] * UPB_LOAD[1] + ["vss"]),
@@ -138,24 +142,30 @@ LOAD_CHAINS = [   # UP side's loads outside the UP half; the DN side's in the mi
 ]
 FIRST, LAST = -26, RIGHT + 26       # the outermost columns
 CENTRE_CHAINS = [
-    # NAND rsti = not(ra and rstb): xmrs1, xmrs2 in parallel; xmrs3 + xmrs4 in series
-    ("p", 46, 2.0, 0.13, ["vdd", "ra", "rsti", "rstb", "vdd"]),
-    ("n", 46, 2.0, 0.13, ["rsti", "ra", "~nrs", "rstb", "vss"]),
     # NAND ra = not(qu and qd), centred on the axis: xmra1, xmra2; xmra3 + xmra4
-    ("p", 52, 1.0, 0.13, ["vdd", "qu", "ra", "qd", "vdd"]),
-    ("n", 52, 2.0, 0.13, ["ra", "qu", "~nra", "qd", "vss"]),
+    ("p", AXIS - 2, 1.0, 0.13, ["vdd", "qu", "ra", "qd", "vdd"]),
+    ("n", AXIS - 2, 2.0, 0.13, ["ra", "qu", "~nra", "qd", "vss"]),
+    # NAND rs0 = not(ra and rstb): xmrs1, xmrs2 in parallel; xmrs3 + xmrs4 in series
+    ("p", AXIS + 4, 3.0, 0.13, ["vdd", "ra", "rs0", "rstb", "vdd"]),
+    ("n", AXIS + 4, 2.0, 0.13, ["rs0", "ra", "~nrs", "rstb", "vss"]),
     # rstb = not rst: xmrbp, xmrbn
-    ("p", 58, 1.0, 0.13, ["vdd", "rst", "rstb"]),
-    ("n", 58, 0.5, 0.13, ["vss", "rst", "rstb"]),
+    ("p", AXIS + 10, 1.0, 0.13, ["vdd", "rst", "rstb"]),
+    ("n", AXIS + 10, 0.5, 0.13, ["vss", "rst", "rstb"]),
 ]
+# the reset delay's rppd, xrs1 (rs0 -> rsm) under xrs2 (rsti -> rsm), along x in the NMOS row left of NAND ra,
+# their heads at column RES_COL (rs0 below, rsti above) and joined by Metal1 at the far end (rsm)
+RES_W, RES_L, RES_COL = 0.5, 2.0, 46
+RES_Y = (1.95, 2.85)         # top edge of each body: bodies 1.45-1.95 and 2.35-2.85, SalBlock and EXTBlock abut
+RST_PORT = AXIS + 14
 TOP_TRACKS = {
     # nets with pins in the top cell; a half's track is continued from where it ends
     "qu": (11, (HALF_COLS - 1, None)),
     "qd": (11, (None, RIGHT - HALF_COLS + 1)),
     "rsti": (10, (HALF_COLS - 1, RIGHT - HALF_COLS + 1)),
+    "rs0": (1, None),
     "ra": (6, None),
     "rstb": (13, None),
-    "rst": (8, (None, 62)),
+    "rst": (8, (None, RST_PORT)),
     "up": (1, (None, OUTER + 1)),
     "upb": (2, (None, OUTER + 1)),
     "dn": (1, (RIGHT - OUTER - 1, None)),
@@ -362,6 +372,7 @@ def draw(kit):
     for ch in LOAD_CHAINS + CENTRE_CHAINS:
         top.chain(*ch)
     top.draw_pads()
+    _resistors(top)
     # pins that the halves bring to their inner edge: the tracks continue from there
     for net, (t, reach) in TOP_TRACKS.items():
         top.route(net, t, reach)
@@ -418,7 +429,7 @@ def draw(kit):
 
     port("ref", 15, HALF_TRACKS["ref"][0])
     port("fb", RIGHT - 15, HALF_TRACKS["ref"][0])
-    port("rst", 62, TOP_TRACKS["rst"][0])
+    port("rst", RST_PORT, TOP_TRACKS["rst"][0])
     port("up", OUTER, HALF_TRACKS["up"][0])
     port("upb", OUTER, HALF_TRACKS["upb"][0])
     port("dn", RIGHT - OUTER, HALF_TRACKS["up"][0])
@@ -426,6 +437,35 @@ def draw(kit):
     label(cell, kit, "Metal2", "vdd", left + 0.4, fr.v0, left + 1.4, fr.v1)
     label(cell, kit, "Metal2", "vss", left, 0, left + 1.0, fr.rail)
     return cell
+
+
+def _resistors(top):
+    """The two rppd of the reset delay, rotated to run along x from their heads at column RES_COL; each outer head
+    becomes a pad pin of its net (rs0, rsti) for routing, the inner heads are joined by a Metal1 strap (rsm)."""
+    kit, fr, cell = top.kit, top.fr, top.cell
+    r = P.rppd(kit, RES_W, RES_L, name="pfd_rppd")
+    # rotated by -90 degrees, (u, v) -> (v, -u): the body runs along x from ox to ox + l, across y from oy - w to oy
+    a_box = r.pins["a"][1]
+    b_box = r.pins["b"][1]
+    a_c = (a_box[1] + a_box[3]) / 2              # head a's contact centre along the body (negative)
+    ox = snap(fr.x(RES_COL) - a_c)
+    m1 = kit.rule("M1_a")
+    joins = []
+    for net, oy in zip(("rs0", "rsti"), RES_Y):
+        cell.add(gdstk.Reference(r.cell, (ox, oy), rotation=-math.pi / 2))
+        yc = snap(oy - RES_W / 2)
+        # head a: its Metal1 pad grown outward (away from the body) to Metal1's minimum area (M1_d)
+        x0, x1 = ox + a_box[1], ox + a_box[3]
+        y0, y1 = oy - a_box[2], oy - a_box[0]
+        need(kit, x1 - x0, "M1_a", "pfd rppd head")
+        rect(cell, kit, "Metal1", snap(x0 - 0.2), snap(y0), snap(x1), snap(y1))
+        top.pins.setdefault(net, []).append((RES_COL, "pad", yc, "n"))
+        joins.append((ox + b_box[1], ox + b_box[3], oy - b_box[2], oy - b_box[0]))
+    # rsm: the two far heads joined by a Metal1 strap
+    xa = min(j[0] for j in joins)
+    xb = max(j[1] for j in joins)
+    strap(cell, kit, "Metal1", snap(xa), snap(min(j[2] for j in joins)), _up(max(xb, xa + m1)),
+          _up(max(j[3] for j in joins)))
 
 
 def _stitch(cell, kit, x0, x1, y0, y1, via="Via1"):
