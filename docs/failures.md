@@ -486,3 +486,30 @@ Each failure met while designing, with its cause and fix, under the block where 
   12u/18u +1.69 -1.99. Left: the DN main's drain at 0.154 V against the reference's 0.166 V at 0.4 V, which
   a wider switch barely moves. Gates: +4.4 fF on up and upb, +6.2 fF on dn and dnb; the PFD's balancing loads
   and benches/drawn_loads.sp follow the new widths.
+
+## pfd reset delay and path skew (second layout)
+
+- **Reset pulse 306 ps at ss_hot on the extracted pfd** (plan budget 100-250 ps; 216 / 306 / 148 ps at tt /
+  ss_hot / ff_cold, benches/pfd_skew.sp with `signoff sim`, extracted). Cause: the pulse was five gates alone
+  (qu inverter, NAND ra, NAND rsti, the flop's reset pull-down, ybu's pull-up), whose delay changes 2.07x from
+  ff_cold to ss_hot against the budget's 2.5x: no size of those gates puts both ends inside with margin (qu
+  inverter 3x, NAND pmos 3u, pull-down 1.5u: 94 / 204 ps; fewer changes: 117 / 250 ps). Fix (6494226): the
+  gates made fast (qu inverter 3x, rs0 NAND pmos 3u, xu pull-down 2u, ybu pull-up 3u) and an rppd in series
+  into rsti (two 0.5u x 2u), whose RC changes about 1.2x over the corners: 164 / 212 / 121 ps, extracted
+  (1.76x). Trials on the extracted netlist with the resistor added by hand: rppd 0.5u x 3.5u 232 / 126 ps, x 6u
+  (with 3u drivers) 214 / 129 ps; drawn as two 2.5u halves 181 / 235 / 135 ps.
+- **Outputs short of the rail within the shorter pulse.** With 3u/1.5u drivers and the 214 ps pulse, up reached
+  only 78 % of vdd at ss_hot and 86 % at ff_cold (extracted; 92-94 % before). Fix: drivers 4u/2u (PMOS row 4 um):
+  up and dn peak at 86-87 % of vdd at ff_cold, 81-82 % at ss_hot with the final balancing loads; in a hand deck of
+  the extracted pfd into the schematic cp_prop (out held at 0.6 V, ref and fb together) the DN switch still peaks
+  above its 280 uA (381 / 347 / 295 uA at ff_cold / tt / ss_hot) but carries 5-8 fC less than with the old pfd,
+  while UP carries the same: the pulse's net charge rises from +6 / +11 / +17 fC to +10 / +15 / +25 fC (open).
+- **Path skew -5.9 ps at tt, extracted** (row pfd_path_skew, +-5 ps; -8.4 at ss_hot): the loads tuned on
+  pre_layout = 1 (previous entry), and cp_prop's switches since grown to 15u PMOS and 7.5u NMOS. Fix: the other
+  side's gates as dummies re-sized on the extracted cell for the new pumps: 7.52u NMOS on up, 5.5u on upb, 14u
+  PMOS on dn and dnb: -0.39 / -0.84 / -0.50 ps at tt / ss_hot / ff_cold (benches/pfd_skew.sp as it stands; with
+  cp_int's gno pull-down at 1.2u/0.13u in the loads: -0.39 / -0.83 / -0.50 ps).
+- **The schematic no longer stands for the drawn pfd** (same bench, `--schematic`): reset 109 / 134 / 83 ps and
+  skew +5.9 / +8.2 / +4.2 ps. The RC's capacitance is half rsti's wire (9.8 fF, Magic), which the schematic lacks,
+  and the balancing loads are sized for the extracted devices' pre_layout = 0. The loop's benches in
+  signoff/pll.toml still simulate the pfd's schematic. Open.
