@@ -513,3 +513,29 @@ Each failure met while designing, with its cause and fix, under the block where 
   skew +5.9 / +8.2 / +4.2 ps. The RC's capacitance is half rsti's wire (9.8 fF, Magic), which the schematic lacks,
   and the balancing loads are sized for the extracted devices' pre_layout = 0. The loop's benches in
   signoff/pll.toml still simulate the pfd's schematic. Open.
+
+## cp_int net charge on the extracted cell
+
+- **The DN out switch steered some 60 ps longer than the UP out switch at ss_hot** (int_charge on the extracted
+  cell, `signoff sim signoff/drawn.toml int_charge --corner C`, bench as in the working tree; fC at out 0.35,
+  0.6, 0.85 V): ss_hot -0.694, -0.583, -0.338; tt -0.256, -0.311, -0.219; ff_cold -0.069, -0.138, -0.058.
+  Runs of that extracted deck with a 0 V source on each device that touches out (ss_hot, 0.35 V) split the
+  -0.66 fC: UP out switch +2.51 fC and DN out switch -3.19 fC against 2.90 and 3.12 fC from the pins' widths
+  (up 144.8 ps, dn 155.9 ps), the two out dummies +0.03 fC. At ss_hot the 150 ps pulses peak at only 0.83 V (up)
+  and 0.90 V (dn) at the pins. The PMOS out switch conducts only while gpo is below su - VT (su 0.74 V), so it
+  left conduction within some 20 ps of gpo's rise; gno, pulled down by a quarter-strength 0.6u/0.26u NMOS, fell
+  in 134 ps (90-10 %), and the DN out switch went on sharing the DN current with its dump switch after the pulse
+  (-1.42 fC in the 0.9 ns after it). Not the cause: the steering nodes' wiring (su 55 fF, sd 25 fF with
+  couplings), whose removal moved 0.002 fC. Part of it: the pins' wiring narrows up's pulse against dn's
+  (wdiff -10.9 ps extracted, -2.6 ps on the schematic, about -0.2 fC at ss_hot). Fix: gno's pull-down
+  1.2u/0.13u (same gate area; 70 ps fall): tt -0.029, -0.087, +0.031; ss_hot -0.232, -0.139, +0.161; ff_cold
+  +0.052, +0.016, +0.087 (e716d24; schematic at ss_hot +0.181, +0.133, +0.093).
+- **Splitting the DN drivers' NMOS put gpd's Metal3 column beside gpo's** (layout of that change, before e716d24;
+  the fast nets' columns were ordered by their tracks' mean x): gpd-gpo 1.31 fF against 0.50 fF, and ss_hot read
+  -0.486, -0.358, +0.014 fC. Setting that one capacitor back to 0.50 fF in the extracted netlist gave -0.246 at
+  0.35 V. Cause: gpd rises through a quarter-strength pull-up and reaches only 0.31-0.34 V in a 150 ps pulse at
+  ss_hot, so the UP dump switch stays near threshold all through the pulse, and gpo's fast fall coupled into gpd
+  sets how much of the UP current it keeps. Fix: the columns in a fixed order, gpo, gno, gpd, gnx (gpd-gpo
+  0.56 fF). Open: the spread over out levels at ss_hot (0.39 fC) comes from the same dump gates (gpd, and gnx,
+  which falls only to 0.80-0.83 V) not finishing their swing within the pulse; a 2u/0.13u gpd pull-up (extracted
+  netlist edited) moved 0.85 V by +0.6 fC and 0.35 V by +0.35 fC, the wrong way for the spread.
