@@ -3,15 +3,16 @@
 * AND of the two flop outputs (NAND, then NAND with rstb) into the flops' reset; rst = 1 holds both outputs low.
 * The reset delay is five sized gates and an RC: qu -> NAND ra -> NAND rs0 -> rppd into rsti -> flop reset -> ybu.
 * The gates alone change 2.1x in delay from ff_cold to ss_hot, the rppd's RC about 1.2x, so the RC's share narrows
-* the pulse's spread over the corners (extracted: five gates alone 148 to 306 ps, 2.07x; now 121 to 212 ps, 1.76x).
+* the pulse's spread over the corners (extracted: five gates alone 148 to 306 ps, 2.07x; now 118 to 211 ps, 1.79x).
 * Reset pulse (the overlap of UP and DN in phase), extracted layout, benches/pfd_skew.sp (signoff sim, pumps' loads
-* of cp_prop 15u/7.5u switches and cp_int's drivers with gno's 1.2u/0.13u pull-down): 164 ps at tt, 212 ps at
-* ss_hot, 121 ps at ff_cold (plan budget 100-250 ps). Schematic, same bench: 109 / 134 / 83 ps (it lacks rsti's
-* 10 fF of wire, half of the RC's capacitance).
+* of cp_prop 15u/7.5u switches and cp_int's drivers): 161 ps at tt, 211 ps at ss_hot, 118 ps at ff_cold (plan
+* budget 100-250 ps). Schematic, same bench: 105 / 131 / 79 ps (it lacks rsti's 10 fF of wire, half of the RC's
+* capacitance, and the other nets' wire).
 * The ref and fb paths are mirror images up to the pumps' inputs: identical buffers and flops, and each output
 * carrying the same gates (the pumps' own and, as dummies, the other side's; see the end of the cell).
-* Ref-to-fb path skew (row pfd_path_skew, +-5 ps), extracted layout, same bench: -0.39 ps at tt, -0.84 ps at
-* ss_hot, -0.50 ps at ff_cold. Schematic: +5.9 / +8.2 / +4.2 ps (its pre_layout = 1 devices carry the overlap
+* Ref-to-fb path skew (row pfd_path_skew, +-5 ps), extracted layout, same bench: -0.21 ps at tt, -0.56 ps at
+* ss_hot, -0.37 ps at ff_cold (-0.20 / -0.56 / -0.36 ps with cp_int's gno pull-down at 1.2u/0.13u in the loads).
+* Schematic: +6.0 / +8.3 / +4.2 ps (its pre_layout = 1 devices carry the overlap
 * estimate that the extracted devices drop; the balancing loads are sized on the extracted cell).
 * Junctions: as = ad = w*0.34u, ps = pd = 2*(w+0.34u), one finger each.
 * Sizes from the project's delay table (inv_delay: unit inverter Wn 0.5 um / Wp 1 um, L 0.13 um) and the
@@ -79,11 +80,13 @@ xmrs1 rs0 ra vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u p
 xmrs2 rs0 rstb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmrs3 rs0 ra nrs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrs4 nrs rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the reset delay's RC: rppd in series into rsti (four reset gates, 9 fF, and about 9 fF of wire). The gates of the
-* loop change 2.1x from ff_cold to ss_hot, rppd 1.26x (234 to 286 Ohm/sq over the res corners, tc1 170 ppm/K), so an
-* RC share of the pulse narrows its spread across the corners. Two 0.5u x 2.5u halves in series (the rows' height).
-xrs1 rs0 rsm vss rppd w=0.5u l=2.0u
-xrs2 rsti rsm vss rppd w=0.5u l=2.0u
+* the reset delay's RC: rppd in series into rsti (four reset gates, about 9 fF, and 10 fF of wire, Magic). The gates
+* of the loop change 2.1x from ff_cold to ss_hot, rppd 1.26x (234 to 286 Ohm/sq over the res corners, tc1 170 ppm/K),
+* so an RC share of the pulse narrows its spread across the corners. 0.5u x 4.005u, about 2.2 kOhm at tt: the pulse
+* 18 % above 100 ps at ff_cold and 16 % below 250 ps at ss_hot (extracted); each um of length adds about 12 ps at
+* ff_cold and 16 ps at ss_hot. One instance: rppd in series can leave the first DC iteration singular (two 2u
+* halves did in a deck with cp_prop).
+xrs rs0 rsti vss rppd w=0.5u l=4.005u
 
 * ---- matched output paths, UP side ----
 * The outputs are taken from ybu, not qu: qu also drives the reset NAND, whose Miller charge slows the lagging
@@ -119,7 +122,8 @@ xmoden dnb odc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * bulk on a rail: NMOS of cp_prop's DN switch width (7.5u) on up, PMOS on dn and dnb. Sized on the extracted cell
 * (its devices carry pre_layout = 0, no overlap estimate), benches/pfd_skew.sp: PMOS 14u on dn and dnb puts the
 * rise skew at -0.4 ps (tt; 10u: -4.8, 12u: -2.6); 5.5u NMOS on upb (not 7.5u) centres the complements' fall
-* skew (upb/dnb: -0.1 ps; 7.5u: -2.7). Each 2u of PMOS on dn moves the rise skew by +2.2 ps.
+* skew (upb/dnb: -0.1 ps; 7.5u: -2.7). Each 2u of PMOS on dn moves the rise skew by +2.2 ps. The fall skew
+* (reset edge, dn - up) stays -1.4 to -2.3 ps whatever the loads: UP is 1-2 ps the wider pulse.
 xmbu vss up vss vss sg13_lv_nmos w=7.52u l=0.13u ng=1 as=2.557p ad=2.557p ps=15.72u pd=15.72u
 xmbub vss upb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
 xmbd vdd dn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u

@@ -7,9 +7,9 @@ Floor plan (x left to right, one PMOS row over one NMOS row, columns on a px gri
 The DN half is the UP half's cell placed mirrored about the reset logic's axis (the middle of NAND ra), so the
 ref and fb paths have the same devices and the same wires, one the mirror image of the other; the flops and
 their qu inverters sit next to the reset logic (short qu, qd and rsti). The pumps' balancing loads (nmos on
-up/upb, pmos on dn/dnb, as the schematic has them) sit outside each half, in mirrored columns. The reset delay's two
-rppd lie along x in the NMOS row between the UP half and NAND ra (the PMOS row above them is empty): the NMOS row's
-height holds two 0.5 um bodies with their EXTBlock 0.31 um (EXTB_c) from the rail tie's pSD and the PMOS pSD. Each half ends
+up/upb, pmos on dn/dnb, as the schematic has them) sit outside each half, in mirrored columns. The reset delay's rppd
+lies along x in the NMOS row between the UP half and NAND ra (the PMOS row above it is empty), its EXTBlock 0.31 um
+(EXTB_c) from the rail tie's pSD and the PMOS pSD. Each half ends
 outside in a shorted dummy pair (gate, source and drain on its rail; LVS drops it), so both halves' outer
 devices see a neighbour as the inner ones do.
 
@@ -128,7 +128,7 @@ HALF_TRACKS = {
 }
 
 # top cell, absolute columns: the UP half at its own columns, the DN half's column c at RIGHT - c
-AXIS = 60
+AXIS = 61
 RIGHT = 2 * AXIS
 # the pumps' balancing loads as the schematic sizes them, (finger width, fingers): xmbu 7.52u on up, xmbub 5.5u on
 # upb (NMOS row, at most wn_max a finger, 10 nm steps), xmbd and xmbdb 7u m=2 on dn and dnb (PMOS row, at most
@@ -152,10 +152,11 @@ CENTRE_CHAINS = [
     ("p", AXIS + 10, 1.0, 0.13, ["vdd", "rst", "rstb"]),
     ("n", AXIS + 10, 0.5, 0.13, ["vss", "rst", "rstb"]),
 ]
-# the reset delay's rppd, xrs1 (rs0 -> rsm) under xrs2 (rsti -> rsm), along x in the NMOS row left of NAND ra,
-# their heads at column RES_COL (rs0 below, rsti above) and joined by Metal1 at the far end (rsm)
-RES_W, RES_L, RES_COL = 0.5, 2.0, 46
-RES_Y = (1.95, 2.85)         # top edge of each body: bodies 1.45-1.95 and 2.35-2.85, SalBlock and EXTBlock abut
+# the reset delay's rppd xrs (rs0 -> rsti), one instance (rppd in series can leave the first DC iteration
+# singular), along x in the NMOS row left of NAND ra: head a (rs0) at column RES_COL, head b (rsti) at RES_COL + 11,
+# so the body is 11 columns less the two heads' offsets long
+RES_W, RES_COL = 0.5, 46
+RES_Y = 2.45                 # top edge of the body: body 1.95-2.45, its EXTBlock 1.75-2.65 (EXTB_c to both pSD)
 RST_PORT = AXIS + 14
 TOP_TRACKS = {
     # nets with pins in the top cell; a half's track is continued from where it ends
@@ -440,32 +441,27 @@ def draw(kit):
 
 
 def _resistors(top):
-    """The two rppd of the reset delay, rotated to run along x from their heads at column RES_COL; each outer head
-    becomes a pad pin of its net (rs0, rsti) for routing, the inner heads are joined by a Metal1 strap (rsm)."""
+    """The reset delay's rppd, rotated to run along x: head a at column RES_COL, head b at RES_COL + 11; each head
+    becomes a pad pin of its net (rs0, rsti) for routing."""
     kit, fr, cell = top.kit, top.fr, top.cell
-    r = P.rppd(kit, RES_W, RES_L, name="pfd_rppd")
+    probe = P.rppd(kit, RES_W, 1.0, name="pfd_rppd_probe")
+    off = -(probe.pins["a"][1][1] + probe.pins["a"][1][3]) / 2     # a head's contact centre beyond the body
+    l = snap(fr.x(RES_COL + 11) - fr.x(RES_COL) - 2 * off)
+    r = P.rppd(kit, RES_W, l, name="pfd_rppd")
     # rotated by -90 degrees, (u, v) -> (v, -u): the body runs along x from ox to ox + l, across y from oy - w to oy
-    a_box = r.pins["a"][1]
-    b_box = r.pins["b"][1]
-    a_c = (a_box[1] + a_box[3]) / 2              # head a's contact centre along the body (negative)
-    ox = snap(fr.x(RES_COL) - a_c)
-    m1 = kit.rule("M1_a")
-    joins = []
-    for net, oy in zip(("rs0", "rsti"), RES_Y):
-        cell.add(gdstk.Reference(r.cell, (ox, oy), rotation=-math.pi / 2))
-        yc = snap(oy - RES_W / 2)
-        # head a: its Metal1 pad grown outward (away from the body) to Metal1's minimum area (M1_d)
-        x0, x1 = ox + a_box[1], ox + a_box[3]
-        y0, y1 = oy - a_box[2], oy - a_box[0]
+    ox, oy = snap(fr.x(RES_COL) + off), RES_Y
+    cell.add(gdstk.Reference(r.cell, (ox, oy), rotation=-math.pi / 2))
+    yc = snap(oy - RES_W / 2)
+    for term, net, col, grow in (("a", "rs0", RES_COL, -0.2), ("b", "rsti", RES_COL + 11, 0.2)):
+        u0, v0, u1, v1 = r.pins[term][1]
+        x0, x1, y0, y1 = ox + v0, ox + v1, oy - u1, oy - u0
+        if abs((x0 + x1) / 2 - fr.x(col)) > 1e-3:
+            raise LayoutError(f"pfd: rppd head {term} at {(x0 + x1) / 2} off column {col}")
+        # the head's Metal1 pad grown outward (away from the body) to Metal1's minimum area (M1_d)
         need(kit, x1 - x0, "M1_a", "pfd rppd head")
-        rect(cell, kit, "Metal1", snap(x0 - 0.2), snap(y0), snap(x1), snap(y1))
-        top.pins.setdefault(net, []).append((RES_COL, "pad", yc, "n"))
-        joins.append((ox + b_box[1], ox + b_box[3], oy - b_box[2], oy - b_box[0]))
-    # rsm: the two far heads joined by a Metal1 strap
-    xa = min(j[0] for j in joins)
-    xb = max(j[1] for j in joins)
-    strap(cell, kit, "Metal1", snap(xa), snap(min(j[2] for j in joins)), _up(max(xb, xa + m1)),
-          _up(max(j[3] for j in joins)))
+        rect(cell, kit, "Metal1", snap(min(x0, x0 + grow)), snap(y0), snap(max(x1, x1 + grow)), snap(y1))
+        top.pins.setdefault(net, []).append((col, "pad", yc, "n"))
+    return l
 
 
 def _stitch(cell, kit, x0, x1, y0, y1, via="Via1"):
