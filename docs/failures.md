@@ -539,3 +539,7 @@ Each failure met while designing, with its cause and fix, under the block where 
   0.56 fF). Open: the spread over out levels at ss_hot (0.39 fC) comes from the same dump gates (gpd, and gnx,
   which falls only to 0.80-0.83 V) not finishing their swing within the pulse; a 2u/0.13u gpd pull-up (extracted
   netlist edited) moved 0.85 V by +0.6 fC and 0.35 V by +0.35 fC, the wrong way for the spread.
+- **Singular first DC iteration at the node between the two rppd halves** (ngspice "singular matrix: check node
+  xpfd.net_24_37_1_45", a hand deck of the extracted pfd into cp_prop at ff_cold). Fix (5c635ac): one 0.5u x
+  4.005u instance, head to head across 11 columns: 161 / 211 / 118 ps and skew -0.21 / -0.56 / -0.37 ps at tt /
+  ss_hot / ff_cold, extracted (benches/pfd_skew.sp); schematic 105 / 131 / 79 ps and +6.0 / +8.3 / +4.2 ps.
