@@ -62,10 +62,11 @@ xdup2n gpd upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 * 20 ps into the 8 fF of a switch and a dummy).
 * gno = not dnb (out switch on while dn), gnx = not dn (dump switch on while dnb).
 * gno's pull-down NMOS 1.2u/0.13u, half the unit's strength against the 4u PMOS (threshold about 0.6 V): gno
-* falls in about 40 ps at ss_hot.  At 0.6u/0.26u (a quarter, threshold 0.75 V) gno took over 100 ps to fall, so
-* at turn-off the DN out switch shared the DN current with the dump switch some 60 ps longer than the UP out
-* switch conducted (a PMOS switch leaves conduction in the first 0.25 V of gpo's rise): -0.69 fC a cycle at
-* ss_hot on the extracted cell.  Same gate area as 0.6u/0.26u, so dnb's load stays that of dn.
+* falls in 70 ps (90-10 %) at ss_hot, 82 ps after dnb.  At 0.6u/0.26u (a quarter, threshold 0.75 V) it took
+* 134 ps, 128 ps after dnb, so at turn-off the DN out switch shared the DN current with the dump switch some
+* 60 ps longer than the UP out switch conducted (a PMOS switch leaves conduction in the first 0.25 V of gpo's
+* rise): -0.69 fC a cycle at ss_hot on the extracted cell.  Same gate area as 0.6u/0.26u, so dnb's load stays
+* that of dn.
 xddn1p gno dnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xddn1n gno dnb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * gnx's pull-down stays a quarter (0.6u/0.26u, threshold about 0.75 V): the DN dump switch turns off slowly, after
