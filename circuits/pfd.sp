@@ -1,18 +1,17 @@
 * pfd: tri-state phase-frequency detector with a reset delay (sg13_lv, 1.2 V).
 * Two dynamic resettable flops (D tied high through the reset input), identical input buffers on ref and fb,
 * AND of the two flop outputs (NAND, then NAND with rstb) into the flops' reset; rst = 1 holds both outputs low.
-* The reset delay is five sized gates and an RC: qu -> NAND ra -> NAND rs0 -> rppd into rsti -> flop reset -> ybu.
-* The gates alone change 2.1x in delay from ff_cold to ss_hot, the rppd's RC about 1.2x, so the RC's share narrows
-* the pulse's spread over the corners (extracted: five gates alone 148 to 306 ps, 2.07x; now 118 to 211 ps, 1.79x).
-* Reset pulse (the overlap of UP and DN in phase), extracted layout, benches/pfd_skew.sp (signoff sim, pumps' loads
-* of cp_prop 15u/7.5u switches and cp_int's drivers): 161 ps at tt, 211 ps at ss_hot, 118 ps at ff_cold (plan
-* budget 100-250 ps). Schematic, same bench: 105 / 131 / 79 ps (it lacks rsti's 10 fF of wire, half of the RC's
-* capacitance, and the other nets' wire).
+* The reset delay is five sized gates and an RC: qu -> NAND ra -> NAND rs0 -> rppd into rsti (and its capacitor)
+* -> flop reset -> ybu. The gates alone change 2.1x in delay from ff_cold to ss_hot, the RC about 1.3x, so the RC's
+* share narrows the pulse's spread over the corners (extracted: five gates alone 148 to 306 ps, 2.07x; now 120 to
+* 217 ps, 1.80x).
+* Reset pulse (the overlap of UP and DN in phase), extracted layout, benches/pfd_skew.sp (signoff sim; the pumps'
+* loads of cp_prop's 15u/7.5u switches and cp_int's drivers): 164 ps at tt, 217 ps at ss_hot, 120 ps at ff_cold
+* (plan budget 100-250 ps). Schematic, same bench: 148 / 188 / 113 ps (it lacks the wires).
 * The ref and fb paths are mirror images up to the pumps' inputs: identical buffers and flops, and each output
 * carrying the same gates (the pumps' own and, as dummies, the other side's; see the end of the cell).
-* Ref-to-fb path skew (row pfd_path_skew, +-5 ps), extracted layout, same bench: -0.21 ps at tt, -0.56 ps at
-* ss_hot, -0.37 ps at ff_cold (-0.20 / -0.56 / -0.36 ps with cp_int's gno pull-down at 1.2u/0.13u in the loads).
-* Schematic: +6.0 / +8.3 / +4.2 ps (its pre_layout = 1 devices carry the overlap
+* Ref-to-fb path skew (row pfd_path_skew, +-5 ps), extracted layout, same bench: -0.29 ps at tt, -0.69 ps at
+* ss_hot, -0.43 ps at ff_cold. Schematic: +6.0 / +7.7 / +4.3 ps (its pre_layout = 1 devices carry the overlap
 * estimate that the extracted devices drop; the balancing loads are sized on the extracted cell).
 * Junctions: as = ad = w*0.34u, ps = pd = 2*(w+0.34u), one finger each.
 * Sizes from the project's delay table (inv_delay: unit inverter Wn 0.5 um / Wp 1 um, L 0.13 um) and the
@@ -74,19 +73,24 @@ xmra4 nra qd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * rstb = NOT rst: unit inverter (static path, speed does not matter)
 xmrbp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrbn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* rs0 = NAND(ra, rstb), into rsti through the rppd below: pmos 3 um each, so that its on-resistance (about 1 kOhm
-* at tt) stays under the rppd's; nmos 2 um in series (the release edge, not timed)
-xmrs1 rs0 ra vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmrs2 rs0 rstb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* rs0 = NAND(ra, rstb), into rsti through the rppd below: pmos 4 um each, so that its on-resistance (under 1 kOhm
+* at tt) is a small part of the RC (3 um: 235 / 128 ps at ss_hot / ff_cold with the capacitor below, on the
+* extracted netlist resized by hand; 4 um: 215 / 120 ps); nmos 2 um in series (the release edge, not timed)
+xmrs1 rs0 ra vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrs2 rs0 rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrs3 rs0 ra nrs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrs4 nrs rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the reset delay's RC: rppd in series into rsti (four reset gates, about 9 fF, and 10 fF of wire, Magic). The gates
-* of the loop change 2.1x from ff_cold to ss_hot, rppd 1.26x (234 to 286 Ohm/sq over the res corners, tc1 170 ppm/K),
-* so an RC share of the pulse narrows its spread across the corners. 0.5u x 4.005u, about 2.2 kOhm at tt: the pulse
-* 18 % above 100 ps at ff_cold and 16 % below 250 ps at ss_hot (extracted); each um of length adds about 12 ps at
-* ff_cold and 16 ps at ss_hot. One instance: rppd in series can leave the first DC iteration singular (two 2u
-* halves did in a deck with cp_prop).
-xrs rs0 rsti vss rppd w=0.5u l=4.005u
+* the reset delay's RC: rppd in series into rsti, and a PMOS capacitor on rsti. The gates of the loop change 2.1x in
+* delay from ff_cold to ss_hot, rppd 1.26x (234 to 286 Ohm/sq over the res corners, tc1 170 ppm/K), so an RC share
+* of the pulse narrows its spread across the corners. The capacitor makes the RC's capacitance a device: without
+* it, half of it was rsti's 10 fF of wire (Magic), which the schematic lacks, and the schematic's pulse ran 105 /
+* 131 / 79 ps against the extracted 161 / 211 / 118 ps at tt / ss_hot / ff_cold, its outputs reaching 69 % of vdd
+* at ff_cold. PMOS 5 x 2.4u (about 18 fF, gmid tables cgg 1.5 fF/um), source, drain and bulk on vdd: inverted over
+* the 0 to 0.5 V of rsti's rise that times the flops' reset pull-down. rppd 0.5u x 1.93u (about 1.1 kOhm at tt), one
+* instance (rppd in series can leave the first DC iteration singular), the heads six columns apart; each um of
+* length adds about 18 ps at ss_hot and 16 ps at ff_cold (extracted).
+xrs rs0 rsti vss rppd w=0.5u l=1.93u
+xmcr vdd rsti vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=5 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * ---- matched output paths, UP side ----
 * The outputs are taken from ybu, not qu: qu also drives the reset NAND, whose Miller charge slows the lagging
@@ -99,7 +103,8 @@ xmoucp ouc ybu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmoucn ouc ybu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * drivers: 4x unit (nmos 2 um, pmos 4 um, about 11 fF of input: inv_delay cin 5.7 fF at 1/2 um) into about
 * 45 fF each (pump switch gates and their balancing dummies below, wire, the pemon input): fan-out about 4
-* (inv_delay FO4 row). 3x let up reach only 86 % of vdd within the pulse at ff_cold (4x: 92 %, extracted)
+* (inv_delay FO4 row). In a 214 ps pulse (ss_hot) 3x let up reach only 78 % of vdd, 86 % at ff_cold; 4x 84 and
+* 92 % with the old loads, 82 and 85 % with the present ones (extracted)
 xmoudp up otu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmoudn up otu vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmouep upb ouc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -8,8 +8,8 @@ The DN half is the UP half's cell placed mirrored about the reset logic's axis (
 ref and fb paths have the same devices and the same wires, one the mirror image of the other; the flops and
 their qu inverters sit next to the reset logic (short qu, qd and rsti). The pumps' balancing loads (nmos on
 up/upb, pmos on dn/dnb, as the schematic has them) sit outside each half, in mirrored columns. The reset delay's rppd
-lies along x in the NMOS row between the UP half and NAND ra (the PMOS row above it is empty), its EXTBlock 0.31 um
-(EXTB_c) from the rail tie's pSD and the PMOS pSD. Each half ends
+lies along x in the NMOS row between the UP half and NAND ra, its EXTBlock 0.31 um (EXTB_c) from the rail tie's pSD
+and the PMOS pSD; the delay's PMOS capacitor on rsti fills the PMOS row above it. Each half ends
 outside in a shorted dummy pair (gate, source and drain on its rail; LVS drops it), so both halves' outer
 devices see a neighbour as the inner ones do.
 
@@ -128,7 +128,7 @@ HALF_TRACKS = {
 }
 
 # top cell, absolute columns: the UP half at its own columns, the DN half's column c at RIGHT - c
-AXIS = 61
+AXIS = 60
 RIGHT = 2 * AXIS
 # the pumps' balancing loads as the schematic sizes them, (finger width, fingers): xmbu 7.52u on up, xmbub 5.5u on
 # upb (NMOS row, at most wn_max a finger, 10 nm steps), xmbd and xmbdb 7u m=2 on dn and dnb (PMOS row, at most
@@ -141,21 +141,25 @@ LOAD_CHAINS = [   # UP side's loads outside the UP half; the DN side's in the mi
     ("p", RIGHT + 16, DNB_LOAD[0], 0.13, ["vdd", "dnb"] * DNB_LOAD[1] + ["vdd"]),
 ]
 FIRST, LAST = -26, RIGHT + 26       # the outermost columns
+# the reset delay's rppd xrs (rs0 -> rsti), one instance (rppd in series can leave the first DC iteration
+# singular), along x in the NMOS row left of NAND ra: head a (rs0) at column RES_COL, head b (rsti) at RES_COL +
+# RES_COLS, so the body is RES_COLS columns less the two heads' offsets long; the capacitor xmcr (CAP_NF fingers of
+# CAP_W) in the PMOS row above it
+RES_W, RES_COL, RES_COLS = 0.5, 46, 6
+CAP_W, CAP_NF = 2.4, 5
 CENTRE_CHAINS = [
     # NAND ra = not(qu and qd), centred on the axis: xmra1, xmra2; xmra3 + xmra4
     ("p", AXIS - 2, 1.0, 0.13, ["vdd", "qu", "ra", "qd", "vdd"]),
     ("n", AXIS - 2, 2.0, 0.13, ["ra", "qu", "~nra", "qd", "vss"]),
     # NAND rs0 = not(ra and rstb): xmrs1, xmrs2 in parallel; xmrs3 + xmrs4 in series
-    ("p", AXIS + 4, 3.0, 0.13, ["vdd", "ra", "rs0", "rstb", "vdd"]),
+    ("p", AXIS + 4, 4.0, 0.13, ["vdd", "ra", "rs0", "rstb", "vdd"]),
     ("n", AXIS + 4, 2.0, 0.13, ["rs0", "ra", "~nrs", "rstb", "vss"]),
     # rstb = not rst: xmrbp, xmrbn
     ("p", AXIS + 10, 1.0, 0.13, ["vdd", "rst", "rstb"]),
     ("n", AXIS + 10, 0.5, 0.13, ["vss", "rst", "rstb"]),
+    # the reset delay's capacitor xmcr on rsti (PMOS, source, drain and bulk on vdd), above the rppd
+    ("p", RES_COL, CAP_W, 0.13, ["vdd", "rsti"] * CAP_NF + ["vdd"]),
 ]
-# the reset delay's rppd xrs (rs0 -> rsti), one instance (rppd in series can leave the first DC iteration
-# singular), along x in the NMOS row left of NAND ra: head a (rs0) at column RES_COL, head b (rsti) at RES_COL + 11,
-# so the body is 11 columns less the two heads' offsets long
-RES_W, RES_COL = 0.5, 46
 RES_Y = 2.45                 # top edge of the body: body 1.95-2.45, its EXTBlock 1.75-2.65 (EXTB_c to both pSD)
 RST_PORT = AXIS + 14
 TOP_TRACKS = {
@@ -441,18 +445,18 @@ def draw(kit):
 
 
 def _resistors(top):
-    """The reset delay's rppd, rotated to run along x: head a at column RES_COL, head b at RES_COL + 11; each head
+    """The reset delay's rppd, rotated to run along x: head a at column RES_COL, head b at RES_COL + RES_COLS; each head
     becomes a pad pin of its net (rs0, rsti) for routing."""
     kit, fr, cell = top.kit, top.fr, top.cell
     probe = P.rppd(kit, RES_W, 1.0, name="pfd_rppd_probe")
     off = -(probe.pins["a"][1][1] + probe.pins["a"][1][3]) / 2     # a head's contact centre beyond the body
-    l = snap(fr.x(RES_COL + 11) - fr.x(RES_COL) - 2 * off)
+    l = snap(fr.x(RES_COL + RES_COLS) - fr.x(RES_COL) - 2 * off)
     r = P.rppd(kit, RES_W, l, name="pfd_rppd")
     # rotated by -90 degrees, (u, v) -> (v, -u): the body runs along x from ox to ox + l, across y from oy - w to oy
     ox, oy = snap(fr.x(RES_COL) + off), RES_Y
     cell.add(gdstk.Reference(r.cell, (ox, oy), rotation=-math.pi / 2))
     yc = snap(oy - RES_W / 2)
-    for term, net, col, grow in (("a", "rs0", RES_COL, -0.2), ("b", "rsti", RES_COL + 11, 0.2)):
+    for term, net, col, grow in (("a", "rs0", RES_COL, -0.2), ("b", "rsti", RES_COL + RES_COLS, 0.2)):
         u0, v0, u1, v1 = r.pins[term][1]
         x0, x1, y0, y1 = ox + v0, ox + v1, oy - u1, oy - u0
         if abs((x0 + x1) / 2 - fr.x(col)) > 1e-3:
