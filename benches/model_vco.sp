@@ -1,16 +1,20 @@
-* model_vco: one point of the model's band table: the oscillator's frequency at one band code and vi, vp at
-* the filter's vpref.  Bias cell -> vco (tail from ib_vco), coil pi model outside the cell, tank loaded by its
-* receivers (div_cml with cml2cmos, and clkbuf driving the converter's 200 fF), as benches/vco.sp.
+* model_vco: one band code of the model's band table: the oscillator's frequency at vi = vi1 and at vi = vi2, vp
+* at the filter's vpref, two transients in one ngspice run (the second after `alter` of the vi source, from its
+* own operating point and the same tank start, so each point is the run it was alone, without a second load of
+* the netlist and models).  Bias cell -> vco (tail from ib_vco), coil pi model outside the cell, tank loaded by
+* its receivers (div_cml with cml2cmos, and clkbuf driving the converter's 200 fF), as benches/vco.sp.
 * vp and vi from bench sources through the filter's own impedances (vp: 5.5 kOhm with 1.0 pF; vi: 1 kOhm onto
 * 15 pF), started at their values by the operating point.  The tank starts in its oscillating state, as in
 * benches/vco.sp: `.ic` without `uic` holds tp and tn at cm0 +- dv0/2, so the coil starts with its steady peak
 * current at a zero crossing of tp - tn (DR-12); cm0 and dv0 come from benches/vco_settle.py's start values.
-* Parameters (params.spice, all required): code (band 0..7, code 0 slowest), vi, vp, cm0, dv0 (V), tmeas (s:
-* start of the window of np periods).
-* Figures: f_ghz (np periods of differential zero crossings from tmeas), amp_se_v (single-ended peak of tp).
+* Parameters (params.spice, all required): code (band 0..7, code 0 slowest), vi1, vi2, vp, cm0, dv0 (V), tmeas
+* (s: start of the window of np periods).
+* Figures: f1_ghz, f2_ghz (np periods of differential zero crossings from tmeas, at vi1 and vi2), amp1_se_v,
+* amp2_se_v (single-ended peak of tp).  Each figure equals the one-point run's to the digits printed (tt, code 4:
+* 3.89094 and 4.09856 GHz, schematic).
 * Trap, 5 ps maximum step (50 a cycle at 4 GHz), one thread.
 * Use: python3 -m pllbench.run benches/model_vco.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*       -p code=4 -p vi=0.6 -p vp=0.6 -p tmeas=5n -p cm0=0.485 -p dv0=0.061
+*       -p code=4 -p vi1=0.35 -p vi2=0.85 -p vp=0.6 -p tmeas=5n -p cm0=0.485 -p dv0=0.061
 .include header.spice
 .include cells.spice
 .param np=12
@@ -30,7 +34,7 @@ vdda vdda 0 {vdd}
 vvp vps 0 {vp}
 rvp vps vp 5.5k
 cvp vp 0 1.0p
-vvi vis 0 {vi}
+vvi vis 0 {vi1}
 rvi vis vi 1k
 cvi vi 0 15p
 * band bits and power-down from logic drivers: 1 kOhm source (static here)
@@ -65,10 +69,12 @@ cck ckout 0 200f
 .csparam tmeasv={tmeas}
 .csparam npr={np + 1}
 .csparam npv={np}
+.csparam vi2v={vi2}
 .control
 set num_threads=1
 option method=trap
 save v(tp) v(tn)
+* first point: vi = vi1
 tran 1p $&tstop 0 5p
 let vd = v(tp) - v(tn)
 meas tran t_a when vd=0 rise=1 td=$&tmeasv
@@ -77,7 +83,19 @@ meas tran vtpmax max v(tp) from=$&tmeasv to=$&tstop
 meas tran vtpmin min v(tp) from=$&tmeasv to=$&tstop
 let f_ghz = npv/(t_b - t_a)/1e9
 let amp = (vtpmax - vtpmin)/2
-echo "f_ghz = $&f_ghz"
-echo "amp_se_v = $&amp"
+echo "f1_ghz = $&f_ghz"
+echo "amp1_se_v = $&amp"
+* second point: vi = vi2, a new transient from its own operating point
+alter vvi dc = $&vi2v
+tran 1p $&tstop 0 5p
+let vd = v(tp) - v(tn)
+meas tran t_a when vd=0 rise=1 td=$&tmeasv
+meas tran t_b when vd=0 rise=$&npr td=$&tmeasv
+meas tran vtpmax max v(tp) from=$&tmeasv to=$&tstop
+meas tran vtpmin min v(tp) from=$&tmeasv to=$&tstop
+let f_ghz = npv/(t_b - t_a)/1e9
+let amp = (vtpmax - vtpmin)/2
+echo "f2_ghz = $&f_ghz"
+echo "amp2_se_v = $&amp"
 .endc
 .end

@@ -19,8 +19,9 @@ ngspice runs at a time:
                            (the transistor run's range) is printed beside it; the PFD's reset pulse
   benches/model_rails.sp   the integral node's rails: where the pump's current falls to half (DC sweep)
   benches/model_lf.sp      AC on the filter with the pumps idle: R_p, C_p, C_i (the varactors' share added below)
-  benches/model_vco.sp     the band table: 8 codes at vi = 0.35 and 0.85 V, vp at vpref (16 runs; the loop bench
-                           measures only the codes around the lock point that lock_point_search() needs: 2 or 3)
+  benches/model_vco.sp     the band table: 8 codes at vi = 0.35 and 0.85 V, vp at vpref (8 runs, both vi points of
+                           a code in one; the loop bench measures only the codes around the lock point that
+                           lock_point_search() needs: 2 or 3)
   benches/model_kstep.sp   at the lock point (the code whose 4.0 GHz lies nearest vpref on the table, vi there):
                            a vp step, a vi step and a run with no step, from one start (the oscillator's drift
                            from its start is common to the three and subtracted): K_p and K_i as the
@@ -329,11 +330,15 @@ def tank_start(corner):
     return {"cm0": f"{cm0:.4f}", "dv0": f"{dv0:.5f}"}
 
 
-def run_band_point(code, vi, vp, start):
-    figs, _ = _run("model_vco.sp", f"band{code}_vi{int(round(vi * 100)):03d}",
-                   {"code": code, "vi": f"{vi:.4f}", "vp": f"{vp:.4f}", "tmeas": BAND_TMEAS, **start}, CELLS_VCO,
-                   ("f_ghz",))
-    return number(figs, "f_ghz", f"model_vco code {code} vi {vi}") * 1e9
+def run_band_code(code, vp, start):
+    """Code's row of the band table: the frequency (Hz) at each of BAND_VI, one ngspice run."""
+    if len(BAND_VI) != 2:
+        raise ModelBenchError("benches/model_vco.sp reads two vi points a run")
+    vi1, vi2 = BAND_VI
+    figs, _ = _run("model_vco.sp", f"band{code}",
+                   {"code": code, "vi1": f"{vi1:.4f}", "vi2": f"{vi2:.4f}", "vp": f"{vp:.4f}", "tmeas": BAND_TMEAS,
+                    **start}, CELLS_VCO, ("f1_ghz", "f2_ghz"))
+    return [number(figs, f"f{k}_ghz", f"model_vco code {code} vi {vi}") * 1e9 for k, vi in ((1, vi1), (2, vi2))]
 
 
 def run_kstep(tag, code, vpa, vpb, via, vib, start):
@@ -393,14 +398,12 @@ def measure_gains(corner, vdd, step_only=False, code0=4):
         f_start = None if step_only else ex.submit(run_startup)
         if step_only:
             def code_row(c):
-                runs = [ex.submit(run_band_point, c, vi, lf["vpref"], start) for vi in BAND_VI]
-                return [r.result() for r in runs]
+                return ex.submit(run_band_code, c, lf["vpref"], start).result()
             code, vi_lock, rows = lock_point_search(code_row, code0, BAND_VI, lf["vpref"])
             band_f = [r if r is not None else [math.nan] * len(BAND_VI) for r in rows]
         else:
-            bands = {(c, vi): ex.submit(run_band_point, c, vi, lf["vpref"], start) for c in range(8)
-                     for vi in BAND_VI}
-            band_f = [[bands[(c, vi)].result() for vi in BAND_VI] for c in range(8)]
+            bands = [ex.submit(run_band_code, c, lf["vpref"], start) for c in range(8)]
+            band_f = [b.result() for b in bands]
             code, vi_lock = lock_point(BAND_VI, band_f, lf["vpref"])
         f_pump = ex.submit(run_pump, vi_lock)
         # one start for the three runs, half a step below the lock point on each control
