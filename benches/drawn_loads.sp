@@ -81,10 +81,10 @@ candb andb vss 6f
 * ---- the PFD's own balancing dummies on its outputs (circuits/pfd.sp, "balancing loads"): in the loop the
 * PFD's drivers carry them, so a bench that stands in for those drivers carries them too ----
 .subckt ld_pfd up upb dn dnb vdd vss
-xmbu vss up vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmbu vss up vss vss sg13_lv_nmos w=7.52u l=0.13u ng=1 as=2.557p ad=2.557p ps=15.72u pd=15.72u
 xmbub vss upb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
-xmbd vdd dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmbdb vdd dnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbd vdd dn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xmbdb vdd dnb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 .ends ld_pfd
 
 * ---- a pump's bias sink as the bias cell feeds it (circuits/bias.sp, "ib_cpp" and "ib_cpi") ----
