@@ -25,6 +25,11 @@ the stop time and the step ceiling into params.spice).  Two kinds of run:
    1.1 ps at tt, and neither was taken.  spur.py's static offset keeps the 5 ps ceiling and the warm-up
    (run_charges' defaults).
 
+A 0 V source in series with the proportional pump's output reads its net charge in the same cycles: spp_ps
+is the offset at which that charge is zero (the worst of the three vi levels), the error the loop holds while
+its slow integral path has not yet taken the proportional path's offset over, and qprop0_fc its charge per
+cycle at the integral pump's zero (vi = 0.6 V).
+
 Prints spe_ps (the worst of the three, with its sign: positive when fb lags ref at lock), spe035_ps,
 spe060_ps, spe085_ps, ip_ua, ii_ua, rp_kohm, iprp_v, prop_mismatch_pct, int_mismatch_pct (worst
 (I_up - I_dn)/mean over each pump's range, signed), qsw_fc (net charge per cycle at vi = 0.6 V less the
@@ -278,17 +283,18 @@ def run_charges(folder, vi, offsets, vdd, tmax=TMAX_SPUR, warm=1):
     spice.run_deck(TRAN_DECK, folder, params={"vih": vi, "tstop": f"{tstop:.4e}", "tmax": tmax}, cells=CELLS,
                    extra_files={"pump_pwl.spice": pwl_sources(ref, fb, vdd)}, needs=("points_written",))
     data = measure.read_wrdata(Path(folder) / "q.txt")
-    for col in ("time", "iq", "v(up)", "v(dn)", "v(upb)", "v(dnb)"):
+    for col in ("time", "iq", "iqp", "v(up)", "v(dn)", "v(upb)", "v(dnb)"):
         if col not in data:
             raise BenchError(f"{folder}/q.txt has no column {col}")
     t = data["time"]
     out = []
     for w in windows:
         q = cycle_charge(t, data["iq"], w)
+        qp = cycle_charge(t, data["iqp"], w)
         wu = (high_time(t, data["v(up)"], vdd / 2, w) + high_time(t, data["v(upb)"], vdd / 2, w, low=True)) / 2
         wd = (high_time(t, data["v(dn)"], vdd / 2, w) + high_time(t, data["v(dnb)"], vdd / 2, w, low=True)) / 2
         ov = overlap(t, data["v(up)"], data["v(dn)"], vdd, w)
-        out.append({"q": q, "wu": wu, "wd": wd, "ovl": ov})
+        out.append({"q": q, "qp": qp, "wu": wu, "wd": wd, "ovl": ov})
     return out
 
 
@@ -320,11 +326,12 @@ def main(argv=None):
                                 TMAX, WARM_R2)
         for vi, fu in f2.items():
             r2[vi] = fu.result()
-    spe, qsw, skew = {}, {}, {}
+    spe, spp, qsw, skew = {}, {}, {}, {}
     for vi in VI_LEVELS:
         pts = r1[vi] + r2[vi]
         offs = (o1, o2, est[vi])
         spe[vi] = fit_zero(offs, [p["q"] for p in pts])
+        spp[vi] = fit_zero(offs, [p["qp"] for p in pts])
         i_up, i_dn = cur(vi)
         qs = [switch_charge(p["q"], i_up, p["wu"], i_dn, p["wd"]) for p in pts]
         qsw[vi] = float(np.mean(qs))
@@ -332,13 +339,17 @@ def main(argv=None):
         skew[vi] = float(np.mean([p["wu"] - p["wd"] - o for p, o in zip(pts, offs)]))
         print(f"vi {vi}: " + ", ".join(f"q({o * 1e12:.2f} ps) {p['q'] * 1e15:.3f} fC" for o, p in zip(offs, pts))
               + f"; switch charge {', '.join(f'{x * 1e15:.3f}' for x in qs)} fC; I_up {i_up * 1e6:.3f} uA,"
-              f" I_dn {i_dn * 1e6:.3f} uA; UP - DN width less offset {skew[vi] * 1e12:.2f} ps", file=sys.stderr)
+              f" I_dn {i_dn * 1e6:.3f} uA; UP - DN width less offset {skew[vi] * 1e12:.2f} ps; proportional pump "
+              + ", ".join(f"{p['qp'] * 1e15:.3f}" for p in pts) + " fC", file=sys.stderr)
     tovl = float(np.mean([p["ovl"] for p in r1[0.6]]))
     worst = measure.worst_abs(list(spe.values()))
     print(f"spe_ps = {worst * 1e12:.4f}")
     print(f"spe035_ps = {spe[0.35] * 1e12:.4f}")
     print(f"spe060_ps = {spe[0.6] * 1e12:.4f}")
     print(f"spe085_ps = {spe[0.85] * 1e12:.4f}")
+    # the proportional pump's zero: the error the loop holds until the integral path takes the offset over
+    print(f"spp_ps = {measure.worst_abs(list(spp.values())) * 1e12:.4f}")
+    print(f"qprop0_fc = {np.mean([p['qp'] for p in r2[0.6]]) * 1e15:.4f}")
     print(f"ip_ua = {ip:.4f}")
     print(f"ii_ua = {ii:.4f}")
     print(f"rp_kohm = {rp / 1e3:.4f}")

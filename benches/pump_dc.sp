@@ -19,7 +19,10 @@ xl3 ib_buf ib_buf vdd vdd sg13_lv_pmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68
 * 60 um to each pump
 cw_ib_cpp ib_cpp 0 12f
 cw_ib_cpi ib_cpi 0 12f
-xcpp up upb dn dnb ib_cpp vp vdd 0 cp_prop
+xcpp up upb dn dnb ib_cpp vpp vdd 0 cp_prop
+* vmp: 0 V in series with the proportional pump's output; the transient deck reads its charge (the core is the same
+* in both decks)
+vmp vpp vp 0
 xcpi up upb dn dnb ib_cpi vi vdd 0 cp_int
 xlf vp vi pre vdd 0 lf
 vpre pre 0 0

@@ -1,7 +1,8 @@
 * pump bench, transient: net charge of the integral pump per reference cycle, vi held.
 * The PFD drives both pumps (each fed from its own bias output) and the filter; vi is held by a stiff bench
 * source at param vih on the filter's C_i, and the source's current over one reference period in steady state
-* is the integral pump's net charge in that cycle.  ref and fb come from PWL sources (vref0, vfb0) through
+* is the integral pump's net charge in that cycle.  A 0 V source (vmp) in series with the proportional pump's
+* output reads its net charge per cycle the same way (vp itself stays on the filter).  ref and fb come from PWL sources (vref0, vfb0) through
 * 2 kOhm with 100 ps edges at 125 MHz; their points are in pump_pwl.spice, which benches/pump.py writes into
 * the run folder for each run's offsets (fb - ref); `python3 benches/pump.py --corner tt` runs the bench.
 * Trap, the step at most tmax (a PWL corner is a breakpoint), one thread.
@@ -21,7 +22,10 @@ xl3 ib_buf ib_buf vdd vdd sg13_lv_pmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68
 * 60 um to each pump
 cw_ib_cpp ib_cpp 0 12f
 cw_ib_cpi ib_cpi 0 12f
-xcpp up upb dn dnb ib_cpp vp vdd 0 cp_prop
+xcpp up upb dn dnb ib_cpp vpp vdd 0 cp_prop
+* vmp: 0 V in series with the proportional pump's output; the transient deck reads its charge (the core is the same
+* in both decks)
+vmp vpp vp 0
 xcpi up upb dn dnb ib_cpi vi vdd 0 cp_int
 xlf vp vi pre vdd 0 lf
 vpre pre 0 0
@@ -52,10 +56,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * only what is read: storing every node at every point costs CPU
-save i(vhi) v(up) v(dn) v(upb) v(dnb)
+save i(vhi) i(vmp) v(up) v(dn) v(upb) v(dnb)
 tran 5p $&tstopv 0 $&tmaxv
 let iq = i(vhi)
-wrdata q.txt iq v(up) v(dn) v(upb) v(dnb)
+let iqp = i(vmp)
+wrdata q.txt iq iqp v(up) v(dn) v(upb) v(dnb)
 echo "points_written = 1"
 .endc
 .end
