@@ -3,16 +3,21 @@
 * AND of the two flop outputs (NAND, then NAND with rstb) into the flops' reset; rst = 1 holds both outputs low.
 * The reset delay is five sized gates and an RC: qu -> NAND ra -> NAND rs0 -> rppd into rsti (and its capacitor)
 * -> flop reset -> ybu. The gates alone change 2.1x in delay from ff_cold to ss_hot, the RC about 1.3x, so the RC's
-* share narrows the pulse's spread over the corners (extracted: five gates alone 148 to 306 ps, 2.07x; now 120 to
-* 217 ps, 1.80x).
-* Reset pulse (the overlap of UP and DN in phase), extracted layout, benches/pfd_skew.sp (signoff sim; the pumps'
-* loads of cp_prop's 15u/7.5u switches and cp_int's drivers): 164 ps at tt, 217 ps at ss_hot, 120 ps at ff_cold
-* (plan budget 100-250 ps). Schematic, same bench: 148 / 188 / 113 ps (it lacks the wires).
+* share narrows the pulse's spread over the corners (extracted, behind the old 4x drivers: five gates alone 148 to
+* 306 ps, 2.07x; with the RC 120 to 217 ps, 1.80x; behind the 12x drivers 125 to 231 ps, 1.85x).
+* Reset pulse (the overlap of UP and DN in phase, half-swing width at the pins), extracted layout,
+* benches/pfd_skew.sp (signoff sim; the pumps' loads of cp_prop's 15u/7.5u switches and cp_int's drivers): 168 ps
+* at tt, 231 ps at ss_hot, 125 ps at ff_cold (plan budget 100-250 ps). Schematic, same bench: 150 / 199 / 115 ps
+* (it lacks the wires).
 * The ref and fb paths are mirror images up to the pumps' inputs: identical buffers and flops, and each output
 * carrying the same gates (the pumps' own and, as dummies, the other side's; see the end of the cell).
-* Ref-to-fb path skew (row pfd_path_skew, +-5 ps), extracted layout, same bench: -0.29 ps at tt, -0.69 ps at
-* ss_hot, -0.43 ps at ff_cold. Schematic: +6.0 / +7.7 / +4.3 ps (its pre_layout = 1 devices carry the overlap
+* Ref-to-fb path skew (row pfd_path_skew, +-5 ps), extracted layout, same bench: +0.05 ps at tt, -0.00 ps at
+* ss_hot, -0.01 ps at ff_cold. Schematic: +2.1 / +2.8 / +1.5 ps (its pre_layout = 1 devices carry the overlap
 * estimate that the extracted devices drop; the balancing loads are sized on the extracted cell).
+* Outputs in the loop (benches/pump.py, extracted pfd, cp_prop, cp_int; vi 0.6 V): up and dn peak at 1.233 and
+* 1.227 V of 1.2 V at tt, 1.169 and 1.165 V of 1.14 V at ss_hot, 1.293 and 1.287 V of 1.26 V at ff_cold; upb and
+* dnb fall to -0.01 V. The proportional pump's zero spp_ps -2.4 / -5.6 / +2.6 ps, the integral pump's
+* spe_ps -11.3 / -20.2 / -10.7 ps at tt / ss_hot / ff_cold.
 * Junctions: as = ad = w*0.34u, ps = pd = 2*(w+0.34u), one finger each.
 * Sizes from the project's delay table (inv_delay: unit inverter Wn 0.5 um / Wp 1 um, L 0.13 um) and the
 * gm/ID tables (Wp/Wn = 2 for equal rise and fall at minimum length).
@@ -95,30 +100,52 @@ xmcr vdd rsti vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=5 as=0.816p ad=0.816p p
 * ---- matched output paths, UP side ----
 * The outputs are taken from ybu, not qu: qu also drives the reset NAND, whose Miller charge slows the lagging
 * flop's qu by ~15 ps; taken from ybu the lagging edge keeps the leading edge's delay (no gain error).
-* true path: transmission gate (on; nmos 0.5 um + pmos 1 um, its RC into the driver matches a unit
-* inverter's delay); complement path: unit inverter. Both end in the same driver.
+* Two branches of three stages from ybu: the always-on transmission gate (nmos 0.5 um + pmos 1 um) and an
+* inverter; each then a pre-driver and a final driver. Each output is taken from the other branch, so the
+* polarities stay: up = not ybu through the inverter branch (ouc -> pu -> up), upb = ybu through the gate branch
+* (otu -> pb -> upb). The pumps need up and upb (dn and dnb) to cross together: both steer with a switch on each
+* of the pair, so a complement early or late at an edge trades the proportional pump's charge against the
+* integral pump's.
 xmoutn otu vdd ybu vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmoutp otu vss ybu vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoucp ouc ybu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoucn ouc ybu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* drivers: 4x unit (nmos 2 um, pmos 4 um, about 11 fF of input: inv_delay cin 5.7 fF at 1/2 um) into about
-* 45 fF each (pump switch gates and their balancing dummies below, wire, the pemon input): fan-out about 4
-* (inv_delay FO4 row). In a 214 ps pulse (ss_hot) 3x let up reach only 78 % of vdd, 86 % at ff_cold; 4x 84 and
-* 92 % with the old loads, 82 and 85 % with the present ones (extracted)
-xmoudp up otu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmoudn up otu vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmouep upb ouc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmouen upb ouc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the inverter's nmos 0.75 um, not 0.5: ybu's reset edge is fast (3 um pull-up) and the gate passes it at once,
+* while a 0.5 um pull-down made ouc fall 87 ps after ybu against otu's 51 ps, so upb rose 36 ps before up fell
+* (pfd_skew bench, ss_hot, extracted); pump bench at ss_hot: spe_ps -60.8, spp_ps +31.3. With 1 um up fell 23 ps
+* first; 0.75 um: upb within -2 to +7 ps of up at both edges at the three corners (extracted). At 0.6 um
+* (upb 14 ps early at the reset edge) spe_ps -43.4 and spp_ps +12.7 at ss_hot (pump bench, extracted): each
+* 0.1 um moves spe by about +15 ps and spp by about -12 ps.
+xmoucn ouc ybu vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* pre-drivers: 4x unit (nmos 2 um, pmos 4 um; inv_delay cin 10.4 fF at 2/4 um): fan-out 3.5 from the first
+* stage, 3 into the final driver. The old stage (a unit stage straight into a 4x driver into the ~55 fF of each
+* output, fan-out 4 and 5) let up reach only 82-85 % of vdd in the reset pulse (extracted; pump bench ss_hot: up
+* 0.83 V, dn 0.74 V of 1.14 V, spp_ps -60.3)
+xmoupp pu ouc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoupn pu ouc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoubp pb otu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoubn pb otu vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* final drivers: 12x unit, three fingers of 4/2 um (about 30 fF of input, inv_delay cin 19.9 fF at 4/8 um) into
+* the ~55 fF each output carries (cp_prop's 15u PMOS or 7.5u NMOS switch gate, cp_int's local inverter, pemon's
+* gate, the balancing dummies below, wire): fan-out under 2, so the edges are short against the reset pulse:
+* pu -> up 60-63 ps at ss_hot and full swing in a 231 ps pulse (pfd_skew bench, extracted)
+xmoudp up pu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoudn up pu vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmouep upb pb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmouen upb pb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- matched output paths, DN side ----
+* ---- matched output paths, DN side (identical: dn through odc -> pn, dnb through odt -> pm) ----
 xmodtn odt vdd ybd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmodtp odt vss ybd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmodcp odc ybd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmodcn odc ybd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmoddp dn odt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmoddn dn odt vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmodep dnb odc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmoden dnb odc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmodcn odc ybd vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmodpp pn odc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmodpn pn odc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmodbp pm odt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmodbn pm odt vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoddp dn pn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoddn dn pn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmodep dnb pm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoden dnb pm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- balancing loads: the pumps hang PMOS switch gates on up and upb and NMOS ones on dn and dnb ----
 * cp_prop: up and upb each a 15u/0.13u PMOS switch (3 x 5u), dn and dnb each a 7.5u/0.13u NMOS switch (3 x 2.5u);
@@ -127,8 +154,10 @@ xmoden dnb odc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * bulk on a rail: NMOS of cp_prop's DN switch width (7.5u) on up, PMOS on dn and dnb. Sized on the extracted cell
 * (its devices carry pre_layout = 0, no overlap estimate), benches/pfd_skew.sp: PMOS 14u on dn and dnb puts the
 * rise skew at -0.4 ps (tt; 10u: -4.8, 12u: -2.6); 5.5u NMOS on upb (not 7.5u) centres the complements' fall
-* skew (upb/dnb: -0.1 ps; 7.5u: -2.7). Each 2u of PMOS on dn moves the rise skew by +2.2 ps. The fall skew
-* (reset edge, dn - up) stays -1.4 to -2.3 ps whatever the loads: UP is 1-2 ps the wider pulse.
+* skew (upb/dnb: -0.1 ps; 7.5u: -2.7). Each 2u of PMOS on dn moves the rise skew by +2.2 ps (with the 4x
+* drivers). Behind the 12x drivers the same loads give rise skew +0.05 / -0.00 / -0.01 ps and complements' skew
+* -0.06 / -0.34 / +0.21 ps at tt / ss_hot / ff_cold (extracted), so they stay. The fall skew (reset edge,
+* dn - up) is -1.1 / -1.8 / -0.6 ps: UP is 1-2 ps the wider pulse.
 xmbu vss up vss vss sg13_lv_nmos w=7.52u l=0.13u ng=1 as=2.557p ad=2.557p ps=15.72u pd=15.72u
 xmbub vss upb vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
 xmbd vdd dn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 m=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u

@@ -2,7 +2,8 @@
 
 Floor plan (x left to right, one PMOS row over one NMOS row, columns on a px grid):
 
-    [ring][UP loads][dummy][drivers][TG, inverter][ref buffer][flop][keeper, qu inverter][rppd][reset logic] ... mirrored
+    [ring][UP loads][dummy][final drivers][pre-drivers][inverter, TG][ref buffer][flop][keeper, qu inverter][rppd]
+    [reset logic] ... mirrored
 
 The DN half is the UP half's cell placed mirrored about the reset logic's axis (the middle of NAND ra), so the
 ref and fb paths have the same devices and the same wires, one the mirror image of the other; the flops and
@@ -60,7 +61,7 @@ class Frame:
         need(kit, (self.y_hi - pad_half) - (self.y_lo + pad_half), "Gat_b", "pfd pad rows")
         # PMOS Activ bottoms aligned at yp: Cnt_e above the upper pads, NW_c + NW_d above the NMOS
         self.yp = _up(max(self.y_hi + r("Cnt_e") + r("Cnt_a") / 2, self.yn + r("NW_c") + r("NW_d")) + 0.01)
-        self.wp_max = 4.0            # the output drivers' 4 um PMOS
+        self.wp_max = 4.0            # the output drivers' 4 um PMOS fingers
         # vdd rail above the widest PMOS, its well tie pSD_d1 from the PMOS pSD
         self.v0 = _up(self.yp + self.wp_max + 0.25)
         self.v1 = self.v0 + self.rail
@@ -81,14 +82,17 @@ EPS = 1e-6
 # '~net' is a series node (no contact); the long-gate keeper takes two columns a side.
 HALF_CHAINS = [
     # shorted dummy pair at the outer edge (gates on the rails)
-    ("p", -4, 1.0, 0.13, ["vdd", "vdd", "vdd"]),
-    ("n", -4, 0.5, 0.13, ["vss", "vss", "vss"]),
-    # drivers xmoud (otu -> up) and xmoue (ouc -> upb), back to back on one source
-    ("p", 0, 4.0, 0.13, ["up", "otu", "vdd", "ouc", "upb"]),
-    ("n", 0, 2.0, 0.13, ["up", "otu", "vss", "ouc", "upb"]),
+    ("p", -18, 1.0, 0.13, ["vdd", "vdd", "vdd"]),
+    ("n", -18, 0.5, 0.13, ["vss", "vss", "vss"]),
+    # final drivers xmoud (pu -> up, three fingers) and xmoue (pb -> upb, three fingers), one chain
+    ("p", -14, 4.0, 0.13, ["up", "pu", "vdd", "pu", "up", "pu", "vdd", "pb", "upb", "pb", "vdd", "pb", "upb"]),
+    ("n", -14, 2.0, 0.13, ["up", "pu", "vss", "pu", "up", "pu", "vss", "pb", "upb", "pb", "vss", "pb", "upb"]),
+    # pre-drivers xmoup (ouc -> pu) and xmoub (otu -> pb), back to back on one source
+    ("p", 0, 4.0, 0.13, ["pu", "ouc", "vdd", "otu", "pb"]),
+    ("n", 0, 2.0, 0.13, ["pu", "ouc", "vss", "otu", "pb"]),
     # complement inverter xmouc
     ("p", 6, 1.0, 0.13, ["ouc", "ybu", "vdd"]),
-    ("n", 6, 0.5, 0.13, ["ouc", "ybu", "vss"]),
+    ("n", 6, 0.75, 0.13, ["ouc", "ybu", "vss"]),
     # transmission gate (always on): xmoutp gate vss, xmoutn gate vdd
     ("p", 10, 1.0, 0.13, ["otu", "vss", "ybu"]),
     ("n", 12, 0.5, 0.13, ["ybu", "vdd", "otu"]),
@@ -109,8 +113,9 @@ HALF_CHAINS = [
     ("p", 42, 3.0, 0.13, ["vdd", "ybu", "qu"]),
     ("n", 42, 1.5, 0.13, ["vss", "ybu", "qu"]),
 ]
-HALF_COLS = 45          # columns 0..44 (and the dummy's -4..-2); the reset logic lies beyond column 44
-OUTER = -5              # the half's outer edge column (its outputs' tracks reach it)
+HALF_COLS = 45          # columns 0..44 (and the final drivers' -14..-2, the dummy's -18..-16); the reset logic
+                        # lies beyond column 44
+OUTER = -19             # the half's outer edge column (its outputs' tracks reach it)
 
 # Metal3 track of each routed net of the half: (track index, (first, last) column the track must reach or None)
 HALF_TRACKS = {
@@ -121,6 +126,8 @@ HALF_TRACKS = {
     "ybu": (9, None),
     "otu": (3, None),
     "ouc": (4, None),
+    "pu": (5, None),
+    "pb": (6, None),
     "rsti": (10, (None, HALF_COLS)),    # to the reset logic
     "qu": (11, (None, HALF_COLS)),
     "up": (1, (OUTER, None)),           # to the loads outside
@@ -135,12 +142,14 @@ RIGHT = 2 * AXIS
 # wp_max)
 UP_LOAD, UPB_LOAD, DN_LOAD, DNB_LOAD = (1.88, 4), (1.1, 5), (3.5, 4), (3.5, 4)
 LOAD_CHAINS = [   # UP side's loads outside the UP half; the DN side's in the mirrored columns
-    ("n", -14, UP_LOAD[0], 0.13, ["vss", "up"] * UP_LOAD[1] + ["vss"]),
-    ("n", -26, UPB_LOAD[0], 0.13, ["vss", "upb"] * UPB_LOAD[1] + ["vss"]),
-    ("p", RIGHT + 6, DN_LOAD[0], 0.13, ["vdd", "dn"] * DN_LOAD[1] + ["vdd"]),
-    ("p", RIGHT + 16, DNB_LOAD[0], 0.13, ["vdd", "dnb"] * DNB_LOAD[1] + ["vdd"]),
+    ("n", OUTER - 1 - 2 * UP_LOAD[1], UP_LOAD[0], 0.13, ["vss", "up"] * UP_LOAD[1] + ["vss"]),
+    ("n", OUTER - 3 - 2 * (UP_LOAD[1] + UPB_LOAD[1]), UPB_LOAD[0], 0.13, ["vss", "upb"] * UPB_LOAD[1] + ["vss"]),
+    ("p", RIGHT - OUTER + 1, DN_LOAD[0], 0.13, ["vdd", "dn"] * DN_LOAD[1] + ["vdd"]),
+    ("p", RIGHT - OUTER + 3 + 2 * DN_LOAD[1], DNB_LOAD[0], 0.13, ["vdd", "dnb"] * DNB_LOAD[1] + ["vdd"]),
 ]
-FIRST, LAST = -26, RIGHT + 26       # the outermost columns
+# the outermost columns (the ring's inner edge is placed from them), the same on both sides
+FIRST = OUTER - 3 - 2 * max(UP_LOAD[1] + UPB_LOAD[1], DN_LOAD[1] + DNB_LOAD[1])
+LAST = RIGHT - FIRST
 # the reset delay's rppd xrs (rs0 -> rsti), one instance (rppd in series can leave the first DC iteration
 # singular), along x in the NMOS row left of NAND ra: head a (rs0) at column RES_COL, head b (rsti) at RES_COL +
 # RES_COLS, so the body is RES_COLS columns less the two heads' offsets long; the capacitor xmcr (CAP_NF fingers of

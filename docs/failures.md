@@ -543,3 +543,28 @@ Each failure met while designing, with its cause and fix, under the block where 
   xpfd.net_24_37_1_45", a hand deck of the extracted pfd into cp_prop at ff_cold). Fix (5c635ac): one 0.5u x
   4.005u instance, head to head across 11 columns: 161 / 211 / 118 ps and skew -0.21 / -0.56 / -0.37 ps at tt /
   ss_hot / ff_cold, extracted (benches/pfd_skew.sp); schematic 105 / 131 / 79 ps and +6.0 / +8.3 / +4.2 ps.
+
+## pfd output stage: runt pulses in the loop
+
+- **The PFD's outputs were runt pulses at ss_hot** (pump bench, `signoff sim signoff/pll.toml pump`, extracted
+  pfd, cp_prop, cp_int, at 13c48b5): up peaked at 0.83 V and dn at 0.74 V of 1.14 V, upb and dnb fell only to
+  0.04 and 0.08 V; the proportional pump's NMOS DN switch barely conducted in the overlap, so the pump netted
+  +32.5 fC a cycle at zero offset (spp_ps -60.3; slope 0.53 fC/ps for a 242 uA pump) and the loop held that
+  offset (loop bench at 13c48b5: lock_hold 50.8 ps at ss_hot, limit 50). Cause: a unit stage (transmission gate or unit inverter) straight into a 4x driver into the ~55 fF
+  of each output, fan-out 4 and 5, edges as long as the 120-220 ps reset pulse. Fix: three stages a branch, the
+  first stage, a 4u/2u pre-driver and a 12u/6u final driver (three 4u/2u fingers), each output taken from the
+  other branch. Pump bench, extracted, tt / ss_hot / ff_cold: up peaks 1.233 / 1.169 / 1.293 V, dn 1.227 / 1.165
+  / 1.287 V (vdd 1.2 / 1.14 / 1.26), upb and dnb -0.01 V; spp_ps -2.4 / -5.6 / +2.6, qprop0_fc -2.6 / -4.2 /
+  -4.6. The proportional charge's slope against offset is now 1.2-1.3 times I_p (0.31 fC/ps at ss_hot for
+  242 uA). pfd_skew (extracted): skew +0.05 / -0.00 / -0.01 ps, reset 168 / 231 / 125 ps.
+- **Behind the new drivers upb rose 36 ps before up fell at the reset edge** (pfd_skew bench with the internal
+  nodes saved, ss_hot, extracted): the transmission gate passes ybu's fast reset edge (3u pull-up) in 51 ps, the
+  complement inverter's 0.5u pull-down took 87 ps; pump bench at ss_hot: spe_ps -60.8, spp_ps +31.3. The old
+  drivers hid it in their slow edges. Fix: the inverter's NMOS 0.75u (upb within -2 to +7 ps of up at both edges
+  at the three corners): spe_ps -11.3 / -20.2 / -10.7 ps at tt / ss_hot / ff_cold. At 0.6u (upb 14 ps early)
+  ss_hot read spe -43.4, spp +12.7; each 0.1 um moves spe by about +15 ps and spp by about -12 ps at ss_hot.
+- Open: spe at ss_hot is -20.2 ps against -3.52 ps behind the runt pulses (pump bench at 13c48b5): cp_int's make-before-break drivers were
+  sized on the PFD's slow 0.8-0.9 V edges. int_charge with drv_pfd as the new stage (drawn.toml, extracted
+  cp_int) reads +0.66 fC at tt and +0.57 fC at ff_cold (row limit +-0.3); at ss_hot its first trial width (160 ps
+  of PWL) no longer reaches the pins (up peaks at 0.39 V) and the calibration fails, so the bench's trial widths
+  want raising.
