@@ -56,7 +56,7 @@ xpdu sw gpd sw vdd sg13_lv_pmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68
 xpdm sw gpd sw vdd sg13_lv_pmos w=0.75u l=0.2u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * dnb -> gno (DN out switch 1u/0.5u); dn -> gnx (DN dump switch 1u/0.5u and the 0.5u/0.5u out dummy)
 xddn1p gno dnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xddn1n gno dnb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xddn1n gno dnb vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xddn2p gnx dn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xddn2n gnx dn vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnsw sw gno sw vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

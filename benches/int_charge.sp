@@ -2,16 +2,17 @@
 * Row cp_int_net_charge of signoff/drawn.limits.toml (figure int_charge.qnet_fc, -0.3 to 0.3 fC), on the
 * extracted cp_int at each corner: `signoff sim signoff/drawn.toml int_charge --corner tt` (--schematic for the
 * schematic).  The one cell is xdut.
-* Inputs: up/upb and dn/dnb from the PFD's own output stage (benches/drawn_loads.sp drv_pfd: 3u/1.5u drivers behind
-* the transmission gate and the unit inverter), each pair fed by an ideal PWL edge (yu, yd) shaped as the PFD's
+* Inputs: up/upb and dn/dnb from the PFD's own output stage (benches/drawn_loads.sp drv_pfd: the PFD's three
+* stages a branch, 12u/6u final drivers), each pair fed by an ideal PWL edge (yu, yd) shaped as the PFD's
 * flop node ybu: falling over 100 ps and rising over 60 ps (0-100 %; pfd_skew bench, tt: 64 and 36 ps 20-80 %),
 * yu and yd identical, every 8 ns.  Each pin also carries the rest of its load in the loop: cp_prop's switch
 * gates (channels at 0.6 V), pemon's input gates (up, dn), the PFD's own balancing dummies and 6 fF of wire
 * (circuits/pll.sp), so the pins see the PFD's edges.  With the real PFD in place of these drivers (a trial deck,
 * tt, schematic) the charge at 0.85 V was -0.279 fC against -0.276 fC here at the same pulse width.
-* Width: the drivers narrow a short pulse (150 ps of PWL gave 116 ps at the pins at tt), so two short runs of the
-* first pulse alone at 160 and 200 ps of PWL set the PWL width wy at which the mean half-swing width of up and dn
-* is 150 ps (the straight line through the two); the measured cycle's pins then read 150-153 ps (wup_ps, wdn_ps).
+* Width: the drivers narrow a short pulse (the three-stage drivers: 200 ps of PWL gave 141 ps at the pins at
+* ss_hot, and 160 ps did not reach half swing there), so two short runs of the first pulse alone at 200 and 260 ps
+* of PWL set the PWL width wy at which the mean half-swing width of up and dn is 150 ps (the straight line through
+* the two); the measured cycle's pins then read 147-154 ps (wup_ps, wdn_ps; extracted cp_int, three corners).
 * up and dn are not trimmed apart: their widths differ (wdiff_ps, +2 ps at tt on the schematic) as their loads,
 * cp_int's own inputs among them, make them differ in the loop.
 * ib: a 20 uA sink as the bias cell's ib_cpi (drawn_loads.sp ib_sink: NMOS follower on 16 kOhm, its gate held
@@ -31,7 +32,7 @@
 * UP excess); q035_fc, q060_fc, q085_fc at each level; wy_ps the PWL width used, wcal1_ps and wcal2_ps the trial
 * widths at the pins; wup_ps, wupb_ps, wdn_ps, wdnb_ps the pins' half-swing widths (0.6 V run; upb and dnb low),
 * wdiff_ps = wup_ps - wdn_ps, skew_ps = t(dn rise) - t(up rise).
-* Schematic: qnet_fc -0.286 / -0.319 / -0.186 fC at tt / ss_hot / ff_cold, each at 0.85 V.
+* Extracted cp_int (gno's pull-down 0.5u/0.3u): qnet_fc +0.17 / -0.15 / +0.23 fC at tt / ss_hot / ff_cold.
 .include drawn_loads.sp
 .param tper=8n t0=2n tf=100p tr=60p wy=150p tmax=2p
 * where each PWL edge starts: the fall at tk, the rise so that the half-swing width is wy
@@ -88,8 +89,8 @@ set tbs = $&tb
 * ---- the width at the pins: wy (the PWL's half-swing width) such that the mean half-swing width of up and dn
 * (the PFD's UP and DN pulse widths) is 150 ps: the first pulse alone at two trial widths, and the straight line
 * through them ----
-set wya = 160e-12
-set wyb = 200e-12
+set wya = 200e-12
+set wyb = 260e-12
 alterparam wy = $wya
 reset
 tran 1p $&tcal 0 $&tmaxv

@@ -4,8 +4,8 @@
 * schematic).  The one cell is xdut.
 * ib: a 40 uA sink as the bias cell's ib_cpp (benches/drawn_loads.sp ib_sink: NMOS follower on 8 kOhm, its gate
 * held by an OTA), 40 uA within 0.02 % at every corner, and the 12 fF of wire of circuits/pll.sp.
-* Switches: each pair from the PFD's own output stage (drawn_loads.sp drv_pfd: 3u/1.5u drivers behind the
-* transmission gate and the unit inverter), fed by a static level: vyu = 0 turns UP on (up high, upb low),
+* Switches: each pair from the PFD's own output stage (drawn_loads.sp drv_pfd: the PFD's three stages a
+* branch, 12u/6u final drivers), fed by a static level: vyu = 0 turns UP on (up high, upb low),
 * vyd = 0 turns DN on.  out: held by vout, swept 0.4-0.8 V in 10 mV steps.
 * I_up = i(vout) with UP on and DN dumping (the pump's current into out, which flows into vout's + node);
 * I_dn = -i(vout) with DN on and UP dumping.  mismatch_pct is the value of 100 (I_up - I_dn)/((I_up + I_dn)/2)

@@ -15,9 +15,8 @@
 * turn-on edges (up and upb rising for the UP pair, dnb and dn falling for the DN pair) come from identical
 * drivers, so the steered width follows the PFD's pulse width.  The skew is not free: a switch conducts only in
 * the part of its gate's swing beyond its source's level plus VT (the bottom 0.25-0.5 V of gpo's swing, the top
-* 0.4-0.7 V of gno's), so a slow edge moves the pair's steering instant by tens of ps at ss_hot, where the
-* PFD's 150 ps pulses reach only 0.8-0.9 V at the pins.  The slow edges are sized so that UP and DN steer the
-* same charge: the UP out switch leaves conduction early in gpo's slow rise, so gno's fall is only half-slow.
+* 0.4-0.7 V of gno's), so a slow edge moves the pair's steering instant by tens of ps at ss_hot.  The slow
+* edges are sized so that UP and DN steer the same charge with the PFD's full-swing pulses at the pins.
 * Dummies on out (half a switch), driven by the other driver of their pair, take up part of the switches' gate
 * feed-through edge by edge (their net charge over a cycle is zero).
 * Single finger: as = ad = w*0.34u, ps = pd = 2*(w + 0.34u); ng fingers: ng/2 drain and ng/2 + 1 source regions of
@@ -61,14 +60,14 @@ xdup2n gpd upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 * DN pair (NMOS switches, on while the gate is high): fast rise.  PMOS 4u/0.13u (inv_delay row wp 4, about
 * 20 ps into the 8 fF of a switch and a dummy).
 * gno = not dnb (out switch on while dn), gnx = not dn (dump switch on while dnb).
-* gno's pull-down NMOS 1.2u/0.13u, half the unit's strength against the 4u PMOS (threshold about 0.6 V): gno
-* falls in 70 ps (90-10 %) at ss_hot, 82 ps after dnb.  At 0.6u/0.26u (a quarter, threshold 0.75 V) it took
-* 134 ps, 128 ps after dnb, so at turn-off the DN out switch shared the DN current with the dump switch some
-* 60 ps longer than the UP out switch conducted (a PMOS switch leaves conduction in the first 0.25 V of gpo's
-* rise): -0.69 fC a cycle at ss_hot on the extracted cell.  Same gate area as 0.6u/0.26u, so dnb's load stays
-* that of dn.
-xddn1p gno dnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xddn1n gno dnb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* gno's pull-down NMOS 0.5u/0.3u, about a fifth of the 4u PMOS's strength: gno falls slowly, so the DN out switch
+* shares the DN current with the dump switch after dnb rises about as long as the UP out switch conducts in gpo's
+* slow rise.  Sized on the extracted cell with the PFD's full-swing edges (three-stage drivers), int_charge
+* (150 ps pulses, out 0.35/0.6/0.85 V): 0.5u/0.3u gives qnet +0.17 / -0.15 / +0.23 fC at tt / ss_hot / ff_cold;
+* 1.2u/0.13u +0.67 / +0.67 / +0.57 (sized for the earlier runt edges, where it gave -0.09 to +0.03 fC at tt),
+* 0.6u/0.26u +0.31 / +0.22 / +0.30, 0.4u/0.39u -0.13 / -0.63 / +0.10.  Gate area 0.15 um2, about that of
+* gnx's pull-down (0.156), so dnb's load stays that of dn.
+xddn1n gno dnb vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * gnx's pull-down stays a quarter (0.6u/0.26u, threshold about 0.75 V): the DN dump switch turns off slowly, after
 * the out switch is on (make-before-break at the leading edge)
 xddn2p gnx dn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -85,9 +85,12 @@ set the bandwidth with R_p 5.5 kΩ; PFD reset pulse 157/210/113 ps (model bench)
 ## Commands
 
     make loop     # the main job: the whole loop on transistors at tt; writes docs/plots/lock_tt.png
-    make test     # what CI runs: pytest, then `signoff run` on each configuration, then signoff/pending
+    make test     # what CI runs: pytest, make layout, then `signoff run` on each configuration, then signoff/pending
 
-`make bench-NAME CORNER=ss_hot` runs one sign-off bench at one corner (model, loop, vco, pump, spur, monitor,
+`make layout` draws the three drawn blocks (pfd, cp_prop, cp_int) into build/gds/ with the gdstk script in
+layout/ (the GDS is built, never committed); `signoff run signoff/drawn.toml` checks them (DRC, LVS, extraction,
+and each block's own rows on its extracted netlist), and every bench of signoff/pll.toml simulates them
+extracted. `make bench-NAME CORNER=ss_hot` runs one sign-off bench at one corner (model, loop, vco, pump, spur, monitor,
 divider, div4_release, startup, logic); `make logic` runs the logic bench; `make noise CORNER=C` prints the noise
 sources at a corner; `make loop-drift`, `make vco-settle`, `make vco-switch` and `make vco-drift` (with
 `CORNER=C`) are the long settling and drift runs whose results docs/runs.md records; `make tables` rebuilds the
@@ -96,8 +99,11 @@ that never feeds a sign-off row).
 
 ## Tools the project needs
 
-- `signoff`, the machine's sign-off command: `make test` runs `signoff run signoff/pll.toml`. Only a last line
-  **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+- `signoff`, the machine's sign-off command: `make test` runs `signoff run` on signoff/drawn.toml and
+  signoff/pll.toml. Only a last line **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
+  failed is on the pending list.
+- KLayout, Magic and Netgen (signoff's DRC, extraction and LVS of the drawn blocks) and the gdstk package (the
+  layout script; in `requirements.txt`).
 - ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages
   of `requirements.txt` (`.ci/run` installs them), Icarus Verilog for the logic's cocotb bench (`.ci/run`
   installs it by apt when it is missing).
@@ -107,11 +113,15 @@ that never feeds a sign-off row).
 - `circuits/`: one block a file (hand-written SPICE subcircuits), `coil.sp` (the coil's pi model) and `pll.sp`
   (the top level, included by the decks).
 - `benches/`: plain ngspice decks, and the sign-off command benches that run them.
+- `layout/`: the layout script (`draw.py`, one file a block: `pfd.py`, `cp_prop.py`, `cp_int.py`), with the kit's
+  layers and rules read in `devices.py` and the resistor, capacitor and via stacks in `passives.py`;
+  `tools/plot_layout.py` draws docs/plots/layout.png from the built GDS.
 - `pllbench/`: running a deck at a corner, and the measurements read from its output (with tests in `tests/`).
 - `model/`: the sampled z-domain loop model (parameters, loop transfer, per-cycle stepper, noise referral).
 - `rtl/`: pll_ctrl in SystemVerilog, one module a file; its cocotb bench is in `benches/logic/`.
 - `tests/`: pytest of the project's own measurements and model; `tests/cases/` the model parameter sets of the
   logic's cases; `tests/faults/` the deliberate test bugs that signoff's fault check plants.
-- `signoff/`: the configuration, the locked limits and the pending list.
+- `signoff/`: the configurations (pll.toml: the IP; drawn.toml: the drawn blocks alone), the locked limits and the
+  pending list.
 - `docs/`: interfaces between blocks, the logic's description, the review table, design failures, attempts at
   rows, runs, tables and plots.

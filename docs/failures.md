@@ -568,3 +568,10 @@ Each failure met while designing, with its cause and fix, under the block where 
   cp_int) reads +0.66 fC at tt and +0.57 fC at ff_cold (row limit +-0.3); at ss_hot its first trial width (160 ps
   of PWL) no longer reaches the pins (up peaks at 0.39 V) and the calibration fails, so the bench's trial widths
   want raising.
+- Fixed (cp_int and the int_charge bench, after the open point above): int_charge's trial widths raised to 200
+  and 260 ps of PWL (the pins read 147-154 ps at the three corners), which showed cp_int's net charge with the new
+  edges at +0.67 / +0.67 / +0.57 fC at tt / ss_hot / ff_cold (extracted, gno's pull-down 1.2u/0.13u). Cause:
+  the make-before-break skews were set against the slow edges. Fix: gno's pull-down 0.5u/0.3u (the DN out
+  switch's turn-off slowed to match the UP out switch's tail in gpo's slow rise): +0.17 / -0.15 / +0.23 fC
+  (0.6u/0.26u gave +0.31 / +0.22 / +0.30, 0.4u/0.39u -0.13 / -0.63 / +0.10). DRC 0, LVS match
+  (`signoff run signoff/drawn.toml --only drc,lvs`).
