@@ -530,6 +530,35 @@ def node_jitter(spectrum, devices, slew, vdd):
     return math.sqrt(k * t_r / 2) / slew
 
 
+def stage_devices(text, subckt, gate, node):
+    """Names (instance.device, lower case) of the MOS devices of subckt in a netlist text whose gate is on net gate
+    and whose drain or source is on net node: the devices that drive a node from an input, found by their
+    connections, so that an extracted cell (devices X0, X1, ... with the schematic's net names) serves as well as
+    its schematic.  Raises if there is none."""
+    lines, cur = [], None
+    for raw in text.splitlines():
+        ln = raw.strip()
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        elif ln and not ln.startswith("*"):
+            lines.append(ln)
+    names = []
+    for ln in lines:
+        tok = ln.split()
+        low = tok[0].lower()
+        if low == ".subckt":
+            cur = tok[1].lower() if len(tok) > 1 else None
+        elif low == ".ends":
+            cur = None
+        elif cur == subckt and low[0] in "xm" and len(tok) >= 6 and "mos" in tok[5].lower():
+            d, g, s_ = (t.lower() for t in tok[1:4])
+            if g == gate and node in (d, s_):
+                names.append(low)
+    if not names:
+        raise BenchError(f"no MOS device in subckt {subckt} drives {node} from {gate}")
+    return names
+
+
 def edge_sources(corner, folder, f_ref=125e6, f_out=nz.F_OUT_HZ):
     """PFD input buffers' edge jitter (input-kind) and the clock buffer's additive noise (output-kind)."""
     d = Path(folder) / "edge"
@@ -553,10 +582,14 @@ def edge_sources(corner, folder, f_ref=125e6, f_out=nz.F_OUT_HZ):
     t = w["time"]
     sp = {k: Spectrum(d / f"nz{k}") for k in cols}
     # the clocks rise at 1 ns: r1 and f1 fall, cku and ckd rise; stage A's edges are taken after 4 ns
-    stages = {"r1": (("xpfd.xmbr1p", "xpfd.xmbr1n"), "fall", vdd / 2, 0.5e-9),
-              "cku": (("xpfd.xmbr2p", "xpfd.xmbr2n"), "rise", vdd / 2, 0.5e-9),
-              "f1": (("xpfd.xmbf1p", "xpfd.xmbf1n"), "fall", vdd / 2, 0.5e-9),
-              "ckd": (("xpfd.xmbf2p", "xpfd.xmbf2n"), "rise", vdd / 2, 0.5e-9),
+    # each stage's own devices, by their connections in the netlist simulated (the PFD may be its extracted cell)
+    text = (d / "cells.spice").read_text()
+    pfd = {k: tuple("xpfd." + n for n in stage_devices(text, "pfd", g, k))
+           for k, g in (("r1", "ref"), ("cku", "r1"), ("f1", "fb"), ("ckd", "f1"))}
+    stages = {"r1": (pfd["r1"], "fall", vdd / 2, 0.5e-9),
+              "cku": (pfd["cku"], "rise", vdd / 2, 0.5e-9),
+              "f1": (pfd["f1"], "fall", vdd / 2, 0.5e-9),
+              "ckd": (pfd["ckd"], "rise", vdd / 2, 0.5e-9),
               "oa": (("xbuf.xsap", "xbuf.xsan"), "rise", figs["buf_oa_v"], 4e-9)}
     sig = {}
     for k, (devs, edge, level, t_after) in stages.items():

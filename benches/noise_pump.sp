@@ -11,9 +11,9 @@
 .include header.spice
 .include cells.spice
 .include params.spice
-* KLU in place of the kit's default Sparse 1.3: the same figures to the digits printed, 5-13 % less CPU
-* (benches/pll_model.py model and loop at tt and ss_hot, schematic)
-.option klu
+* The kit's default solver (Sparse 1.3), not KLU: with the extracted cp_prop, KLU's first DC iteration at tt
+* (off = +25 ps) was singular at an rppd's inner node and gmin and source stepping failed; Sparse 1.3 converges
+* (37 CPU-s by hand at tt).
 .param tref=8n
 .param tedge=125p
 .param t0=2n
