@@ -67,6 +67,7 @@ xdup2n gpd upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 * 1.2u/0.13u +0.67 / +0.67 / +0.57 (sized for the earlier runt edges, where it gave -0.09 to +0.03 fC at tt),
 * 0.6u/0.26u +0.31 / +0.22 / +0.30, 0.4u/0.39u -0.13 / -0.63 / +0.10.  Gate area 0.15 um2, about that of
 * gnx's pull-down (0.156), so dnb's load stays that of dn.
+xddn1p gno dnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xddn1n gno dnb vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * gnx's pull-down stays a quarter (0.6u/0.26u, threshold about 0.75 V): the DN dump switch turns off slowly, after
 * the out switch is on (make-before-break at the leading edge)
