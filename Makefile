@@ -12,12 +12,12 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff tables layout loop loop-drift loop-behavioural logic noise bench-% clean
+.PHONY: test pytest signoff tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean
 
 test:
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	$(MAKE) --no-print-directory layout || status=1; \
+	$(MAKE) --no-print-directory layout pex || status=1; \
 	for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	exit $$status
@@ -25,12 +25,20 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout pex
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 # the drawn blocks: GDS built from the layout script, never committed (signoff reads build/gds/CELL.gds)
 layout:
 	$(PYTHON) layout/draw.py --out build/gds
+
+# the drawn blocks' extracted netlists for the loop's benches (signoff/pll.toml): Magic's extraction by signoff
+# (which refuses a layout that does not match its schematic), parallel fingers merged by layout/pex_merge.py
+DRAWN := pfd cp_prop cp_int
+pex: layout
+	rm -rf build/extracted build/pex
+	signoff extract signoff/drawn.toml $(DRAWN) --to build/extracted
+	$(PYTHON) layout/pex_merge.py build/extracted build/pex $(DRAWN)
 
 # gm/ID and inverter delay tables from the kit at tt (generated CSVs in docs/tables/)
 tables:

@@ -3,7 +3,7 @@
 * own operating point and the same tank start, so each point is the run it was alone, without a second load of
 * the netlist and models).  Bias cell -> vco (tail from ib_vco), coil pi model outside the cell, tank loaded by
 * its receivers (div_cml with cml2cmos, and clkbuf driving the converter's 200 fF), as benches/vco.sp.
-* vp and vi from bench sources through the filter's own impedances (vp: 5.5 kOhm with 1.0 pF; vi: 1 kOhm onto
+* vp and vi from bench sources through the filter's own impedances (vp: 7.0 kOhm with 1.0 pF; vi: 1 kOhm onto
 * 15 pF), started at their values by the operating point.  The tank starts in its oscillating state, as in
 * benches/vco.sp: `.ic` without `uic` holds tp and tn at cm0 +- dv0/2, so the coil starts with its steady peak
 * current at a zero crossing of tp - tn (DR-12); cm0 and dv0 come from benches/vco_settle.py's start values.
@@ -32,7 +32,7 @@ vdda vdda 0 {vdd}
 
 * control voltages through the loop filter's own impedances
 vvp vps 0 {vp}
-rvp vps vp 5.5k
+rvp vps vp 7.0k
 cvp vp 0 1.0p
 vvi vis 0 {vi1}
 rvi vis vi 1k

@@ -29,7 +29,7 @@ vddo vddo 0 {vdd}
 vdda vdda 0 {vdd}
 * control voltages through the loop filter's own impedances (R_p with C_p on vp, C_i on vi)
 vvp vps 0 {vp}
-rvp vps vp 5.5k
+rvp vps vp 7.0k
 cvp vp 0 1.0p
 vvi vis 0 {vi}
 rvi vis vi 1k

@@ -179,9 +179,9 @@ xbias pd ib_vco ib_div ib_buf ib_cpp ib_cpi vdd 0 bias
 * the pumps' ib pins, stood in by their diode PMOS so that the bias cell runs at its own operating point
 xdcpp ib_cpp ib_cpp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdcpi ib_cpi ib_cpi vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* control voltages through the loop filter's impedances: vp through R_p (5.5 kOhm) with C_p, vi onto C_i
+* control voltages through the loop filter's impedances: vp through R_p (7.0 kOhm) with C_p, vi onto C_i
 vvp vps 0 {vp}
-rvp vps vp 5.5k
+rvp vps vp 7.0k
 cvp vp 0 1.0p
 vvi vis 0 {vi}
 rvi vis vi 1k

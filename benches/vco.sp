@@ -31,10 +31,10 @@
 vddo vddo 0 {vdd}
 vdda vdda 0 {vdd}
 
-* control voltages through the loop filter's own impedances: vp through 5.5 kOhm with 1.0 pF (R_p, C_p),
+* control voltages through the loop filter's own impedances: vp through 7.0 kOhm with 1.0 pF (R_p, C_p),
 * vi onto 15 pF (C_i) through 1 kOhm (the integral pump's output resistance is far higher; DC here)
 vvp vps 0 {vp}
-rvp vps vp 5.5k
+rvp vps vp 7.0k
 cvp vp 0 1.0p
 vvi vis 0 {vi}
 rvi vis vi 1k

@@ -30,7 +30,7 @@ vdda vdda 0 {vdd}
 
 * control voltages through the loop filter's own impedances (as benches/vco.sp)
 vvp vps 0 {vp}
-rvp vps vp 5.5k
+rvp vps vp 7.0k
 cvp vp 0 1.0p
 vvi vis 0 {vi}
 rvi vis vi 1k

@@ -27,7 +27,7 @@ vddo vddo 0 {vdd}
 vdda vdda 0 {vdd}
 
 vvp vps 0 {vp}
-rvp vps vp 5.5k
+rvp vps vp 7.0k
 cvp vp 0 1.0p
 vvi vis 0 {vi}
 rvi vis vi 1k

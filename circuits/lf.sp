@@ -1,17 +1,21 @@
 * lf: loop filter. R_p || C_p from vp to vpref; C_i from vi to vss; vpref = vdd/2 from an rppd divider,
 * decoupled by cap_cmim; preset transmission gate tying vi to vpref while pre = 1.
 * The divider's Thevenin resistance (1 kOhm) is in series with R_p below its decoupling corner (16 MHz), so the
-* drawn R_p is 4.5 kOhm and the proportional path sees 5.5 kOhm at loop frequencies; all three are rppd, so
-* I_p*R_eff tracks the bias cell's V/R reference.  R_p is 0.69 of the plan's 8 kOhm: through the real PFD the
-* pumps' charge per cycle near zero offset is about 1.7 times their DC current (model bench, tt), so with
-* 8 kOhm the loop's bandwidth in lock read 6.25 MHz at tt and 6.92 MHz at ff_cold (limit 5 MHz); 5.5 kOhm puts
-* it near 3.9 MHz at tt and 4.4 MHz at ff_cold (model, the same gains rescaled; docs/failures.md, model).
+* drawn R_p is 6.0 kOhm and the proportional path sees 7.0 kOhm at loop frequencies; all three are rppd, so
+* I_p*R_eff tracks the bias cell's V/R reference.  R_p sets the bandwidth with the pumps' charge gain through the
+* real PFD near zero offset (model bench): behind the PFD's earlier runt pulses that gain was about 1.7 times the
+* pumps' DC current and 8 kOhm read 6.25 / 6.92 MHz at tt / ff_cold (limit 5 MHz), so R_p went to 5.5 kOhm;
+* with the full-swing PFD (extracted pfd and pumps) the gain is 1.25-1.35 times, and 5.5 kOhm read 2.88 / 2.65 /
+* 2.96 MHz at tt / ss_hot / ff_cold (jitter 1.18 / 1.28 / 1.00 ps, estimate); 7.0 kOhm moves the bandwidth
+* toward the middle of the 2-5 MHz row (about 3.4-3.8 MHz, the same gains rescaled) and lowers the oscillator's
+* in-band noise.  The pole 1/(2 pi R_p (C_p + the varactor's 0.5 pF)) is then near 15 MHz, about 4 times the
+* bandwidth.
 * Single finger: as = ad = w*0.34u, ps = pd = 2*(w + 0.34u).
 .subckt lf vp vi pre vdd vss
-* R_p: rppd w = 1 um, 4.49 kOhm at tt (sheet 260 Ohm/sq, 35 Ohm.um a head: 260 * 17.0 + 70)
-xrp vp vpref vss rppd w=1u l=17.0u
+* R_p: rppd w = 1 um, 5.99 kOhm at tt (sheet 260 Ohm/sq, 35 Ohm.um a head: 260 * 22.8 + 70)
+xrp vp vpref vss rppd w=1u l=22.8u
 * C_p: 1.00 pF cap_cmim, 25.8 x 25.8 um (1.5 fF/um2 + 0.04 fF/um of edge): with the varactor's 0.5 pF the pole
-* 1/(2 pi R_p C_p) stays near 19 MHz, about 5 times the bandwidth
+* 1/(2 pi R_p C_p) near 15 MHz (above)
 xcp vp vpref cap_cmim w=25.8u l=25.8u
 * C_i: 15.0 pF cap_cmim, four 50 x 50 um plates
 xci vi vss cap_cmim w=50u l=50u m=4
