@@ -1,7 +1,8 @@
 # lock_hold: hold error of the transistor loop (≤ 50 ps over the last 8 of 40 cycles)
 
-Every figure is a schematic (transistor) figure from the loop bench (`benches/loop.py`, by hand with the same
-netlist as `signoff sim signoff/pll.toml loop --corner C`), 230 ps start, fb lagging. Each attempt says what was
+Every figure is a transistor figure from the loop bench (`benches/loop.py`, by hand with the same netlist as
+`signoff sim signoff/pll.toml loop --corner C`), 230 ps start, fb lagging: schematic up to attempt 7, then with
+pfd, cp_prop and cp_int extracted from their layouts (the rest schematic). Each attempt says what was
 changed, what it gave and why.
 
 | # | cells | change | tt | ss_hot | ff_cold |
@@ -14,6 +15,8 @@ changed, what it gave and why.
 | 5 | as 4 | ss_hot only: trim tightened to ±0.1 MHz (`--trim-tol 0.1`, a development aid) | | **51.0** | |
 | 6 | as 4 | loop closed at 104 ns (`--t-first 104`, a development aid; pre-runs 120 ns) | 22.2 | not finished | not finished |
 | 7 | as 4, loop filter 9d6d33f | R_p 4.5 kΩ drawn (5.5 kΩ with the vpref divider, was 8 kΩ) and C_p 1.0 pF, for the bandwidth row; bench as 4 | 29.5 | 48.8 | 3.7 |
+| 8 | pfd, cp_prop, cp_int extracted (2b7bd5c) | none: the drawn blocks back in the loop (`signoff sim ... loop --corner ss_hot`) | | **60.5** | |
+| 9 | extracted; pfd 2331d5a, cp_int 37143c1 | the PFD's outputs full swing (three-stage drivers), cp_int's gno pull-down retuned for the new edges | | 15.7 | |
 
 ## Attempt 1: consistent start, one common mode for every corner
 
@@ -106,3 +109,32 @@ s. Why ss_hot stays near the limit: the error settles at about -49 ps by cycle 2
 2 mV (docs/plots/lock_ss_hot.png): a static offset held by the proportional path that the integral path (f_z
 about 0.2 MHz) removes only over microseconds; the lower R_p shrinks the frequency error a given offset current
 gives, but the proportional gain falls with it. State: met at every corner, ss_hot with 1.2 ps of margin.
+
+## Attempt 8: the drawn blocks extracted
+
+Changed: nothing in the circuits; pfd, cp_prop and cp_int simulated from their extracted layouts (commit
+2b7bd5c, `signoff sim signoff/pll.toml loop --corner ss_hot`). Gave at ss_hot: hold 60.5 ps, agree_pct 21.3 %
+(limit 20), 3.99948 GHz; the schematic CI of the same cells had read 50.8 ps. Why: the pump bench, given a 0 V
+source in series with cp_prop's output (13c48b5), measured the proportional pump's own zero: spp_ps −60.3 ps
+at ss_hot (extracted), +32.5 fC a cycle at zero offset. The PFD's outputs were runt pulses in the loop (up to
+0.83 V, dn to 0.74 V of 1.14 V at zero offset), so cp_prop's NMOS DN switch barely conducted in the overlap;
+with ideal full-swing pulses the same extracted cp_prop netted +0.43 fC. This is the static offset that attempts
+4 to 7 estimated from vp: measured now, and larger on the extracted cells (docs/failures.md, pfd output stage).
+
+## Attempt 9: full-swing PFD outputs
+
+Changed: the PFD's output stage (2331d5a: a pre-driver and a 12u/6u final driver a branch) and, for the new
+edges, cp_int's gno pull-down (0.5u/0.3u, 13d1b45 and 37143c1). Pump bench, extracted: spp_ps −2.4 / −5.5 /
++2.6 ps at tt / ss_hot / ff_cold (ss_hot after the cp_int change; tt and ff_cold before it). Gave at ss_hot
+(R_p 5.5 kΩ): hold 15.7 ps, agree_pct 9.4 %, 4.00026 GHz, 11.02 mW, one pre-run (trim −0.49 MHz), 1239 CPU-s
+for the bench. Why it worked: the proportional pump's zero moved from −60 ps to within ±6 ps, so the
+proportional path no longer holds a static error while the slow integral path catches up.
+
+## Attempt 10: R_p for the new charge gain
+
+Changed: R_p 6.0 kΩ drawn, 7.0 kΩ with the vpref divider (d1ccddc), since with full-swing pulses the pumps'
+charge gain near zero offset fell from about 1.7 to 1.25–1.35 times their current and the bandwidth to
+2.65–2.96 MHz; the loop bench as before, extracted pfd, cp_prop, cp_int (Magic's netlists, finger by finger).
+Gave at ss_hot: hold 11.5 ps, agree_pct 10.7 %, 3.99997 GHz, 11.02 mW, one pre-run (trim −0.49 MHz), 1338 CPU-s
+for the bench. Model bench, same cells: bandwidth 3.82 / 3.57 / 3.88 MHz, peaking 0.64 / 0.48 / 0.71 dB at
+tt / ss_hot / ff_cold. The sign-off figures at every corner are those of the CI run named in docs/runs.md.
