@@ -575,3 +575,21 @@ Each failure met while designing, with its cause and fix, under the block where 
   switch's turn-off slowed to match the UP out switch's tail in gpo's slow rise): +0.17 / -0.15 / +0.23 fC
   (0.6u/0.26u gave +0.31 / +0.22 / +0.30, 0.4u/0.39u -0.13 / -0.63 / +0.10). DRC 0, LVS match
   (`signoff run signoff/drawn.toml --only drc,lvs`).
+
+## Model and noise benches on the extracted cells
+
+- **The noise bench could not find the PFD's input buffers** (`signoff sim signoff/pll.toml model`, the first
+  run with pfd extracted): it named them by their schematic instances (xpfd.xmbr1p ...), which Magic's netlist
+  numbers X0, X1, ... Fix: benches/noise.py finds each stage's devices by their connections (gate on the
+  stage's input, drain or source on its node), which the extracted netlist keeps with the schematic's net names.
+- **KLU's first DC iteration was singular** in benches/noise_pump.sp at tt (off = +25 ps) with the extracted
+  cp_prop, at an rppd's inner node; gmin and source stepping failed. Fix: that deck on the kit's default solver
+  (37 CPU-s by hand at tt); the other KLU decks converged at all three corners in the model and loop benches.
+- **Finger by finger the extracted pumps cost three times the schematic's CPU** (pump bench at tt: 187 CPU-s
+  against about 55; its 30 mismatch samples would have taken most of CI's 200 core-minutes): Magic writes each
+  finger as a device (cp_prop 22 schematic devices, 188 MOS in the extraction). Fix: make pex merges parallel
+  fingers into one device with m (layout/pex_merge.py; junction areas kept in total), the netlist signoff/pll.toml
+  names as each drawn cell's extracted one: 75 CPU-s, spe 8.2177 ps against 8.2206 ps finger by finger.
+- **A comment edit dropped gno's pull-up PMOS from the cp_int schematic** (13d1b45): LVS of cp_int then failed
+  (13 PMOS in the layout, 12 in the schematic) in `signoff extract`; the benches had run on the extracted
+  layout, which had it. Fix: the device back (37143c1).
