@@ -11,6 +11,11 @@ export MKL_NUM_THREADS = 1
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# signoff's -j counts benches; each bench runs up to two ngspice runs (one thread each) at a time, so half the
+# cores (at least two benches, so that a long single run leaves no core idle) keeps the runs near one a core: on 8
+# cores signoff's default -j 8 had about 15 runs on 8
+NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+JOBS ?= $(if $(filter 1 2 3,$(NPROC)),2,$(shell expr $(NPROC) / 2))
 
 .PHONY: test pytest signoff tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean
 
@@ -18,7 +23,7 @@ test:
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory layout pex || status=1; \
-	for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || status=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	exit $$status
 
@@ -26,7 +31,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout pex
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done
 
 # the drawn blocks: GDS built from the layout script, never committed (signoff reads build/gds/CELL.gds)
 layout:

@@ -10,7 +10,7 @@
 
 * ---- the PFD's output stage as a bench driver (circuits/pfd.sp, "matched output paths") ----
 * y stands for the flop's node ybu (or ybd): an ideal PWL edge from the deck.  Two branches of three stages, each
-* output taken from the other branch: the unit inverter (nmos 0.75u, pmos 1u) into a 4u/2u pre-driver into a
+* output taken from the other branch: the unit inverter (nmos 0.7u, pmos 1u) into a 4u/2u pre-driver into a
 * 12u/6u final driver (three 4u/2u fingers), o = not y (up, dn); the always-on transmission gate (nmos 0.5u,
 * pmos 1u) into the same pre-driver and final driver, ob = y (upb, dnb).  So the pins get the PFD's own edges and
 * source impedance.
@@ -18,7 +18,7 @@
 xtn ot vdd y vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtp ot vss y vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcp oc y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcn oc y vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xcn oc y vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xpp po oc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpn po oc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqp pob ot vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -12,12 +12,14 @@ the stop time and the step ceiling into params.spice).  Two kinds of run:
 2. Transient, one run per vi level: ref and fb from PWL sources through 2 kOhm with 100 ps edges into the
    real PFD, which drives both pumps and the filter.  vi is a stiff held node (a bench source at 0.35, 0.6
    or 0.85 V on the filter's C_i); the source's current over one reference period in steady state is the
-   integral pump's net charge per cycle.  Round 1 runs two offsets (fb - ref = -20 and +20 ps: a warm-up
-   cycle, then two cycles each, the second measured) and interpolates the zero of the charge; round 2 runs two
+   integral pump's net charge per cycle.  Round 1 runs two offsets (fb - ref = -20 and +20 ps: two cycles
+   each, the second measured) and interpolates the zero of the charge; round 2 runs two
    cycles at that offset, the second measured, and the zero of the least-squares line through the three points
    is the static phase error at that vi.  Trap, at most 7 ps a step (each PWL corner a breakpoint); only the
    vectors read are saved.
 
+   Neither round has a warm-up cycle: round 1 without one moved spe035/060/085 by +0.04/+0.18/+0.16 ps at tt
+   (extracted pfd and pumps, 1.185/1.693/4.285 against 1.149/1.513/4.121 ps) at 0.90 times the CPU.
    Round 2 has no warm-up cycle: at the same offset from the start, the charge of its second cycle and of a
    third differed by at most 0.0006 fC (0.02 ps) at tt (pump bench, schematic).  The step ceiling was 5 ps: at
    tt, 7 ps with no warm-up in round 2 gave spe035/060/085 -0.735/2.681/9.016 ps against -0.743/2.647/9.043 ps
@@ -60,6 +62,7 @@ DC_DECK = HERE / "pump_dc.sp"
 TRAN_DECK = HERE / "pump_tran.sp"
 TMAX_SPUR = "5p"      # the step ceiling of run_charges' default (spur.py's static offset)
 TMAX = "7p"           # the pump bench's own transient runs (see the docstring)
+WARM_R1 = 0           # warm-up cycles of a round-1 run before its first offset's two cycles
 WARM_R2 = 0           # warm-up cycles of a round-2 run before its two cycles at the interpolated offset
 
 
@@ -315,7 +318,7 @@ def main(argv=None):
     # two ngspice runs at a time; each level's second round starts as soon as its first is done
     r1, r2, est = {}, {}, {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd, TMAX): vi
+        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd, TMAX, WARM_R1): vi
               for vi in VI_LEVELS}
         f2 = {}
         for fu in as_completed(f1):

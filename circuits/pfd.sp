@@ -109,13 +109,16 @@ xmcr vdd rsti vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=5 as=0.816p ad=0.816p p
 xmoutn otu vdd ybu vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmoutp otu vss ybu vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmoucp ouc ybu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* the inverter's nmos 0.75 um, not 0.5: ybu's reset edge is fast (3 um pull-up) and the gate passes it at once,
+* the inverter's nmos 0.7 um, not 0.5: ybu's reset edge is fast (3 um pull-up) and the gate passes it at once,
 * while a 0.5 um pull-down made ouc fall 87 ps after ybu against otu's 51 ps, so upb rose 36 ps before up fell
 * (pfd_skew bench, ss_hot, extracted); pump bench at ss_hot: spe_ps -60.8, spp_ps +31.3. With 1 um up fell 23 ps
 * first; 0.75 um: upb within -2 to +7 ps of up at both edges at the three corners (extracted). At 0.6 um
 * (upb 14 ps early at the reset edge) spe_ps -43.4 and spp_ps +12.7 at ss_hot (pump bench, extracted): each
-* 0.1 um moves spe by about +15 ps and spp by about -12 ps.
-xmoucn ouc ybu vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* 0.1 um moves spe by about +15 ps and spp by about -12 ps. 0.7 um centres the integral pump's static phase
+* error with cp_int's gno pull-down at 0.5u/0.3u: at 0.75 um the pump bench read spe_ps +8.2 / +10.4 / +3.2 ps at
+* tt / ss_hot / ff_cold (CI of 3a1e6e5, extracted) and the 30 mismatch samples at tt -37.3 to +49.0 ps (row
+* limit +-50).
+xmoucn ouc ybu vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 * pre-drivers: 4x unit (nmos 2 um, pmos 4 um; inv_delay cin 10.4 fF at 2/4 um): fan-out 3.5 from the first
 * stage, 3 into the final driver. The old stage (a unit stage straight into a 4x driver into the ~55 fF of each
 * output, fan-out 4 and 5) let up reach only 82-85 % of vdd in the reset pulse (extracted; pump bench ss_hot: up
@@ -137,7 +140,7 @@ xmouen upb pb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=3 as=0.68p ad=0.68p ps=4.
 xmodtn odt vdd ybd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmodtp odt vss ybd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmodcp odc ybd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmodcn odc ybd vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmodcn odc ybd vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 xmodpp pn odc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmodpn pn odc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmodbp pm odt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

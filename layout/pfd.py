@@ -92,7 +92,7 @@ HALF_CHAINS = [
     ("n", 0, 2.0, 0.13, ["pu", "ouc", "vss", "otu", "pb"]),
     # complement inverter xmouc
     ("p", 6, 1.0, 0.13, ["ouc", "ybu", "vdd"]),
-    ("n", 6, 0.75, 0.13, ["ouc", "ybu", "vss"]),
+    ("n", 6, 0.7, 0.13, ["ouc", "ybu", "vss"]),
     # transmission gate (always on): xmoutp gate vss, xmoutn gate vdd
     ("p", 10, 1.0, 0.13, ["otu", "vss", "ybu"]),
     ("n", 12, 0.5, 0.13, ["ybu", "vdd", "otu"]),
