@@ -722,6 +722,17 @@ FIG_ORDER = ("start_err_ps", "hold_err_ps", "f_out_ghz", "power_mw", "trim_err_m
              "vi_trim_v", "band", "prerun_count", "coil_i0_ratio")
 
 
+def netlist_kind(lock_csv):
+    """What a finished run simulated, from the cells.spice that signoff wrote above its lock.csv: 'transistors,
+    drawn blocks extracted' where that netlist holds an extracted cell, 'schematic (transistors)' where it holds
+    none or where no such file is found (a run by hand simulates circuits/)."""
+    for d in list(Path(lock_csv).resolve().parents)[:5]:
+        f = d / "cells.spice"
+        if f.is_file():
+            return "transistors, drawn blocks extracted" if "extracted by" in f.read_text() else "schematic (transistors)"
+    return "schematic (transistors)"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=None)
@@ -751,7 +762,7 @@ def main(argv=None):
         corner = spice.corner_name()
         hold = float(np.max(np.abs(per["err"][-HOLD:]))) * 1e12
         path = ROOT / "docs" / "plots" / f"lock_{corner}.png"
-        plot(per, path, f"{corner}, schematic (transistors): start {abs(per['err'][0]) * 1e12:.0f} ps, "
+        plot(per, path, f"{corner}, {netlist_kind(a.plot_csv)}: start {abs(per['err'][0]) * 1e12:.0f} ps, "
                         f"hold (last {HOLD} cycles) {hold:.1f} ps")
         print(f"plot: {path}")
         return 0

@@ -41,7 +41,9 @@ A missing or non-numeric parameter or figure stops the bench with a message and 
 
 Options outside signoff: --corner NAME; --plot PNG (phase noise at the output by source, model, estimate);
 --lock-csv LOCK_CSV --band CODE (loop mode: agree_pct against a finished transistor run's lock.csv, its vi from
-the file's first row, in place of a new transistor run).
+the file's first row, in place of a new transistor run); --netlist FILE (the cells of a netlist that signoff
+wrote into a run folder, cells.spice, so that a plot shows the drawn blocks extracted as the sign-off run had
+them).
 """
 import argparse
 import json
@@ -679,11 +681,18 @@ def main(argv=None):
     ap.add_argument("--plot", default=None, metavar="PNG", help="outside signoff: phase noise by source")
     ap.add_argument("--lock-csv", default=None, help="outside signoff, loop mode: a finished run's lock.csv")
     ap.add_argument("--band", type=int, default=None, help="with --lock-csv: the run's band code")
+    ap.add_argument("--netlist", default=None, help="outside signoff: simulate the cells of this netlist (one that "
+                    "signoff wrote into a run folder as cells.spice, with the drawn blocks extracted) instead "
+                    "of circuits/")
     a = ap.parse_args(argv)
     under = bool(os.environ.get("SIGNOFF_NETLIST") or os.environ.get("SIGNOFF_DIR"))
     try:
-        if under and (a.corner or a.plot or a.lock_csv):
-            raise ModelBenchError("--corner, --plot and --lock-csv are for runs outside signoff")
+        if under and (a.corner or a.plot or a.lock_csv or a.netlist):
+            raise ModelBenchError("--corner, --plot, --lock-csv and --netlist are for runs outside signoff")
+        if a.netlist:
+            if not Path(a.netlist).is_file():
+                raise ModelBenchError(f"--netlist {a.netlist}: no such file")
+            os.environ["SIGNOFF_NETLIST"] = str(Path(a.netlist).resolve())
         if a.lock_csv and (a.mode != "loop" or a.band is None):
             raise ModelBenchError("--lock-csv goes with the loop mode and --band CODE")
         if a.corner:

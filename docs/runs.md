@@ -3,9 +3,50 @@
 What was run to make the figures in README.md and the docs, with wall and CPU times. Machine: 8 cores, shared by
 the design runs of several blocks at once (load about 8 to 16), so wall times are upper figures for an idle
 machine; CPU times (user + system) are the budget's measure. Schematic figures come from transistor benches,
-model figures from the loop model with gains measured at the same corner; no layout is drawn yet.
+model figures from the loop model with gains measured at the same corner; since the landing of 00e2b82 the
+benches of signoff/pll.toml simulate pfd, cp_prop and cp_int from their extracted layouts (the rest schematic).
 
-## Sign-off run of this landing (clean clone of 66339a0, `HOME=$(mktemp -d) CI=true bash .ci/run`)
+## Sign-off run of this landing (clean clone of 00e2b82, `HOME=$(mktemp -d) CI=true bash .ci/run`)
+
+Verdicts: signoff/drawn.toml **SIGNOFF PASS** (drc, lvs, pex 3 of 3; spec 4 of 4 items, 91 s; fault
+cp_prop_drain_uncontacted caught by lvs); signoff/pll.toml **SIGNOFF OPEN** (spec 32 of 35 items passed in
+1566 s, the three open ones the flow rows on the pending list; faults 3 of 3 caught in 1015 s:
+div4_master2_reset_to_one, lf_rp_decimal_slip, logic_divider_held_in_search); pytest 257 passed. `.ci/run`'s
+own line: **wall 44 min 49 s; CPU (user + system) 179.2 core-minutes** (8 cores, signoff -j 4; budget 200).
+The run before it, of 3a1e6e5 (the same circuits but the PFD's complement inverters at 0.75u, a warm-up cycle
+in the pump bench's first round, and signoff's default -j 8), passed with 44 min 21 s and 200.3 core-minutes.
+
+Per bench and corner, from the run's own logs (build/signoff/pll/spec/BENCH/CORNER/command.log); "extracted"
+is pfd, cp_prop and cp_int from their layouts, the other cells schematic:
+
+| bench | tt | ss_hot | ff_cold | what it printed |
+|---|---|---|---|---|
+| model (CPU s) | 629 | 573 | 625 | bandwidth 3.82/3.57/3.87 MHz, peaking 0.65/0.49/0.69 dB, jitter 1.062/1.172/0.907 ps (estimate), lock_us 14.69/13.45/14.65 (model; gains from transistor decks, extracted); charge gain near zero offset 354/325/404 µA (proportional), 27/22/30 µA (integral); PFD reset 168/229/126 ps |
+| loop (CPU s, of which the transistor run) | 784 (631) | 761 (599) | 845 (676) | start 230.23/230.22/230.17 ps, hold 5.4/8.5/11.3 ps, 3.99996/4.00000/4.00003 GHz, 11.91/11.02/13.26 mW, agree_pct 10.9/12.0/16.6 %, trim +0.31/−0.49/−0.02 MHz, one pre-run each, closed run 522/493/561 s wall, coil current at t = 0 1.02/1.02/1.01 of its steady peak (extracted) |
+| pump | | | | spe 4.3/4.1/−3.3 ps, spp 1.6/−0.1/5.4 ps, 30 samples at tt −41.0 to 43.6 ps (mean ± 3σ), I_p 280/242/330 µA, I_i 20.2/17.5/23.8 µA, I_p·R_p 1.939/1.879/2.041 V (extracted) |
+| spur | | | | −77.1/−76.3/−61.5 dBc (extracted) |
+| monitor | | | | flag_min 100/144/72 ps, clear_max 100/148/72 ps (pfd extracted, pemon schematic) |
+| drawn (signoff/drawn.toml) | | | | pfd_skew +0.05/−0.00/−0.01 ps (reset 172/237/128 ps), prop_mismatch −1.13/+2.36/−1.87 %, int_charge +0.249/+0.103/+0.251 fC (Magic's extraction, finger by finger); areas 926 / 12 326 / 25 887 µm² |
+
+Plots of this landing: docs/plots/lock_{tt,ss_hot,ff_cold}.png drawn from that run's lock.csv files
+(`python3 benches/loop.py --corner C --plot-csv …/lock.csv`); docs/plots/phase_noise_tt.png from
+`python3 benches/pll_model.py model --corner tt --netlist …/model/tt/cells.spice --plot docs/plots/phase_noise_tt.png`
+with the run's own netlist (jitter 1.062 ps at tt, as the run; 631 CPU-s); docs/plots/layout.png from
+`make layout` and `python3 tools/plot_layout.py`.
+
+## Design runs of this landing (by hand, `signoff sim`, one bench at one corner)
+
+| run | corner | figures |
+|---|---|---|
+| `signoff sim signoff/pll.toml pump` at 13c48b5 (pfd with 4x drivers, extracted) | ss_hot | spp −60.3 ps, qprop0 +32.5 fC, spe −3.5 ps; up peaks 0.83 V, dn 0.74 V of 1.14 V (docs/failures.md) |
+| `signoff sim signoff/pll.toml loop` at 2b7bd5c (the same) | ss_hot | hold 60.5 ps, agree 21.3 %, 1105 CPU-s (docs/attempts/lock_hold.md, attempt 8) |
+| the same at 13d1b45 (full-swing PFD, R_p 5.5 kΩ) | ss_hot | hold 15.7 ps, agree 9.4 %, 1239 CPU-s (attempt 9) |
+| `signoff sim signoff/pll.toml model` at a69fefd (R_p 5.5 kΩ) | tt / ss_hot / ff_cold | bandwidth 2.88/2.65/2.96 MHz, jitter 1.18/1.28/1.00 ps (estimate) |
+| `/usr/bin/time signoff sim signoff/pll.toml pump --corner tt --samples 0` | tt | Magic's netlists finger by finger: 187 CPU-s; fingers merged (make pex): 75 CPU-s, spe 8.2177 against 8.2206 ps; no round-1 warm-up: 57 against 63 CPU-s (a quieter machine) |
+
+## Earlier landings
+
+### Sign-off run of the landing of 66339a0 (no block drawn: every figure schematic or model)
 
 Verdict **SIGNOFF OPEN** (spec 32 of 35 items passed, the three open ones the flow rows on the pending list; faults 3 of 3 caught: div4_master2_reset_to_one, lf_rp_decimal_slip, logic_divider_held_in_search); pytest 217 passed. Wall time 50 min 45 s (spec check 2223 s, faults 810 s). CPU time: this run's own line printed 0.0 core-minutes, because .ci/run read bash's `times` through a pipe (a subshell's zero); the script is mended and prints it from the next run on. Summed from the parts that print their own CPU, or were timed alone on the same code (table below), the run took about 214 core-minutes (an estimate: model 2365 s at three corners and about 2400 s again for the fault lf_rp_decimal_slip, loop 3694 s, vco about 1290 s, pump about 1850 s for 3 corners and 30 samples, monitor about 400 s, divider about 313 s, spur about 200 s, the rest under 350 s), over the 200 core-minute budget (pending DR-17).
 
@@ -19,7 +60,7 @@ Per bench and corner, from the run's own logs (build/signoff/pll/spec/BENCH/CORN
 The closed loop took 10 to 11.5 minutes of wall a corner (under the 30 minutes past which the specification's
 two-run form would replace it).
 
-## Bench costs measured by hand while cutting CI time (`/usr/bin/time -v python3 benches/X.py --corner C`)
+### Bench costs measured by hand while cutting CI time (landing of 66339a0) (`/usr/bin/time -v python3 benches/X.py --corner C`)
 
 | bench | CPU s a corner before | after | what changed |
 |---|---|---|---|
@@ -31,7 +72,7 @@ two-run form would replace it).
 | div4_release | | 39–45 | new bench (DR-15) |
 | logic | | 18 (one corner) | new bench |
 
-## Design runs cited in README.md and docs/review.md (schematic unless said)
+### Design runs of the landing of 66339a0 (schematic unless said; the vco rows are still cited in README.md)
 
 | run | corner | figures |
 |---|---|---|
@@ -42,8 +83,6 @@ two-run form would replace it).
 | `python3 benches/noise.py --corner C` (the plan's loop, vco f918697) | tt / ss_hot / ff_cold | sum 1.37/1.44/1.29 ps through the plan's loop numbers (estimate); the model bench's figures with the measured gains are in the table above |
 | `python3 benches/pll_model.py loop` by hand with the same netlist (run folders build/lead/loop_C) | tt / ss_hot / ff_cold | the same figures as the sign-off run above (the runs are deterministic) |
 | `python3 benches/logic.py` | one corner | failures 0, tests 15, x_outputs 0; cold start 14.86/14.02/15.01 µs at the cases' tt/slow/fast sets |
-
-## Earlier landings
 
 ### Sign-off runs of the first landing
 
