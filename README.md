@@ -131,6 +131,7 @@ that never feeds a sign-off row).
 - `benches/`: plain ngspice decks, and the sign-off command benches that run them.
 - `layout/`: the layout script (`draw.py`, one file a block: `pfd.py`, `cp_prop.py`, `cp_int.py`), with the kit's
   layers and rules read in `devices.py` and the resistor, capacitor and via stacks in `passives.py`;
+  `pex_merge.py` merges the parallel fingers of their extraction for the loop's benches (`make pex`);
   `tools/plot_layout.py` draws docs/plots/layout.png from the built GDS.
 - `pllbench/`: running a deck at a corner, and the measurements read from its output (with tests in `tests/`).
 - `model/`: the sampled z-domain loop model (parameters, loop transfer, per-cycle stepper, noise referral).
