@@ -13,7 +13,9 @@ cp_prop_drain_uncontacted caught by lvs); signoff/pll.toml **SIGNOFF OPEN** (spe
 1566 s, the three open ones the flow rows on the pending list; faults 3 of 3 caught in 1015 s:
 div4_master2_reset_to_one, lf_rp_decimal_slip, logic_divider_held_in_search); pytest 257 passed. `.ci/run`'s
 own line: **wall 44 min 49 s; CPU (user + system) 179.2 core-minutes** (8 cores, signoff -j 4; budget 200).
-The run before it, of 3a1e6e5 (the same circuits but the PFD's complement inverters at 0.75u, a warm-up cycle
+The landing's last code commit, 3ddf36b (docs, plots and outside-signoff options after 00e2b82), was run the
+same way: exit 0, the same verdicts and every figure of values.csv equal, wall 46 min 5 s, CPU 182.9
+core-minutes. The run before 00e2b82's, of 3a1e6e5 (the same circuits but the PFD's complement inverters at 0.75u, a warm-up cycle
 in the pump bench's first round, and signoff's default -j 8), passed with 44 min 21 s and 200.3 core-minutes.
 
 Per bench and corner, from the run's own logs (build/signoff/pll/spec/BENCH/CORNER/command.log); "extracted"
