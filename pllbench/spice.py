@@ -22,6 +22,20 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lf", "vco", "div_cml", "cml2cmos", "tspc", "div4", "clkbuf", "pemon"]
 # The coil is a model outside every drawn block, given to every deck like the kit's models.
 MODEL_INCLUDES = [ROOT / "circuits" / "coil.sp"]
+# The crossings: points inside the specification's supply and temperature range, or of the kit's process and
+# passive corners, that the three locked corners do not reach.  Run outside CI (make crossings); a row kept at one
+# is a command bench with no_corners.  ss_cold and ff_hot_low take the passives of the locked corner of their
+# process (wcs with ss, bcs with ff), as signoff's `at` combinations do; sf and fs take the typical passives and
+# diodes (the kit has no dio_sf or dio_fs).
+CROSSINGS = {
+    "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ff_hot_low": {"name": "ff_hot_low", "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs",
+                   "hbt": "bcs"},
+    "sf": {"name": "sf", "process": "sf", "vdd": 1.2, "temp": 27, "dio": "tt"},
+    "fs": {"name": "fs", "process": "fs", "vdd": 1.2, "temp": 27, "dio": "tt"},
+    "tt_wcs": {"name": "tt_wcs", "process": "tt", "vdd": 1.2, "temp": 27, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "tt_bcs": {"name": "tt_bcs", "process": "tt", "vdd": 1.2, "temp": 27, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
 
 
 class BenchError(RuntimeError):
@@ -39,16 +53,22 @@ def pdk_root():
 
 
 def corners():
-    """The corners of the locked limits file, by name."""
+    """The corners of the locked limits file, then the crossings (CROSSINGS), by name."""
     if not LIMITS.is_file():
         raise BenchError(f"missing {LIMITS}")
     with open(LIMITS, "rb") as f:
         data = tomllib.load(f)
-    return {c["name"]: c for c in data["corner"]}
+    table = {c["name"]: c for c in data["corner"]}
+    for k, c in CROSSINGS.items():
+        if k in table:
+            raise BenchError(f"crossing {k!r} has the name of a locked corner")
+        table[k] = c
+    return table
 
 
-def corner_header(name):
-    """The same model lines that signoff writes for a corner."""
+def corner_header(name, temp=None, vdd=None):
+    """The same model lines that signoff writes for a corner; temp and vdd, where given, replace the corner's
+    (as signoff's `at` combinations do)."""
     table = corners()
     if name not in table:
         raise BenchError(f"unknown corner {name!r}; the limits file has {sorted(table)}")
@@ -56,6 +76,7 @@ def corner_header(name):
     models = pdk_root() / "libs.tech" / "ngspice" / "models"
     proc = c["process"]
     res, cap, hbt = c.get("res", "typ"), c.get("cap", "typ"), c.get("hbt", "typ")
+    dio = c.get("dio", proc)
     lines = [
         f"* {name}",
         f".lib {models}/cornerMOSlv.lib mos_{proc}",
@@ -63,11 +84,11 @@ def corner_header(name):
         f".lib {models}/cornerRES.lib res_{res}",
         f".lib {models}/cornerCAP.lib cap_{cap}",
         f".lib {models}/cornerHBT.lib hbt_{hbt}",
-        f".lib {models}/cornerDIO.lib dio_{proc}",
+        f".lib {models}/cornerDIO.lib dio_{dio}",
         f".include {models}/sg13g2_bondpad.lib",
         ".option seed=1",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
+        f".temp {c['temp'] if temp is None else temp}",
+        f".param vdd={c['vdd'] if vdd is None else vdd}",
     ]
     lines += [f'.include "{p}"' for p in MODEL_INCLUDES]
     return "\n".join(lines) + "\n"
