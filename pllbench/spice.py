@@ -20,6 +20,8 @@ KIT = "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 # Cells in the order of the architecture's table; circuits/pll.sp is the level above and is included, not listed.
 CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lf", "vco", "div_cml", "cml2cmos", "tspc", "div4", "clkbuf", "pemon"]
+# The drawn blocks: signoff simulates them extracted; outside signoff PLL_PEX names their extracted netlists.
+DRAWN = ["pfd", "cp_prop", "cp_int"]
 # The coil is a model outside every drawn block, given to every deck like the kit's models.
 MODEL_INCLUDES = [ROOT / "circuits" / "coil.sp"]
 # The crossings: points inside the specification's supply and temperature range, or of the kit's process and
@@ -121,8 +123,24 @@ def header_text(name=None):
     return corner_header(name or corner_name())
 
 
+def cell_sources(cells=None):
+    """Outside signoff, the file each cell is read from: circuits/CELL.sp, or for a drawn block
+    $PLL_PEX/CELL.spice when PLL_PEX names a folder of extracted netlists (make pex's build/pex), as signoff's
+    netlist holds them in CI."""
+    pex = os.environ.get("PLL_PEX")
+    out = {}
+    for cell in (CELLS if cells is None else cells):
+        if pex and cell in DRAWN:
+            p = Path(pex)
+            p = (p if p.is_absolute() else ROOT / p) / f"{cell}.spice"
+        else:
+            p = ROOT / "circuits" / f"{cell}.sp"
+        out[cell] = p
+    return out
+
+
 def cells_text(cells=None):
-    """Under signoff: its netlist of the listed cells; else circuits/CELL.sp for each cell."""
+    """Under signoff: its netlist of the listed cells; else each cell from cell_sources()."""
     n = os.environ.get("SIGNOFF_NETLIST")
     if n:
         p = Path(n)
@@ -130,11 +148,13 @@ def cells_text(cells=None):
             raise BenchError(f"SIGNOFF_NETLIST {n} does not exist")
         return p.read_text()
     out = []
-    for cell in (CELLS if cells is None else cells):
-        p = ROOT / "circuits" / f"{cell}.sp"
+    for cell, p in cell_sources(cells).items():
         if not p.is_file():
-            raise BenchError(f"cell {cell}: missing {p}")
-        out.append(p.read_text())
+            raise BenchError(f"cell {cell}: missing {p}" + (" (run make pex)" if cell in DRAWN else ""))
+        text = p.read_text()
+        if p.suffix == ".spice" and "extracted by" not in text:
+            raise BenchError(f"{p} is not an extracted netlist")
+        out.append(text)
     return "\n".join(out)
 
 
@@ -197,17 +217,18 @@ def check_log(text, may_fail=()):
                 raise BenchError(f"ngspice: {line.strip()}")
 
 
-def run_deck(deck, folder, params=None, cells=None, corner=None, extra_files=None, may_fail=(), needs=()):
+def run_deck(deck, folder, params=None, cells=None, corner=None, extra_files=None, may_fail=(), needs=(), header=None):
     """Run one deck in its own folder and return its figures.
 
     deck: path of a deck in benches/, or the text of one.  params: {name: value} written to params.spice.
     needs: figure names that must be printed; a missing one is an error, never a zero.
+    header: the header's text in place of the corner's (a corner at another temperature or supply).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit = pdk_root()
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "header.spice").write_text(header_text(corner))
+    (folder / "header.spice").write_text(header_text(corner) if header is None else header)
     (folder / "cells.spice").write_text(cells_text(cells))
     lines = [f".param {k}={v}" for k, v in (params or {}).items()]
     (folder / "params.spice").write_text("* bench parameters\n" + "\n".join(lines) + "\n")
