@@ -1,5 +1,7 @@
 # 4.0 GHz sampling-clock PLL on IHP SG13G2.
-#   make loop      the whole loop on transistors at tt (writes docs/plots/lock_tt.png)
+#   make loop      the whole loop on transistors at tt, pfd, cp_prop and cp_int extracted as CI's loop bench has
+#                  them (make pex), the rest schematic; its plot in build/plots/lock_tt.png
+#   make plots     the committed plots (docs/plots) from one finished sign-off run: make plots RUN=DIR
 #   make test      what CI runs: pytest, then signoff on every configuration, then the pending list
 #   make logic     the logic bench (pll_ctrl in Icarus around the model, and its reset test)
 #   make flow      the logic through the kit's stock OpenROAD flow (routing violations, slack at slow and fast)
@@ -19,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 JOBS ?= $(if $(filter 1 2 3,$(NPROC)),2,$(shell expr $(NPROC) / 2))
 
-.PHONY: test pytest signoff release flow loop-logic tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean
+.PHONY: test pytest signoff release flow loop-logic tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean plots
 
 test:
 	@status=0; \
@@ -67,9 +69,20 @@ tables:
 loop-behavioural:
 	$(PYTHON) benches/loop.py --standins all
 
-# the main job: the whole transistor loop at the typical corner
-loop:
-	CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot
+# the main job: the whole transistor loop at the typical corner, with the drawn blocks (pfd, cp_prop, cp_int)
+# read from make pex's extracted netlists as signoff/pll.toml gives them to CI's loop bench, the other cells from
+# circuits/ (the schematic); it prints which netlist each drawn block came from, and draws build/plots/lock_tt.png
+loop: pex
+	PLL_PEX=build/pex CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot
+
+# the committed plots from one finished sign-off run (DIR: the output folder of `signoff run signoff/pll.toml`,
+# as CI leaves it): docs/plots/lock_CORNER.png from the run's lock.csv files, phase_noise_tt.png from the model
+# bench on the run's netlist, vco_tuning.png as make vco-plot, and docs/plots/captions.md naming the run; it stops
+# with a message when the folder lacks a file, or when a replot's figures differ from the run's.  About 20
+# CPU-minutes: make plots RUN=build/signoff/pll [RUN_NAME="CI of abc1234"]
+RUN ?= build/signoff/pll
+plots:
+	$(PYTHON) tools/plots.py --run $(RUN) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # open-loop drift of the whole transistor deck over 1 us from the loop's start, slow nodes written and ranked
 # (a development run whose results are recorded in docs/runs.md): make loop-drift CORNER=ss_hot
@@ -99,6 +112,7 @@ bench-%:
 
 # oscillator sweeps outside CI (their results are recorded in docs/runs.md): settling from the start (DR-13),
 # after a band switch (DR-14), the two short model-bench measurements, drift (DR-7), and the tuning plot at tt
+# (build/plots; the committed copy comes from make plots)
 .PHONY: vco-settle vco-switch vco-short vco-drift vco-plot
 vco-settle:
 	$(PYTHON) benches/vco_settle.py --case start --corner $(CORNER)
@@ -109,7 +123,17 @@ vco-short:
 vco-drift:
 	$(PYTHON) benches/vco.py --drift --corner $(CORNER)
 vco-plot:
-	$(PYTHON) benches/vco.py --corner tt --plot docs/plots/vco_tuning.png
+	mkdir -p build/plots
+	$(PYTHON) benches/vco.py --corner tt --plot build/plots/vco_tuning.png
+
+# each block's shortest bench once at the crossings (pllbench.spice.CROSSINGS; outside CI, about 6 CPU-hours), the
+# drawn blocks from make pex, then docs/crossings.md from build/crossings/results.json: a subset is rerun and
+# merged with make crossings BENCHES="ckout" CROSSINGS="ss_cold"
+.PHONY: crossings
+crossings: pex
+	@status=0; $(PYTHON) tools/crossings.py $(if $(BENCHES),--benches "$(BENCHES)") \
+	  $(if $(CROSSINGS),--crossings "$(CROSSINGS)") || status=1; \
+	$(PYTHON) tools/crossings.py --table || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -25,8 +25,11 @@ reference cycles), f_out_ghz (mean tank frequency over the last 8 reference cycl
 source over the last 8 cycles, 200 fF clock load driven), trim_err_mhz (the pre-run's final frequency error),
 wall_s (wall time of the closed run), cpu_s (user + system time of the bench's ngspice runs), vi_trim_v, band,
 prerun_count, coil_i0_ratio (the closed run's coil current at t = 0 over its steady peak).  The per-cycle error
-with vp and vi goes to lock.csv in the run folder; --plot (outside signoff) draws docs/plots/lock_CORNER.png, and
---plot-csv LOCK_CSV draws it from a finished run's table without simulating.  run_transistor_loop(corner) gives
+with vp and vi goes to lock.csv in the run folder.  The script prints which netlist each drawn block came from
+(cell_origins: outside signoff a drawn block is its extracted netlist where PLL_PEX names make pex's folder, as
+`make loop` sets it, else its schematic).  --plot (outside signoff) draws build/plots/lock_CORNER.png;
+--plot-csv LOCK_CSV [--run-name TEXT] draws docs/plots/lock_CORNER.png from a finished run's table without
+simulating (make plots); --out PNG writes either elsewhere.  run_transistor_loop(corner) gives
 the same figures and the per-cycle table to another script (benches/pll_model.py).
 
 --drift (outside signoff; `make loop-drift CORNER=C`): the pre-run deck from the same start at the preset band
@@ -44,6 +47,7 @@ import csv
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -374,15 +378,99 @@ def loop_figures(w, vdd, t_first, cycles, hold=HOLD, period=T_REF):
 # ---------------------------------------------------------------------------------------------------------
 # Runs
 
-def cell_netlist(standins):
-    """Cells text outside signoff: each cell from circuits/, or from benches/behavioural/ if a stand-in."""
-    out = []
-    for cell in spice.CELLS:
-        p = (STANDIN_DIR if cell in standins else ROOT / "circuits") / f"{cell}.sp"
+_EXTRACTED_MARK = r"^\*\s*{cell}\s*,\s*extracted by\b"
+
+
+def extracted_cells(text):
+    """The drawn blocks that a netlist holds extracted: those headed '* CELL, extracted by ...' (Magic's
+    extraction as make pex leaves it, and signoff's netlist of a bench)."""
+    return [c for c in spice.DRAWN if re.search(_EXTRACTED_MARK.format(cell=c), text, re.M | re.I)]
+
+
+def cell_origins(standins=()):
+    """Where each cell comes from: {cell: (kind, path)}, kind 'extracted', 'schematic' or 'stand-in'.  Under
+    signoff, its netlist ($SIGNOFF_NETLIST) and the cells it holds extracted; outside it, circuits/CELL.sp, a
+    drawn block's $PLL_PEX/CELL.spice where PLL_PEX is set (spice.cell_sources; make loop sets it to make pex's
+    build/pex, the netlists that signoff/pll.toml gives its benches), or benches/behavioural/CELL.sp."""
+    net = os.environ.get("SIGNOFF_NETLIST")
+    if net:
+        p = Path(net)
         if not p.is_file():
-            raise LoopError(f"cell {cell}: missing {p}")
-        out.append(p.read_text())
+            raise LoopError(f"SIGNOFF_NETLIST {net} does not exist")
+        ext = extracted_cells(p.read_text())
+        return {c: ("extracted" if c in ext else "schematic", p) for c in spice.CELLS}
+    src = spice.cell_sources()
+    out = {}
+    for c in spice.CELLS:
+        if c in standins:
+            out[c] = ("stand-in", STANDIN_DIR / f"{c}.sp")
+        else:
+            out[c] = ("extracted" if src[c].suffix == ".spice" else "schematic", src[c])
+    return out
+
+
+def cell_netlist(standins):
+    """Cells text outside signoff, each cell from where cell_origins() gives it; an extracted netlist must say
+    that it is one."""
+    out = []
+    for cell, (kind, p) in cell_origins(standins).items():
+        if not p.is_file():
+            raise LoopError(f"cell {cell}: missing {p}" + (" (run make pex)" if kind == "extracted" else ""))
+        text = p.read_text()
+        if kind == "extracted" and cell not in extracted_cells(text):
+            raise LoopError(f"{p} is not an extracted netlist of {cell}")
+        out.append(text)
     return "\n".join(out)
+
+
+def _shown(p):
+    p = Path(p)
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
+def netlist_kind_of(origins):
+    """Words for what a run simulated: 'transistors, drawn blocks extracted' (all three), 'transistors,
+    schematic' (none), 'transistors, pfd extracted' and so on, or the stand-ins."""
+    stand = [c for c, (k, _) in origins.items() if k == "stand-in"]
+    if stand:
+        return "behavioural stand-ins: " + ",".join(stand)
+    ext = [c for c in spice.DRAWN if origins[c][0] == "extracted"]
+    if len(ext) == len(spice.DRAWN):
+        return "transistors, drawn blocks extracted"
+    return f"transistors, {' '.join(ext)} extracted" if ext else "transistors, schematic"
+
+
+def netlist_lines(origins):
+    """Which netlist each drawn block was read from, and the other cells' source, one line each."""
+    lines = []
+    for c in spice.DRAWN:
+        kind, p = origins[c]
+        what = {"extracted": "extracted layout", "schematic": "schematic", "stand-in": "behavioural stand-in"}[kind]
+        lines.append(f"netlist: {c} from {_shown(p)} ({what})")
+    rest = [c for c in spice.CELLS if c not in spice.DRAWN]
+    for kind in ("schematic", "stand-in"):
+        cells = [c for c in rest if origins[c][0] == kind]
+        if cells:
+            where = (f"from {_shown(origins[cells[0]][1])}" if os.environ.get("SIGNOFF_NETLIST")
+                     else "circuits/CELL.sp" if kind == "schematic" else "benches/behavioural/CELL.sp")
+            what = "schematic" if kind == "schematic" else "behavioural stand-ins"
+            lines.append(f"netlist: {', '.join(cells)}: {what} ({where})")
+    return lines
+
+
+def tree_label(root=ROOT):
+    """The source tree a run was made from: 'commit abc1234' when git sees no change to tracked files, 'working
+    tree on abc1234' when it does, 'working tree (no git)' where git cannot tell."""
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "working tree (no git)"
+    if not head:
+        return "working tree (no git)"
+    return f"working tree on {head}" if dirty else f"commit {head}"
 
 
 def ic_text(vi, vdd, standins, tank=TANK_DEFAULT):
@@ -697,8 +785,11 @@ def run_transistor_loop(corner=None, standins=(), cycles=N_CYCLES, band=None, vi
         bench.code = band
     if vi0 is not None:
         bench.vi0 = vi0
-    kind = "behavioural stand-ins: " + ",".join(standins) if standins else "transistors"
+    origins = cell_origins(standins)
+    kind = netlist_kind_of(origins)
     print(f"loop at {corner} ({kind}); band {bench.code}, vi from {bench.vi0:.3f} V", flush=True)
+    for line in netlist_lines(origins):
+        print(line, flush=True)
     vi, f, t_fb, delay, ratio, runs = bench.trim()
     print(f"trimmed: band {bench.code}, vi {vi:.5f} V, {f / 1e9:.6f} GHz after {runs} pre-runs", flush=True)
     figs, per, wall, folder = bench.closed(vi, t_fb, delay, cycles)
@@ -711,11 +802,11 @@ def run_transistor_loop(corner=None, standins=(), cycles=N_CYCLES, band=None, vi
         "band": bench.code,
         "prerun_count": runs,
     })
-    LAST_RUN.update(folder=folder, kind=kind, corner=corner)
+    LAST_RUN.update(folder=folder, kind=kind, corner=corner, origins=origins)
     return figs, per
 
 
-LAST_RUN = {}  # run folder, kind and corner of the last run_transistor_loop call (for the script's own output)
+LAST_RUN = {}  # run folder, kind, corner and cell origins of the last run_transistor_loop call (for main's output)
 
 
 FIG_ORDER = ("start_err_ps", "hold_err_ps", "f_out_ghz", "power_mw", "trim_err_mhz", "wall_s", "cpu_s",
@@ -723,14 +814,15 @@ FIG_ORDER = ("start_err_ps", "hold_err_ps", "f_out_ghz", "power_mw", "trim_err_m
 
 
 def netlist_kind(lock_csv):
-    """What a finished run simulated, from the cells.spice that signoff wrote above its lock.csv: 'transistors,
-    drawn blocks extracted' where that netlist holds an extracted cell, 'schematic (transistors)' where it holds
-    none or where no such file is found (a run by hand simulates circuits/)."""
+    """What a finished run simulated, from the nearest cells.spice at or above its lock.csv (every run folder
+    holds the one its deck read): 'transistors, drawn blocks extracted' where it holds the three drawn blocks
+    extracted, 'transistors, schematic' where it holds none.  A lock.csv with no cells.spice near it fails."""
     for d in list(Path(lock_csv).resolve().parents)[:5]:
         f = d / "cells.spice"
         if f.is_file():
-            return "transistors, drawn blocks extracted" if "extracted by" in f.read_text() else "schematic (transistors)"
-    return "schematic (transistors)"
+            ext = extracted_cells(f.read_text())
+            return netlist_kind_of({c: ("extracted" if c in ext else "schematic", f) for c in spice.CELLS})
+    raise LoopError(f"{lock_csv}: no cells.spice in its run folder or above: what it simulated is unknown")
 
 
 def main(argv=None):
@@ -744,26 +836,35 @@ def main(argv=None):
                     help="development aid: first compared edge no earlier than this (pre-runs 16 ns longer)")
     ap.add_argument("--trim-tol", type=float, default=None, metavar="MHZ",
                     help="development aid: trim tolerance in place of +-0.5 MHz")
-    ap.add_argument("--plot", action="store_true", help="draw docs/plots/lock_CORNER.png (outside signoff)")
+    ap.add_argument("--plot", action="store_true", help="draw build/plots/lock_CORNER.png (outside signoff)")
     ap.add_argument("--plot-csv", default=None, metavar="LOCK_CSV",
-                    help="draw docs/plots/lock_CORNER.png from a finished run's lock.csv, without simulating")
+                    help="draw docs/plots/lock_CORNER.png from a finished run's lock.csv, without simulating "
+                         "(make plots)")
+    ap.add_argument("--run-name", default=None, metavar="TEXT",
+                    help="with --plot-csv: the run that made the table, for the plot's title")
+    ap.add_argument("--out", default=None, metavar="PNG", help="the plot's file in place of the default")
     ap.add_argument("--drift", action="store_true",
                     help="open-loop drift run from the loop's start (1 us, pfd_rst high; outside signoff)")
     a = ap.parse_args(argv)
     under_signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
     if a.corner:
         os.environ["CORNER"] = a.corner
+    if a.run_name is not None and not a.plot_csv:
+        print("error: --run-name goes with --plot-csv (a run by this script names its own tree)", file=sys.stderr)
+        return 1
     if a.plot_csv:
         try:
             per = read_lock_csv(a.plot_csv)
+            kind = netlist_kind(a.plot_csv)
         except (LoopError, OSError, ValueError) as e:
             print(f"error: {e}", file=sys.stderr)
             return 1
         corner = spice.corner_name()
         hold = float(np.max(np.abs(per["err"][-HOLD:]))) * 1e12
-        path = ROOT / "docs" / "plots" / f"lock_{corner}.png"
-        plot(per, path, f"{corner}, {netlist_kind(a.plot_csv)}: start {abs(per['err'][0]) * 1e12:.0f} ps, "
-                        f"hold (last {HOLD} cycles) {hold:.1f} ps")
+        path = Path(a.out) if a.out else ROOT / "docs" / "plots" / f"lock_{corner}.png"
+        run = a.run_name or f"the run of {_shown(Path(a.plot_csv).resolve())}"
+        plot(per, path, f"{corner}, {kind}: start {abs(per['err'][0]) * 1e12:.0f} ps, "
+                        f"hold (last {HOLD} cycles) {hold:.1f} ps\n{run}")
         print(f"plot: {path}")
         return 0
     standins = spice.CELLS if a.standins == "all" else [c for c in a.standins.split(",") if c]
@@ -781,6 +882,8 @@ def main(argv=None):
             vi = a.vi0 if a.vi0 is not None else bench.vi0
             print(f"drift run at {bench.corner}: band {bench.code}, vi {vi:.4f} V, {DRIFT_STOP * 1e9:.0f} ns open "
                   "loop", flush=True)
+            for line in netlist_lines(cell_origins(standins)):
+                print(line, flush=True)
             f, edges, rows, folder = bench.drift(vi, DRIFT_STOP, DRIFT_WIN)
             ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
             print(f"drift_mhz = {(f[-1] - f[1]) / 1e6:.6g}")
@@ -807,16 +910,20 @@ def main(argv=None):
         return 1
     for k in range(per["err"].size):
         print(f"cycle {k + 1:2d}: error {per['err'][k] * 1e12:8.2f} ps  vp {per['vp'][k]:.4f} V  vi {per['vi'][k]:.4f} V")
+    folder, kind, corner = LAST_RUN["folder"], LAST_RUN["kind"], LAST_RUN["corner"]
+    for line in netlist_lines(LAST_RUN["origins"]):
+        print(line)
+    print(f"figures at {corner} ({kind}):")
     for k in FIG_ORDER:
         if k in figs:
             print(f"{k} = {figs[k]:.6g}")
-    folder, kind, corner = LAST_RUN["folder"], LAST_RUN["kind"], LAST_RUN["corner"]
     print(f"per-cycle errors: {folder / 'lock.csv'}")
     if a.plot:
+        # a run by hand: its plot stays under build/; the committed plots come from a sign-off run (make plots)
         name = f"lock_{corner}.png" if not standins else f"lock_{corner}_standins.png"
-        path = (ROOT / "docs" / "plots" / name) if not standins else (folder / name)
+        path = Path(a.out) if a.out else (ROOT / "build" / "plots" / name) if not standins else (folder / name)
         plot(per, path, f"{corner}: {kind}; start {figs['start_err_ps']:.0f} ps, hold {figs['hold_err_ps']:.1f} ps, "
-                        f"{figs['f_out_ghz']:.5f} GHz")
+                        f"{figs['f_out_ghz']:.5f} GHz\nbenches/loop.py --corner {corner}, {tree_label()}")
         print(f"plot: {path}")
     return 0
 

@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -217,6 +218,34 @@ def check_log(text, may_fail=()):
                 raise BenchError(f"ngspice: {line.strip()}")
 
 
+CPU_FILE = "ngspice.cpu"
+
+
+def run_ngspice(name, folder, env):
+    """ngspice -b NAME in folder; returns (stdout, stderr, exit status).  The process's own CPU time, from the
+    kernel's account of that one child (wait4, so runs of other threads are not mixed in), and its wall time
+    go to folder/ngspice.cpu as 'user_s = ', 'system_s = ', 'wall_s = ' lines (tools/ci_cpu.py sums them)."""
+    folder = Path(folder)
+    t0 = time.monotonic()
+    with open(folder / "ngspice.stdout", "w+") as fo, open(folder / "ngspice.stderr", "w+") as fe:
+        proc = subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=env, stdout=fo, stderr=fe)
+        try:
+            _, status, ru = os.wait4(proc.pid, 0)
+        except BaseException:
+            proc.kill()
+            proc.wait()
+            raise
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - t0
+        fo.seek(0)
+        fe.seek(0)
+        out, err = fo.read(), fe.read()
+    (folder / "ngspice.stdout").unlink()
+    (folder / "ngspice.stderr").unlink()
+    (folder / CPU_FILE).write_text(f"user_s = {ru.ru_utime:.3f}\nsystem_s = {ru.ru_stime:.3f}\nwall_s = {wall:.3f}\n")
+    return out, err, proc.returncode
+
+
 def run_deck(deck, folder, params=None, cells=None, corner=None, extra_files=None, may_fail=(), needs=(), header=None):
     """Run one deck in its own folder and return its figures.
 
@@ -248,13 +277,13 @@ def run_deck(deck, folder, params=None, cells=None, corner=None, extra_files=Non
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    proc = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
-    log = proc.stdout + "\n" + proc.stderr
+    out, err, code = run_ngspice(name, folder, env)
+    log = out + "\n" + err
     (folder / "ngspice.log").write_text(log)
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited {proc.returncode} in {folder}; see ngspice.log")
+    if code != 0:
+        raise BenchError(f"ngspice exited {code} in {folder}; see ngspice.log")
     check_log(log, may_fail)
-    figs = parse_figures(proc.stdout)
+    figs = parse_figures(out)
     missing = [n for n in needs if n not in figs]
     if missing:
         raise BenchError(f"{folder}: the run printed no {', '.join(missing)}")

@@ -306,3 +306,70 @@ def test_check_coil_stops_an_inconsistent_start():
         b.check_coil({"time": t, "i(l.xpll.xcoil.ls)": bad}, 20e-9, "test")
     with pytest.raises(loop.LoopError):
         b.check_coil({"time": t}, 20e-9, "test")  # no coil column
+
+
+def _pex_folder(tmp_path, cells=("pfd", "cp_prop", "cp_int"), marked=True):
+    d = tmp_path / "pex"
+    d.mkdir(parents=True)
+    for c in cells:
+        head = f"* {c}, extracted by Magic\n" if marked else f"* {c}\n"
+        (d / f"{c}.spice").write_text(head + f".subckt {c} a b\n.ends {c}\n")
+    return d
+
+
+def test_cell_origins_follow_pll_pex(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("PLL_PEX", raising=False)
+    o = loop.cell_origins()
+    assert all(k == "schematic" for k, _ in o.values()) and loop.netlist_kind_of(o) == "transistors, schematic"
+    pex = _pex_folder(tmp_path)
+    monkeypatch.setenv("PLL_PEX", str(pex))
+    o = loop.cell_origins()
+    assert [c for c, (k, _) in o.items() if k == "extracted"] == ["pfd", "cp_prop", "cp_int"]
+    assert o["pfd"][1] == pex / "pfd.spice" and o["vco"][1] == ROOT / "circuits" / "vco.sp"
+    assert loop.netlist_kind_of(o) == "transistors, drawn blocks extracted"
+    lines = loop.netlist_lines(o)
+    assert lines[0] == f"netlist: pfd from {pex / 'pfd.spice'} (extracted layout)"
+    assert lines[-1].startswith("netlist: bias, lf, vco,") and "schematic (circuits/CELL.sp)" in lines[-1]
+    text = loop.cell_netlist(())
+    assert loop.extracted_cells(text) == ["pfd", "cp_prop", "cp_int"] and ".subckt vco " in text
+    # stand-ins win over the extracted netlist; the kind names them
+    o = loop.cell_origins(["pfd"])
+    assert o["pfd"][0] == "stand-in" and loop.netlist_kind_of(o) == "behavioural stand-ins: pfd"
+
+
+def test_cell_netlist_refuses_a_missing_or_unmarked_extraction(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("PLL_PEX", str(_pex_folder(tmp_path, cells=("pfd", "cp_prop"))))
+    with pytest.raises(loop.LoopError, match="make pex"):
+        loop.cell_netlist(())  # no cp_int.spice
+    monkeypatch.setenv("PLL_PEX", str(_pex_folder(tmp_path / "b", marked=False)))
+    with pytest.raises(loop.LoopError, match="not an extracted netlist"):
+        loop.cell_netlist(())
+
+
+def test_cell_origins_under_signoff_read_its_netlist(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    net.write_text("* The cells of bench loop\n* pfd, extracted by the project\n* pfd\n.subckt pfd a\n.ends\n"
+                   "* cp_prop\n.subckt cp_prop a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    monkeypatch.setenv("PLL_PEX", str(tmp_path / "nosuch"))  # ignored under signoff
+    o = loop.cell_origins()
+    assert o["pfd"] == ("extracted", net) and o["cp_prop"][0] == "schematic" and o["cp_int"][0] == "schematic"
+    assert loop.netlist_kind_of(o) == "transistors, pfd extracted"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(loop.LoopError):
+        loop.cell_origins()
+
+
+def test_netlist_kind_of_a_finished_run(tmp_path):
+    closed = tmp_path / "loop" / "tt" / "loop" / "closed"
+    closed.mkdir(parents=True)
+    (closed / "lock.csv").write_text("cycle\n")
+    with pytest.raises(loop.LoopError):
+        loop.netlist_kind(closed / "lock.csv")  # nothing says what it simulated
+    (tmp_path / "loop" / "tt" / "cells.spice").write_text(
+        "".join(f"* {c}, extracted by the project\n" for c in ("pfd", "cp_prop", "cp_int")))
+    assert loop.netlist_kind(closed / "lock.csv") == "transistors, drawn blocks extracted"
+    (closed / "cells.spice").write_text("* pfd\n.subckt pfd a\n.ends\n")  # the nearest one counts
+    assert loop.netlist_kind(closed / "lock.csv") == "transistors, schematic"

@@ -108,8 +108,18 @@ bench; the pfd_skew bench on the extracted pfd alone: 172 / 237 / 128 ps).
 
 ## Commands
 
-    make loop     # the main job: the whole loop on transistors at tt; writes docs/plots/lock_tt.png
+    make loop     # the main job: the whole loop on transistors at tt, as CI's loop bench has it (below)
     make test     # what CI runs: pytest, make layout, then `signoff run` on each configuration, then signoff/pending
+    make plots    # the committed plots of docs/plots from one finished sign-off run: make plots RUN=DIR
+
+`make loop` runs `make pex` (layout and extraction), then benches/loop.py at tt with pfd, cp_prop and cp_int read
+from their extracted netlists in build/pex/ (the ones signoff/pll.toml gives CI's loop bench) and every other cell
+from its schematic in circuits/; it prints which netlist each drawn block came from, and draws
+build/plots/lock_tt.png (never docs/); about 11 CPU-minutes, one ngspice run at a time. `make plots RUN=DIR` (DIR
+the output folder of `signoff run signoff/pll.toml`, build/signoff/pll by default) draws docs/plots/lock_tt.png,
+lock_ss_hot.png and lock_ff_cold.png from that run's lock.csv files, phase_noise_tt.png from the model bench on
+that run's netlist, and vco_tuning.png as `make vco-plot` does, and writes docs/plots/captions.md naming the run;
+it stops when the folder lacks a file or a replot's figures differ from the run's.
 
 `make flow` takes the logic through the kit's stock OpenROAD flow (flow/run.sh, docs/flow.md); `make release`
 runs `signoff run --release` on each configuration (the release bars: nothing may be open); `make loop-logic

@@ -6,6 +6,52 @@ machine; CPU times (user + system) are the budget's measure. Schematic figures c
 model figures from the loop model with gains measured at the same corner; since the landing of 00e2b82 the
 benches of signoff/pll.toml simulate pfd, cp_prop and cp_int from their extracted layouts (the rest schematic).
 
+## CPU minutes by bench at each landing
+
+From a finished sign-off run, `python3 tools/ci_cpu.py build/signoff/pll` prints the CPU minutes of each bench
+at each corner: every ngspice run that pllbench.spice starts leaves ngspice.cpu in its run folder, that one
+process's user + system seconds as the kernel counts them (wait4) and its wall seconds, and the script sums
+them by signoff's folder of the bench at the corner (spec/BENCH/CORNER). It measures CPU, not wall, and only
+ngspice's: the benches' Python work, the logic bench's Icarus, the flow's OpenROAD, signoff/drawn.toml's decks
+(signoff runs them itself) and the runs of signoff's faults check (in a copy of the project) are not in it; the
+model and loop benches' own totals (model_cpu_s, the bench's process with its children) are printed beside
+theirs. Runs before this record give only what the benches printed, from their command.log; the rest is marked.
+
+CPU minutes, tt / ss_hot / ff_cold (each landing's clean-clone CI, unless said):
+
+| bench | 66339a0 | 00e2b82 | 4f8c2e1 | what the figure is |
+|---|---|---|---|---|
+| model | 13.1 / 12.5 / 13.9 | 10.5 / 9.6 / 10.4 | 10.8 / 10.7 / 12.1 | model_cpu_s: the bench's process with its children |
+| loop (pll_model.py loop: gains, then the transistor loop) | 19.6 / 18.7 / 23.4 | 13.1 / 12.7 / 14.1 | 14.9 / 16.6 / 15.9 | model_cpu_s, as above |
+| of which the transistor loop's ngspice runs | 14.6 / 14.0 / 18.1 | 10.5 / 10.0 / 11.3 | 11.4 / 12.8 / 12.1 | the loop's cpu_s |
+| vco | 7.1 / – / 7.2 (by hand) | not recorded | not recorded | `/usr/bin/time`, the whole bench |
+| pump (one run; 30 samples at tt not timed) | 0.9 / 1.0 / 0.9 (by hand) | not recorded | not recorded | as above |
+| monitor | 2.1 / 2.2 / 2.3 (by hand) | not recorded | not recorded | as above |
+| divider | 1.7 / 1.7 / 1.8 (by hand) | not recorded | not recorded | as above |
+| div4_release | 0.7 a corner (by hand) | not recorded | not recorded | as above |
+| logic (one run) | 0.3 (by hand) | not recorded | not recorded | as above |
+| spur, startup, flow | not recorded | not recorded | not recorded (the flow 5.1 to 6.4 by hand) | |
+| CI in all (.ci/run's line, core-minutes) | about 214 (an estimate) | 179.2 | 205.5 on a shared machine; e66308e alone 186.9 | |
+
+The by-hand figures of 66339a0 are those of "Bench costs measured by hand while cutting CI time" below, on that
+landing's code. From the next CI run on, every bench that runs ngspice has its column from tools/ci_cpu.py.
+
+## make loop on a clean clone (working tree on cccbf0f)
+
+`git clone /work/main`, at cccbf0f, with the working tree's Makefile, benches/loop.py and pllbench/spice.py copied
+in (make loop now runs make pex and reads the drawn blocks from build/pex), then `HOME=$(mktemp -d) make loop` on a
+machine shared with other runs: the clone had no build/; make layout and make pex took about 2 s, then one pre-run
+and the closed run, one ngspice process at a time. It printed that pfd, cp_prop and cp_int came from
+build/pex/CELL.spice (extracted layout) and the other nine cells from circuits/ (schematic), and the figures of
+CI's loop bench at tt (transistors, drawn blocks extracted): start 230.22 ps, **hold 6.87 ps** (README: 6.9, from
+the CI run of 4f8c2e1), 3.99994 GHz, 11.91 mW, trim +0.025 MHz in one pre-run, coil current at t = 0 1.02 of its
+steady peak. Wall 11 min 9 s; CPU (user + system) 11.1 minutes, of which ngspice 664 s (pre-run 107 s, closed run
+557 s; the loop's cpu_s and the runs' ngspice.cpu agree to the second). Its plot went to build/plots/lock_tt.png;
+docs/plots was not written. Before this change make loop simulated the drawn blocks' schematics: a clean-clone run
+of HEAD then printed hold 2.02 ps at tt in 9.9 CPU-minutes (not repeated here). `make plots RUN=DIR` now draws the
+committed plots from a sign-off run's folder (tools/plots.py, with docs/plots/captions.md naming the run); it has
+not yet been run on a whole sign-off run.
+
 ## Clean-clone CI of e66308e, the landing's last code commit
 
 `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of e66308e (4f8c2e1 plus docs, plots and `make
