@@ -668,3 +668,22 @@ Fix: the two pins' budget counts from the edge that launches them: settled 2 ns 
 which the PFD compares (set_output_delay -max 2.0 on pfd_rst and div_rstb); the flow bench then gave 0 routing
 violations, setup +0.782 ns and hold +0.064 ns (the worse of slow and fast), 2,648 cells.
 
+## clkbuf at ss with 1.14 V, 27 °C and below
+
+- **ckout stopped at ss, 1.14 V, −40 °C and ran at 28 % duty at 27 °C** (ckout bench at ss_hot's process and
+  passives, schematic, the buffer of commit d636e2b in a copy of the tree): at −40 °C ckout never crossed vdd/2
+  (the tank 0.133 V a side), at 27 °C duty 27.9 %, high level 80.6 % of vdd (tank 0.234 V). Cause: the
+  conversion was an inverter held at its own threshold, with a series footer; at ss and 1.14 V, VTn + |VTp|
+  near the supply leaves it 11–20 µA and a gain near 1 at 4 GHz, and the bias cell's ib_buf (32 µA at −40 °C)
+  shrinks the CML swings ahead of it, while the plain inverters after it need a near rail-to-rail input there.
+  Fix: the second CML stage gave way to four split-gate gain stages (both gates AC-coupled from the input, the
+  PMOS a current source from an ib mirror, the NMOS held at the output by an rppd, so the current does not depend
+  on VTn + |VTp|), ahead of one unfooted self-biased inverter that feeds the taper; pd by a transmission gate in
+  series with its feedback rppd. ckout bench at the 12 combinations: duty 48.6–51.2 %, edges ≤ 33.0 ps; dev deck
+  at ss, −40 °C, 1.14 V: duty 52.3 % from 0.05 V a side, 53.4 % from 0.04 V, 56.2 % from 0.03 V.
+- **Three gain stages left the duty near 54 % at 0.08 V a side** (ss, −40 °C, 1.14 V; exploratory runs on the dev
+  deck's source, schematic, working tree). Cause: stage A's input was not yet near rail to rail. Fix: a fourth
+  stage (51.6 %).
+- **The dev deck read ckout before the buffer's AC couplings had settled.** With 30 kΩ rppds (R·C 2–5 ns) the
+  6–8 ns window gave 57.6 % at ss_hot where the settled value was 51.6 % (same runs). Fix: 15 kΩ (R·C 1.2–1.4 ns,
+  settled within 4 ns) and the deck's window from 14 ns.
