@@ -6,13 +6,15 @@
 * Each cycle ends in the PFD's reset and the flag is read half a period after the cycle's reference edge (it is
 * set on the lagging edge and held until the next), so each cycle is its own decision.
 * Figures: fpJ_v, fnJ_v (J = 1..8: flag level at +ej and -ej, V); ej in ps as eJ_ps.
-* Trap, 10 ps step ceiling, one thread: each PWL corner of the sources is a breakpoint, so the edges keep their
+* Trap, 20 ps step ceiling, one thread: each PWL corner of the sources is a breakpoint, so the edges keep their
 * own steps; the same flags as with 5 ps at tt, ss_hot and ff_cold (schematic, model_pemon runs of the model
-* bench), in two thirds of the CPU.
+* bench), in two thirds of the CPU, and with 20 ps the same as with 10 ps at tt, ss_hot and ff_cold (drawn blocks
+* extracted, working tree: windows 100, 140 and 80 ps) in 0.44-0.56 times the CPU of 10 ps; 40 ps flagged
+* ff_cold's 70 ps error and was not taken.
 * Use: python3 -m pllbench.run benches/model_pemon.sp --corner tt --cells bias,pfd,cp_prop,cp_int,lf,pemon
 .include header.spice
 .include cells.spice
-.param tper=8n tedge=100p t0=2n rsrc=2k tmax=10p
+.param tper=8n tedge=100p t0=2n rsrc=2k tmax=20p
 .param e1=50p e2=70p e3=90p e4=110p e5=130p e6=150p e7=170p e8=190p
 .include params.spice
 * KLU in place of the kit's default Sparse 1.3: the same figures to the digits printed, 5-13 % less CPU

@@ -38,7 +38,10 @@ rref ref1 ref 2k noisy=0
 rfb fb1 fb 2k noisy=0
 cw_ref ref 0 40f
 cw_fb fb 0 40f
-vrst rst0 0 0
+* rst holds the flops cleared through the operating points and falls at 0.5 ns, before the clocks rise: with
+* rst low at DC their state is not defined and each operating point took about 3000 iterations (6 of the run's
+* 20 CPU-s at tt); the edges' jitter read the same to 0.002 % (benches/noise.py, extracted pfd, working tree)
+vrst rst0 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 rrst rst0 rst 2k noisy=0
 xpfd ref fb rst up upb dn dnb vdd 0 pfd
 cw_up up 0 8f

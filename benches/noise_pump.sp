@@ -7,6 +7,10 @@
 * Parameters (params.spice, all required): off (s: fb - ref, positive when fb lags), ncyc (reference cycles).
 * Figures: tlast_ns (start of the last reference period).  Waveforms: pump.dat (time, v(up), v(dn), the currents
 *   into the two held sources) over the last two periods.
+* Trap, 10 ps step ceiling (each source corner a breakpoint), one thread: against 5 ps the state shares at tt
+*   moved by at most 0.56 ps of the 8 ns period (both pumps on 169.6 against 169.0 ps at 0 ps offset), and 3
+*   cycles gave the same shares as 4 (at 25 ps, to the 0.04 ps they resolve; benches/noise.py PUMP_CYCLES;
+*   extracted pfd and pumps, working tree): with the rst release below, 0.3 times the CPU.
 * Use: python3 -m pllbench.run benches/noise_pump.sp --corner tt --cells bias,pfd,cp_prop,cp_int -p off=25p -p ncyc=3
 .include header.spice
 .include cells.spice
@@ -37,7 +41,10 @@ rfb fb0 fb 2k
 * 100 um of input wire each, doubled at the macro's edge
 cw_ref ref 0 40f
 cw_fb fb 0 40f
-vrst rst0 0 0
+* rst holds the PFD cleared through the operating point and falls at 1 ns, before the first edge (t0): with rst
+* low at DC the flops' state is not defined and the operating point took about 3000 iterations (2.4 CPU-s) where
+* it now takes about 360 (0.3); the state after the release is the one the old operating point found (up, dn low)
+vrst rst0 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rrst rst0 rst 2k
 xpfd ref fb rst up upb dn dnb vdd 0 pfd
 * 30 um from the PFD to both pumps and the monitor, plus the monitor's input gate (about 2 fF)
@@ -61,7 +68,7 @@ set wr_singlescale
 set wr_vecnames
 let tstop = t0 + ncyc*tref - tref/2
 let tsave = tstop - 2*tref
-tran 5p $&tstop $&tsave
+tran 5p $&tstop $&tsave 10p
 wrdata pump.dat v(up) v(dn) i(vhp) i(vhi)
 let tl = (tstop - tref)*1e9
 echo "tlast_ns = $&tl"

@@ -27,6 +27,14 @@ the stop time and the step ceiling into params.spice).  Two kinds of run:
    1.1 ps at tt, and neither was taken.  spur.py's static offset keeps the 5 ps ceiling and the warm-up
    (run_charges' defaults).
 
+   rst holds the PFD cleared through each run's operating point and falls at 1 ns, before the first edge at
+   2 ns (the deck's pfd section, so spur.py's runs take it too).  With rst low at DC the flops' state was not
+   defined and each operating point at tt took about 3000 iterations (3.3 CPU-s) and landed in the cleared
+   state anyway: at tt the nominal run and two mismatch samples gave spe_ps 4.6796, -17.4964 and 5.8727 against
+   4.6846, -17.5031 and 5.8737 ps, spe_ps -5.7151 against -5.7181 ps at ss_hot, for 42-50 against 63-77 CPU-s
+   a run at tt and 44 against 50 at ss_hot; the spur bench at tt -76.468 dBc either way in 76 against 87 CPU-s
+   (signoff sim, extracted pfd and pumps, working tree).
+
 A 0 V source in series with the proportional pump's output reads its net charge in the same cycles: spp_ps
 is the offset at which that charge is zero (the worst of the three vi levels), the error the loop holds while
 its slow integral path has not yet taken the proportional path's offset over, and qprop0_fc its charge per

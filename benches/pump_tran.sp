@@ -40,7 +40,10 @@ rfb fb0 fb 2k
 * 100 um of input wire each, doubled at the macro's edge; identical on both inputs
 cw_ref ref 0 40f
 cw_fb fb 0 40f
-vrst rst0 0 0
+* rst holds the flops cleared through the operating point and falls at 1 ns, before the first edge (2 ns): with
+* rst low at DC their state is not defined and the operating point took about 3000 iterations (3.3 of a round-2
+* run's 8.8 CPU-s at tt); the state after the release is the one that operating point found (up, dn low)
+vrst rst0 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rrst rst0 rst 2k
 xpfd ref fb rst up upb dn dnb vdd 0 pfd
 * 30 um from the PFD to both pumps and the monitor, plus the monitor's input gate (about 2 fF)

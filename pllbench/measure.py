@@ -135,3 +135,93 @@ def must(value, what):
     if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{what}: no finite value")
     return value
+
+
+def columns(waves, names, where):
+    """The named columns of a read waveform file, each with at least two points; MeasureError names the first
+    one missing."""
+    out = []
+    for n in names:
+        if n not in waves:
+            raise MeasureError(f"{where}: no column {n}")
+        a = np.asarray(waves[n], dtype=float)
+        if a.size < 2:
+            raise MeasureError(f"{where}: column {n} has fewer than two points")
+        out.append(a)
+    return out
+
+
+def clock_levels(t, v, vdd, t0, periods=8):
+    """A CMOS clock over `periods` whole periods from its first rising crossing of vdd/2 at or after t0.
+
+    Periods run from one rising vdd/2 crossing to the next; the first is the first rising crossing at or after t0
+    with a falling crossing before it in the record.  Returns a dict:
+      duty_pct   mean over the periods of (falling crossing - rising crossing) / period, in %
+      high_pct   the least of the periods' maxima, in % of vdd
+      low_pct    the greatest of the periods' minima, in % of vdd (below zero is undershoot)
+      edge_ps    the slowest 20-80 % edge (of vdd), rising or falling, of the periods' edges
+      rise_ps, fall_ps   the slowest rising and the slowest falling 20-80 % edge
+      period_ps  mean period
+    Each rising edge's 20 % crossing must lie after the falling vdd/2 crossing before it and its 80 % crossing
+    before the next falling one (and the other way round for a falling edge), so that a clock that does not swing
+    through 20-80 % of vdd on every edge has no edge figure.  MeasureError, never a figure, when the clock never
+    crosses vdd/2, has fewer than `periods` whole periods after t0, or has other than one falling crossing a
+    period."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("clock levels need two equal arrays of at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("clock levels: non-finite samples")
+    if not (vdd > 0 and math.isfinite(vdd)):
+        raise MeasureError(f"clock levels: supply {vdd!r} is not a positive number")
+    if periods < 1:
+        raise MeasureError("clock levels: at least one period")
+    mid, lo20, hi80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    rise = crossings(t, v, mid, "rise")
+    fall = crossings(t, v, mid, "fall")
+    if rise.size == 0 and fall.size == 0:
+        raise MeasureError(f"the clock never crosses vdd/2 ({mid:.3f} V): it lies between {np.min(v):.3f} and "
+                           f"{np.max(v):.3f} V")
+    # a period's rising edge must have the falling crossing before it in the record (a whole edge)
+    r = rise[(rise >= t0) & (rise > (fall[0] if fall.size else np.inf))]
+    if r.size < periods + 1:
+        raise MeasureError(f"{max(r.size - 1, 0)} whole periods after {t0:g} s, {periods} needed")
+    r = r[: periods + 1]
+    r20, r80 = crossings(t, v, lo20, "rise"), crossings(t, v, hi80, "rise")
+    f80, f20 = crossings(t, v, hi80, "fall"), crossings(t, v, lo20, "fall")
+    duty, highs, lows, rises, falls = [], [], [], [], []
+    for k in range(periods):
+        a, b = r[k], r[k + 1]
+        ff = fall[(fall > a) & (fall < b)]
+        if ff.size != 1:
+            raise MeasureError(f"{ff.size} falling vdd/2 crossings in the period from {a:.6g} s, one expected")
+        fk = ff[0]
+        duty.append((fk - a) / (b - a))
+        sel = (t >= a) & (t <= b)
+        if sel.sum() < 2:
+            raise MeasureError(f"fewer than two samples in the period from {a:.6g} s")
+        highs.append(float(np.max(v[sel])))
+        lows.append(float(np.min(v[sel])))
+        # rising edge at a: its 20 % crossing after the falling crossing before it, its 80 % one before fk
+        before = fall[fall < a]
+        lo_bound = before[-1] if before.size else t[0]
+        c20 = r20[(r20 > lo_bound) & (r20 <= a)]
+        c80 = r80[(r80 >= a) & (r80 < fk)]
+        if c20.size == 0 or c80.size == 0:
+            raise MeasureError(f"the rising edge at {a:.6g} s does not pass through 20 % and 80 % of vdd "
+                               f"(highest {100 * highs[-1] / vdd:.1f} %, lowest {100 * lows[-1] / vdd:.1f} %)")
+        rises.append(c80[0] - c20[-1])
+        # falling edge at fk: its 80 % crossing after a, its 20 % one before the next rising crossing
+        c80f = f80[(f80 > a) & (f80 <= fk)]
+        c20f = f20[(f20 >= fk) & (f20 < b)]
+        if c80f.size == 0 or c20f.size == 0:
+            raise MeasureError(f"the falling edge at {fk:.6g} s does not pass through 80 % and 20 % of vdd "
+                               f"(highest {100 * highs[-1] / vdd:.1f} %, lowest {100 * lows[-1] / vdd:.1f} %)")
+        falls.append(c20f[0] - c80f[-1])
+    d = 100 * float(np.mean(duty))
+    if not 0 < d < 100:
+        raise MeasureError(f"duty {d:g} %: not a clock")
+    return {"duty_pct": d, "high_pct": 100 * min(highs) / vdd, "low_pct": 100 * max(lows) / vdd,
+            "edge_ps": 1e12 * max(max(rises), max(falls)), "rise_ps": 1e12 * max(rises),
+            "fall_ps": 1e12 * max(falls), "period_ps": 1e12 * float(np.mean(np.diff(r)))}
