@@ -61,6 +61,10 @@ EDGE = [PERIOD + d for d in (-60e-12, -30e-12, -15e-12, 0.0, 15e-12, 30e-12)] + 
 # wire less the clock driver's; read from this bench's grid runs at each corner (schematic).  The phase check
 # (PHASE_TOL) fails the bench when a change of the drivers or of the cell's input load moves it.
 OFFSET = {"tt": 111e-12, "ss_hot": 149e-12, "ff_cold": 82e-12}
+# the crossings (pllbench.spice.CROSSINGS, outside CI): the same, read from a grid run at each crossing with the
+# nearest locked corner's offset applied (schematic div4, pfd from make pex's extraction)
+OFFSET.update({"ss_cold": 141e-12, "ff_hot_low": 101e-12, "sf": 104e-12, "fs": 115e-12, "tt_wcs": 110e-12,
+               "tt_bcs": 110e-12})
 T0 = 4.5e-9                   # deck's t0: nominal source edge of the 3rd rising clock edge
 NAMES = ("clk", "rstb", "fb")
 

@@ -85,7 +85,7 @@ FOURIER = 6                   # harmonics of the sensitivity's fit
 N_BIAS = 8                    # bias points of the cycle (the deck's tp1..tp8)
 OFFSET = 25e-12               # the pumps' phase offsets: +-25 ps, the static phase error's 3-sigma budget
 T_REF = 8e-9
-PUMP_CYCLES = 4
+PUMP_CYCLES = 3               # the pulsing runs' reference cycles (benches/noise_pump.sp: 3 give the shares of 4)
 LF_CP_DRAWN = 0.80e-12        # C_p drawn in circuits/lf.sp (xcp, 23 x 23 um); the varactor's share is added
 F_SRC = np.logspace(3, 8, 41)  # the sources' frequency grid: 1 kHz - 100 MHz, 8 points a decade
 F_WHITE_MIN = 1e8             # the oscillator's white densities are read at f_osc (above this)
@@ -345,7 +345,8 @@ def oscillator(corner, folder, point, gains):
     folder = Path(folder)
     d1 = folder / "vco_kicks"
     cm0, dv0 = vco_settle.corner_start(corner)
-    params = dict(point, qk=QK, nkick=NKICK, mcyc=MCYC, twarm=TWARM, cm0=f"{cm0:.4f}", dv0=f"{dv0:.5f}")
+    twarm = vco_settle.settled_start(corner, TWARM)   # later at a crossing, where the oscillator settles later
+    params = dict(point, qk=QK, nkick=NKICK, mcyc=MCYC, twarm=twarm, cm0=f"{cm0:.4f}", dv0=f"{dv0:.5f}")
     d1.mkdir(parents=True, exist_ok=True)
     (d1 / "isf.dat").unlink(missing_ok=True)
     figs = spice.run_deck(spice.ROOT / "benches" / "noise_vco.sp", d1, params=params, cells=VCO_CELLS,

@@ -35,6 +35,26 @@ ngspice runs at a time:
                            capacitance on vp and vi
   benches/model_pemon.sp   the monitor's window: +-50 .. 190 ps in 20 ps steps through the real PFD
   benches/startup.py       bias start-up from 0 V; benches/vco.py: band_switch_settle_s, osc_start_s
+CPU of the model mode (signoff sim at tt, drawn blocks extracted, working tree; CPU-s of each ngspice run on a
+loaded machine, where runs that did not change moved by up to 20 % between two runs): band switch 128, oscillator
+start 100, the three K steps 120, the band table 120, the noise sources 182 (the oscillator's kicks 89 and its bias
+points 18, the pumps' three pulsing runs 50, the edges 22), pemon 38, model_pump 33, model_pfd_fb 23, bias start 6,
+the cold start in Icarus and cocotb 3; 750 in all.  Taken, each against its old form: the oscillator start's run 100
+ns in place of 160 (benches/vco_settle.py: 53.5 against 86.3 CPU-s side by side at tt), pemon's step ceiling 20 ps
+in place of 10 (the same windows at tt, ss_hot and ff_cold; 18 against 32 CPU-s side by side at ff_cold), the
+pulsing runs 3 reference cycles at a 10 ps ceiling with the PFD held reset through the operating point
+(benches/noise_pump.sp: 14 against 50 CPU-s at tt), the edge deck's PFD held reset through its operating points
+(benches/noise_edge.sp: 13.5 against 19.9 side by side).  Before and after (the model run of each, working tree):
+bw_mhz 3.80812 and 3.55516, peaking_db 0.671938 and 0.533404 at tt and ss_hot either way; jitter_ps 0.941911 ->
+0.942151 and 1.02561 -> 1.02584 (the pumps' state shares); lock_us 14.734 -> 14.782 and 14.214 -> 13.526,
+osc_start_ns 59.92 -> 59.66 and 72.50 -> 71.73 the only parameter that moved.  lock_us moves in steps with the
+oscillator's start time, whatever its cause: the cold start alone at ss_hot's parameters gives 13.518-13.534 us for
+osc_start 71.0-72.25 ns, 14.214 at 72.50, 14.054 at 72.75, 13.838 at 73.0 and 13.526 at 74.0 (at tt 14.73-15.01 us
+over 59.0-62.0 ns): the 0.8 ns shorter start at ss_hot moved it by one of those steps.  Ngspice's CPU of the model
+run 750 -> 643 at tt and 722 -> 539 at ss_hot, the load moving the unchanged runs by -22 to +21 %; from the pairs
+above about 95-115 CPU-s a corner.  Not taken: the kicks at 3 ps (bias_vco's jitter -7 %: the sensitivity's DC term
+moves), model_pump at 7 ps (i_i +12 %), the K steps at 10 ps (K_p -1.6 % for 12 % less CPU), a shorter band-switch
+run (at ss_hot it settles 100 ns after the switch at 30 ns: 160 ns are needed).
 Figures (model unless named): bw_mhz, peaking_db, fc_mhz, pm_deg, jitter_ps and jitter_<source>_ps (model,
 estimate; benches/noise.py's sources), lock_us (the logic's RTL around model.stepper, benches/logic.py), and the
 gains (schematic, transistors): ip_ua, ii_ua (slope at zero offset, +-20 ps), ip_step_ua, ii_step_ua (over
@@ -363,21 +383,31 @@ def tank_start(corner):
     return {"cm0": f"{cm0:.4f}", "dv0": f"{dv0:.5f}"}
 
 
+def settled_start(default):
+    """Start (s) of an oscillator window at the corner: default, later at a crossing where the oscillator settles
+    later (benches/vco_settle.py SETTLED; the locked corners keep default)."""
+    import vco_settle
+    return vco_settle.settled_start(spice.corner_name(), default)
+
+
 def run_band_code(code, vp, start):
     """Code's row of the band table: the frequency (Hz) at each of BAND_VI, one ngspice run."""
     if len(BAND_VI) != 2:
         raise ModelBenchError("benches/model_vco.sp reads two vi points a run")
     vi1, vi2 = BAND_VI
     figs, _ = _run("model_vco.sp", f"band{code}",
-                   {"code": code, "vi1": f"{vi1:.4f}", "vi2": f"{vi2:.4f}", "vp": f"{vp:.4f}", "tmeas": BAND_TMEAS,
+                   {"code": code, "vi1": f"{vi1:.4f}", "vi2": f"{vi2:.4f}", "vp": f"{vp:.4f}",
+                    "tmeas": settled_start(BAND_TMEAS),
                     **start}, CELLS_VCO, ("f1_ghz", "f2_ghz"))
     return [number(figs, f"f{k}_ghz", f"model_vco code {code} vi {vi}") * 1e9 for k, vi in ((1, vi1), (2, vi2))]
 
 
 def run_kstep(tag, code, vpa, vpb, via, vib, start):
-    w = KSTEP["w"]
+    # the step and its windows moved together, so that w1 starts where the oscillator has settled at a crossing
+    d = settled_start(KSTEP["w"][0]) - KSTEP["w"][0]
+    w = [x + d for x in KSTEP["w"]]
     p = {"code": code, "vpa": f"{vpa:.5f}", "vpb": f"{vpb:.5f}", "via": f"{via:.5f}", "vib": f"{vib:.5f}",
-         "tstep": KSTEP["tstep"], "np": KSTEP_NP, "w1": w[0], "w2": w[1], "w3": w[2], "w4": w[3], **start}
+         "tstep": KSTEP["tstep"] + d, "np": KSTEP_NP, "w1": w[0], "w2": w[1], "w3": w[2], "w4": w[3], **start}
     names = ("f1_ghz", "f2_ghz", "f3_ghz", "f4_ghz", "qvp_fc", "qvi_fc")
     figs, _ = _run("model_kstep.sp", tag, p, CELLS_VCO, names)
     return {n: number(figs, n, f"model_kstep {tag}") for n in names}

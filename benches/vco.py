@@ -8,7 +8,9 @@ peak (the deck's cm0 and dv0: `.ic` without `uic` on a tank, DR-12), so the AC-c
 final state; the first run (code 4, vi = vp = 0.6 V, from the corner's stored start in benches/vco_settle.py)
 measures that state, and every other run starts from it.  Each run lasts TSTOP; frequency from the differential
 zero crossings in the window TMEAS-TSTOP (pllbench.measure), after the slow nodes have settled (the settling
-runs of benches/vco_settle.py show how far: DR-13), power of the vco's own supply over it.
+runs of benches/vco_settle.py show how far: DR-13), power of the vco's own supply over it.  At a crossing
+(pllbench.spice.CROSSINGS, outside CI) the window of the same length starts later, where the oscillator has
+settled there (vco_settle.settled_start()); the three locked corners keep TMEAS-TSTOP.
 
 Figures (schematic, transistors):
   band<k>_lo_ghz, band<k>_hi_ghz  code k = b2 b1 b0 (code 0 slowest) at vi = 0.35 and 0.85 V, vp = 0.6 V
@@ -72,6 +74,13 @@ WORKERS = int(os.environ.get("VCO_WORKERS", "3"))
 COND_TAGS = ("lock_v1.14", "lock_v1.26", "lock_cold", "lock_hot")
 
 
+def window(corner):
+    """(start, end) of a run's measuring window at the corner: TMEAS-TSTOP, or at a crossing the same length from
+    where the oscillator has settled there (vco_settle.settled_start())."""
+    tmeas = vco_settle.settled_start(corner, TMEAS)
+    return (TMEAS, TSTOP) if tmeas == TMEAS else (tmeas, tmeas + (TSTOP - TMEAS))
+
+
 def with_conditions(deck, temp, vdd):
     """The deck at another temperature and supply: later lines win over the corner header's."""
     key = ".include params.spice\n"
@@ -84,7 +93,8 @@ def one_run(tag, deck, cells, start, vi, vp, code, cond=None):
     """One transient: returns frequency (Hz), power (W), common mode and single-ended peak (V), and the deck's
     tail and start figures.  start: (cm0, dv0); cond: (temperature, vdd) in place of the corner's."""
     folder = spice.run_folder("vco", tag)
-    params = {"vi": f"{vi:.5f}", "vp": vp, "code": code, "tstop": TSTOP, "tmeas": TMEAS,
+    tmeas, tstop = window(spice.corner_name())
+    params = {"vi": f"{vi:.5f}", "vp": vp, "code": code, "tstop": tstop, "tmeas": tmeas,
               "cm0": f"{start[0]:.4f}", "dv0": f"{start[1]:.5f}"}
     if cond is not None:
         deck = with_conditions(deck, *cond)
@@ -97,11 +107,11 @@ def one_run(tag, deck, cells, start, vi, vp, code, cond=None):
             raise spice.BenchError(f"{folder}/vco.dat: no column {name}")
     t = w["time"]
     try:
-        f = measure.differential_frequency(t, w["v(tp)"], w["v(tn)"], TMEAS, TSTOP)
-        p = measure.mean_power(t, w["i(vddo)"], float(np.mean(w["v(vddo)"])), TMEAS, TSTOP)
+        f = measure.differential_frequency(t, w["v(tp)"], w["v(tn)"], tmeas, tstop)
+        p = measure.mean_power(t, w["i(vddo)"], float(np.mean(w["v(vddo)"])), tmeas, tstop)
     except measure.MeasureError as e:
         raise spice.BenchError(f"{tag}: {e} (the oscillator does not run)") from None
-    sel = t >= TMEAS
+    sel = t >= tmeas
     vg, vds = bank_stress(w, sel)
     cm = float(np.mean((w["v(tp)"][sel] + w["v(tn)"][sel]) / 2))
     amp = float((np.max(w["v(tp)"][sel]) - np.min(w["v(tp)"][sel])) / 2)

@@ -21,9 +21,13 @@ Measurements (functions; each one ngspice run at the corner):
   osc_start_s(corner)  pd falls at 2 ns with the bias running (benches/vco_start.sp; the tank's seed is a
       0.1 fC differential kick every ns, its thermal charge sqrt(kTC), standing in for its noise): time from pd's
       edge until the differential amplitude, per half period, stays within 10 % of its final value (the mean
-      over the last 10 ns of a 160 ns run; 7 ps step ceiling).  About 1.6 CPU-minutes.  After pd the gate-level
+      over the last 10 ns of a 100 ns run; 7 ps step ceiling).  About 1 CPU-minute.  After pd the gate-level
       references recharge from the replicas' 4 uA into 0.73 pF, so the amplitude keeps rising slowly after the
-      tail is on.
+      tail is on: the final value read at 90-100 ns is 4.6 % (tt) and 4.8 % (ss_hot) below the one at
+      150-160 ns, and the start time 0.26 ns (tt: 59.66 against 59.92 ns) and 0.77 ns (ss_hot: 71.73 against
+      72.50 ns) shorter (the model bench's 160 ns runs read to 100 ns, and its 100 ns runs alike; working tree),
+      for 53.5 against 86.3 CPU-s side by side at tt.  The cold start's lock time takes it once; how lock_us
+      steps with it is in benches/pll_model.py.
 Each raises spice.BenchError when the run fails or the signal never settles inside its run (never a default).
 
 Long runs (make targets, not in CI):
@@ -49,8 +53,24 @@ CELLS = ["bias", "vco", "div_cml", "cml2cmos", "clkbuf"]
 # tank's oscillating common mode (V) and single-ended amplitude (V) at code 4, vi = vp = 0.6 V: benches/vco.py
 # first run at each corner (schematic)
 START = {"tt": (0.485, 0.315), "ss_hot": (0.520, 0.343), "ff_cold": (0.459, 0.295)}
+# the crossings (pllbench.spice.CROSSINGS, run outside CI by make crossings): the same at code 4, vi = vp = 0.6 V,
+# over the last 30 ns of a 200 ns run of benches/vco.sp at the crossing started from the nearest locked corner's
+# start (ss_hot's for ss_cold, ff_cold's for ff_hot_low, tt's for the rest; schematic)
+START.update({"ss_cold": (0.565, 0.136), "ff_hot_low": (0.486, 0.376), "sf": (0.507, 0.293),
+              "fs": (0.459, 0.289), "tt_wcs": (0.485, 0.254), "tt_bcs": (0.486, 0.332)})
 TOL_HZ = 2e6
 WIN = 5e-9
+# the crossings: time (s) from the tank's start (START above) after which code 4's frequency at vi = vp = 0.6 V
+# stays within TOL_HZ of its final value and its amplitude within 2 %, in a 200 ns run of benches/vco.sp at the
+# crossing from its own START (5 ns windows; final values over the last 50 and 30 ns; schematic), rounded up to
+# 10 ns, plus 10 ns: 130, 10, 35, 55, 40 and 45 ns before rounding.  The benches that read the oscillator in short
+# windows (benches/vco.py, the model bench's band table and K steps, the noise bench's kicks, the band switch
+# below) start them there at a crossing; the locked corners are not listed and keep their windows.  At ss_cold,
+# code 7 at vi 0.85 V still drifts at 200 ns (+1 MHz in 10 ns, its amplitude falling): code 4's time is not
+# every code's.  ss_cold's START is the tank's final state: from pd falling (benches/vco_start.sp, 2 us) the tank
+# starts about 135 ns after pd, swings 0.27 V a side at 250-600 ns, and falls to 0.137 V a side at cm 0.564 V by
+# about 1.7 us, as the gate levels settle.
+SETTLED = {"ss_cold": 140e-9, "ff_hot_low": 20e-9, "sf": 50e-9, "fs": 70e-9, "tt_wcs": 50e-9, "tt_bcs": 60e-9}
 
 
 def coil_values():
@@ -89,6 +109,12 @@ def start_values(cm, amp_se, f_hz):
     ls, rs = coil_values()
     ipk = 2 * amp_se / (2 * np.pi * f_hz * ls)
     return cm, ipk * rs
+
+
+def settled_start(corner, default):
+    """Start (s) of a window that reads the oscillator at the corner: default, or at a crossing the later of
+    default and the crossing's SETTLED time."""
+    return max(default, SETTLED.get(corner, default))
 
 
 def corner_start(corner):
@@ -221,7 +247,8 @@ def band_switch_settle_s(corner):
     """Settling time (s) after the search's slowest band switch, code 3 -> 4 at vi = vp = 0.6 V, to within
     2 MHz of the final frequency (5 ns windows; final_value over the last 30 ns of a 160 ns run, switch at 30 ns).
     One ngspice run of about 2 CPU-minutes at the corner (schematic)."""
-    tsw, tstop = 30e-9, 160e-9
+    tsw = settled_start(corner, 30e-9)   # 30 ns at the locked corners
+    tstop = 160e-9 if tsw == 30e-9 else tsw + 130e-9
     w = settle_run("switch_short", corner, 3, 4, tsw, tstop)
     try:
         st, fs = window_frequencies(w["time"], w["v(tp)"], w["v(tn)"], 10e-9, tstop, WIN)
@@ -233,10 +260,10 @@ def band_switch_settle_s(corner):
 
 def osc_start_s(corner):
     """Start time (s) of the oscillator after pd falls with the bias running: until the differential
-    amplitude stays within 10 % of its final value (mean of the last 10 ns of a 160 ns run).  One ngspice run of
-    about 1.6 CPU-minutes at the corner (schematic)."""
+    amplitude stays within 10 % of its final value (mean of the last 10 ns of a 100 ns run).  One ngspice run of
+    about 1 CPU-minute at the corner (schematic)."""
     _set_corner(corner)
-    tpd, tstop = 2e-9, 160e-9
+    tpd, tstop = 2e-9, 100e-9
     folder = spice.run_folder("vco_start", "start_short")
     (folder / "start.dat").unlink(missing_ok=True)
     params = {"vi": 0.6, "vp": 0.6, "code": 4, "tpd": tpd, "tstop": tstop}
