@@ -71,3 +71,20 @@ def test_missing_or_garbled_values_fail(tmp_path):
         dr.table([cfg], tmp_path / "nowhere")
     with pytest.raises(dr.RowsError):
         dr.table([tmp_path / "no.toml"], tmp_path)
+
+
+def test_combinations_and_samples_read_as_least_to_greatest(tmp_path):
+    vals = ("gain,tt temp=-40 vdd=1.14,12.5,dB,schematic\ngain,tt temp=125 vdd=1.26,11,dB,schematic\n"
+            "gain,ss_hot temp=-40 vdd=1.14,9.5,dB,schematic\ngain,ss_hot temp=125 vdd=1.14,13,dB,schematic\n")
+    cfg = write(tmp_path, vals)
+    row = next(ln for ln in dr.table([cfg], tmp_path).splitlines() if ln.startswith("| gain"))
+    assert "| 11 to 12.5 | 9.5 to 13 |  | missed |" in row
+    cfg = write(tmp_path / "b", "gain,tt temp=125 vdd=1.26,11,dB,schematic\ngain,tt temp=-40 vdd=1.14,12.5,dB,schematic\n")
+    row = next(ln for ln in dr.table([cfg], tmp_path / "b").splitlines() if ln.startswith("| gain"))
+    assert "| 11 to 12.5 |  |  | met |" in row
+
+
+def test_where_with_no_corner_fails(tmp_path):
+    cfg = write(tmp_path, "gain,hot temp=-40,12.5,dB,schematic\n")
+    with pytest.raises(dr.RowsError):
+        dr.table([cfg], tmp_path)

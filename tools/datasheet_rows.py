@@ -11,6 +11,7 @@ or a configuration that is missing or unreadable stops the script.
 """
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -92,6 +93,14 @@ def read_values(path):
     return out
 
 
+def corner_of(where):
+    """The corner of a values file's 'where': 'tt', 'tt,<sample>' or 'tt temp=-40 vdd=1.14' (a row's `at`)."""
+    c = re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
+    if c not in CORNERS:
+        raise RowsError(f"values file: {where!r} names no corner of {', '.join(CORNERS)}")
+    return c
+
+
 def fmt(v):
     a = abs(v)
     return f"{v:.5g}" if a >= 1 or a == 0 else f"{v:.3g}"
@@ -109,10 +118,13 @@ def table(configs, values_root):
         for s in cfg["spec"]:
             bench = s["figure"].split(".")[0]
             got = vals.get(s["name"], [])
-            cells = {c: "" for c in CORNERS}
+            by_corner = {c: [] for c in CORNERS}
             for where, v in got:
-                c = where if where in CORNERS else where.split(",")[0]
-                cells[c] = (cells[c] + " to " if cells[c] else "") + fmt(v)
+                by_corner[corner_of(where)].append(v)
+            # one value a corner as it is; several (mismatch samples, or a row's `at` combinations of temperature
+            # and supply) as their least to their greatest
+            cells = {c: (fmt(vs[0]) if len(vs) == 1 else f"{fmt(min(vs))} to {fmt(max(vs))}") if vs else ""
+                     for c, vs in by_corner.items()}
             if not got:
                 state = "no figure"
             elif all(within(s, v) for _, v in got):
