@@ -28,7 +28,7 @@ a diode-connected sg13_lv_pmos to vdd (pin voltage vdd − 0.45 to vdd − 0.65 
 ## Signal levels
 | net | from → to | level |
 |---|---|---|
-| tp, tn | vco → div_cml, clkbuf | tank, 4 GHz, common mode 0.5–0.7 V, ≥ 0.25 V peak single-ended; receivers AC-couple inside if they need another common mode, and each presents ≤ 25 fF a side |
+| tp, tn | vco → div_cml, clkbuf | tank, 4 GHz, common mode 0.45–0.7 V, ≥ 0.25 V peak single-ended at the three corners (at ss, −40 °C, 1.14 V the oscillator gives only 0.13–0.16 V today: signoff/pending vco_ss_cold); receivers AC-couple inside if they need another common mode, and each presents ≤ 25 fF a side. The receivers work from less: clkbuf keeps ckout's duty within 50 ± 3 % from 0.05 V peak a side at ss, −40 °C, 1.14 V (within 45–55 % from 0.04 V; benches/clkbuf.sp, schematic); the divider chain divides from 0.085 V |
 | op, on | div_cml → cml2cmos | CML, 2 GHz, resistive loads to vdd, ≥ 0.25 V single-ended swing |
 | o | cml2cmos → tspc #1 clk | CMOS rail to rail, 2 GHz |
 | q | tspc #1 → tspc #2, tspc #2 → div4 clk | CMOS, 1 GHz and 500 MHz |
@@ -36,7 +36,7 @@ a diode-connected sg13_lv_pmos to vdd (pin voltage vdd − 0.45 to vdd − 0.65 
 | up, upb, dn, dnb | pfd → cp_prop, cp_int, pemon (up, dn) | CMOS complements |
 | vp | cp_prop → lf, vco | 0.4–0.8 V, vpref = 0.6 V in lock |
 | vi | cp_int → lf, vco | 0.35–0.85 V usable |
-| ckout | clkbuf → converter | CMOS, 200 fF load |
+| ckout | clkbuf → converter | CMOS, 200 fF load (and 20 fF of wire): duty 45–55 %, high ≥ 90 % and low ≤ 10 % of vdd, 20–80 % edges ≤ 40 ps at every corner with −40/125 °C and 1.14/1.26 V (locked rows; plan's budget 50 ± 3 %, 35 ps) |
 | flag | pemon → logic | CMOS, high for a cycle when the UP–DN lead exceeds the window |
 
 ## Wire loads
