@@ -88,3 +88,23 @@ def test_where_with_no_corner_fails(tmp_path):
     cfg = write(tmp_path, "gain,hot temp=-40,12.5,dB,schematic\n")
     with pytest.raises(dr.RowsError):
         dr.table([cfg], tmp_path)
+
+
+def test_row_whose_bench_is_not_built_shows_no_figure(tmp_path):
+    cfg = write(tmp_path, "gain,tt,12.5,dB,schematic\n")
+    cfg.write_text(CONFIG + '[[spec]]\nname = "later"\nfigure = "two.f_ghz"\nmax = 3.8\nunit = "GHz"\nabout = "later"\n')
+    row = next(ln for ln in dr.table([cfg], tmp_path).splitlines() if ln.startswith("| later"))
+    assert "not built: no bench two yet" in row and row.endswith("| no figure |")
+    (tmp_path / "ip" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nlater,tt,3.7,GHz,schematic\n")
+    with pytest.raises(dr.RowsError):
+        dr.table([cfg], tmp_path)
+
+
+def test_library_cells_of_an_analog_configuration_are_extracted(tmp_path):
+    cfg = write(tmp_path, "gain,tt,12.5,dB,schematic\n")
+    cfg.write_text(CONFIG.replace('name = "ip"', 'name = "ip"\n[library]\ncells = ["c"]\nlayout = "g/{cell}.gds"') +
+                   '[[bench]]\nname = "three"\ndeck = "t.sp"\ncell = ["c"]\n'
+                   '[[spec]]\nname = "skew"\nfigure = "three.skew_ps"\nmax = 5\nabout = "skew"\n')
+    (tmp_path / "ip" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nskew,tt,0.1,ps,layout\n")
+    row = next(ln for ln in dr.table([cfg], tmp_path).splitlines() if ln.startswith("| skew"))
+    assert "| transistors, c extracted |" in row

@@ -42,6 +42,10 @@ def load_config(path):
             out[k] += sub[k]
     for k in ("spec", "bench", "cell"):
         out[k] += d.get(k, [])
+    lib = d.get("library", {})
+    if lib.get("layout"):
+        # an analog configuration's drawn cells: each simulated from its extracted layout
+        out["cell"] += [{"name": c, "layout": lib["layout"]} for c in lib.get("cells", [])]
     return out
 
 
@@ -131,7 +135,11 @@ def table(configs, values_root):
                 state = "met"
             else:
                 state = "missed" + (" (stretch)" if s.get("stretch") else "")
-            lines.append(f"| {s.get('about', s['name'])} | {source(cfg, bench)} | {limit_text(s)} | "
+            built = any(x["name"] == bench for x in cfg["bench"])
+            if not built and got:
+                raise RowsError(f"row {s['name']} has values but no bench {bench} in the configuration")
+            src = source(cfg, bench) if built else f"not built: no bench {bench} yet"
+            lines.append(f"| {s.get('about', s['name'])} | {src} | {limit_text(s)} | "
                          f"{cells['tt']} | {cells['ss_hot']} | {cells['ff_cold']} | {state} |")
     return "\n".join(lines)
 

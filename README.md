@@ -24,7 +24,7 @@ from a large series capacitor. Supply 1.2 V ± 5 %, −40 to 125 °C.
 
 ## Results
 
-Every figure below is from `make test` on a clean clone of commit 4f8c2e1 (`bash .ci/run`; the run is named in
+Every figure below is from `make test` on a clean clone of commit 67a1af7 (`bash .ci/run`; the run is named in
 docs/runs.md), at the three corners of the locked limits files: tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C,
 wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs passives). Three blocks are drawn (pfd, cp_prop, cp_int;
 layout/, docs/plots/layout.png): **extracted** figures come from their layouts as Magic extracts them through
@@ -36,29 +36,36 @@ sampled z-domain loop model (model/), whose gains, charge curves, start times, b
 model bench measures on transistors (drawn blocks extracted) at the same corner; jitter is an estimate (simulated
 sensitivities and .noise device noise). The **flow** rows come from the logic through the kit's stock OpenROAD
 flow. What is not met or not built is listed in `signoff/pending`, which CI prints. Sign-off verdicts of that run:
-signoff/drawn.toml SIGNOFF PASS; signoff/pll.toml SIGNOFF PASS (every specification row met; the project's own
-open rows, below and in signoff/pending, are review findings and budgets of the plan that signoff does not judge).
+signoff/pll.toml SIGNOFF PASS (every specification row met, the converter clock's included); signoff/drawn.toml
+SIGNOFF OPEN (the drawn blocks pass DRC, LVS and their rows; its five open items are the locked rows of the drawn
+oscillator and CML divider, not built yet and listed in signoff/pending). The project's own open rows, below and
+in signoff/pending, are review findings and budgets of the plan that signoff does not judge; CI took 238.3
+core-minutes against the 200 budget (DR-27, docs/runs.md).
 docs/datasheet.md has every row by corner with its source.
 
 | row (bench) | source | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
 | lowest band's lowest frequency (vco) | schematic | ≤ 3.9 GHz | 3.684 | 3.655 | 3.709 | met |
 | highest band's highest frequency (vco) | schematic | ≥ 4.1 GHz | 4.305 | 4.292 | 4.289 | met |
-| smallest overlap of adjacent bands (vco) | schematic | ≥ 0 MHz | 139.0 | 114.0 | 149.9 | met |
-| cold-start lock, band search included (model: pll_ctrl RTL in Icarus around the model) | model; gains from transistor decks, drawn blocks extracted | ≤ 30 µs | 14.80 | 13.53 | 14.73 | met |
+| smallest overlap of adjacent bands (vco) | schematic | ≥ 0 MHz | 138.8 | 113.8 | 149.7 | met |
+| cold-start lock, band search included (model: pll_ctrl RTL in Icarus around the model) | model; gains from transistor decks, drawn blocks extracted | ≤ 30 µs | 14.78 | 13.53 | 14.69 | met |
 | closed-loop bandwidth (model) | model; gains from transistor decks, drawn blocks extracted | 2–5 MHz | 3.81 | 3.56 | 3.82 | met |
 | peaking (model) | model; gains from transistor decks, drawn blocks extracted | ≤ 2 dB | 0.67 | 0.53 | 0.64 | met |
-| integrated rms jitter 10 kHz–62.5 MHz (model) | model; gains from transistor decks, drawn blocks extracted; estimate | ≤ 1.5 ps (stretch 1.1) | 0.941 | 1.025 | 0.849 | met; stretch met |
+| integrated rms jitter 10 kHz–62.5 MHz (model) | model; gains from transistor decks, drawn blocks extracted; estimate | ≤ 1.5 ps (stretch 1.1) | 0.942 | 1.026 | 0.850 | met; stretch met |
 | reference spur (spur: PFD, pumps, filter; K_p, K_i at the corner) | transistors, drawn blocks extracted | ≤ −42 dBc | −76.5 | −74.9 | −61.3 | met |
 | static phase error, no trim (pump) | transistors, drawn blocks extracted | ±50 ps | 4.7 | −5.7 | −3.1 | met |
 | static phase error, mean ± 3σ of 30 fixed-seed samples (pump) | transistors, drawn blocks extracted | ±50 ps | −32.8 to 37.2 |  |  | met (tt) |
 | monitor: smallest error that flags (monitor) | transistors, pfd extracted | ≥ 50 ps | 100 | 144 | 72 | met |
 | monitor: largest error that does not flag (monitor) | transistors, pfd extracted | ≤ 200 ps (stretch 150) | 100 | 148 | 72 | met; stretch met |
-| loop on transistors: start error (loop) | transistors, drawn blocks extracted | ≥ 200 ps | 230.22 | 230.22 | 230.17 | met |
-| loop on transistors: hold error, last 8 of 40 cycles (loop) | transistors, drawn blocks extracted | ≤ 50 ps | 6.9 | 29.5 | 10.6 | met |
-| loop on transistors: output frequency, last 8 cycles (loop) | transistors, drawn blocks extracted | 3.996–4.004 GHz | 3.99994 | 3.99996 | 4.00001 | met |
-| model against transistors on the 230 ps phase step (loop) | model and transistors, drawn blocks extracted | ≤ 20 % | 6.3 | 12.0 | 1.6 | met |
-| power of the whole IP in lock, 200 fF load driven (loop) | transistors, drawn blocks extracted | ≤ 36 mW at tt | 11.91 |  |  | met |
+| loop on transistors: start error (loop) | transistors, drawn blocks extracted | ≥ 200 ps | 230.23 | 230.22 | 230.17 | met |
+| loop on transistors: hold error, last 8 of 40 cycles (loop) | transistors, drawn blocks extracted | ≤ 50 ps | 4.7 | 29.4 | 11.6 | met |
+| loop on transistors: output frequency, last 8 cycles (loop) | transistors, drawn blocks extracted | 3.996–4.004 GHz | 3.99995 | 3.99995 | 4.00001 | met |
+| model against transistors on the 230 ps phase step (loop) | model and transistors, drawn blocks extracted | ≤ 20 % | 5.3 | 12.1 | 1.1 | met |
+| power of the whole IP in lock, 200 fF load driven (loop) | transistors, drawn blocks extracted | ≤ 36 mW at tt | 11.63 |  |  | met |
+| ckout duty at vdd/2 into 200 fF, −40/125 °C × 1.14/1.26 V at each corner (ckout) | schematic | 45–55 % | 48.9–50.3 | 48.6–51.2 | 49.1–49.9 | met |
+| ckout lowest high level, share of vdd, the same 12 runs (ckout) | schematic | ≥ 90 % | 103.8–105.9 | 104.0–106.7 | 103.4–105.2 | met |
+| ckout highest low level, share of vdd, the same 12 runs (ckout) | schematic | −15 to 10 % | −4.2 to −2.5 | −4.9 to −2.8 | −3.6 to −2.3 | met |
+| ckout slowest 20–80 % edge, the same 12 runs (ckout) | schematic | ≤ 40 ps | 20.9–27.9 | 24.0–33.1 | 17.8–23.6 | met |
 | logic bench: failed cases / cases / unknown outputs after reset (logic) | RTL around the model | 0 / ≥ 5 / 0 | 0 / 16 / 0 |  |  | met (one corner) |
 | logic through the stock OpenROAD flow: routing violations / worst setup / worst hold slack, slow and fast corners, 5 % derate (flow) | flow | 0 / ≥ 0 / ≥ 0 ns | 0 / +0.782 / +0.064 |  |  | met (2,648 cells, core 107 042 µm²) |
 | PFD path skew, coincident ref and fb edges (pfd_skew; drawn.toml) | extracted pfd | ±5 ps | +0.11 | +0.07 | +0.03 | met |
@@ -75,25 +82,29 @@ Open (signoff/pending, each with its attempts in docs/attempts/): the oscillator
 43.3 / 53.3 / 88.6 MHz against the plan's 40 MHz budget (DR-7, schematic); its phase noise, about −94.6 dBc/Hz at
 1 MHz against the plan's −110 (estimate); the PFD's path skew with the loop's drives, 19.4 / 9.1 / 24.3 ps on top of
 the pump bench's static phase error (RC-6, model bench; with the mismatch spread about −13 to +57 ps at tt, an
-estimate); the transistor loop run by its logic (DR-3) shown at tt up to settling, not yet to the lock pin; and the
-oscillator at ss, −40 °C, 1.14 V, where its tail leaves saturation (vco_ss_cold).
+estimate); the transistor loop run by its logic (DR-3) shown at tt up to settling, not yet to the lock pin; the
+oscillator at ss, −40 °C, 1.14 V, where its tail leaves saturation and its swing falls to 0.13–0.16 V a side
+(vco_ss_cold; the clock buffer meets the ckout rows from it); CI's CPU, 238.3 core-minutes against 200 (DR-27); the
+drawn oscillator and CML divider and the fractional-N option (not built yet). The crossings (`make crossings`,
+docs/crossings.md) run each block's shortest bench at ss, −40 °C, 1.14 V, at ff, 125 °C, 1.14 V, at the sf and fs
+devices and with wcs and bcs passives at tt.
 
-Power is a tt row; the loop bench also prints 11.02 mW at ss_hot and 13.26 mW at ff_cold; the logic adds about
+Power is a tt row; the loop bench also prints 10.67 mW at ss_hot and 13.01 mW at ff_cold; the logic adds about
 4.0 mW (the flow's power report at the slow corner, an estimate; docs/datasheet.md has power by block). Jitter
 by source at tt (model, estimate, ps rms): the varactor gate levels' frequency modulation 0.64, cp_int 0.41,
 cp_prop 0.38, the oscillator's tail bias 0.30, the oscillator core 0.18, the pumps' bias 0.13 and 0.11, R_p 0.07,
-PFD edges 0.04, clkbuf 0.01; the reference is taken as noiseless (an assumed crystal-oscillator profile adds
+PFD edges 0.04, clkbuf 0.004 (its conversion stage only; the four gain stages ahead of it are not counted); the reference is taken as noiseless (an assumed crystal-oscillator profile adds
 75 fs: docs/datasheet.md).
 
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 The loop locks on transistors from a 230 ps phase error (fb lagging) after one 72 ns open-loop pre-run from the
 corner's preset trims vi to ±0.5 MHz of 4.0 GHz; the tank starts at a zero crossing of tp − tn and the loop closes
-at 56 ns, after the oscillator's start transient. The hold error is 6.9 / 29.5 / 10.6 ps at tt / ss_hot / ff_cold
+at 56 ns, after the oscillator's start transient. The hold error is 4.7 / 29.4 / 11.6 ps at tt / ss_hot / ff_cold
 (docs/plots/lock_ss_hot.png, lock_ff_cold.png): at ss_hot vp holds 33 mV below vpref at the run's end, the
 follower-gate capacitors that met the jitter stretch having slowed the gate levels' settling (docs/attempts/
 lock_hold.md, attempt 11). Other measured figures (from the block benches named in docs/runs.md): oscillator
-3.09 mW with K_p 214.8 MHz/V and K_i 500 MHz/V at the lock point (tt, code 4; model bench, schematic); the pumps'
+3.09 mW with K_p 214.5 MHz/V and K_i 500 MHz/V at the lock point (tt, code 4; model bench, schematic); the pumps'
 charge gain through the real PFD near zero offset is 353 µA (proportional) and 27.6 µA (integral) at tt against
 DC currents of 280 and 20.1 µA, which set the bandwidth with R_p 7.0 kΩ; the loop model follows the pumps'
 measured charge per cycle at every error and the PFD's path skew in the loop (ref → up minus fb → dn with fb from
@@ -128,7 +139,9 @@ CPU-minutes). `make layout` draws the three drawn blocks (pfd, cp_prop, cp_int) 
 layout/ (the GDS is built, never committed); `signoff run signoff/drawn.toml` checks them (DRC, LVS, extraction,
 and each block's own rows on its extracted netlist), and every bench of signoff/pll.toml simulates them
 extracted. `make bench-NAME CORNER=ss_hot` runs one sign-off bench at one corner (model, loop, vco, pump, spur, monitor,
-divider, div4_release, startup, logic); `make logic` runs the logic bench; `make noise CORNER=C` prints the noise
+divider, div4_release, startup, ckout, logic; ckout runs its four supply and temperature combinations at that
+corner); `make crossings` runs each block's shortest bench at the six crossings outside CI (about 6 CPU-hours;
+`BENCHES=` and `CROSSINGS=` rerun a subset) and writes docs/crossings.md; `make logic` runs the logic bench; `make noise CORNER=C` prints the noise
 sources at a corner; `make loop-drift`, `make vco-settle`, `make vco-switch` and `make vco-drift` (with
 `CORNER=C`) are the long settling and drift runs whose results docs/runs.md records; `make tables` rebuilds the
 gm/ID and inverter delay tables from the kit; `make loop-behavioural` runs the behavioural loop (a development aid

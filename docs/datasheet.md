@@ -1,6 +1,6 @@
 # PLL4G0-SG13: 4.0 GHz sampling-clock PLL, IHP SG13G2 — datasheet
 
-Every figure here names its run and its source. "CI" is the clean-clone run of commit 4f8c2e1
+Every figure here names its run and its source. "CI" is the clean-clone run of commit 67a1af7
 (`HOME=$(mktemp -d) CI=true bash .ci/run`: `make test`, that is pytest, the layout and its extraction, then
 `signoff run` on signoff/drawn.toml and signoff/pll.toml; recorded in docs/runs.md) at the three corners of the
 locked limits; the section 5 table is generated from that run's values by `tools/datasheet_rows.py`. Figures of
@@ -23,11 +23,12 @@ through a register port.
 | reference | 125 MHz CMOS, N = 32 |
 | supply, temperature | 1.2 V ± 5 %, −40 to 125 °C |
 | corners judged | tt (tt, 1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, wcs passives), ff_cold (ff, 1.26 V, −40 °C, bcs passives) |
-| oscillator range | 3.708 (highest lowest-band frequency, ff_cold) to 4.289 (lowest highest-band frequency, ff_cold) GHz over 8 bands (worst corners), overlap ≥ 114.0 MHz |
+| oscillator range | 3.709 (highest lowest-band frequency, ff_cold) to 4.289 (lowest highest-band frequency, ff_cold) GHz over 8 bands (worst corners), overlap ≥ 113.8 MHz |
 | loop | bandwidth 3.56–3.82 MHz, peaking 0.53–0.67 dB (model) |
-| jitter, 10 kHz–62.5 MHz | 0.849–1.025 ps rms (model, estimate; reference noiseless) |
+| jitter, 10 kHz–62.5 MHz | 0.850–1.026 ps rms (model, estimate; reference noiseless) |
 | lock from cold | 13.5–14.8 µs, band search included (model with the RTL) |
-| power | 11.91 mW at tt (transistors, whole analog IP in lock) |
+| power | 11.63 mW at tt (transistors, whole analog IP in lock) |
+| ckout at every corner with −40/125 °C and 1.14/1.26 V | duty 48.6–51.2 %, high ≥ 103.4 % and low ≤ −2.3 % of vdd, 20–80 % edges ≤ 33.1 ps into 200 fF (transistors, schematic) |
 
 Block diagram: README.md (section one). Sources: **schematic** = transistor benches of the kit's devices;
 **extracted** = the drawn blocks (pfd, cp_prop, cp_int) from their layouts through Magic's extraction, wiring
@@ -41,7 +42,7 @@ The IP is two parts: the analog macro (circuits/pll.sp, subcircuit `pll`) and th
 | pin | part | dir | level | meaning |
 |---|---|---|---|---|
 | ref | pll | in | CMOS 0/vdd, 125 MHz; the benches drive it through 2 kΩ with 100 ps edges | reference |
-| ckout | pll | out | CMOS 0/vdd, 4.0 GHz, 200 fF | sampling clock |
+| ckout | pll | out | CMOS 0/vdd, 4.0 GHz, into 200 fF (+ 20 fF wire): duty 48.9–50.3 / 48.6–51.2 / 49.1–49.9 %, lowest high level 103.8 / 104.0 / 103.4 % and highest low level −2.5 / −2.8 / −2.3 % of vdd (overshoot and undershoot of the last stage), slowest 20–80 % edge 27.9 / 33.1 / 23.6 ps at tt / ss_hot / ff_cold's process and passives over −40/125 °C and 1.14/1.26 V (ckout bench, CI, schematic); held at vss in pd | sampling clock |
 | vdd, vss | pll | supply | 1.2 V ± 5 % | one supply for the analog macro |
 | b2 b1 b0 | pll | in | CMOS | band code, code 0 the slowest band; a set bit switches its capacitor out |
 | pre | pll | in | CMOS | 1: vi preset to mid-rail (search, before acquisition) |
@@ -112,34 +113,38 @@ drawn.toml). Flow rows: the worse of the slow and fast corners (docs/flow.md).
 
 | row | source | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| lowest frequency of the lowest band (transistors) | transistors, schematic | ≤ 3.9 GHz | 3.6841 | 3.6552 | 3.7088 | met |
-| highest frequency of the highest band (transistors) | transistors, schematic | ≥ 4.1 GHz | 4.3052 | 4.292 | 4.2893 | met |
-| smallest overlap of two adjacent bands; adjacent bands overlap (transistors) | transistors, schematic | ≥ 0 MHz | 138.97 | 113.97 | 149.85 | met |
-| cold start to lock, band search included (model, running the logic's algorithm) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 30 us | 14.798 | 13.534 | 14.726 | met |
-| closed-loop -3 dB bandwidth (model) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | 2 to 5 MHz | 3.813 | 3.5616 | 3.8234 | met |
-| closed-loop peaking (model) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 2 dB | 0.671 | 0.532 | 0.639 | met |
-| integrated rms jitter of the output clock, 10 kHz to 62.5 MHz (model, estimate) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.5 ps | 0.941 | 1.0253 | 0.849 | met |
-| integrated rms jitter, stretch (model, estimate) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.1 ps (stretch) | 0.941 | 1.0253 | 0.849 | met |
-| reference spur at the output: PFD, pumps and filter on transistors, with the oscillator's gains at that corner | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ -42 dBc | -76.46 | -74.932 | -61.294 | met |
-| static phase error, no trim (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | -50 to 50 ps | 4.6846 | -5.7181 | -3.093 | met |
-| static phase error with mismatch, no trim, mean +- 3 sigma of 30 fixed-seed samples (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | -50 to 50 ps | -32.805 to 37.214 |  |  | met |
+| lowest frequency of the lowest band (transistors) | transistors, schematic | ≤ 3.9 GHz | 3.6841 | 3.6551 | 3.7089 | met |
+| highest frequency of the highest band (transistors) | transistors, schematic | ≥ 4.1 GHz | 4.3049 | 4.2916 | 4.289 | met |
+| smallest overlap of two adjacent bands; adjacent bands overlap (transistors) | transistors, schematic | ≥ 0 MHz | 138.82 | 113.85 | 149.7 | met |
+| cold start to lock, band search included (model, running the logic's algorithm) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 30 us | 14.782 | 13.526 | 14.694 | met |
+| closed-loop -3 dB bandwidth (model) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | 2 to 5 MHz | 3.8081 | 3.5552 | 3.8189 | met |
+| closed-loop peaking (model) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 2 dB | 0.672 | 0.533 | 0.641 | met |
+| integrated rms jitter of the output clock, 10 kHz to 62.5 MHz (model, estimate) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.5 ps | 0.942 | 1.0258 | 0.85 | met |
+| integrated rms jitter, stretch (model, estimate) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.1 ps (stretch) | 0.942 | 1.0258 | 0.85 | met |
+| reference spur at the output: PFD, pumps and filter on transistors, with the oscillator's gains at that corner | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ -42 dBc | -76.468 | -74.941 | -61.302 | met |
+| static phase error, no trim (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | -50 to 50 ps | 4.6796 | -5.7151 | -3.0952 | met |
+| static phase error with mismatch, no trim, mean +- 3 sigma of 30 fixed-seed samples (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | -50 to 50 ps | -32.819 to 37.216 |  |  | met |
 | smallest phase error, of either sign, that raises the flag (transistors) | transistors, pfd extracted, rest schematic | ≥ 50 ps | 100 | 144 | 72 | met |
 | largest phase error, of either sign, that raises no flag (transistors) | transistors, pfd extracted, rest schematic | ≤ 200 ps | 100 | 148 | 72 | met |
 | largest phase error that raises no flag, stretch (transistors) | transistors, pfd extracted, rest schematic | ≤ 150 ps (stretch) | 100 | 148 | 72 | met |
-| phase error at the start of the transistor run (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≥ 200 ps | 230.22 |  |  | met |
-| largest phase error over the last 8 reference cycles (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 50 ps | 6.8655 |  |  | met |
-| mean output frequency over the last 8 reference cycles (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | 3.996 to 4.004 GHz | 3.9999 |  |  | met |
-| phase error at the start of the transistor run, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≥ 200 ps | 230.22 | 230.22 | 230.17 | met |
-| largest phase error over the last 8 reference cycles, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 50 ps | 6.8655 | 29.488 | 10.585 | met |
-| mean output frequency over the last 8 reference cycles, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | 3.996 to 4.004 GHz | 3.9999 | 4 | 4 | met |
-| largest gap between model and transistors on the phase-error response to the starting phase step, as a share of the step | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 20 % | 6.2623 | 12.027 | 1.6287 | met |
-| supply power of the whole IP in lock, 200 fF clock load driven (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 36 mW | 11.908 |  |  | met |
+| phase error at the start of the transistor run (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≥ 200 ps | 230.23 |  |  | met |
+| largest phase error over the last 8 reference cycles (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 50 ps | 4.7069 |  |  | met |
+| mean output frequency over the last 8 reference cycles (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | 3.996 to 4.004 GHz | 4 |  |  | met |
+| phase error at the start of the transistor run, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≥ 200 ps | 230.23 | 230.22 | 230.17 | met |
+| largest phase error over the last 8 reference cycles, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 50 ps | 4.7069 | 29.443 | 11.599 | met |
+| mean output frequency over the last 8 reference cycles, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | 3.996 to 4.004 GHz | 4 | 4 | 4 | met |
+| largest gap between model and transistors on the phase-error response to the starting phase step, as a share of the step | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 20 % | 5.3027 | 12.059 | 1.1361 | met |
+| supply power of the whole IP in lock, 200 fF clock load driven (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 36 mW | 11.627 |  |  | met |
 | failed cases of the self-checking logic bench around the model | RTL in Icarus around the model | ≤ 0 | 0 |  |  | met |
 | cases run by the logic bench | RTL in Icarus around the model | ≥ 5 | 16 |  |  | met |
 | outputs unknown after reset in Icarus | RTL in Icarus around the model | ≤ 0 | 0 |  |  | met |
 | violations after detailed routing in the kit's stock OpenROAD flow | stock OpenROAD flow (slow and fast Liberty) | ≤ 0 | 0 |  |  | met |
 | worst setup slack at the slow and fast corners with a 5% derate | stock OpenROAD flow (slow and fast Liberty) | ≥ 0 ns | 0.782 |  |  | met |
 | worst hold slack at the slow and fast corners with a 5% derate | stock OpenROAD flow (slow and fast Liberty) | ≥ 0 ns | 0.0638 |  |  | met |
+| duty cycle of ckout at vdd/2 into 200 fF, mean over 8 periods (transistors) | transistors, schematic | 45 to 55 % | 48.933 to 50.26 | 48.587 to 51.166 | 49.09 to 49.873 | met |
+| lowest high level of ckout over 8 periods, as a share of vdd (transistors) | transistors, schematic | ≥ 90 % | 103.79 to 105.93 | 104.01 to 106.73 | 103.42 to 105.16 | met |
+| highest low level of ckout over 8 periods, as a share of vdd; below zero is undershoot (transistors) | transistors, schematic | -15 to 10 % | -4.2407 to -2.5063 | -4.9189 to -2.7928 | -3.6006 to -2.3321 | met |
+| slowest 20-80 % edge of ckout over 8 periods into 200 fF (transistors) | transistors, schematic | ≤ 40 ps | 20.948 to 27.911 | 24.047 to 33.054 | 17.82 to 23.621 | met |
 | time from pd falling, supply ramped from 0 V, to every bias output within 5 % of its final value (transistors) | transistors, schematic | ≤ 1 us | 0.4 | 0.461 | 0.331 | met |
 | lowest tested input from which the chain divides correctly up to the highest (transistors) | transistors, schematic | ≤ 3.3 GHz | 3.3 | 3.3 | 3.3 | met |
 | highest tested input up to which the chain divides correctly (transistors) | transistors, schematic | ≥ 4.8 GHz | 4.8 | 4.8 | 4.8 | met |
@@ -149,11 +154,16 @@ drawn.toml). Flow rows: the worse of the slow and fast corners (docs/flow.md).
 | least rising clock edge, counted after the release, on which o first rises, over 8 release phases 250 ps apart (transistors) | transistors, pfd extracted, rest schematic | ≥ 2 | 2 | 2 | 2 | met |
 | greatest rising clock edge, counted after the release, on which o first rises, over 8 release phases 250 ps apart (transistors) | transistors, pfd extracted, rest schematic | ≤ 2 | 2 | 2 | 2 | met |
 | o's pulses shorter than 3 ns or swings short of 10/90 % of vdd, over 16 releases, 8 of them within 60 ps of a clock edge (transistors) | transistors, pfd extracted, rest schematic | ≤ 0 | 0 | 0 | 0 | met |
-| UP-to-DN output skew for coincident reference and feedback edges (extracted layout) | transistors, schematic | -5 to 5 ps | 0.109 | 0.07 | 0.0282 | met |
-| proportional pump UP/DN current mismatch over 0.4-0.8 V (extracted layout) | transistors, schematic | -5 to 5 % | -1.1277 | 2.3599 | -1.865 | met |
-| integral pump net charge per cycle with equal 150 ps UP and DN pulses, out 0.35-0.85 V (extracted layout) | transistors, schematic | -0.3 to 0.3 fC | 0.146 | -0.175 | 0.19 | met |
+| UP-to-DN output skew for coincident reference and feedback edges (extracted layout) | transistors, pfd extracted | -5 to 5 ps | 0.109 | 0.07 | 0.0282 | met |
+| proportional pump UP/DN current mismatch over 0.4-0.8 V (extracted layout) | transistors, cp_prop extracted | -5 to 5 % | -1.1277 | 2.3599 | -1.865 | met |
+| integral pump net charge per cycle with equal 150 ps UP and DN pulses, out 0.35-0.85 V (extracted layout) | transistors, cp_int extracted | -0.3 to 0.3 fC | 0.146 | -0.175 | 0.19 | met |
+| lowest frequency of the lowest band, drawn oscillator alone (extracted layout) | not built: no bench vco_alone yet | ≤ 3.8 GHz |  |  |  | no figure |
+| highest frequency of the highest band, drawn oscillator alone (extracted layout) | not built: no bench vco_alone yet | ≥ 4.2 GHz |  |  |  | no figure |
+| smallest overlap of adjacent bands, drawn oscillator alone (extracted layout) | not built: no bench vco_alone yet | ≥ 20 MHz |  |  |  | no figure |
+| highest input frequency up to which the drawn CML divider divides correctly (extracted layout) | not built: no bench div_cml_alone yet | ≥ 4.6 GHz |  |  |  | no figure |
+| lowest input frequency from which the drawn CML divider divides correctly (extracted layout) | not built: no bench div_cml_alone yet | ≤ 3.5 GHz |  |  |  | no figure |
 
-Other measured figures of the CI run: oscillator power 3.09 / 3.28 / 3.15 mW, K_p 214.8 MHz/V and K_i 500 MHz/V
+Other measured figures of the CI run: oscillator power 3.09 / 3.28 / 3.15 mW, K_p 214.5 MHz/V and K_i 500 MHz/V
 at the lock point (tt, code 4, model bench); the pumps' charge gain near zero offset 353 µA (proportional) and
 27.6 µA (integral) at tt against their DC currents, which with R_p 6.85 kΩ (the model bench's measured value)
 set the bandwidth; PFD reset pulse 168 / 229 / 126 ps; the PFD's path skew with the loop's drives 19.4 / 9.1 /
@@ -164,8 +174,8 @@ set the bandwidth; PFD reset pulse 168 / 229 / 126 ps; the PFD's path skew with 
 
 | part | power | source and run |
 |---|---|---|
-| whole analog IP in lock, 200 fF load driven | **11.91 mW** at tt (11.02 at ss_hot, 13.26 at ff_cold) | loop bench, transistors, pfd cp_prop cp_int extracted, rest schematic (the CI run above) |
-| clkbuf (tank buffer into 200 fF + 20 fF) | 6.34 mW | clkbuf deck (`python3 -m pllbench.run benches/clkbuf.sp --corner tt`), schematic, 4 GHz sine of 0.25 V a side (the interface's least swing), cells of 1866de1 |
+| whole analog IP in lock, 200 fF load driven | **11.63 mW** at tt (10.67 at ss_hot, 13.01 at ff_cold) | loop bench, transistors, pfd cp_prop cp_int extracted, rest schematic (the CI run above) |
+| clkbuf (tank buffer into 200 fF + 20 fF) | 6.08 mW (4.66–8.20 over the corners' process with −40/125 °C and 1.14/1.26 V, 0.3 V a side) | clkbuf deck (`python3 -m pllbench.run benches/clkbuf.sp --corner tt`), schematic, 4 GHz sine of 0.25 V a side, the buffer of 28a7d28 |
 | vco: core, tail, gate levels | 3.09 mW | vco bench at tt (the CI run above), schematic |
 | div_cml | 1.10 mW | divider bench at tt, 4.0 GHz in (the CI run above), schematic |
 | cml2cmos | 0.29 mW | divider bench at tt (the CI run above), schematic |
@@ -193,21 +203,21 @@ extracted, the rest schematic):
 
 | source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| varactor gate levels (their frequency modulation) | 0.644 | 0.678 | 0.551 |
-| cp_int (integral pump) | 0.407 | 0.496 | 0.390 |
-| cp_prop (proportional pump) | 0.378 | 0.409 | 0.323 |
-| oscillator tail bias | 0.303 | 0.306 | 0.314 |
-| oscillator core | 0.184 | 0.190 | 0.183 |
-| pumps' bias (cp_prop, cp_int) | 0.131, 0.115 | 0.139, 0.135 | 0.108, 0.109 |
+| varactor gate levels (their frequency modulation) | 0.644 | 0.678 | 0.552 |
+| cp_int (integral pump) | 0.408 | 0.496 | 0.390 |
+| cp_prop (proportional pump) | 0.378 | 0.409 | 0.324 |
+| oscillator tail bias | 0.304 | 0.308 | 0.315 |
+| oscillator core | 0.184 | 0.191 | 0.183 |
+| pumps' bias (cp_prop, cp_int) | 0.130, 0.114 | 0.139, 0.135 | 0.107, 0.108 |
 | R_p | 0.074 | 0.085 | 0.062 |
 | PFD input edges | 0.039 | 0.058 | 0.027 |
-| clkbuf | 0.009 | 0.013 | 0.007 |
-| **total (the jitter row)** | **0.941** | **1.025** | **0.849** |
+| clkbuf (its conversion stage alone: the four gain stages ahead of it are not counted) | 0.004 | 0.008 | 0.003 |
+| **total (the jitter row)** | **0.942** | **1.026** | **0.850** |
 
 The reference is taken as noiseless in that row. Its own share, stated apart: for a 125 MHz crystal oscillator
 of −130 dBc/Hz at 1 kHz, −145 at 10 kHz, −152 at 100 kHz and −155 from 1 MHz (an assumed profile, not a measured
 part), the loop's |N·H|² gives 74.6 / 71.7 / 75.1 fs rms and an output floor of about −124.4 dBc/Hz at 1 MHz
-(`python3 tools/reference_jitter.py` on the CI run's params_CORNER.json); added in power, 0.944 ps at tt. The
+(`python3 tools/reference_jitter.py` on the params_CORNER.json of the CI run of 4f8c2e1; not re-run on this one, whose loop figures differ from it by under 0.5 %); added in power, 0.944 ps at tt. The
 free-running oscillator stands near −94.6 dBc/Hz at 1 MHz at tt (noise bench, a design run with the vco of 1bc0272, estimate; the plan's budget of
 −110 dBc/Hz is not met: section 10).
 
@@ -223,9 +233,9 @@ Frequency against vi for the 8 band codes at tt (vco bench, schematic).
 
 Transistors, pfd, cp_prop and cp_int extracted, the rest schematic (CI run, loop bench): a 230 ps phase step
 (fb lagging) after a 72 ns open-loop pre-run that trims vi to ±0.5 MHz of 4.0 GHz; the hold error over the last 8
-of 40 reference cycles is 6.9 / 29.5 / 10.6 ps at tt / ss_hot / ff_cold (limit 50), output 3.99994 / 3.99996 /
+of 40 reference cycles is 4.7 / 29.4 / 11.6 ps at tt / ss_hot / ff_cold (limit 50), output 3.99995 / 3.99995 /
 4.00001 GHz (docs/plots/lock_ss_hot.png, lock_ff_cold.png; at ss_hot vp holds 33 mV below vpref at the run's end,
-docs/attempts/lock_hold.md attempt 11). The loop model follows these runs within 6.3 / 12.0 / 1.6 % of the step.
+docs/attempts/lock_hold.md attempt 11). The loop model follows these runs within 5.3 / 12.1 / 1.1 % of the step.
 
 The loop run by its own logic (`make loop-logic`, benches/loop_logic.py: pll_ctrl in ngspice's d_cosim, forced
 acquire, tt, drawn blocks extracted; a run of the design runs, docs/attempts/DR-3.md): the first compared error is
@@ -255,6 +265,9 @@ docs/attempts/:
 | vco_phase_noise (plan's budget −110 dBc/Hz at 1 MHz) | about −94.6 dBc/Hz at tt (noise bench, a design run with the vco of 1bc0272, estimate) | not met; the jitter row and its stretch are met with it |
 | RC-6: the PFD's path skew with the loop's drives | 19.4 / 9.1 / 24.3 ps, which the pump bench's static phase error does not include; with its mismatch spread about −13 to +57 ps at tt (estimate) against ±50 | not met (estimate) |
 | DR-3: the transistor loop run by the logic | within 50 ps 0.116 µs after the release at tt; the lock pin not yet reached in a run, ss_hot and ff_cold not run | shown in part |
-| vco_ss_cold: ss, −40 °C, 1.14 V (inside the range, outside the sign-off corners) | the tail out of saturation, swing 0.08–0.14 V single-ended (vco bench, schematic) | not shown |
+| vco_ss_cold (DR-30): ss, −40 °C, 1.14 V (inside the range, outside the sign-off corners) | the tail out of saturation near 4.0 GHz, swing 0.13–0.16 V single-ended against the 0.25 V promised, slow settling (review runs and make crossings, schematic); the clock buffer meets the ckout rows from that swing | not met |
+| DR-27: CI's CPU within 200 core-minutes | 238.3 core-minutes in the CI run, on a shared machine (about 215–220 alone, an estimate; docs/runs.md by bench) | not met |
+| the drawn oscillator and CML divider (five locked rows of signoff/drawn.toml) | not built | open |
+| the fractional-N option (DR-23 to DR-25, DR-28, DR-29) and the model's repairs (DR-20 to DR-22) | not built | open |
 
 A release is cut only when none of these stands (`make release`; docs/runs.md records its verdicts).

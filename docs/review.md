@@ -41,3 +41,22 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | DR-16 | the oscillator's tail may be in triode at ss_hot | vco bench prints the tail's VSD against its Vdsat: 0.347/0.144, 0.228/0.182, 0.456/0.119 V at tt/ss_hot/ff_cold (least margin 0.033 V at ss_hot, tail_margin_min_v), and the supply pushing −472/−445/−503 MHz/V; tail now 1.25 µA/µm with a lower-VSG core | tail saturated at every corner (schematic); the pushing is set by the gate-level ladder following vdd and stays open under DR-7 |
 | DR-17 | CI time will not fit a two-core machine | docs/runs.md records CI's wall and CPU time at each landing (`.ci/run` prints both at its end) | shown on this machine: the clean-clone run of e66308e took 45 min 49 s of wall and 186.9 core-minutes on 8 cores (signoff -j 4; budget 200); the run of 4f8c2e1, with a release run and a plot run sharing the machine, read 205.5; on two cores the wall would be about 95 min (CPU over two, an estimate: no run was made on a two-core machine) |
 | p-well | the varactors' isolated p-well junctions belong in the schematic | circuits/vco.sp: the kit's isolbox junction model (the device its LVS extracts for an isolated NMOS) on each varactor pair's and replica's well, sized from the wells a designer would draw (29.8 × 20.1 µm integral, 19.7 × 15.1 µm proportional, 9.1 × 6.1 µm a replica); each n-isolation tied to its own p-well, since with the isolation on vdd the junction model gave a spurious operating point at ss_hot (vi at −5.84 V); about 0.05 pF on vp and 0.09 pF on vi | shown (schematic, operating point correct at three corners) |
+
+## Findings of the review of the flow and datasheet landing (DR-18 to DR-31)
+
+| ID | finding | test or run that shows it | state |
+|---|---|---|---|
+| DR-18 | the clock buffer gives no usable ckout on slow silicon at 27 °C and below with 1.14 V | the ckout rows (ckout_duty, ckout_high, ckout_low, ckout_edges) at every corner's process and passives with −40/125 °C and 1.14/1.26 V (bench ckout, benches/ckout.py); the buffer of d636e2b at ss, −40 °C, 1.14 V: ckout never crosses vdd/2 (tank 0.133 V a side), at ss, 27 °C, 1.14 V duty 27.9 % (docs/failures.md); circuits/clkbuf.sp now has four split-gate gain stages (PMOS current sources from an ib mirror) ahead of an unfooted self-biased inverter; the fault clkbuf_stage_a_coupling is caught by ckout_duty at ss, 1.14 V | shown (schematic; CI of 67a1af7): over the 12 runs duty 48.6–51.2 %, high ≥ 103.4 % and low ≤ −2.3 % of vdd, edges ≤ 33.1 ps (ss_hot's process at 125 °C, 1.14 V); at the crossings (make crossings, docs/crossings.md) duty 48.7–51.2 %, edges ≤ 29.2 ps; the fault caught in that CI |
+| DR-19 | no sign-off figure judges ckout | bench ckout: bias, oscillator with its coil in code 4 at vi = vp = 0.6 V, div_cml with cml2cmos, clkbuf into 200 fF plus 20 fF of wire, the tank started at a zero crossing of tp − tn, ckout read over 8 periods from 60 ns (the slowest case, ss at −40 °C and 1.14 V, is within 3.9 % of its settled tank swing there); measurement pllbench.measure.clock_levels with tests (tests/test_ckout_bench.py) | shown (CI of 67a1af7): the four rows met at every corner and combination |
+| DR-20 | loop.py and the stepper describe different loops | — | not yet (signoff/pending) |
+| DR-21 | each pump's noise shaped by the whole closed loop | — | not yet (signoff/pending) |
+| DR-22 | tests that exercise no code, an untested source list, a stale constant | — | not yet (signoff/pending) |
+| DR-23 | in FRAC mode the loop would never show lock | — (the fractional-N option is not built) | not yet (signoff/pending) |
+| DR-24 | FRAC jitter does not close with halved pump currents | — (not built) | not yet (signoff/pending) |
+| DR-25 | the flow's fb constraint too loose for the modulator | — (not built) | not yet (signoff/pending) |
+| DR-26 | the drawn oscillator's rows leave no room at the FRAC words | the locked rows vco_alone_band_low/high (≤ 3.80, ≥ 4.20 GHz) stand in signoff/drawn.limits.toml; the drawn oscillator is not built | not yet (signoff/pending, drawn:spec:vco_alone_*) |
+| DR-27 | section 8's benches overrun CI's CPU budget | docs/runs.md: CPU minutes by bench (tools/ci_cpu.py sums each ngspice run's own CPU, pllbench.spice.run_ngspice) and CI's total; the ckout bench and its fault (about 1,020 CPU-s a CI run) paid for by savings in the model, pump, spur and noise decks (about 1,185 CPU-s, side-by-side runs; each recorded in its deck or docstring) | not met: the CI of 67a1af7 took 238.3 core-minutes on a shared machine (about 215–220 alone, an estimate); the buffer made the whole-loop deck about 20 % slower (signoff/pending DR-27) |
+| DR-28 | replacing div4 drops three rows, a fault and DR-15's retiming | — (the fractional-N divider is not built) | not yet (signoff/pending) |
+| DR-29 | integer mode is not ÷4 every cycle if the dither runs | — (not built) | not yet (signoff/pending) |
+| DR-30 | at ss, −40 °C, 1.14 V the oscillator's tail leaves saturation and its levels settle slowly | the crossings (make crossings, docs/crossings.md) run the vco bench at ss_cold from a settled window; the ckout rows judge the clock buffer on that swing | not met (signoff/pending vco_ss_cold): mended in the oscillator work that follows |
+| DR-31 | the main job does not reproduce the README's figures | `make loop` now depends on make pex and reads pfd, cp_prop and cp_int from build/pex (PLL_PEX), prints each block's netlist, and draws build/plots/lock_tt.png; on a clean clone of cccbf0f (with those files) it printed hold 6.87 ps at tt where README (CI of 4f8c2e1) gave 6.9; `make plots RUN=DIR` draws the committed plots from one sign-off run and names it (docs/plots/captions.md) | shown: `make loop` on a clean clone of 67a1af7 printed hold_err_ps 4.70691 at tt, the CI run's loop bench figure to the last digit (docs/runs.md) |

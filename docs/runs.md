@@ -6,6 +6,50 @@ machine; CPU times (user + system) are the budget's measure. Schematic figures c
 model figures from the loop model with gains measured at the same corner; since the landing of 00e2b82 the
 benches of signoff/pll.toml simulate pfd, cp_prop and cp_int from their extracted layouts (the rest schematic).
 
+## Clean-clone CI of 67a1af7 (the converter clock, the crossings, make loop)
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 67a1af7 with a read-only copy of the locked files
+beside it: **exit 0**; pytest 350 passed; signoff/drawn.toml **SIGNOFF OPEN** (drc, lvs, pex, lock and faults
+passed; spec 4 of 9, the five open items the drawn oscillator's and CML divider's locked rows, not built yet and
+listed in signoff/pending); signoff/pll.toml **SIGNOFF PASS** (spec 39 of 39 in 2450 s, the four ckout rows
+included; faults 4 of 4 caught in 1133 s: clkbuf_stage_a_coupling by ckout_duty, div4_master2_reset_to_one,
+lf_rp_decimal_slip, logic_divider_held_in_search). `.ci/run`'s own line: **wall 61 min 40 s; CPU (user + system)
+238.3 core-minutes, over the 200 budget** (8 cores, signoff -j 4). The machine was shared through the run: two
+or three ngspice runs of make crossings throughout, and for its last 13 minutes a clean-clone `make loop` (below);
+the run of 4f8c2e1 read 205.5 with a similar load where the same code alone read 186.9, so this run alone would
+read about 215-220 (an estimate), still over the budget. Per bench (tools/ci_cpu.py, ngspice's own CPU: 222.7 of
+the 238.3 minutes): loop 57.5, model 33.7 and again 31.6 under lf_rp_decimal_slip, pump 28.8 (26.5 of it the 30
+samples), vco 27.8, ckout 10.0 and again 9.9 under clkbuf_stage_a_coupling, monitor 7.8, divider 5.4, spur 4.4,
+div4_release 3.1 and 2.3 under its fault. Against the run of 4f8c2e1 the loop bench rose from 47.4 to 57.5
+minutes and its closed transistor runs from 681/765/724 to 828/928/977 CPU-s: the mended clock buffer's five
+rail-to-rail gain stages cost the whole-loop deck about 20 %; the savings taken for the ckout bench (the model,
+pump, spur and noise decks: about 20 CPU-minutes in side-by-side pairs) did not cover that as well. The budget
+stands open in signoff/pending (DR-27).
+
+Figures (transistors with pfd, cp_prop and cp_int extracted, the rest schematic; model where said; tt / ss_hot /
+ff_cold): ckout over the four combinations of each corner (−40/125 °C, 1.14/1.26 V): duty 48.93–50.26 /
+48.59–51.17 / 49.09–49.87 %, high 103.8–105.9 / 104.0–106.7 / 103.4–105.2 % of vdd, low −4.24 to −2.51 / −4.92 to
+−2.79 / −3.60 to −2.33 %, slowest 20–80 % edge 20.9–27.9 / 24.0–33.1 / 17.8–23.6 ps (tank 0.13–0.39 V a side,
+3.92–4.07 GHz); loop hold 4.71 / 29.44 / 11.60 ps, agree 5.30 / 12.06 / 1.14 %, power 11.63 / 10.67 / 13.01 mW,
+trim −0.10 / +0.21 / −0.14 MHz (2 pre-runs at ss_hot); model bandwidth 3.808 / 3.555 / 3.819 MHz, peaking 0.672 /
+0.533 / 0.641 dB, jitter 0.942 / 1.026 / 0.850 ps (estimate), lock 14.78 / 13.53 / 14.69 µs; vco f_min 3.684 /
+3.655 / 3.709, f_max 4.305 / 4.292 / 4.289 GHz, overlap 138.8 / 113.8 / 149.7 MHz, 3.09 / 3.28 / 3.15 mW;
+spur −76.5 / −74.9 / −61.3 dBc; spe 4.68 / −5.72 / −3.10 ps, 30 samples at tt −32.8 to 37.2 ps; monitor, divider,
+div4_release, startup and the drawn blocks' rows as in the run of 4f8c2e1. Against that run: lock_us 14.78 / 13.53 /
+14.69 against 14.80 / 13.53 / 14.73 µs (the cold start steps with the oscillator's start time, which the shorter
+start run moved by 0.3-0.8 ns: benches/pll_model.py), hold at tt 4.71 against 6.87 ps and power at tt 11.63
+against 11.91 mW (the buffer).
+
+Plots of this landing: docs/plots/lock_{tt,ss_hot,ff_cold}.png, phase_noise_tt.png and vco_tuning.png by `make
+plots RUN=…/build/signoff/pll` on that run (docs/plots/captions.md).
+
+## make loop on a clean clone of 67a1af7
+
+`git clone`, checkout 67a1af7, `HOME=$(mktemp -d) make loop` (beside the CI run above): it built the layout and
+extraction, printed pfd, cp_prop and cp_int from build/pex/CELL.spice (extracted layout) and the other nine cells
+from circuits/ (schematic), and **hold_err_ps 4.70691** at tt, the figure of the CI run's loop bench at tt to the
+last digit (start 230.23 ps, 3.99995 GHz, 11.6273 mW). Wall 12 min 59 s, user + system 780 s.
+
 ## CPU minutes by bench at each landing
 
 From a finished sign-off run, `python3 tools/ci_cpu.py build/signoff/pll` prints the CPU minutes of each bench
@@ -19,19 +63,20 @@ theirs. Runs before this record give only what the benches printed, from their c
 
 CPU minutes, tt / ss_hot / ff_cold (each landing's clean-clone CI, unless said):
 
-| bench | 66339a0 | 00e2b82 | 4f8c2e1 | what the figure is |
-|---|---|---|---|---|
-| model | 13.1 / 12.5 / 13.9 | 10.5 / 9.6 / 10.4 | 10.8 / 10.7 / 12.1 | model_cpu_s: the bench's process with its children |
-| loop (pll_model.py loop: gains, then the transistor loop) | 19.6 / 18.7 / 23.4 | 13.1 / 12.7 / 14.1 | 14.9 / 16.6 / 15.9 | model_cpu_s, as above |
-| of which the transistor loop's ngspice runs | 14.6 / 14.0 / 18.1 | 10.5 / 10.0 / 11.3 | 11.4 / 12.8 / 12.1 | the loop's cpu_s |
-| vco | 7.1 / – / 7.2 (by hand) | not recorded | not recorded | `/usr/bin/time`, the whole bench |
-| pump (one run; 30 samples at tt not timed) | 0.9 / 1.0 / 0.9 (by hand) | not recorded | not recorded | as above |
-| monitor | 2.1 / 2.2 / 2.3 (by hand) | not recorded | not recorded | as above |
-| divider | 1.7 / 1.7 / 1.8 (by hand) | not recorded | not recorded | as above |
-| div4_release | 0.7 a corner (by hand) | not recorded | not recorded | as above |
-| logic (one run) | 0.3 (by hand) | not recorded | not recorded | as above |
-| spur, startup, flow | not recorded | not recorded | not recorded (the flow 5.1 to 6.4 by hand) | |
-| CI in all (.ci/run's line, core-minutes) | about 214 (an estimate) | 179.2 | 205.5 on a shared machine; e66308e alone 186.9 | |
+| bench | 66339a0 | 00e2b82 | 4f8c2e1 | 67a1af7 | what the figure is |
+|---|---|---|---|---|---|
+| model | 13.1 / 12.5 / 13.9 | 10.5 / 9.6 / 10.4 | 10.8 / 10.7 / 12.1 | 11.6 / 10.3 / 11.8 (ngspice; the bench 11.7 / 10.4 / 11.9); again under the fault lf_rp_decimal_slip 10.0 / 10.9 / 10.7 | model_cpu_s: the bench's process with its children |
+| loop (pll_model.py loop: gains, then the transistor loop) | 19.6 / 18.7 / 23.4 | 13.1 / 12.7 / 14.1 | 14.9 / 16.6 / 15.9 | 17.5 / 19.5 / 20.6 | model_cpu_s, as above |
+| of which the transistor loop's ngspice runs | 14.6 / 14.0 / 18.1 | 10.5 / 10.0 / 11.3 | 11.4 / 12.8 / 12.1 | 13.8 / 15.5 / 16.3 | the loop's cpu_s |
+| vco | 7.1 / – / 7.2 (by hand) | not recorded | not recorded | 9.2 / 8.6 / 10.0 (ngspice) | `/usr/bin/time`, the whole bench |
+| pump (one run; 30 samples at tt not timed) | 0.9 / 1.0 / 0.9 (by hand) | not recorded | not recorded | 0.7 / 0.8 / 0.8; the 30 samples at tt 26.5 (ngspice) | as above |
+| monitor | 2.1 / 2.2 / 2.3 (by hand) | not recorded | not recorded | 2.7 / 2.6 / 2.5 (ngspice) | as above |
+| divider | 1.7 / 1.7 / 1.8 (by hand) | not recorded | not recorded | 1.9 / 1.8 / 1.8 (ngspice) | as above |
+| div4_release | 0.7 a corner (by hand) | not recorded | not recorded | 0.9 / 1.2 / 1.0; again under the fault div4_master2_reset_to_one 0.8 / 0.7 / 0.8 (ngspice) | as above |
+| logic (one run) | 0.3 (by hand) | not recorded | not recorded | not recorded (Icarus) | as above |
+| spur, startup, flow | not recorded | not recorded | not recorded (the flow 5.1 to 6.4 by hand) | spur 1.5 / 1.5 / 1.4, startup 0.1 a corner (ngspice); the flow not recorded | |
+| ckout (12 runs: each corner with −40/125 °C and 1.14/1.26 V) | – | – | – | 10.0; again under the fault clkbuf_stage_a_coupling 9.9 (ngspice) | new bench |
+| CI in all (.ci/run's line, core-minutes) | about 214 (an estimate) | 179.2 | 205.5 on a shared machine; e66308e alone 186.9 | **238.3** on a shared machine (ngspice alone 222.7) | |
 
 The by-hand figures of 66339a0 are those of "Bench costs measured by hand while cutting CI time" below, on that
 landing's code. From the next CI run on, every bench that runs ngspice has its column from tools/ci_cpu.py.
@@ -80,8 +125,8 @@ schematic):
 | loop (CPU s, of which the transistor run) | 893 (681) | 994 (765) | 956 (724) | start 230.22/230.22/230.17 ps, hold 6.9/29.5/10.6 ps, 3.99994/3.99996/4.00001 GHz, 11.91/11.02/13.26 mW, agree_pct 6.3/12.0/1.6 %, trim +0.03/+0.17/−0.08 MHz |
 | pump | | | | spe 4.7/−5.7/−3.1 ps, spp 1.4 ps at tt, 30 samples at tt −32.8 to 37.2 ps, I_p 280 µA, I_i 20.1 µA, I_p·R_p 1.939 V at tt |
 | spur | | | | −76.5/−74.9/−61.3 dBc |
-| monitor | | | | flag_min 100/144/72 ps, clear_max 100/148/72 ps |
-| vco | | | | f_min 3.684/3.655/3.709 GHz, f_max 4.305/4.292/4.289 GHz, overlap 139.0/114.0/149.9 MHz, 3.09/3.28/3.15 mW |
+| monitor | | | | 2.7 / 2.6 / 2.5 (ngspice) | flag_min 100/144/72 ps, clear_max 100/148/72 ps |
+| vco | | | | 9.2 / 8.6 / 10.0 (ngspice) | f_min 3.684/3.655/3.709 GHz, f_max 4.305/4.292/4.289 GHz, overlap 139.0/114.0/149.9 MHz, 3.09/3.28/3.15 mW |
 | divider, div4_release | | | | as before; div_cml 1.10/1.02/1.20 mW, cml2cmos 0.29/0.27/0.32 mW, div4 22.3/20.0/24.6 µW |
 | logic | | | | failures 0, tests 16, x_outputs 0 |
 | flow | | | | route_violations 0, setup +0.782 ns (slow), hold +0.064 ns (fast), 2,648 cells, core 107,042 µm² |
@@ -137,7 +182,7 @@ is pfd, cp_prop and cp_int from their layouts, the other cells schematic:
 | loop (CPU s, of which the transistor run) | 784 (631) | 761 (599) | 845 (676) | start 230.23/230.22/230.17 ps, hold 5.4/8.5/11.3 ps, 3.99996/4.00000/4.00003 GHz, 11.91/11.02/13.26 mW, agree_pct 10.9/12.0/16.6 %, trim +0.31/−0.49/−0.02 MHz, one pre-run each, closed run 522/493/561 s wall, coil current at t = 0 1.02/1.02/1.01 of its steady peak (extracted) |
 | pump | | | | spe 4.3/4.1/−3.3 ps, spp 1.6/−0.1/5.4 ps, 30 samples at tt −41.0 to 43.6 ps (mean ± 3σ), I_p 280/242/330 µA, I_i 20.2/17.5/23.8 µA, I_p·R_p 1.939/1.879/2.041 V (extracted) |
 | spur | | | | −77.1/−76.3/−61.5 dBc (extracted) |
-| monitor | | | | flag_min 100/144/72 ps, clear_max 100/148/72 ps (pfd extracted, pemon schematic) |
+| monitor | | | | 2.7 / 2.6 / 2.5 (ngspice) | flag_min 100/144/72 ps, clear_max 100/148/72 ps (pfd extracted, pemon schematic) |
 | drawn (signoff/drawn.toml) | | | | pfd_skew +0.05/−0.00/−0.01 ps (reset 172/237/128 ps), prop_mismatch −1.13/+2.36/−1.87 %, int_charge +0.249/+0.103/+0.251 fC (Magic's extraction, finger by finger); areas 926 / 12 326 / 25 887 µm² |
 
 Plots of this landing: docs/plots/lock_{tt,ss_hot,ff_cold}.png drawn from that run's lock.csv files
@@ -176,12 +221,12 @@ two-run form would replace it).
 
 | bench | CPU s a corner before | after | what changed |
 |---|---|---|---|
-| monitor | 500 / 609 / about 607 | 128 / 132 / 139 | deck in benches/monitor.sp, step ceiling 2 → 10 ps with every PWL corner a breakpoint; every cycle's flag as at 2 ps |
+| monitor | 500 / 609 / about 607 | 128 / 132 / 139 | 2.7 / 2.6 / 2.5 (ngspice) | deck in benches/monitor.sp, step ceiling 2 → 10 ps with every PWL corner a breakpoint; every cycle's flag as at 2 ps |
 | pump (one run; 30 more samples at tt) | 76 / 71 / 82 | 53 / 62 / 54 | decks in benches/pump_dc.sp and pump_tran.sp, step ceiling 5 → 7 ps, no warm-up in round 2; spe within 0.08 ps |
-| divider | 158–174 / 202 / 190 | 102 / 104 / 107 | deck in benches/divider.sp, step ceiling 2 → 4 ps (52 steps a cycle at 4.8 GHz) |
-| model | 811 / 665 / 920 | 675 / 632 / 706 (by hand, one run at a time) | monitor deck 10 ps ceiling, gain steps 6 ns after the shared start, oscillator start deck 7 ps ceiling; figures within 1 % |
+| divider | 158–174 / 202 / 190 | 102 / 104 / 107 | 1.9 / 1.8 / 1.8 (ngspice) | deck in benches/divider.sp, step ceiling 2 → 4 ps (52 steps a cycle at 4.8 GHz) |
+| model | 811 / 665 / 920 | 675 / 632 / 706 (by hand, one run at a time) | 11.6 / 10.3 / 11.8 (ngspice; the bench 11.7 / 10.4 / 11.9); again under the fault lf_rp_decimal_slip 10.0 / 10.9 / 10.7 | monitor deck 10 ps ceiling, gain steps 6 ns after the shared start, oscillator start deck 7 ps ceiling; figures within 1 % |
 | vco (sign-off form) | | 427 (tt), 430 (ff_cold) | |
-| div4_release | | 39–45 | new bench (DR-15) |
+| div4_release | | 39–45 | 0.9 / 1.2 / 1.0; again under the fault div4_master2_reset_to_one 0.8 / 0.7 / 0.8 (ngspice) | new bench (DR-15) |
 | logic | | 18 (one corner) | new bench |
 
 ### Design runs of the landing of 66339a0 (schematic unless said; the vco rows are still cited in README.md)
