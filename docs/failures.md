@@ -687,3 +687,15 @@ violations, setup +0.782 ns and hold +0.064 ns (the worse of slow and fast), 2,6
 - **The dev deck read ckout before the buffer's AC couplings had settled.** With 30 kΩ rppds (R·C 2–5 ns) the
   6–8 ns window gave 57.6 % at ss_hot where the settled value was 51.6 % (same runs). Fix: 15 kΩ (R·C 1.2–1.4 ns,
   settled within 4 ns) and the deck's window from 14 ns.
+
+## CI's CPU with the mended clock buffer
+
+- **CI took 238.3 core-minutes against the budget of 200** (clean-clone CI of 67a1af7, on a machine shared with two
+  or three other ngspice runs; about 215–220 alone, an estimate from the run of 4f8c2e1, which read 205.5 shared
+  and 186.9 alone). Cause: besides the ckout bench and its fault (about 20 CPU-minutes, paid for by savings in the
+  model, pump, spur and noise decks), the buffer's four split-gate stages and its stage A switch rail to rail at
+  4 GHz in every deck that holds clkbuf: the loop bench's closed transistor runs went from 681/765/724 to
+  828/928/977 CPU-s at tt/ss_hot/ff_cold (tools/ci_cpu.py on the two runs), about 10 CPU-minutes in all. Not
+  fixed yet (signoff/pending DR-27); the next step is a buffer cheaper to simulate (fewer stages at the swing the
+  oscillator gives at ss, −40 °C once it is mended) or thinner block benches in the loop bench and the model
+  fault's reruns, each shown not to move a judged figure.
