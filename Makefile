@@ -126,7 +126,7 @@ vco-plot:
 	mkdir -p build/plots
 	$(PYTHON) benches/vco.py --corner tt --plot build/plots/vco_tuning.png
 
-# each block's shortest bench once at the crossings (pllbench.spice.CROSSINGS; outside CI, about 6 CPU-hours), the
+# each block's shortest bench once at the crossings (pllbench.spice.CROSSINGS; outside CI, about 5 CPU-hours), the
 # drawn blocks from make pex, then docs/crossings.md from build/crossings/results.json: a subset is rerun and
 # merged with make crossings BENCHES="ckout" CROSSINGS="ss_cold"
 .PHONY: crossings

@@ -164,3 +164,11 @@ def test_a_cell_changed_during_a_run_is_named():
     t = cx.make_table(cx.merge(d, "ss_cold", "startup", run), rows, cells, drawn)
     line = next(ln for ln in t.split("## startup", 1)[1].splitlines() if ln.startswith("| run |"))
     assert "circuits/bias.sp changed during the run" in line and "benches/startup.py" not in line
+
+
+def test_a_figure_not_measured_is_listed():
+    d = cx.read_results(CASE)
+    run = dict(d["runs"]["ss_cold"]["startup"], not_measured=["bench: osc_start_s not measured: no start"])
+    rows, cells, drawn = cx.load_rows()
+    t = cx.make_table(cx.merge(d, "ss_cold", "startup", run), rows, cells, drawn)
+    assert "ss_cold, startup: bench: osc_start_s not measured: no start" in failed_list(t)

@@ -15,7 +15,7 @@ At most MAX_NGSPICE ngspice runs at once over all benches: each bench counts the
 Each run's figures ('name = number' lines of its output), exit status, CPU seconds (the script and every run it
 waited for), wall seconds, the commit (git rev-parse --short HEAD, "+dirty" and the changed paths when the tree
 has changes, with a hash of each changed file of circuits/ and benches/ at the start, and the files of those
-folders that changed while it ran) and its error lines go into build/crossings/results.json; a rerun of a subset replaces those entries
+folders that changed while it ran), its error lines and the lines that say a figure was not measured go into build/crossings/results.json; a rerun of a subset replaces those entries
 and keeps the rest.  The run exits 1 when a bench failed or could not start.
 
 The table: the rows of signoff/pll.toml and signoff/drawn.toml (with their locked limits files, read with tomllib)
@@ -35,12 +35,14 @@ import subprocess
 import sys
 import threading
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pllbench import spice  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet_rows  # noqa: E402
 
 RESULTS = ROOT / "build" / "crossings" / "results.json"
 TABLE = ROOT / "docs" / "crossings.md"
@@ -80,23 +82,12 @@ class CrossingsError(RuntimeError):
 
 # ---- the rows ----------------------------------------------------------------------------------------------------
 def load_config(path):
-    """A configuration with its includes (paths from the project's root) merged: {'spec', 'bench', 'cell'} lists."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingsError(f"no configuration {path}")
+    """A configuration with its includes merged (tools/datasheet_rows.py's reader): {'spec', 'bench', 'cell'}
+    lists, an analog configuration's library cells among the cells with their layout."""
     try:
-        d = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise CrossingsError(f"{path}: {e}") from None
-    out = {"spec": [], "bench": [], "cell": []}
-    inc = d.get("include")
-    for p in ([inc] if isinstance(inc, str) else inc or []):
-        sub = load_config(ROOT / p)
-        for k in out:
-            out[k] += sub[k]
-    for k in out:
-        out[k] += d.get(k, [])
-    return out
+        return datasheet_rows.load_config(path)
+    except datasheet_rows.RowsError as e:
+        raise CrossingsError(str(e)) from None
 
 
 def load_rows(configs=CONFIGS):
@@ -109,9 +100,6 @@ def load_rows(configs=CONFIGS):
             cl = b.get("cell", [])
             cells[b["name"]] = [cl] if isinstance(cl, str) else list(cl)
         drawn |= {x["name"] for x in cfg["cell"] if x.get("layout") or x.get("extracted")}
-        lib = tomllib.loads(Path(c).read_text()).get("library", {})
-        if lib.get("layout"):
-            drawn |= set(lib.get("cells", []))
     for r in rows:
         if "figure" not in r or "." not in r["figure"]:
             raise CrossingsError(f"row {r.get('name')!r} has no BENCH.NAME figure")
@@ -293,8 +281,11 @@ def make_table(results, rows, cells, drawn):
             moved = [c for c in run.get("changed_during_run", []) if c.startswith("circuits/")]
             run_txt.append(f"{st}{run['commit']}, {run['cpu_s']:.0f} CPU-s"
                            + (f"; {', '.join(moved)} changed during the run" if moved else ""))
+            for note in run.get("not_measured", []):
+                failed.append(f"{c}, {bench}: {note.replace(str(ROOT) + '/', '')}")
             if run["status"] != "ok":
-                err = (run.get("error") or ["no error line"])[-1]
+                errs = run.get("error") or ["no error line"]
+                err = ([e for e in errs if "error:" in e.lower()] or errs)[-1].replace(str(ROOT) + "/", "")
                 failed.append(f"{c}, {bench}: the bench stopped ({err}); its rows' figures are missing")
         lines.append("| run | | | " + " | ".join(run_txt) + " |")
         lines.append("")
@@ -370,6 +361,7 @@ def run_deck_bench(deck, crossing, cells, folder, needs):
         log = Path(folder) / "ngspice.log"
         why = [ln.strip() for ln in (log.read_text().splitlines() if log.is_file() else [])
                if "trouble with node" in ln or ln.strip().startswith("Error")]
+        why.sort(key=lambda ln: "trouble with node" not in ln)
         raise CrossingsError(f"{e}" + (f" ({why[0]})" if why else "")) from None
     print(f"# {deck} at {crossing}; cells {', '.join(cells)} from {spice.cell_sources(cells)}")
     for k, v in figs.items():
@@ -425,7 +417,8 @@ def run_job(bench, crossing, rows, cells, lock, results_path):
            "env": {k: job_env(bench, crossing, folder)[k] for k in ("CORNER", "PLL_PEX")},
            "folder": folder.relative_to(ROOT).as_posix(),
            "finished": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-           "error": errors[-5:] if p.returncode != 0 else []}
+           "error": errors[-5:] if p.returncode != 0 else [],
+           "not_measured": [ln.strip() for ln in stderr.splitlines() if "not measured" in ln]}
     if p.returncode != 0 and not run["error"]:
         run["error"] = stderr.strip().splitlines()[-3:] or [f"exit {p.returncode}"]
     with lock:
