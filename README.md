@@ -87,7 +87,10 @@ oscillator at ss, −40 °C, 1.14 V, where its tail leaves saturation and its sw
 (vco_ss_cold; the clock buffer meets the ckout rows from it); CI's CPU, 238.3 core-minutes against 200 (DR-27); the
 drawn oscillator and CML divider and the fractional-N option (not built yet). The crossings (`make crossings`,
 docs/crossings.md) run each block's shortest bench at ss, −40 °C, 1.14 V, at ff, 125 °C, 1.14 V, at the sf and fs
-devices and with wcs and bcs passives at tt.
+devices and with wcs and bcs passives at tt: every row met there except cp_int's net charge at ff, 125 °C, 1.14 V
+(+0.302 fC against ±0.3), the pfd_skew deck at ss, −40 °C (its operating point fails on the merged extraction;
+signoff's own extraction converges and meets it) and the model bench at ss, −40 °C (the oscillator starts after
+135 ns there), each in signoff/pending.
 
 Power is a tt row; the loop bench also prints 10.67 mW at ss_hot and 13.01 mW at ff_cold; the logic adds about
 4.0 mW (the flow's power report at the slow corner, an estimate; docs/datasheet.md has power by block). Jitter
