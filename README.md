@@ -39,8 +39,8 @@ flow. What is not met or not built is listed in `signoff/pending`, which CI prin
 signoff/pll.toml SIGNOFF PASS (every specification row met, the converter clock's included); signoff/drawn.toml
 SIGNOFF OPEN (the drawn blocks pass DRC, LVS and their rows; its five open items are the locked rows of the drawn
 oscillator and CML divider, not built yet and listed in signoff/pending). The project's own open rows, below and
-in signoff/pending, are review findings and budgets of the plan that signoff does not judge; CI took 238.3
-core-minutes against the 200 budget (DR-27, docs/runs.md).
+in signoff/pending, are review findings and budgets of the plan that signoff does not judge; CI took 211.9
+core-minutes alone on the machine against the 200 budget (DR-27, docs/runs.md).
 docs/datasheet.md has every row by corner with its source.
 
 | row (bench) | source | limit | tt | ss_hot | ff_cold | state |
@@ -84,7 +84,7 @@ Open (signoff/pending, each with its attempts in docs/attempts/): the oscillator
 the pump bench's static phase error (RC-6, model bench; with the mismatch spread about −13 to +57 ps at tt, an
 estimate); the transistor loop run by its logic (DR-3) shown at tt up to settling, not yet to the lock pin; the
 oscillator at ss, −40 °C, 1.14 V, where its tail leaves saturation and its swing falls to 0.13–0.16 V a side
-(vco_ss_cold; the clock buffer meets the ckout rows from it); CI's CPU, 238.3 core-minutes against 200 (DR-27); the
+(vco_ss_cold; the clock buffer meets the ckout rows from it); CI's CPU, 211.9 core-minutes alone against 200 (DR-27); the
 drawn oscillator and CML divider and the fractional-N option (not built yet). The crossings (`make crossings`,
 docs/crossings.md) run each block's shortest bench at ss, −40 °C, 1.14 V, at ff, 125 °C, 1.14 V, at the sf and fs
 devices and with wcs and bcs passives at tt: every row met there except cp_int's net charge at ff, 125 °C, 1.14 V

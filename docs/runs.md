@@ -6,6 +6,14 @@ machine; CPU times (user + system) are the budget's measure. Schematic figures c
 model figures from the loop model with gains measured at the same corner; since the landing of 00e2b82 the
 benches of signoff/pll.toml simulate pfd, cp_prop and cp_int from their extracted layouts (the rest schematic).
 
+## Clean-clone CI of fc986d0, alone on the machine
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of fc986d0 (67a1af7 plus tools, tests, docs, plots and
+pending rows; no circuit, bench or configuration changed), with nothing else running: **exit 0**; pytest 355
+passed; signoff/pll.toml **SIGNOFF PASS** (spec 39 of 39 in 1757 s, faults 4 of 4 in 1002 s); signoff/drawn.toml
+SIGNOFF OPEN on its five not-built rows. `.ci/run`'s own line: **wall 48 min 11 s; CPU (user + system) 211.9
+core-minutes**, 11.9 over the 200 budget (DR-27 stays open).
+
 ## Clean-clone CI of 67a1af7 (the converter clock, the crossings, make loop)
 
 `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 67a1af7 with a read-only copy of the locked files
