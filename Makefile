@@ -20,6 +20,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # cores signoff's default -j 8 had about 15 runs on 8
 NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 JOBS ?= $(if $(filter 1 2 3,$(NPROC)),2,$(shell expr $(NPROC) / 2))
+# the store of finished ngspice runs (pllbench/runstore.py): a run that a sign-off makes twice (the loop bench's
+# gains, the model bench under a fault, wherever the fault does not reach) is simulated once.  Emptied before each
+# sign-off, so that every stored run was made in it.
+RUN_STORE := $(CURDIR)/build/runstore
+SIGNOFF = rm -rf $(RUN_STORE); PLL_RUN_STORE=$(RUN_STORE) signoff
 
 .PHONY: test pytest signoff release flow loop-logic tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean plots
 
@@ -27,7 +32,7 @@ test:
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory layout pex || status=1; \
-	for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || status=1; done; \
+	for c in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$c || status=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	exit $$status
 
@@ -35,7 +40,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout pex
-	@for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || exit 1; done
+	@for c in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$c || exit 1; done
 
 # the release bars on each configuration (`signoff run --release`: nothing may be open); each run's log in
 # build/release/NAME.log and its last line printed; then the project's own rule: no release while a row of
@@ -43,7 +48,7 @@ signoff: layout pex
 release: layout pex
 	@mkdir -p build/release; status=0; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  signoff run --release -j $(JOBS) $$c > build/release/$$n.log 2>&1 || status=1; \
+	  $(SIGNOFF) run --release -j $(JOBS) $$c > build/release/$$n.log 2>&1 || status=1; \
 	  echo "$$c: $$(tail -n 1 build/release/$$n.log)"; done; \
 	rows=$$(grep -cv '^#' signoff/pending || true); \
 	if [ "$$rows" -gt 0 ]; then echo "release: $$rows rows stand in signoff/pending; no release is cut while one does"; status=1; fi; \

@@ -8,19 +8,20 @@ figure of zero."""
 import json
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from pllbench.runstore import logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+# a missing ngspice fails these tests (a check that can't run is never a skip)
 
 
 def cases(name):
@@ -30,17 +31,7 @@ def cases(name):
 def deck_lines(name):
     """The deck's logical lines (continuations joined), comments and the title dropped."""
     text = (BENCHES / f"{name}.sp").read_text()
-    lines = text.split("\n")[1:]
-    out = []
-    for ln in lines:
-        s = ln.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
+    return logical_lines("\n".join(text.split("\n")[1:]))
 
 
 def harness(name, keep, circuit):

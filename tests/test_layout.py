@@ -17,11 +17,12 @@ from devices import LayoutError, load_kit  # noqa: E402
 DECKS = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks")
 
 
-def _kit_or_skip():
+def _kit_or_fail():
+    """The kit, or a failed test: a check that can't run is never a skip."""
     try:
         return load_kit()
     except LayoutError as e:
-        pytest.skip(f"no kit here: {e}")
+        pytest.fail(f"no kit here: {e}")
 
 
 def _draw(*args):
@@ -30,7 +31,7 @@ def _draw(*args):
 
 
 def _fake_kit(tmp_path, layers=True, rules=True):
-    kit = _kit_or_skip()
+    kit = _kit_or_fail()
     decks = tmp_path / DECKS
     decks.mkdir(parents=True)
     src = Path(kit.root)
@@ -87,19 +88,19 @@ def test_unknown_cell(tmp_path):
     (lambda c, k: devices.guard_ring(c, k, "p", 0, 0, 1.0, 3, width=0.4), "Act_b"),  # ring opening
 ])
 def test_geometry_below_a_rule(call, rule):
-    kit = _kit_or_skip()
+    kit = _kit_or_fail()
     with pytest.raises(LayoutError, match=rf"rule {rule}\b"):
         call(gdstk.Cell("t"), kit)
 
 
 def test_finger_width_grid():
-    kit = _kit_or_skip()
+    kit = _kit_or_fail()
     with pytest.raises(LayoutError, match="multiple of 10 nm"):
         devices.mos(gdstk.Cell("t"), kit, "nmos", 0, 0, 0.555, 0.13)
 
 
 def test_off_grid_edge():
-    kit = _kit_or_skip()
+    kit = _kit_or_fail()
     with pytest.raises(LayoutError, match="off the kit's"):
         devices.rect(gdstk.Cell("t"), kit, "Metal1", 0, 0, 1.0012, 1)
 
@@ -107,6 +108,6 @@ def test_off_grid_edge():
 def test_block_module_not_written(tmp_path, monkeypatch):
     import draw
     monkeypatch.setattr(draw, "HERE", tmp_path)
-    kit = _kit_or_skip()
+    kit = _kit_or_fail()
     with pytest.raises(LayoutError, match="not written yet"):
         draw.draw_block("cp_prop", kit)

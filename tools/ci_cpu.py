@@ -6,10 +6,12 @@ folder, that one process's user and system seconds as the kernel counts them (wa
 This script sums them by the folder of the signoff command that made them (the nearest folder above holding a
 command.log: spec/BENCH/CORNER for a bench at a corner), so each figure is the CPU of that bench's ngspice
 processes at that corner.  Not counted: the benches' own Python work (the loop model's arithmetic, the
-measurements), the logic bench's Icarus, the flow bench's OpenROAD, decks that signoff runs itself
-(signoff/drawn.toml's), and the runs of signoff's faults check, which plants each fault in a copy of the
-project.  Where a bench prints its own total (model_cpu_s: the model bench's process with its children) it is
-shown beside the sum.
+measurements), the logic bench's Icarus, the flow bench's OpenROAD and decks that signoff runs itself
+(signoff/drawn.toml's).  The runs of signoff's faults check, which plants each fault in a copy of the project,
+are counted under faults/NAME/run/.  Where a bench prints its own total (model_cpu_s: the model bench's process with its children) it is
+shown beside the sum.  A run taken from the store of finished runs (pllbench.runstore: the same run made
+earlier in the sign-off, by another bench or before a fault was planted) holds ngspice.reused in place of
+ngspice.cpu: it is counted apart, as a reused run, with no CPU.
 
 A folder that is missing, holds no ngspice.cpu, or holds one that does not read as three 'name = number' lines
 stops the script with a message.
@@ -26,6 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 CPU_FILE = "ngspice.cpu"
+REUSED_FILE = "ngspice.reused"
 CPU_KEYS = ("user_s", "system_s", "wall_s")
 OWN_TOTAL = "model_cpu_s"  # a bench's own total, printed by benches/pll_model.py (self and children)
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -91,13 +94,21 @@ def collect(run):
         raise CpuError(f"{run} holds no {CPU_FILE}: not a sign-off run folder, or one made before run_deck "
                        "recorded each ngspice run's CPU")
     groups = {}
+
+    def group(f):
+        key = command_folder(f, run).relative_to(run).as_posix() or "."
+        return groups.setdefault(key, {"runs": 0, "reused": 0, "cpu_s": 0.0, "wall_s": 0.0, "own_s": None})
+
     for f in files:
         c = read_cpu(f)
-        key = command_folder(f, run).relative_to(run).as_posix() or "."
-        g = groups.setdefault(key, {"runs": 0, "cpu_s": 0.0, "wall_s": 0.0, "own_s": None})
+        g = group(f)
         g["runs"] += 1
         g["cpu_s"] += c["user_s"] + c["system_s"]
         g["wall_s"] += c["wall_s"]
+    for f in sorted(run.rglob(REUSED_FILE)):
+        if (f.parent / CPU_FILE).is_file():
+            raise CpuError(f"{f.parent} holds both {CPU_FILE} and {REUSED_FILE}")
+        group(f)["reused"] += 1
     for key, g in groups.items():
         log = run / key / "command.log"
         if log.is_file():
@@ -176,8 +187,14 @@ def main(argv=None):
         print("folder, ngspice runs, CPU s, sum of the runs' wall s (parallel runs overlap):")
         for key in sorted(groups):
             g = groups[key]
-            print(f"  {key}: {g['runs']} runs, {g['cpu_s']:.1f} CPU-s, {g['wall_s']:.1f} s")
+            print(f"  {key}: {g['runs']} runs, {g['cpu_s']:.1f} CPU-s, {g['wall_s']:.1f} s, "
+                  f"{g['reused']} reused")
+    reused = {k: g["reused"] for k, g in groups.items() if g["reused"]}
+    if reused:
+        print(f"runs taken from the store of finished runs (no CPU here): {sum(reused.values())}, in "
+              + ", ".join(f"{k} ({n})" for k, n in sorted(reused.items())))
     print(f"total_cpu_s = {total:.1f}")
+    print(f"reused_runs = {sum(reused.values())}")
     return 0
 
 
