@@ -39,8 +39,9 @@ flow. What is not met or not built is listed in `signoff/pending`, which CI prin
 signoff/pll.toml SIGNOFF PASS (every specification row met, the converter clock's included); signoff/drawn.toml
 SIGNOFF OPEN (the drawn blocks pass DRC, LVS and their rows; its five open items are the locked rows of the drawn
 oscillator and CML divider, not built yet and listed in signoff/pending). The project's own open rows, below and
-in signoff/pending, are review findings and budgets of the plan that signoff does not judge; CI took 211.9
-core-minutes alone on the machine against the 200 budget (DR-27, docs/runs.md).
+in signoff/pending, are review findings and budgets of the plan that signoff does not judge. The clean-clone CI
+of 9e616d1 printed every one of these figures to the digit, in 32 min 30 s and 148.7 core-minutes against the 200
+budget (DR-27; docs/runs.md has CPU by bench).
 docs/datasheet.md has every row by corner with its source.
 
 | row (bench) | source | limit | tt | ss_hot | ff_cold | state |
@@ -84,7 +85,7 @@ Open (signoff/pending, each with its attempts in docs/attempts/): the oscillator
 the pump bench's static phase error (RC-6, model bench; with the mismatch spread about −13 to +57 ps at tt, an
 estimate); the transistor loop run by its logic (DR-3) shown at tt up to settling, not yet to the lock pin; the
 oscillator at ss, −40 °C, 1.14 V, where its tail leaves saturation and its swing falls to 0.13–0.16 V a side
-(vco_ss_cold; the clock buffer meets the ckout rows from it); CI's CPU, 211.9 core-minutes alone against 200 (DR-27); the
+(vco_ss_cold; the clock buffer meets the ckout rows from it); the
 drawn oscillator and CML divider and the fractional-N option (not built yet). The crossings (`make crossings`,
 docs/crossings.md) run each block's shortest bench at ss, −40 °C, 1.14 V, at ff, 125 °C, 1.14 V, at the sf and fs
 devices and with wcs and bcs passives at tt: every row met there except cp_int's net charge at ff, 125 °C, 1.14 V
@@ -172,7 +173,11 @@ that never feeds a sign-off row).
   layers and rules read in `devices.py` and the resistor, capacitor and via stacks in `passives.py`;
   `pex_merge.py` merges the parallel fingers of their extraction for the loop's benches (`make pex`);
   `tools/plot_layout.py` draws docs/plots/layout.png from the built GDS.
-- `pllbench/`: running a deck at a corner, and the measurements read from its output (with tests in `tests/`).
+- `pllbench/`: running a deck at a corner, the store of finished runs (`runstore.py`: under `make test`, `make
+  signoff` and `make release` a run whose every input equals one made earlier in the same sign-off, as the loop
+  bench's gain runs and a fault's runs that the patch does not reach are, is copied from it, not simulated again;
+  the store, build/runstore, is emptied before each sign-off), and the measurements read from its output (with
+  tests in `tests/`).
 - `model/`: the sampled z-domain loop model (parameters, loop transfer, per-cycle stepper, noise referral).
 - `rtl/`: pll_ctrl in SystemVerilog, one module a file; its cocotb bench is in `benches/logic/`.
 - `flow/`: the logic's run of the stock OpenROAD flow (run.sh, config.mk, the SDC, the per-corner re-timing).

@@ -266,7 +266,6 @@ docs/attempts/:
 | RC-6: the PFD's path skew with the loop's drives | 19.4 / 9.1 / 24.3 ps, which the pump bench's static phase error does not include; with its mismatch spread about −13 to +57 ps at tt (estimate) against ±50 | not met (estimate) |
 | DR-3: the transistor loop run by the logic | within 50 ps 0.116 µs after the release at tt; the lock pin not yet reached in a run, ss_hot and ff_cold not run | shown in part |
 | vco_ss_cold (DR-30): ss, −40 °C, 1.14 V (inside the range, outside the sign-off corners) | the tail out of saturation near 4.0 GHz, swing 0.13–0.16 V single-ended against the 0.25 V promised, slow settling (review runs and make crossings, schematic); the clock buffer meets the ckout rows from that swing | not met |
-| DR-27: CI's CPU within 200 core-minutes | 211.9 core-minutes in a clean-clone CI alone on the machine (238.3 in the CI run, shared; docs/runs.md by bench) | not met |
 | the crossings (docs/crossings.md, `make crossings`, schematic with pfd, cp_prop and cp_int from make pex) | every row met at ss_cold, ff_hot_low, sf, fs, tt_wcs and tt_bcs except: cp_int's net charge +0.302 fC at ff_hot_low (limit ±0.3); the pfd_skew deck's operating point at ss_cold (fails on the merged extraction; 0.471 ps on signoff's own); the model bench at ss_cold (stops: the oscillator starts after 135 ns there) | not met / not run |
 | the drawn oscillator and CML divider (five locked rows of signoff/drawn.toml) | not built | open |
 | the fractional-N option (DR-23 to DR-25, DR-28, DR-29) and the model's repairs (DR-20 to DR-22) | not built | open |

@@ -695,7 +695,14 @@ violations, setup +0.782 ns and hold +0.064 ns (the worse of slow and fast), 2,6
   and 186.9 alone). Cause: besides the ckout bench and its fault (about 20 CPU-minutes, paid for by savings in the
   model, pump, spur and noise decks), the buffer's four split-gate stages and its stage A switch rail to rail at
   4 GHz in every deck that holds clkbuf: the loop bench's closed transistor runs went from 681/765/724 to
-  828/928/977 CPU-s at tt/ss_hot/ff_cold (tools/ci_cpu.py on the two runs), about 10 CPU-minutes in all. Not
-  fixed yet (signoff/pending DR-27); the next step is a buffer cheaper to simulate (fewer stages at the swing the
-  oscillator gives at ss, −40 °C once it is mended) or thinner block benches in the loop bench and the model
-  fault's reruns, each shown not to move a judged figure.
+  828/928/977 CPU-s at tt/ss_hot/ff_cold (tools/ci_cpu.py on the two runs), about 10 CPU-minutes in all; the
+  clean-clone CI of fc986d0, alone on the machine, still read 211.9. Fix: the sign-off made about 36 CPU-minutes of
+  runs twice: the loop bench's gain runs are the model bench's at the same corner, and under the fault
+  lf_rp_decimal_slip the model bench repeated the 23 of its 27 runs a corner that never reach the filter. A store
+  of finished runs (pllbench/runstore.py), keyed by every input of a run and by the cells it reaches, copies such a
+  run instead of simulating it again; the CI of 9e616d1 took 148.7 core-minutes with every figure the same to the
+  digit (docs/runs.md). Trimming windows and step ceilings further was measured and not taken: the pump's charge
+  with a truncation-error step and no 7 ps ceiling moved by up to 16 % (trtol 1, 50 ps ceiling: −0.6210 against
+  −0.5369 fC at a 1 ps ceiling, one cycle at vi 0.6 V, tt), and K_i still rises by about 5 % between the K-step
+  windows 10 and 44 ns after the step (tt), so that run cannot be shortened; KLU in place of Sparse 1.3 saved
+  nothing measurable in the other decks (one ckout run: 37.2 CPU-s with KLU, 36.9 without).

@@ -55,7 +55,7 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | DR-24 | FRAC jitter does not close with halved pump currents | — (not built) | not yet (signoff/pending) |
 | DR-25 | the flow's fb constraint too loose for the modulator | — (not built) | not yet (signoff/pending) |
 | DR-26 | the drawn oscillator's rows leave no room at the FRAC words | the locked rows vco_alone_band_low/high (≤ 3.80, ≥ 4.20 GHz) stand in signoff/drawn.limits.toml; the drawn oscillator is not built | not yet (signoff/pending, drawn:spec:vco_alone_*) |
-| DR-27 | section 8's benches overrun CI's CPU budget | docs/runs.md: CPU minutes by bench (tools/ci_cpu.py sums each ngspice run's own CPU, pllbench.spice.run_ngspice) and CI's total; the ckout bench and its fault (about 1,020 CPU-s a CI run) paid for by savings in the model, pump, spur and noise decks (about 1,185 CPU-s, side-by-side runs; each recorded in its deck or docstring) | not met: the CI of fc986d0, alone on the machine, took 211.9 core-minutes (the CI of 67a1af7, shared, 238.3); the buffer made the whole-loop deck about 20 % slower (signoff/pending DR-27) |
+| DR-27 | section 8's benches overrun CI's CPU budget | docs/runs.md: CPU minutes by bench (tools/ci_cpu.py sums each ngspice run's own CPU, pllbench.spice.run_ngspice, and counts the runs taken from the run store apart) and CI's total; the store of finished runs (pllbench/runstore.py, tests/test_runstore.py): a run whose every input is the same as one made earlier in the sign-off is copied, not simulated again: the loop bench's gain runs (the model bench's, at the same corner) and, under the fault lf_rp_decimal_slip, the 23 of the model bench's 27 runs a corner that the patched filter does not reach | shown: the clean-clone CI of 9e616d1 took 148.7 core-minutes (wall 32 min 30 s; fc986d0: 211.9, 48 min 11 s), 100 runs reused, every figure of spec/values.csv and every fault's failing figure the same as fc986d0's to the digit |
 | DR-28 | replacing div4 drops three rows, a fault and DR-15's retiming | — (the fractional-N divider is not built) | not yet (signoff/pending) |
 | DR-29 | integer mode is not ÷4 every cycle if the dither runs | — (not built) | not yet (signoff/pending) |
 | DR-30 | at ss, −40 °C, 1.14 V the oscillator's tail leaves saturation and its levels settle slowly | the crossings (make crossings, docs/crossings.md) run the vco bench at ss_cold from a settled window; the ckout rows judge the clock buffer on that swing | not met (signoff/pending vco_ss_cold): the vco bench at ss_cold from a window 140 ns after the start (make crossings, schematic): every band row met (3.594–4.370 GHz, overlap 218.5 MHz) but the tail's VSD − Vdsat −0.068 V and the swing 0.140 V a side; the oscillator starts about 135 ns after pd there (the model bench stops: signoff/pending crossing_model_ss_cold); mended in the oscillator work that follows |

@@ -6,6 +6,33 @@ machine; CPU times (user + system) are the budget's measure. Schematic figures c
 model figures from the loop model with gains measured at the same corner; since the landing of 00e2b82 the
 benches of signoff/pll.toml simulate pfd, cp_prop and cp_int from their extracted layouts (the rest schematic).
 
+## Clean-clone CI of 9e616d1 (the store of finished runs), alone on the machine
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 9e616d1 with a read-only copy of the locked files
+beside it, nothing else running: **exit 0**; pytest 370 passed; signoff/pll.toml **SIGNOFF PASS** (spec 39 of 39
+in 1378 s, faults 4 of 4 in 466 s); signoff/drawn.toml SIGNOFF OPEN on its five not-built rows. `.ci/run`'s own
+line: **wall 32 min 30 s; CPU (user + system) 148.7 core-minutes** against the 200 budget (DR-27 shown).
+
+What changed: `make test` gives signoff a store of finished ngspice runs (pllbench/runstore.py, build/runstore,
+emptied first), and a run whose every input (deck, parameters, header, the cells it reaches, the files it
+includes, the kit's files and ngspice) equals one made earlier in the sign-off is copied from it. tools/ci_cpu.py
+counts 100 runs so taken: 9 or 10 a corner in the loop bench (its gain runs: the model bench's K steps, bands,
+pumps through the PFD, filter and rails at the same corner), 23 of 27 a corner in the model bench under the fault
+lf_rp_decimal_slip (the four that reach the patched filter, lf, pfd_fb, pump and noise/lf, were simulated), and
+the startup bench's one run a corner (the model bench's). The circuits, decks and benches are those of fc986d0,
+and build/signoff/pll/spec/values.csv (every figure of every row at every corner, sample and combination) is the
+same as that of the CI runs of fc986d0 and 67a1af7 to the last digit, as is each fault's failing figure
+(ckout_duty 65.2682 % at ss_hot, −40 °C, 1.14 V; div4_first_edge_min 0; peaking 5.26692 dB at tt; logic_bench 10).
+
+ngspice's CPU by bench (tools/ci_cpu.py, 136.0 minutes in all): loop 31.9, model 26.7 and 2.1 under
+lf_rp_decimal_slip, pump 23.0 (20.9 of it the 30 samples), vco 20.1, ckout 7.5 and 7.6 under
+clkbuf_stage_a_coupling, monitor 5.9, divider 4.1, spur 3.5, div4_release 1.8 and 1.8 under its fault. The
+benches that took nothing from the store also read 13-22 % less than in the run of fc986d0 (vco 25.9 → 20.1,
+the loop's own transistor runs 710/791/803 → 598/655/659 CPU-s at tt/ss_hot/ff_cold, for the same figures):
+with fewer runs at once the machine's cores (8 logical, signoff -j 4) share less, so a run's CPU time depends on
+what runs beside it; the saving of the store itself is about 36 CPU-minutes (the reused runs' CPU in the run of
+fc986d0: 25.7 under the fault, 10.4 in the loop bench, 0.3 in startup).
+
 ## Clean-clone CI of fc986d0, alone on the machine
 
 `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of fc986d0 (67a1af7 plus tools, tests, docs, plots and
@@ -65,26 +92,27 @@ at each corner: every ngspice run that pllbench.spice starts leaves ngspice.cpu 
 process's user + system seconds as the kernel counts them (wait4) and its wall seconds, and the script sums
 them by signoff's folder of the bench at the corner (spec/BENCH/CORNER). It measures CPU, not wall, and only
 ngspice's: the benches' Python work, the logic bench's Icarus, the flow's OpenROAD, signoff/drawn.toml's decks
-(signoff runs them itself) and the runs of signoff's faults check (in a copy of the project) are not in it; the
+(signoff runs them itself) are not in it; the runs of signoff's faults check (in a copy of the project) are, under
+faults/NAME/run/; a run taken from the store of finished runs (pllbench/runstore.py) is counted apart, with no CPU. The
 model and loop benches' own totals (model_cpu_s, the bench's process with its children) are printed beside
 theirs. Runs before this record give only what the benches printed, from their command.log; the rest is marked.
 
 CPU minutes, tt / ss_hot / ff_cold (each landing's clean-clone CI, unless said):
 
-| bench | 66339a0 | 00e2b82 | 4f8c2e1 | 67a1af7 | what the figure is |
-|---|---|---|---|---|---|
-| model | 13.1 / 12.5 / 13.9 | 10.5 / 9.6 / 10.4 | 10.8 / 10.7 / 12.1 | 11.6 / 10.3 / 11.8 (ngspice; the bench 11.7 / 10.4 / 11.9); again under the fault lf_rp_decimal_slip 10.0 / 10.9 / 10.7 | model_cpu_s: the bench's process with its children |
-| loop (pll_model.py loop: gains, then the transistor loop) | 19.6 / 18.7 / 23.4 | 13.1 / 12.7 / 14.1 | 14.9 / 16.6 / 15.9 | 17.5 / 19.5 / 20.6 | model_cpu_s, as above |
-| of which the transistor loop's ngspice runs | 14.6 / 14.0 / 18.1 | 10.5 / 10.0 / 11.3 | 11.4 / 12.8 / 12.1 | 13.8 / 15.5 / 16.3 | the loop's cpu_s |
-| vco | 7.1 / – / 7.2 (by hand) | not recorded | not recorded | 9.2 / 8.6 / 10.0 (ngspice) | `/usr/bin/time`, the whole bench |
-| pump (one run; 30 samples at tt not timed) | 0.9 / 1.0 / 0.9 (by hand) | not recorded | not recorded | 0.7 / 0.8 / 0.8; the 30 samples at tt 26.5 (ngspice) | as above |
-| monitor | 2.1 / 2.2 / 2.3 (by hand) | not recorded | not recorded | 2.7 / 2.6 / 2.5 (ngspice) | as above |
-| divider | 1.7 / 1.7 / 1.8 (by hand) | not recorded | not recorded | 1.9 / 1.8 / 1.8 (ngspice) | as above |
-| div4_release | 0.7 a corner (by hand) | not recorded | not recorded | 0.9 / 1.2 / 1.0; again under the fault div4_master2_reset_to_one 0.8 / 0.7 / 0.8 (ngspice) | as above |
-| logic (one run) | 0.3 (by hand) | not recorded | not recorded | not recorded (Icarus) | as above |
-| spur, startup, flow | not recorded | not recorded | not recorded (the flow 5.1 to 6.4 by hand) | spur 1.5 / 1.5 / 1.4, startup 0.1 a corner (ngspice); the flow not recorded | |
-| ckout (12 runs: each corner with −40/125 °C and 1.14/1.26 V) | – | – | – | 10.0; again under the fault clkbuf_stage_a_coupling 9.9 (ngspice) | new bench |
-| CI in all (.ci/run's line, core-minutes) | about 214 (an estimate) | 179.2 | 205.5 on a shared machine; e66308e alone 186.9 | **238.3** on a shared machine (ngspice alone 222.7) | |
+| bench | 66339a0 | 00e2b82 | 4f8c2e1 | 67a1af7 | fc986d0 (alone) | 9e616d1 (alone) | what the figure is |
+|---|---|---|---|---|---|---|---|
+| model | 13.1 / 12.5 / 13.9 | 10.5 / 9.6 / 10.4 | 10.8 / 10.7 / 12.1 | 11.6 / 10.3 / 11.8 (ngspice; the bench 11.7 / 10.4 / 11.9); again under the fault lf_rp_decimal_slip 10.0 / 10.9 / 10.7 | 10.7 / 9.6 / 11.0 (the bench 10.8 / 9.7 / 11.1); under lf_rp_decimal_slip 9.0 / 8.7 / 10.3 | 8.8 / 8.4 / 9.5 (8.9 / 8.5 / 9.6); under lf_rp_decimal_slip 0.7 / 0.7 / 0.7, 23 of its 27 runs a corner from the store | model_cpu_s: the bench's process with its children |
+| loop (pll_model.py loop: gains, then the transistor loop) | 19.6 / 18.7 / 23.4 | 13.1 / 12.7 / 14.1 | 14.9 / 16.6 / 15.9 | 17.5 / 19.5 / 20.6 | 15.2 / 16.5 / 16.9 | 10.0 / 10.9 / 11.0 (its 9 / 10 / 9 gain runs from the store) | model_cpu_s, as above |
+| of which the transistor loop's ngspice runs | 14.6 / 14.0 / 18.1 | 10.5 / 10.0 / 11.3 | 11.4 / 12.8 / 12.1 | 13.8 / 15.5 / 16.3 | 11.8 / 13.2 / 13.4 | 10.0 / 10.9 / 11.0 | the loop's cpu_s |
+| vco | 7.1 / – / 7.2 (by hand) | not recorded | not recorded | 9.2 / 8.6 / 10.0 (ngspice) | 8.5 / 7.9 / 9.4 | 6.6 / 6.2 / 7.3 | `/usr/bin/time`, the whole bench |
+| pump (one run; 30 samples at tt not timed) | 0.9 / 1.0 / 0.9 (by hand) | not recorded | not recorded | 0.7 / 0.8 / 0.8; the 30 samples at tt 26.5 (ngspice) | 0.8 / 0.9 / 0.9; the 30 samples 23.5 | 0.7 / 0.7 / 0.7; the 30 samples 20.9 | as above |
+| monitor | 2.1 / 2.2 / 2.3 (by hand) | not recorded | not recorded | 2.7 / 2.6 / 2.5 (ngspice) | 2.3 / 2.2 / 2.3 | 2.0 / 2.0 / 1.9 | as above |
+| divider | 1.7 / 1.7 / 1.8 (by hand) | not recorded | not recorded | 1.9 / 1.8 / 1.8 (ngspice) | 1.7 / 1.6 / 1.8 | 1.4 / 1.4 / 1.4 | as above |
+| div4_release | 0.7 a corner (by hand) | not recorded | not recorded | 0.9 / 1.2 / 1.0; again under the fault div4_master2_reset_to_one 0.8 / 0.7 / 0.8 (ngspice) | 0.8 / 0.8 / 0.8; under its fault 0.7 / 0.7 / 0.6 | 0.6 / 0.6 / 0.6; under its fault 0.6 / 0.7 / 0.6 | as above |
+| logic (one run) | 0.3 (by hand) | not recorded | not recorded | not recorded (Icarus) | not recorded (Icarus) | not recorded (Icarus) | as above |
+| spur, startup, flow | not recorded | not recorded | not recorded (the flow 5.1 to 6.4 by hand) | spur 1.5 / 1.5 / 1.4, startup 0.1 a corner (ngspice); the flow not recorded | spur 1.2 / 1.3 / 1.3, startup 0.1 a corner | spur 1.1 / 1.1 / 1.3, startup 0 (its run from the store) | |
+| ckout (12 runs: each corner with −40/125 °C and 1.14/1.26 V) | – | – | – | 10.0; again under the fault clkbuf_stage_a_coupling 9.9 (ngspice) | 9.0; under clkbuf_stage_a_coupling 8.1 | 7.5; under clkbuf_stage_a_coupling 7.6 | new bench |
+| CI in all (.ci/run's line, core-minutes) | about 214 (an estimate) | 179.2 | 205.5 on a shared machine; e66308e alone 186.9 | **238.3** on a shared machine (ngspice alone 222.7) | **211.9** (ngspice 197.1) | **148.7** (ngspice 136.0) | |
 
 The by-hand figures of 66339a0 are those of "Bench costs measured by hand while cutting CI time" below, on that
 landing's code. From the next CI run on, every bench that runs ngspice has its column from tools/ci_cpu.py.
@@ -133,8 +161,8 @@ schematic):
 | loop (CPU s, of which the transistor run) | 893 (681) | 994 (765) | 956 (724) | start 230.22/230.22/230.17 ps, hold 6.9/29.5/10.6 ps, 3.99994/3.99996/4.00001 GHz, 11.91/11.02/13.26 mW, agree_pct 6.3/12.0/1.6 %, trim +0.03/+0.17/−0.08 MHz |
 | pump | | | | spe 4.7/−5.7/−3.1 ps, spp 1.4 ps at tt, 30 samples at tt −32.8 to 37.2 ps, I_p 280 µA, I_i 20.1 µA, I_p·R_p 1.939 V at tt |
 | spur | | | | −76.5/−74.9/−61.3 dBc |
-| monitor | | | | 2.7 / 2.6 / 2.5 (ngspice) | flag_min 100/144/72 ps, clear_max 100/148/72 ps |
-| vco | | | | 9.2 / 8.6 / 10.0 (ngspice) | f_min 3.684/3.655/3.709 GHz, f_max 4.305/4.292/4.289 GHz, overlap 139.0/114.0/149.9 MHz, 3.09/3.28/3.15 mW |
+| monitor | | | | 2.7 / 2.6 / 2.5 (ngspice) | 2.3 / 2.2 / 2.3 | 2.0 / 2.0 / 1.9 | flag_min 100/144/72 ps, clear_max 100/148/72 ps |
+| vco | | | | 9.2 / 8.6 / 10.0 (ngspice) | 8.5 / 7.9 / 9.4 | 6.6 / 6.2 / 7.3 | f_min 3.684/3.655/3.709 GHz, f_max 4.305/4.292/4.289 GHz, overlap 139.0/114.0/149.9 MHz, 3.09/3.28/3.15 mW |
 | divider, div4_release | | | | as before; div_cml 1.10/1.02/1.20 mW, cml2cmos 0.29/0.27/0.32 mW, div4 22.3/20.0/24.6 µW |
 | logic | | | | failures 0, tests 16, x_outputs 0 |
 | flow | | | | route_violations 0, setup +0.782 ns (slow), hold +0.064 ns (fast), 2,648 cells, core 107,042 µm² |
@@ -190,7 +218,7 @@ is pfd, cp_prop and cp_int from their layouts, the other cells schematic:
 | loop (CPU s, of which the transistor run) | 784 (631) | 761 (599) | 845 (676) | start 230.23/230.22/230.17 ps, hold 5.4/8.5/11.3 ps, 3.99996/4.00000/4.00003 GHz, 11.91/11.02/13.26 mW, agree_pct 10.9/12.0/16.6 %, trim +0.31/−0.49/−0.02 MHz, one pre-run each, closed run 522/493/561 s wall, coil current at t = 0 1.02/1.02/1.01 of its steady peak (extracted) |
 | pump | | | | spe 4.3/4.1/−3.3 ps, spp 1.6/−0.1/5.4 ps, 30 samples at tt −41.0 to 43.6 ps (mean ± 3σ), I_p 280/242/330 µA, I_i 20.2/17.5/23.8 µA, I_p·R_p 1.939/1.879/2.041 V (extracted) |
 | spur | | | | −77.1/−76.3/−61.5 dBc (extracted) |
-| monitor | | | | 2.7 / 2.6 / 2.5 (ngspice) | flag_min 100/144/72 ps, clear_max 100/148/72 ps (pfd extracted, pemon schematic) |
+| monitor | | | | 2.7 / 2.6 / 2.5 (ngspice) | 2.3 / 2.2 / 2.3 | 2.0 / 2.0 / 1.9 | flag_min 100/144/72 ps, clear_max 100/148/72 ps (pfd extracted, pemon schematic) |
 | drawn (signoff/drawn.toml) | | | | pfd_skew +0.05/−0.00/−0.01 ps (reset 172/237/128 ps), prop_mismatch −1.13/+2.36/−1.87 %, int_charge +0.249/+0.103/+0.251 fC (Magic's extraction, finger by finger); areas 926 / 12 326 / 25 887 µm² |
 
 Plots of this landing: docs/plots/lock_{tt,ss_hot,ff_cold}.png drawn from that run's lock.csv files
@@ -229,12 +257,12 @@ two-run form would replace it).
 
 | bench | CPU s a corner before | after | what changed |
 |---|---|---|---|
-| monitor | 500 / 609 / about 607 | 128 / 132 / 139 | 2.7 / 2.6 / 2.5 (ngspice) | deck in benches/monitor.sp, step ceiling 2 → 10 ps with every PWL corner a breakpoint; every cycle's flag as at 2 ps |
-| pump (one run; 30 more samples at tt) | 76 / 71 / 82 | 53 / 62 / 54 | decks in benches/pump_dc.sp and pump_tran.sp, step ceiling 5 → 7 ps, no warm-up in round 2; spe within 0.08 ps |
-| divider | 158–174 / 202 / 190 | 102 / 104 / 107 | 1.9 / 1.8 / 1.8 (ngspice) | deck in benches/divider.sp, step ceiling 2 → 4 ps (52 steps a cycle at 4.8 GHz) |
-| model | 811 / 665 / 920 | 675 / 632 / 706 (by hand, one run at a time) | 11.6 / 10.3 / 11.8 (ngspice; the bench 11.7 / 10.4 / 11.9); again under the fault lf_rp_decimal_slip 10.0 / 10.9 / 10.7 | monitor deck 10 ps ceiling, gain steps 6 ns after the shared start, oscillator start deck 7 ps ceiling; figures within 1 % |
+| monitor | 500 / 609 / about 607 | 128 / 132 / 139 | 2.7 / 2.6 / 2.5 (ngspice) | 2.3 / 2.2 / 2.3 | 2.0 / 2.0 / 1.9 | deck in benches/monitor.sp, step ceiling 2 → 10 ps with every PWL corner a breakpoint; every cycle's flag as at 2 ps |
+| pump (one run; 30 more samples at tt) | 76 / 71 / 82 | 53 / 62 / 54 | 0.8 / 0.9 / 0.9; the 30 samples 23.5 | 0.7 / 0.7 / 0.7; the 30 samples 20.9 | decks in benches/pump_dc.sp and pump_tran.sp, step ceiling 5 → 7 ps, no warm-up in round 2; spe within 0.08 ps |
+| divider | 158–174 / 202 / 190 | 102 / 104 / 107 | 1.9 / 1.8 / 1.8 (ngspice) | 1.7 / 1.6 / 1.8 | 1.4 / 1.4 / 1.4 | deck in benches/divider.sp, step ceiling 2 → 4 ps (52 steps a cycle at 4.8 GHz) |
+| model | 811 / 665 / 920 | 675 / 632 / 706 (by hand, one run at a time) | 11.6 / 10.3 / 11.8 (ngspice; the bench 11.7 / 10.4 / 11.9); again under the fault lf_rp_decimal_slip 10.0 / 10.9 / 10.7 | 10.7 / 9.6 / 11.0 (the bench 10.8 / 9.7 / 11.1); under lf_rp_decimal_slip 9.0 / 8.7 / 10.3 | 8.8 / 8.4 / 9.5 (8.9 / 8.5 / 9.6); under lf_rp_decimal_slip 0.7 / 0.7 / 0.7, 23 of its 27 runs a corner from the store | monitor deck 10 ps ceiling, gain steps 6 ns after the shared start, oscillator start deck 7 ps ceiling; figures within 1 % |
 | vco (sign-off form) | | 427 (tt), 430 (ff_cold) | |
-| div4_release | | 39–45 | 0.9 / 1.2 / 1.0; again under the fault div4_master2_reset_to_one 0.8 / 0.7 / 0.8 (ngspice) | new bench (DR-15) |
+| div4_release | | 39–45 | 0.9 / 1.2 / 1.0; again under the fault div4_master2_reset_to_one 0.8 / 0.7 / 0.8 (ngspice) | 0.8 / 0.8 / 0.8; under its fault 0.7 / 0.7 / 0.6 | 0.6 / 0.6 / 0.6; under its fault 0.6 / 0.7 / 0.6 | new bench (DR-15) |
 | logic | | 18 (one corner) | new bench |
 
 ### Design runs of the landing of 66339a0 (schematic unless said; the vco rows are still cited in README.md)
