@@ -39,7 +39,8 @@ from contextlib import contextmanager
 from pathlib import Path
 
 ENV = "PLL_RUN_STORE"
-REUSED_FILE = "ngspice.reused"
+CPU_FILE = "ngspice.cpu"         # a made run's own CPU (pllbench.spice.run_ngspice writes it)
+REUSED_FILE = "ngspice.reused"   # a copied run's key and origin, in place of CPU_FILE
 KEY_VERSION = "pll-runstore 1"
 
 _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]*\"|'[^']*'|\S+)(.*)$", re.I)
@@ -224,7 +225,7 @@ def put(store, key, folder, before, stdout, stderr):
     (tmp / "files").mkdir(parents=True)
     files = []
     for p in sorted(folder.iterdir()):
-        if not p.is_file() or p.name in ("ngspice.cpu", REUSED_FILE):
+        if not p.is_file() or p.name in (CPU_FILE, REUSED_FILE):
             continue
         if p.name in before and before[p.name] == p.stat().st_mtime_ns:
             continue

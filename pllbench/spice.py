@@ -220,7 +220,7 @@ def check_log(text, may_fail=()):
                 raise BenchError(f"ngspice: {line.strip()}")
 
 
-CPU_FILE = "ngspice.cpu"
+CPU_FILE = runstore.CPU_FILE
 
 
 def run_ngspice(name, folder, env):

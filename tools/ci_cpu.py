@@ -8,8 +8,8 @@ command.log: spec/BENCH/CORNER for a bench at a corner), so each figure is the C
 processes at that corner.  Not counted: the benches' own Python work (the loop model's arithmetic, the
 measurements), the logic bench's Icarus, the flow bench's OpenROAD and decks that signoff runs itself
 (signoff/drawn.toml's).  The runs of signoff's faults check, which plants each fault in a copy of the project,
-are counted under faults/NAME/run/.  Where a bench prints its own total (model_cpu_s: the model bench's process with its children) it is
-shown beside the sum.  A run taken from the store of finished runs (pllbench.runstore: the same run made
+are counted under faults/NAME/run/.  Where a bench prints its own total (model_cpu_s: the model bench's process
+with its children) it is shown beside the sum.  A run taken from the store of finished runs (pllbench.runstore: the same run made
 earlier in the sign-off, by another bench or before a fault was planted) holds ngspice.reused in place of
 ngspice.cpu: it is counted apart, as a reused run, with no CPU.
 
@@ -26,9 +26,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pllbench.runstore import CPU_FILE, REUSED_FILE  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
-CPU_FILE = "ngspice.cpu"
-REUSED_FILE = "ngspice.reused"
 CPU_KEYS = ("user_s", "system_s", "wall_s")
 OWN_TOTAL = "model_cpu_s"  # a bench's own total, printed by benches/pll_model.py (self and children)
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")

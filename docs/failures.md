@@ -703,6 +703,9 @@ violations, setup +0.782 ns and hold +0.064 ns (the worse of slow and fast), 2,6
   run instead of simulating it again; the CI of 9e616d1 took 148.7 core-minutes with every figure the same to the
   digit (docs/runs.md). Trimming windows and step ceilings further was measured and not taken: the pump's charge
   with a truncation-error step and no 7 ps ceiling moved by up to 16 % (trtol 1, 50 ps ceiling: −0.6210 against
-  −0.5369 fC at a 1 ps ceiling, one cycle at vi 0.6 V, tt), and K_i still rises by about 5 % between the K-step
-  windows 10 and 44 ns after the step (tt), so that run cannot be shortened; KLU in place of Sparse 1.3 saved
-  nothing measurable in the other decks (one ckout run: 37.2 CPU-s with KLU, 36.9 without).
+  −0.5369 fC at a 1 ps ceiling, one cycle at vi 0.6 V, tt; the pump bench's round-1 deck from the CI run of
+  fc986d0, pfd and pumps extracted, rerun by hand), and K_i still rises by about 5 % between the K-step windows
+  10 and 44 ns after the step (474 and 500 MHz/V at tt, the model bench's K-step runs in that CI run, schematic
+  oscillator), so that run cannot be shortened; KLU in place of Sparse 1.3 saved nothing measurable in the other
+  decks (the ckout run at tt, −40 °C, 1.14 V of that CI run, schematic, rerun by hand: 37.2 CPU-s with KLU, 36.9
+  without).
