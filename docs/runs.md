@@ -6,6 +6,16 @@ machine; CPU times (user + system) are the budget's measure. Schematic figures c
 model figures from the loop model with gains measured at the same corner; since the landing of 00e2b82 the
 benches of signoff/pll.toml simulate pfd, cp_prop and cp_int from their extracted layouts (the rest schematic).
 
+## Clean-clone CI of 597fe5c, with nothing beside the clone
+
+`d=$(mktemp -d) && git clone -q . $d/p && cd $d/p && HOME=$(mktemp -d) bash .ci/run` on 597fe5c (9e616d1 plus
+docs, one shared name for the run folders' CPU and reuse files, and a ci_cpu test), with no copy of the locked
+files beside it (signoff's lock check N/A) and nothing else running: **exit 0**; pytest 371 passed;
+signoff/pll.toml **SIGNOFF PASS** (spec 39 of 39 in 1504 s, faults 4 of 4 in 468 s); signoff/drawn.toml SIGNOFF
+OPEN on its five not-built rows. `.ci/run`'s own line: **wall 34 min 36 s; CPU (user + system) 157.6
+core-minutes**; ngspice 143.6 minutes (tools/ci_cpu.py), 100 runs from the store as in the run below, and
+spec/values.csv the same as that run's to the digit.
+
 ## Clean-clone CI of 9e616d1 (the store of finished runs), alone on the machine
 
 `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 9e616d1 with a read-only copy of the locked files
