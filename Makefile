@@ -26,7 +26,7 @@ JOBS ?= $(if $(filter 1 2 3,$(NPROC)),2,$(shell expr $(NPROC) / 2))
 RUN_STORE := $(CURDIR)/build/runstore
 SIGNOFF = rm -rf $(RUN_STORE); PLL_RUN_STORE=$(RUN_STORE) signoff
 
-.PHONY: test pytest signoff release flow loop-logic tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean plots
+.PHONY: test pytest signoff release flow loop-logic loop-logic-all tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean plots
 
 test:
 	@status=0; \
@@ -98,10 +98,27 @@ loop-drift:
 flow:
 	$(PYTHON) benches/flow.py
 
-# the loop run by its logic (pll_ctrl in d_cosim, forced acquire, DR-3), drawn blocks extracted, 320 reference
-# cycles (about 75 CPU-minutes at tt): make loop-logic CORNER=tt
-loop-logic: pex
-	$(PYTHON) benches/loop_logic.py --corner $(CORNER) --pex build/pex --cycles 320
+# the loop run by its logic (pll_ctrl in d_cosim, forced acquire, DR-3), drawn blocks extracted: it runs until
+# the lock pin rises and 32 reference cycles more, within a budget of 600 reference cycles from the logic's reset
+# (a count; a run whose pin never rises stops there with its last error and state); one thread.  Outside CI; the
+# three corners side by side (make loop-logic-all: one extraction, then tt, ss_hot and ff_cold at once, a thread
+# each, logs in build/run/loop_logic_CORNER.log) and their figures are in docs/runs.md: make loop-logic CORNER=tt.
+# Both extract only when build/pex is missing, so that runs side by side never rebuild it under each other.
+LOOP_LOGIC_CYCLES ?= 600
+LOOP_LOGIC = $(PYTHON) benches/loop_logic.py --pex build/pex --cycles $(LOOP_LOGIC_CYCLES)
+loop-logic:
+	@test -f build/pex/pfd.spice -a -f build/pex/cp_prop.spice -a -f build/pex/cp_int.spice || $(MAKE) pex
+	$(LOOP_LOGIC) --corner $(CORNER) --out build/run/$(CORNER)/loop_logic
+
+loop-logic-all:
+	@test -f build/pex/pfd.spice -a -f build/pex/cp_prop.spice -a -f build/pex/cp_int.spice || $(MAKE) pex
+	@mkdir -p build/run; status=0; \
+	for c in tt ss_hot ff_cold; do \
+	  ( $(LOOP_LOGIC) --corner $$c --out build/run/$$c/loop_logic > build/run/loop_logic_$$c.log 2>&1; \
+	    echo $$? > build/run/loop_logic_$$c.rc ) & done; wait; \
+	for c in tt ss_hot ff_cold; do echo "== $$c (exit $$(cat build/run/loop_logic_$$c.rc))"; \
+	  tail -n 16 build/run/loop_logic_$$c.log; [ "$$(cat build/run/loop_logic_$$c.rc)" = 0 ] || status=1; done; \
+	exit $$status
 
 # the logic bench: pll_ctrl's cocotb cases around the model and the Icarus reset test (build/run/logic)
 logic:

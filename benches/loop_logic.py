@@ -10,8 +10,14 @@ force_band = the loop bench's band at the corner.  Every node starts as the loop
 zero crossing of tp - tn, the divider latches in their reset state, vi at the loop bench's trimmed vi for the
 corner (benches/loop.py PRESET), the rest at the operating point (bias settled, pd low under the strap).  rst_n is
 released at T_RST; the logic releases pfd_rst and div_rstb on the 7th reference edge after that (two synchroniser
-edges, the strap's first edge into ACQUIRE, four cycles in reset), and the run goes on for --cycles reference
-cycles from rst_n's release (a count, never a time limit).
+edges, the strap's first edge into ACQUIRE, four cycles in reset), and the run goes on until the lock pin rises and
+HOLD_LOCK reference cycles after that (the pin must stay high), within a budget of --cycles reference cycles from
+rst_n's release (a count, never a time limit; the deck stops itself on the pin).  The logic's APB port reads the
+STATE register at every reference edge, so the sequencer's state is on three observation nodes.
+
+Bad input: the run stops with a message when d_cosim's library (ivlng.so and ivlng.vpi in ngspice's library
+folder), the RTL or Icarus (iverilog, vvp) is missing; a run whose lock pin never rose and stayed high within the
+budget stops with exit 2, printing the last phase error, the sequencer's state and the pins.
 
 Measured from the waveforms (logic.txt):
     release_ns     pfd_rst's fall through mid-supply (the logic's release edge plus its output delay)
@@ -25,6 +31,7 @@ Measured from the waveforms (logic.txt):
                    never high after the release; missing while it is high at the end)
     hold_err_ps    largest |error| over the last 8 reference cycles
     f_out_ghz      the tank's mean frequency over the last 8 reference cycles
+    state_end      the sequencer's state at the end (docs/logic.md: 3 ACQUIRE, 4 LOCKED)
     cpu_s          user + system time of the ngspice run (run mode only)
 The per-cycle error with vp and vi goes to logic.csv in the run folder.  Exit status: 0 when the loop settled
 within 50 ps and the lock pin rose and stayed high; 2 when the run was measured but did not (the figures it
@@ -62,8 +69,10 @@ SETTLE_PS = 50.0
 SETTLE_TAIL = 16  # a settled loop stays within SETTLE_PS for at least this many edges before the run's end
 HOLD = 8
 DRAWN = ("pfd", "cp_prop", "cp_int")
+HOLD_LOCK = 32  # reference cycles run after the lock pin's rise; the pin must stay high through them
 COLUMNS = ("time", "v(ref)", "v(xpll.fb)", "v(xpll.tp)", "v(xpll.tn)", "v(xpll.vp)", "v(xpll.vi)", "v(pfd_rst)",
-           "v(div_rstb)", "v(pe_flag)", "v(lock)", "i(vdd)")
+           "v(div_rstb)", "v(pe_flag)", "v(lock)", "i(vdd)", "v(st2)", "v(st1)", "v(st0)")
+STATES = ("OFF", "BIAS", "SEARCH", "ACQUIRE", "LOCKED", "LOST", "FAIL", "REFWAIT")
 RTL = ROOT / "rtl"
 TIMESCALE = ROOT / "benches" / "loop_logic_timescale.sv"
 
@@ -148,6 +157,18 @@ def lock_time(t, lock, vdd):
     return float(r[-1])
 
 
+def state_at_end(w, vdd):
+    """The sequencer's state code at the run's end, from the three state nodes (prdata[2:0]); a node between the
+    levels fails."""
+    code = 0
+    for k, name in ((2, "v(st2)"), (1, "v(st1)"), (0, "v(st0)")):
+        v = float(np.asarray(w[name])[-1])
+        if abs(v - vdd / 2) < vdd / 4:
+            raise LogicLoopError(f"state node {name} at {v:.3f} V at the end: neither level")
+        code |= (v > vdd / 2) << k
+    return code
+
+
 def measure(w, vdd, hold=HOLD, period=T_REF):
     """Figures and the per-cycle table of a run from its waveform columns (read_wrdata)."""
     for k in COLUMNS:
@@ -183,6 +204,7 @@ def measure(w, vdd, hold=HOLD, period=T_REF):
     if k is not None:
         figs["settle_us"] = (r[k] - t_rel) * 1e6
         figs["settle_cycle"] = k + 1
+    figs["state_end"] = state_at_end(w, vdd)
     tl = lock_time(t, w["v(lock)"], vdd)
     if tl is not None:
         figs["lock_us"] = (tl - t_rel) * 1e6
@@ -223,12 +245,28 @@ def cells_netlist(pex):
     return "\n".join(out)
 
 
+def cosim_library():
+    """ngspice's d_cosim library for Icarus (ivlng.so and ivlng.vpi beside ngspice's code models); a missing one
+    stops the run."""
+    ng = shutil.which("ngspice")
+    if ng is None:
+        raise LogicLoopError("ngspice is not on PATH")
+    lib = Path(os.environ.get("PLL_NGSPICE_LIB", Path(ng).resolve().parent.parent / "lib" / "ngspice"))
+    missing = [n for n in ("ivlng.so", "ivlng.vpi") if not (lib / n).is_file()]
+    if missing:
+        raise LogicLoopError(f"d_cosim's Icarus library is missing: no {', '.join(missing)} in {lib}")
+    return lib
+
+
 def compile_logic(folder, rtl=RTL):
-    if shutil.which("iverilog") is None:
-        raise LogicLoopError("iverilog is not on PATH")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicLoopError(f"{tool} is not on PATH")
     src = sorted(Path(rtl).glob("*.sv"))
-    if not src or not TIMESCALE.is_file():
-        raise LogicLoopError("missing RTL or the timescale file")
+    if not src:
+        raise LogicLoopError(f"no RTL: no .sv file in {rtl}")
+    if not TIMESCALE.is_file():
+        raise LogicLoopError(f"missing the timescale file {TIMESCALE}")
     cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "pll_ctrl", "-o", str(folder / "pll_ctrl.vvp"),
            str(TIMESCALE)] + [str(p) for p in src]
     proc = subprocess.run(cmd, capture_output=True, text=True)
@@ -241,14 +279,15 @@ def run(corner, cycles, pex, folder, rtl=RTL):
     code, vi = loop.PRESET[corner]
     vdd = spice.corner_vdd(corner)
     folder.mkdir(parents=True, exist_ok=True)
+    cosim_library()
     compile_logic(folder, rtl)
-    params = {"tstop": T_RST + cycles * T_REF, "tref": T_REF_SRC, "trst": T_RST}
+    params = {"tstop": T_RST + cycles * T_REF, "thold": HOLD_LOCK * T_REF, "tref": T_REF_SRC, "trst": T_RST}
     params.update({f"vfb{k}": (vdd if (code >> k) & 1 else 0) for k in range(3)})
     files = {"pll.spice": (ROOT / "circuits" / "pll.sp").read_text(),
              "cells.spice": cells_netlist(pex),
              "ic.spice": loop.ic_text(vi, vdd, (), loop.TANK.get(corner, loop.TANK_DEFAULT))}
-    print(f"loop with logic at {corner}: band {code}, vi {vi:.6f} V, {cycles} reference cycles from rst_n's "
-          f"release, drawn blocks {'extracted from ' + str(pex) if pex else 'schematic'}, logic from {rtl}",
+    print(f"loop with logic at {corner}: band {code}, vi {vi:.6f} V, budget {cycles} reference cycles from "
+          f"rst_n's release (stops {HOLD_LOCK} cycles after the lock pin rises), drawn blocks {'extracted from ' + str(pex) if pex else 'schematic'}, logic from {rtl}",
           flush=True)
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run_deck(ROOT / "benches" / "loop_logic.sp", folder, params=params, cells=[], corner=corner,
@@ -258,7 +297,7 @@ def run(corner, cycles, pex, folder, rtl=RTL):
 
 
 ORDER = ("release_ns", "first_err_ps", "slips", "max_err_ps", "settle_us", "settle_cycle", "lock_us",
-         "flag_clear_us", "hold_err_ps", "f_out_ghz", "cycles", "cpu_s")
+         "flag_clear_us", "hold_err_ps", "f_out_ghz", "cycles", "state_end", "cpu_s")
 
 
 def report(folder, vdd, cpu=None):
@@ -278,13 +317,22 @@ def report(folder, vdd, cpu=None):
     for k in missing:
         print(f"not reached: {k} ({'no settling within 50 ps' if k == 'settle_us' else 'lock pin not high at the end'}"
               " by the run's end)")
+    if "lock_us" not in figs:
+        st = figs["state_end"]
+        pins = {k: float(np.asarray(w[f"v({k})"])[-1]) > vdd / 2 for k in ("lock", "pe_flag", "ref_lost")
+                if f"v({k})" in w}
+        print(f"the lock pin did not rise and stay high within the run's budget of reference cycles: last phase "
+              f"error {per['err'][-1] * 1e12:.2f} ps at cycle {per['err'].size}, state {STATES[st]} ({st}), "
+              + ", ".join(f"{k} {'high' if v else 'low'}" for k, v in pins.items())
+              + f", vp {per['vp'][-1]:.4f} V, vi {per['vi'][-1]:.4f} V", file=sys.stderr)
     return 2 if missing else 0
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--cycles", type=int, default=440, help="reference cycles from rst_n's release")
+    ap.add_argument("--cycles", type=int, default=600,
+                    help="budget of reference cycles from rst_n's release (the run stops earlier on lock)")
     ap.add_argument("--pex", default=None, help="folder of the drawn blocks' extracted netlists (CELL.spice)")
     ap.add_argument("--rtl", default=str(RTL), help="folder of pll_ctrl's sources (default rtl/)")
     ap.add_argument("--out", default=None, help="run folder (default build/run/CORNER/loop_logic)")

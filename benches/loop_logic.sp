@@ -7,7 +7,7 @@
 * The logic is compiled first, in the run folder (benches/loop_logic.py does it):
 *     iverilog -g2012 -Wno-timescale -s pll_ctrl -o pll_ctrl.vvp loop_logic_timescale.sv rtl/*.sv
 * (loop_logic_timescale.sv holds `timescale 1ps/1ps: d_cosim's time step is the module's time unit).
-* Filled by benches/loop_logic.py: params.spice (tstop, tref, trst, vfb0..vfb2), ic.spice (vi, the tank at a zero
+* Filled by benches/loop_logic.py: params.spice (tstop, thold, tref, trst, vfb0..vfb2), ic.spice (vi, the tank at a zero
 * crossing of tp - tn and the divider latches, as the loop bench starts them), pll.spice.  Run by hand from that
 * folder: ngspice -b loop_logic.sp (with PDK=ihp-sg13g2 and the kit's .spiceinit beside it).
 .include header.spice
@@ -18,16 +18,20 @@
 .include pll.spice
 .include ic.spice
 .option method=trap
-.csparam tstop={tstop}
+.csparam tstop={tstop} thold={thold} vh={vdd/2}
 
 vdd vdd 0 {vdd}
 * reference: 125 MHz through a 2 kOhm source with 100 ps edges, as the loop bench; the logic takes its clock from
 * the same pin
 vrefs refs 0 pulse(0 {vdd} {tref} 100p 100p 3.9n 8n)
 rrefs refs ref 2k
-* the logic's reset, active low, released with a 100 ps edge at trst (between reference edges); the bias and the
-* oscillator run from t = 0 (the strap holds pd low in reset), every node from its operating point
-vrst rsts 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+* the logic's reset, active low: high at the operating point, asserted at 1 ns (before the first reference edge)
+* and released with a 100 ps edge at trst (between reference edges).  The assertion is an edge because the RTL's
+* flops reset on negedge rst_n, as a simulator models asynchronous reset: held low from t = 0 with no edge, the
+* fb-domain counter, which fb cannot clock before div_rstb's release, stayed unknown and no monitor window ever
+* qualified lock.  The bias and the oscillator run from t = 0 (the strap holds pd low in reset), every node from
+* its operating point
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {trst} 0 {trst+100p} {vdd})
 rrst rsts rst_n 1k
 * forced band pins (strap): the loop bench's band at the corner
 vfb0 fbd0 0 {vfb0}
@@ -44,7 +48,7 @@ xpll ref ckout pe_flag b0 b1 b2 pre pfd_rst div_rstb pd vdd 0 pll
 * the divider's output net inside the IP (an estimate: a standard cell's input is a few fF beside fb's 30 fF wire).
 aref [ref rst_n xpll.fb pe_flag fbd2 fbd1 fbd0] [d_ref d_rstn d_fb d_pe d_fband2 d_fband1 d_fband0] inbuf
 .model inbuf adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-* strap high, APB port idle (psel, penable, pwrite, paddr, pwdata all 0)
+* strap high; the APB port's inputs tied high and low (below)
 astrap d_one tiehi
 .model tiehi d_pullup
 aidle d_zero tielo
@@ -55,15 +59,17 @@ aidle d_zero tielo
 * (XSPICE's default is 1 ns).  The pins hold 0 until the first input event (the first reference edge at tref):
 * d_cosim starts every output at 0 at the operating point, so the operating point sees band 0 and pfd_rst low,
 * and the reset pattern (band = forced band, pfd_rst high) arrives at the first reference edge.
-actrl [d_ref d_rstn d_fb d_pe d_one d_fband2 d_fband1 d_fband0 d_zero d_zero d_zero
-+      d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero]
+* The APB port reads the STATE register (0x7) in its setup phase at every reference edge: psel high, penable,
+* pwrite low, paddr 0111, so prdata[2:0] carries the sequencer's state one cycle late, and nothing is written.
+actrl [d_ref d_rstn d_fb d_pe d_one d_fband2 d_fband1 d_fband0 d_one d_zero d_zero
++      d_zero d_one d_one d_one d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero]
 +     [d_prd7 d_prd6 d_prd5 d_prd4 d_prd3 d_prd2 d_prd1 d_prd0 d_b2 d_b1 d_b0 d_pre d_pfd_rst d_div_rstb d_pd
 +      d_lock d_ref_lost] pll_ctrl
 .model pll_ctrl d_cosim simulation="ivlng" sim_args=["pll_ctrl.vvp"] delay=150p
 * Outputs to the IP's pins: 100 ps edges, each through a 1 kOhm driver resistance (as the loop bench's sources);
-* lock and ref_lost to observation nodes
+* lock, ref_lost and the state (prdata[2:0]) to observation nodes
 aout [d_b2 d_b1 d_b0 d_pre d_pfd_rst d_div_rstb d_pd] [b2s b1s b0s pres rsts_pfd drbs pds] outbuf
-aobs [d_lock d_ref_lost] [lock ref_lost] outbuf
+aobs [d_lock d_ref_lost d_prd2 d_prd1 d_prd0] [lock ref_lost st2 st1 st0] outbuf
 .model outbuf dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 rb2 b2s b2 1k
 rb1 b1s b1 1k
@@ -80,9 +86,22 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) v(pfd_rst) v(div_rstb) v(pe_flag) v(lock) v(ref_lost) v(b2) v(b1) v(b0) v(pre) v(pd) i(vdd)
+save v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) v(pfd_rst) v(div_rstb) v(pe_flag) v(lock) v(ref_lost) v(b2) v(b1) v(b0) v(pre) v(pd) i(vdd) v(st2) v(st1) v(st0)
+* run until the lock pin rises, then thold more (the pin must stay high), within the budget tstop (a count of
+* reference cycles, set by benches/loop_logic.py); a run that reaches tstop without the pin ends there
+stop when v(lock) > $&vh
 tran 5p $&tstop 0 5p
-wrdata logic.txt v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) v(pfd_rst) v(div_rstb) v(pe_flag) v(lock) v(ref_lost) v(b2) v(b1) v(b0) v(pre) v(pd) i(vdd)
+let tl = time[length(time)-1]
+let tend = $&tstop
+if tl < tend - 1e-12
+  let tln = tl * 1e9
+  echo "lock_rose_ns = $&tln"
+  delete all
+  let th = tl + $&thold
+  stop when time > th
+  resume
+end
+wrdata logic.txt v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) v(pfd_rst) v(div_rstb) v(pe_flag) v(lock) v(ref_lost) v(b2) v(b1) v(b0) v(pre) v(pd) i(vdd) v(st2) v(st1) v(st0)
 echo "logic_done = 1"
 .endc
 .end

@@ -48,7 +48,11 @@ vr sref 0 pwl(0 0
 + {tk2-lead} 0 {tk2-lead+tedge} {vdd} {tk2-lead+th} {vdd} {tk2-lead+th+tedge} 0
 + {tk3+lead} 0 {tk3+lead+tedge} {vdd} {tk3+lead+th} {vdd} {tk3+lead+th+tedge} 0)
 rr sref ref {rsrc}
-cw_ref ref 0 40f
+* the receiver at the macro's edge (circuits/pll.sp): 10 um of stub at the pin, doubled at the edge; then its
+* 100 um of wire into the PFD
+cw_ref ref 0 4f
+xrxr ref refr vdd 0 refrx
+cw_refr refr 0 20f
 
 * ---- fb from div4 (circuits/pll.sp: 3 fF on its clock, 150 um back to the PFD) ----
 * clock rising 100 ps before each reference edge (a rise every 2 ns), the divider released in a low phase
@@ -60,6 +64,9 @@ vdr sdrb 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
 rdr sdrb div_rstb {rsrc}
 xdiv4 c500 div_rstb fb vdd 0 div4
 cw_fb fb 0 30f
+* the matched stage beside the PFD, its output wire as long as the reference receiver's
+xrxf fb fbr vdd 0 refrx
+cw_fbr fbr 0 20f
 
 * rst high over cycle 0, falling between cycles 0 and 1 (both inputs low)
 vrs srst 0 pwl(0 {vdd} {tk0+th+1n} {vdd} {tk0+th+1n+tedge} 0)
@@ -67,7 +74,7 @@ rrs srst rst {rsrc}
 cw_rst rst 0 40f
 
 * ---- the PFD, the monitor and the wires to the pumps (circuits/pll.sp) ----
-xpfd ref fb rst up upb dn dnb vdd 0 pfd
+xpfd refr fbr rst up upb dn dnb vdd 0 pfd
 xmon up dn flag vdd 0 pemon
 cw_up up 0 6f
 cw_upb upb 0 6f

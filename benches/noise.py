@@ -33,24 +33,26 @@ grounded VDD/2 source; the shares of the reference period with UP alone, DN alon
 overlap) come from v(up) and v(dn) over the last period; the on-state noise density of each state, from .noise
 with the switches held, is weighted by its share: S_i = sum(share * S_state).  Referred to the PFD input
 through the pump's own K_det = I/2pi (model.noise.refer_pump, I from the gains), the worst of the three offsets
-kept (model.noise.worst).  The bias cell's part of each pump's noise (ib_cpp, ib_cpi) is split off by device
-and referred the same way.
+kept (model.noise.worst), and placed on the pump's own path ('prop' or 'int': the output sees it through
+N L_path/(1 + L)).  The bias cell's part of each pump's noise (ib_cpp, ib_cpi) is split off by device and
+referred and placed the same way.
 R_p (benches/noise_lf.sp; lf): the noise voltage of vp (R_p, the vpref divider) with vp carrying the gains'
-C_p, times K_p: S_phi = K_p^2 S_v / f^2, free-running equivalent (vco-kind).
-Edges (benches/noise_edge.sp; bias, pfd, cp_prop, cp_int, clkbuf): each stage of the PFD's input buffers (ref
-and fb) and the clock buffer's self-biased stage A, at the DC point where its output crosses: its own devices'
+C_p (a bench capacitor adds C_p less the filter's drawn C_p, read from the netlist: drawn_cp()), times K_p:
+S_phi = K_p^2 S_v / f^2, free-running equivalent (vco-kind).
+Edges (benches/noise_edge.sp; bias, refrx, pfd, cp_prop, cp_int, clkbuf): the first two stages of the reference's
+receiver and of fb's matched stage, each stage of the PFD's input buffers behind them (ref and fb), and the clock
+buffer's self-biased stage A, at the DC point where its output crosses: its own devices'
 noise current integrated on its node over the edge's transition (node_jitter()), over the edge's slew from a
 transient.  The PFD's timing error, once a reference period on ref and on fb, is white phase noise at the PFD
 input (input-kind); the clock buffer's, once an output period, is additive at the output (output-kind).
 
-Not modelled here: the PFD's flops and output drivers and the divider's edges (only the PFD's input buffers are
-counted), the clock buffer's CML stages and later inverters, the uneven share of each path's gain among its three
+Not modelled here: the receivers' stages 3 and 4, the PFD's flops and output drivers and the divider's edges, the clock buffer's CML stages and later inverters, the uneven share of each path's gain among its three
 varactor sub-pairs, the slow response of the varactor gate levels to the tank's common mode (the kicks'
 after-lines start two periods after a kick), and the reference.  measure_sources() prints nothing; `python3 benches/noise.py --corner tt` prints each source's
 contribution through the plan's loop.
 
-Sources, by name (Source.where): vco, bias_vco, vco_gates, rp (vco); cp_prop, bias_cpp, cp_int, bias_cpi, pfd_edges
-(input); clkbuf (output).
+Sources, by name (Source.where): vco, bias_vco, vco_gates, rp (vco); cp_prop, bias_cpp (prop); cp_int, bias_cpi
+(int); pfd_edges (input); clkbuf (output).
 """
 import argparse
 import math
@@ -74,7 +76,7 @@ VCO_CELLS = ["bias", "vco", "div_cml", "cml2cmos", "clkbuf"]
 PUMP_CELLS = ["bias", "pfd", "cp_prop", "cp_int"]
 PUMP_ON_CELLS = ["bias", "cp_prop", "cp_int"]
 LF_CELLS = ["lf"]
-EDGE_CELLS = ["bias", "pfd", "cp_prop", "cp_int", "clkbuf"]
+EDGE_CELLS = ["bias", "refrx", "pfd", "cp_prop", "cp_int", "clkbuf"]
 
 # the designer's run (no band table): band code 4 with vp and vi at mid-range
 PLAN_POINT = {"vi": 0.6, "vp": 0.6, "code": 4}
@@ -86,7 +88,6 @@ N_BIAS = 8                    # bias points of the cycle (the deck's tp1..tp8)
 OFFSET = 25e-12               # the pumps' phase offsets: +-25 ps, the static phase error's 3-sigma budget
 T_REF = 8e-9
 PUMP_CYCLES = 3               # the pulsing runs' reference cycles (benches/noise_pump.sp: 3 give the shares of 4)
-LF_CP_DRAWN = 0.80e-12        # C_p drawn in circuits/lf.sp (xcp, 23 x 23 um); the varactor's share is added
 F_SRC = np.logspace(3, 8, 41)  # the sources' frequency grid: 1 kHz - 100 MHz, 8 points a decade
 F_WHITE_MIN = 1e8             # the oscillator's white densities are read at f_osc (above this)
 GROUPS_VCO = {"xvco": "vco", "xcoil": "vco", "xdiv": "vco", "xc2c": "vco", "xbuf": "vco", "xbias": "bias"}
@@ -451,9 +452,12 @@ def pumps_and_filter(corner, folder, gains):
 
 
 def pump_sources(shares, spectra, gains):
-    """Input-referred sources of each pump and of its bias output, the worst of the offsets kept."""
+    """Sources of each pump and of its bias output, the worst of the offsets kept: S_i = sum(share * S_state)
+    of the pump's devices (or its bias output's) over the shares of each offset, referred to the PFD input by the
+    pump's own K_det = I/2pi (cp_prop and bias_cpp by i_p, at 'prop'; cp_int and bias_cpi by i_i, at 'int':
+    each reaches the output through its own path, model.loop.shape)."""
     out = []
-    for pump, label, i_pump in (("cpp", "cp_prop", gains.i_p), ("cpi", "cp_int", gains.i_i)):
+    for pump, label, i_pump, path in (("cpp", "cp_prop", gains.i_p, "prop"), ("cpi", "cp_int", gains.i_i, "int")):
         for part, title in ((label, label), ("bias", f"bias_{pump}")):
             cases = []
             for off, sh in shares.items():
@@ -464,7 +468,7 @@ def pump_sources(shares, spectra, gains):
                                if group_of(n, GROUPS_PUMP) == part)
                     s_i = s_i + sh[state] * dens
                 active = sh["up"] + sh["dn"] + sh["both"]
-                cases.append(nz.Source(title, "input", F_SRC, nz.refer_pump(s_i / active, i_pump, active)))
+                cases.append(nz.Source(title, path, F_SRC, nz.refer_pump(s_i / active, i_pump, active)))
             out.append(nz.worst(cases))
     return out
 
@@ -472,10 +476,79 @@ def pump_sources(shares, spectra, gains):
 # ---------------------------------------------------------------------------------------------------------------
 # R_p through K_p
 
+_NUM = re.compile(r"^([-+0-9.eE]+)(meg|[tgkmunpf])?$", re.I)
+_SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix ('25.8u' -> 2.58e-05)."""
+    m = _NUM.match(text.strip())
+    if not m:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(m.group(1)) * _SCALE[m.group(2).lower() if m.group(2) else None]
+
+
+def cmim_per_um(header):
+    """(area F/um^2, edge F/um) of the kit's cap_cmim at the corner of a header: cap_carea of the cornerCAP.lib
+    section that the header names, CJSW of cmim_core in the model file that section includes."""
+    m = re.search(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", header, re.I | re.M)
+    if not m:
+        raise BenchError("the corner's header names no cornerCAP.lib section")
+    lib, sect = Path(m.group(1)), m.group(2)
+    if not lib.is_file():
+        raise BenchError(f"no kit file {lib}")
+    body = re.search(rf"^\.lib\s+{re.escape(sect)}\s*$(.*?)^\.endl", lib.read_text(), re.I | re.M | re.S)
+    if not body:
+        raise BenchError(f"{lib}: no section {sect}")
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*([0-9.eE+*-]+)\s*$", body.group(1), re.I | re.M)
+    inc = re.search(r"^\.include\s+(\S+)", body.group(1), re.I | re.M)
+    if not area or not inc:
+        raise BenchError(f"{lib} section {sect}: no cap_carea or no model file")
+    carea = 1.0
+    for factor in area.group(1).split("*"):
+        carea *= float(factor)
+    mod = lib.parent / inc.group(1)
+    edge = re.search(r"cmim_core\s+C\s*\(.*?CJSW\s*=\s*([0-9.eE+-]+)", mod.read_text() if mod.is_file() else "",
+                     re.I | re.S)
+    if not edge:
+        raise BenchError(f"no CJSW of cmim_core in {mod}")
+    return carea, float(edge.group(1))
+
+
+def drawn_cp(text, header):
+    """C_p drawn in the loop filter (F), from the netlist that is simulated: the cap_cmim devices of subckt lf
+    between vp and vpref, each m (C_A w l + C_E 2 (w + l)) with w, l in um and the kit's C_A, C_E at the
+    header's corner (cmim_per_um())."""
+    carea, cedge = cmim_per_um(header)
+    total, inside, found = 0.0, False, 0
+    for ln in spice.joined_lines(text):
+        tok = ln.split()
+        if not tok:
+            continue
+        low = tok[0].lower()
+        if low == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == "lf"
+        elif low == ".ends":
+            inside = False
+        elif inside and low.startswith("x") and len(tok) >= 4 and tok[3].lower() == "cap_cmim" \
+                and {tok[1].lower(), tok[2].lower()} == {"vp", "vpref"}:
+            kw = dict(t.lower().split("=", 1) for t in tok[4:] if "=" in t)
+            if "w" not in kw or "l" not in kw:
+                raise BenchError(f"lf: {tok[0]} has no w or l")
+            w, l = spice_number(kw["w"]) * 1e6, spice_number(kw["l"]) * 1e6
+            total += spice_number(kw.get("m", "1")) * (carea * w * l + cedge * 2 * (w + l))
+            found += 1
+    if not found:
+        raise BenchError("the netlist's lf has no cap_cmim between vp and vpref (C_p)")
+    return total
+
+
 def rp_source(corner, folder, gains):
-    cvar = gains.c_p - LF_CP_DRAWN
+    cp_drawn = drawn_cp(spice.cells_text(LF_CELLS), spice.header_text(corner))
+    cvar = gains.c_p - cp_drawn
     if cvar < 0:
-        raise BenchError(f"C_p {gains.c_p:g} F is below the drawn {LF_CP_DRAWN:g} F")
+        raise BenchError(f"C_p {gains.c_p:g} F is below the drawn {cp_drawn:g} F")
     d = Path(folder) / "lf"
     d.mkdir(parents=True, exist_ok=True)
     (d / "nzlf").unlink(missing_ok=True)
@@ -561,48 +634,57 @@ def stage_devices(text, subckt, gate, node):
 
 
 def edge_sources(corner, folder, f_ref=125e6, f_out=nz.F_OUT_HZ):
-    """PFD input buffers' edge jitter (input-kind) and the clock buffer's additive noise (output-kind)."""
+    """The reference path's and fb's edge jitter at the PFD (input-kind: each receiver's first two stages and the
+    PFD's two buffer stages behind it, benches/noise_edge.sp) and the clock buffer's additive noise
+    (output-kind)."""
     d = Path(folder) / "edge"
     d.mkdir(parents=True, exist_ok=True)
-    files = ["edge.dat", "nzr1", "nzcku", "nzf1", "nzckd", "nzoa"]
-    for n in files:
+    keys = ("xr1", "xr2", "r1", "cku", "xf1", "xf2", "f1", "ckd", "oa")
+    for n in ["edge.dat"] + [f"nz{k}" for k in keys]:
         (d / n).unlink(missing_ok=True)
-    names = ["pfd_vin_v", "pfd_fin_v", "pfd_r1_v", "pfd_f1_v", "buf_oa_v"]
+    names = ["rx_vin_v", "rx_fin_v", "rx_r1_v", "rx_f1_v", "pfd_vin_v", "pfd_fin_v", "pfd_r1_v", "pfd_f1_v",
+             "buf_oa_v"]
     figs = spice.run_deck(spice.ROOT / "benches" / "noise_edge.sp", d, cells=EDGE_CELLS, corner=corner, needs=names)
     vdd = spice.corner_vdd(corner)
-    for n in ("pfd_r1_v", "pfd_f1_v"):
+    for n in ("rx_r1_v", "rx_f1_v", "pfd_r1_v", "pfd_f1_v"):
         if abs(figs[n] - vdd / 2) > 0.01:
             raise BenchError(f"edge noise: {n} = {figs[n]:.3f} V is not at its crossing")
     if not 0.25 * vdd < figs["buf_oa_v"] < 0.75 * vdd:
         raise BenchError(f"edge noise: the clock buffer's stage A sits at {figs['buf_oa_v']:.3f} V, not a crossing")
     w = measure.read_wrdata(d / "edge.dat")
-    cols = {"r1": "v(xpfd.r1)", "cku": "v(xpfd.cku)", "f1": "v(xpfd.f1)", "ckd": "v(xpfd.ckd)", "oa": "v(xbuf.oa)"}
+    cols = {"xr1": "v(xrxr.m1)", "xr2": "v(xrxr.m2)", "r1": "v(xpfd.r1)", "cku": "v(xpfd.cku)",
+            "xf1": "v(xrxf.m1)", "xf2": "v(xrxf.m2)", "f1": "v(xpfd.f1)", "ckd": "v(xpfd.ckd)", "oa": "v(xbuf.oa)"}
     for col in ["time"] + list(cols.values()):
         if col not in w:
             raise BenchError(f"{d}/edge.dat has no column {col}")
     t = w["time"]
     sp = {k: Spectrum(d / f"nz{k}") for k in cols}
-    # the clocks rise at 1 ns: r1 and f1 fall, cku and ckd rise; stage A's edges are taken after 4 ns
-    # each stage's own devices, by their connections in the netlist simulated (the PFD may be its extracted cell)
+    # the clocks rise at 1 ns: each receiver's m1 falls and m2 rises, the PFD's r1 and f1 fall, cku and ckd rise;
+    # stage A's edges are taken after 4 ns.  Each stage's own devices, by their connections in the netlist
+    # simulated (the PFD may be its extracted cell)
     text = (d / "cells.spice").read_text()
+    rx = {k: tuple(f"{inst}." + n for n in stage_devices(text, "refrx", g, node))
+          for k, inst, g, node in (("xr1", "xrxr", "in", "m1"), ("xr2", "xrxr", "m1", "m2"),
+                                   ("xf1", "xrxf", "in", "m1"), ("xf2", "xrxf", "m1", "m2"))}
     pfd = {k: tuple("xpfd." + n for n in stage_devices(text, "pfd", g, k))
            for k, g in (("r1", "ref"), ("cku", "r1"), ("f1", "fb"), ("ckd", "f1"))}
-    stages = {"r1": (pfd["r1"], "fall", vdd / 2, 0.5e-9),
-              "cku": (pfd["cku"], "rise", vdd / 2, 0.5e-9),
-              "f1": (pfd["f1"], "fall", vdd / 2, 0.5e-9),
-              "ckd": (pfd["ckd"], "rise", vdd / 2, 0.5e-9),
+    stages = {"xr1": (rx["xr1"], "fall", vdd / 2, 0.5e-9), "xr2": (rx["xr2"], "rise", vdd / 2, 0.5e-9),
+              "r1": (pfd["r1"], "fall", vdd / 2, 0.5e-9), "cku": (pfd["cku"], "rise", vdd / 2, 0.5e-9),
+              "xf1": (rx["xf1"], "fall", vdd / 2, 0.5e-9), "xf2": (rx["xf2"], "rise", vdd / 2, 0.5e-9),
+              "f1": (pfd["f1"], "fall", vdd / 2, 0.5e-9), "ckd": (pfd["ckd"], "rise", vdd / 2, 0.5e-9),
               "oa": (("xbuf.xsap", "xbuf.xsan"), "rise", figs["buf_oa_v"], 4e-9)}
     sig = {}
     for k, (devs, edge, level, t_after) in stages.items():
         slew = edge_slew(t, w[cols[k]], level, t_after, edge)
         sig[k] = node_jitter(sp[k], devs, slew, vdd)
-    s_ref = math.hypot(sig["r1"], sig["cku"])
-    s_fb = math.hypot(sig["f1"], sig["ckd"])
+    s_ref = math.sqrt(sum(sig[k] ** 2 for k in ("xr1", "xr2", "r1", "cku")))
+    s_fb = math.sqrt(sum(sig[k] ** 2 for k in ("xf1", "xf2", "f1", "ckd")))
     pfd = nz.Source("pfd_edges", "input", F_SRC,
                     np.full_like(F_SRC, white_edge_psd(math.hypot(s_ref, s_fb), f_ref)))
     buf = nz.Source("clkbuf", "output", F_SRC,
                     np.full_like(F_SRC, white_edge_psd(sig["oa"], f_out)))
-    return [pfd, buf], {"pfd_ref_fs": s_ref * 1e15, "pfd_fb_fs": s_fb * 1e15, "buf_fs": sig["oa"] * 1e15}
+    return [pfd, buf], {"pfd_ref_fs": s_ref * 1e15, "pfd_fb_fs": s_fb * 1e15, "buf_fs": sig["oa"] * 1e15,
+                        "rx_ref_fs": math.hypot(sig["xr1"], sig["xr2"]) * 1e15}
 
 
 # ---------------------------------------------------------------------------------------------------------------

@@ -1,14 +1,16 @@
 """The model bench and the loop bench: block benches at the corner, then the loop model (model/).
 
     python3 benches/pll_model.py model     measure the loop's gains at the corner, write the corner's parameters
-                                           (params.json in the run folder), print bandwidth, peaking, jitter by
-                                           source and the cold-start lock time
+                                           (model/params_CORNER.json in the run folder) and its noise sources
+                                           before the loop's shaping (model/noise_sources_CORNER.json), print
+                                           bandwidth, peaking, jitter by source and the cold-start lock time
     python3 benches/pll_model.py loop      measure the gains the phase-step response uses again (nothing shared
                                            with the model bench; no start or band-switch times, no monitor, and
                                            of the band table only the codes that find the lock point), run
                                            the whole transistor loop (benches/loop.py), and print its figures
                                            with agree_pct, the largest gap between the model's phase-step
                                            response and the transistors' over the 40 cycles, in % of the step
+                                           (both responses and the gains in model/step_CORNER.json)
 
 Gains, each from its own short deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (pllbench.spice), at most two
 ngspice runs at a time:
@@ -112,7 +114,7 @@ RAIL_SHARE = 0.5                 # a rail: where the pump's current falls to hal
 CELLS_PUMP = ["bias", "pfd", "cp_prop", "cp_int", "lf", "pemon"]
 CELLS_LF = ["bias", "cp_prop", "cp_int", "lf"]
 CELLS_VCO = ["bias", "vco", "div_cml", "cml2cmos", "clkbuf"]
-CELLS_PFD_FB = CELLS_PUMP + ["div4"]
+CELLS_PFD_FB = CELLS_PUMP + ["div4", "refrx"]
 PFD_FB_APART_PS = 100            # model_pfd_fb.sp: each path delay read with the other input this far away
 CW_VP = CW_VI = 16e-15           # circuits/pll.sp: cw_vp and cw_vi (80 um); model_lf.sp carries them too
 AGREE_CYCLES = 40
@@ -569,6 +571,26 @@ def jitter(p, sources):
     return mnoise.integrate_jitter_s(f, total) * 1e12, by, shaped
 
 
+def save_sources(sources, path):
+    """The noise sources as measured (each one's place and PSD before the loop's shaping), one JSON list, so that
+    the jitter can be made again through another loop: load_sources()."""
+    Path(path).write_text(json.dumps([{"name": s.name, "where": s.where, "f_hz": [float(x) for x in s.f_hz],
+                                       "s_rad2_hz": [float(x) for x in s.s_rad2_hz]} for s in sources]) + "\n")
+
+
+def load_sources(path):
+    """The sources of save_sources(), as model.noise.Source (which checks each one)."""
+    from model import noise as mnoise
+    p = Path(path)
+    if not p.is_file():
+        raise ModelBenchError(f"no noise sources {p}")
+    try:
+        rows = json.loads(p.read_text())
+        return [mnoise.Source(r["name"], r["where"], np.array(r["f_hz"]), np.array(r["s_rad2_hz"])) for r in rows]
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise ModelBenchError(f"{p}: not a list of noise sources ({e})") from None
+
+
 def noise_sources(corner, gains):
     """benches/noise.py's sources, or None (with a message) while it is not there."""
     try:
@@ -660,6 +682,9 @@ def model_bench(corner, plot=None):
         p, missing = None, str(e)
     sources = noise_sources(corner, p if p is not None else view)
     if sources is not None:
+        sj = spice.run_folder("model") / f"noise_sources_{corner}.json"
+        save_sources(sources, sj)
+        print(f"# noise sources: {sj}", file=sys.stderr)
         total, by, shaped = jitter(view, sources)
         print(f"jitter_ps = {total:.6g}")
         for n, v in by.items():
@@ -709,9 +734,23 @@ def loop_bench(corner, lock_csv=None, band=None):
         print(f"# cycle {k + 1:2d}: transistors {err_t[k] * 1e12:8.2f} ps  model {err_m[k] * 1e12:8.2f} ps",
               file=sys.stderr)
     print(f"agree_pct = {agree_pct(err_t, err_m):.6g}")
+    save_step(view, int(figs["band"]), float(figs["vi_trim_v"]), err_t, err_m,
+              spice.run_folder("model") / f"step_{corner}.json")
     print(f"model_wall_s = {time.time() - t0:.6g}")
     print(f"model_cpu_s = {cpu_s():.6g}")
     return 0
+
+
+def save_step(view, band, vi0, err_t, err_m, path):
+    """The phase-step comparison of the loop mode (the gains as the model saw them, a field not measured null; the
+    band and vi it started from; both responses), so that agree_pct can be made again with another model."""
+    d = {f.name: getattr(view, f.name) for f in fields(mparams.Params)}
+    d["band_f"] = [[None if math.isnan(x) else x for x in r] for r in d["band_f"]]
+    d = {k: (None if isinstance(v, float) and math.isnan(v) else list(v) if isinstance(v, tuple) else v)
+         for k, v in d.items()}
+    Path(path).write_text(json.dumps({"params": d, "band": band, "vi0": vi0, "err_t_s": [float(x) for x in err_t],
+                                      "err_m_s": [float(x) for x in err_m]}, indent=1) + "\n")
+    print(f"# phase-step comparison: {path}", file=sys.stderr)
 
 
 def plot_noise(p, shaped, total_ps, corner, path):

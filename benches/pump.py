@@ -1,6 +1,6 @@
 """Pump bench: static phase error of the integral pump, the pumps' currents and mismatch, and I_p*R_p.
 
-Cells: bias, pfd, cp_prop, cp_int, lf (each pump fed from its own bias output).  Decks: benches/pump_dc.sp and
+Cells: bias, refrx, pfd, cp_prop, cp_int, lf, div4 (each pump fed from its own bias output).  Decks: benches/pump_dc.sp and
 benches/pump_tran.sp (the clock sources of each transient run written into its folder as pump_pwl.spice, vi,
 the stop time and the step ceiling into params.spice).  Two kinds of run:
 
@@ -9,8 +9,12 @@ the stop time and the step ceiling into params.spice).  Two kinds of run:
    R_p to vpref and leakage); the switches are held by static levels through 2 kOhm.  A second lf
    instance, fed a +-10 uA test current into vp, gives the proportional path's resistance R_p (the drawn R_p
    in series with the vpref divider), so iprp_v = I_p*R_p at this corner.
-2. Transient, one run per vi level: ref and fb from PWL sources through 2 kOhm with 100 ps edges into the
-   real PFD, which drives both pumps and the filter.  vi is a stiff held node (a bench source at 0.35, 0.6
+2. Transient, one run per vi level: the PFD driven as the loop drives it (RC-6): ref from a PWL source through
+   2 kOhm with 100 ps edges into the reference receiver, fb from div4 (clocked so that fb rises at the asked
+   offset) over its wire into the matched stage; the PFD drives both pumps and the filter.  Every offset is
+   measured, fb's rising mid-supply crossing less the reference's at the receivers' inputs (where the loop bench
+   reads its phase error), and the fits below are over those measured offsets; each run also gives div4's
+   clock-to-fb delay, which times round 2's fb edge.  vi is a stiff held node (a bench source at 0.35, 0.6
    or 0.85 V on the filter's C_i); the source's current over one reference period in steady state is the
    integral pump's net charge per cycle.  Round 1 runs two offsets (fb - ref = -20 and +20 ps: two cycles
    each, the second measured) and interpolates the zero of the charge; round 2 runs two
@@ -61,9 +65,15 @@ from pllbench.spice import BenchError  # noqa: E402
 
 T_REF = 8e-9          # 125 MHz reference
 T_EDGE = 125e-12      # full-swing ramp: 100 ps 10-90 %
+T_DIV = 2e-9          # div4's clock: 500 MHz
+T0 = 4.5e-9           # the first reference edge: div4 is released and clocked twice before it (div4_clock)
+# div4's clock-to-fb delay at its matched stage's input, an estimate by corner (pump bench runs, extracted pfd and
+# pumps): round 1 times fb with it so that its offsets fall near -20 and +20 ps; each run measures the delay
+D_DIV = {"tt": 325e-12, "ss_hot": 460e-12, "ff_cold": 232e-12}
+D_DIV_OTHER = 325e-12  # any other corner or crossing
 VI_LEVELS = (0.35, 0.6, 0.85)
 OFFSETS_R1 = (-20e-12, 20e-12)
-CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lf"]
+CELLS = ["bias", "refrx", "pfd", "cp_prop", "cp_int", "lf", "div4"]
 
 HERE = Path(__file__).resolve().parent
 DC_DECK = HERE / "pump_dc.sp"
@@ -88,19 +98,19 @@ def deck_section(path, name):
 
 
 # The pump bench's blocks as deck text (read from benches/pump_tran.sp), for decks that add their own
-# measurement around them (benches/spur.py): CORE is the bias, pumps and filter with their wires; PFD is the two
-# clock sources (points replaced for {refpwl} and {fbpwl}) and the PFD with its wires.
+# measurement around them (benches/spur.py): CORE is the bias, pumps and filter with their wires; PFD is the
+# reference receiver, div4 and fb's matched stage, and the PFD with its wires (the sources are pump_pwl.spice's).
 CORE = deck_section(TRAN_DECK, "core")
-PFD = "\nvref0 ref0 0 pwl({refpwl})\nvfb0 fb0 0 pwl({fbpwl})" + deck_section(TRAN_DECK, "pfd")
+PFD = deck_section(TRAN_DECK, "pfd")
 
 
-def pwl_text(edges, vdd):
-    """PWL points (time, volt) of a clock whose rising edges are at `edges`, each high for half a period."""
+def pwl_text(edges, vdd, high=T_REF / 2):
+    """PWL points (time, volt) of a clock whose rising edges are at `edges`, each high for `high`."""
     pts = [(0.0, 0.0)]
     for t in edges:
         pts.append((t, 0.0))
         pts.append((t + T_EDGE, vdd))
-        f = t + T_REF / 2
+        f = t + high
         pts.append((f, vdd))
         pts.append((f + T_EDGE, 0.0))
     pts.sort()
@@ -113,12 +123,13 @@ def pwl_text(edges, vdd):
     return "\n" + "\n".join(out) + "\n+ "
 
 
-def schedule(offsets, cycles_each=2, warm=1, t0=2e-9):
+def schedule(offsets, cycles_each=2, warm=1, t0=None):
     """Reference edges and fb edges for a run: `warm` cycles at the first offset, then `cycles_each` at each.
 
     Returns (ref_edges, fb_edges, windows): windows[k] is the (t0, t1) of the measured cycle of offsets[k],
     the last cycle of its segment, taken from half a period before its reference edge to half a period after.
     """
+    t0 = T0 if t0 is None else t0
     ref, fb, windows = [], [], []
     k = 0
     for i, off in enumerate(offsets):
@@ -279,33 +290,78 @@ def run_dc(folder):
     return ip * 1e6, ii * 1e6, rp, pmm, imm, cur
 
 
-def pwl_sources(ref, fb, vdd):
-    """pump_pwl.spice: the sources vref0 and vfb0 of benches/pump_tran.sp for a run's edges."""
-    return (f"* ref and fb edges of one run: {len(ref)} cycles\n"
-            f"vref0 ref0 0 pwl({pwl_text(ref, vdd)})\nvfb0 fb0 0 pwl({pwl_text(fb, vdd)})\n")
+def div4_clock(fb, d_div):
+    """div4's clock edges and release for fb edges at `fb`: o rises on the 2nd rising clock edge after the
+    release (circuits/div4.sp), d_div after it; so each fb edge f takes clock edges at f - d_div - 6, 4, 2 and
+    0 ns, and the release falls 2.5 ns before the first fb edge's clock edge, in a low phase with no clock edge
+    before it.  Returns (clock edges, release time)."""
+    if not fb or d_div <= 0:
+        raise BenchError("div4 clock: no fb edge, or a delay that is not positive")
+    rel = fb[0] - d_div - 1.25 * T_DIV
+    if rel < 0.5e-9:
+        raise BenchError(f"div4 clock: the release would fall at {rel * 1e9:.2f} ns, before the PFD's reset ends")
+    edges = [f - d_div - k * T_DIV for f in fb for k in (3, 2, 1, 0)]
+    return sorted(e for e in edges if e > rel), rel
 
 
-def run_charges(folder, vi, offsets, vdd, tmax=TMAX_SPUR, warm=1):
-    """Net charge of the integral pump in the measured cycle of each offset, vi held, and the UP and DN pulse
-    widths at the pumps' inputs (each the mean of the true and the complement input) and their overlap."""
+def d_div_estimate(corner=None):
+    """The estimate of div4's clock-to-fb delay at a corner (this corner by default), s."""
+    return D_DIV.get(corner or spice.corner_name(), D_DIV_OTHER)
+
+
+def pwl_sources(ref, fb, vdd, d_div=None):
+    """pump_pwl.spice: the sources of benches/pump_tran.sp for a run's edges: vref0 (the reference, before its
+    2 kOhm), vck0 (div4's clock, so that fb rises at `fb` if div4's clock-to-fb delay is d_div) and vdrb0 (div4's
+    release)."""
+    d_div = d_div_estimate() if d_div is None else d_div
+    ck, rel = div4_clock(fb, d_div)
+    return (f"* ref edges and div4's clock of one run: {len(ref)} cycles, fb {d_div * 1e12:.1f} ps after each"
+            f" 4th clock edge\n"
+            f"vref0 ref0 0 pwl({pwl_text(ref, vdd)})\nvck0 ck0 0 pwl({pwl_text(ck, vdd, T_DIV / 2)})\n"
+            f"vdrb0 drb0 0 pwl(0 0 {rel:.6e} 0 {rel + T_EDGE:.6e} {vdd:.4f})\n")
+
+
+def edge_offsets(t, vref, vfb, vdd, windows):
+    """fb's rising mid-supply crossing less the reference's in each window (the phase error as the loop reads it
+    at the receivers' inputs), in s; a window without exactly one rising edge of each fails."""
+    r = measure.crossings(t, vref, vdd / 2, "rise")
+    f = measure.crossings(t, vfb, vdd / 2, "rise")
+    out = []
+    for a, b in windows:
+        rr = [x for x in r if a < x < b]
+        ff = [x for x in f if a < x < b]
+        if len(rr) != 1 or len(ff) != 1:
+            raise measure.MeasureError(f"window {a:.3e}-{b:.3e} s holds {len(rr)} reference and {len(ff)} fb "
+                                       "rising edges, not one each")
+        out.append(ff[0] - rr[0])
+    return out
+
+
+def run_charges(folder, vi, offsets, vdd, tmax=TMAX_SPUR, warm=1, d_div=None):
+    """Net charge of the integral pump in the measured cycle of each offset, vi held, the UP and DN pulse
+    widths at the pumps' inputs (each the mean of the true and the complement input) and their overlap, and the
+    offset measured at the receivers' inputs (e) with div4's clock-to-fb delay that it implies (d_div: the
+    offset asked for was fb - ref, with fb timed by d_div's estimate)."""
+    d_div = d_div_estimate() if d_div is None else d_div
     ref, fb, windows = schedule(offsets, warm=warm)
     tstop = windows[-1][1] + 0.2e-9
     (Path(folder) / "q.txt").unlink(missing_ok=True)
     spice.run_deck(TRAN_DECK, folder, params={"vih": vi, "tstop": f"{tstop:.4e}", "tmax": tmax}, cells=CELLS,
-                   extra_files={"pump_pwl.spice": pwl_sources(ref, fb, vdd)}, needs=("points_written",))
+                   extra_files={"pump_pwl.spice": pwl_sources(ref, fb, vdd, d_div)}, needs=("points_written",))
     data = measure.read_wrdata(Path(folder) / "q.txt")
-    for col in ("time", "iq", "iqp", "v(up)", "v(dn)", "v(upb)", "v(dnb)"):
+    for col in ("time", "iq", "iqp", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(ref)", "v(fb)"):
         if col not in data:
             raise BenchError(f"{folder}/q.txt has no column {col}")
     t = data["time"]
+    es = edge_offsets(t, data["v(ref)"], data["v(fb)"], vdd, windows)
     out = []
-    for w in windows:
+    for w, e, o in zip(windows, es, offsets):
         q = cycle_charge(t, data["iq"], w)
         qp = cycle_charge(t, data["iqp"], w)
         wu = (high_time(t, data["v(up)"], vdd / 2, w) + high_time(t, data["v(upb)"], vdd / 2, w, low=True)) / 2
         wd = (high_time(t, data["v(dn)"], vdd / 2, w) + high_time(t, data["v(dnb)"], vdd / 2, w, low=True)) / 2
         ov = overlap(t, data["v(up)"], data["v(dn)"], vdd, w)
-        out.append({"q": q, "qp": qp, "wu": wu, "wd": wd, "ovl": ov})
+        out.append({"q": q, "qp": qp, "wu": wu, "wd": wd, "ovl": ov, "e": e, "d_div": d_div + (e - o)})
     return out
 
 
@@ -332,15 +388,17 @@ def main(argv=None):
         for fu in as_completed(f1):
             vi = f1[fu]
             r1[vi] = fu.result()
-            est[vi] = zero_offset(o1, r1[vi][0]["q"], o2, r1[vi][1]["q"])
+            a, b = r1[vi]
+            est[vi] = zero_offset(a["e"], a["q"], b["e"], b["q"])
+            # round 2 at the zero, fb timed by the clock-to-fb delay that round 1 measured
             f2[vi] = pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r2"), vi, (est[vi],), vdd,
-                                TMAX, WARM_R2)
+                                TMAX, WARM_R2, (a["d_div"] + b["d_div"]) / 2)
         for vi, fu in f2.items():
             r2[vi] = fu.result()
     spe, spp, qsw, skew = {}, {}, {}, {}
     for vi in VI_LEVELS:
         pts = r1[vi] + r2[vi]
-        offs = (o1, o2, est[vi])
+        offs = [p["e"] for p in pts]      # as measured at the receivers' inputs
         spe[vi] = fit_zero(offs, [p["q"] for p in pts])
         spp[vi] = fit_zero(offs, [p["qp"] for p in pts])
         i_up, i_dn = cur(vi)

@@ -2,9 +2,11 @@
 * The PFD drives both pumps (each fed from its own bias output) and the filter; vi is held by a stiff bench
 * source at param vih on the filter's C_i, and the source's current over one reference period in steady state
 * is the integral pump's net charge in that cycle.  A 0 V source (vmp) in series with the proportional pump's
-* output reads its net charge per cycle the same way (vp itself stays on the filter).  ref and fb come from PWL sources (vref0, vfb0) through
-* 2 kOhm with 100 ps edges at 125 MHz; their points are in pump_pwl.spice, which benches/pump.py writes into
-* the run folder for each run's offsets (fb - ref); `python3 benches/pump.py --corner tt` runs the bench.
+* output reads its net charge per cycle the same way (vp itself stays on the filter).  The PFD is driven as the
+* loop drives it: ref from a PWL source (vref0) through 2 kOhm with 100 ps edges at 125 MHz into the reference
+* receiver, fb from div4 (clock vck0, release vdrb0) over its wire into the matched stage.  The sources' points
+* are in pump_pwl.spice, which benches/pump.py writes into the run folder for each run's offsets (fb - ref at the
+* receivers' inputs, the loop's phase error); `python3 benches/pump.py --corner tt` runs the bench.
 * Trap, the step at most tmax (a PWL corner is a breakpoint), one thread.
 .include header.spice
 .include cells.spice
@@ -34,18 +36,28 @@ cw_vp vp 0 16f
 cw_vi vi 0 16f
 * ---- end core ----
 .include pump_pwl.spice
-* ---- pfd: ref and fb through 2 kOhm into the PFD ----
+* ---- pfd: driven as in the loop (circuits/pll.sp) ----
+* ref through 2 kOhm into its receiver, fb from div4 into its matched stage
 rref ref0 ref 2k
-rfb fb0 fb 2k
-* 100 um of input wire each, doubled at the macro's edge; identical on both inputs
-cw_ref ref 0 40f
-cw_fb fb 0 40f
+* the receiver at the macro's edge: 10 um of stub at the pin, doubled at the edge; 100 um of wire to the PFD
+cw_ref ref 0 4f
+xrxr ref refr vdd 0 refrx
+cw_refr refr 0 20f
+* div4 clocked from a source through 2 kOhm (its clock edge sets only its clock-to-output delay, which
+* benches/pump.py measures) and released by div_rstb; 150 um of wire back to fb's matched stage
+rck ck0 c500 2k
+cw_c500 c500 0 3f
+rdrb drb0 div_rstb 2k
+xdiv4 c500 div_rstb fb vdd 0 div4
+cw_fb fb 0 30f
+xrxf fb fbr vdd 0 refrx
+cw_fbr fbr 0 20f
 * rst holds the flops cleared through the operating point and falls at 1 ns, before the first edge (2 ns): with
 * rst low at DC their state is not defined and the operating point took about 3000 iterations (3.3 of a round-2
 * run's 8.8 CPU-s at tt); the state after the release is the one that operating point found (up, dn low)
 vrst rst0 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rrst rst0 rst 2k
-xpfd ref fb rst up upb dn dnb vdd 0 pfd
+xpfd refr fbr rst up upb dn dnb vdd 0 pfd
 * 30 um from the PFD to both pumps and the monitor, plus the monitor's input gate (about 2 fF)
 cw_up up 0 8f
 cw_upb upb 0 6f
@@ -59,11 +71,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * only what is read: storing every node at every point costs CPU
-save i(vhi) i(vmp) v(up) v(dn) v(upb) v(dnb)
+save i(vhi) i(vmp) v(up) v(dn) v(upb) v(dnb) v(ref) v(fb)
 tran 5p $&tstopv 0 $&tmaxv
 let iq = i(vhi)
 let iqp = i(vmp)
-wrdata q.txt iq iqp v(up) v(dn) v(upb) v(dnb)
+wrdata q.txt iq iqp v(up) v(dn) v(upb) v(dnb) v(ref) v(fb)
 echo "points_written = 1"
 .endc
 .end

@@ -94,12 +94,13 @@ GAIN_DECK = HERE / "spur_gain.sp"
 
 
 def static_offset(vdd):
-    """Offset of zero net integral-pump charge at vi = 0.6 V (the pump bench's two rounds)."""
-    o1, o2 = pump.OFFSETS_R1
-    q1, q2 = (r["q"] for r in pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, (o1, o2), vdd))
-    est = pump.zero_offset(o1, q1, o2, q2)
-    q3 = pump.run_charges(spice.run_folder("spur", "spe_r2"), 0.6, (est,), vdd)[0]["q"]
-    return pump.fit_zero((o1, o2, est), (q1, q2, q3))
+    """Offset of zero net integral-pump charge at vi = 0.6 V (the pump bench's two rounds, offsets as measured at
+    the receivers' inputs), and div4's clock-to-fb delay measured in round 2 (to time the ripple run's fb)."""
+    a, b = pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, pump.OFFSETS_R1, vdd)
+    est = pump.zero_offset(a["e"], a["q"], b["e"], b["q"])
+    d_div = (a["d_div"] + b["d_div"]) / 2
+    c = pump.run_charges(spice.run_folder("spur", "spe_r2"), 0.6, (est,), vdd, d_div=d_div)[0]
+    return pump.fit_zero((a["e"], b["e"], c["e"]), (a["q"], b["q"], c["q"])), c["d_div"]
 
 
 def read_ripple(path, starts, f=F_REF):
@@ -129,7 +130,7 @@ def worst_spur(kp, ki, pairs, fref):
     return best
 
 
-def ripple(offset, vdd):
+def ripple(offset, vdd, d_div=None):
     """125 MHz phasors (vp, vi) over each of the last two reference periods, at the given offset: a run not yet
     periodic is read at its worse period (worst_spur)."""
     ref, fb, windows = pump.schedule([offset], cycles_each=WARM_CYCLES, warm=0)
@@ -140,7 +141,7 @@ def ripple(offset, vdd):
     spice.run_deck(RIPPLE_DECK, folder, params={"tstop": f"{tstop:.4e}"}, cells=pump.CELLS,
                    extra_files={"pump_core.spice": pump.CORE, "pump_pfd.spice": pump.deck_section(pump.TRAN_DECK, "pfd"),
                                 "pump_pwl.spice": pump.pwl_sources(ref + [ref[-1] + pump.T_REF],
-                                                                   fb + [fb[-1] + pump.T_REF], vdd)},
+                                                                   fb + [fb[-1] + pump.T_REF], vdd, d_div)},
                    needs=("points_written",))
     return read_ripple(folder / "rip.txt", (t0 - pump.T_REF, t0))
 
@@ -182,7 +183,7 @@ def main():
     vdd = spice.corner_vdd()
     # two ngspice runs at a time: the pump chain (offset, then ripple) beside the four oscillator runs
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fo = pool.submit(lambda: (lambda off: (off, ripple(off, vdd)))(static_offset(vdd)))
+        fo = pool.submit(lambda: (lambda od: (od[0], ripple(od[0], vdd, od[1])))(static_offset(vdd)))
         fg = pool.submit(gains)
         off, pairs = fo.result()
         kp, ki = fg.result()

@@ -111,8 +111,10 @@ xp2g s2 clkd n2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * d1 = not q2: 0.5/1.0 um, drives flop 1's input tg and the output inverter (~3 fF)
 xpd d1 q2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd d1 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* o = not d1 = q2: 1.0/2.0 um, drives the PFD's fb input buffer (~3 fF) plus ~100 um of wire (~20 fF) with
-* ~80 ps edges (inv_delay.csv, 1/2 um FO4 row: 22.6 fF, 78/75 ps 20-80 %)
-xpo o d1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xno o d1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* o = not d1 = q2: 2.0/4.0 um, drives fb's 150 um of wire (30 fF) into the matched stage beside the PFD (refrx,
+* about 11 fF): 20-80 % edges at the stage's input of 52 / 76 / 115 ps at ff_cold / tt / ss_hot, about the
+* reference's own ramp at its receiver (89-101 ps), so the two receivers' delays match (RC-6; at 1.0/2.0 um fb's
+* edge was 134 ps at ss_hot and the path skew -9 ps; benches/model_pfd_fb.sp)
+xpo o d1 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xno o d1 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends div4

@@ -1,5 +1,5 @@
 * pll: top level of the 4.0 GHz integer-N sampling-clock PLL (125 MHz reference, N = 32).
-* The twelve blocks and the coil, ports in the architecture's order (supplies last).  Included by the decks,
+* The thirteen blocks (the receiver twice) and the coil, ports in the architecture's order (supplies last).  Included by the decks,
 * never listed as a cell.  Internal nets carry plain names (fb, up, dn, vp, vi, tp, tn, ...) so that benches
 * probe and .ic them as xpll.NET.
 * Wire loads: cw_NET is the estimated wire capacitance of a net between blocks, 0.2 fF/um on Metal3-Metal5,
@@ -24,9 +24,16 @@ cw_ib_cpp ib_cpp vss 12f
 cw_ib_cpi ib_cpi vss 12f
 
 * ---- phase detector, pumps, filter ----
-xpfd ref fb pfd_rst up upb dn dnb vdd vss pfd
-* reference: 100 um from the macro's pin, doubled at the edge
-cw_ref ref vss 40f
+* reference receiver at the macro's edge (RC-6): 10 um of stub from the pin, doubled at the edge; then 100 um of
+* wire to the PFD
+xrxr ref refr vdd vss refrx
+cw_ref ref vss 4f
+cw_refr refr vss 20f
+* fb's matched stage, the same cell beside the PFD at the end of fb's wire, its output wire drawn as long as the
+* receiver's (100 um, folded beside the PFD), so that both PFD inputs are driven alike
+xrxf fb fbr vdd vss refrx
+cw_fbr fbr vss 20f
+xpfd refr fbr pfd_rst up upb dn dnb vdd vss pfd
 * 30 um from the PFD to both pumps and the monitor
 cw_up up vss 6f
 cw_upb upb vss 6f
@@ -63,7 +70,7 @@ xt2 c1 c500 vdd vss tspc
 * 15 um
 cw_c500 c500 vss 3f
 xdiv4 c500 div_rstb fb vdd vss div4
-* 150 um back from the divider to the PFD's fb input
+* 150 um back from the divider to fb's matched stage beside the PFD
 cw_fb fb vss 30f
 
 * ---- output buffer ----

@@ -2,17 +2,22 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so each source is built from
 simulated sensitivities and the device noise of .noise at bias points (benches/noise.py), and given here as a
-single-sided phase PSD S_phi(f) in rad^2/Hz (S_phi = 2 * 10^(L(f)/10)) at one of three places:
+single-sided phase PSD S_phi(f) in rad^2/Hz (S_phi = 2 * 10^(L(f)/10)) at one of five places (model.loop.shape):
 
-  "input"   phase of the reference at the PFD input; it reaches the output through N * H(f)
-  "vco"     free-running phase of the oscillator at the output; it reaches it through 1 - H(f)
+  "input"   phase at the PFD input (reference, the PFD's edges); it reaches the output through N H
+  "prop"    the proportional pump's current noise referred to the PFD input; through N L_p / (1 + L)
+  "int"     the integral pump's, likewise; through N L_i / (1 + L)
+  "vco"     free-running phase of the oscillator at the output; it reaches it through 1 - H
   "output"  additive phase at the output, unshaped
 
-A pump's current noise reaches the PFD input through the detector gain K_det = I / (2 pi) (A/rad), weighted by
-the share of the reference period in which the pump is on (the charge-pump noise method: the pump's on-state
-noise density, time-averaged over a period as it pulses in lock):
+A pump's current noise is referred to the PFD input through its own detector gain K_det = I / (2 pi) (A/rad),
+weighted by the share of the reference period in which the pump is on (the charge-pump noise method: the pump's
+on-state noise density, time-averaged over a period as it pulses in lock):
 
-  S_phi,in(f) = a * S_i(f) / K_det^2,   K_det = I / (2 pi),   0 < a <= 1.
+  S_phi,in(f) = a * S_i(f) / K_det^2,   K_det = I / (2 pi),   0 < a <= 1,
+
+and reaches the output through its own path alone: the current i_n it adds to its path moves fb as
+L_path i_n / K_det would, so the output sees N L_path / (1 + L) times S_phi,in, not N H.
 
 Integrated jitter of an output phase PSD over [f_lo, f_hi]:  sigma_t = sqrt(int S_phi df) / (2 pi f_out).
 The integral is exact for a PSD that is a power law between its points (the usual 1/f^k pieces).
@@ -22,7 +27,8 @@ import math
 
 import numpy as np
 
-PLACES = ("input", "vco", "output")
+from .loop import PLACES   # where a source enters the loop: model.loop.shape()
+
 BAND_LO_HZ = 10e3
 BAND_HI_HZ = 62.5e6
 F_OUT_HZ = 4.0e9

@@ -17,8 +17,10 @@ reaching the divider's next count), the end of the PFD's reset pulse, a rail or 
 and the oscillator's start.  The PFD is tri-state: the reference sets UP, fb sets DN, both set start a reset
 of t_pfd_reset_s that clears them (edges in it are lost).  With the linear pump (empty charge table) UP drives
 +i_p and +i_i, DN -i_p and -i_i, no net charge flows in the reset, and the charge of a cycle is i times the phase
-error.  With the pumps' measured charge per cycle q(e) (params q_offset_s, q_p_c, q_i_c) the model follows that
-curve at every error:
+error, deposited as the pumps act (a pulse of width e from the edge that comes first): for e << T and the linear
+pump this is the loop of model.loop, whose charge is an impulse at the reference edge (step_error() there; the
+two agree within 0.2 % of a 230 ps step at the design bandwidth, tests/test_model_loop.py).  With the pumps'
+measured charge per cycle q(e) (params q_offset_s, q_p_c, q_i_c) the model follows that curve at every error:
 
     q(e) = q0 + integral_0^|e| i_on(tau) dtau  (UP, e > 0),   q0 - integral_0^|e| i_on(tau) dtau  (DN, e < 0)
 
@@ -40,6 +42,7 @@ div_rstb low stops fb; on its release the first fb edge is on the 2nd rising edg
 clock (phi a multiple of 8) after the release, then every n_div cycles.
 """
 import bisect
+import copy
 import math
 from dataclasses import dataclass, field, replace
 
@@ -403,8 +406,9 @@ def linearised(params, band, vi0):
 def step_response(params, err0_s, cycles, band=None, vi0=None):
     """Phase error (s) at each of `cycles` reference edges of the closed loop, read at the PFD's inputs, the
     first being err0_s: the loop at the locked frequency (vp at vpref, vi at the lock point, the doublet settled),
-    pfd_rst released just before the first compared edge, fb lagging by err0_s (leading when negative); the
-    pumps' edges lag by err0_s - t_pfd_skew_s."""
+    pfd_rst released just before the first compared edge, fb lagging by err0_s (leading when negative) at that
+    edge; the pumps' edges lag by err0_s - t_pfd_skew_s.  A lagging fb comes while UP already runs the
+    oscillator fast: step_start() places it where it then arrives err0_s after the reference edge (fb_lag())."""
     if cycles < 1:
         raise ValueError("cycles must be 1 or more")
     s, run = step_start(params, err0_s, band, vi0)
@@ -415,8 +419,40 @@ def step_response(params, err0_s, cycles, band=None, vi0=None):
     return np.asarray(out, dtype=float)
 
 
+FB_LAG_TOL = 1e-17      # s: the first compared error within 0.01 fs of the one asked for
+FB_LAG_TRIALS = 30
+
+
+def fb_lag(s, run, e):
+    """The lag d (s at the locked frequency f0) of fb's phase behind the first reference edge at which fb, lagging
+    by e > 0 at the pumps, arrives e after that edge.  UP runs from the edge and the oscillator runs fast until fb
+    comes, so fb placed d = e behind arrives early: e/(1 + K_p i_p R_p/f0) when R_p C_p is short against e.  The
+    arrival t(d) rises with d: secant steps on t(d) = e from d = e, each one cycle of a copy of the stepper."""
+    def arrival(d):
+        c = copy.deepcopy(s)
+        c.x[PHI] = c.next_fb - d * c.freq()
+        c.cycle(run)
+        if math.isnan(c.t_dn):
+            raise ValueError(f"no fb edge in the first cycle for a lag of {d * 1e12:.3f} ps")
+        return c.t_dn - c.t_up
+
+    d0, t0 = e, arrival(e)
+    if abs(t0 - e) < FB_LAG_TOL:
+        return d0
+    d1 = e * e / t0
+    for _ in range(FB_LAG_TRIALS):
+        t1 = arrival(d1)
+        if abs(t1 - e) < FB_LAG_TOL:
+            return d1
+        if t1 == t0:
+            break
+        d0, t0, d1 = d1, t1, d1 + (e - t1) * (d1 - d0) / (t1 - t0)
+    raise ValueError(f"no lag of fb gives a first compared error of {e * 1e12:.3f} ps")
+
+
 def step_start(params, err0_s, band=None, vi0=None):
-    """(stepper, controls) of step_response() just before its first compared reference edge."""
+    """(stepper, controls) of step_response() just before its first compared reference edge: fb leading
+    (err0_s < t_pfd_skew_s) placed |e| before that edge with its DN pulse run up to it, lagging placed by fb_lag()."""
     band, vi0 = lock_point(params, band, vi0)
     lp = linearised(params, band, vi0)
     s = Stepper(lp)
@@ -431,8 +467,10 @@ def step_start(params, err0_s, band=None, vi0=None):
     f0 = s.freq()
     s.next_fb = float(s.n)
     err0_s = err0_s - lp.t_pfd_skew_s      # the pumps' edges
-    if err0_s >= 0:
-        s.x[PHI] = s.next_fb - err0_s * f0
+    if err0_s > 0:
+        s.x[PHI] = s.next_fb - fb_lag(s, run, err0_s) * f0
+    elif err0_s == 0:
+        s.x[PHI] = s.next_fb
     else:
         # fb's edge comes |err0_s| before the first reference edge: DN pulses from there to it
         s.x[PHI] = s.next_fb

@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 # Cells in the order of the architecture's table; circuits/pll.sp is the level above and is included, not listed.
-CELLS = ["bias", "pfd", "cp_prop", "cp_int", "lf", "vco", "div_cml", "cml2cmos", "tspc", "div4", "clkbuf", "pemon"]
+CELLS = ["bias", "refrx", "pfd", "cp_prop", "cp_int", "lf", "vco", "div_cml", "cml2cmos", "tspc", "div4", "clkbuf", "pemon"]
 # The drawn blocks: signoff simulates them extracted; outside signoff PLL_PEX names their extracted netlists.
 DRAWN = ["pfd", "cp_prop", "cp_int"]
 # The coil is a model outside every drawn block, given to every deck like the kit's models.

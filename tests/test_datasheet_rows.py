@@ -108,3 +108,73 @@ def test_library_cells_of_an_analog_configuration_are_extracted(tmp_path):
     (tmp_path / "ip" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nskew,tt,0.1,ps,layout\n")
     row = next(ln for ln in dr.table([cfg], tmp_path).splitlines() if ln.startswith("| skew"))
     assert "| transistors, c extracted |" in row
+
+
+# ---- the model's parameters by corner (--model) ---------------------------------------------------------------
+PLAN = ROOT / "tests" / "cases" / "model_tt_plan.json"
+
+
+def write_params(run, corner, **change):
+    import json
+    d = json.loads(PLAN.read_text())
+    d.update(corner=corner, **change)
+    f = run / "spec" / "model" / corner / "model" / f"params_{corner}.json"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps(d))
+    return f
+
+
+def test_model_parameters_by_corner_from_one_run(tmp_path):
+    write_params(tmp_path, "tt")
+    write_params(tmp_path, "ss_hot", i_p=324.18e-6, doublet_fz_hz=8.27e6, doublet_fp_hz=7.55e6)
+    write_params(tmp_path, "ff_cold", t_pfd_skew_s=24.27e-12)
+    # a fault's run under the sign-off folder is not the corner's
+    write_params(tmp_path / "faults" / "x" / "run", "tt", i_p=1.0)
+    rows = dr.model_table([tmp_path]).splitlines()
+    assert rows[0] == "| parameter | unit | tt | ss_hot | ff_cold |"
+    ip = next(r for r in rows if r.startswith("| I_p"))
+    assert ip.endswith("| µA | 280 | 324.18 | 280 |")
+    kdet = next(r for r in rows if r.startswith("| K_det,i"))
+    assert kdet.endswith("| µA/rad | 3.1831 | 3.1831 | 3.1831 |")          # 20 uA / 2 pi
+    assert next(r for r in rows if r.startswith("| doublet zero")).endswith("| MHz | 0 | 8.27 | 0 |")
+    assert next(r for r in rows if r.startswith("| PFD path skew")).endswith("| ps | 0 | 0 | 24.27 |")
+    assert next(r for r in rows if r.startswith("| C_p")).endswith("| pF | 1.3 | 1.3 | 1.3 |")
+    assert next(r for r in rows if r.startswith("| N ")).endswith("|  | 32 | 32 | 32 |")
+
+
+def test_model_parameters_from_a_folder_a_corner(tmp_path):
+    for c in ("tt", "ss_hot", "ff_cold"):
+        write_params(tmp_path / c, c, r_p={"tt": 7e3, "ss_hot": 7.7e3, "ff_cold": 6.1e3}[c])
+    row = next(r for r in dr.model_table([tmp_path / c for c in ("ff_cold", "tt", "ss_hot")]).splitlines()
+               if r.startswith("| R_p"))
+    assert row.endswith("| kΩ | 7 | 7.7 | 6.1 |")
+
+
+def test_model_parameters_missing_twice_or_garbled_fail(tmp_path):
+    write_params(tmp_path / "a", "tt")
+    write_params(tmp_path / "a", "ss_hot")
+    with pytest.raises(dr.RowsError, match="ff_cold"):
+        dr.model_table([tmp_path / "a"])
+    write_params(tmp_path / "b", "ff_cold")
+    write_params(tmp_path / "b", "tt")
+    with pytest.raises(dr.RowsError, match="corner tt"):
+        dr.model_table([tmp_path / "a", tmp_path / "b"])
+    f = write_params(tmp_path / "c", "ff_cold", c_i="15p")
+    with pytest.raises(dr.RowsError, match="c_i"):
+        dr.model_table([tmp_path / "a", tmp_path / "c"])
+    f.write_text(f.read_text().replace('"15p"', "15e-12").replace('"corner": "ff_cold"', '"corner": "tt"'))
+    with pytest.raises(dr.RowsError, match="corner tt"):
+        dr.model_table([tmp_path / "a", tmp_path / "c"])
+    with pytest.raises(dr.RowsError, match="no run folder"):
+        dr.model_table([tmp_path / "none"])
+
+
+def test_main_takes_rows_or_model_not_both(tmp_path, capsys):
+    for c in ("tt", "ss_hot", "ff_cold"):
+        write_params(tmp_path, c)
+    assert dr.main(["--model", str(tmp_path)]) == 0
+    assert "| K_p: oscillator gain from vp at the lock point | MHz/V | 200 | 200 | 200 |" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        dr.main([])
+    with pytest.raises(SystemExit):
+        dr.main(["signoff/pll.toml", "--model", str(tmp_path)])

@@ -330,7 +330,7 @@ def test_cell_origins_follow_pll_pex(tmp_path, monkeypatch):
     assert loop.netlist_kind_of(o) == "transistors, drawn blocks extracted"
     lines = loop.netlist_lines(o)
     assert lines[0] == f"netlist: pfd from {pex / 'pfd.spice'} (extracted layout)"
-    assert lines[-1].startswith("netlist: bias, lf, vco,") and "schematic (circuits/CELL.sp)" in lines[-1]
+    assert lines[-1].startswith("netlist: bias, refrx, lf, vco,") and "schematic (circuits/CELL.sp)" in lines[-1]
     text = loop.cell_netlist(())
     assert loop.extracted_cells(text) == ["pfd", "cp_prop", "cp_int"] and ".subckt vco " in text
     # stand-ins win over the extracted netlist; the kind names them

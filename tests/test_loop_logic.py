@@ -41,6 +41,8 @@ def waves(errs, t_rel=66.2e-9, f_tank=4.0005e9, lock_at=None, flags=(), dt=2e-12
         "v(xpll.vp)": np.full_like(t, 0.57), "v(xpll.vi)": np.full_like(t, 0.58),
         "v(pfd_rst)": pfd, "v(div_rstb)": VDD - pfd, "v(pe_flag)": pe, "v(lock)": lock,
         "i(vdd)": np.full_like(t, -10e-3),
+        # the sequencer's state on prdata[2:0]: ACQUIRE (3), LOCKED (4) from the lock pin's rise
+        "v(st2)": lock.copy(), "v(st1)": VDD - lock, "v(st0)": VDD - lock,
     }
 
 
@@ -170,3 +172,47 @@ def test_report_exit_status(tmp_path):
     assert ll.report(tmp_path / "a", VDD) == 0
     write(waves(settling(), dt=5e-12), tmp_path / "b")
     assert ll.report(tmp_path / "b", VDD) == 2
+
+
+def test_state_at_end_decodes_and_fails_between_levels():
+    w = waves(settling(), lock_at=300e-9)
+    assert ll.state_at_end(w, VDD) == 4 and ll.STATES[4] == "LOCKED"
+    w = waves(settling())
+    assert ll.state_at_end(w, VDD) == 3
+    w["v(st1)"][-1] = VDD / 2
+    with pytest.raises(ll.LogicLoopError):
+        ll.state_at_end(w, VDD)
+
+
+def test_no_lock_prints_last_error_and_state(tmp_path, capsys):
+    folder = tmp_path / "b"
+    folder.mkdir()
+    w = waves(settling(), dt=5e-12)
+    names = list(w)
+    with open(folder / "logic.txt", "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        np.savetxt(fh, np.column_stack([w[n] for n in names]), fmt="%.9e")
+    assert ll.report(folder, VDD) == 2
+    err = capsys.readouterr().err
+    assert "did not rise and stay high" in err and "state ACQUIRE (3)" in err and "last phase error" in err
+
+
+def test_missing_cosim_library_rtl_or_icarus_stops(tmp_path, monkeypatch):
+    monkeypatch.setenv("PLL_NGSPICE_LIB", str(tmp_path))
+    with pytest.raises(ll.LogicLoopError, match="ivlng"):
+        ll.cosim_library()
+    (tmp_path / "ivlng.so").write_text("")
+    with pytest.raises(ll.LogicLoopError, match="ivlng.vpi"):
+        ll.cosim_library()
+    empty = tmp_path / "rtl"
+    empty.mkdir()
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(ll.LogicLoopError, match="no RTL"):
+        ll.compile_logic(run, empty)
+    monkeypatch.setenv("PATH", str(tmp_path / "nobin"))
+    with pytest.raises(ll.LogicLoopError, match="not on PATH"):
+        ll.compile_logic(run, ll.RTL)
+    # the command line: a missing library is an error (exit 1), never a pass
+    monkeypatch.setenv("PATH", str(tmp_path / "nobin"))
+    assert ll.main(["--corner", "tt", "--cycles", "20", "--out", str(tmp_path / "o")]) == 1

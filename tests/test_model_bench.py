@@ -162,3 +162,38 @@ def test_jitter_by_source():
         pm.jitter(p, [noise.Source("x", "input", f[50:], flat[50:])])
     with pytest.raises(pm.ModelBenchError, match="no source"):
         pm.jitter(p, [])
+
+
+def test_noise_sources_saved_and_read_back(tmp_path):
+    from model import noise
+    f = np.logspace(3, 8, 41)
+    srcs = [noise.Source("cp_int", "int", f, 1e-15 * (1 + 1e5 / f)), noise.Source("vco", "vco", f, 1e-6 / f ** 2)]
+    pm.save_sources(srcs, tmp_path / "s.json")
+    back = pm.load_sources(tmp_path / "s.json")
+    assert [(s.name, s.where) for s in back] == [("cp_int", "int"), ("vco", "vco")]
+    assert all(np.array_equal(a.s_rad2_hz, b.s_rad2_hz) and np.array_equal(a.f_hz, b.f_hz)
+               for a, b in zip(srcs, back))
+    p = params.load(CASE)
+    assert pm.jitter(p, back)[0] == pm.jitter(p, srcs)[0]
+    with pytest.raises(pm.ModelBenchError, match="no noise sources"):
+        pm.load_sources(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text('[{"name": "x", "where": "int"}]')
+    with pytest.raises(pm.ModelBenchError, match="not a list of noise sources"):
+        pm.load_sources(tmp_path / "bad.json")
+    (tmp_path / "bad.json").write_text('[{"name": "x", "where": "pfd", "f_hz": [1, 2], "s_rad2_hz": [1, 1]}]')
+    with pytest.raises(noise.NoiseError):
+        pm.load_sources(tmp_path / "bad.json")
+
+
+def test_step_comparison_saved_with_unmeasured_fields_null(tmp_path):
+    import json
+    d = dict(params.load(CASE).__dict__)
+    d["osc_start_s"] = math.nan
+    d["band_f"] = tuple(tuple(math.nan for _ in r) if k != 4 else r for k, r in enumerate(d["band_f"]))
+    view = params.Params(**d)
+    t = np.linspace(230e-12, 5e-12, 40)
+    pm.save_step(view, 4, 0.575, t, t * 1.01, tmp_path / "step.json")
+    s = json.loads((tmp_path / "step.json").read_text())
+    assert s["band"] == 4 and s["vi0"] == 0.575 and s["params"]["osc_start_s"] is None
+    assert s["params"]["band_f"][0][0] is None and s["params"]["band_f"][4] == list(d["band_f"][4])
+    assert s["err_t_s"] == pytest.approx(list(t)) and s["err_m_s"] == pytest.approx(list(t * 1.01))

@@ -48,7 +48,7 @@ def test_step_response_matches_continuous_loop_at_low_bandwidth():
 def test_plan_step_tail():
     """architecture.md section 1: a 230 ps step leaves about 14 ps over cycles 33-40."""
     e = stepper.step_response(plan(), 230e-12, 40)
-    assert e[0] == pytest.approx(230e-12, abs=1e-12)
+    assert e[0] == pytest.approx(230e-12, abs=1e-16)
     tail = np.max(np.abs(e[32:40]))
     assert 10e-12 < tail < 18e-12
     # fb lagging gives UP: the error falls first
@@ -57,8 +57,31 @@ def test_plan_step_tail():
 
 def test_step_response_sign_and_leading_start():
     e = stepper.step_response(plan(), -150e-12, 20)
-    assert e[0] == pytest.approx(-150e-12, abs=1e-12)
+    assert e[0] == pytest.approx(-150e-12, abs=1e-16)
     assert e[1] > e[0]
+
+
+FAST = dict(c_p=1e-15, r_p=800.0, kp_hz_v=2e9)     # the plan's K_p i_p R_p, R_p C_p = 0.8 ps, u within its rails
+
+
+@pytest.mark.parametrize("change", [FAST, dict(FAST, doublet_fz_hz=9.8e6, doublet_fp_hz=8.8e6, t_pfd_skew_s=20e-12),
+                                    dict()])
+def test_first_sample_is_the_step_with_a_fast_rc_node(change):
+    """The first compared error is err0 itself, though the UP pulse runs the oscillator fast before fb comes: with
+    R_p C_p = 0.8 ps the proportional step K_p i_p R_p = 448 MHz (a times that through a doublet) is there at once,
+    so fb placed e behind would arrive after e/(1 + 448/4000) (207 ps of 230): it is placed e (1 + 0.112) behind.
+    With the plan's 10.4 ns the shortening is 0.29 ps."""
+    p = replace(plan(), **change)
+    e = stepper.step_response(p, 230e-12, 3)
+    assert e[0] == pytest.approx(230e-12, abs=1e-16)
+    s, run = stepper.step_start(p, 230e-12)
+    lag = (s.next_fb - s.x[stepper.PHI]) / s.freq()       # where fb was placed, at the locked frequency
+    e_p = 230e-12 - p.t_pfd_skew_s
+    if change:
+        k = p.kp_hz_v * p.i_p * p.r_p * (p.doublet_fp_hz / p.doublet_fz_hz if p.doublet_fz_hz else 1) / 4e9
+        assert lag == pytest.approx(e_p * (1 + k), rel=0.01)
+    else:
+        assert lag - e_p == pytest.approx(0.29e-12, abs=0.02e-12)
 
 
 def run_cycles(s, n, **kw):

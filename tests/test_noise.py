@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import noise  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import loop, noise, params  # noqa: E402
 from model.noise import NoiseError, Source  # noqa: E402
 
 F = np.logspace(3, 9, 121)          # 1 kHz to 1 GHz, 20 points a decade
@@ -27,8 +28,11 @@ def test_refer_pump_known_floor():
     got = noise.refer_pump(s_i, i_p, a)
     assert close(got, want)
     assert abs(got - 1.9739e-14) < 1e-18
-    # a factor of 2 either way fails the same check
-    assert not close(2 * got, want) and not close(got / 2, want)
+    # a factor of 2 on any input of the referral (the current in K_det, the active fraction, the density) gives a
+    # floor that the same check refuses
+    for wrong in (noise.refer_pump(s_i, 2 * i_p, a), noise.refer_pump(s_i, i_p / 2, a),
+                  noise.refer_pump(s_i, i_p, 2 * a), noise.refer_pump(2 * s_i, i_p, a)):
+        assert not close(wrong, want)
 
 
 def test_refer_pump_spectrum_and_output_floor():
@@ -38,9 +42,15 @@ def test_refer_pump_spectrum_and_output_floor():
     want = 0.05 * s_i * (2 * math.pi / 280e-6) ** 2
     assert got.shape == F.shape
     assert np.allclose(got, want, rtol=1e-12, atol=0)
-    # in band, the output sees N^2 = 1024 times the input floor (20 log 32 = 30.1 dB)
-    n = 32
-    assert abs(10 * math.log10(n ** 2 * got[-1] / got[-1]) - 30.103) < 1e-3
+    # well inside the loop (1-3 kHz) the output sees N^2 = 1024 times the floor (20 log 32 = 30.1 dB), through
+    # the whole loop (a reference-phase source) and through the integral pump's own path alike
+    p = params.load(ROOT / "tests" / "cases" / "model_tt_plan.json")
+    band = F[:10]
+    for where in ("input", "int"):
+        out = loop.shape(p, where, band, got[:10])
+        assert np.all(np.abs(10 * np.log10(out / got[:10]) - 30.103) < 0.01)
+    # the proportional pump's path carries little of it there
+    assert np.all(loop.shape(p, "prop", band, got[:10]) < 1e-3 * 1024 * got[:10])
 
 
 def test_refer_pump_kdet_sign_and_factors():
@@ -48,6 +58,9 @@ def test_refer_pump_kdet_sign_and_factors():
         noise.refer_pump(1e-23, -20e-6, 0.02)        # UP lowering the frequency: K_det negative
     with pytest.raises(NoiseError):
         noise.refer_pump(1e-23, 0.0, 0.02)
+    # a swapped sign of K_det in the referral's arithmetic would square away: the check is on the current itself
+    with pytest.raises(NoiseError):
+        noise.refer_pump(np.full(3, 1e-23), -280e-6, 0.05)
     # the current enters squared: twice the current is a quarter of the floor, not a half
     one = noise.refer_pump(1e-23, 20e-6, 0.02)
     two = noise.refer_pump(1e-23, 40e-6, 0.02)

@@ -222,8 +222,10 @@ def test_deck_sections_and_spur_text():
     # the core block is the same in the DC and the transient deck, and spur.py's deck text keeps its placeholders
     assert pump.deck_section(pump.DC_DECK, "core") == pump.CORE
     assert "xcpi up upb dn dnb ib_cpi vi vdd 0 cp_int" in pump.CORE
-    assert "xpfd ref fb rst up upb dn dnb vdd 0 pfd" in pump.PFD
-    assert "pwl({refpwl})" in pump.PFD and "pwl({fbpwl})" in pump.PFD
+    # the PFD driven as in the loop: the reference through its receiver, fb from div4 through the matched stage
+    assert "xpfd refr fbr rst up upb dn dnb vdd 0 pfd" in pump.PFD
+    assert "xrxr ref refr vdd 0 refrx" in pump.PFD and "xrxf fb fbr vdd 0 refrx" in pump.PFD
+    assert "xdiv4 c500 div_rstb fb vdd 0 div4" in pump.PFD and "vref0" not in pump.PFD and "vck0" not in pump.PFD
     assert "xpfd" not in pump.CORE and "cp_int" not in pump.PFD
     for deck in (pump.DC_DECK, pump.TRAN_DECK):
         assert "set num_threads=1" in deck.read_text()
@@ -242,16 +244,41 @@ def test_deck_section_missing_fails(tmp_path):
 
 def test_pwl_sources_edges_and_sign():
     ref, fb, windows = pump.schedule((-20e-12, 20e-12))
-    text = pump.pwl_sources(ref, fb, 1.2)
-    assert text.count("vref0 ref0 0 pwl(") == 1 and text.count("vfb0 fb0 0 pwl(") == 1
-    fb_part = text[text.index("vfb0"):]
-    pts = [tuple(map(float, ln[1:].split())) for ln in fb_part.splitlines() if ln.startswith("+ ") and
-           len(ln.split()) == 3]
-    rises = [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0 and v2 > 0.6]
+    d = 300e-12
+    text = pump.pwl_sources(ref, fb, 1.2, d)
+    assert text.count("vref0 ref0 0 pwl(") == 1 and text.count("vck0 ck0 0 pwl(") == 1
+    assert text.count("vdrb0 drb0 0 pwl(") == 1
+
+    def rises(part):
+        pts = [tuple(map(float, ln[1:].split())) for ln in part.splitlines() if ln.startswith("+ ") and
+               len(ln.split()) == 3]
+        return [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0 and v2 > 0.6]
+    r = rises(text[text.index("vref0"):text.index("vck0")])
+    ck = rises(text[text.index("vck0"):text.index("vdrb0")])
+    assert np.allclose(r, ref, atol=1e-16)
+    # fb rises d after every 4th clock edge: the clock's edges d before each fb edge are among its edges, and
+    # div4 sees exactly two rising edges after its release before the first fb edge (o on the 2nd)
+    for f in fb:
+        assert min(abs(np.array(ck) - (f - d))) < 1e-16
+    rel = float(text[text.index("vdrb0"):].split()[5])
+    assert sum(1 for c in ck if rel < c <= fb[0] - d + 1e-16) == 2
     # three cycles at -20 ps (one warm), then two at +20 ps: fb leads, then lags
-    assert len(rises) == 5
-    assert np.allclose(np.array(rises) - np.array(ref), [-20e-12] * 3 + [20e-12] * 2, atol=1e-16)
+    assert np.allclose(np.array(fb) - np.array(ref), [-20e-12] * 3 + [20e-12] * 2, atol=1e-16)
     assert len(windows) == 2 and windows[0][1] < windows[1][0] + pump.T_REF
+    # a release that would fall before the PFD's reset ends is refused
+    with pytest.raises(pump.BenchError):
+        pump.pwl_sources([1e-9], [1e-9], 1.2, d)
+
+
+def test_edge_offsets_measured_at_the_inputs():
+    t = np.linspace(0, 40e-9, 40001)
+    ref_e, fb_e = [4.5e-9, 12.5e-9], [4.5e-9 - 20e-12, 12.5e-9 + 30e-12]
+    sq = lambda edges: sum(np.clip((t - e) / 100e-12 + 0.5, 0, 1) * (t < e + 4e-9) for e in edges) * 1.2
+    w = [(0.5e-9, 8.5e-9), (8.5e-9, 16.5e-9)]
+    e = pump.edge_offsets(t, sq(ref_e), sq(fb_e), 1.2, w)
+    assert np.allclose(e, [-20e-12, 30e-12], atol=0.2e-12)
+    with pytest.raises(pump.measure.MeasureError):
+        pump.edge_offsets(t, sq(ref_e), sq(fb_e[:1]), 1.2, w)
 
 
 def test_schedule_without_warmup():

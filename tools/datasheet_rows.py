@@ -1,6 +1,6 @@
-"""The datasheet's table of rows by corner, from a sign-off run's values (generator of a part of docs/datasheet.md).
+"""The datasheet's tables by corner from a sign-off run (generator of parts of docs/datasheet.md).
 
-Reads each configuration's rows (its limits file, through the configuration's include) and the run's
+Rows: reads each configuration's rows (its limits file, through the configuration's include) and the run's
 build/signoff/NAME/spec/values.csv, and prints one markdown table: row, source, limit, tt, ss_hot, ff_cold,
 state. The source of a row follows its bench's cells in the configuration: a bench whose cells include a block
 with an extracted netlist is "transistors, X extracted"; the model benches are "model"; a bench with no cell
@@ -8,9 +8,18 @@ is the logic's (RTL) or the flow's. A row with no value in the run is printed as
 or a configuration that is missing or unreadable stops the script.
 
     python3 tools/datasheet_rows.py signoff/pll.toml signoff/drawn.toml [--values-root build/signoff]
+
+Model parameters (--model RUN ...): the loop model's parameters at each corner, as the model bench saved them
+in the run folder (RUN/spec/model/CORNER/model/params_CORNER.json, benches/pll_model.py; RUN is
+build/signoff/pll for a sign-off run, or the --out folder of a `signoff sim`, one a corner or several), one
+markdown table: parameter, unit, tt, ss_hot, ff_cold. A corner missing, found twice, or a file that model.params
+refuses stops the script.
+
+    python3 tools/datasheet_rows.py --model build/signoff/pll
 """
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -144,12 +153,73 @@ def table(configs, values_root):
     return "\n".join(lines)
 
 
+# the model's parameters: (label, unit, value from model.params.Params)
+MODEL_ROWS = (
+    ("I_p: proportional pump's charge per second of phase offset near zero offset, through the real PFD", "µA",
+     lambda p: p.i_p * 1e6),
+    ("K_det,p = I_p/2π: its detector gain", "µA/rad", lambda p: p.i_p / (2 * math.pi) * 1e6),
+    ("I_i: integral pump's, likewise", "µA", lambda p: p.i_i * 1e6),
+    ("K_det,i = I_i/2π", "µA/rad", lambda p: p.i_i / (2 * math.pi) * 1e6),
+    ("R_p: proportional path's resistance (the vpref divider's included)", "kΩ", lambda p: p.r_p / 1e3),
+    ("C_p: capacitance on vp, the varactor pair's included", "pF", lambda p: p.c_p * 1e12),
+    ("C_i: capacitance on vi, the varactor pair's included", "pF", lambda p: p.c_i * 1e12),
+    ("K_p: oscillator gain from vp at the lock point", "MHz/V", lambda p: p.kp_hz_v / 1e6),
+    ("K_i: oscillator gain from vi at the lock point", "MHz/V", lambda p: p.ki_hz_v / 1e6),
+    ("doublet zero f_z on K_p (0: none)", "MHz", lambda p: p.doublet_fz_hz / 1e6),
+    ("doublet pole f_p on K_p (0: none)", "MHz", lambda p: p.doublet_fp_hz / 1e6),
+    ("PFD path skew in the loop (ref → up less fb → dn)", "ps", lambda p: p.t_pfd_skew_s * 1e12),
+    ("PFD reset pulse", "ps", lambda p: p.t_pfd_reset_s * 1e12),
+    ("N", "", lambda p: p.n_div),
+    ("f_ref", "MHz", lambda p: p.f_ref / 1e6),
+)
+
+
+def model_params(runs):
+    """{corner: Params} from the run folders' RUN/spec/model/CORNER/model/params_CORNER.json, every corner once."""
+    sys.path.insert(0, str(ROOT))
+    from model import params as mparams
+    found = {}
+    for run in runs:
+        run = Path(run)
+        if not run.is_dir():
+            raise RowsError(f"no run folder {run}")
+        for c in CORNERS:
+            f = run / "spec" / "model" / c / "model" / f"params_{c}.json"
+            if not f.is_file():
+                continue
+            if c in found:
+                raise RowsError(f"corner {c}: parameters in {found[c][0]} and {f}")
+            try:
+                p = mparams.load(f)
+            except mparams.ParamError as e:
+                raise RowsError(f"{f}: {e}") from None
+            if p.corner != c:
+                raise RowsError(f"{f} holds the parameters of corner {p.corner}")
+            found[c] = (f, p)
+    missing = [c for c in CORNERS if c not in found]
+    if missing:
+        raise RowsError(f"no model parameters of {', '.join(missing)} in {', '.join(str(r) for r in runs)} "
+                        "(RUN/spec/model/CORNER/model/params_CORNER.json)")
+    return {c: p for c, (_, p) in found.items()}
+
+
+def model_table(runs):
+    ps = model_params(runs)
+    lines = ["| parameter | unit | tt | ss_hot | ff_cold |", "|---|---|---|---|---|"]
+    for label, unit, get in MODEL_ROWS:
+        lines.append(f"| {label} | {unit} | " + " | ".join(fmt(get(ps[c])) for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("configs", nargs="+")
+    ap.add_argument("configs", nargs="*")
     ap.add_argument("--values-root", default=str(ROOT / "build" / "signoff"))
+    ap.add_argument("--model", nargs="+", metavar="RUN", help="the model's parameters from these run folders")
     a = ap.parse_args(argv)
-    print(table(a.configs, a.values_root))
+    if bool(a.configs) == bool(a.model):
+        ap.error("give the configurations (rows) or --model RUN ... (the model's parameters), one of the two")
+    print(model_table(a.model) if a.model else table(a.configs, a.values_root))
     return 0
 
 

@@ -7,14 +7,16 @@ integral pump charges a cap_cmim on a second pair, so the zero comes from the ra
 from a large series capacitor. Supply 1.2 V ± 5 %, −40 to 125 °C.
 
 ```
- ref 125 MHz ─►┌─────┐ up,dn ┌─────────┐ vp ┌──────────────────┐ vp ┌─────────────┐ tp,tn ┌────────┐ ckout
- (2 kΩ,100 ps) │ pfd ├──┬───►│ cp_prop ├───►│ lf: Rp∥Cp to 0.6V ├───►│ vco (+coil) ├──┬───►│ clkbuf ├──► 200 fF
-      fb ─────►│     │  │    └─────────┘    │     Ci, preset sw │ vi │ 3-bit bank  │  │    └────────┘ 4.0 GHz
-               └─────┘  └───►┌─────────┐ vi │                   ├───►│ b2 b1 b0    │  │
-                   │         │ cp_int  ├───►└───────────────────┘    └─────────────┘  │
-                ┌──▼───┐     └─────────┘                                              ▼
-                │pemon ├─► pe_flag     fb ◄─ div4 ◄─ tspc ◄─ tspc ◄─ cml2cmos ◄─ div_cml ◄── 4 GHz
-                └──────┘            125 MHz  500 MHz  1 GHz   2 GHz (CMOS)  2 GHz (CML)
+ ref 125 MHz ─►┌───────┐ ┌─────┐ up,dn ┌─────────┐ vp ┌──────────────────┐ vp ┌─────────────┐ tp,tn ┌────────┐ ckout
+ (2 kΩ,100 ps) │ refrx ├►│ pfd ├──┬───►│ cp_prop ├───►│ lf: Rp∥Cp to 0.6V ├───►│ vco (+coil) ├──┬───►│ clkbuf ├──► 200 fF
+               └───────┘ │     │  │    └─────────┘    │     Ci, preset sw │ vi │ 3-bit bank  │  │    └────────┘ 4.0 GHz
+        fb ───►┌───────┐ │     │  └───►┌─────────┐ vi │                   ├───►│ b2 b1 b0    │  │
+   (matched    │ refrx ├►│     │       │ cp_int  ├───►└───────────────────┘    └─────────────┘  │
+    stage)     └───────┘ └──┬──┘       └─────────┘                                              ▼
+                         ┌──▼───┐                  fb ◄─ div4 ◄─ tspc ◄─ tspc ◄─ cml2cmos ◄─ div_cml ◄── 4 GHz
+                         │pemon ├─► pe_flag      125 MHz  500 MHz  1 GHz   2 GHz (CMOS)  2 GHz (CML)
+                         └──────┘
+   refrx: the reference's receiver at the macro's edge, and the same cell as fb's matched stage beside the PFD
    bias (rppd beta multiplier; pump references by a V/R stage on an rppd matched to Rp)
         ─► ib_vco, ib_div, ib_buf, ib_cpp, ib_cpi
    pll_ctrl (SystemVerilog on refclk: sequencer, band search counting fb, lock and loss of lock, reference-activity

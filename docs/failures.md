@@ -709,3 +709,69 @@ violations, setup +0.782 ns and hold +0.064 ns (the worse of slow and fast), 2,6
   oscillator), so that run cannot be shortened; KLU in place of Sparse 1.3 saved nothing measurable in the other
   decks (the ckout run at tt, −40 °C, 1.14 V of that CI run, schematic, rerun by hand: 37.2 CPU-s with KLU, 36.9
   without).
+
+## refrx: the reference receiver and fb's matched stage (RC-6)
+
+- **A two-stage receiver moved the skew, not away** (benches/model_pfd_fb.sp with the receivers, pfd extracted,
+  the rest schematic; runs by hand in build/run and build/x_rx): -21.6 / -42.3 / -5.8 ps at tt / ss_hot / ff_cold
+  against +19.4 / +9.1 / +24.3 ps with no receiver. Cause: the pin now carried only the receiver's input, so the
+  reference's edge there was the source's own ramp (61-65 ps 20-80 %), while fb still came from div4's 1/2 um
+  output stage over 150 um (86 ps at tt, 134 ps at ss_hot); the first stage's delay grows with its input edge by
+  0.5-0.8 ps a ps. Fix, in two parts: stage 1 of four made nearly blind to the edge (a 6 um NMOS under a 1 um
+  PMOS: a threshold below mid-supply, so a rising input begins the switch before its mid-supply crossing), and
+  div4's output stage doubled (2/4 um) so fb's edge spans the reference's (52-115 ps). Taken: +0.8 / -2.2 / +0.2 ps.
+  The widths tried (0.5 to 6 um, div4 1x to 2x) are in docs/attempts/RC-6.md.
+- **The pump bench's first rounds with fb from div4 landed far from the zero** (runs by hand at ss_hot): round 1
+  timed fb with a single guess of div4's clock-to-fb delay (175 ps) where ss_hot's is about 460 ps, so its two
+  offsets fell at +264 and +304 ps; the line through them and round 2's point gave spe_ps -14.35 ps, while round 1
+  at -20.5/+19.5 ps gave +7.06 ps. Cause: the charge curve is not one line over 300 ps (its slope is I_up on one
+  side of zero and I_dn on the other, and the reset overlap's share moves). Fix: a delay estimate by corner
+  (benches/pump.py D_DIV), and every offset measured at the receivers' inputs; round 2 timed by round 1's measured
+  delay.
+
+## Loop model: one sampled transfer, each pump on its own path (DR-20 to DR-22)
+
+- **Bandwidth 8 % high and phase margin 3 degrees low in model/loop.py** (the CI run of 597fe5c's parameters,
+  model): 3.808 / 3.555 / 3.819 MHz and 69.6 / 70.4 / 70.8 degrees at tt / ss_hot / ff_cold. Cause: the PFD's
+  sampling stood in as a half-period hold exp(−sT/2) on the continuous loop, while the pumps deposit their charge
+  in a short pulse once a period at the reference edge, as the stepper simulates them; for the integral path the
+  impulse-invariant B T² z/(z − 1)² is real at every frequency and has no such lag. Fix: one sampled transfer,
+  L(z) = T Σ l(nT) z⁻ⁿ of the loop's impulse response, the step response from the same l(t); the stepper follows it
+  within 0.09 % of a 230 ps step (tests/test_model_loop.py). 3.529 / 3.301 / 3.538 MHz, 0.647 / 0.516 / 0.618 dB,
+  72.9 / 73.6 / 74.1 degrees on the same parameters.
+- **The pumps' jitter read 1.3 (cp_prop) and 3.1 (cp_int) times too high** (the CI run's noise folders read
+  again, model, estimate): each pump's input-referred noise went through N·H, the whole closed loop, where the
+  current it adds reaches the output through its own path alone, N·L_path/(1 + L); the integral path carries the
+  loop only well below the zero. Fix: the pumps' sources at places 'prop' and 'int' (benches/noise.py), shaped by
+  model.loop.shape through their own paths. cp_int 0.408 → 0.130 ps, cp_prop 0.378 → 0.292 ps, total 0.942 →
+  0.806 ps at tt.
+- **The R_p source's C_p was a stale copy** (benches/noise.py's LF_CP_DRAWN 0.80 pF against 1.00 pF drawn in
+  circuits/lf.sp): vp carried 0.2 pF too much in benches/noise_lf.sp. Fix: drawn_cp() reads the lf subckt's
+  capacitors between vp and vpref from the netlist simulated, at the kit's area capacitance of the corner. R_p's
+  share through the old loop 0.0744 → 0.0753 ps at tt.
+- **The stepper's first sample was not the step it was asked for** (model/stepper.py step_response): fb placed
+  err0 behind the reference edge arrives early while UP already runs the oscillator fast, err0/(1 + K_p i_p
+  R_p/f0) where R_p C_p is short against the pulse (0.29 ps of 230 ps with the plan's 10.4 ns). Fix: fb_lag()
+  finds by secant trials of one cycle the lag at which fb arrives err0 after the edge (its first form read the DN
+  flag after the cycle, which the PFD's reset clears, and found no edge). The agreement with the transistor runs
+  moved by under 0.01 of a point. The test of it needs u inside its rails: at the plan's I_p R_p of 2.24 V with
+  a fast RC node vp clips at the supply and the step is only 120 MHz, so the test scales R_p down and K_p up.
+- **Tests that exercised no code** (tests/test_noise.py): the factor-of-2 check multiplied its own result, the
+  in-band N² check divided a number by itself, and pump_sources had no test (swapping i_p and i_i passed). Each now
+  calls refer_pump, model.loop.shape or pump_sources (tests/test_noise_paths.py).
+
+## The loop run by its logic: the lock pin never rose (DR-3)
+
+- **In every d_cosim run the lock pin stayed low, settled or not** (benches/loop_logic.py at ss_hot, 480 reference
+  cycles, build/h_dr3b/ss_hot: settled within 50 ps 0.39 us after the release, pe_flag clear from 0.14 us, still
+  in ACQUIRE 3.77 us after the release). Cause: the deck held rst_n low from t = 0, and the RTL's flops reset on
+  negedge rst_n, as a simulator models an asynchronous reset; with no edge, the fb-domain counter (which fb cannot
+  clock before div_rstb's release) was never reset, its count stayed unknown, and no monitor window could report
+  a frequency within +-1 count. An Icarus run of pll_ctrl alone with the same reset gave window counts of x, and
+  with a reset edge 254, then 256 and lock 4.27 us after the release (no pe_flag: the first window opens at the
+  release and counts the divider's start). Silicon's asynchronous reset is a level, so the RTL stands; the fix is
+  the deck's: rst_n high at the operating point, asserted at 1 ns, released at 14 ns, as the cocotb bench does.
+- **Three `make loop-logic` started side by side rebuilt build/pex under each other** (one of them stopped with
+  pex_merge's "no extracted netlist"). Cause: the target depended on `pex`, which empties build/extracted and
+  build/pex before extracting. Fix: loop-logic extracts only when build/pex lacks a drawn block, and
+  loop-logic-all runs the three corners from one extraction.

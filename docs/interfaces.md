@@ -32,7 +32,10 @@ a diode-connected sg13_lv_pmos to vdd (pin voltage vdd − 0.45 to vdd − 0.65 
 | op, on | div_cml → cml2cmos | CML, 2 GHz, resistive loads to vdd, ≥ 0.25 V single-ended swing |
 | o | cml2cmos → tspc #1 clk | CMOS rail to rail, 2 GHz |
 | q | tspc #1 → tspc #2, tspc #2 → div4 clk | CMOS, 1 GHz and 500 MHz |
-| o | div4 → pfd fb (fb) | CMOS, 125 MHz |
+| ref | pin → refrx (the reference's receiver at the macro's edge) | CMOS 0/vdd, 125 MHz; the benches drive it through 2 kΩ with 100 ps edges; the pin carries the receiver's input and 4 fF of stub (about 15 fF) |
+| refr | refrx → pfd ref | CMOS, 20 fF of wire; identical to fbr |
+| o | div4 → refrx (fb's matched stage beside the PFD) (fb) | CMOS, 125 MHz, over 150 µm (30 fF); the phase error is read between ref and fb at the two receivers' inputs |
+| fbr | refrx → pfd fb | CMOS, 20 fF of wire (as long as refr's); identical to refr |
 | up, upb, dn, dnb | pfd → cp_prop, cp_int, pemon (up, dn) | CMOS complements |
 | vp | cp_prop → lf, vco | 0.4–0.8 V, vpref = 0.6 V in lock |
 | vi | cp_int → lf, vco | 0.35–0.85 V usable |

@@ -76,3 +76,26 @@ State: the transistor loop runs the logic through d_cosim in forced-acquire mode
 release it settles within 50 ps 0.116 µs after the release (tt, drawn blocks extracted); the lock pin was not
 reached in the run (needs about 2.3 µs after the release, about 320 cycles from rst_n and 75 CPU-minutes at
 this deck's 27 CPU-minutes a microsecond). Not run: ss_hot, ff_cold, and the schematic netlist.
+
+## Attempt 3: until the lock pin, with the reference receiver, at three corners
+
+Changed: the deck stops itself 32 reference cycles after the lock pin rises (ngspice's stop when), within a budget
+of 480 reference cycles from rst_n's release; the logic's APB port reads the STATE register at every edge, so the
+sequencer's state is on three observation nodes; the loop now has the reference receiver and fb's matched stage
+(circuits/refrx.sp, RC-6). Runs: build/h_dr3b/CORNER, three side by side, one thread each, drawn blocks extracted
+(make pex of the working tree). Gave, at ss_hot (5464 CPU-s for 3.85 us): first error +629 ps, no slip, within
+50 ps from cycle 49 (0.39 us after the release), pe_flag clear from 0.14 us, hold error 3.6 ps over the last 8
+cycles, 4.0000 GHz; the lock pin still low at the budget's end, the state ACQUIRE. tt and ff_cold were stopped at
+3.3-3.8 us with no lock either. Why: the deck held rst_n low from t = 0; the RTL's flops reset on negedge rst_n,
+so with no edge the fb-domain counter (which fb cannot clock until div_rstb's release) was never reset and every
+monitor window's count was unknown, so freq_ok, which lock waits for, never rose. An Icarus run of pll_ctrl alone
+(a bench clock as fb, 300 ps behind the reference, no pe_flag) gave window counts of x with that reset, and with a
+reset edge 254, then 256, and lock 4.27 us after the release (the first window opens at the release and counts the
+divider's start; a window restarted by a late pe_flag would end about 2.1 us after the flag).
+
+## Attempt 4: a reset edge
+
+Changed: benches/loop_logic.sp drives rst_n high at the operating point, low at 1 ns and high again at 14 ns (as
+the cocotb bench resets the logic); budget 600 reference cycles (4.8 us, the lock at 4.27 us after the release
+with no flag, plus the hold); the three corners side by side by make loop-logic-all (build/run/CORNER/loop_logic).
+Gave: docs/runs.md.

@@ -25,3 +25,54 @@ edges of equal slew.
 Next attempt: a reference receiver at the macro's edge (so that the PFD sees a sharp edge whatever the source's
 impedance) with a matched stage on fb, then the pump bench driven as the loop drives the PFD (fb from a div4-like
 driver), so that the row measures what the loop holds.
+
+## Attempt 1: a reference receiver at the macro's edge and a matched stage on fb
+
+Changed: a new cell, circuits/refrx.sp (four inverters), at the reference pin and again on fb beside the PFD,
+each driving 20 fF of wire into the PFD (circuits/pll.sp: the pin now carries 4 fF of stub and the receiver's
+input, the 100 um of wire moved behind the receiver); div4's output stage 1.0/2.0 um -> 2.0/4.0 um. The pump bench
+now drives the PFD as the loop does (benches/pump_tran.sp: ref from its 2 kOhm, 100 ps source into the receiver;
+fb from div4, clocked so that fb lands at the asked offset, over its 150 um into the matched stage), and every
+offset is the one measured at the receivers' inputs. Runs: benches/model_pfd_fb.sp by hand (python3 -m
+pllbench.run, pfd extracted from make pex, the rest schematic), figures dref - dfb (ref pin -> up less fb -> dn);
+the sizing runs in build/x_rx (development copies of the deck with edge and stage delays measured beside).
+
+| receiver and fb driver | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| two stages (unit, then 2/4 um), div4 1/2 um | -21.6 ps | -42.3 ps | -5.8 ps |
+| four stages, stage 1 the unit inverter, div4 1/2 um | -14.0 ps | -31.0 ps | |
+| four stages, stage 1 NMOS 2.5 um under 1 um PMOS, div4 1/2 um | -4.7 ps | -12.8 ps | +0.5 ps |
+| the same, stage 1 NMOS 4 um | -3.3 ps | -9.3 ps | -0.1 ps |
+| stage 1 NMOS 2 um, div4 2/4 um | +1.0 ps | -5.5 ps | +4.4 ps |
+| stage 1 NMOS 4 um, div4 1.5/3 um | -0.3 ps | -5.4 ps | +1.6 ps |
+| stage 1 NMOS 4 um, div4 2/4 um | +1.3 ps | -3.1 ps | +2.6 ps |
+| **stage 1 NMOS 6 um, div4 2/4 um (taken)** | **+0.8 ps** | **-2.2 ps** | **+0.2 ps** |
+
+Gave: what was left after the receiver was the difference of one stage's delay between the two input edges: the
+reference's ramp at the pin (61-101 ps 20-80 %, set by the source and the receiver's own input) against fb's edge
+from div4 over 150 um (55 ps at ff_cold, 134 ps at ss_hot behind the 1/2 um output stage). A slower input edge
+made the first stage slower by about 0.2-0.8 ps a ps of edge; a threshold below mid-supply (a wide NMOS) lets a
+rising input begin the switch before it reaches mid-supply, which offsets most of it, and a stronger fb driver
+brings fb's edge to the reference's span. Why it works: the PFD now sees two identical stages into identical
+loads, and the first stages are nearly blind to the edges that still differ.
+
+The pump bench with these drives (python3 benches/pump.py, pfd and pumps extracted, the rest schematic):
+static phase error spe_ps +7.67 / +7.06 / -2.77 ps at tt / ss_hot / ff_cold (the alike-driven bench gave
+-11.3 / -20.2 / -10.7 before, cells of that time). The row pfd_path_skew_loop (the model bench's figure, less the PFD's skew with
+both inputs alike) and the 30 mismatch samples are CI's: docs/runs.md.
+
+The skew at both ends of supply and temperature and at the crossings (model_pfd_fb.sp by hand, python3 -m
+pllbench.run --temp/--vdd, pfd extracted, the rest schematic; dref - dfb, before the alike-driven PFD's own skew
+is taken off, which is within 0.2 ps):
+
+| process and passives | -40 C 1.14 V | -40 C 1.26 V | 125 C 1.14 V | 125 C 1.26 V | own corner |
+|---|---|---|---|---|---|
+| tt | +3.1 ps | +3.0 ps | -1.4 ps | -3.1 ps | +0.8 ps |
+| ss (wcs) | +0.2 ps (ss_cold) | +3.4 ps | -2.2 ps (ss_hot) | -1.3 ps | -2.2 ps; -1.5 ps at 27 C 1.14 V |
+| ff (bcs) | +3.1 ps | +0.2 ps (ff_cold) | -3.5 ps (ff_hot_low) | **-6.8 ps** | +0.2 ps |
+| sf / fs (27 C, 1.2 V) | | | | | +3.2 / -1.5 ps |
+
+Within 5 ps everywhere but ff at 125 C and 1.26 V (-6.8 ps: fb's edge 59 ps against the reference's 86 ps, and
+the wide stage-1 NMOS, strongest there, now over-compensates; signoff/pending crossing_pfd_skew_loop_ff_hot_high).
+Hot points lean negative (fb slower), cold ones positive, since fb's edge follows its driver and the reference's
+does not.
