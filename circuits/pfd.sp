@@ -16,8 +16,10 @@
 * estimate that the extracted devices drop; the balancing loads are sized on the extracted cell).
 * Outputs in the loop (benches/pump.py, extracted pfd, cp_prop, cp_int; vi 0.6 V): up and dn peak at 1.233 and
 * 1.227 V of 1.2 V at tt, 1.169 and 1.165 V of 1.14 V at ss_hot, 1.293 and 1.287 V of 1.26 V at ff_cold; upb and
-* dnb fall to -0.01 V. The proportional pump's zero spp_ps -2.4 / -5.6 / +2.6 ps, the integral pump's
-* spe_ps -11.3 / -20.2 / -10.7 ps at tt / ss_hot / ff_cold.
+* dnb fall to -0.01 V (both inputs driven alike, an earlier pump bench). With the PFD driven as the loop drives it
+* (the reference receiver and fb's matched stage, circuits/refrx.sp; pump bench of the CI of cb81ea3): the
+* proportional pump's zero spp_ps +4.3 / +0.9 / +5.4 ps, the integral pump's spe_ps +7.7 / +7.1 / -2.8 ps at
+* tt / ss_hot / ff_cold.
 * Junctions: as = ad = w*0.34u, ps = pd = 2*(w+0.34u), one finger each.
 * Sizes from the project's delay table (inv_delay: unit inverter Wn 0.5 um / Wp 1 um, L 0.13 um) and the
 * gm/ID tables (Wp/Wn = 2 for equal rise and fall at minimum length).

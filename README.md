@@ -26,7 +26,7 @@ from a large series capacitor. Supply 1.2 V ± 5 %, −40 to 125 °C.
 
 ## Results
 
-Every figure below is from `make test` on a clean clone of commit 67a1af7 (`bash .ci/run`; the run is named in
+Every figure below is from `make test` on a clean clone of commit cb81ea3 (`bash .ci/run`; the run is named in
 docs/runs.md), at the three corners of the locked limits files: tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C,
 wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs passives). Three blocks are drawn (pfd, cp_prop, cp_int;
 layout/, docs/plots/layout.png): **extracted** figures come from their layouts as Magic extracts them through
@@ -41,9 +41,12 @@ flow. What is not met or not built is listed in `signoff/pending`, which CI prin
 signoff/pll.toml SIGNOFF PASS (every specification row met, the converter clock's included); signoff/drawn.toml
 SIGNOFF OPEN (the drawn blocks pass DRC, LVS and their rows; its five open items are the locked rows of the drawn
 oscillator and CML divider, not built yet and listed in signoff/pending). The project's own open rows, below and
-in signoff/pending, are review findings and budgets of the plan that signoff does not judge. The clean-clone CI
-of 9e616d1 printed every one of these figures to the digit, in 32 min 30 s and 148.7 core-minutes against the 200
-budget (DR-27; docs/runs.md has CPU by bench).
+in signoff/pending, are review findings and budgets of the plan that signoff does not judge. That run took 43 min
+57 s and 190.2 core-minutes against the 200 budget, beside three `make loop-logic` runs on the same machine
+(docs/runs.md has CPU by bench). The rows that moved from the CI of 597fe5c: bandwidth, peaking and jitter with
+the model's sampled loop and each pump through its own path (DR-20, DR-21); the static phase error, now with the
+PFD driven as the loop drives it through the reference receiver (RC-6); the loop bench's hold error (its 40 cycles
+end before the slow path has settled: the loop run by its logic holds 2.4–5.5 ps, docs/runs.md).
 docs/datasheet.md has every row by corner with its source.
 
 | row (bench) | source | limit | tt | ss_hot | ff_cold | state |
@@ -52,19 +55,20 @@ docs/datasheet.md has every row by corner with its source.
 | highest band's highest frequency (vco) | schematic | ≥ 4.1 GHz | 4.305 | 4.292 | 4.289 | met |
 | smallest overlap of adjacent bands (vco) | schematic | ≥ 0 MHz | 138.8 | 113.8 | 149.7 | met |
 | cold-start lock, band search included (model: pll_ctrl RTL in Icarus around the model) | model; gains from transistor decks, drawn blocks extracted | ≤ 30 µs | 14.78 | 13.53 | 14.69 | met |
-| closed-loop bandwidth (model) | model; gains from transistor decks, drawn blocks extracted | 2–5 MHz | 3.81 | 3.56 | 3.82 | met |
-| peaking (model) | model; gains from transistor decks, drawn blocks extracted | ≤ 2 dB | 0.67 | 0.53 | 0.64 | met |
-| integrated rms jitter 10 kHz–62.5 MHz (model) | model; gains from transistor decks, drawn blocks extracted; estimate | ≤ 1.5 ps (stretch 1.1) | 0.942 | 1.026 | 0.850 | met; stretch met |
-| reference spur (spur: PFD, pumps, filter; K_p, K_i at the corner) | transistors, drawn blocks extracted | ≤ −42 dBc | −76.5 | −74.9 | −61.3 | met |
-| static phase error, no trim (pump) | transistors, drawn blocks extracted | ±50 ps | 4.7 | −5.7 | −3.1 | met |
-| static phase error, mean ± 3σ of 30 fixed-seed samples (pump) | transistors, drawn blocks extracted | ±50 ps | −32.8 to 37.2 |  |  | met (tt) |
+| closed-loop bandwidth (model) | model; gains from transistor decks, drawn blocks extracted | 2–5 MHz | 3.53 | 3.30 | 3.54 | met |
+| peaking (model) | model; gains from transistor decks, drawn blocks extracted | ≤ 2 dB | 0.65 | 0.52 | 0.62 | met |
+| integrated rms jitter 10 kHz–62.5 MHz (model) | model; gains from transistor decks, drawn blocks extracted; estimate | ≤ 1.5 ps (stretch 1.1) | 0.806 | 0.857 | 0.719 | met; stretch met |
+| reference spur (spur: PFD, pumps, filter; K_p, K_i at the corner) | transistors, drawn blocks extracted | ≤ −42 dBc | −76.2 | −74.7 | −61.9 | met |
+| static phase error, no trim, the PFD driven as in the loop (pump) | transistors, drawn blocks extracted | ±50 ps | 7.7 | 7.1 | −2.8 | met |
+| static phase error, mean ± 3σ of 30 fixed-seed samples (pump) | transistors, drawn blocks extracted | ±50 ps | −29.3 to 37.9 |  |  | met (tt) |
+| PFD path skew with the loop's drives: reference receiver against fb's matched stage (model; the project's row) | transistors, pfd extracted | ±5 ps | 2.81 | 0.64 | 1.42 | met |
 | monitor: smallest error that flags (monitor) | transistors, pfd extracted | ≥ 50 ps | 100 | 144 | 72 | met |
 | monitor: largest error that does not flag (monitor) | transistors, pfd extracted | ≤ 200 ps (stretch 150) | 100 | 148 | 72 | met; stretch met |
-| loop on transistors: start error (loop) | transistors, drawn blocks extracted | ≥ 200 ps | 230.23 | 230.22 | 230.17 | met |
-| loop on transistors: hold error, last 8 of 40 cycles (loop) | transistors, drawn blocks extracted | ≤ 50 ps | 4.7 | 29.4 | 11.6 | met |
+| loop on transistors: start error (loop) | transistors, drawn blocks extracted | ≥ 200 ps | 230.25 | 230.22 | 230.17 | met |
+| loop on transistors: hold error, last 8 of 40 cycles (loop) | transistors, drawn blocks extracted | ≤ 50 ps | 23.0 | 38.4 | 14.0 | met |
 | loop on transistors: output frequency, last 8 cycles (loop) | transistors, drawn blocks extracted | 3.996–4.004 GHz | 3.99995 | 3.99995 | 4.00001 | met |
-| model against transistors on the 230 ps phase step (loop) | model and transistors, drawn blocks extracted | ≤ 20 % | 5.3 | 12.1 | 1.1 | met |
-| power of the whole IP in lock, 200 fF load driven (loop) | transistors, drawn blocks extracted | ≤ 36 mW at tt | 11.63 |  |  | met |
+| model against transistors on the 230 ps phase step (loop) | model and transistors, drawn blocks extracted | ≤ 20 % | 5.5 | 12.1 | 1.4 | met |
+| power of the whole IP in lock, 200 fF load driven (loop) | transistors, drawn blocks extracted | ≤ 36 mW at tt | 11.65 |  |  | met |
 | ckout duty at vdd/2 into 200 fF, −40/125 °C × 1.14/1.26 V at each corner (ckout) | schematic | 45–55 % | 48.9–50.3 | 48.6–51.2 | 49.1–49.9 | met |
 | ckout lowest high level, share of vdd, the same 12 runs (ckout) | schematic | ≥ 90 % | 103.8–105.9 | 104.0–106.7 | 103.4–105.2 | met |
 | ckout highest low level, share of vdd, the same 12 runs (ckout) | schematic | −15 to 10 % | −4.2 to −2.5 | −4.9 to −2.8 | −3.6 to −2.3 | met |
@@ -140,8 +144,9 @@ it stops when the folder lacks a file or a replot's figures differ from the run'
 
 `make flow` takes the logic through the kit's stock OpenROAD flow (flow/run.sh, docs/flow.md); `make release`
 runs `signoff run --release` on each configuration (the release bars: nothing may be open); `make loop-logic
-CORNER=tt` runs the transistor loop with pll_ctrl in ngspice's d_cosim in forced-acquire mode (about 75
-CPU-minutes). `make layout` draws the three drawn blocks (pfd, cp_prop, cp_int) into build/gds/ with the gdstk script in
+CORNER=tt` runs the transistor loop with pll_ctrl in ngspice's d_cosim in forced-acquire mode until its lock pin
+rises and holds (about 65-70 CPU-minutes a corner; `make loop-logic-all` runs tt, ss_hot and ff_cold side by
+side). `make layout` draws the three drawn blocks (pfd, cp_prop, cp_int) into build/gds/ with the gdstk script in
 layout/ (the GDS is built, never committed); `signoff run signoff/drawn.toml` checks them (DRC, LVS, extraction,
 and each block's own rows on its extracted netlist), and every bench of signoff/pll.toml simulates them
 extracted. `make bench-NAME CORNER=ss_hot` runs one sign-off bench at one corner (model, loop, vco, pump, spur, monitor,

@@ -1,6 +1,6 @@
 # PLL4G0-SG13: 4.0 GHz sampling-clock PLL, IHP SG13G2 — datasheet
 
-Every figure here names its run and its source. "CI" is the clean-clone run of commit 67a1af7
+Every figure here names its run and its source. "CI" is the clean-clone run of commit cb81ea3
 (`HOME=$(mktemp -d) CI=true bash .ci/run`: `make test`, that is pytest, the layout and its extraction, then
 `signoff run` on signoff/drawn.toml and signoff/pll.toml; recorded in docs/runs.md) at the three corners of the
 locked limits; the section 5 table is generated from that run's values by `tools/datasheet_rows.py`. Figures of
@@ -24,10 +24,11 @@ through a register port.
 | supply, temperature | 1.2 V ± 5 %, −40 to 125 °C |
 | corners judged | tt (tt, 1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, wcs passives), ff_cold (ff, 1.26 V, −40 °C, bcs passives) |
 | oscillator range | 3.709 (highest lowest-band frequency, ff_cold) to 4.289 (lowest highest-band frequency, ff_cold) GHz over 8 bands (worst corners), overlap ≥ 113.8 MHz |
-| loop | bandwidth 3.56–3.82 MHz, peaking 0.53–0.67 dB (model) |
-| jitter, 10 kHz–62.5 MHz | 0.850–1.026 ps rms (model, estimate; reference noiseless) |
+| loop | bandwidth 3.30–3.54 MHz, peaking 0.52–0.65 dB (model, the sampled loop) |
+| jitter, 10 kHz–62.5 MHz | 0.719–0.857 ps rms (model, estimate; reference noiseless) |
 | lock from cold | 13.5–14.8 µs, band search included (model with the RTL) |
-| power | 11.63 mW at tt (transistors, whole analog IP in lock) |
+| power | 11.65 mW at tt (transistors, whole analog IP in lock) |
+| static phase error as the loop holds it | −2.8 to +7.7 ps at the three corners; −29.3 to +37.9 ps (mean ± 3σ of 30 mismatch samples at tt); the PFD's path skew with the loop's drives 0.6–2.8 ps (transistors, pfd and pumps extracted) |
 | ckout at every corner with −40/125 °C and 1.14/1.26 V | duty 48.6–51.2 %, high ≥ 103.4 % and low ≤ −2.3 % of vdd, 20–80 % edges ≤ 33.1 ps into 200 fF (transistors, schematic) |
 
 Block diagram: README.md (section one). Sources: **schematic** = transistor benches of the kit's devices;
@@ -117,24 +118,24 @@ drawn.toml). Flow rows: the worse of the slow and fast corners (docs/flow.md).
 | highest frequency of the highest band (transistors) | transistors, schematic | ≥ 4.1 GHz | 4.3049 | 4.2916 | 4.289 | met |
 | smallest overlap of two adjacent bands; adjacent bands overlap (transistors) | transistors, schematic | ≥ 0 MHz | 138.82 | 113.85 | 149.7 | met |
 | cold start to lock, band search included (model, running the logic's algorithm) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 30 us | 14.782 | 13.526 | 14.694 | met |
-| closed-loop -3 dB bandwidth (model) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | 2 to 5 MHz | 3.8081 | 3.5552 | 3.8189 | met |
-| closed-loop peaking (model) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 2 dB | 0.672 | 0.533 | 0.641 | met |
-| integrated rms jitter of the output clock, 10 kHz to 62.5 MHz (model, estimate) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.5 ps | 0.942 | 1.0258 | 0.85 | met |
-| integrated rms jitter, stretch (model, estimate) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.1 ps (stretch) | 0.942 | 1.0258 | 0.85 | met |
-| reference spur at the output: PFD, pumps and filter on transistors, with the oscillator's gains at that corner | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ -42 dBc | -76.468 | -74.941 | -61.302 | met |
-| static phase error, no trim (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | -50 to 50 ps | 4.6796 | -5.7151 | -3.0952 | met |
-| static phase error with mismatch, no trim, mean +- 3 sigma of 30 fixed-seed samples (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | -50 to 50 ps | -32.819 to 37.216 |  |  | met |
+| closed-loop -3 dB bandwidth (model) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | 2 to 5 MHz | 3.5289 | 3.301 | 3.5375 | met |
+| closed-loop peaking (model) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 2 dB | 0.647 | 0.516 | 0.618 | met |
+| integrated rms jitter of the output clock, 10 kHz to 62.5 MHz (model, estimate) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.5 ps | 0.806 | 0.857 | 0.719 | met |
+| integrated rms jitter, stretch (model, estimate) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.1 ps (stretch) | 0.806 | 0.857 | 0.719 | met |
+| reference spur at the output: PFD, pumps and filter on transistors, with the oscillator's gains at that corner | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ -42 dBc | -76.223 | -74.722 | -61.939 | met |
+| static phase error, no trim (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | -50 to 50 ps | 7.6659 | 7.055 | -2.7673 | met |
+| static phase error with mismatch, no trim, mean +- 3 sigma of 30 fixed-seed samples (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | -50 to 50 ps | -29.281 to 37.887 |  |  | met |
 | smallest phase error, of either sign, that raises the flag (transistors) | transistors, pfd extracted, rest schematic | ≥ 50 ps | 100 | 144 | 72 | met |
 | largest phase error, of either sign, that raises no flag (transistors) | transistors, pfd extracted, rest schematic | ≤ 200 ps | 100 | 148 | 72 | met |
 | largest phase error that raises no flag, stretch (transistors) | transistors, pfd extracted, rest schematic | ≤ 150 ps (stretch) | 100 | 148 | 72 | met |
-| phase error at the start of the transistor run (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≥ 200 ps | 230.23 |  |  | met |
-| largest phase error over the last 8 reference cycles (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 50 ps | 4.7069 |  |  | met |
+| phase error at the start of the transistor run (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≥ 200 ps | 230.25 |  |  | met |
+| largest phase error over the last 8 reference cycles (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 50 ps | 22.981 |  |  | met |
 | mean output frequency over the last 8 reference cycles (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | 3.996 to 4.004 GHz | 4 |  |  | met |
-| phase error at the start of the transistor run, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≥ 200 ps | 230.23 | 230.22 | 230.17 | met |
-| largest phase error over the last 8 reference cycles, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 50 ps | 4.7069 | 29.443 | 11.599 | met |
+| phase error at the start of the transistor run, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≥ 200 ps | 230.25 | 230.22 | 230.34 | met |
+| largest phase error over the last 8 reference cycles, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 50 ps | 22.981 | 38.358 | 13.998 | met |
 | mean output frequency over the last 8 reference cycles, every corner (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | 3.996 to 4.004 GHz | 4 | 4 | 4 | met |
-| largest gap between model and transistors on the phase-error response to the starting phase step, as a share of the step | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 20 % | 5.3027 | 12.059 | 1.1361 | met |
-| supply power of the whole IP in lock, 200 fF clock load driven (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 36 mW | 11.627 |  |  | met |
+| largest gap between model and transistors on the phase-error response to the starting phase step, as a share of the step | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 20 % | 5.5478 | 12.08 | 1.3672 | met |
+| supply power of the whole IP in lock, 200 fF clock load driven (transistors) | transistors, pfd cp_prop cp_int extracted, rest schematic | ≤ 36 mW | 11.655 |  |  | met |
 | failed cases of the self-checking logic bench around the model | RTL in Icarus around the model | ≤ 0 | 0 |  |  | met |
 | cases run by the logic bench | RTL in Icarus around the model | ≥ 5 | 16 |  |  | met |
 | outputs unknown after reset in Icarus | RTL in Icarus around the model | ≤ 0 | 0 |  |  | met |
@@ -145,6 +146,7 @@ drawn.toml). Flow rows: the worse of the slow and fast corners (docs/flow.md).
 | lowest high level of ckout over 8 periods, as a share of vdd (transistors) | transistors, schematic | ≥ 90 % | 103.79 to 105.93 | 104.01 to 106.73 | 103.42 to 105.16 | met |
 | highest low level of ckout over 8 periods, as a share of vdd; below zero is undershoot (transistors) | transistors, schematic | -15 to 10 % | -4.2407 to -2.5063 | -4.9189 to -2.7928 | -3.6006 to -2.3321 | met |
 | slowest 20-80 % edge of ckout over 8 periods into 200 fF (transistors) | transistors, schematic | ≤ 40 ps | 20.948 to 27.911 | 24.047 to 33.054 | 17.82 to 23.621 | met |
+| PFD path skew with the loop's drives: reference receiver against fb's matched stage (transistors, pfd extracted) | model; gains from transistor benches, pfd cp_prop cp_int extracted, rest schematic | -5 to 5 ps | 2.808 | 0.641 | 1.422 | met |
 | time from pd falling, supply ramped from 0 V, to every bias output within 5 % of its final value (transistors) | transistors, schematic | ≤ 1 us | 0.4 | 0.461 | 0.331 | met |
 | lowest tested input from which the chain divides correctly up to the highest (transistors) | transistors, schematic | ≤ 3.3 GHz | 3.3 | 3.3 | 3.3 | met |
 | highest tested input up to which the chain divides correctly (transistors) | transistors, schematic | ≥ 4.8 GHz | 4.8 | 4.8 | 4.8 | met |
@@ -166,8 +168,8 @@ drawn.toml). Flow rows: the worse of the slow and fast corners (docs/flow.md).
 Other measured figures of the CI run: oscillator power 3.09 / 3.28 / 3.15 mW, K_p 214.5 MHz/V and K_i 500 MHz/V
 at the lock point (tt, code 4, model bench); the pumps' charge gain near zero offset 353 µA (proportional) and
 27.6 µA (integral) at tt against their DC currents, which with R_p 6.85 kΩ (the model bench's measured value)
-set the bandwidth; PFD reset pulse 168 / 229 / 126 ps; the PFD's path skew with the loop's drives 19.4 / 9.1 /
-24.3 ps (RC-6, section 10); oscillator start after pd 60 / 73 / 44 ns and band-switch settling 75 / 100 / 55 ns
+set the bandwidth; PFD reset pulse 168 / 229 / 126 ps; the PFD's path skew with the loop's drives 2.81 / 0.64 /
+1.42 ps (RC-6: the reference receiver and fb's matched stage; 19.4 / 9.1 / 24.3 ps before them); oscillator start after pd 60 / 73 / 44 ns and band-switch settling 75 / 100 / 55 ns
 (model bench, transistors).
 
 ### The loop model's parameters by corner
@@ -176,10 +178,7 @@ Generated by `python3 tools/datasheet_rows.py --model build/signoff/pll` from th
 saves in a sign-off run (spec/model/CORNER/model/params_CORNER.json; gains from transistor benches, pfd, cp_prop
 and cp_int extracted, the rest schematic). I_p and I_i are the pumps' charge per second of phase offset through
 the real PFD near zero offset, the loop's small-signal gains (the pumps' DC currents are 280 and 20 µA, pump
-bench); K_det = I/2π refers each pump's noise to the PFD input (section 7). The table below is of three model
-runs of the working tree with the reference receiver (`signoff sim signoff/pll.toml model --corner CORNER --out
-build/h_model2/CORNER`, one a corner), not of the CI run above, and is to be generated again from the next CI
-run; the CI run of 597fe5c differs from it only in the PFD path skew (19.4 / 9.1 / 24.3 ps there).
+bench); K_det = I/2π refers each pump's noise to the PFD input (section 7). Run: the clean-clone CI of cb81ea3.
 
 | parameter | unit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -232,27 +231,23 @@ extracted, the rest schematic):
 
 | source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| varactor gate levels (their frequency modulation) | 0.644 | 0.678 | 0.552 |
-| cp_int (integral pump) | 0.408 | 0.496 | 0.390 |
-| cp_prop (proportional pump) | 0.378 | 0.409 | 0.324 |
-| oscillator tail bias | 0.304 | 0.308 | 0.315 |
-| oscillator core | 0.184 | 0.191 | 0.183 |
-| pumps' bias (cp_prop, cp_int) | 0.130, 0.114 | 0.139, 0.135 | 0.107, 0.108 |
-| R_p | 0.074 | 0.085 | 0.062 |
-| PFD input edges | 0.039 | 0.058 | 0.027 |
+| varactor gate levels (their frequency modulation) | 0.635 | 0.670 | 0.543 |
+| cp_prop (proportional pump, through N·L_p/(1 + L)) | 0.292 | 0.331 | 0.247 |
+| oscillator tail bias | 0.301 | 0.306 | 0.312 |
+| oscillator core | 0.181 | 0.187 | 0.180 |
+| cp_int (integral pump, through N·L_i/(1 + L)) | 0.130 | 0.141 | 0.125 |
+| pumps' bias (cp_prop, cp_int) | 0.117, 0.042 | 0.126, 0.046 | 0.097, 0.039 |
+| R_p (C_p read from the netlist) | 0.073 | 0.084 | 0.060 |
+| reference receiver, fb's matched stage and the PFD's input buffers (edges) | 0.036 | 0.056 | 0.024 |
 | clkbuf (its conversion stage alone: the four gain stages ahead of it are not counted) | 0.004 | 0.008 | 0.003 |
-| **total (the jitter row)** | **0.942** | **1.026** | **0.850** |
+| **total (the jitter row)** | **0.806** | **0.857** | **0.719** |
 
-These rows are the CI run's, made with the earlier model: the loop's sampling stood in as a half-period hold,
-and each pump's noise went through the whole closed loop, N·H. The model now samples the loop as the pumps act
-(model/loop.py: the impulse-invariant L(z), the charge of each cycle an impulse at the reference edge) and refers
-each pump by its own K_det = I/2π through its own path, N·L_p/(1 + L) or N·L_i/(1 + L). On the CI run's own
-sources and parameters (its noise folders read again, nothing simulated again) that gives cp_int 0.130 / 0.141 /
-0.125 ps, cp_prop 0.292 / 0.331 / 0.247, the pumps' bias 0.117, 0.042 / 0.126, 0.046 / 0.097, 0.039, every other
-source within 2.2 % of its row above, and a total of **0.806 / 0.857 / 0.719 ps** at tt / ss_hot / ff_cold (model,
-estimate). The model runs of the working tree with the reference receiver (section 5's parameter table;
-build/h_model2/CORNER; R_p's source with the drawn C_p read from the netlist) give the same totals within 0.2 fs:
-0.806 / 0.857 / 0.719 ps, with bandwidth 3.53 / 3.30 / 3.54 MHz and peaking 0.65 / 0.52 / 0.62 dB.
+The model samples the loop as the pumps act (model/loop.py: the impulse-invariant L(z), the charge of each cycle
+an impulse at the reference edge) and refers each pump by its own K_det = I/2π through its own path, N·L_p/(1 + L)
+or N·L_i/(1 + L) (DR-20, DR-21). The CI run of 597fe5c, with the earlier model (a half-period hold, and each
+pump through the whole closed loop N·H), gave 0.942 / 1.026 / 0.850 ps, with cp_int 0.408 / 0.496 / 0.390 and
+cp_prop 0.378 / 0.409 / 0.324 ps; on that run's own sources the new model gives this run's totals within 0.2 fs, so
+the move is the model's, not the circuits'.
 
 The reference is taken as noiseless in that row. Its own share, stated apart: for a 125 MHz crystal oscillator
 of −130 dBc/Hz at 1 kHz, −145 at 10 kHz, −152 at 100 kHz and −155 from 1 MHz (an assumed profile, not a measured

@@ -9,7 +9,7 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 |---|---|---|---|
 | DR-1 | divider held in reset during the band search | logic bench (`python3 benches/logic.py`, pll_ctrl in Icarus around the model's stepper): the cold-start cases check div_rstb high and fb toggling in SEARCH; search_counts_nonzero reads 256/267/263 against the band table's 256.8/267.9/262.2; the planted case fb_held_must_fail ends in search_fail; the fault logic_divider_held_in_search (div_rstb held low through SEARCH) fails the logic bench | shown (RTL around the model) |
 | DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; on the repaired cell at tt K_p 212.5 MHz/V at vpref and K_i 295/492/311 MHz/V at vi 0.35/0.6/0.85 V (code 4), bands spanning at least 2.61 band steps at every corner | shown (schematic); K_i still varies from 295 to 492 MHz/V over vi at tt (about ±25 % about its mean at 0.35–0.85 V is the budget; the mid-range peak exceeds it), beyond the ±25 % budget |
-| DR-3 | transistor run can't close with the logic from reset | cocotb forced_acquire_strap: pd and pre low in reset with the forced band, ACQUIRE right after release, div_rstb low 4 cycles and released with pfd_rst on one falling reference edge (f6a1719), lock at 5.34 µs (model); transistors: benches/loop_logic.py (make loop-logic) runs the whole transistor loop with pll_ctrl in d_cosim (Icarus), forced acquire, tt, drawn blocks extracted: first error −306 ps, within 50 ps 0.116 µs after the release, +22 ps at 1.9 µs (with the earlier rising-edge release −4307 ps and not within 50 ps in 1.7 µs; docs/attempts/DR-3.md) | shown in part: the lock pin not yet reached in a transistor run (about 2.3 µs needed); ss_hot and ff_cold not run |
+| DR-3 | transistor run can't close with the logic from reset | cocotb forced_acquire_strap: pd and pre low in reset with the forced band, ACQUIRE right after release, div_rstb low 4 cycles and released with pfd_rst on one falling reference edge (f6a1719), lock at 5.34 µs (model); transistors: make loop-logic (benches/loop_logic.py) runs the whole transistor loop with pll_ctrl in d_cosim (Icarus), forced acquire, drawn blocks extracted, until the lock pin rises and 32 cycles more: tt and ss_hot settle within 50 ps 0.116 / 0.164 µs after the release and lock 2.260 / 2.300 µs after it, holding 5.5 / 2.4 ps (docs/runs.md; docs/attempts/DR-3.md) | shown at tt and ss_hot; ff_cold not yet (its run had not ended; signoff/pending DR-3 and logic_first_window_short) |
 | DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench (`benches/pll_model.py model`, gains measured at each corner through the real PFD, pfd, cp_prop and cp_int extracted): bandwidth 3.82/3.57/3.87 MHz, peaking 0.65/0.49/0.69 dB at tt/ss_hot/ff_cold (model); loop bench hold over cycles 33–40 from a 230 ps start 5.4/8.5/11.3 ps (transistors, drawn blocks extracted); both from the CI run of 00e2b82 (docs/runs.md). Behind the PFD's earlier runt pulses the pumps' charge near zero offset rose 1.7 times faster than the offset and R_p went from 8 to 5.5 kΩ; with full-swing pulses the factor is 1.25–1.35 and R_p is 7.0 kΩ (docs/failures.md; docs/attempts/lock_hold.md, attempts 8–10) | shown (model, and transistors with the drawn blocks extracted) |
 | DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic (the tank at a zero crossing of tp − tn, DR-12), one open-loop pre-run of 72 ns from the corner's preset (two or three from a vi off it) on the same transistor deck trims vi to ±0.5 MHz over 56–72 ns, reference delayed to a 230 ps start at the first compared edge (56 ns); prints start_err_ps and trim_err_mhz | shown (transistors, drawn blocks extracted; CI of 00e2b82): 230.17–230.23 ps at three corners, trim +0.31/−0.49/−0.02 MHz |
 | DR-6 | band search too coarse | cocotb offcentre_nonlinear_table (steps 55–198 MHz, curved in vi, 4.0 GHz in band 6) picks band 6 and locks; ±1 count treated as zero (cold starts hold lock over two monitor windows with frequency error 0); model bench lock_us at three corners | cocotb part shown; lock_us: see the model row |
@@ -28,7 +28,7 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | RC-3 | no bench shows that the bias and oscillator start from 0 V | startup bench (row bias_starts): supply ramp from 0 V, pd falling, no .ic, at three corners; the model bench measures the oscillator's start after pd falls (osc_start_s, 60/75/44 ns) and the band-switch settling (75/95/55 ns) at each corner, and lock_us (RTL around the model) takes both with the bias start: 14.5/13.7/14.5 µs | shown (schematic start times, model lock time) |
 | RC-4 | band-code direction undefined; search and bank may run opposite ways | direction stated in docs/interfaces.md and docs/logic.md (code 0 slowest, a set bit switches its capacitor out); vco bench prints band<code>_lo/hi_ghz by code and the row vco_band_code_direction holds codes_monotonic = 1 at every corner; the model bench's band table is indexed by code (benches/model_vco.sp, band<k>_lo/hi_ghz) and the stepper reads band_f[code] (test_search_counts_frequency) | shown (schematic table, model) |
 | RC-5 | ref_lost_r, set asynchronously from the fb domain, sampled as data by the sequencer and STATUS: a slow or glitching reference, or a false trip, can make the state flops metastable (found while constraining the flow) | cocotb ref_slow_phases: reference slow (48 ns) so the detector trips while refclk toggles, trips 68 ps before, 132 ps after and 1–7 ns after a refclk edge in the search, and once in lock: the sequencer's ref_lost input and STATUS change on refclk edges only (two plain refclk flops, rtl/ctrl_ref_detect.sv; the asynchronously set copy gates only the pins), REFWAIT on the 3rd/4th edge, then SEARCH or ACQUIRE with the same band, no x, no illegal state, no window open over a gap ends with a count; the case fails on the RTL before the fix (input changes 68 ps before an edge) | shown (RTL around the model), 7e0e328 |
-| RC-6 | the static phase error in the loop includes the PFD's path skew with unequal drives (reference through its 2 kΩ source with a slow edge, fb from div4 with a fast one), which the pump bench, driving both inputs alike, does not see (found while fitting the model to the transistor loop) | model bench: benches/model_pfd_fb.sp measures ref → up and fb → dn with fb from div4: skew 19.4/9.1/24.3 ps at tt/ss_hot/ff_cold, within 1.5 ps of the closed loop's own waveforms; with the pump bench's mismatch spread at tt the loop's static phase error would be about −13 to +57 ps (estimate) | not met (estimate); pending RC-6 |
+| RC-6 | the static phase error in the loop includes the PFD's path skew with unequal drives (reference through its 2 kΩ source with a slow edge, fb from div4 with a fast one), which the pump bench, driving both inputs alike, does not see (found while fitting the model to the transistor loop) | circuits/refrx.sp: the reference's receiver at the macro's edge and the same cell as fb's matched stage beside the PFD, both into equal wire; project row pfd_path_skew_loop (model bench, benches/model_pfd_fb.sp: ref → up less fb → dn with the loop's drives, less the same with both inputs alike), ±5 ps at three corners; the pump bench drives the PFD as the loop does (ref from its 2 kΩ, 100 ps source into the receiver, fb from div4 over its wire into the matched stage, offsets measured at the receivers' inputs), so static_phase_error and its 30-sample row measure what the loop holds (CI run in docs/runs.md); the skew at −40/125 °C × 1.14/1.26 V and the crossings by hand (docs/attempts/RC-6.md) | shown at the three corners; at ff, 125 °C, 1.26 V the skew is −6.8 ps (signoff/pending crossing_pfd_skew_loop_ff_hot_high) |
 
 ## Findings of the review of the first landing (DR-12 to DR-17)
 
@@ -48,9 +48,9 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 |---|---|---|---|
 | DR-18 | the clock buffer gives no usable ckout on slow silicon at 27 °C and below with 1.14 V | the ckout rows (ckout_duty, ckout_high, ckout_low, ckout_edges) at every corner's process and passives with −40/125 °C and 1.14/1.26 V (bench ckout, benches/ckout.py); the buffer of d636e2b at ss, −40 °C, 1.14 V: ckout never crosses vdd/2 (tank 0.133 V a side), at ss, 27 °C, 1.14 V duty 27.9 % (docs/failures.md); circuits/clkbuf.sp now has four split-gate gain stages (PMOS current sources from an ib mirror) ahead of an unfooted self-biased inverter; the fault clkbuf_stage_a_coupling is caught by ckout_duty at ss, 1.14 V | shown (schematic; CI of 67a1af7): over the 12 runs duty 48.6–51.2 %, high ≥ 103.4 % and low ≤ −2.3 % of vdd, edges ≤ 33.1 ps (ss_hot's process at 125 °C, 1.14 V); at the crossings (make crossings, docs/crossings.md) duty 48.7–51.2 %, edges ≤ 29.2 ps; the fault caught in that CI |
 | DR-19 | no sign-off figure judges ckout | bench ckout: bias, oscillator with its coil in code 4 at vi = vp = 0.6 V, div_cml with cml2cmos, clkbuf into 200 fF plus 20 fF of wire, the tank started at a zero crossing of tp − tn, ckout read over 8 periods from 60 ns (the slowest case, ss at −40 °C and 1.14 V, is within 3.9 % of its settled tank swing there); measurement pllbench.measure.clock_levels with tests (tests/test_ckout_bench.py) | shown (CI of 67a1af7): the four rows met at every corner and combination |
-| DR-20 | loop.py and the stepper describe different loops | — | not yet (signoff/pending) |
-| DR-21 | each pump's noise shaped by the whole closed loop | — | not yet (signoff/pending) |
-| DR-22 | tests that exercise no code, an untested source list, a stale constant | — | not yet (signoff/pending) |
+| DR-20 | loop.py and the stepper describe different loops | tests/test_model_loop.py: model/loop.py's impulse-invariant L(z) (the pumps' charge an impulse at each reference edge, closed form for both paths and the doublet) against T·Σ l(nT) z⁻ⁿ summed directly and against the continuous loop summed over its images; its step_error held to model.stepper.step_response within 0.2 % of the step for ± steps at 2.9 and 3.5 MHz (gap 0.04–0.08 %; 5 % more I_p is caught); the model bench's bandwidth, peaking and jitter at three corners with the sampled loop (CI run in docs/runs.md; old → new in datasheet section 7) | shown |
+| DR-21 | each pump's noise shaped by the whole closed loop | tests/test_noise_paths.py: white, 1/f and mixed current densities on each pump alone through model.noise.refer_pump (K_det = I/2π of that pump) and model.loop.shape at its own place, against a hand-written N·L_p/(1 + L) and N·L_i/(1 + L) within 1e-6 | shown |
+| DR-22 | tests that exercise no code, an untested source list, a stale constant | tests/test_noise.py: the factor-of-2 and in-band N² checks call refer_pump and loop.shape; tests/test_noise_paths.py: benches/noise.py's pump_sources against hand arithmetic (swapping i_p and i_i fails), drawn_cp() reading C_p from circuits/lf.sp and the kit's cmim at three corners; tests/test_model_stepper.py: the first sample equals the starting error (fb_lag); the datasheet's table of the model's parameters by corner, generated by tools/datasheet_rows.py --model from the CI run it names | shown |
 | DR-23 | in FRAC mode the loop would never show lock | — (the fractional-N option is not built) | not yet (signoff/pending) |
 | DR-24 | FRAC jitter does not close with halved pump currents | — (not built) | not yet (signoff/pending) |
 | DR-25 | the flow's fb constraint too loose for the modulator | — (not built) | not yet (signoff/pending) |

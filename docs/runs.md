@@ -6,6 +6,52 @@ machine; CPU times (user + system) are the budget's measure. Schematic figures c
 model figures from the loop model with gains measured at the same corner; since the landing of 00e2b82 the
 benches of signoff/pll.toml simulate pfd, cp_prop and cp_int from their extracted layouts (the rest schematic).
 
+## Clean-clone CI of cb81ea3 (the reference receiver, the model's repairs, the loop run by its logic)
+
+`d=$(mktemp -d) && git clone -q . $d/p && cd $d/p && HOME=$(mktemp -d) bash .ci/run` on cb81ea3, nothing beside
+the clone (signoff's lock check N/A), while three `make loop-logic` runs (below) used three threads of the
+machine: exit 0; pytest 408 passed; signoff/drawn.toml SIGNOFF OPEN on its five not-built rows; signoff/pll.toml
+SIGNOFF PASS (spec 40 of 40 in 1960 s, the new row pfd_path_skew_loop among them; faults 4 of 4 in 563 s); wall
+43 min 57 s, CPU 190.2 core-minutes against the 200 budget (a figure made beside the three loop runs; CPU by bench
+below). tools/ci_cpu.py on build/signoff/pll: 176.1 CPU-minutes of ngspice, 100 runs taken from the store.
+
+Rows that moved from the CI of 597fe5c (tt / ss_hot / ff_cold):
+
+| row | 597fe5c | cb81ea3 | why |
+|---|---|---|---|
+| bandwidth (model) | 3.81 / 3.56 / 3.82 MHz | 3.53 / 3.30 / 3.54 MHz | the sampled loop (DR-20) |
+| peaking (model) | 0.67 / 0.53 / 0.64 dB | 0.65 / 0.52 / 0.62 dB | the sampled loop |
+| jitter (model, estimate) | 0.942 / 1.026 / 0.850 ps | 0.806 / 0.857 / 0.719 ps | each pump through its own path (DR-21) |
+| model agreement | 5.3 / 12.1 / 1.1 % | 5.5 / 12.1 / 1.4 % | the transistor loop with the receiver (the model change alone moves it under 0.01 of a point) |
+| static phase error | 4.7 / -5.7 / -3.1 ps | 7.7 / 7.1 / -2.8 ps | the PFD driven as the loop drives it (RC-6) |
+| static phase error, mean +- 3 sigma of 30 | -32.8 to 37.2 ps | -29.3 to 37.9 ps | the same |
+| PFD path skew with the loop's drives (new row) | 19.4 / 9.1 / 24.3 ps (no row) | 2.81 / 0.64 / 1.42 ps | the reference receiver and fb's matched stage |
+| loop bench hold error, last 8 of 40 cycles | 4.7 / 29.4 / 11.6 ps | 23.0 / 38.4 / 14.0 ps | the 40-cycle run ends before the slow path settles; the loop run by its logic holds 5.5 / 2.4 ps after lock |
+| reference spur | -76.5 / -74.9 / -61.3 dBc | -76.2 / -74.7 / -61.9 dBc | the new PFD drive |
+| power | 11.63 mW | 11.65 mW | the two receivers and div4's output stage |
+
+CPU by bench (ngspice, minutes, all corners and samples): pump 43.7 (23.0 in 9e616d1: div4 now drives fb in each of
+its runs), loop 39.3, model 29.4 (+2.4 under its fault), vco 22.5, ckout 8.7 (+9.2 fault), monitor 6.7, spur 5.1,
+divider 4.4, div4_release 2.4 (+2.2 fault).
+
+## The loop run by its logic at three corners (make loop-logic, DR-3)
+
+`make loop-logic CORNER=C` for tt, ss_hot and ff_cold side by side, one thread each, on the working tree of
+cb81ea3 (drawn blocks from make pex, the rest schematic), budget 600 reference cycles, the run stopping 32 cycles
+after the lock pin rises. Times are from the release (pfd_rst's fall at the pin, 70.33 ns).
+
+| corner | first error | slips | within 50 ps | pe_flag clear | lock pin | hold, last 8 cycles | f_out | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | -285.9 ps | 0 | 0.116 us (cycle 15) | 0.093 us | 2.260 us, held 32 cycles | 5.5 ps | 4.00000 GHz | 68.1 min |
+| ss_hot | +567.6 ps | 0 | 0.164 us (cycle 21) | 0.133 us | 2.300 us, held 32 cycles | 2.4 ps | 3.99999 GHz | 64.9 min |
+| ff_cold | | | | | not risen by 2.7 us of simulated time when this was written | | | |
+
+ff_cold's run had not ended at this landing (it runs at about 0.03 us of simulated time a minute beside CI). The
+likely reason for its later lock, from an Icarus run of pll_ctrl alone (docs/attempts/DR-3.md): when no pe_flag
+restarts the monitor window after the release, the first window opens with the release and counts two fb edges
+fewer (254: fb's enable crosses two fb flops before fb runs), so lock waits for the second window, about 4.3 us
+after the release (signoff/pending DR-3).
+
 ## Clean-clone CI of 597fe5c, with nothing beside the clone
 
 `d=$(mktemp -d) && git clone -q . $d/p && cd $d/p && HOME=$(mktemp -d) bash .ci/run` on 597fe5c (9e616d1 plus

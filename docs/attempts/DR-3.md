@@ -97,5 +97,10 @@ divider's start; a window restarted by a late pe_flag would end about 2.1 us aft
 
 Changed: benches/loop_logic.sp drives rst_n high at the operating point, low at 1 ns and high again at 14 ns (as
 the cocotb bench resets the logic); budget 600 reference cycles (4.8 us, the lock at 4.27 us after the release
-with no flag, plus the hold); the three corners side by side by make loop-logic-all (build/run/CORNER/loop_logic).
-Gave: docs/runs.md.
+with no flag, plus the hold); the three corners side by side (build/run/CORNER/loop_logic; make loop-logic-all
+runs them so). Gave: tt and ss_hot lock 2.260 and 2.300 us after the release and hold the pin 32 cycles (hold
+error 5.5 and 2.4 ps, 68.1 and 64.9 CPU-minutes; docs/runs.md); ff_cold had not locked by 2.7 us of simulated
+time when this landing was made. Why tt and ss_hot lock near 2.3 us: a pe_flag early after the release (cleared at
+0.09 and 0.13 us) restarts the monitor's window, and the window that follows counts 256. Where no flag comes, the
+first window opens with the release and counts 254 (the Icarus run above), so lock waits for the next window
+(signoff/pending logic_first_window_short).

@@ -58,8 +58,10 @@ loads, and the first stages are nearly blind to the edges that still differ.
 
 The pump bench with these drives (python3 benches/pump.py, pfd and pumps extracted, the rest schematic):
 static phase error spe_ps +7.67 / +7.06 / -2.77 ps at tt / ss_hot / ff_cold (the alike-driven bench gave
--11.3 / -20.2 / -10.7 before, cells of that time). The row pfd_path_skew_loop (the model bench's figure, less the PFD's skew with
-both inputs alike) and the 30 mismatch samples are CI's: docs/runs.md.
+-11.3 / -20.2 / -10.7 before, cells of that time). In the clean-clone CI of cb81ea3: the row pfd_path_skew_loop (the model bench's
+figure, less the PFD's own skew with both inputs driven alike) 2.81 / 0.64 / 1.42 ps; static_phase_error 7.67 /
+7.06 / -2.77 ps; its 30 mismatch samples at tt mean +- 3 sigma -29.3 to +37.9 ps against +-50 (docs/runs.md; the
+samples themselves -18.1 to +21.4 ps in a signoff sim run of the working tree, build/h_pump/mc).
 
 The skew at both ends of supply and temperature and at the crossings (model_pfd_fb.sp by hand, python3 -m
 pllbench.run --temp/--vdd, pfd extracted, the rest schematic; dref - dfb, before the alike-driven PFD's own skew
