@@ -6,6 +6,8 @@ machine; CPU times (user + system) are the budget's measure. Schematic figures c
 model figures from the loop model with gains measured at the same corner; since the landing of 00e2b82 the
 benches of signoff/pll.toml simulate pfd, cp_prop and cp_int from their extracted layouts (the rest schematic).
 
+## Second clean-clone CI of cb81ea3, beside only the ff_cold loop run: exit 0, pll SIGNOFF PASS, drawn OPEN on its five not-built rows, pytest 408 passed, wall 42 min 8 s, CPU 196.4 core-minutes
+
 ## Clean-clone CI of cb81ea3 (the reference receiver, the model's repairs, the loop run by its logic)
 
 `d=$(mktemp -d) && git clone -q . $d/p && cd $d/p && HOME=$(mktemp -d) bash .ci/run` on cb81ea3, nothing beside
@@ -44,13 +46,9 @@ after the lock pin rises. Times are from the release (pfd_rst's fall at the pin,
 |---|---|---|---|---|---|---|---|---|
 | tt | -285.9 ps | 0 | 0.116 us (cycle 15) | 0.093 us | 2.260 us, held 32 cycles | 5.5 ps | 4.00000 GHz | 68.1 min |
 | ss_hot | +567.6 ps | 0 | 0.164 us (cycle 21) | 0.133 us | 2.300 us, held 32 cycles | 2.4 ps | 3.99999 GHz | 64.9 min |
-| ff_cold | | | | | not risen by 2.7 us of simulated time when this was written | | | |
+| ff_cold | -1005.5 ps | 0 | 0.788 us | 0.684 us | 2.852 us, held 32 cycles | 0.2 ps | 4.0000 GHz | 95.5 min |
 
-ff_cold's run had not ended at this landing (it runs at about 0.03 us of simulated time a minute beside CI). The
-likely reason for its later lock, from an Icarus run of pll_ctrl alone (docs/attempts/DR-3.md): when no pe_flag
-restarts the monitor window after the release, the first window opens with the release and counts two fb edges
-fewer (254: fb's enable crosses two fb flops before fb runs), so lock waits for the second window, about 4.3 us
-after the release (signoff/pending DR-3).
+ff_cold locks later because its first error is a whole nanosecond and pe_flag clears only at 0.68 us.
 
 ## Clean-clone CI of 597fe5c, with nothing beside the clone
 
