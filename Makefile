@@ -20,11 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # cores signoff's default -j 8 had about 15 runs on 8
 NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 JOBS ?= $(if $(filter 1 2 3,$(NPROC)),2,$(shell expr $(NPROC) / 2))
-# the store of finished ngspice runs (pllbench/runstore.py): a run that a sign-off makes twice (the loop bench's
-# gains, the model bench under a fault, wherever the fault does not reach) is simulated once.  Emptied before each
-# sign-off, so that every stored run was made in it.
-RUN_STORE := $(CURDIR)/build/runstore
-SIGNOFF = rm -rf $(RUN_STORE); PLL_RUN_STORE=$(RUN_STORE) signoff
+SIGNOFF = signoff
 
 .PHONY: test pytest signoff release flow loop-logic loop-logic-all tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean plots
 

@@ -16,7 +16,6 @@ import time
 import tomllib
 from pathlib import Path
 
-from pllbench import runstore
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -220,7 +219,7 @@ def check_log(text, may_fail=()):
                 raise BenchError(f"ngspice: {line.strip()}")
 
 
-CPU_FILE = runstore.CPU_FILE
+CPU_FILE = "ngspice.cpu"   # a run's own CPU and wall time (run_ngspice writes it, tools/ci_cpu.py sums it)
 
 
 def run_ngspice(name, folder, env):
@@ -246,26 +245,6 @@ def run_ngspice(name, folder, env):
     (folder / "ngspice.stderr").unlink()
     (folder / CPU_FILE).write_text(f"user_s = {ru.ru_utime:.3f}\nsystem_s = {ru.ru_stime:.3f}\nwall_s = {wall:.3f}\n")
     return out, err, proc.returncode
-
-
-def run_or_reuse(name, folder, env, inputs, kit):
-    """run_ngspice, or the same run from the store of finished runs when PLL_RUN_STORE names one and a run with
-    the same key is stored there (pllbench.runstore: the key covers every input of the run)."""
-    store = runstore.store_dir()
-    key = None
-    if store is not None:
-        key = runstore.run_key(folder, inputs, kit=kit.parent, ngspice=shutil.which("ngspice"), env=env)
-    if key is None:
-        return run_ngspice(name, folder, env)
-    with runstore.locked(store, key):
-        got = runstore.fetch(store, key, folder)
-        if got is not None:
-            return got
-        before = runstore.snapshot(folder)
-        out, err, code = run_ngspice(name, folder, env)
-        if code == 0:
-            runstore.put(store, key, folder, before, out, err)
-        return out, err, code
 
 
 def run_deck(deck, folder, params=None, cells=None, corner=None, extra_files=None, may_fail=(), needs=(), header=None):
@@ -299,8 +278,7 @@ def run_deck(deck, folder, params=None, cells=None, corner=None, extra_files=Non
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    inputs = [".spiceinit", "header.spice", "cells.spice", "params.spice", name, *(extra_files or {})]
-    out, err, code = run_or_reuse(name, folder, env, inputs, kit)
+    out, err, code = run_ngspice(name, folder, env)
     log = out + "\n" + err
     (folder / "ngspice.log").write_text(log)
     if code != 0:

@@ -83,22 +83,6 @@ def test_missing_empty_or_garbled_fails(tmp_path, capsys):
     assert "error" in capsys.readouterr().err
 
 
-def test_reused_runs_are_counted_apart(tmp_path, capsys):
-    run = make_run(tmp_path / "a")
-    reused = run / "spec" / "loop" / "tt" / "model" / "kstep_vi"
-    reused.mkdir(parents=True)
-    (reused / ci_cpu.REUSED_FILE).write_text("key = 0\nmade_in = x\n")
-    groups, _ = ci_cpu.collect(run)
-    assert groups["spec/loop/tt"]["reused"] == 1 and groups["spec/loop/tt"]["runs"] == 2
-    assert ci_cpu.main([str(run)]) == 0
-    out = capsys.readouterr().out
-    assert "total_cpu_s = 1192.0" in out and "reused_runs = 1" in out
-    # a folder claiming both a made run and a copied one is an error
-    (reused / ci_cpu.CPU_FILE).write_text("user_s = 1\nsystem_s = 0\nwall_s = 1\n")
-    with pytest.raises(ci_cpu.CpuError):
-        ci_cpu.collect(run)
-
-
 def test_split_key():
     assert ci_cpu.split_key("spec/vco/ss_hot") == ("vco", "ss_hot")
     assert ci_cpu.split_key("faults/x/spec/vco") == ("faults/x/spec", "vco")

@@ -14,7 +14,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllbench.runstore import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -26,6 +25,21 @@ VDD = 1.2
 
 def cases(name):
     return json.loads((CASES / f"drawn_{name}.json").read_text())["cases"]
+
+
+def logical_lines(text):
+    """Lines as ngspice reads them: '+' continuations joined to the last line that is not a comment, whole-line
+    comments ('*' first) and blank lines dropped."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
 
 
 def deck_lines(name):

@@ -9,9 +9,7 @@ processes at that corner.  Not counted: the benches' own Python work (the loop m
 measurements), the logic bench's Icarus, the flow bench's OpenROAD and decks that signoff runs itself
 (signoff/drawn.toml's).  The runs of signoff's faults check, which plants each fault in a copy of the project,
 are counted under faults/NAME/run/.  Where a bench prints its own total (model_cpu_s: the model bench's process
-with its children) it is shown beside the sum.  A run taken from the store of finished runs (pllbench.runstore: the same run made
-earlier in the sign-off, by another bench or before a fault was planted) holds ngspice.reused in place of
-ngspice.cpu: it is counted apart, as a reused run, with no CPU.
+with its children) it is shown beside the sum.
 
 A folder that is missing, holds no ngspice.cpu, or holds one that does not read as three 'name = number' lines
 stops the script with a message.
@@ -27,7 +25,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from pllbench.runstore import CPU_FILE, REUSED_FILE  # noqa: E402
+from pllbench.spice import CPU_FILE  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 CPU_KEYS = ("user_s", "system_s", "wall_s")
@@ -98,7 +96,7 @@ def collect(run):
 
     def group(f):
         key = command_folder(f, run).relative_to(run).as_posix() or "."
-        return groups.setdefault(key, {"runs": 0, "reused": 0, "cpu_s": 0.0, "wall_s": 0.0, "own_s": None})
+        return groups.setdefault(key, {"runs": 0, "cpu_s": 0.0, "wall_s": 0.0, "own_s": None})
 
     for f in files:
         c = read_cpu(f)
@@ -106,10 +104,6 @@ def collect(run):
         g["runs"] += 1
         g["cpu_s"] += c["user_s"] + c["system_s"]
         g["wall_s"] += c["wall_s"]
-    for f in sorted(run.rglob(REUSED_FILE)):
-        if (f.parent / CPU_FILE).is_file():
-            raise CpuError(f"{f.parent} holds both {CPU_FILE} and {REUSED_FILE}")
-        group(f)["reused"] += 1
     for key, g in groups.items():
         log = run / key / "command.log"
         if log.is_file():
@@ -188,14 +182,8 @@ def main(argv=None):
         print("folder, ngspice runs, CPU s, sum of the runs' wall s (parallel runs overlap):")
         for key in sorted(groups):
             g = groups[key]
-            print(f"  {key}: {g['runs']} runs, {g['cpu_s']:.1f} CPU-s, {g['wall_s']:.1f} s, "
-                  f"{g['reused']} reused")
-    reused = {k: g["reused"] for k, g in groups.items() if g["reused"]}
-    if reused:
-        print(f"runs taken from the store of finished runs (no CPU here): {sum(reused.values())}, in "
-              + ", ".join(f"{k} ({n})" for k, n in sorted(reused.items())))
+            print(f"  {key}: {g['runs']} runs, {g['cpu_s']:.1f} CPU-s, {g['wall_s']:.1f} s")
     print(f"total_cpu_s = {total:.1f}")
-    print(f"reused_runs = {sum(reused.values())}")
     return 0
 
 
