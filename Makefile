@@ -155,3 +155,9 @@ crossings: pex
 
 clean:
 	rm -rf build
+
+# README.md, docs/datasheet.md and docs/runs.md's CI part from the record of the cited run (docs/run/) and the
+# templates of docs/src; a new run is recorded first: python3 tools/docs.py record RUN_DIR --name .. --ci-time ..
+.PHONY: docs
+docs:
+	$(PYTHON) tools/docs.py render

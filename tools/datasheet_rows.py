@@ -93,7 +93,8 @@ def read_values(path):
     if not path.is_file():
         raise RowsError(f"no values file {path}")
     with path.open(newline="") as fh:
-        rows = list(csv.DictReader(fh))
+        # a record's copy (docs/run) opens with a '#' line saying what made it; signoff's rows never start so
+        rows = list(csv.DictReader(ln for ln in fh if not ln.startswith("#")))
     if not rows or set(rows[0]) < {"row", "where", "value"}:
         raise RowsError(f"{path}: not a values file (columns row, where, value)")
     out = {}
@@ -204,7 +205,11 @@ def model_params(runs):
 
 
 def model_table(runs):
-    ps = model_params(runs)
+    return model_table_of(model_params(runs))
+
+
+def model_table_of(ps):
+    """The table of {corner: parameters}, each with MODEL_ROWS' attributes (model.params.Params, or a record's)."""
     lines = ["| parameter | unit | tt | ss_hot | ff_cold |", "|---|---|---|---|---|"]
     for label, unit, get in MODEL_ROWS:
         lines.append(f"| {label} | {unit} | " + " | ".join(fmt(get(ps[c])) for c in CORNERS) + " |")

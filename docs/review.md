@@ -55,8 +55,22 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | DR-24 | FRAC jitter does not close with halved pump currents | — (not built) | not yet (signoff/pending) |
 | DR-25 | the flow's fb constraint too loose for the modulator | — (not built) | not yet (signoff/pending) |
 | DR-26 | the drawn oscillator's rows leave no room at the FRAC words | the locked rows vco_alone_band_low/high (≤ 3.80, ≥ 4.20 GHz) stand in signoff/drawn.limits.toml; the drawn oscillator is not built | not yet (signoff/pending, drawn:spec:vco_alone_*) |
-| DR-27 | section 8's benches overrun CI's CPU budget | docs/runs.md: CPU minutes by bench (tools/ci_cpu.py sums each ngspice run's own CPU, pllbench.spice.run_ngspice, and counts the runs taken from the run store apart) and CI's total; the store of finished runs (pllbench/runstore.py, tests/test_runstore.py): a run whose every input is the same as one made earlier in the sign-off is copied, not simulated again: the loop bench's gain runs (the model bench's, at the same corner) and, under the fault lf_rp_decimal_slip, the 23 of the model bench's 27 runs a corner that the patched filter does not reach | shown: the clean-clone CI of 9e616d1 took 148.7 core-minutes (wall 32 min 30 s; fc986d0: 211.9, 48 min 11 s), 100 runs reused, every figure of spec/values.csv and every fault's failing figure the same as fc986d0's to the digit |
+| DR-27 | section 8's benches overrun CI's CPU budget | docs/runs.md: CPU minutes by bench (tools/ci_cpu.py sums each ngspice run's own CPU) and CI's total; the clean-clone CI of 9e616d1 took 148.7 core-minutes with a store of finished runs that copied runs repeated within a sign-off | superseded: the store is removed (DR-32), and the budget without it is DR-39's |
 | DR-28 | replacing div4 drops three rows, a fault and DR-15's retiming | — (the fractional-N divider is not built) | not yet (signoff/pending) |
 | DR-29 | integer mode is not ÷4 every cycle if the dither runs | — (not built) | not yet (signoff/pending) |
 | DR-30 | at ss, −40 °C, 1.14 V the oscillator's tail leaves saturation and its levels settle slowly | the crossings (make crossings, docs/crossings.md) run the vco bench at ss_cold from a settled window; the ckout rows judge the clock buffer on that swing | not met (signoff/pending vco_ss_cold): the vco bench at ss_cold from a window 140 ns after the start (make crossings, schematic): every band row met (3.594–4.370 GHz, overlap 218.5 MHz) but the tail's VSD − Vdsat −0.068 V and the swing 0.140 V a side; the oscillator starts about 135 ns after pd there (the model bench stops: signoff/pending crossing_model_ss_cold); mended in the oscillator work that follows |
 | DR-31 | the main job does not reproduce the README's figures | `make loop` now depends on make pex and reads pfd, cp_prop and cp_int from build/pex (PLL_PEX), prints each block's netlist, and draws build/plots/lock_tt.png; on a clean clone of cccbf0f (with those files) it printed hold 6.87 ps at tt where README (CI of 4f8c2e1) gave 6.9; `make plots RUN=DIR` draws the committed plots from one sign-off run and names it (docs/plots/captions.md) | shown: `make loop` on a clean clone of 67a1af7 printed hold_err_ps 4.70691 at tt, the CI run's loop bench figure to the last digit (docs/runs.md) |
+
+## Findings of the review of the loop-logic and store landing (DR-32 to DR-40)
+
+| ID | finding | test or run that shows it | state |
+|---|---|---|---|
+| DR-32 | a store of finished runs shared results between benches and between a fault's copy and the sign-off | pllbench/runstore.py and PLL_RUN_STORE removed: every bench makes every run it reads; the clean-clone CI without it within 200 core-minutes (docs/runs.md) | shown in the tree; the CI figure with DR-39 |
+| DR-33 | ckout_high and ckout_low judged the last inverter's switching spike, not the level | tests/test_ckout_bench.py: a clock with an 85 % high level and a 7 % kick reads 85 % and fails the row; the ckout bench at tt | shown by the test; the bench figures in the next CI |
+| DR-34 | the converter clock's own jitter is not estimated (the buffer's gain stages, the divider's and receivers' edges) | — (later work) | not yet (signoff/pending) |
+| DR-35 | fb leaves the macro in no netlist, so the controller's load on fb is in no bench | the model bench's pfd_path_skew_loop at tt, ss_hot and ff_cold, and at ff, 125 °C, 1.26 V, with fb's tap to the controller loaded | shown in the next CI's row; the ff, 125 °C, 1.26 V run by hand |
+| DR-36 | the logic-loop bench passed a lock held for fewer cycles than it asks | tests/test_loop_logic.py: a lock rising 2 cycles before the record ends fails | shown by the test |
+| DR-37 | the monitor's first window in ACQUIRE is short by two edges, so lock waits for the second window | a cocotb case of the logic bench: lock within one window of the release | shown by the logic bench |
+| DR-38 | the README and the datasheet contradicted the run they cite | tests/test_docs.py: README.md, docs/datasheet.md and docs/runs.md's CI part equal their render from the cited run's record (docs/run/, tools/docs.py), the open lists equal signoff/pending's rows, no template holds a figure outside a placeholder, and the reference's root sum is computed | shown by the test |
+| DR-39 | CI is over its CPU time without the store | docs/runs.md: CPU by bench (tools/ci_cpu.py) of a clean-clone CI without the store, within 200 core-minutes, wall recorded | shown with the next CI's record |
+| DR-40 | the oscillator's noise estimate misses the bias chain's noise into the tail and mislabels the core | — (later work) | not yet (signoff/pending) |
