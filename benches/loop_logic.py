@@ -10,14 +10,16 @@ force_band = the loop bench's band at the corner.  Every node starts as the loop
 zero crossing of tp - tn, the divider latches in their reset state, vi at the loop bench's trimmed vi for the
 corner (benches/loop.py PRESET), the rest at the operating point (bias settled, pd low under the strap).  rst_n is
 released at T_RST; the logic releases pfd_rst and div_rstb on the 7th reference edge after that (two synchroniser
-edges, the strap's first edge into ACQUIRE, four cycles in reset), and the run goes on until the lock pin rises and
-HOLD_LOCK reference cycles after that (the pin must stay high), within a budget of --cycles reference cycles from
-rst_n's release (a count, never a time limit; the deck stops itself on the pin).  The logic's APB port reads the
-STATE register at every reference edge, so the sequencer's state is on three observation nodes.
+edges, the strap's first edge into ACQUIRE, four cycles in reset), and the run goes on until the lock pin rises,
+within a budget of --cycles reference cycles from rst_n's release (a count, never a time limit; the deck stops
+itself on the pin), and HOLD_LOCK reference cycles after that, past the budget if need be (the pin must stay
+high).  The logic's APB port reads the STATE register at every reference edge, so the sequencer's state is on three
+observation nodes.
 
 Bad input: the run stops with a message when d_cosim's library (ivlng.so and ivlng.vpi in ngspice's library
-folder), the RTL or Icarus (iverilog, vvp) is missing; a run whose lock pin never rose and stayed high within the
-budget stops with exit 2, printing the last phase error, the sequencer's state and the pins.
+folder), the RTL or Icarus (iverilog, vvp) is missing; a run whose lock pin did not rise within the budget and stay
+high for HOLD_LOCK reference cycles stops with exit 2, printing the last phase error, the sequencer's state, the
+pins and the cycles held.
 
 Measured from the waveforms (logic.txt):
     release_ns     pfd_rst's fall through mid-supply (the logic's release edge plus its output delay)
@@ -26,7 +28,9 @@ Measured from the waveforms (logic.txt):
     max_err_ps     largest |error| after the first compared edge
     settle_us      from the release to the first reference edge after which every |error| stays within 50 ps
                    (at least SETTLE_TAIL edges before the run's end)
-    lock_us        from the release to the lock pin's last rise, the pin high from there to the end
+    lock_us        from the release to the lock pin's last rise, the pin high from there to the end through at
+                   least HOLD_LOCK (32) reference edges; fewer held in the record is not a lock (not reached)
+    lock_held_cycles  reference edges after that rise with the pin high to the end (present once it rose)
     flag_clear_us  from the release to pe_flag's last fall, the flag low from there to the end (0 when it was
                    never high after the release; missing while it is high at the end)
     hold_err_ps    largest |error| over the last 8 reference cycles
@@ -69,7 +73,8 @@ SETTLE_PS = 50.0
 SETTLE_TAIL = 16  # a settled loop stays within SETTLE_PS for at least this many edges before the run's end
 HOLD = 8
 DRAWN = ("pfd", "cp_prop", "cp_int")
-HOLD_LOCK = 32  # reference cycles run after the lock pin's rise; the pin must stay high through them
+HOLD_LOCK = 32  # reference cycles run after the lock pin's rise; the pin must stay high through them, and a record
+                # holding fewer is not a lock
 COLUMNS = ("time", "v(ref)", "v(xpll.fb)", "v(xpll.tp)", "v(xpll.tn)", "v(xpll.vp)", "v(xpll.vi)", "v(pfd_rst)",
            "v(div_rstb)", "v(pe_flag)", "v(lock)", "i(vdd)", "v(st2)", "v(st1)", "v(st0)")
 STATES = ("OFF", "BIAS", "SEARCH", "ACQUIRE", "LOCKED", "LOST", "FAIL", "REFWAIT")
@@ -157,6 +162,12 @@ def lock_time(t, lock, vdd):
     return float(r[-1])
 
 
+def held_cycles(t_rise, ref_edges):
+    """Reference cycles the lock pin was held high after its rise at t_rise, the pin high to the record's end
+    (lock_time): the reference's rising edges after the rise, each one the logic would see the pin high on."""
+    return int(np.count_nonzero(np.asarray(ref_edges, dtype=float) > t_rise))
+
+
 def state_at_end(w, vdd):
     """The sequencer's state code at the run's end, from the three state nodes (prdata[2:0]); a node between the
     levels fails."""
@@ -176,13 +187,13 @@ def measure(w, vdd, hold=HOLD, period=T_REF):
             raise LogicLoopError(f"no column {k} in the run's waveforms")
     t = w["time"]
     t_rel = release_time(t, w["v(pfd_rst)"], vdd)
-    ref = m.crossings(t, w["v(ref)"], vdd / 2, "rise")
+    ref_all = m.crossings(t, w["v(ref)"], vdd / 2, "rise")
     fb = m.crossings(t, w["v(xpll.fb)"], vdd / 2, "rise")
     early = fb[fb < t_rel - period]
     if early.size:
         raise LogicLoopError(f"fb rose at {early[0] * 1e9:.2f} ns, before the release: the divider was not held")
     # compared edges: those with a whole cycle of the run after them
-    ref, fb = ref[(ref > t_rel) & (ref <= t[-1] - period)], fb[fb > t_rel]
+    ref, fb = ref_all[(ref_all > t_rel) & (ref_all <= t[-1] - period)], fb[fb > t_rel]
     if ref.size < hold + 2:
         raise LogicLoopError(f"{ref.size} reference edges after the release, at least {hold + 2} needed")
     if np.max(np.abs(np.diff(ref) - period)) > period / 100:
@@ -207,7 +218,9 @@ def measure(w, vdd, hold=HOLD, period=T_REF):
     figs["state_end"] = state_at_end(w, vdd)
     tl = lock_time(t, w["v(lock)"], vdd)
     if tl is not None:
-        figs["lock_us"] = (tl - t_rel) * 1e6
+        figs["lock_held_cycles"] = held_cycles(tl, ref_all)
+        if figs["lock_held_cycles"] >= HOLD_LOCK:
+            figs["lock_us"] = (tl - t_rel) * 1e6
     pe, after = np.asarray(w["v(pe_flag)"]), t > t_rel
     if pe[-1] < vdd / 2:
         fl = falls(t, pe, vdd / 2)
@@ -297,7 +310,7 @@ def run(corner, cycles, pex, folder, rtl=RTL):
 
 
 ORDER = ("release_ns", "first_err_ps", "slips", "max_err_ps", "settle_us", "settle_cycle", "lock_us",
-         "flag_clear_us", "hold_err_ps", "f_out_ghz", "cycles", "state_end", "cpu_s")
+         "lock_held_cycles", "flag_clear_us", "hold_err_ps", "f_out_ghz", "cycles", "state_end", "cpu_s")
 
 
 def report(folder, vdd, cpu=None):
@@ -314,17 +327,21 @@ def report(folder, vdd, cpu=None):
             print(f"{k} = {figs[k]:.6g}")
     print(f"per-cycle errors: {folder / 'logic.csv'}")
     missing = [k for k in ("settle_us", "lock_us") if k not in figs]
+    held = figs.get("lock_held_cycles")
+    why = {"settle_us": "no settling within 50 ps",
+           "lock_us": "lock pin not high at the end" if held is None
+           else f"lock pin held {held} of {HOLD_LOCK} reference cycles after its last rise"}
     for k in missing:
-        print(f"not reached: {k} ({'no settling within 50 ps' if k == 'settle_us' else 'lock pin not high at the end'}"
-              " by the run's end)")
+        print(f"not reached: {k} ({why[k]} by the run's end)")
     if "lock_us" not in figs:
         st = figs["state_end"]
         pins = {k: float(np.asarray(w[f"v({k})"])[-1]) > vdd / 2 for k in ("lock", "pe_flag", "ref_lost")
                 if f"v({k})" in w}
-        print(f"the lock pin did not rise and stay high within the run's budget of reference cycles: last phase "
-              f"error {per['err'][-1] * 1e12:.2f} ps at cycle {per['err'].size}, state {STATES[st]} ({st}), "
-              + ", ".join(f"{k} {'high' if v else 'low'}" for k, v in pins.items())
-              + f", vp {per['vp'][-1]:.4f} V, vi {per['vi'][-1]:.4f} V", file=sys.stderr)
+        print(f"the lock pin did not rise and stay high for {HOLD_LOCK} reference cycles (its rise within the run's "
+              f"budget): last phase error {per['err'][-1] * 1e12:.2f} ps at cycle {per['err'].size}, "
+              f"state {STATES[st]} ({st}), " + ", ".join(f"{k} {'high' if v else 'low'}" for k, v in pins.items())
+              + f", vp {per['vp'][-1]:.4f} V, vi {per['vi'][-1]:.4f} V"
+              + (f", lock pin held {held} of {HOLD_LOCK} cycles" if held is not None else ""), file=sys.stderr)
     return 2 if missing else 0
 
 

@@ -7,8 +7,9 @@
 //   SEARCH   0  1   1       1        0      search done: ACQUIRE with its band; search_fail: FAIL
 //   ACQUIRE  0  0   1 / 0   0 / 1    0      pfd_rst high and div_rstb low for ACQ_RST cycles, both released on
 //                                           one reference edge; QUAL cycles in a row with no pe_flag, and the
-//                                           last monitor window (opened after the release and after the last
-//                                           flag) within +-1 count: LOCKED; ACQ_MAX cycles without: LOST
+//                                           last monitor window (opened MON_WAIT cycles after the release and
+//                                           after the last flag) within +-1 count: LOCKED; ACQ_MAX cycles
+//                                           without: LOST
 //   LOCKED   0  0   0       1        1      a monitor window (opened in LOCKED) with more than FLAG_LIMIT
 //                                           flags or a frequency error beyond +-1 count: LOST
 //   LOST     0  0   0       1        0      relock: a new search (strap: ACQUIRE)
@@ -25,6 +26,7 @@
 module ctrl_seq #(
     parameter int BIAS_CYC = 188,    // 1.5 us at 125 MHz
     parameter int ACQ_RST  = 4,      // div_rstb low in ACQUIRE (>= 2)
+    parameter int MON_WAIT = 4,      // ACQUIRE's first monitor window opens this many cycles after the release
     parameter int QUAL     = 256,    // 2.05 us with no pe_flag
     parameter int ACQ_MAX  = 8000    // 64 us
 ) (
@@ -88,9 +90,12 @@ module ctrl_seq #(
   assign strap_now    = started ? strap : force_acq;
   assign fband_now    = started ? fband : force_band;
   assign owner_search = (state == SEARCH);
-  // the monitor runs in ACQUIRE once the divider is released, so that no window counts the reset pulse
-  assign mon_active   = (state == ACQUIRE && cnt >= 13'(ACQ_RST)) || (state == LOCKED) || (state == LOST)
-                        || (state == FAIL);
+  // the monitor runs in ACQUIRE from MON_WAIT cycles after the divider's release (DR-37): fb's first edge comes
+  // 2-4 ns after the release, and on fb's first run after reset its first two edges release the fb-domain reset,
+  // which holds the enable's two fb flops.  Opened 4.5 periods (36 ns) after the release, past fb's second edge
+  // (about 14 ns at 103 MHz), the first window counts every fb edge in it and can qualify lock
+  assign mon_active   = (state == ACQUIRE && cnt >= 13'(ACQ_RST + MON_WAIT)) || (state == LOCKED)
+                        || (state == LOST) || (state == FAIL);
   assign srch_stop    = (state != SEARCH);
 
   always_comb begin

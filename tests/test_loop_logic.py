@@ -115,6 +115,41 @@ def test_lock_must_stay_high():
     assert abs(ll.lock_time(t, lk, VDD) - 70e-9) < 0.2e-9
 
 
+def lock_before_end(n_held, n=60):
+    """A settled run whose lock pin rises 0.3 ns after the reference edge that comes n_held + 1 edges before the
+    record's last, so that n_held reference edges follow the rise."""
+    w = waves(settling(n))
+    ref = ll.m.crossings(w["time"], w["v(ref)"], VDD / 2, "rise")
+    return waves(settling(n), lock_at=ref[-1 - n_held] + 0.3e-9)
+
+
+def test_lock_held_fewer_than_32_cycles_is_not_reached(tmp_path, capsys):
+    """DR-36: a pin that rises 2 reference cycles before the record ends is high at the end, but no lock."""
+    figs, _ = ll.measure(lock_before_end(2), VDD)
+    assert figs["lock_held_cycles"] == 2 and "lock_us" not in figs
+    figs, _ = ll.measure(lock_before_end(31), VDD)
+    assert figs["lock_held_cycles"] == 31 and "lock_us" not in figs
+    folder = tmp_path / "short"
+    folder.mkdir()
+    w = lock_before_end(2)
+    with open(folder / "logic.txt", "w") as fh:
+        fh.write(" ".join(w) + "\n")
+        np.savetxt(fh, np.column_stack([w[k] for k in w]), fmt="%.12e")
+    assert ll.report(folder, VDD) == 2
+    out = capsys.readouterr()
+    assert "not reached: lock_us (lock pin held 2 of 32 reference cycles" in out.out
+    assert "lock_us =" not in out.out and "held 2 of 32 cycles" in out.err
+
+
+def test_lock_held_32_cycles_reports_the_lock_time():
+    w = lock_before_end(32)
+    figs, _ = ll.measure(w, VDD)
+    t_rise = ll.lock_time(w["time"], w["v(lock)"], VDD)
+    assert figs["lock_held_cycles"] == 32
+    assert abs(figs["lock_us"] - (t_rise - 66.2e-9) * 1e6) < 1e-5
+    assert abs(t_rise - (w["time"][-1] - 9e-9 - 31 * T + 0.3e-9)) < 0.01e-9    # the rise, 32 edges before the end
+
+
 def test_release_must_happen_once():
     w = waves(settling())
     w["v(pfd_rst)"] = np.where(w["time"] > 2.2e-9, VDD, 0.0)      # never released

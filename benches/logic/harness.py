@@ -5,7 +5,8 @@ Each period starts at a reference edge (refclk rises, unless the reference is lo
 logic's outputs (band, pd, pre, pfd_rst, div_rstb) are read and held for the period, model.stepper advances
 one period with them, and the fb edges it returns are driven at their times (each falls half an fb period
 after it rises); pe_flag of the period is driven from mid-period to the next mid-period, so the logic samples
-it on the next reference edge.  APB accesses, the reset and the pins are driven 1 to 2 ns after an edge.
+it on the next reference edge (a case may hold fb or pe_flag low instead).  APB accesses, the reset and the pins
+are driven 1 to 2 ns after an edge.
 While the reference is lost refclk stays low and the model steps with ref_on = False.
 """
 import math
@@ -76,6 +77,7 @@ class LoopBench:
         self.cycle_no = 0
         self.ref_on = True
         self.fb_hold = False          # True: fb held low whatever the model says (a test's fault)
+        self.pe_hold = False          # True: pe_flag held low whatever the model says (no flag reaches the logic)
         self.rst_n = 0
         self.pins = dict(force_acq=0, force_band=0)
         self.apb = []                 # per-period APB drive, applied 1 ns after the edge
@@ -127,7 +129,7 @@ class LoopBench:
             self.pending = []
             if self.ref_on:
                 ev.append((self.t0_ps + T_PS // 2, "refclk", 0))
-            ev.append((self.t0_ps + T_PS // 2, "pe_flag", int(out.pe_flag)))
+            ev.append((self.t0_ps + T_PS // 2, "pe_flag", int(out.pe_flag and not self.pe_hold)))
             if not self.fb_hold and out.f_vco_hz > 0:
                 half = int(round(0.5 * self.p.n_div / out.f_vco_hz * 1e12))
                 for e in out.fb_edges:

@@ -3,6 +3,7 @@
 Each case names the rule of docs/logic.md or the review finding that it shows.  cases.CASES lists them in
 order; benches/logic.py checks that cocotb ran exactly these.
 """
+import math
 from dataclasses import replace
 
 import cocotb
@@ -367,6 +368,74 @@ async def forced_acquire_strap(dut):
     assert all(r.band == band for r in after)
     st = await b.read(ADDR["STATE"])
     assert st & 0x08, "strap not reported"
+
+
+RESET_OSC = 150     # reset held 1.2 us with the strap (pd low): the model's oscillator runs 0.9 us after pd falls
+FIRST_LOCK = 256 + 32   # lock on the first monitor window: its 256 cycles, 8 drain cycles and the wait after the
+                        # release, with room to spare; the second window would end near 2 x 256
+
+
+@cocotb.test()
+async def first_window_after_release(dut):
+    """DR-37: the strap's first acquisition after reset, with the oscillator already running when ACQUIRE releases
+    div_rstb (reset held 1.2 us with pd low) and no pe_flag after the release (the bench holds it low, as where the
+    loop's first compared edge falls within the monitor's threshold).  fb has not run since reset, so its first two
+    edges release the fb-domain reset, and the window enable's two fb flops take two more: a window opened at the
+    release counts 254 and reads as a frequency error.  The first monitor window must open after fb's second edge,
+    count 256 +- 1, and lock must rise on its result, within one window (and its drain) of the release, and hold."""
+    p = case_params("tt")
+    band = min(nearest_bands(p))
+    b = LoopBench(dut, p)
+    b.pe_hold = True
+    await b.start()
+    opened, ended, fb_rises, rel = [], [], [], []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.refclk)
+            t = get_sim_time("ps")
+            await ReadOnly()
+            if int(dut.owner_search.value):
+                continue
+            if int(dut.u_win.started.value):
+                opened.append(t)
+            if int(dut.u_win.done.value):
+                ended.append((t, int(dut.u_win.count.value)))
+
+    async def fb_edges():
+        while True:
+            await RisingEdge(dut.fb)
+            fb_rises.append(get_sim_time("ps"))
+
+    async def release():
+        while True:
+            await RisingEdge(dut.div_rstb)
+            rel.append(get_sim_time("ps"))
+
+    for c in (watch(), fb_edges(), release()):
+        cocotb.start_soon(c)
+    await b.reset(cycles=RESET_OSC, force_acq=1, force_band=band)
+    await b.cycles(3 * 256, until=lambda r: r.lock)
+    assert rel, "div_rstb never released"
+    t_rel = rel[-1]
+    assert b.recs[-1].lock, f"no lock within {3 * 256} cycles of the reset release; states {states_seen(b.recs)}"
+    t_lock = b.recs[-1].t_s * 1e12
+    n_lock = (t_lock - t_rel) / T_PS
+    wins = [t for t in opened if t > t_rel]
+    fb_before = sum(1 for t in fb_rises if t_rel < t < wins[0]) if wins else 0
+    counts = [n for t, n in ended if t > t_rel and t <= t_lock]
+    dut._log.info("release %.3f us after the reset release; first monitor window opens %.1f cycles after it, "
+                  "after %d fb edges; window counts before lock %s; lock %.3f us (%.1f cycles) after the release, "
+                  "phase error %.1f ps", (t_rel * 1e-12 - b.release_s) * 1e6,
+                  (wins[0] - t_rel) / T_PS if wins else math.nan, fb_before, counts, n_lock * T_PS * 1e-6, n_lock,
+                  b.recs[-1].phase_err_s * 1e12)
+    assert fb_rises and fb_rises[0] > t_rel, "fb ran before the release"
+    assert n_lock <= FIRST_LOCK, \
+        f"lock {n_lock:.0f} cycles after the release, not on the first window (within {FIRST_LOCK}); counts {counts}"
+    assert fb_before >= 2, f"first monitor window opened after {fb_before} fb edges of the release"
+    assert len(counts) == 1 and abs(counts[0] - 256) <= 1, f"window counts before lock {counts}"
+    await b.cycles(HOLD, until=lambda r: not r.lock)
+    assert b.recs[-1].lock and b.recs[-1].state == "LOCKED", "lock not held"
 
 
 @cocotb.test()

@@ -427,3 +427,15 @@ the operating point, asserted at 1 ns and released at 14 ns.
 
 ## loop_logic: three runs rebuilt build/pex under each other
 Fix: extract only when build/pex lacks a drawn block; loop-logic-all runs from one extraction.
+
+## logic: ACQUIRE's first monitor window short by two fb edges (DR-37)
+Cause: with the strap, fb has not run since reset when div_rstb is released; its first two edges release the
+fb-domain reset synchroniser that holds the window enable's two fb flops, so a window opened at the release
+counted 254 of 256 and lock waited for the second window (4.27 µs after the release). Fix: the first window
+opens 4 reference cycles (36 ns) after the release, past fb's second edge (MON_WAIT in rtl/ctrl_seq.sv); the
+logic bench's case first_window_after_release (lock 2.17 µs after the release).
+
+## loop_logic: a lock held for fewer cycles than asked was reported (DR-36)
+Cause: the deck stopped at its budget even when the lock pin had just risen, and the measurement checked only
+that the pin was high at the end. Fix: the measurement counts the reference edges held after the rise
+(lock_held_cycles) and reports not reached under 32; the deck runs the 32 cycles past its budget when needed.

@@ -52,6 +52,14 @@ low, band 0; with the strap, pd and pre low and band = force_band (DR-3).
   256 cycles in a row (2.05 µs) pass with no pe_flag **and** the last monitor window, opened after the release
   and after the last flag, counts within ±1 of its target. The window keeps an oscillator that has not started
   (no fb, so no flag) from qualifying.
+- **ACQUIRE's first monitor window** (DR-37) opens 4 cycles after div_rstb's release (MON_WAIT in
+  rtl/ctrl_seq.sv: on the rising edge 4.5 periods, 36 ns, after the pins' release on the falling edge). fb's first
+  edge comes 2–4 ns after the release, and when fb has not run since reset (the strap's first acquisition) its
+  first two edges release the fb-domain reset, which holds the enable's two fb flops: a window opened at the
+  release counted 254 of 256, read as a frequency error, and lock waited for the second window (4.27 µs after the
+  release). Opened after fb's second edge (about 14 ns after the release at 103 MHz), the window finds the counter
+  following its enable, and with no flag lock comes on the first window, 2.17 µs after the release
+  (first_window_after_release).
 - **LOCKED → LOST**: a monitor window opened in LOCKED ends with more than 8 pe_flag cycles, or with a frequency
   error beyond ±1 count (±1 is the window's own uncertainty, DR-6). LOST clears lock and sets the sticky
   STATUS.lost.
@@ -121,8 +129,8 @@ when the result is band 0.
 
 ## Frequency and phase monitor (rtl/ctrl_monitor.sv)
 
-In ACQUIRE (after the release), LOCKED, LOST and FAIL the window engine runs windows of 2^k reference cycles
-(k = WINK, 8–12) back to back. FERR is the signed count error against the target 2^k (fb edges in the window
+In ACQUIRE (from 4 cycles after the release), LOCKED, LOST and FAIL the window engine runs windows of 2^k reference
+cycles (k = WINK, 8–12) back to back. FERR is the signed count error against the target 2^k (fb edges in the window
 minus 2^k, saturated to −128…127); PERR the pe_flag cycles in the same window (saturated at 255). A state change
 abandons the window in progress (it drains with no result).
 
@@ -165,8 +173,8 @@ The flow constrains refclk at 8 ns and fbclk at 6.5 ns, with the crossings bound
 
 benches/logic/test_pll_ctrl.py, listed in benches/logic/cases.py; the harness (benches/logic/harness.py) reads
 the outputs just after each reference edge, steps the model one period with them, drives fb's edges at the
-returned times (falling half an fb period later) and pe_flag from mid-period, and stops refclk while the
-reference is lost (the model then steps with ref_on = False).
+returned times (falling half an fb period later) and pe_flag from mid-period (a case may hold fb or pe_flag low
+instead), and stops refclk while the reference is lost (the model then steps with ref_on = False).
 
 | case | parameter set | shows |
 |---|---|---|
@@ -178,6 +186,7 @@ reference is lost (the model then steps with ref_on = False).
 | ref_loss_in_lock_5us | logic_tt, strap | DR-9: reference stopped 5 µs in lock: ref_lost within 8 fb cycles, pfd_rst high and lock low throughout, vi held; on return LOCKED for two edges with the pins still forced, REFWAIT on the third (RC-5), ACQUIRE with the same band and relock; the checks of ref_slow_phases' watcher |
 | ref_loss_in_search | logic_tt | RC-1: reference stopped 1 µs in the search's last (third) window: REFWAIT on the third edge after the return, SEARCH again, never ACQUIRE on the unfinished trial, and the window open over the stop ends with no count; locks on the right band |
 | forced_acquire_strap | logic_tt, strap | DR-3: reset pattern with pd and pre low and the forced band; ACQUIRE straight after release; div_rstb low ≥ 2 cycles with pfd_rst high, both released on one edge; lock (5.34 µs from release, the model's oscillator starting 0.9 µs after pd falls) |
+| first_window_after_release | logic_tt, strap, reset held 1.2 µs, pe_flag held low by the bench | DR-37: the oscillator runs when div_rstb is released and fb has not run since reset; no flag comes after the release (as where the loop's first compared edge falls within the monitor's threshold): the first monitor window opens after fb's second edge (after 4 fb edges), counts 255 (±1 allowed; the loop is still pulling fb's 5 ns lead in), and lock rises on its result, 2.17 µs (271.5 cycles) after the release, within the case's 288 cycles, and holds 5 µs. On the RTL before the mend the first window counts 253 and lock waits for the second: 4.268 µs (533.5 cycles), and the case fails |
 | offcentre_nonlinear_table | logic_offcentre | DR-6: uneven band steps (55–198 MHz), curved in vi, 4.0 GHz in band 6: the search picks band 6 and locks |
 | reset_mid_search | logic_tt | reset in a search: the reset pattern at once, then OFF → BIAS → SEARCH → ACQUIRE on the right band |
 | registers | logic_tt | reset values, writes and reads, refused and saturated writes, read-only and unmapped addresses, run low to OFF |
@@ -220,4 +229,9 @@ times (14.862, 14.022, 15.006 µs), 16 of 16 cases pass and x_outputs is 0; the 
 and 32.3 s of CPU time on the shared 8-core machine, 4.5 s of it in ref_slow_phases. With ACQUIRE's release on the falling
 reference edge (DR-3; `python3 benches/logic.py` in a copy of 7e0e328 with that change): 16 of 16 cases pass,
 x_outputs 0, cold starts 14.886, 14.054, 15.014 µs, the strap case 5.342 µs, and the planted logic fault
-(divider held in SEARCH) fails 10 cases.
+(divider held in SEARCH) fails 10 cases. With ACQUIRE's first monitor window opened 4 cycles after the release (DR-37;
+`python3 benches/logic.py` on the tree of commit 56d162b with that change and the case first_window_after_release):
+17 of 17 cases pass, x_outputs 0, cold starts 14.886, 14.054, 15.014 µs (unchanged: fb runs through the search,
+and the window that qualifies lock follows the acquisition's last flag), the strap case 5.342 µs, the new case's
+lock 2.172 µs after the release (4.268 µs before the change, on which the case fails); the bench took 32.5 s of
+wall time and 56.6 s of CPU time on the shared machine, and the planted logic fault fails 10 of the 17 cases.

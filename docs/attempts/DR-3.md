@@ -104,3 +104,26 @@ time when this landing was made. Why tt and ss_hot lock near 2.3 us: a pe_flag e
 0.09 and 0.13 us) restarts the monitor's window, and the window that follows counts 256. Where no flag comes, the
 first window opens with the release and counts 254 (the Icarus run above), so lock waits for the next window
 (signoff/pending logic_first_window_short).
+
+## The first window mended (DR-37)
+
+Changed: rtl/ctrl_seq.sv opens ACQUIRE's first monitor window 4 cycles after div_rstb's release (MON_WAIT: on the
+rising edge 36 ns after the pins' release), past fb's second edge. Why it was short: with the strap, fb has not run
+since reset when div_rstb is released, and its first two edges release the fb-domain reset, which holds the window
+enable's two fb flops, so a window opened at the release missed two edges. Gave (logic bench, the RTL in Icarus
+around the model, case first_window_after_release: strap, reset held 1.2 µs so the model's oscillator runs at the
+release, pe_flag held low by the bench): the first window opens after 4 fb edges, counts 255 (the loop still
+taking in fb's 5 ns lead; ±1 is accepted) and lock rises on its result 2.172 µs after the release; on the RTL
+before the change the same case counts 253, locks on the second window at 4.268 µs and fails. The other 16 cases
+pass with the cold starts unchanged (14.886 / 14.054 / 15.014 µs). Not run: the transistor loop (make
+loop-logic) with the change.
+
+## The lock's hold counted (DR-36)
+
+Changed: benches/loop_logic.py counts the reference edges after the lock pin's last rise with the pin high to the
+record's end (lock_held_cycles) and gives lock_us only when they are at least 32; fewer is "not reached" (exit 2).
+The deck runs the 32 cycles past its budget when the pin rises near the budget's end, so a lock that rose within
+the budget is held in full, and a run whose pin has not risen by the budget still ends there. Shown by
+tests/test_loop_logic.py (a pin rising 2 and 31 cycles before the record's end: not reached; 32: the lock time)
+and by the deck's stop logic run on a small deck (a pin rising at 50 and 95 ns of a 100 ns budget: stopped 20 ns
+after the rise, at 70 and 115 ns; no rise: stopped at 100 ns). Not run: the transistor loop with the change.
