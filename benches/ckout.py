@@ -31,14 +31,20 @@ side for the buffer), and runs 3 ns (8 periods from the first rising crossing ne
 
 Figures (schematic, transistors):
   duty_pct   duty of ckout at vdd/2, mean of 8 whole periods from the window's start
-  high_pct   the least of the 8 periods' maxima, % of vdd
-  low_pct    the greatest of the 8 periods' minima, % of vdd (below zero is undershoot)
+  high_pct   the least of the 8 high phases' levels, % of vdd
+  low_pct    the greatest of the 8 low phases' levels, % of vdd
+             (a phase's level: its median over the middle half of the phase between its vdd/2 crossings, so the
+             last stage's switching kick, whose top comes 25-41 ps before the next crossing at tt's four
+             combinations, is not read as the level)
+  peak_pct   the highest sample of the 8 periods, % of vdd (the overshoot, for information)
+  trough_pct the lowest sample of the 8 periods, % of vdd (the undershoot, for information)
   edge_ps    the slowest 20-80 % edge of the 8 periods, rising or falling
   f_ghz      the tank's frequency over the window (differential zero crossings), for information
   amp_se_v   the tank's single-ended peak (half of tp's peak-to-peak) over the window, for information
 (pllbench.measure.clock_levels.)  vdd is the run's supply (SIGNOFF_VDD, --vdd, or the corner's), checked against
 the supply the deck printed.  A run that fails, a ckout that never crosses vdd/2 in the window, fewer than 8 whole
-periods, or a missing or garbled ckout.dat stops the bench with a message and exit status 1, never a figure.
+periods, a phase whose middle half holds fewer than four samples, or a missing or garbled ckout.dat stops the bench
+with a message and exit status 1, never a figure.
 The ngspice run's CPU seconds go to stderr.
 """
 import argparse
@@ -93,6 +99,7 @@ def figures(path, vdd, t0=TMEAS, t1=TSTOP, periods=PERIODS):
     except measure.MeasureError as e:
         raise measure.MeasureError(f"ckout: {e} (the tank {amp:.3f} V a side at {f / 1e9:.4f} GHz)") from None
     return {"duty_pct": c["duty_pct"], "high_pct": c["high_pct"], "low_pct": c["low_pct"],
+            "peak_pct": c["peak_pct"], "trough_pct": c["trough_pct"],
             "edge_ps": c["edge_ps"], "f_ghz": f / 1e9, "amp_se_v": amp}
 
 

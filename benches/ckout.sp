@@ -14,9 +14,10 @@
 * Output: ckout.dat, the window's time, v(ckout), v(tp), v(tn) (wrdata), read by benches/ckout.py; the deck
 *   prints vdd_v (the supply it ran at) and ckout_done.
 * Trap, 5 ps maximum step (50 a period at 4 GHz).  Against 1 ps at ff_cold, -40 C, 1.26 V (the fastest edges),
-*   edge_ps read 0.5 ps slower, high_pct 0.4 points lower, low_pct 0.3 points higher, duty_pct within 0.01 points;
-*   against 2 ps at ss_hot, 125 C, 1.14 V (the slowest edges) 0.24 ps slower: each error on the failing side, for
-*   0.8 times the CPU of a 4 ps ceiling (24 ns runs, schematic, working tree).
+*   edge_ps read 0.5 ps slower, high_pct and low_pct (the phases' plateau levels) within 0.003 points, duty_pct
+*   within 0.02 points (63 ns runs, schematic, working tree); against 2 ps at ss_hot, 125 C, 1.14 V (the slowest
+*   edges) edge_ps 0.24 ps slower: the edge errors on the failing side, for 0.8 times the CPU of a 4 ps ceiling
+*   (24 ns runs).  The overshoot and undershoot (peak_pct, trough_pct) read 0.14 and 0.11 points short of 1 ps's.
 * Use: python3 -m pllbench.run benches/ckout.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
 *       -p tstop=63n -p tmeas=60n -p cm0=0.485 -p dv0=0.0611
 .include header.spice

@@ -151,22 +151,44 @@ def columns(waves, names, where):
     return out
 
 
+def phase_level(t, v, a, b, what):
+    """The level of one phase of a clock, a to b its vdd/2 crossings: the median of v over the middle half of the
+    phase, each sample weighted by the time it stands for (to the midpoints with its neighbours, clipped to the
+    middle half), so that a simulator's short steps around a spike do not outvote the plateau.  MeasureError, with
+    `what` and a, when the middle half holds fewer than four samples (so does a phase of fewer than four)."""
+    q0, q1 = a + 0.25 * (b - a), a + 0.75 * (b - a)
+    sel = (t >= q0) & (t <= q1)
+    n = int(sel.sum())
+    if n < 4:
+        raise MeasureError(f"the {what} phase from {a:.6g} s holds {n} samples in its middle half, four needed")
+    ts, vs = t[sel], v[sel]
+    w = np.diff(np.concatenate(([q0], (ts[1:] + ts[:-1]) / 2, [q1])))
+    order = np.argsort(vs, kind="stable")
+    cw = np.cumsum(w[order])
+    return float(vs[order][int(np.searchsorted(cw, 0.5 * cw[-1]))])
+
+
 def clock_levels(t, v, vdd, t0, periods=8):
     """A CMOS clock over `periods` whole periods from its first rising crossing of vdd/2 at or after t0.
 
     Periods run from one rising vdd/2 crossing to the next; the first is the first rising crossing at or after t0
-    with a falling crossing before it in the record.  Returns a dict:
+    with a falling crossing before it in the record.  Each period's high phase runs from its rising vdd/2 crossing
+    to its falling one, its low phase from there to the next rising one; a phase's level is its median over the
+    middle half of the phase (phase_level), not its extreme, so that the last stage's switching kick is not read
+    as the level.  Returns a dict:
       duty_pct   mean over the periods of (falling crossing - rising crossing) / period, in %
-      high_pct   the least of the periods' maxima, in % of vdd
-      low_pct    the greatest of the periods' minima, in % of vdd (below zero is undershoot)
+      high_pct   the least of the periods' high levels, in % of vdd
+      low_pct    the greatest of the periods' low levels, in % of vdd (below zero: the low phase sits below ground)
+      peak_pct   the highest sample over the periods, in % of vdd (overshoot; the level is high_pct)
+      trough_pct the lowest sample over the periods, in % of vdd (undershoot; the level is low_pct)
       edge_ps    the slowest 20-80 % edge (of vdd), rising or falling, of the periods' edges
       rise_ps, fall_ps   the slowest rising and the slowest falling 20-80 % edge
       period_ps  mean period
     Each rising edge's 20 % crossing must lie after the falling vdd/2 crossing before it and its 80 % crossing
     before the next falling one (and the other way round for a falling edge), so that a clock that does not swing
     through 20-80 % of vdd on every edge has no edge figure.  MeasureError, never a figure, when the clock never
-    crosses vdd/2, has fewer than `periods` whole periods after t0, or has other than one falling crossing a
-    period."""
+    crosses vdd/2, has fewer than `periods` whole periods after t0, has other than one falling crossing a period,
+    or has a phase whose middle half holds fewer than four samples."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size < 2 or t.size != v.size:
@@ -190,7 +212,7 @@ def clock_levels(t, v, vdd, t0, periods=8):
     r = r[: periods + 1]
     r20, r80 = crossings(t, v, lo20, "rise"), crossings(t, v, hi80, "rise")
     f80, f20 = crossings(t, v, hi80, "fall"), crossings(t, v, lo20, "fall")
-    duty, highs, lows, rises, falls = [], [], [], [], []
+    duty, highs, lows, peaks, troughs, rises, falls = [], [], [], [], [], [], []
     for k in range(periods):
         a, b = r[k], r[k + 1]
         ff = fall[(fall > a) & (fall < b)]
@@ -198,11 +220,11 @@ def clock_levels(t, v, vdd, t0, periods=8):
             raise MeasureError(f"{ff.size} falling vdd/2 crossings in the period from {a:.6g} s, one expected")
         fk = ff[0]
         duty.append((fk - a) / (b - a))
+        highs.append(phase_level(t, v, a, fk, "high"))
+        lows.append(phase_level(t, v, fk, b, "low"))
         sel = (t >= a) & (t <= b)
-        if sel.sum() < 2:
-            raise MeasureError(f"fewer than two samples in the period from {a:.6g} s")
-        highs.append(float(np.max(v[sel])))
-        lows.append(float(np.min(v[sel])))
+        peaks.append(float(np.max(v[sel])))
+        troughs.append(float(np.min(v[sel])))
         # rising edge at a: its 20 % crossing after the falling crossing before it, its 80 % one before fk
         before = fall[fall < a]
         lo_bound = before[-1] if before.size else t[0]
@@ -210,18 +232,19 @@ def clock_levels(t, v, vdd, t0, periods=8):
         c80 = r80[(r80 >= a) & (r80 < fk)]
         if c20.size == 0 or c80.size == 0:
             raise MeasureError(f"the rising edge at {a:.6g} s does not pass through 20 % and 80 % of vdd "
-                               f"(highest {100 * highs[-1] / vdd:.1f} %, lowest {100 * lows[-1] / vdd:.1f} %)")
+                               f"(highest {100 * peaks[-1] / vdd:.1f} %, lowest {100 * troughs[-1] / vdd:.1f} %)")
         rises.append(c80[0] - c20[-1])
         # falling edge at fk: its 80 % crossing after a, its 20 % one before the next rising crossing
         c80f = f80[(f80 > a) & (f80 <= fk)]
         c20f = f20[(f20 >= fk) & (f20 < b)]
         if c80f.size == 0 or c20f.size == 0:
             raise MeasureError(f"the falling edge at {fk:.6g} s does not pass through 80 % and 20 % of vdd "
-                               f"(highest {100 * highs[-1] / vdd:.1f} %, lowest {100 * lows[-1] / vdd:.1f} %)")
+                               f"(highest {100 * peaks[-1] / vdd:.1f} %, lowest {100 * troughs[-1] / vdd:.1f} %)")
         falls.append(c20f[0] - c80f[-1])
     d = 100 * float(np.mean(duty))
     if not 0 < d < 100:
         raise MeasureError(f"duty {d:g} %: not a clock")
     return {"duty_pct": d, "high_pct": 100 * min(highs) / vdd, "low_pct": 100 * max(lows) / vdd,
+            "peak_pct": 100 * max(peaks) / vdd, "trough_pct": 100 * min(troughs) / vdd,
             "edge_ps": 1e12 * max(max(rises), max(falls)), "rise_ps": 1e12 * max(rises),
             "fall_ps": 1e12 * max(falls), "period_ps": 1e12 * float(np.mean(np.diff(r)))}

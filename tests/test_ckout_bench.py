@@ -1,7 +1,9 @@
 """Short tests of the ckout bench's measurement (pllbench.measure.clock_levels) and its reader
 (benches/ckout.py figures): trapezoids with known duty, levels and edges, tight enough to catch a factor of 2 in
-duty or edge or a swapped rising and falling edge; the worst edge in both orders; and the inputs that must fail."""
+duty or edge or a swapped rising and falling edge; levels read on the plateau, not on a switching kick; the worst
+edge and level in both orders; and the inputs that must fail."""
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -39,10 +41,27 @@ def trapezoid(t_high, t_rise, t_fall, lo=0.0, hi=VDD, n=12, t_start=0.1e-9, high
     return t, v
 
 
+def kick(t, v, centres, amp, base=30e-12):
+    """v with a triangular kick of amp (V, either sign) and the given base centred at each of the times (moved to
+    the nearest 0.1 ps sample, so that the kick's top is sampled)."""
+    v = v.copy()
+    for c in centres:
+        v += amp * np.clip(1 - np.abs(t - DT * round(c / DT)) / (base / 2), 0, None)
+    return v
+
+
+def row_limit(name):
+    """The locked row's limits, {'min': .., 'max': ..}."""
+    rows = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "pll.limits.toml").read_text())
+    row = [r for r in rows["spec"] if r["name"] == name]
+    assert len(row) == 1, name
+    return row[0]
+
+
 def expected_duty(t_high, t_rise, t_fall, lo=0.0, hi=VDD):
     """Share of the period above vdd/2 of a trapezoid from lo to hi."""
     x = (VDD / 2 - lo) / (hi - lo)      # fraction of each edge below vdd/2
-    return 100 * ((1 - x) * t_rise + t_high + x * t_fall) / T_PER
+    return 100 * ((1 - x) * (t_rise + t_fall) + t_high) / T_PER
 
 
 def test_known_trapezoid():
@@ -81,6 +100,8 @@ def test_levels_with_overshoot_and_undershoot():
     c = measure.clock_levels(t, v, VDD, 0.2e-9)
     assert c["high_pct"] == pytest.approx(105.0, abs=1e-6)
     assert c["low_pct"] == pytest.approx(-5.0, abs=1e-6)
+    assert c["peak_pct"] == pytest.approx(105.0, abs=1e-6)
+    assert c["trough_pct"] == pytest.approx(-5.0, abs=1e-6)
     assert c["rise_ps"] == pytest.approx(0.6 * 44 / 1.1, abs=0.05)
     assert c["fall_ps"] == pytest.approx(0.6 * 22 / 1.1, abs=0.05)
     assert c["duty_pct"] == pytest.approx(expected_duty(100e-12, 44e-12, 22e-12, lo, hi), abs=0.01)
@@ -105,6 +126,69 @@ def test_worst_level_of_the_periods_both_orders():
     c = measure.clock_levels(t, v, VDD, 0.2e-9)
     assert c["high_pct"] == pytest.approx(91.0, abs=1e-6)
     assert c["low_pct"] == pytest.approx(8.0, abs=1e-6)
+
+
+def test_level_is_the_plateau_not_the_kick():
+    # an 85 % high level with a 7 % Miller kick 29 ps before each falling vdd/2 crossing: the level reads 85 % and
+    # fails ckout_high's limit; the kick alone (its peak at 92 %) would pass it and is printed apart
+    t_rise, t_high, t_fall, hi = 30e-12, 100e-12, 30e-12, 0.85 * VDD
+    t, v = trapezoid(t_high, t_rise, t_fall, hi=hi)
+    x = (VDD / 2) / hi
+    falls = [0.1e-9 + k * T_PER + t_rise + t_high + (1 - x) * t_fall for k in range(12)]
+    v = kick(t, v, [f - 29e-12 for f in falls], 0.07 * VDD)
+    c = measure.clock_levels(t, v, VDD, 0.2e-9)
+    assert c["high_pct"] == pytest.approx(85.0, abs=0.01)
+    assert c["peak_pct"] == pytest.approx(92.0, abs=0.01)
+    assert c["high_pct"] < row_limit("ckout_high")["min"] <= c["peak_pct"]
+    assert c["low_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert c["duty_pct"] == pytest.approx(expected_duty(t_high, t_rise, t_fall, hi=hi), abs=0.01)
+
+
+def test_low_level_known():
+    # a 6 % low level with a 7 % undershoot kick 29 ps before each rising crossing: 6 % read, -1 % its trough
+    t_rise, t_high, t_fall, lo = 30e-12, 100e-12, 30e-12, 0.06 * VDD
+    t, v = trapezoid(t_high, t_rise, t_fall, lo=lo)
+    x = (VDD / 2 - lo) / (VDD - lo)
+    rises = [0.1e-9 + k * T_PER + x * t_rise for k in range(1, 12)]
+    v = kick(t, v, [r - 29e-12 for r in rises], -0.07 * VDD)
+    c = measure.clock_levels(t, v, VDD, 0.2e-9)
+    assert c["low_pct"] == pytest.approx(6.0, abs=0.01)
+    assert c["trough_pct"] == pytest.approx(-1.0, abs=0.01)
+    assert c["high_pct"] == pytest.approx(100.0, abs=1e-6)
+    lim = row_limit("ckout_low")
+    assert lim["min"] <= c["low_pct"] <= lim["max"]
+    # a low level below ground reads as such; one at 12 % fails the row's max, the kick at 5 % would pass it
+    t, v = trapezoid(t_high, t_rise, t_fall, lo=-0.03 * VDD)
+    assert measure.clock_levels(t, v, VDD, 0.2e-9)["low_pct"] == pytest.approx(-3.0, abs=1e-6)
+    lo = 0.12 * VDD
+    t, v = trapezoid(t_high, t_rise, t_fall, lo=lo)
+    x = (VDD / 2 - lo) / (VDD - lo)
+    v = kick(t, v, [0.1e-9 + k * T_PER + x * t_rise - 29e-12 for k in range(1, 12)], -0.07 * VDD)
+    c = measure.clock_levels(t, v, VDD, 0.2e-9)
+    assert c["low_pct"] == pytest.approx(12.0, abs=0.01)
+    assert c["trough_pct"] == pytest.approx(5.0, abs=0.01)
+    assert c["low_pct"] > lim["max"] >= c["trough_pct"]
+
+
+def test_least_high_greatest_low_with_kicks_both_orders():
+    # the period with the lowest high level carries the largest kick, so that its maximum is not the least of
+    # the maxima; the same for the low levels: the level is picked, not the extreme
+    n = 12
+    for k_hi, k_lo in ((3, 8), (8, 3)):
+        highs = [VDD] * n
+        lows = [0.0] * n
+        highs[k_hi] = 0.88 * VDD
+        lows[k_lo] = 0.08 * VDD          # the level after period k_lo - 1's fall
+        t, v = trapezoid(100e-12, 30e-12, 30e-12, highs=highs, lows=lows)
+        a = 0.1e-9 + k_hi * T_PER
+        v = kick(t, v, [a + 30e-12 + 100e-12 + 0.5 / 0.88 * 30e-12 - 29e-12], 0.25 * VDD)  # peak at 113 %
+        a = 0.1e-9 + k_lo * T_PER
+        v = kick(t, v, [a + 0.42 / 0.92 * 30e-12 - 29e-12], -0.20 * VDD)  # trough at -12 %, 29 ps before the rise
+        c = measure.clock_levels(t, v, VDD, 0.2e-9)
+        assert c["high_pct"] == pytest.approx(88.0, abs=0.01)
+        assert c["low_pct"] == pytest.approx(8.0, abs=0.01)
+        assert c["peak_pct"] == pytest.approx(113.0, abs=0.01)
+        assert c["trough_pct"] == pytest.approx(-12.0, abs=0.01)
 
 
 def test_slowest_edge_both_orders():
@@ -196,6 +280,18 @@ def test_bad_input_fails():
         measure.clock_levels(t, v, float("nan"), 0.0)
 
 
+def test_short_phase_fails():
+    # sampled every 10 ps: a 30 ps high phase (then a 30 ps low one) holds too few samples to give a level
+    t, v = trapezoid(10e-12, 20e-12, 20e-12)
+    with pytest.raises(MeasureError, match="high phase .* four needed"):
+        measure.clock_levels(t[::100], v[::100], VDD, 0.2e-9)
+    t, v = trapezoid(200e-12, 20e-12, 20e-12)
+    with pytest.raises(MeasureError, match="low phase .* four needed"):
+        measure.clock_levels(t[::100], v[::100], VDD, 0.2e-9)
+    # the same clocks sampled every 1 ps read
+    assert measure.clock_levels(t[::10], v[::10], VDD, 0.2e-9)["low_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
 def _write(path, names, cols):
     rows = [" ".join(names)] + [" ".join(f"{x:.6e}" for x in r) for r in zip(*cols)]
     path.write_text("\n".join(rows) + "\n")
@@ -247,6 +343,44 @@ def test_reader_fails_on_missing_or_garbled(tmp_path):
     _write(p, ck.COLUMNS, [t, np.zeros(t.size), tp, tn])
     with pytest.raises(MeasureError, match="never crosses"):
         ck.figures(p, VDD, 0.1e-9, t[-1])                      # a stuck ckout
+
+
+def test_reader_reads_the_level_not_the_kick(tmp_path):
+    t_rise, t_high, t_fall, hi = 40e-12, 100e-12, 40e-12, 0.85 * VDD
+    t, v = trapezoid(t_high, t_rise, t_fall, hi=hi, t_start=0.05e-9)
+    x = (VDD / 2) / hi
+    v = kick(t, v, [0.05e-9 + k * T_PER + t_rise + t_high + (1 - x) * t_fall - 29e-12 for k in range(12)],
+             0.07 * VDD)
+    t, v = t[::5], v[::5]
+    tp, tn = _tank(t)
+    p = tmp_path / "ckout.dat"
+    _write(p, ck.COLUMNS, [t, v, tp, tn])
+    f = ck.figures(p, VDD, 0.1e-9, t[-1])
+    assert f["high_pct"] == pytest.approx(85.0, abs=0.01)
+    assert f["peak_pct"] == pytest.approx(92.0, abs=0.05)
+    assert f["low_pct"] == pytest.approx(0.0, abs=0.01)
+    assert f["high_pct"] < row_limit("ckout_high")["min"]
+
+
+def test_bench_exits_1_on_a_bad_reading(tmp_path, monkeypatch, capsys):
+    # the bench's own path from ckout.dat to its exit status: a missing file, a ckout that never crosses vdd/2
+    # and a phase too short to read each stop it with a message and status 1, never a figure
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    p = tmp_path / "ckout.dat"
+    t, v = trapezoid(10e-12, 20e-12, 20e-12, t_start=0.05e-9)
+    t = t[::100]
+    tp, tn = _tank(t)
+    cases = [(None, "missing waveform file"), (np.full(t.size, 0.3), "never crosses"),
+             (v[::100], "four needed")]
+    for ckv, msg in cases:
+        p.unlink(missing_ok=True)
+        if ckv is not None:
+            _write(p, ck.COLUMNS, [t, ckv, tp, tn])
+        monkeypatch.setattr(ck, "run", lambda corner, temp, vdd: (ck.figures(p, VDD, 0.1e-9, t[-1]), 0.0))
+        assert ck.main([]) == 1
+        out = capsys.readouterr()
+        assert "error: ckout bench:" in out.err and msg in out.err
+        assert "high_pct" not in out.out
 
 
 def test_start_of_a_crossing(monkeypatch):

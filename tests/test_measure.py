@@ -93,3 +93,43 @@ def test_read_wrdata(tmp_path):
     d = m.read_wrdata(p)
     assert list(d) == ["time", "v(a)", "v(b)"]
     assert d["v(b)"][2] == 6
+
+
+# ---- the level of a clock's phase (clock_levels, the ckout rows) ----
+def test_phase_level_middle_half_median():
+    # a plateau at 1.1 V with a 0.2 V spike over the last quarter of the phase and a ramp over the first:
+    # neither is in the middle half, which reads 1.1
+    t = np.arange(0, 100.5e-12, 0.5e-12)
+    v = np.full(t.size, 1.1)
+    v[t > 80e-12] = 1.3
+    v[t < 20e-12] = np.linspace(0.6, 1.1, int((t < 20e-12).sum()))
+    assert m.phase_level(t, v, 0.0, 100e-12, "high") == pytest.approx(1.1, abs=1e-12)
+    # a spike inside the middle half but over less than half of it: still the plateau, high or low
+    v2 = np.full(t.size, 0.05)
+    v2[(t > 60e-12) & (t < 70e-12)] = -0.2
+    assert m.phase_level(t, v2, 0.0, 100e-12, "low") == pytest.approx(0.05, abs=1e-12)
+
+
+def test_phase_level_weights_time_not_samples():
+    # the last 20 ps of the middle half (of 50 ps) sampled 50 times as densely, as a simulator steps through a
+    # kick: by samples the kick is most of them, by time less than half, and the level is the plateau's
+    coarse = np.arange(0, 55e-12, 5e-12)
+    dense = np.arange(55e-12, 75e-12, 0.1e-12)
+    t = np.concatenate((coarse, dense, np.arange(75e-12, 100.5e-12, 5e-12)))
+    v = np.where((t >= 55e-12) & (t < 75e-12), 1.25, 1.0)
+    assert ((t >= 25e-12) & (t <= 75e-12) & (v > 1.1)).sum() > ((t >= 25e-12) & (t <= 75e-12) & (v < 1.1)).sum()
+    assert m.phase_level(t, v, 0.0, 100e-12, "high") == pytest.approx(1.0, abs=1e-12)
+    # the kick over most of the time is the level
+    v = np.where((t >= 45e-12) & (t < 75e-12), 1.25, 1.0)
+    assert m.phase_level(t, v, 0.0, 100e-12, "high") == pytest.approx(1.25, abs=1e-12)
+
+
+def test_phase_level_needs_four_samples():
+    # samples at whole ps: the middle half of 0-7 ps (1.75-5.25) holds four, of 0-6 ps (1.5-4.5) three
+    t = np.arange(0, 20) * 1e-12
+    v = np.full(t.size, 1.2)
+    assert m.phase_level(t, v, 0.0, 7e-12, "high") == pytest.approx(1.2)
+    with pytest.raises(m.MeasureError, match="high phase .* 3 samples .* four needed"):
+        m.phase_level(t, v, 0.0, 6e-12, "high")
+    with pytest.raises(m.MeasureError, match="low phase .* 0 samples"):
+        m.phase_level(t, v, 2.1e-12, 2.9e-12, "low")

@@ -439,3 +439,9 @@ logic bench's case first_window_after_release (lock 2.17 µs after the release).
 Cause: the deck stopped at its budget even when the lock pin had just risen, and the measurement checked only
 that the pin was high at the end. Fix: the measurement counts the reference edges held after the rise
 (lock_held_cycles) and reports not reached under 32; the deck runs the 32 cycles past its budget when needed.
+
+## ckout: the level rows judged the last stage's Miller kick (DR-33)
+Cause: each period's maximum and minimum were read as ckout's high and low levels; at tt the maximum (104.9 % of
+vdd) is the kick 29 ps before the fall while the plateau sits at 99.9 %, so an 85 % level with a 7 % kick read
+92 % and passed. Fix: a phase's level is the time-weighted median of its middle half (pllbench.measure
+phase_level); the row takes the least high and the greatest low level, the peak and trough printed apart.

@@ -39,7 +39,7 @@ a diode-connected sg13_lv_pmos to vdd (pin voltage vdd − 0.45 to vdd − 0.65 
 | up, upb, dn, dnb | pfd → cp_prop, cp_int, pemon (up, dn) | CMOS complements |
 | vp | cp_prop → lf, vco | 0.4–0.8 V, vpref = 0.6 V in lock |
 | vi | cp_int → lf, vco | 0.35–0.85 V usable |
-| ckout | clkbuf → converter | CMOS, 200 fF load (and 20 fF of wire): duty 45–55 %, high ≥ 90 % and low ≤ 10 % of vdd, 20–80 % edges ≤ 40 ps at every corner with −40/125 °C and 1.14/1.26 V (locked rows; plan's budget 50 ± 3 %, 35 ps) |
+| ckout | clkbuf → converter | CMOS, 200 fF load (and 20 fF of wire): duty 45–55 %, high ≥ 90 % and low ≤ 10 % of vdd (a phase's level is its median over the middle half of the phase, not the switching overshoot), 20–80 % edges ≤ 40 ps at every corner with −40/125 °C and 1.14/1.26 V (locked rows; plan's budget 50 ± 3 %, 35 ps) |
 | flag | pemon → logic | CMOS, high for a cycle when the UP–DN lead exceeds the window |
 
 ## Wire loads
