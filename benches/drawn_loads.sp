@@ -47,7 +47,7 @@ xndd sw dnb sw vss sg13_lv_nmos w=2.5u l=0.13u m=3 as=0.85p ad=0.85p ps=5.68u pd
 * whose output drives the steering switch (and the out dummy) that it drives in the cell, channels on sw ----
 .subckt ld_cpi up upb dn dnb sw vdd vss
 * up -> gpo (UP out switch 1.5u/0.4u); upb -> gpd (UP dump switch 1.5u/0.4u and the 0.75u/0.4u out dummy)
-xdup1p gpo up vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdup1p gpo up vdd vdd sg13_lv_pmos w=1.3u l=0.18u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xdup1n gpo up vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdup2p gpd upb vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdup2n gpd upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -56,7 +56,7 @@ xpdu sw gpd sw vdd sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68
 xpdm sw gpd sw vdd sg13_lv_pmos w=0.75u l=0.4u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * dnb -> gno (DN out switch 1u/1u); dn -> gnx (DN dump switch 1u/1u and the 0.5u/1u out dummy)
 xddn1p gno dnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xddn1n gno dnb vss vss sg13_lv_nmos w=0.53u l=0.3u as=0.1802p ad=0.1802p ps=1.74u pd=1.74u
+xddn1n gno dnb vss vss sg13_lv_nmos w=0.84u l=0.19u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
 xddn2p gnx dn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xddn2n gnx dn vss vss sg13_lv_nmos w=0.68u l=0.26u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 xnsw sw gno sw vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -32,8 +32,8 @@
 * UP excess); q035_fc, q060_fc, q085_fc at each level; wy_ps the PWL width used, wcal1_ps and wcal2_ps the trial
 * widths at the pins; wup_ps, wupb_ps, wdn_ps, wdnb_ps the pins' half-swing widths (0.6 V run; upb and dnb low),
 * wdiff_ps = wup_ps - wdn_ps, skew_ps = t(dn rise) - t(up rise).
-* Extracted cp_int (switches 1.5u/0.4u and 1u/1u, gno's and gnx's pull-downs 0.53u/0.3u and 0.68u/0.26u): qnet_fc
-* +0.146 / -0.175 / +0.190 fC at tt / ss_hot / ff_cold.
+* Extracted cp_int (switches 1.5u/0.4u and 1u/1u, gpo's pull-up 1.3u/0.18u, gno's pull-down 0.84u/0.19u;
+* signoff run signoff/drawn.toml): qnet_fc +0.044 / -0.080 / +0.073 fC at tt / ss_hot / ff_cold.
 .include drawn_loads.sp
 .param tper=8n t0=2n tf=100p tr=60p wy=150p tmax=2p
 * where each PWL edge starts: the fall at tk, the rise so that the half-swing width is wy

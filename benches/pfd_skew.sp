@@ -48,7 +48,11 @@ cw_upb upb 0 6f
 cw_dn dn 0 6f
 cw_dnb dnb 0 6f
 
-.options method=trap
+* Start: gmin stepping from the first iteration (noopiter).  At ss, -40 C the plain Newton iteration from 0 V runs
+* into NaN (with a plain resistor in place of the reset delay's rppd too), and the steppings that follow fail from
+* there (trouble with node ref), on the schematic and on the merged extraction alike; gmin stepping alone finds the
+* reset state there, and the same operating point at tt, ss_hot and ff_cold (figures equal to the last digit).
+.options method=trap noopiter
 .csparam vh={vdd/2} tmaxv={tmax} tstopv={t0+tper+1.5n} tmeas={t0+tper/2}
 .control
 set num_threads=1

@@ -52,29 +52,32 @@ xmndc sd nu cnd vss sg13_lv_nmos w=8u l=1u m=3 as=2.72p ad=2.72p ps=16.68u pd=16
 
 * ---- local switch drivers: make-before-break ----
 * UP pair (PMOS switches, on while the gate is low): fast fall, slow rise.  NMOS 2u/0.13u (inv_delay row
-* wn 2: about 20 ps into the 6 fF of a switch, a dummy and wire), PMOS 1u/0.26u, about a quarter of the
-* unit pull-up: its rise is some 4x slower and its threshold about 0.45 V, so the turning-off switch lags.
-* gpo = not up (out switch on while up), gpd = not upb (dump switch on while upb).
-xdup1p gpo up vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wn 2: about 20 ps into the 6 fF of a switch, a dummy and wire).  gpo = not up (out switch on while up),
+* gpd = not upb (dump switch on while upb).
+* gpo's pull-up 1.3u/0.18u: about 160 uA (gmid_pmos vgs 1.2 rows, 173 and 90 uA/um at L = 0.13 and 0.26 um)
+* against the pull-down's 700 uA (gmid_nmos L = 0.13 um, 350 uA/um), so the out switch turns off after the dump
+* switch is on.  The out switch stops conducting where gpo passes su - VT, and su follows out (0.74 to 0.97 V
+* over out 0.35-0.85 V at ff, 125 C, 1.14 V), so this edge's slope sets how far the UP charge moves with out:
+* about 56 ps/V into gpo's 9 fF (the switch's 1.5u/0.4u gate, gmid_pmos cgg 4.5 fF/um, and drains), against
+* 100 ps/V at 1u/0.26u.  Gate area 0.23 um2, about that of gpd's pull-up (0.26), so up's load stays near upb's and
+* the PFD's outputs see the loads they are balanced for.
+xdup1p gpo up vdd vdd sg13_lv_pmos w=1.3u l=0.18u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xdup1n gpo up vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdup2p gpd upb vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdup2n gpd upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * DN pair (NMOS switches, on while the gate is high): fast rise.  PMOS 4u/0.13u (inv_delay row wp 4, about
 * 20 ps into the 8 fF of a switch and a dummy).
 * gno = not dnb (out switch on while dn), gnx = not dn (dump switch on while dnb).
-* gno's pull-down NMOS 0.53u/0.3u, about a fifth of the 4u PMOS's strength: gno falls slowly, so the DN out
-* switch shares the DN current with the dump switch after dnb rises about as long as the UP out switch conducts
-* in gpo's slow rise.  Sized on the extracted cell with the PFD's full-swing edges (three-stage drivers),
-* int_charge (150 ps pulses, out 0.35/0.6/0.85 V).  With the 1.5u/0.2u and 1u/0.5u switches: 0.5u/0.3u gave
-* qnet +0.17 / -0.15 / +0.23 fC at tt / ss_hot / ff_cold, 1.2u/0.13u +0.67 / +0.67 / +0.57, 0.6u/0.26u +0.31 /
-* +0.22 / +0.30, 0.4u/0.39u -0.13 / -0.63 / +0.10.  With the 1.5u/0.4u and 1u/1u switches (below) 0.5u/0.3u
-* and gnx's 0.6u/0.26u gave +0.148 / -0.196 / +0.242 fC, the worst at out 0.35 V at ss_hot and ff_cold, which
-* move apart: a stronger gno pull-down raises ss_hot's 0.35 V level most, a stronger gnx pull-down lowers both
-* (0.7u: -0.077 / -0.089 fC at ss_hot / ff_cold), so 0.53u here and 0.68u on gnx (0.525u and 0.675u, off the
-* 10 nm finger grid, gave +0.143 / -0.185 / +0.190 fC, extracted, fingers merged).  Gate area 0.16 um2, about
-* that of gnx's pull-down (0.18), so dnb's load stays near that of dn.
+* gno's pull-down NMOS 0.84u/0.19u: about 270 uA (gmid_nmos vgs 1.2 rows, 352 and 298 uA/um at L = 0.13 and
+* 0.26 um) against the 4u PMOS's 700 uA (gmid_pmos L = 0.13 um, 173 uA/um), so the DN out switch turns off
+* after the dump switch is on.  It stops conducting where gno passes sd + VT, and sd follows out (0.22 to 0.48 V
+* over out 0.35-0.85 V at ff, 125 C, 1.14 V): about 48 ps/V into gno's 13 fF (the switch's 1u/1u gate,
+* gmid_nmos cgg 11.4 fF/um, and drains), against 87 ps/V at 0.53u/0.3u.  The two out switches' slow edges move
+* the net charge with out the same way (UP longer and DN shorter at high out); with these two sizes the
+* charge stays within +-0.14 fC at the three corners and the crossings (int_charge, extracted; docs, attempts
+* at the net charge).  Gate area 0.16 um2, about that of gnx's pull-down (0.18), so dnb's load stays near dn's.
 xddn1p gno dnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xddn1n gno dnb vss vss sg13_lv_nmos w=0.53u l=0.3u as=0.1802p ad=0.1802p ps=1.74u pd=1.74u
+xddn1n gno dnb vss vss sg13_lv_nmos w=0.84u l=0.19u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
 * gnx's pull-down about a quarter (0.68u/0.26u, threshold about 0.75 V): the DN dump switch turns off slowly,
 * after the out switch is on (make-before-break at the leading edge)
 xddn2p gnx dn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

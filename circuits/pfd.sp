@@ -154,8 +154,8 @@ xmoden dnb pm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=3 as=0.68p ad=0.68p ps=4.
 
 * ---- balancing loads: the pumps hang PMOS switch gates on up and upb and NMOS ones on dn and dnb ----
 * cp_prop: up and upb each a 15u/0.13u PMOS switch (3 x 5u), dn and dnb each a 7.5u/0.13u NMOS switch (3 x 2.5u);
-* cp_int: a local inverter on each pin (up, upb: 1u/0.26u PMOS + 2u NMOS; dn, dnb: 4u PMOS + 0.68u/0.26u or
-* 0.53u/0.3u NMOS); pemon on up and dn. Each output gets the other side's gates as dummies, sources, drains and
+* cp_int: a local inverter on each pin (up: 1.3u/0.18u PMOS + 2u NMOS, upb: 1u/0.26u + 2u; dn: 4u PMOS +
+* 0.68u/0.26u NMOS, dnb: 4u + 0.84u/0.19u); pemon on up and dn. Each output gets the other side's gates as dummies, sources, drains and
 * bulk on a rail: NMOS of cp_prop's DN switch width (7.5u) on up, PMOS on dn and dnb. Sized on the extracted cell
 * (its devices carry pre_layout = 0, no overlap estimate), benches/pfd_skew.sp: PMOS 14u on dn and dnb puts the
 * rise skew at -0.4 ps (tt; 10u: -4.8, 12u: -2.6); 5.5u NMOS on upb (not 7.5u) centres the complements' fall

@@ -319,13 +319,14 @@ def draw(kit):
     g, s = _pairs("ABBAAB", {"A": "o1", "B": "bx"}, "bt", {"A": "out", "B": "dmp"}, "bt")
     y = b.row(y, "nmos", [casc0, casc1, (8.0, 2.0, g, s)]) + ROW_GAP
     # small NMOS, left to right: the DN steering pair's out dummy, the pair on its shared sd (out | sd | dmp),
-    # its drivers (gno's pull-down 0.53u/0.3u and gnx's 0.68u/0.26u, two devices), the UP drivers' NMOS; drains and sources above (facing the PMOS row), gates below.  The PMOS
-    # row above mirrors it for UP: the out dummy, the UP pair on su, its drivers, the DN drivers' PMOS, drains
-    # and sources below.  The four switch-gate nets thus run from the drivers' drains, across the gap between
-    # the rows, to the switch gates next to them.
+    # its drivers (gno's pull-down 0.84u/0.19u and gnx's 0.68u/0.26u, two devices), the UP drivers' NMOS; drains
+    # and sources above (facing the PMOS row), gates below.  The PMOS row above mirrors it for UP: the out
+    # dummy, the UP pair on su, its drivers (gpo's pull-up 1.3u/0.18u and gpd's 1u/0.26u, two devices), the DN
+    # drivers' PMOS, drains and sources below.  The four switch-gate nets thus run from the drivers' drains,
+    # across the gap between the rows, to the switch gates next to them.
     y = b.row(y, "nmos", [(0.5, 1.0, ["gnx"], ["out", "out"]),
                           (1.0, 1.0, ["gno", "gnx"], ["out", "sd", "dmp"]),
-                          (0.53, 0.3, ["dnb"], ["gno", "vss"]),
+                          (0.84, 0.19, ["dnb"], ["gno", "vss"]),
                           (0.68, 0.26, ["dn"], ["vss", "gnx"]),
                           (2.0, 0.13, ["up", "upb"], ["gpo", "vss", "gpd"])],
               gate_order=["gno", None, "gnx", None, "dn", "up", None, "upb", "dnb"],
@@ -333,7 +334,8 @@ def draw(kit):
     y_nw = y
     y = b.row(y, "pmos", [(0.75, 0.4, ["gpd"], ["out", "out"]),
                           (1.5, 0.4, ["gpo", "gpd"], ["out", "su", "dmp"]),
-                          (1.0, 0.26, ["up", "upb"], ["gpo", "vdd", "gpd"]),
+                          (1.3, 0.18, ["up"], ["gpo", "vdd"]),
+                          (1.0, 0.26, ["upb"], ["vdd", "gpd"]),
                           (4.0, 0.13, ["dnb", "dn"], ["gno", "vdd", "gnx"])],
               gate_order=["gpo", None, "gpd", None, "dn", "up", None, "upb", "dnb"],
               sd_order=["gpo", None, "gpd", None, "gno", None, "gnx"]) + ROW_GAP

@@ -445,3 +445,15 @@ Cause: each period's maximum and minimum were read as ckout's high and low level
 vdd) is the kick 29 ps before the fall while the plateau sits at 99.9 %, so an 85 % level with a 7 % kick read
 92 % and passed. Fix: a phase's level is the time-weighted median of its middle half (pllbench.measure
 phase_level); the row takes the least high and the greatest low level, the peak and trough printed apart.
+
+## cp_int: net charge +0.302 fC a cycle at ff, 125 °C, 1.14 V
+Cause: not the off switches' leakage (0.0005 fC a cycle in series-source runs): the out switches' slow
+turn-off edges end each pulse where gpo crosses su − VT or gno crosses sd + VT, and su and sd follow out, so
+UP lasts longer and DN ends sooner at high out (0.43 fC over out 0.35–0.85 V). Fix: gpo's pull-up 1.3u/0.18u
+and gno's pull-down 0.84u/0.19u, each about 1.8 times as strong at the same gate area; within ±0.14 fC at the
+three corners and the six crossings (extracted).
+
+## pfd_skew deck: no operating point at ss, −40 °C (trouble with node ref)
+Cause: ngspice's plain Newton start from 0 V reaches NaN there (with a plain resistor in place of the rppd too),
+and gmin and source stepping fail from that state. Fix: `.options noopiter` in the deck (straight to stepping);
+the three corners' figures unchanged to the last digit.

@@ -52,3 +52,62 @@ ff_cold (levels 0.35 / 0.6 / 0.85 V: tt +0.010 / +0.122 / +0.146, ss_hot −0.17
 172 / 237 / 128 ps), prop_mismatch −1.13 / +2.36 / −1.87 % (unchanged), DRC zero errors and LVS matched for all
 three cells. The loop's zero moved with it: pump bench, extracted, spe_ps +4.7 / −5.7 / −3.1 ps (was +4.3 / +4.1
 / −3.3; `signoff sim signoff/pll.toml pump --corner tt,ss_hot,ff_cold --samples 0`, build/h_pump/pump_f).
+
+## The crossing ff_hot_low (ff, 125 °C, 1.14 V, bcs passives)
+
+With the design above, make pex's merged extraction gave +0.302 fC there (levels −0.130 / +0.048 / +0.302 at 0.35
+/ 0.6 / 0.85 V; signoff's own extraction +0.30191), the row's limit ±0.3 fC. The charge rose 0.43 fC from out
+0.35 to 0.85 V; at ss_hot it rose 0.35 fC, at tt 0.14, at ff_cold −0.02.
+
+**Not leakage.** The int_charge deck at ff_hot_low with a 0 V source in series with each out switch and each out
+dummy (merged extraction, development run in /tmp): the UP out switch carried 3.333 / 3.341 / 3.518 fC a cycle at
+0.35 / 0.6 / 0.85 V, the DN out switch −3.468 / −3.295 / −3.220 fC, the dummies under 0.002 fC; in the 3.8 ns
+before the pulse the UP switch passed +0.0005 fC. The whole spread lies in the pulse.
+
+**Cause: the out switches' slow turn-off edges.** gpo's slow rise ends the UP pulse where gpo passes su − VT, and
+su follows out (0.74 / 0.81 / 0.97 V at 0.35 / 0.6 / 0.85 V, ff_hot_low); gno's slow fall ends the DN pulse where
+gno passes sd + VT, and sd follows out (0.22 / 0.39 / 0.48 V). A higher out lengthens UP and shortens DN: both move
+the net charge up with out. The dump switches' slow turn-off at the leading edge would move it the other way,
+but in a 150 ps pulse gpd does not finish its rise (at out 0.85 V it peaked at 0.47 V, below su − VT), so it does
+not cancel. The drivers are slowest at 125 °C and 1.14 V, hence the two hot corners.
+
+**Attempts** (merged extraction, each device edited in the netlist; fC, the worst level, at ff_hot_low / ss_hot /
+tt / ff_cold; levels 0.35 / 0.6 / 0.85 V where given):
+
+| # | change (pull-ups and pull-downs of the switch drivers) | ff_hot_low | ss_hot | tt | ff_cold |
+|---|---|---|---|---|---|
+| 0 | as drawn (gpo's pull-up 1u/0.26u, gno's pull-down 0.53u/0.3u) | +0.302 | −0.175 | +0.146 | +0.190 |
+| 1 | all four slow edges 1.5x (gpo, gpd pull-ups 1.5u; gno 0.8u, gnx 1.02u) | +0.257 | −0.134 | +0.179 | +0.162 |
+| 2 | gpo's pull-up 1.5u/0.26u alone | −0.387 | −0.516 | | |
+| 3 | gpd's pull-up 1.5u/0.26u alone | +0.473 | +0.309 | | |
+| 4 | gno's pull-down 0.8u/0.3u alone | +0.564 | +0.542 | | |
+| 5 | gnx's pull-down 1.02u/0.26u alone | −0.348 | −0.416 | | |
+| 6 | gpo 1.5u/0.26u, gno 0.8u/0.3u | +0.207 | +0.090 | +0.114 | +0.180 |
+| 7 | gpo 2u/0.26u, gno 1.0u/0.3u (drawn and extracted: signoff +0.072 / −0.083 / +0.133 at tt / ss_hot / ff_cold, +0.103 at ff_hot_low) | +0.103 | −0.083 | +0.072 | +0.133 |
+| 8 | gpo 1.3u/0.18u, gno 0.84u/0.19u (the gate areas of 1u/0.26u and 0.53u/0.3u) | +0.120 | −0.097 | +0.034 | +0.077 |
+| 9 | gpo 1.2u/0.2u, gno 0.84u/0.19u | +0.277 | +0.193 | +0.151 | +0.159 |
+
+The single edits (2 to 5) show the two turn-off edges (gpo's rise, gno's fall) cut the spread over out by about
+0.1 fC each for 1.5x, and move the level in opposite directions (gpo down, gno up), so together they cut the
+spread and keep the level. Attempt 7 adds gate on up and dnb (0.26 and 0.14 µm² more); with drawn_loads.sp's
+copy of cp_int's inputs resized alike, pfd_skew moved by −0.83 / −1.13 / −0.62 ps at tt / ss_hot / ff_cold, so
+the PFD's outputs would no longer see the loads they are balanced for. Attempt 8 keeps the gate areas (0.23 and
+0.16 µm² against 0.26 and 0.16) at about attempt 7's strengths (gm/ID tables), and was taken.
+
+Charge gain at tt (the int_charge deck at out 0.6 V with UP's drive 25 ps shorter and 25 ps longer than DN's,
+slope of the charge a cycle, merged extraction; the model bench's ii_ua takes the same slope through the real
+PFD at ±20 ps): 27.8 µA as drawn before, 26.5 µA with attempt 8 (−4.6 %), 27.2 µA with attempt 7 (−2.3 %), 26.8
+µA with attempt 9. The pump's DC currents do not move (iup060_ua 19.91, idn060_ua 20.18 at tt). Through the real
+PFD at the lock point the gain did not move: the model bench with attempt 8 drawn (`signoff sim signoff/pll.toml
+model --corner tt`, pfd, cp_prop and cp_int on signoff's extraction, the working tree of 189df07 with other
+blocks' changes in progress) gave ii_ua 27.665 µA, ki 500.4 MHz/V, bandwidth 3.538 MHz, peaking 0.646 dB, jitter
+0.805 ps (model, estimate), against 27.581 µA, 500.4 MHz/V, 3.529 MHz, 0.647 dB and 0.806 ps in the CI of cb81ea3.
+
+## Result (attempt 8), extracted layout
+
+`signoff run signoff/drawn.toml` (DRC, LVS and the fault clean, the three drawn rows; signoff's extraction,
+finger by finger): int_charge **+0.044 / −0.080 / +0.073 fC** at tt / ss_hot / ff_cold (levels tt −0.025 /
++0.044 / +0.012, ss_hot −0.071 / −0.080 / +0.022, ff_cold +0.073 / +0.034 / +0.041); pfd_skew and
+prop_mismatch unchanged (+0.109 / +0.070 / +0.028 ps; −1.13 / +2.36 / −1.87 %). At the crossings
+(`tools/crossings.py --benches "pfd_skew int_charge"`, make pex's merged extraction): qnet_fc −0.135 / +0.130 /
++0.085 / −0.060 / −0.049 / +0.043 fC at ss_cold / ff_hot_low / sf / fs / tt_wcs / tt_bcs.
