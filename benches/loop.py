@@ -574,6 +574,7 @@ class Bench:
         self.tank = TANK.get(corner, TANK_DEFAULT)
         self.coil = "vco" not in self.standins  # the coil check needs the transistor oscillator
         self.runs = []  # (name, wall s) of every ngspice run of the bench
+        self.cpu_s = 0.0  # user + system s of those runs (each run's ngspice.cpu: runs of other threads not mixed in)
 
     def folder(self, name):
         tag = f"{self.tag}/{name}" if self.tag else name
@@ -588,6 +589,8 @@ class Bench:
         spice.run_deck(ROOT / "benches" / deck, folder, params=p, cells=[], corner=self.corner,
                        extra_files=files, needs=[done])
         self.runs.append((name, time.monotonic() - t0))
+        cpu = spice.parse_figures((folder / spice.CPU_FILE).read_text())
+        self.cpu_s += cpu["user_s"] + cpu["system_s"]
         return folder
 
     def check_coil(self, w, t1, what):
@@ -768,8 +771,10 @@ def run_transistor_loop(corner=None, standins=(), cycles=N_CYCLES, band=None, vi
     """The transistor loop at one corner: pre-runs trim vi, then the closed run.  Returns (figs, per):
     figs start_err_ps, hold_err_ps, f_out_ghz, power_mw, trim_err_mhz, wall_s (closed run), cpu_s (user +
     system of this call's ngspice runs), vi_trim_v, band, prerun_count, coil_i0_ratio (transistor oscillator
-    only); per {"t_ref", "err", "vp", "vi"} at each reference cycle (s, s, V, V).  Under signoff it reads
-    $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR through pllbench.spice; corner must then be the run's."""
+    only); per {"t_ref", "err", "vp", "vi"} at each reference cycle (s, s, V, V).  cpu_s is read from the runs'
+    own ngspice.cpu, so runs that another thread makes meanwhile (benches/pll_model.py measures the gains beside
+    the loop) are not counted.  Under signoff it reads $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR through
+    pllbench.spice; corner must then be the run's."""
     under = os.environ.get("SIGNOFF_CORNER")
     if corner and under and corner != under:
         raise LoopError(f"corner {corner} asked under signoff's {under}")
@@ -779,7 +784,6 @@ def run_transistor_loop(corner=None, standins=(), cycles=N_CYCLES, band=None, vi
         raise LoopError(f"unknown cells {bad}")
     if cycles < HOLD + 1:
         raise LoopError(f"at least {HOLD + 1} cycles")
-    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench = Bench(standins, corner)
     if band is not None:
         bench.code = band
@@ -793,11 +797,10 @@ def run_transistor_loop(corner=None, standins=(), cycles=N_CYCLES, band=None, vi
     vi, f, t_fb, delay, ratio, runs = bench.trim()
     print(f"trimmed: band {bench.code}, vi {vi:.5f} V, {f / 1e9:.6f} GHz after {runs} pre-runs", flush=True)
     figs, per, wall, folder = bench.closed(vi, t_fb, delay, cycles)
-    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     figs.update({
         "trim_err_mhz": (f - F_TARGET) / 1e6,
         "wall_s": wall,
-        "cpu_s": (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime),
+        "cpu_s": bench.cpu_s,
         "vi_trim_v": vi,
         "band": bench.code,
         "prerun_count": runs,

@@ -1,16 +1,22 @@
-"""The model bench and the loop bench: block benches at the corner, then the loop model (model/).
+"""The model bench, the gain bench and the loop bench: block benches at the corner, then the loop model (model/).
 
     python3 benches/pll_model.py model     measure the loop's gains at the corner, write the corner's parameters
                                            (model/params_CORNER.json in the run folder) and its noise sources
                                            before the loop's shaping (model/noise_sources_CORNER.json), print
                                            bandwidth, peaking, jitter by source and the cold-start lock time
+    python3 benches/pll_model.py gain      the loop's gains alone, measured as the model mode measures them
+                                           (the filter, the pumps and the K steps at the lock point, of the band
+                                           table only the codes that find it), and bandwidth and peaking from
+                                           the model: the same two figures as the model mode's, for a fault
+                                           aimed at a short bench (a third of the model mode's CPU)
     python3 benches/pll_model.py loop      measure the gains the phase-step response uses again (nothing shared
                                            with the model bench; no start or band-switch times, no monitor, and
-                                           of the band table only the codes that find the lock point), run
-                                           the whole transistor loop (benches/loop.py), and print its figures
-                                           with agree_pct, the largest gap between the model's phase-step
-                                           response and the transistors' over the 40 cycles, in % of the step
-                                           (both responses and the gains in model/step_CORNER.json)
+                                           of the band table only the codes that find the lock point) while the
+                                           whole transistor loop (benches/loop.py) runs beside them, one ngspice
+                                           run at a time each, and print its figures with agree_pct, the
+                                           largest gap between the model's phase-step response and the
+                                           transistors' over the 40 cycles, in % of the step (both responses
+                                           and the gains in model/step_CORNER.json)
 
 Gains, each from its own short deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (pllbench.spice), at most two
 ngspice runs at a time:
@@ -27,8 +33,8 @@ ngspice runs at a time:
   benches/model_rails.sp   the integral node's rails: where the pump's current falls to half (DC sweep)
   benches/model_lf.sp      AC on the filter with the pumps idle: R_p, C_p, C_i (the varactors' share added below)
   benches/model_vco.sp     the band table: 8 codes at vi = 0.35 and 0.85 V, vp at vpref (8 runs, both vi points of
-                           a code in one; the loop bench measures only the codes around the lock point that
-                           lock_point_search() needs: 2 or 3)
+                           a code in one; the gain and loop modes measure only the codes around the lock point
+                           that lock_point_search() needs: 2 or 3)
   benches/model_kstep.sp   at the lock point (the code whose 4.0 GHz lies nearest vpref on the table, vi there):
                            a vp step, a vi step and a run with no step, from one start (the oscillator's drift
                            from its start is common to the three and subtracted): K_p and K_i as the
@@ -118,6 +124,14 @@ CELLS_PFD_FB = CELLS_PUMP + ["div4", "refrx"]
 PFD_FB_APART_PS = 100            # model_pfd_fb.sp: each path delay read with the other input this far away
 CW_VP = CW_VI = 16e-15           # circuits/pll.sp: cw_vp and cw_vi (80 um); model_lf.sp carries them too
 AGREE_CYCLES = 40
+# what each mode runs beside the filter (model_lf.sp), the pumps at the lock point (model_pump.sp) and the K steps
+# (model_kstep.sp): the whole band table, the rails, the PFD's path skew with the loop's drives, the oscillator's
+# start and band-switch times, the monitor's window, the bias start
+MEASURED = {
+    "model": {"table", "rails", "pfd_fb", "times", "pemon", "startup"},
+    "loop": {"rails", "pfd_fb"},     # the phase-step response clamps vi at the rails and shifts the pumps' edges
+    "gain": set(),                   # bandwidth and peaking: i_p, i_i, R_p, C_p, C_i, K_p, K_i and the doublet
+}
 
 
 class ModelBenchError(RuntimeError):
@@ -447,20 +461,27 @@ def vco_time(corner, key):
     return float(v)
 
 
-def measure_gains(corner, vdd, step_only=False, code0=4):
+def measure_gains(corner, vdd, mode="model", code0=4, workers=WORKERS):
     """Every block figure the model needs at the corner (dict of Params fields and a few more); fields that
-    could not be measured are None.  step_only (the loop bench): only what the phase-step response uses, so the
-    oscillator's start and band-switch times, the bias start and the monitor's window are not run (None), and
-    of the band table only the codes that lock_point_search() needs from code0 (the other rows nan)."""
+    could not be measured are None.  mode (MEASURED) says what is run beside the filter, the pumps at the lock
+    point and the K steps: "model" everything; "loop" what the phase-step response uses (the rails and the PFD's
+    path skew too, no start or band-switch times, no bias start, no monitor window); "gain" what bandwidth and
+    peaking use alone.  Outside "model", of the band table only the codes that lock_point_search() needs from
+    code0 are run (the other rows nan).  At most `workers` ngspice runs at a time."""
+    if mode not in MEASURED:
+        raise ModelBenchError(f"measure_gains: no mode {mode!r}")
+    what = MEASURED[mode]
+    step_only = "table" not in what
     g = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "n_div": N_DIV}
     start = tank_start(corner)
-    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+    with ThreadPoolExecutor(max_workers=workers) as ex:
         f_lf = ex.submit(run_lf)
-        f_rails = ex.submit(run_rails)
-        f_times = {} if step_only else {k: ex.submit(vco_time, corner, k) for k in ("band_settle_s", "osc_start_s")}
-        f_pemon = None if step_only else ex.submit(run_pemon, vdd)
+        f_rails = ex.submit(run_rails) if "rails" in what else None
+        f_times = {k: ex.submit(vco_time, corner, k) for k in ("band_settle_s", "osc_start_s")} \
+            if "times" in what else {}
+        f_pemon = ex.submit(run_pemon, vdd) if "pemon" in what else None
         lf = f_lf.result()
-        f_start = None if step_only else ex.submit(run_startup)
+        f_start = ex.submit(run_startup) if "startup" in what else None
         if step_only:
             def code_row(c):
                 return ex.submit(run_band_code, c, lf["vpref"], start).result()
@@ -471,18 +492,18 @@ def measure_gains(corner, vdd, step_only=False, code0=4):
             band_f = [b.result() for b in bands]
             code, vi_lock = lock_point(BAND_VI, band_f, lf["vpref"])
         f_pump = ex.submit(run_pump, vi_lock)
-        f_pfd_fb = ex.submit(run_pfd_fb, vi_lock)
+        f_pfd_fb = ex.submit(run_pfd_fb, vi_lock) if "pfd_fb" in what else None
         # one start for the three runs, half a step below the lock point on each control
         vpa, via = lf["vpref"] - KSTEP["dvp"] / 2, vi_lock - KSTEP["dvi"] / 2
         kp_run = ex.submit(run_kstep, "kstep_vp", code, vpa, vpa + KSTEP["dvp"], via, via, start)
         ki_run = ex.submit(run_kstep, "kstep_vi", code, vpa, vpa, via, via + KSTEP["dvi"], start)
         k0_run = ex.submit(run_kstep, "kstep_none", code, vpa, vpa, via, via, start)
-        rails = f_rails.result()
+        rails = f_rails.result() if f_rails else {"vi_min": None, "vi_max": None}
         pump = f_pump.result()
-        loop_delays = f_pfd_fb.result()
+        loop_delays = f_pfd_fb.result() if f_pfd_fb else None
         kp, ki, k0 = kp_run.result(), ki_run.result(), k0_run.result()
-        pe = None if step_only else f_pemon.result()
-        g["bias_start_s"] = None if step_only else f_start.result()
+        pe = f_pemon.result() if f_pemon else None
+        g["bias_start_s"] = f_start.result() if f_start else None
         for k, fu in f_times.items():
             try:
                 g[k] = fu.result()
@@ -516,7 +537,7 @@ def measure_gains(corner, vdd, step_only=False, code0=4):
         "vi_preset": lf["vpref"], "band_vi": list(BAND_VI), "band_f": band_f, "pe_threshold_s": pe,
         "t_pfd_reset_s": pump["t_pfd_reset_s"],
         "q_offset_s": list(PUMP_OFFSETS), "q_p_c": pump["q_p"], "q_i_c": pump["q_i"],
-        "t_pfd_skew_s": pfd_skew(loop_delays, pump["delays_s"]),
+        "t_pfd_skew_s": None if loop_delays is None else pfd_skew(loop_delays, pump["delays_s"]),
     })
     extra = {"i_p_step": pump["i_p_step"], "i_i_step": pump["i_i_step"], "kp_short": kp_short,
              "ki_short": ki_short, "ki_doublet": (fz_i, fp_i), "lock_code": code, "vi_lock": vi_lock,
@@ -625,15 +646,19 @@ def lock_time_us(params_json):
 
 # ---- output ---------------------------------------------------------------------------------------------------
 def print_gains(g, extra):
+    """The measured gains; a field that the mode did not measure (None) is not printed."""
     rows = [("ip_ua", g["i_p"] * 1e6), ("ii_ua", g["i_i"] * 1e6), ("ip_step_ua", extra["i_p_step"] * 1e6),
             ("ii_step_ua", extra["i_i_step"] * 1e6), ("rp_kohm", g["r_p"] / 1e3), ("cp_pf", g["c_p"] * 1e12),
             ("ci_pf", g["c_i"] * 1e12), ("cvp_vco_pf", extra["c_vp"] * 1e12), ("cvi_vco_pf", extra["c_vi"] * 1e12),
             ("kp_mhz_v", g["kp_hz_v"] / 1e6), ("ki_mhz_v", g["ki_hz_v"] / 1e6),
             ("kp_short_mhz_v", extra["kp_short"] / 1e6), ("ki_short_mhz_v", extra["ki_short"] / 1e6),
             ("doublet_fz_mhz", g["doublet_fz_hz"] / 1e6), ("doublet_fp_mhz", g["doublet_fp_hz"] / 1e6),
-            ("t_pfd_reset_ps", g["t_pfd_reset_s"] * 1e12), ("pfd_skew_loop_ps", g["t_pfd_skew_s"] * 1e12),
-            ("vi_min_v", g["vi_min"]), ("vi_max_v", g["vi_max"]), ("vpref_v", g["vpref"]),
-            ("lock_code", extra["lock_code"]), ("vi_lock_v", extra["vi_lock"])]
+            ("t_pfd_reset_ps", g["t_pfd_reset_s"] * 1e12)]
+    for name, key, scale in (("pfd_skew_loop_ps", "t_pfd_skew_s", 1e12), ("vi_min_v", "vi_min", 1),
+                             ("vi_max_v", "vi_max", 1)):
+        if g.get(key) is not None:
+            rows.append((name, g[key] * scale))
+    rows += [("vpref_v", g["vpref"]), ("lock_code", extra["lock_code"]), ("vi_lock_v", extra["vi_lock"])]
     if g.get("pe_threshold_s") is not None:
         rows.append(("pe_threshold_ps", g["pe_threshold_s"] * 1e12))
     if g.get("bias_start_s") is not None:
@@ -706,20 +731,41 @@ def model_bench(corner, plot=None):
     return 0
 
 
-def loop_bench(corner, lock_csv=None, band=None):
+def gain_bench(corner):
+    """The gain mode: bandwidth and peaking of the model from the filter, the pumps and the K steps alone."""
     import loop as bloop
     t0 = time.time()
     vdd = spice.corner_vdd(corner)
-    g, extra = measure_gains(corner, vdd, step_only=True, code0=bloop.PRESET.get(corner, bloop.PRESET_STANDIN)[0])
+    g, extra = measure_gains(corner, vdd, "gain", code0=bloop.PRESET.get(corner, bloop.PRESET_STANDIN)[0])
+    print(f"# corner {corner}: gains from schematic (transistor) benches; bandwidth and peaking from the model",
+          file=sys.stderr)
     print_gains(g, extra)
-    view = gains_view(g)
-    print_loop(view, extra)
+    print_loop(gains_view(g), extra)
+    print(f"model_wall_s = {time.time() - t0:.6g}")
+    print(f"model_cpu_s = {cpu_s():.6g}")
+    return 0
+
+
+def loop_bench(corner, lock_csv=None, band=None):
+    """The gains (one ngspice run at a time) beside the transistor loop (one run at a time), then agree_pct."""
+    import loop as bloop
+    t0 = time.time()
+    vdd = spice.corner_vdd(corner)
+    code0 = bloop.PRESET.get(corner, bloop.PRESET_STANDIN)[0]
     if lock_csv is not None:
         per = bloop.read_lock_csv(lock_csv)
         figs = {"band": band, "vi_trim_v": float(per["vi"][0])}
         print(f"# transistor response from {lock_csv} (a finished run), band {band}", file=sys.stderr)
+        g, extra = measure_gains(corner, vdd, "loop", code0=code0)
     else:
-        figs, per = bloop.run_transistor_loop(corner)
+        with ThreadPoolExecutor(max_workers=1) as ex:
+            gains = ex.submit(measure_gains, corner, vdd, "loop", code0=code0, workers=1)
+            figs, per = bloop.run_transistor_loop(corner)
+            g, extra = gains.result()
+    print_gains(g, extra)
+    view = gains_view(g)
+    print_loop(view, extra)
+    if lock_csv is None:
         for k in bloop.FIG_ORDER:
             if k in figs:
                 print(f"{k} = {figs[k]:.6g}")
@@ -782,7 +828,7 @@ def plot_noise(p, shaped, total_ps, corner, path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("mode", choices=("model", "loop"))
+    ap.add_argument("mode", choices=("model", "gain", "loop"))
     ap.add_argument("--corner", default=None, help="outside signoff: the corner (default tt)")
     ap.add_argument("--plot", default=None, metavar="PNG", help="outside signoff: phase noise by source")
     ap.add_argument("--lock-csv", default=None, help="outside signoff, loop mode: a finished run's lock.csv")
@@ -806,6 +852,10 @@ def main(argv=None):
         corner = spice.corner_name()
         if a.mode == "model":
             return model_bench(corner, a.plot)
+        if a.mode == "gain":
+            if a.plot:
+                raise ModelBenchError("--plot goes with the model mode")
+            return gain_bench(corner)
         return loop_bench(corner, a.lock_csv, a.band)
     except (ModelBenchError, BenchError, measure.MeasureError, mparams.ParamError, ValueError) as e:
         print(f"pll_model: error: {e}", file=sys.stderr)

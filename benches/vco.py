@@ -17,19 +17,22 @@ Figures (schematic, transistors):
   f_min_ghz, f_max_ghz            lowest and highest frequency of the table
   overlap_min_mhz                 least overlap of bands adjacent in frequency order, f_hi(k) - f_lo(k+1)
   codes_monotonic                 1 if frequency rises with code at both vi ends, else 0
-  kp_mhz_v                        d f / d vp at vp 0.55 / 0.65, vi 0.6, code 4
-  ki035_mhz_v, ki060_mhz_v, ki085_mhz_v   d f / d vi at code 4, vp 0.6, over +-0.05 V about 0.35, 0.6, 0.85
   ki_avg_cK_mhz_v                 band K's mean K_i over vi 0.35-0.85 V, vp 0.6, for K = 0..7
   span_steps_min                  least band span over vi 0.35-0.85 V in units of the mean band step
-  f_c4_mid_ghz, vi_4g0_code4_v    code 4 at vi = vp = 0.6 V, and the vi at which code 4 gives 4.0 GHz
-  search_code, vi_4g0_v           the code a search picks (its 4.0 GHz point nearest vi 0.6 V) and its vi there
-  kp_lock_mhz_v, ki_lock_mhz_v    K_p (vp 0.55/0.65) and K_i (from the code's tuning points) at that lock point
-  pushing_mhz_v                   (f(1.26 V) - f(1.14 V)) / 0.12 V at the lock point, at the corner's temperature
+  f_c4_mid_ghz                    code 4 at vi = vp = 0.6 V
+  search_code                     the code a search picks (its 4.0 GHz point, linear on the table, nearest 0.6 V)
   power_mw, cm_v, amp_se_v        the vco's own supply (ib included), tank common mode and single-ended peak,
                                   at code 4, vi = vp = 0.6 V
   tail_vsd_v, tail_vdsat_v        the tail's VSD and the model's Vdsat (means over the window), code 4 mid
   tail_margin_min_v               least VSD - Vdsat of the tail over the bench's runs at the corner's own supply
                                   and temperature (DR-16)
+ with --gains (12 to 15 runs more; no row reads them, so the sign-off runs 18 a corner):
+  kp_mhz_v                        d f / d vp at vp 0.55 / 0.65, vi 0.6, code 4
+  ki035_mhz_v, ki060_mhz_v, ki085_mhz_v   d f / d vi at code 4, vp 0.6, over +-0.05 V about 0.35, 0.6, 0.85
+  vi_4g0_code4_v                  the vi at which code 4 gives 4.0 GHz
+  vi_4g0_v                        the vi at which the search's code gives 4.0 GHz, on its own tuning points
+  kp_lock_mhz_v, ki_lock_mhz_v    K_p (vp 0.55/0.65) and K_i (from the code's tuning points) at that lock point
+  pushing_mhz_v                   (f(1.26 V) - f(1.14 V)) / 0.12 V at the lock point, at the corner's temperature
   il0_ratio                       coil current at t = 0 over its steady peak, code 4 mid (DR-12: near 1)
   bank_vg_max_v, bank_vds_max_v   largest |V_GS|, |V_GD| (gate to either terminal) and |V_DS| of the bank switches
                                   over the windows of the 16 band-table runs (every bit on and off; DR-14).  The
@@ -41,7 +44,8 @@ Figures (schematic, transistors):
 Functions for the model bench (defined in benches/vco_settle.py, one ngspice run each at the corner):
   band_switch_settle_s(corner)    settling time (s) to within 2 MHz after the search's slowest band switch
   osc_start_s(corner)             time (s) from pd falling, bias running, until the amplitude is within 10 %
-Options: --corner NAME (outside signoff), --plot PNG (8 codes x 5 vi points, frequency against vi), --drift.
+Options: --corner NAME (outside signoff), --plot PNG (8 codes x 5 vi points, frequency against vi), --gains,
+--drift (with --gains' runs).
 A run that fails or a window without edges stops the bench with a message and exit status 1.
 """
 import argparse
@@ -72,6 +76,7 @@ F_TARGET = 4.0e9
 WORKERS = int(os.environ.get("VCO_WORKERS", "3"))
 # runs at a temperature or supply other than the corner's
 COND_TAGS = ("lock_v1.14", "lock_v1.26", "lock_cold", "lock_hot")
+KI_VI = (0.30, 0.40, 0.55, 0.65, 0.80, 0.90)   # --gains: code 4's K_i about 0.35, 0.6 and 0.85 V
 
 
 def window(corner):
@@ -214,7 +219,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=None)
     ap.add_argument("--plot", default=None, help="write frequency against vi for the 8 codes to this PNG")
-    ap.add_argument("--drift", action="store_true", help="also measure drift_mhz (2 more runs)")
+    ap.add_argument("--gains", action="store_true", help="also the gains and the pushing at code 4 and at the "
+                    "search's lock point (12 to 15 more runs; no row reads them)")
+    ap.add_argument("--drift", action="store_true", help="also measure drift_mhz (with --gains' runs, and 3 more)")
     a = ap.parse_args(argv)
     if a.corner:
         os.environ["CORNER"] = a.corner
@@ -229,12 +236,13 @@ def main(argv=None):
         for k in range(8):
             pts[f"c{k}_lo"] = (VI_LO, VP_REF, k, None)
             pts[f"c{k}_hi"] = (VI_HI, VP_REF, k, None)
-        ki_vi = [0.30, 0.40, 0.55, 0.65, 0.80, 0.90]
-        for v in ki_vi:
-            pts[f"c4_vi{v:.3f}"] = (v, VP_REF, 4, None)
         pts["c4_mid"] = (0.6, VP_REF, 4, None)
-        pts["c4_vp0.55"] = (0.6, 0.55, 4, None)
-        pts["c4_vp0.65"] = (0.6, 0.65, 4, None)
+        gains = a.gains or a.drift
+        if gains:
+            for v in KI_VI:
+                pts[f"c4_vi{v:.3f}"] = (v, VP_REF, 4, None)
+            pts["c4_vp0.55"] = (0.6, 0.55, 4, None)
+            pts["c4_vp0.65"] = (0.6, 0.65, 4, None)
         if a.plot:
             for k in range(8):
                 for v in (0.475, 0.6, 0.725):
@@ -245,13 +253,6 @@ def main(argv=None):
         figs = band_figures(lo, hi)
         for k in range(8):  # each band's mean K_i over the pumps' range (DR-2: no band loses its tuning)
             figs[f"ki_avg_c{k}_mhz_v"] = (hi[k] - lo[k]) / (VI_HI - VI_LO) / 1e6
-        f4 = {v: r[f"c4_vi{v:.3f}"]["f"] for v in ki_vi}
-        f4[0.6] = r["c4_mid"]["f"]
-        f4[VI_LO], f4[VI_HI] = r["c4_lo"]["f"], r["c4_hi"]["f"]
-        figs["kp_mhz_v"] = (r["c4_vp0.65"]["f"] - r["c4_vp0.55"]["f"]) / 0.1 / 1e6
-        figs["ki035_mhz_v"] = (f4[0.40] - f4[0.30]) / 0.1 / 1e6
-        figs["ki060_mhz_v"] = (f4[0.65] - f4[0.55]) / 0.1 / 1e6
-        figs["ki085_mhz_v"] = (f4[0.90] - f4[0.80]) / 0.1 / 1e6
         mid = r["c4_mid"]
         figs["f_c4_mid_ghz"] = mid["f"] / 1e9
         figs["power_mw"] = mid["p"] * 1e3
@@ -261,42 +262,11 @@ def main(argv=None):
         figs["tail_vdsat_v"] = mid["vdsat"]
         _, dv_pk = vco_settle.start_values(mid["cm"], mid["amp"], mid["f"])   # I_pk * R_s
         figs["il0_ratio"] = mid["il0"] / (dv_pk / vco_settle.coil_values()[1])
-        vis4 = sorted(f4)
-        figs["vi_4g0_code4_v"] = crossing_vi(vis4, [f4[v] for v in vis4], F_TARGET)
-
-        # the code a search picks, refined on its own tuning points, and the gains at that lock point
+        # the code a search picks (from the band table alone)
         code, _ = search_pick(lo, hi)
-        fk = {VI_LO: lo[code], VI_HI: hi[code]}
-        if code == 4:
-            fk = dict(f4)
-        else:
-            more = {f"c{code}_vi{v:.3f}": (v, VP_REF, code, None) for v in (0.475, 0.6, 0.725)}
-            more = {t: p for t, p in more.items() if t not in r}
-            r.update(run_all(more, deck, cells, start))
-            for v in (0.475, 0.6, 0.725):
-                fk[v] = r[f"c{code}_vi{v:.3f}"]["f"]
-        visk = sorted(fk)
-        vi_lock = crossing_vi(visk, [fk[v] for v in visk], F_TARGET)
         figs["search_code"] = code
-        figs["vi_4g0_v"] = vi_lock
-        figs["ki_lock_mhz_v"] = local_slope(visk, [fk[v] for v in visk], vi_lock) / 1e6
-        t0, v0 = spice.corner_temp(corner), spice.corner_vdd(corner)
-        lp = {"lock_vp0.55": (vi_lock, 0.55, code, None), "lock_vp0.65": (vi_lock, 0.65, code, None),
-              "lock_v1.14": (vi_lock, VP_REF, code, (t0, 1.14)), "lock_v1.26": (vi_lock, VP_REF, code, (t0, 1.26))}
-        if a.drift:
-            lp["lock_base"] = (vi_lock, VP_REF, code, None)
-            lp["lock_cold"] = (vi_lock, VP_REF, code, (-40.0, v0))
-            lp["lock_hot"] = (vi_lock, VP_REF, code, (125.0, v0))
-        rl = run_all(lp, deck, cells, start)
-        r.update(rl)
-        figs["kp_lock_mhz_v"] = (rl["lock_vp0.65"]["f"] - rl["lock_vp0.55"]["f"]) / 0.1 / 1e6
-        figs["pushing_mhz_v"] = (rl["lock_v1.26"]["f"] - rl["lock_v1.14"]["f"]) / 0.12 / 1e6
-        if a.drift:
-            base = rl["lock_base"]["f"]
-            figs["drift_mhz"] = max(abs(rl[t]["f"] - base)
-                                    for t in ("lock_cold", "lock_hot", "lock_v1.14", "lock_v1.26")) / 1e6
-            for t, name in (("lock_cold", "cold"), ("lock_hot", "hot"), ("lock_v1.14", "vlo"), ("lock_v1.26", "vhi")):
-                figs[f"drift_{name}_mhz"] = (rl[t]["f"] - base) / 1e6
+        if gains:
+            lock_gains(a, r, figs, lo, hi, code, deck, cells, start, corner)
         band_runs = [r[f"c{k}_{e}"] for k in range(8) for e in ("lo", "hi")]
         figs["bank_vg_max_v"] = max(d["vg"] for d in band_runs)
         figs["bank_vds_max_v"] = max(d["vds"] for d in band_runs)
@@ -311,6 +281,51 @@ def main(argv=None):
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0
+
+
+def lock_gains(a, r, figs, lo, hi, code, deck, cells, start, corner):
+    """--gains: K_p and K_i at code 4 and at the picked code's lock point, and the supply pushing there (runs
+    added to r, figures to figs); with --drift, the drift at the lock point too."""
+    f4 = {v: r[f"c4_vi{v:.3f}"]["f"] for v in KI_VI}
+    f4[0.6] = r["c4_mid"]["f"]
+    f4[VI_LO], f4[VI_HI] = r["c4_lo"]["f"], r["c4_hi"]["f"]
+    figs["kp_mhz_v"] = (r["c4_vp0.65"]["f"] - r["c4_vp0.55"]["f"]) / 0.1 / 1e6
+    figs["ki035_mhz_v"] = (f4[0.40] - f4[0.30]) / 0.1 / 1e6
+    figs["ki060_mhz_v"] = (f4[0.65] - f4[0.55]) / 0.1 / 1e6
+    figs["ki085_mhz_v"] = (f4[0.90] - f4[0.80]) / 0.1 / 1e6
+    vis4 = sorted(f4)
+    figs["vi_4g0_code4_v"] = crossing_vi(vis4, [f4[v] for v in vis4], F_TARGET)
+    # the picked code refined on its own tuning points, and the gains at that lock point
+    fk = {VI_LO: lo[code], VI_HI: hi[code]}
+    if code == 4:
+        fk = dict(f4)
+    else:
+        more = {f"c{code}_vi{v:.3f}": (v, VP_REF, code, None) for v in (0.475, 0.6, 0.725)}
+        more = {t: p for t, p in more.items() if t not in r}
+        r.update(run_all(more, deck, cells, start))
+        for v in (0.475, 0.6, 0.725):
+            fk[v] = r[f"c{code}_vi{v:.3f}"]["f"]
+    visk = sorted(fk)
+    vi_lock = crossing_vi(visk, [fk[v] for v in visk], F_TARGET)
+    figs["vi_4g0_v"] = vi_lock
+    figs["ki_lock_mhz_v"] = local_slope(visk, [fk[v] for v in visk], vi_lock) / 1e6
+    t0, v0 = spice.corner_temp(corner), spice.corner_vdd(corner)
+    lp = {"lock_vp0.55": (vi_lock, 0.55, code, None), "lock_vp0.65": (vi_lock, 0.65, code, None),
+          "lock_v1.14": (vi_lock, VP_REF, code, (t0, 1.14)), "lock_v1.26": (vi_lock, VP_REF, code, (t0, 1.26))}
+    if a.drift:
+        lp["lock_base"] = (vi_lock, VP_REF, code, None)
+        lp["lock_cold"] = (vi_lock, VP_REF, code, (-40.0, v0))
+        lp["lock_hot"] = (vi_lock, VP_REF, code, (125.0, v0))
+    rl = run_all(lp, deck, cells, start)
+    r.update(rl)
+    figs["kp_lock_mhz_v"] = (rl["lock_vp0.65"]["f"] - rl["lock_vp0.55"]["f"]) / 0.1 / 1e6
+    figs["pushing_mhz_v"] = (rl["lock_v1.26"]["f"] - rl["lock_v1.14"]["f"]) / 0.12 / 1e6
+    if a.drift:
+        base = rl["lock_base"]["f"]
+        figs["drift_mhz"] = max(abs(rl[t]["f"] - base)
+                                for t in ("lock_cold", "lock_hot", "lock_v1.14", "lock_v1.26")) / 1e6
+        for t, name in (("lock_cold", "cold"), ("lock_hot", "hot"), ("lock_v1.14", "vlo"), ("lock_v1.26", "vhi")):
+            figs[f"drift_{name}_mhz"] = (rl[t]["f"] - base) / 1e6
 
 
 def plot(path, r, corner):

@@ -373,3 +373,34 @@ def test_netlist_kind_of_a_finished_run(tmp_path):
     assert loop.netlist_kind(closed / "lock.csv") == "transistors, drawn blocks extracted"
     (closed / "cells.spice").write_text("* pfd\n.subckt pfd a\n.ends\n")  # the nearest one counts
     assert loop.netlist_kind(closed / "lock.csv") == "transistors, schematic"
+
+
+def test_cpu_counts_the_loops_own_runs(monkeypatch, tmp_path):
+    # ngspice stood in: each run leaves its ngspice.cpu as pllbench.spice.run_ngspice does
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("PLL_PEX", raising=False)
+    order = []
+
+    def run_deck(deck, folder, **kw):
+        order.append(Path(deck).name)
+        (Path(folder) / loop.spice.CPU_FILE).write_text("user_s = 10.5\nsystem_s = 0.5\nwall_s = 11\n")
+        return {}
+
+    monkeypatch.setattr(loop.spice, "run_deck", run_deck)
+
+    def trim(self):
+        self.deck("loop_prerun.sp", "prerun0", {}, 0.58)
+        return 0.5813, 4.0001e9, 60e-9, 63e-12, 1.0, 1
+
+    def closed(self, vi, t_fb, delay, cycles):
+        self.deck("loop_closed.sp", "closed", {}, vi)
+        per = {"err": np.zeros(cycles)}
+        return {"start_err_ps": 230.0}, per, 11.0, tmp_path
+
+    monkeypatch.setattr(loop.Bench, "trim", trim)
+    monkeypatch.setattr(loop.Bench, "closed", closed)
+    # a run of another thread meanwhile (the gains beside the loop) is not the loop's: only its two runs count
+    figs, _ = loop.run_transistor_loop("tt")
+    assert order == ["loop_prerun.sp", "loop_closed.sp"]
+    assert figs["cpu_s"] == pytest.approx(22.0) and figs["vi_trim_v"] == 0.5813 and figs["band"] == 4

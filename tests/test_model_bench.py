@@ -197,3 +197,85 @@ def test_step_comparison_saved_with_unmeasured_fields_null(tmp_path):
     assert s["band"] == 4 and s["vi0"] == 0.575 and s["params"]["osc_start_s"] is None
     assert s["params"]["band_f"][0][0] is None and s["params"]["band_f"][4] == list(d["band_f"][4])
     assert s["err_t_s"] == pytest.approx(list(t)) and s["err_m_s"] == pytest.approx(list(t * 1.01))
+
+
+def fake_runs(monkeypatch):
+    """pll_model's decks stood in by figures of a made-up PLL (no ngspice): the tags of the runs asked for."""
+    asked = []
+    rows = {c: (3.7e9 + 0.08e9 * c, 4.0e9 + 0.08e9 * c) for c in range(8)}   # codes 0-3 reach 4.0 GHz
+
+    def run(deck, tag, params, cells, needs=()):
+        asked.append(tag)
+        if deck == "model_lf.sp":
+            return {"rp_kohm": 6.85, "cp_pf": 1.07, "ci_pf": 15.3, "vpref_v": 0.6}, None
+        if deck == "model_vco.sp":
+            lo, hi = rows[int(params["code"])]
+            return {"f1_ghz": lo / 1e9, "f2_ghz": hi / 1e9}, None
+        if deck == "model_pump.sp":
+            o = np.array(pm.PUMP_OFFSETS)
+            f = {f"qp{k + 1}_fc": 353e-6 * x * 1e15 for k, x in enumerate(o)}
+            f.update({f"qi{k + 1}_fc": 27.6e-6 * x * 1e15 for k, x in enumerate(o)})
+            return dict(f, dnw_ps=168.0, upw_ps=170.0, dref_ps=270.0, dfb_ps=269.5), None
+        if deck == "model_pfd_fb.sp":
+            return {"dref_ps": 272.0, "dfb_ps": 269.0, "e2_ps": 150.0, "e3_ps": -150.0}, None
+        if deck == "model_kstep.sp":
+            f = [3.98068, 3.98294, 3.98536, 3.98753]
+            step = {"kstep_none": (0, 0, 0), "kstep_vp": (0.00771, 0.00812, 0.00858),
+                    "kstep_vi": (0.02286, 0.02302, 0.02502)}[tag]
+            out = {"f1_ghz": f[0], "qvp_fc": -0.34, "qvi_fc": -0.58}
+            out.update({f"f{k + 2}_ghz": f[k + 1] + step[k] for k in range(3)})
+            if tag == "kstep_vp":
+                out["qvp_fc"] = -17.3
+            if tag == "kstep_vi":
+                out["qvi_fc"] = -51.95
+            return out, None
+        raise AssertionError(f"no stand-in for {deck}")
+
+    monkeypatch.setattr(pm, "_run", run)
+    monkeypatch.setattr(pm, "run_rails", lambda: asked.append("rails") or {"vi_min": 0.3, "vi_max": 0.9})
+    monkeypatch.setattr(pm, "run_pemon", lambda vdd: asked.append("pemon") or 100e-12)
+    monkeypatch.setattr(pm, "run_startup", lambda: asked.append("startup") or 0.3e-6)
+    monkeypatch.setattr(pm, "vco_time", lambda corner, k: asked.append(k) or 50e-9)
+    monkeypatch.setenv("CORNER", "tt")
+    return asked
+
+
+def test_gain_mode_runs_only_what_bandwidth_and_peaking_read(monkeypatch, capsys):
+    asked = fake_runs(monkeypatch)
+    g, extra = pm.measure_gains("tt", 1.2, "model")
+    whole = sorted(asked)
+    assert {"rails", "pemon", "startup", "pfd_fb", "band_settle_s", "osc_start_s"} <= set(whole)
+    assert [t for t in whole if t.startswith("band") and t[4:].isdigit()] == [f"band{c}" for c in range(8)]
+    assert extra["lock_code"] == 2
+    asked.clear()
+    gg, gextra = pm.measure_gains("tt", 1.2, "gain", code0=4)
+    # the filter, the pumps, the three K steps and the codes that find the lock point: nothing else
+    assert sorted(asked) == ["band1", "band2", "band3", "band4", "kstep_none", "kstep_vi", "kstep_vp", "lf",
+                             "pump"]
+    assert gextra["lock_code"] == 2 and gextra["vi_lock"] == extra["vi_lock"]
+    assert gg["t_pfd_skew_s"] is None and gg["vi_min"] is None and gg["pe_threshold_s"] is None
+    # the same decks' figures give the same bandwidth and peaking in both modes
+    capsys.readouterr()
+    pm.print_loop(pm.gains_view(g), extra)
+    whole_loop = capsys.readouterr().out
+    pm.print_gains(gg, gextra)
+    pm.print_loop(pm.gains_view(gg), gextra)
+    out = capsys.readouterr().out
+    assert "pfd_skew_loop_ps" not in out and "vi_min_v" not in out
+    figs = pm.spice.parse_figures(out)
+    ref = pm.spice.parse_figures(whole_loop)
+    assert figs["bw_mhz"] == ref["bw_mhz"] and figs["peaking_db"] == ref["peaking_db"]
+    assert 1 < figs["bw_mhz"] < 10 and 0 < figs["peaking_db"] < 3
+
+
+def test_loop_mode_runs_what_the_step_response_reads(monkeypatch):
+    asked = fake_runs(monkeypatch)
+    g, extra = pm.measure_gains("tt", 1.2, "loop", code0=4, workers=1)
+    # the gain mode's runs, the rails and the PFD's path skew: no start, band-switch, bias-start or monitor run
+    assert sorted(asked) == ["band1", "band2", "band3", "band4", "kstep_none", "kstep_vi", "kstep_vp", "lf",
+                             "pfd_fb", "pump", "rails"]
+    assert extra["lock_code"] == 2 and "osc_start_s" not in g and g["bias_start_s"] is None
+    assert g["t_pfd_skew_s"] == pytest.approx(2.5e-12) and g["vi_max"] == 0.9 and g["pe_threshold_s"] is None
+    assert all(math.isnan(x) for c in (0, 5, 6, 7) for x in g["band_f"][c])
+    with pytest.raises(pm.ModelBenchError, match="no mode"):
+        pm.measure_gains("tt", 1.2, "fast")

@@ -161,3 +161,41 @@ def test_model_bench_functions_exposed():
     assert callable(vb.band_switch_settle_s) and callable(vb.osc_start_s)
     assert vb.band_switch_settle_s.__name__ == "band_switch_settle_s"
     assert vb.osc_start_s.__name__ == "osc_start_s"
+
+
+def fake_oscillator(monkeypatch):
+    """one_run stood in by a made-up oscillator (no ngspice): the tags of the runs asked for."""
+    asked = []
+
+    def one_run(tag, deck, cells, start, vi, vp, code, cond=None):
+        asked.append(tag)
+        push = 0 if cond is None else -450e6 * (cond[1] - 1.2)
+        f = 3.70e9 + 0.08e9 * code + 0.5e9 * (vi - 0.35) + 0.2e9 * (vp - 0.6) + push
+        return {"f": f, "p": 3.1e-3, "cm": 0.485, "amp": 0.3, "vsd": 0.35, "vdsat": 0.14 + 0.01 * code,
+                "il0": 25e-3, "vg": 1.2, "vds": 0.8}
+
+    monkeypatch.setattr(vb, "one_run", one_run)
+    monkeypatch.setenv("CORNER", "tt")
+    return asked
+
+
+def test_default_runs_only_what_the_rows_and_the_datasheet_read(monkeypatch, capsys):
+    asked = fake_oscillator(monkeypatch)
+    assert vb.main([]) == 0
+    figs = vb.spice.parse_figures(capsys.readouterr().out)
+    band = sorted(f"c{k}_{e}" for k in range(8) for e in ("lo", "hi"))
+    assert sorted(asked) == sorted(["c4_cal", "c4_mid"] + band)
+    assert figs["f_min_ghz"] == pytest.approx(3.70) and figs["f_max_ghz"] == pytest.approx(4.51)
+    assert figs["overlap_min_mhz"] == pytest.approx(170.0) and figs["codes_monotonic"] == 1
+    assert figs["power_mw"] == pytest.approx(3.1) and figs["tail_margin_min_v"] == pytest.approx(0.14)
+    assert figs["search_code"] == 2 and "ki060_mhz_v" not in figs and "pushing_mhz_v" not in figs
+
+
+def test_gains_add_the_gain_and_pushing_runs(monkeypatch, capsys):
+    asked = fake_oscillator(monkeypatch)
+    assert vb.main(["--gains"]) == 0
+    figs = vb.spice.parse_figures(capsys.readouterr().out)
+    assert len(asked) == 18 + 8 + 3 + 4     # code 2 picked: its three tuning points, then the four lock runs
+    assert figs["ki060_mhz_v"] == pytest.approx(500.0) and figs["kp_mhz_v"] == pytest.approx(200.0)
+    assert figs["pushing_mhz_v"] == pytest.approx(-450.0) and figs["vi_4g0_v"] == pytest.approx(0.63)
+    assert figs["overlap_min_mhz"] == pytest.approx(170.0)

@@ -65,7 +65,7 @@ BENCHES = {
                 "show": ["div_fmin_ghz", "div_fmax_ghz", "c2c_duty_min_pct", "c2c_duty_max_pct", "div_selfosc_ghz"]},
     "div4_release": {"argv": ["benches/div4_release.py"], "ngspice": 2,
                      "show": ["first_edge_min", "first_edge_max", "runt_count"]},
-    "vco": {"argv": ["benches/vco.py"], "env": {"VCO_WORKERS": "1"}, "ngspice": 1, "long": True,
+    "vco": {"argv": ["benches/vco.py", "--gains"], "env": {"VCO_WORKERS": "1"}, "ngspice": 1, "long": True,
             "show": ["f_min_ghz", "f_max_ghz", "overlap_min_mhz", "codes_monotonic", "amp_se_v", "tail_margin_min_v",
                      "search_code", "vi_4g0_v"]},
     "model": {"argv": ["benches/pll_model.py", "model"], "ngspice": 2, "crossings": MODEL_CROSSINGS, "long": True,

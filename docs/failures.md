@@ -457,3 +457,11 @@ three corners and the six crossings (extracted).
 Cause: ngspice's plain Newton start from 0 V reaches NaN there (with a plain resistor in place of the rppd too),
 and gmin and source stepping fail from that state. Fix: `.options noopiter` in the deck (straight to stepping);
 the three corners' figures unchanged to the last digit.
+
+## CI over its CPU budget without a store of runs (DR-39)
+Cause: the model-row fault reran the whole model bench (about 32 CPU-minutes), the vco bench made 12 runs that no
+row reads, and the pump bench clocked div4 in each of its 30 samples. Fix: the fault aimed at the gain bench
+(the filter, the pumps and the K steps alone); the vco bench's gain and pushing runs behind --gains; the samples'
+fb from one nominal div4 run. Measured and not taken: the gain mode's K read at 30 or 40 ns (K_p −1.7 and
+−0.6 %), the loop's gains at the trimmed vi (agree_pct 5.55 → 5.95 %), the monitor with breakpoint windows
+(its flag thresholds moved one 4 ps step at ss_hot).
