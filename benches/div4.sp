@@ -6,16 +6,18 @@
 * low from the start, released at trel: trel = 6n reaches the pin in the middle of a clock-low half, trel = 5n
 * in the middle of a clock-high half (the case of finding DR-15, where the first landing's cell raised o at the
 * release).  benches/div4_release.py sweeps sixteen release phases (the sign-off rows).
-* Load on o: the real PFD's fb input (ref held low, rst high) plus 100 um of wire.  div4 has its own supply
-* source for its power.
+* Loads as in the loop (circuits/pll.sp): o over 150 um into fb's matched stage (refrx), whose output drives 20 fF
+* and the real PFD's fb input (ref held low, rst high); ofb over the logic's 40 fF of wire into its clock-tree
+* buffer (8.6 fF).  div4 has its own supply source for its power.
 * Figures: nedge = the rising clk edge after release (counted at div4's clk pin) on which o first rises
 * (2 by design; 0 when o rises before any clock edge); held_v = highest o while rstb is low; ratio = f(o)/fin
 * (0.25); duty (o, 4 periods); tdr_ps, tdf_ps = clk rising edge to o rising / falling (50 % to 50 %);
+* tr_ps = o's 20-80 % rise at the matched stage's input; trb_ps = ofb's 20-80 % rise at the logic's input;
 * p_uw = div4 power over 4 periods.
-* Figures of the cell with every latch reset to 0 (DR-15), schematic, this deck with trel = 6n and 5n (equal
-* but for tdr_ps within 0.4 ps): tt: nedge 2, held_v 1.4 mV, ratio 0.25, duty 50.1 %, tdr/tdf 299/310 ps,
-* 23.1 uW; ss_hot: nedge 2, duty 50.3 %, tdr/tdf 425/446 ps, 20.5 uW; ff_cold: nedge 2, duty 50.1 %, tdr/tdf
-* 214/221 ps, 26.0 uW.  The first landing's cell gave nedge 0 at trel = 5n (tt): o rose at the release.
+* Figures of the cell with both output stages (DR-35), schematic (pfd extracted), this deck with trel = 6n: tt:
+* nedge 2, held_v 1.1 mV, ratio 0.25, duty 50.1 %, tdr/tdf 348/358 ps, tr/trb 79/134 ps, 39.0 uW; ss_hot: nedge
+* 2, duty 50.2 %, tdr/tdf 496/509 ps, tr/trb 111/189 ps, 34.7 uW; ff_cold: nedge 2, duty 50.1 %, tdr/tdf 250/256
+* ps, tr/trb 58/95 ps, 43.7 uW.  The first landing's cell gave nedge 0 at trel = 5n (tt): o rose at the release.
 .include header.spice
 .include cells.spice
 .param fin=500e6 tstep=2p trel=6n
@@ -41,10 +43,15 @@ xr2p rstb rs1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xr2n rstb rs1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * wire from the logic: 100 um at 0.2 fF/um
 cw_rstb rstb 0 20f
-xdiv clk rstb fb vdd4 0 div4
-* load: the PFD's fb input (ref low, rst high) and 100 um of wire at 0.2 fF/um
-cw_fb fb 0 20f
-xpfd 0 fb vdd up upb dn dnb vdd 0 pfd
+xdiv clk rstb fb fbo vdd4 0 div4
+* o: 150 um to fb's matched stage, its 20 fF of output wire and the PFD's fb input (ref low, rst high)
+cw_fb fb 0 30f
+xrxf fb fbr vdd 0 refrx
+cw_fbr fbr 0 20f
+xpfd 0 fbr vdd up upb dn dnb vdd 0 pfd
+* ofb: 100 um to the logic, doubled at the macro's edge, and its clock-tree buffer (sg13g2_buf_8's input)
+cw_fbo fbo 0 40f
+cfbo fbo 0 8.6f
 
 .tran {tstep} {trel+10*4*tclk}
 .options method=trap
@@ -68,6 +75,14 @@ let tdf_ps = 1e12*(of1 - c4)
 meas tran oa when v(fb)=$&vh rise=3 td=$&trel
 meas tran ob when v(fb)=$&vh rise=7 td=$&trel
 meas tran ofa when v(fb)=$&vh fall=1 td=$&oa
+let v20 = 0.2*v(vdd)[0]
+let v80 = 0.8*v(vdd)[0]
+meas tran r20 when v(fb)=$&v20 rise=3 td=$&trel
+meas tran r80 when v(fb)=$&v80 rise=3 td=$&trel
+meas tran rb20 when v(fbo)=$&v20 rise=3 td=$&trel
+meas tran rb80 when v(fbo)=$&v80 rise=3 td=$&trel
+let tr_ps = 1e12*(r80 - r20)
+let trb_ps = 1e12*(rb80 - rb20)
 meas tran i4 avg i(vs4) from=$&oa to=$&ob
 let ratio = (4/(ob-oa))*tc
 let duty = (ofa-oa)/((ob-oa)/4)
@@ -79,6 +94,8 @@ echo "ratio = $&ratio"
 echo "duty = $&duty"
 echo "tdr_ps = $&tdr_ps"
 echo "tdf_ps = $&tdf_ps"
+echo "tr_ps = $&tr_ps"
+echo "trb_ps = $&trb_ps"
 echo "p_uw = $&p_uw"
 .endc
 .end

@@ -4,7 +4,8 @@
 *         stage) and 20 um of wire;
 *   rstb: the logic's reset, an edge source (50 ps edges) through a 0.5/1.0 um inverter pair and 100 um of wire,
 *         low from the start and released at t0 + offK;
-*   o:    the real PFD's fb input (ref held low, rst high) and 100 um of wire.
+*   o:    150 um of wire into the real PFD's fb input (ref held low, rst high), in the place of fb's matched stage;
+*   ofb:  the wire to the logic (100 um, doubled at the macro's edge) and the logic's clock-tree buffer (8.6 fF).
 * The cells' supplies are one source (vs4) apart from the drivers' and loads' (vsup), for their power.
 * The clock source falls at 0.5 ns + 2k ns, so clk rises at the cells' pins about 30 ps later: t0 = 4.5 ns is
 * the nominal source edge of the 3rd rising clock edge, and offK places case K's release within the period
@@ -37,10 +38,13 @@ xr2p rstb rs1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xr2n rstb rs1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * wire from the logic: 100 um at 0.2 fF/um
 cw_rstb rstb 0 20f
-xdiv clk rstb fb vdd4 0 div4
-* load: the PFD's fb input (ref low, rst high) and 100 um of wire at 0.2 fF/um
-cw_fb fb 0 20f
+xdiv clk rstb fb fbo vdd4 0 div4
+* load: 150 um of wire (circuits/pll.sp cw_fb) and the PFD's fb input (ref low, rst high)
+cw_fb fb 0 30f
 xpfd 0 fb vdd up upb dn dnb vdd 0 pfd
+* fb to the logic (circuits/pll.sp cw_fbo) and its clock-tree buffer (the loop decks' cfbo)
+cw_fbo fbo 0 40f
+cfbo fbo 0 8.6f
 .ends relcase
 
 xc0 src vdd vdd4 relcase trel={t0+off0}

@@ -40,13 +40,16 @@ vfb2 fbd2 0 {vfb2}
 * the converter's clock load
 cload ckout 0 200f
 
-xpll ref ckout pe_flag b0 b1 b2 pre pfd_rst div_rstb pd vdd 0 pll
+xpll ref ckout pe_flag fbo b0 b1 b2 pre pfd_rst div_rstb pd vdd 0 pll
+* the logic's fb input at the end of its wire (cw_fbo in pll): the root buffer of its fb clock tree, taken as
+* sg13g2_buf_8's input (8.6 fF; the kit's Liberty gives 2.3-17 fF from buf_1 to buf_16, 2.8 fF a flop's clock)
+cfbo fbo 0 8.6f
 
 * ---- the logic ----
 * Inputs into the logic: a threshold at mid-supply, 10 ps of input delay (an input buffer; XSPICE's default 1 ns
 * would move the logic's sampling of refclk and fb by a whole nanosecond).  refclk from the reference pin, fb from
-* the divider's output net inside the IP (an estimate: a standard cell's input is a few fF beside fb's 30 fF wire).
-aref [ref rst_n xpll.fb pe_flag fbd2 fbd1 fbd0] [d_ref d_rstn d_fb d_pe d_fband2 d_fband1 d_fband0] inbuf
+* the IP's fbo pin at the end of its wire, where cfbo stands for the logic's input (the bridge draws no current).
+aref [ref rst_n fbo pe_flag fbd2 fbd1 fbd0] [d_ref d_rstn d_fb d_pe d_fband2 d_fband1 d_fband0] inbuf
 .model inbuf adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 * strap high; the APB port's inputs tied high and low (below)
 astrap d_one tiehi
@@ -87,13 +90,16 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(xpll.fb) v(xpll.tp) v(xpll.tn) v(xpll.vp) v(xpll.vi) v(pfd_rst) v(div_rstb) v(pe_flag) v(lock) v(ref_lost) v(b2) v(b1) v(b0) v(pre) v(pd) i(vdd) v(st2) v(st1) v(st0)
-* run until the lock pin rises, then thold more (the pin must stay high), within the budget tstop (a count of
-* reference cycles, set by benches/loop_logic.py); a run that reaches tstop without the pin ends there
+* run until the lock pin rises within the budget tstop (a count of reference cycles, set by benches/loop_logic.py),
+* then thold more, past tstop if need be, so that a rise near the budget's end is held in full; a run that reaches
+* tstop without the pin ends there.  benches/loop_logic.py counts the cycles the pin was held
 stop when v(lock) > $&vh
-tran 5p $&tstop 0 5p
+stop when time > $&tstop
+let tend = $&tstop + $&thold
+tran 5p $&tend 0 5p
 let tl = time[length(time)-1]
-let tend = $&tstop
-if tl < tend - 1e-12
+let lk = v(lock)[length(time)-1]
+if lk > $&vh
   let tln = tl * 1e9
   echo "lock_rose_ns = $&tln"
   delete all

@@ -38,7 +38,10 @@ rpd pds pd 1k
 * the converter's clock load
 cload ckout 0 200f
 
-xpll ref ckout pe_flag b0 b1 b2 pre pfd_rst div_rstb pd vdd 0 pll
+xpll ref ckout pe_flag fbo b0 b1 b2 pre pfd_rst div_rstb pd vdd 0 pll
+* the logic's fb input at the end of its wire (cw_fbo in pll): the root buffer of its fb clock tree, taken as
+* sg13g2_buf_8's input (8.6 fF; the kit's Liberty gives 2.3-17 fF from buf_1 to buf_16, 2.8 fF a flop's clock)
+cfbo fbo 0 8.6f
 
 .control
 set num_threads=1

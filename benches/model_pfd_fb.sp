@@ -54,7 +54,7 @@ cw_ref ref 0 4f
 xrxr ref refr vdd 0 refrx
 cw_refr refr 0 20f
 
-* ---- fb from div4 (circuits/pll.sp: 3 fF on its clock, 150 um back to the PFD) ----
+* ---- fb from div4 (circuits/pll.sp: 3 fF on its clock, 150 um back to the PFD, its tap to the logic) ----
 * clock rising 100 ps before each reference edge (a rise every 2 ns), the divider released in a low phase
 .param tcr={t0-100p} trel={t0+5.3n}
 vck sck 0 pulse(0 {vdd} {tcr} {tedge} {tedge} {1n-tedge} 2n)
@@ -62,8 +62,11 @@ rck sck c500 {rsrc}
 cw_c500 c500 0 3f
 vdr sdrb 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
 rdr sdrb div_rstb {rsrc}
-xdiv4 c500 div_rstb fb vdd 0 div4
+xdiv4 c500 div_rstb fb fbo vdd 0 div4
 cw_fb fb 0 30f
+* fb to the logic (circuits/pll.sp cw_fbo) and the logic's clock-tree buffer (loop decks' cfbo)
+cw_fbo fbo 0 40f
+cfbo fbo 0 8.6f
 * the matched stage beside the PFD, its output wire as long as the reference receiver's
 xrxf fb fbr vdd 0 refrx
 cw_fbr fbr 0 20f

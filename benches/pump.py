@@ -1,21 +1,33 @@
 """Pump bench: static phase error of the integral pump, the pumps' currents and mismatch, and I_p*R_p.
 
-Cells: bias, refrx, pfd, cp_prop, cp_int, lf, div4 (each pump fed from its own bias output).  Decks: benches/pump_dc.sp and
-benches/pump_tran.sp (the clock sources of each transient run written into its folder as pump_pwl.spice, vi,
-the stop time and the step ceiling into params.spice).  Two kinds of run:
+Cells: bias, refrx, pfd, cp_prop, cp_int, lf, div4 (each pump fed from its own bias output).  Decks: benches/pump_dc.sp,
+benches/pump_fb.sp and benches/pump_tran.sp (the sources of each transient run written into its folder as
+pump_pwl.spice, vi, the stop time and the step ceiling into params.spice).  Three kinds of run:
 
 1. DC (one run): each pump's UP and DN currents with its output held by a bench source, over out = 0.4-0.8 V
    (cp_prop) and 0.35-0.85 V (cp_int), less the held source's current with both pumps dumping (the filter's
    R_p to vpref and leakage); the switches are held by static levels through 2 kOhm.  A second lf
    instance, fed a +-10 uA test current into vp, gives the proportional path's resistance R_p (the drawn R_p
    in series with the vpref divider), so iprp_v = I_p*R_p at this corner.
-2. Transient, one run per vi level: the PFD driven as the loop drives it (RC-6): ref from a PWL source through
-   2 kOhm with 100 ps edges into the reference receiver, fb from div4 (clocked so that fb rises at the asked
-   offset) over its wire into the matched stage; the PFD drives both pumps and the filter.  Every offset is
-   measured, fb's rising mid-supply crossing less the reference's at the receivers' inputs (where the loop bench
-   reads its phase error), and the fits below are over those measured offsets; each run also gives div4's
-   clock-to-fb delay, which times round 2's fb edge.  vi is a stiff held node (a bench source at 0.35, 0.6
-   or 0.85 V on the filter's C_i); the source's current over one reference period in steady state is the
+2. fb's edge (one run, beside the DC run): div4 clocked at 500 MHz and released, its output over 150 um into the
+   matched stage (whose output drives 20 fF and the PFD's fb input), its second output into the wire to the logic
+   and the logic's input; fb at the matched stage's input is written, and its 2nd rising edge after the release
+   and the fall after it are kept as points within 1 mV of the run's waveform (fb_edge_shape()).  The run has
+   this bench run's models, so a mismatch sample's own div4 and matched stage shape its edge.
+3. Transient, two runs per vi level: the PFD driven as the loop drives it (RC-6): ref from a PWL source through
+   2 kOhm with 100 ps edges into the reference receiver, fb the recorded edge replayed by a PWL source at the
+   matched stage's input at each asked offset (the matched stage's input current is in the recorded wave); the
+   PFD drives both pumps and the filter.  div4 is not clocked in these runs: a round-1 run at vi = 0.6 V (tt, one
+   mismatch sample, run alone) took 13366 Newton iterations and 28.3 CPU-s with fb replayed against 12615 and 39.9
+   with div4 clocked in it (fb's breakpoints add steps; div4's devices cost more a step).  At tt, with the stage-1
+   NMOS of 6 um in both receivers and the same drawn cells, the bench's ngspice runs took 118 CPU-s in all against
+   141 with div4 clocked in each run (the cell before its tap's stage), and gave spe035/060/085 7.48/3.69/2.03
+   against 7.67/4.43/2.68 ps; by hand, 1.62/1.93/-0.70 against 2.06/2.28/-0.30 ps at ss_hot and 1.60/1.10/0.33
+   against 1.65/1.49/1.41 ps at ff_cold (signoff sim pump --samples 0 and python3 benches/pump.py, extracted pfd
+   and pumps, a shared machine).  Every offset is measured, fb's
+   rising mid-supply crossing less the reference's at the receivers' inputs (where the loop bench reads its phase
+   error), and the fits below are over those measured offsets.  vi is a stiff held node (a bench source at 0.35,
+   0.6 or 0.85 V on the filter's C_i); the source's current over one reference period in steady state is the
    integral pump's net charge per cycle.  Round 1 runs two offsets (fb - ref = -20 and +20 ps: two cycles
    each, the second measured) and interpolates the zero of the charge; round 2 runs two
    cycles at that offset, the second measured, and the zero of the least-squares line through the three points
@@ -66,17 +78,25 @@ from pllbench.spice import BenchError  # noqa: E402
 T_REF = 8e-9          # 125 MHz reference
 T_EDGE = 125e-12      # full-swing ramp: 100 ps 10-90 %
 T_DIV = 2e-9          # div4's clock: 500 MHz
-T0 = 4.5e-9           # the first reference edge: div4 is released and clocked twice before it (div4_clock)
-# div4's clock-to-fb delay at its matched stage's input, an estimate by corner (pump bench runs, extracted pfd and
-# pumps): round 1 times fb with it so that its offsets fall near -20 and +20 ps; each run measures the delay
-D_DIV = {"tt": 325e-12, "ss_hot": 460e-12, "ff_cold": 232e-12}
-D_DIV_OTHER = 325e-12  # any other corner or crossing
+T0 = 4.5e-9           # the first reference edge
+# fb's recorded edge (benches/pump_fb.sp): the deck's clock rises at FB_TCK + k*T_DIV and its release falls in the
+# low phase before FB_TCK + T_DIV, so fb rises on the clock edges at FB_TCK + 2*T_DIV + k*T_REF; the 2nd is kept,
+# from FB_BEFORE before its mid-supply crossing to FB_AFTER after it, and the same about the fall that follows
+FB_TCK = 1e-9
+FB_BEFORE, FB_AFTER = 0.25e-9, 0.6e-9
+FB_TOL = 1e-3         # V: the replayed points' largest departure from the recorded wave: each point is a breakpoint;
+                      # 1 mV moves the 20-80 % crossings by at most 10 fs (0.3 mV: 111 points a cycle, 7 % more steps)
+# the reference's mid-supply crossing at its receiver's input after its source's ramp starts, about: half the 125 ps
+# ramp and the 2 kOhm into about 15 fF (at tt round 1's offsets, measured, fell at -15.8 and +24.2 ps; the fits use
+# the measured offsets)
+REF_MID = 95e-12
 VI_LEVELS = (0.35, 0.6, 0.85)
 OFFSETS_R1 = (-20e-12, 20e-12)
 CELLS = ["bias", "refrx", "pfd", "cp_prop", "cp_int", "lf", "div4"]
 
 HERE = Path(__file__).resolve().parent
 DC_DECK = HERE / "pump_dc.sp"
+FB_DECK = HERE / "pump_fb.sp"
 TRAN_DECK = HERE / "pump_tran.sp"
 TMAX_SPUR = "5p"      # the step ceiling of run_charges' default (spur.py's static offset)
 TMAX = "7p"           # the pump bench's own transient runs (see the docstring)
@@ -99,7 +119,7 @@ def deck_section(path, name):
 
 # The pump bench's blocks as deck text (read from benches/pump_tran.sp), for decks that add their own
 # measurement around them (benches/spur.py): CORE is the bias, pumps and filter with their wires; PFD is the
-# reference receiver, div4 and fb's matched stage, and the PFD with its wires (the sources are pump_pwl.spice's).
+# reference receiver, fb's matched stage, and the PFD with its wires (the sources are pump_pwl.spice's).
 CORE = deck_section(TRAN_DECK, "core")
 PFD = deck_section(TRAN_DECK, "pfd")
 
@@ -290,35 +310,98 @@ def run_dc(folder):
     return ip * 1e6, ii * 1e6, rp, pmm, imm, cur
 
 
-def div4_clock(fb, d_div):
-    """div4's clock edges and release for fb edges at `fb`: o rises on the 2nd rising clock edge after the
-    release (circuits/div4.sp), d_div after it; so each fb edge f takes clock edges at f - d_div - 6, 4, 2 and
-    0 ns, and the release falls 2.5 ns before the first fb edge's clock edge, in a low phase with no clock edge
-    before it.  Returns (clock edges, release time)."""
-    if not fb or d_div <= 0:
-        raise BenchError("div4 clock: no fb edge, or a delay that is not positive")
-    rel = fb[0] - d_div - 1.25 * T_DIV
-    if rel < 0.5e-9:
-        raise BenchError(f"div4 clock: the release would fall at {rel * 1e9:.2f} ns, before the PFD's reset ends")
-    edges = [f - d_div - k * T_DIV for f in fb for k in (3, 2, 1, 0)]
-    return sorted(e for e in edges if e > rel), rel
+def simplify(t, v, tol):
+    """The fewest of the points (t, v), ends kept, whose straight lines stay within tol of every point dropped
+    (Ramer-Douglas-Peucker).  Returns (t, v) arrays."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise measure.MeasureError("simplify: two or more finite points in rising time needed")
+    keep = np.zeros(t.size, dtype=bool)
+    keep[[0, -1]] = True
+    stack = [(0, t.size - 1)]
+    while stack:
+        i, j = stack.pop()
+        if j - i < 2:
+            continue
+        line = v[i] + (v[j] - v[i]) * (t[i + 1:j] - t[i]) / (t[j] - t[i])
+        k = int(np.argmax(np.abs(v[i + 1:j] - line)))
+        if abs(v[i + 1 + k] - line[k]) > tol:
+            keep[i + 1 + k] = True
+            stack += [(i, i + 1 + k), (i + 1 + k, j)]
+    return t[keep], v[keep]
 
 
-def d_div_estimate(corner=None):
-    """The estimate of div4's clock-to-fb delay at a corner (this corner by default), s."""
-    return D_DIV.get(corner or spice.corner_name(), D_DIV_OTHER)
+def _segment(t, v, centre):
+    """The wave from FB_BEFORE before centre to FB_AFTER after it, ends interpolated, times from centre."""
+    a, b = centre - FB_BEFORE, centre + FB_AFTER
+    if t[0] > a or t[-1] < b:
+        raise measure.MeasureError("fb's recorded wave does not cover an edge's window")
+    sel = (t > a) & (t < b)
+    ts = np.concatenate(([a], t[sel], [b]))
+    vs = np.concatenate(([np.interp(a, t, v)], v[sel], [np.interp(b, t, v)]))
+    return simplify(ts - centre, vs, FB_TOL)
 
 
-def pwl_sources(ref, fb, vdd, d_div=None):
+def fb_edge_shape(t, v, vdd):
+    """fb's recorded edge (benches/pump_fb.sp's wave): the 2nd rising mid-supply crossing, the fall after it and
+    the rise after that, which must come one reference period later (div4 divides by 4 from a 500 MHz clock).
+    Returns {"rise": (dt, v), "fall": (dt, v), "high": s}, each edge's points timed from its own crossing."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 100 or t.size != v.size:
+        raise measure.MeasureError("fb's recorded wave: too few points")
+    r = measure.crossings(t, v, vdd / 2, "rise")
+    f = measure.crossings(t, v, vdd / 2, "fall")
+    if len(r) != 2:
+        raise measure.MeasureError(f"fb's recorded wave holds {len(r)} rising edges, not 2")
+    if abs(r[1] - r[0] - T_REF) > 5e-12:
+        raise measure.MeasureError(f"fb's rising edges are {(r[1] - r[0]) * 1e9:.3f} ns apart, not one reference period")
+    fall = [x for x in f if x > r[1]]
+    if not fall or not (0.4 * T_REF < fall[0] - r[1] < 0.6 * T_REF):
+        raise measure.MeasureError("fb's recorded wave has no fall within 40-60 % of a period after its 2nd rise")
+    return {"rise": _segment(t, v, r[1]), "fall": _segment(t, v, fall[0]), "high": float(fall[0] - r[1])}
+
+
+def run_fb_edge(folder, vdd):
+    """fb's edge from one div4 run (benches/pump_fb.sp) at this bench run's corner and models."""
+    (Path(folder) / "fbedge.txt").unlink(missing_ok=True)
+    tstop = FB_TCK + 2 * T_DIV + T_REF + T_REF / 2 + FB_AFTER + 1.5e-9
+    spice.run_deck(FB_DECK, folder, params={"tck": FB_TCK, "trel": f"{FB_TCK + 1.3e-9:.4e}", "tstop": f"{tstop:.4e}"},
+                   cells=CELLS, needs=("points_written",))
+    data = measure.read_wrdata(Path(folder) / "fbedge.txt")
+    if "time" not in data or "v(fb)" not in data:
+        raise BenchError(f"{folder}/fbedge.txt has no column time or v(fb)")
+    return fb_edge_shape(data["time"], data["v(fb)"], vdd)
+
+
+def fb_pwl_text(edges, shape):
+    """PWL points of fb for rising mid-supply crossings at `edges`: the recorded rise at each, the recorded fall
+    shape["high"] after it."""
+    (tr, vr), (tf, vf) = shape["rise"], shape["fall"]
+    pts = [(0.0, float(vr[0]))]
+    for e in edges:
+        pts += [(e + a, b) for a, b in zip(tr, vr)]
+        pts += [(e + shape["high"] + a, b) for a, b in zip(tf, vf)]
+    out, last = [], -1.0
+    for t, v in pts:
+        if t <= last:
+            raise BenchError("fb's PWL edges overlap: an offset is too large for the period")
+        out.append(f"+ {t:.7e} {v:.5f}")
+        last = t
+    return "\n" + "\n".join(out) + "\n+ "
+
+
+def pwl_sources(ref, fb, vdd, shape):
     """pump_pwl.spice: the sources of benches/pump_tran.sp for a run's edges: vref0 (the reference, before its
-    2 kOhm), vck0 (div4's clock, so that fb rises at `fb` if div4's clock-to-fb delay is d_div) and vdrb0 (div4's
-    release)."""
-    d_div = d_div_estimate() if d_div is None else d_div
-    ck, rel = div4_clock(fb, d_div)
-    return (f"* ref edges and div4's clock of one run: {len(ref)} cycles, fb {d_div * 1e12:.1f} ps after each"
-            f" 4th clock edge\n"
-            f"vref0 ref0 0 pwl({pwl_text(ref, vdd)})\nvck0 ck0 0 pwl({pwl_text(ck, vdd, T_DIV / 2)})\n"
-            f"vdrb0 drb0 0 pwl(0 0 {rel:.6e} 0 {rel + T_EDGE:.6e} {vdd:.4f})\n")
+    2 kOhm, its ramps starting at `ref`) and vfb0 (fb at the matched stage's input, the recorded edge crossing
+    mid-supply REF_MID after each of `fb`, so that fb - ref at the receivers' inputs is about fb - ref asked)."""
+    if not ref or len(ref) != len(fb):
+        raise BenchError("pwl sources: one fb edge for each reference edge needed")
+    if min(ref + fb) - FB_BEFORE < 0.5e-9:
+        raise BenchError("pwl sources: an edge before the PFD's reset ends (1 ns)")
+    return (f"* the reference and fb of one run: {len(ref)} cycles, fb's recorded edge\n"
+            f"vref0 ref0 0 pwl({pwl_text(ref, vdd)})\nvfb0 fb 0 pwl({fb_pwl_text([f + REF_MID for f in fb], shape)})\n")
 
 
 def edge_offsets(t, vref, vfb, vdd, windows):
@@ -337,17 +420,15 @@ def edge_offsets(t, vref, vfb, vdd, windows):
     return out
 
 
-def run_charges(folder, vi, offsets, vdd, tmax=TMAX_SPUR, warm=1, d_div=None):
+def run_charges(folder, vi, offsets, vdd, shape, tmax=TMAX_SPUR, warm=1):
     """Net charge of the integral pump in the measured cycle of each offset, vi held, the UP and DN pulse
     widths at the pumps' inputs (each the mean of the true and the complement input) and their overlap, and the
-    offset measured at the receivers' inputs (e) with div4's clock-to-fb delay that it implies (d_div: the
-    offset asked for was fb - ref, with fb timed by d_div's estimate)."""
-    d_div = d_div_estimate() if d_div is None else d_div
+    offset measured at the receivers' inputs (e); fb is the recorded edge `shape` (run_fb_edge)."""
     ref, fb, windows = schedule(offsets, warm=warm)
     tstop = windows[-1][1] + 0.2e-9
     (Path(folder) / "q.txt").unlink(missing_ok=True)
     spice.run_deck(TRAN_DECK, folder, params={"vih": vi, "tstop": f"{tstop:.4e}", "tmax": tmax}, cells=CELLS,
-                   extra_files={"pump_pwl.spice": pwl_sources(ref, fb, vdd, d_div)}, needs=("points_written",))
+                   extra_files={"pump_pwl.spice": pwl_sources(ref, fb, vdd, shape)}, needs=("points_written",))
     data = measure.read_wrdata(Path(folder) / "q.txt")
     for col in ("time", "iq", "iqp", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "v(ref)", "v(fb)"):
         if col not in data:
@@ -355,13 +436,13 @@ def run_charges(folder, vi, offsets, vdd, tmax=TMAX_SPUR, warm=1, d_div=None):
     t = data["time"]
     es = edge_offsets(t, data["v(ref)"], data["v(fb)"], vdd, windows)
     out = []
-    for w, e, o in zip(windows, es, offsets):
+    for w, e in zip(windows, es):
         q = cycle_charge(t, data["iq"], w)
         qp = cycle_charge(t, data["iqp"], w)
         wu = (high_time(t, data["v(up)"], vdd / 2, w) + high_time(t, data["v(upb)"], vdd / 2, w, low=True)) / 2
         wd = (high_time(t, data["v(dn)"], vdd / 2, w) + high_time(t, data["v(dnb)"], vdd / 2, w, low=True)) / 2
         ov = overlap(t, data["v(up)"], data["v(dn)"], vdd, w)
-        out.append({"q": q, "qp": qp, "wu": wu, "wd": wd, "ovl": ov, "e": e, "d_div": d_div + (e - o)})
+        out.append({"q": q, "qp": qp, "wu": wu, "wd": wd, "ovl": ov, "e": e})
     return out
 
 
@@ -374,7 +455,11 @@ def main(argv=None):
             raise BenchError("--corner differs from $SIGNOFF_CORNER")
         os.environ["CORNER"] = a.corner
     vdd = spice.corner_vdd()
-    ip, ii, rp, pmm, imm, cur = run_dc(spice.run_folder("pump", "dc"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fdc = pool.submit(run_dc, spice.run_folder("pump", "dc"))
+        fedge = pool.submit(run_fb_edge, spice.run_folder("pump", "fb"), vdd)
+        ip, ii, rp, pmm, imm, cur = fdc.result()
+        shape = fedge.result()
     if not (ip > 0 and ii > 0 and rp > 0):
         raise BenchError(f"pump currents or R_p not positive: ip {ip} uA, ii {ii} uA, rp {rp} Ohm")
     o1, o2 = OFFSETS_R1
@@ -382,17 +467,17 @@ def main(argv=None):
     # two ngspice runs at a time; each level's second round starts as soon as its first is done
     r1, r2, est = {}, {}, {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd, TMAX, WARM_R1): vi
-              for vi in VI_LEVELS}
+        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd, shape, TMAX,
+                          WARM_R1): vi for vi in VI_LEVELS}
         f2 = {}
         for fu in as_completed(f1):
             vi = f1[fu]
             r1[vi] = fu.result()
             a, b = r1[vi]
             est[vi] = zero_offset(a["e"], a["q"], b["e"], b["q"])
-            # round 2 at the zero, fb timed by the clock-to-fb delay that round 1 measured
+            # round 2 at the zero
             f2[vi] = pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r2"), vi, (est[vi],), vdd,
-                                TMAX, WARM_R2, (a["d_div"] + b["d_div"]) / 2)
+                                 shape, TMAX, WARM_R2)
         for vi, fu in f2.items():
             r2[vi] = fu.result()
     spe, spp, qsw, skew = {}, {}, {}, {}

@@ -4,9 +4,10 @@
 * is the integral pump's net charge in that cycle.  A 0 V source (vmp) in series with the proportional pump's
 * output reads its net charge per cycle the same way (vp itself stays on the filter).  The PFD is driven as the
 * loop drives it: ref from a PWL source (vref0) through 2 kOhm with 100 ps edges at 125 MHz into the reference
-* receiver, fb from div4 (clock vck0, release vdrb0) over its wire into the matched stage.  The sources' points
-* are in pump_pwl.spice, which benches/pump.py writes into the run folder for each run's offsets (fb - ref at the
-* receivers' inputs, the loop's phase error); `python3 benches/pump.py --corner tt` runs the bench.
+* receiver, fb (vfb0) at the matched stage's input, div4's edge as benches/pump_fb.sp recorded it in the same bench
+* run.  The sources' points are in pump_pwl.spice, which benches/pump.py writes into the run folder for each run's
+* offsets (fb - ref at the receivers' inputs, the loop's phase error); `python3 benches/pump.py --corner tt` runs
+* the bench.
 * Trap, the step at most tmax (a PWL corner is a breakpoint), one thread.
 .include header.spice
 .include cells.spice
@@ -37,19 +38,13 @@ cw_vi vi 0 16f
 * ---- end core ----
 .include pump_pwl.spice
 * ---- pfd: driven as in the loop (circuits/pll.sp) ----
-* ref through 2 kOhm into its receiver, fb from div4 into its matched stage
+* ref through 2 kOhm into its receiver, fb's recorded edge into its matched stage
 rref ref0 ref 2k
 * the receiver at the macro's edge: 10 um of stub at the pin, doubled at the edge; 100 um of wire to the PFD
 cw_ref ref 0 4f
 xrxr ref refr vdd 0 refrx
 cw_refr refr 0 20f
-* div4 clocked from a source through 2 kOhm (its clock edge sets only its clock-to-output delay, which
-* benches/pump.py measures) and released by div_rstb; 150 um of wire back to fb's matched stage
-rck ck0 c500 2k
-cw_c500 c500 0 3f
-rdrb drb0 div_rstb 2k
-xdiv4 c500 div_rstb fb vdd 0 div4
-cw_fb fb 0 30f
+* fb's matched stage, driven with the wave that div4 gave it over its 150 um of wire (pump_fb.sp)
 xrxf fb fbr vdd 0 refrx
 cw_fbr fbr 0 20f
 * rst holds the flops cleared through the operating point and falls at 1 ns, before the first edge (2 ns): with

@@ -1,7 +1,8 @@
 """Reference spur bench: ripple of the PFD, both pumps and the filter at lock, times the oscillator's gains.
 
-1. Static offset: as in the pump bench (benches/pump.py), vi held at 0.6 V, two offsets, one run at the interpolated zero, and a line through the three:
-   the fb - ref offset at which the integral pump's net charge per cycle is zero.
+1. Static offset: as in the pump bench (benches/pump.py), fb's edge recorded from one div4 run and replayed, vi held at
+   0.6 V, two offsets, one run at the interpolated zero, and a line through the three: the fb - ref offset at which
+   the integral pump's net charge per cycle is zero.
 2. Ripple (benches/spur_ripple.sp): the same blocks at that offset with vi free on the filter's C_i (a 1 GOhm bench resistor to a 0.6 V
    source sets its DC point and moves it by 0.01 % over the run); warm-up cycles, then the last two reference
    periods.  The 125 MHz phasor of v(vp) and v(vi) over each period, each detrended by the line through the
@@ -95,12 +96,12 @@ GAIN_DECK = HERE / "spur_gain.sp"
 
 def static_offset(vdd):
     """Offset of zero net integral-pump charge at vi = 0.6 V (the pump bench's two rounds, offsets as measured at
-    the receivers' inputs), and div4's clock-to-fb delay measured in round 2 (to time the ripple run's fb)."""
-    a, b = pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, pump.OFFSETS_R1, vdd)
+    the receivers' inputs), and fb's recorded edge (pump.run_fb_edge), which the ripple run replays too."""
+    shape = pump.run_fb_edge(spice.run_folder("spur", "fb"), vdd)
+    a, b = pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, pump.OFFSETS_R1, vdd, shape)
     est = pump.zero_offset(a["e"], a["q"], b["e"], b["q"])
-    d_div = (a["d_div"] + b["d_div"]) / 2
-    c = pump.run_charges(spice.run_folder("spur", "spe_r2"), 0.6, (est,), vdd, d_div=d_div)[0]
-    return pump.fit_zero((a["e"], b["e"], c["e"]), (a["q"], b["q"], c["q"])), c["d_div"]
+    c = pump.run_charges(spice.run_folder("spur", "spe_r2"), 0.6, (est,), vdd, shape)[0]
+    return pump.fit_zero((a["e"], b["e"], c["e"]), (a["q"], b["q"], c["q"])), shape
 
 
 def read_ripple(path, starts, f=F_REF):
@@ -130,7 +131,7 @@ def worst_spur(kp, ki, pairs, fref):
     return best
 
 
-def ripple(offset, vdd, d_div=None):
+def ripple(offset, vdd, shape):
     """125 MHz phasors (vp, vi) over each of the last two reference periods, at the given offset: a run not yet
     periodic is read at its worse period (worst_spur)."""
     ref, fb, windows = pump.schedule([offset], cycles_each=WARM_CYCLES, warm=0)
@@ -141,7 +142,7 @@ def ripple(offset, vdd, d_div=None):
     spice.run_deck(RIPPLE_DECK, folder, params={"tstop": f"{tstop:.4e}"}, cells=pump.CELLS,
                    extra_files={"pump_core.spice": pump.CORE, "pump_pfd.spice": pump.deck_section(pump.TRAN_DECK, "pfd"),
                                 "pump_pwl.spice": pump.pwl_sources(ref + [ref[-1] + pump.T_REF],
-                                                                   fb + [fb[-1] + pump.T_REF], vdd, d_div)},
+                                                                   fb + [fb[-1] + pump.T_REF], vdd, shape)},
                    needs=("points_written",))
     return read_ripple(folder / "rip.txt", (t0 - pump.T_REF, t0))
 

@@ -1,8 +1,9 @@
 * spur bench, ripple: the PFD, both pumps and the filter at the static offset, vi free on C_i.
 * The blocks are the pump bench's own (benches/pump_tran.sp): benches/spur.py writes its sections into the run
 * folder as pump_core.spice (bias, pumps, filter and their wires) and pump_pfd.spice (the reference receiver,
-* div4 and fb's matched stage, the PFD and their wires), and the run's sources as pump_pwl.spice (the reference
-* vref0, div4's clock vck0 and release vdrb0), so that both benches simulate one netlist.  `signoff sim signoff/pll.toml spur --corner tt` runs the bench.
+* fb's matched stage, the PFD and their wires), and the run's sources as pump_pwl.spice (the reference vref0, and
+* vfb0: fb's edge as div4 gave it in the bench's own run of benches/pump_fb.sp), so that both benches simulate one
+* netlist.  `signoff sim signoff/pll.toml spur --corner tt` runs the bench.
 .include header.spice
 .include cells.spice
 .param tstop=60n

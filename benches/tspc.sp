@@ -29,9 +29,12 @@ cw_q1 q1 0 4f
 xdiv2 q1 q2 vdd2 0 tspc
 * wire tspc #2 -> div4: 20 um at 0.2 fF/um
 cw_q2 q2 0 4f
-xdiv4 q2 vdd o vdd 0 div4
-* div4's output load: the PFD's fb input buffer (~5 fF) and 100 um of wire (20 fF)
-cw_o o 0 25f
+xdiv4 q2 vdd o fbo vdd 0 div4
+* div4's loads (circuits/pll.sp): o, 150 um of wire (30 fF) and fb's matched stage's input (about 10 fF); fbo, the
+* wire to the logic and the logic's clock-tree buffer (the loop decks' cfbo)
+cw_o o 0 40f
+cw_fbo fbo 0 40f
+cfbo fbo 0 8.6f
 
 * known start state: the cells' .ic lists (q low, clk low)
 .ic v(xdiv1.qb)={vdd} v(q1)=0 v(xdiv1.n1)=0 v(xdiv1.n2)={vdd} v(xdiv1.x)=0 v(xdiv1.y)=0 v(xdiv1.z)=0

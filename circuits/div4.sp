@@ -1,11 +1,13 @@
 * div4: static CMOS divide-by-4, a 2-bit Johnson counter of two positive-edge master-slave flops, with an
-* asynchronous reset whose release is taken only while clk is low (finding DR-15).  Ports: clk rstb o vdd vss.
-* 500 MHz in, o = fb at 125 MHz, duty 50 % by construction (both edges of o follow rising edges of clk).
+* asynchronous reset whose release is taken only while clk is low (finding DR-15).  Ports: clk rstb o ofb vdd vss.
+* 500 MHz in, o = fb at 125 MHz, duty 50 % by construction (both edges of o follow rising edges of clk).  o drives
+* the PFD's matched stage alone; ofb, the same signal from a second output stage, drives the controller's fb
+* (DR-35), so that the load on the logic's route does not reach the PFD's input edge.
 *
 * Latch nodes for .ic (the loop bench starts every divider latch by .ic, DR-5): the state just after reset,
 * clk low and rstb high (counter in state 00):
 *   at vdd: a1 m1 s1 n1 b2 s2 n2 d1 clkb
-*   at 0:   b1 q1 a2 m2 q2 clkd rst, and the net on the o port
+*   at 0:   b1 q1 a2 m2 q2 clkd rst, and the net on the o port (ofb follows d1 from the operating point)
 *   .ic v(X.a1)=vdd v(X.b1)=0 v(X.m1)=vdd v(X.s1)=vdd v(X.q1)=0 v(X.n1)=vdd
 *   .ic v(X.a2)=0 v(X.b2)=vdd v(X.m2)=0 v(X.s2)=vdd v(X.q2)=0 v(X.n2)=vdd v(X.d1)=vdd v(O)=0
 *   .ic v(X.clkb)=vdd v(X.clkd)=0 v(X.rst)=0
@@ -34,7 +36,7 @@
 * counted after the release), one 7.7 ps after is not (o on the 2nd), o's delay from its clock edge the same
 * within 0.5 ps and no runt (the release deck run by hand at 0.3 ps steps); ss_hot and ff_cold take a release
 * 0 ps after.
-* Power 22.3 / 20.0 / 24.6 uW at tt / ss_hot / ff_cold (one o period, mean of 8 cells in that bench).
+* Power 39.0 / 34.7 / 43.7 uW at tt / ss_hot / ff_cold, both outputs loaded as in the loop (benches/div4.sp).
 * Counter: d1 = not q2 (node d1), d2 = q1; o = not d1 (buffer).  States q1 q2: 00 -> 10 -> 11 -> 01 -> 00.
 *
 * Sizes: L = 0.13 um.  At 500 MHz the half period is 1 ns and a flop's clk-to-q is ~60 ps even with
@@ -42,7 +44,7 @@
 * clean clock edge at the transmission gates: NMOS 0.3 um, PMOS 0.6 um in logic (PMOS/NMOS current ratio ~0.45
 * at equal width, gmid_pmos.csv vs gmid_nmos.csv at VGS = vdd), NOR pull-ups 1.0 um stacked, NAND pull-downs
 * 0.6 um stacked (two in series ~ one 0.3 um NMOS) under single 0.6 um pull-ups.
-.subckt div4 clk rstb o vdd vss
+.subckt div4 clk rstb o ofb vdd vss
 * local clock phases: clkb = not clk, clkd = not clkb; each drives 4 tg gates (~2.4 fF) plus wire
 xpc1 clkb clk  vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnc1 clkb clk  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -112,9 +114,14 @@ xp2g s2 clkd n2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 xpd d1 q2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd d1 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * o = not d1 = q2: 2.0/4.0 um, drives fb's 150 um of wire (30 fF) into the matched stage beside the PFD (refrx,
-* about 11 fF): 20-80 % edges at the stage's input of 52 / 76 / 115 ps at ff_cold / tt / ss_hot, about the
-* reference's own ramp at its receiver (89-101 ps), so the two receivers' delays match (RC-6; at 1.0/2.0 um fb's
-* edge was 134 ps at ss_hot and the path skew -9 ps; benches/model_pfd_fb.sp)
+* about 10 fF): 20-80 % rises at the stage's input of 58 / 79 / 111 ps at ff_cold / tt / ss_hot (benches/div4.sp),
+* near the reference's own ramp at its receiver (89-101 ps), so the two receivers' delays match (RC-6; at
+* 1.0/2.0 um fb's edge was 134 ps at ss_hot and the path skew -9 ps; benches/model_pfd_fb.sp)
 xpo o d1 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xno o d1 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ofb = not d1: 1.0/2.0 um, the logic's fb over 100 um of wire doubled at the edge (40 fF) into its clock-tree
+* buffer (8.6 fF): 20-80 % rises of 95 / 134 / 189 ps at ff_cold / tt / ss_hot (benches/div4.sp), ample for a
+* 125 MHz clock; it puts about 3 fF more on d1
+xpob ofb d1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnob ofb d1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends div4

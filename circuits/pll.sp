@@ -7,9 +7,10 @@
 * and filter at the reference corner, bias between them); doubled where the net crosses the macro's edge.
 *
 * Ports: ref 125 MHz reference in; ckout 4.0 GHz clock out (200 fF converter load outside); pe_flag phase-error
-* flag to the logic; b0 b1 b2 band code (code 0 slowest); pre presets vi to mid-rail; pfd_rst holds the PFD
-* outputs low; div_rstb low holds div4 in reset; pd powers the analog down.
-.subckt pll ref ckout pe_flag b0 b1 b2 pre pfd_rst div_rstb pd vdd vss
+* flag to the logic; fbo fb to the logic (DR-35; the logic's clock-tree input outside); b0 b1 b2 band code (code 0
+* slowest); pre presets vi to mid-rail; pfd_rst holds the PFD outputs low; div_rstb low holds div4 in reset; pd
+* powers the analog down.
+.subckt pll ref ckout pe_flag fbo b0 b1 b2 pre pfd_rst div_rstb pd vdd vss
 
 * ---- bias: one sink output a consumer ----
 xbias pd ib_vco ib_div ib_buf ib_cpp ib_cpi vdd vss bias
@@ -69,8 +70,8 @@ cw_c1 c1 vss 3f
 xt2 c1 c500 vdd vss tspc
 * 15 um
 cw_c500 c500 vss 3f
-xdiv4 c500 div_rstb fb vdd vss div4
-* 150 um back from the divider to fb's matched stage beside the PFD
+xdiv4 c500 div_rstb fb fbo vdd vss div4
+* 150 um back from the divider to fb's matched stage beside the PFD; fb carries nothing else
 cw_fb fb vss 30f
 
 * ---- output buffer ----
@@ -80,6 +81,9 @@ cw_ckout ckout vss 20f
 
 * ---- control and flag nets from and to the logic: 100 um each, doubled at the edge ----
 cw_pe_flag pe_flag vss 40f
+* fb to the logic from div4's second output stage, along div_rstb's route back (the logic's pins stand where its
+* other nets leave)
+cw_fbo fbo vss 40f
 cw_b0 b0 vss 40f
 cw_b1 b1 vss 40f
 cw_b2 b2 vss 40f

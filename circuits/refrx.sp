@@ -13,11 +13,12 @@
 *
 * Sizes: L = 0.13 um.  Junctions: as = ad = w*0.34u, ps = pd = 2*(w+0.34u), one finger each.
 .subckt refrx in out vdd vss
-* stage 1: NMOS 6 um under a 1 um PMOS: threshold well below mid-supply, and the least path skew of the widths
-* tried with fb's edges at the three corners (0.5-6 um: docs/failures.md, refrx); about 11 fF of input, 30 ps of RC
-* behind the reference's 2 kOhm.  It drives stage 2 alone (fan-out 1 by the inv_delay table's unit input, 3 fF)
+* stage 1: NMOS 5 um under a 1 um PMOS: threshold well below mid-supply; of 4, 5, 5.5 and 6 um the width whose path
+* skew stays least at the three corners and at ff, 125 C, 1.26 V, where a wider NMOS over-compensates fb's fast
+* edge (docs/attempts/RC-6.md, attempt 2); about 10 fF of input, 25 ps of RC behind the reference's 2 kOhm.  It
+* drives stage 2 alone (fan-out 1 by the inv_delay table's unit input, 3 fF)
 xp1 m1 in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn1 m1 in vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xn1 m1 in vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * stages 2-4 taper 1x, 2x, 4x of the unit inverter (0.5/1 um, Wp/Wn = 2 for equal edges, inv_delay table) at
 * fan-out about 2 each; stage 4 (10.4 fF of input) drives 20 fF of wire and the PFD's 3 fF input
 xp2 m2 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

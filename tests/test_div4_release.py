@@ -218,3 +218,51 @@ def test_ic_block_names_nodes_of_the_cell():
     assert len(hi) + len(lo) == len(set(hi) | set(lo))
     assert set(hi) | set(lo) <= nets
     assert {"a1", "b1", "s1", "q1", "a2", "b2", "s2", "q2"} <= set(hi) | set(lo)
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _lines(path):
+    """A netlist's element and .subckt lines, comments and the control section left out."""
+    out, control = [], False
+    for line in path.read_text().splitlines():
+        s = line.strip().lower()
+        if s.startswith(".control"):
+            control = True
+        elif s.startswith(".endc"):
+            control = False
+        elif s and not control and not s.startswith("*"):
+            out.append(line.split())
+    return out
+
+
+def test_fb_to_the_logic_has_its_own_stage_and_load():
+    # div4: o and ofb are two output stages on d1, neither net touching the other's devices (DR-35)
+    div4 = _lines(ROOT / "circuits" / "div4.sp")
+    assert next(t for t in div4 if t[0] == ".subckt")[1:] == ["div4", "clk", "rstb", "o", "ofb", "vdd", "vss"]
+    for net in ("o", "ofb"):
+        drv = [t for t in div4 if t[0].startswith("x") and net in t[1:5]]
+        assert len(drv) == 2 and all(t[1] == net and t[2] == "d1" for t in drv), drv
+    # pll: fb (div4's o) reaches the matched stage alone; fbo is a port with its wire to the logic
+    pll = _lines(ROOT / "circuits" / "pll.sp")
+    assert "fbo" in next(t for t in pll if t[0] == ".subckt")
+    on = lambda net: sorted(t[0] for t in pll if t[0] != ".subckt" and net in t[1:-1])
+    assert on("fb") == ["cw_fb", "xdiv4", "xrxf"]
+    assert on("fbo") == ["cw_fbo", "xdiv4"]
+    # every deck that holds div4 or pll loads fb's tap with the wire and the logic's input
+    decks = []
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        lines = _lines(deck)
+        for t in lines:
+            if t[-1] == "div4" and t[0].lower().startswith("x"):
+                assert len(t) == 8, (deck.name, t)
+                tap = t[4]
+                caps = {u[0]: u[3] for u in lines if u[0].lower().startswith("c") and u[1] == tap and u[2] == "0"}
+                assert caps == {"cw_fbo": "40f", "cfbo": "8.6f"}, (deck.name, caps)
+                decks.append(deck.name)
+            elif t[-1] == "pll" and t[0].lower().startswith("x"):
+                assert t[4] == "fbo" and ["cfbo", "fbo", "0", "8.6f"] in lines, deck.name
+                decks.append(deck.name)
+    assert {"div4.sp", "div4_release.sp", "model_pfd_fb.sp", "pump_fb.sp", "tspc.sp", "loop_closed.sp",
+            "loop_prerun.sp", "loop_drift.sp", "loop_logic.sp"} <= set(decks)

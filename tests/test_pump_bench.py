@@ -222,12 +222,17 @@ def test_deck_sections_and_spur_text():
     # the core block is the same in the DC and the transient deck, and spur.py's deck text keeps its placeholders
     assert pump.deck_section(pump.DC_DECK, "core") == pump.CORE
     assert "xcpi up upb dn dnb ib_cpi vi vdd 0 cp_int" in pump.CORE
-    # the PFD driven as in the loop: the reference through its receiver, fb from div4 through the matched stage
+    # the PFD driven as in the loop: the reference through its receiver, fb's recorded edge into the matched stage
     assert "xpfd refr fbr rst up upb dn dnb vdd 0 pfd" in pump.PFD
     assert "xrxr ref refr vdd 0 refrx" in pump.PFD and "xrxf fb fbr vdd 0 refrx" in pump.PFD
-    assert "xdiv4 c500 div_rstb fb vdd 0 div4" in pump.PFD and "vref0" not in pump.PFD and "vck0" not in pump.PFD
+    assert not any(ln.split()[-1:] == ["div4"] for ln in pump.PFD.splitlines() if not ln.startswith("*"))
+    assert "vref0" not in pump.PFD and "vfb0" not in pump.PFD
     assert "xpfd" not in pump.CORE and "cp_int" not in pump.PFD
-    for deck in (pump.DC_DECK, pump.TRAN_DECK):
+    # div4 is clocked in the edge deck alone, with both of its loads: the matched stage and the logic's tap
+    fbd = pump.FB_DECK.read_text()
+    assert "xdiv4 c500 div_rstb fb fbo vdd 0 div4" in fbd and "xrxf fb fbr vdd 0 refrx" in fbd
+    assert "cw_fb fb 0 30f" in fbd and "cw_fbo fbo 0 40f" in fbd and "cfbo fbo 0 8.6f" in fbd
+    for deck in (pump.DC_DECK, pump.FB_DECK, pump.TRAN_DECK):
         assert "set num_threads=1" in deck.read_text()
 
 
@@ -242,32 +247,82 @@ def test_deck_section_missing_fails(tmp_path):
     assert pump.deck_section(p, "core").strip() == "r1 a 0 1k"
 
 
+def _edge_wave(t, rises, vdd=1.2, tr=60e-12, high=4e-9):
+    """A clock with smooth edges (tanh, 10-90 % about 1.1*tr) rising at `rises`, each high for `high`."""
+    x = np.zeros_like(t)
+    for r in rises:
+        x += 0.5 * (np.tanh((t - r) / (tr / 2)) - np.tanh((t - r - high) / (tr / 2)))
+    return vdd * x
+
+
+def test_fb_edge_shape_known_edge():
+    # the recorded wave: two rises one period apart, the second kept with its fall; crossings at the shape's 0
+    t = grid(n=60001, span=20e-9)
+    rises = [5.3e-9, 5.3e-9 + T]
+    v = _edge_wave(t, rises, high=3.98e-9)
+    sh = pump.fb_edge_shape(t, v, 1.2)
+    assert sh["high"] == pytest.approx(3.98e-9, abs=0.05e-12)
+    for key in ("rise", "fall"):
+        dt, vv = sh[key]
+        assert dt[0] == pytest.approx(-pump.FB_BEFORE) and dt[-1] == pytest.approx(pump.FB_AFTER)
+        assert np.interp(0.0, dt, vv) == pytest.approx(0.6, abs=1e-3)
+        # the kept points replay the wave within the tolerance, with far fewer points than the simulator's
+        centre = rises[1] if key == "rise" else rises[1] + 3.98e-9
+        sel = (t > centre - pump.FB_BEFORE) & (t < centre + pump.FB_AFTER)
+        assert np.max(np.abs(np.interp(t[sel] - centre, dt, vv) - v[sel])) <= pump.FB_TOL + 1e-9
+        assert 5 < dt.size < sel.sum() / 5
+    assert sh["rise"][1][-1] > 1.19 and sh["fall"][1][-1] < 0.01
+
+
+def test_fb_edge_shape_bad_wave_fails():
+    t = grid(n=60001, span=20e-9)
+    with pytest.raises(measure.MeasureError):          # one rise only
+        pump.fb_edge_shape(t, _edge_wave(t, [5.3e-9]), 1.2)
+    with pytest.raises(measure.MeasureError):          # not one period apart (a divider that divides by 3)
+        pump.fb_edge_shape(t, _edge_wave(t, [5.3e-9, 5.3e-9 + 6e-9], high=3e-9), 1.2)
+    with pytest.raises(measure.MeasureError):          # the wave ends before the kept edge's window
+        sel = t < 13.4e-9
+        pump.fb_edge_shape(t[sel], _edge_wave(t, [5.3e-9, 5.3e-9 + T])[sel], 1.2)
+
+
+def test_simplify_keeps_corners_and_ends():
+    t = np.linspace(0, 1, 1001)
+    v = np.clip((t - 0.3) * 5, 0, 1)        # flat, ramp, flat: four corners
+    ts, vs = pump.simplify(t, v, 1e-6)
+    assert ts[0] == 0 and ts[-1] == 1 and ts.size <= 6
+    assert np.max(np.abs(np.interp(t, ts, vs) - v)) < 1e-6
+    with pytest.raises(measure.MeasureError):
+        pump.simplify([0, 0, 1], [0, 1, 2], 1e-3)
+
+
 def test_pwl_sources_edges_and_sign():
     ref, fb, windows = pump.schedule((-20e-12, 20e-12))
-    d = 300e-12
-    text = pump.pwl_sources(ref, fb, 1.2, d)
-    assert text.count("vref0 ref0 0 pwl(") == 1 and text.count("vck0 ck0 0 pwl(") == 1
-    assert text.count("vdrb0 drb0 0 pwl(") == 1
+    t = grid(n=60001, span=20e-9)
+    shape = pump.fb_edge_shape(t, _edge_wave(t, [5.3e-9, 5.3e-9 + T], high=3.98e-9), 1.2)
+    text = pump.pwl_sources(ref, fb, 1.2, shape)
+    assert text.count("vref0 ref0 0 pwl(") == 1 and text.count("vfb0 fb 0 pwl(") == 1
+    assert "vck0" not in text and "vdrb0" not in text
 
-    def rises(part):
-        pts = [tuple(map(float, ln[1:].split())) for ln in part.splitlines() if ln.startswith("+ ") and
-               len(ln.split()) == 3]
-        return [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0 and v2 > 0.6]
-    r = rises(text[text.index("vref0"):text.index("vck0")])
-    ck = rises(text[text.index("vck0"):text.index("vdrb0")])
-    assert np.allclose(r, ref, atol=1e-16)
-    # fb rises d after every 4th clock edge: the clock's edges d before each fb edge are among its edges, and
-    # div4 sees exactly two rising edges after its release before the first fb edge (o on the 2nd)
-    for f in fb:
-        assert min(abs(np.array(ck) - (f - d))) < 1e-16
-    rel = float(text[text.index("vdrb0"):].split()[5])
-    assert sum(1 for c in ck if rel < c <= fb[0] - d + 1e-16) == 2
+    def wave(part):
+        pts = np.array([tuple(map(float, ln[1:].split())) for ln in part.splitlines() if ln.startswith("+ ") and
+                        len(ln.split()) == 3])
+        return pts[:, 0], pts[:, 1]
+    tr, vr = wave(text[text.index("vref0"):text.index("vfb0")])
+    tf, vf = wave(text[text.index("vfb0"):])
+    # the reference's ramps start where the schedule puts them (mid-supply half a ramp later, before its 2 kOhm);
+    # fb crosses mid-supply REF_MID after its scheduled time, so the asked offset holds at the receivers' inputs
+    assert np.allclose(measure.crossings(tr, vr, 0.6, "rise"), np.array(ref) + pump.T_EDGE / 2, atol=0.05e-12)
+    fr = np.array(measure.crossings(tf, vf, 0.6, "rise"))
+    assert np.allclose(fr, np.array(fb) + pump.REF_MID, atol=0.05e-12)
+    assert np.allclose(np.array(measure.crossings(tf, vf, 0.6, "fall")) - fr, 3.98e-9, atol=0.05e-12)
     # three cycles at -20 ps (one warm), then two at +20 ps: fb leads, then lags
     assert np.allclose(np.array(fb) - np.array(ref), [-20e-12] * 3 + [20e-12] * 2, atol=1e-16)
     assert len(windows) == 2 and windows[0][1] < windows[1][0] + pump.T_REF
-    # a release that would fall before the PFD's reset ends is refused
+    # an edge before the PFD's reset ends, or edges that do not pair, are refused
     with pytest.raises(pump.BenchError):
-        pump.pwl_sources([1e-9], [1e-9], 1.2, d)
+        pump.pwl_sources([0.6e-9], [0.6e-9], 1.2, shape)
+    with pytest.raises(pump.BenchError):
+        pump.pwl_sources(ref, fb[:-1], 1.2, shape)
 
 
 def test_edge_offsets_measured_at_the_inputs():

@@ -465,3 +465,15 @@ row reads, and the pump bench clocked div4 in each of its 30 samples. Fix: the f
 fb from one nominal div4 run. Measured and not taken: the gain mode's K read at 30 or 40 ns (K_p −1.7 and
 −0.6 %), the loop's gains at the trimmed vi (agree_pct 5.55 → 5.95 %), the monitor with breakpoint windows
 (its flag thresholds moved one 4 ps step at ss_hot).
+
+## refrx: 6 µm stage-1 NMOS over-compensated fb's edge at ff, 125 °C, 1.26 V (DR-35)
+Cause: with fb's tap on its own div4 stage the matched stage's input edge is fast there, and the wide stage-1
+NMOS made ref's path the slower: −4.92 ps on pfd_path_skew_loop (−6.8 before the tap moved). Fix: 5 µm (4 µm
+pushes ff_cold to +3.5 ps, 5.5 µm gives +4.50 at ss, −40 °C, 1.26 V); −2.96 ps there.
+
+## pump_fb deck: time step too small at 2 ps
+Cause: the supply's branch at 16 ns at tt with a 2 ps ceiling. Fix: 5 ps.
+
+## pump bench: fb's replayed edge cost steps
+Cause: the recorded edge kept to 0.3 mV gave 111 breakpoints a cycle and 14 % more iterations. Fix: 1 mV,
+which moves the 20–80 % crossings by at most 10 fs and gives 7 % fewer iterations.

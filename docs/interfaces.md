@@ -34,7 +34,8 @@ a diode-connected sg13_lv_pmos to vdd (pin voltage vdd − 0.45 to vdd − 0.65 
 | q | tspc #1 → tspc #2, tspc #2 → div4 clk | CMOS, 1 GHz and 500 MHz |
 | ref | pin → refrx (the reference's receiver at the macro's edge) | CMOS 0/vdd, 125 MHz; the benches drive it through 2 kΩ with 100 ps edges; the pin carries the receiver's input and 4 fF of stub (about 15 fF) |
 | refr | refrx → pfd ref | CMOS, 20 fF of wire; identical to fbr |
-| o | div4 → refrx (fb's matched stage beside the PFD) (fb) | CMOS, 125 MHz, over 150 µm (30 fF); the phase error is read between ref and fb at the two receivers' inputs |
+| o | div4 → refrx (fb's matched stage beside the PFD) (fb) | CMOS, 125 MHz, over 150 µm (30 fF), nothing else on the net; the phase error is read between ref and fb at the two receivers' inputs |
+| ofb | div4 → pll's port fbo → pll_ctrl fb | CMOS, 125 MHz, div4's second output stage (DR-35): 100 µm to the logic, doubled at the macro's edge (40 fF), and the logic's clock-tree buffer (8.6 fF, sg13g2_buf_8's input) in every deck that holds div4; 20–80 % rises 95 / 134 / 189 ps at ff_cold / tt / ss_hot |
 | fbr | refrx → pfd fb | CMOS, 20 fF of wire (as long as refr's); identical to refr |
 | up, upb, dn, dnb | pfd → cp_prop, cp_int, pemon (up, dn) | CMOS complements |
 | vp | cp_prop → lf, vco | 0.4–0.8 V, vpref = 0.6 V in lock |

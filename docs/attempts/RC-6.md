@@ -78,3 +78,52 @@ Within 5 ps everywhere but ff at 125 C and 1.26 V (-6.8 ps: fb's edge 59 ps agai
 the wide stage-1 NMOS, strongest there, now over-compensates; signoff/pending crossing_pfd_skew_loop_ff_hot_high).
 Hot points lean negative (fb slower), cold ones positive, since fb's edge follows its driver and the reference's
 does not.
+
+## Attempt 2: fb's tap to the logic on its own stage, the matched stage re-centred (DR-35)
+
+Changed: fb leaves the macro (circuits/pll.sp port fbo) from a second output stage in div4 (ofb, 1.0/2.0 µm on d1),
+over 100 µm doubled at the edge (cw_fbo, 40 fF) into the logic's clock-tree buffer (sg13g2_buf_8's input, 8.6 fF,
+cfbo in every deck that holds div4 or pll), so that div4's o drives the matched stage alone as before; the matched
+stage's and the reference receiver's stage-1 NMOS 6 → 5 µm. Runs: benches/model_pfd_fb.sp and benches/model_pump.sp
+by hand (pllbench's corner header with the temperature and supply replaced, as `python3 -m pllbench.run --temp
+--vdd`; pfd, cp_prop and cp_int from make pex, the rest schematic; vi held at 0.6 V), run folders build/fb/skew.
+Figures: dref − dfb with the loop's drives, and the row's figure, that less dref − dfb with both inputs driven alike
+(model_pump.sp: −2.02 / −2.86 / −1.26 ps at tt / ss_hot / ff_cold, −1.25 ps at ff, 125 °C, 1.26 V).
+
+| stage-1 NMOS | tt | ss_hot | ff_cold | ff, 125 °C, 1.26 V |
+|---|---|---|---|---|
+| 6 µm, tap loaded on its own stage | +0.41 (row +2.43) | −2.69 (+0.17) | +0.01 (+1.27) | −6.17 (−4.92) |
+| 5.5 µm | | | | −5.19 (−3.94) |
+| **5 µm (taken)** | **+0.60 (row +2.62)** | **−3.22 (−0.36)** | **+1.19 (+2.45)** | **−4.21 (−2.96)** |
+| 4 µm | +0.67 (+2.69) | −3.90 (−1.04) | +2.21 (+3.47) | −2.38 (−1.13) |
+
+Gave: the row within ±5 ps at the three corners and at ff, 125 °C, 1.26 V (worst −2.96 ps there), so
+signoff/pending's crossing_pfd_skew_loop_ff_hot_high is met on these runs. With 6 µm and the tap on its own stage
+the skew stayed within 0.5 ps of attempt 1's at the three corners (+0.41 / −2.69 / +0.01 against +0.8 / −2.2 / +0.2
+ps, that with the pfd alone extracted), where 20 and 40 fF on fb itself had moved ss_hot by −1.5 and −2.4 ps
+(DR-35): the tap's load reaches the PFD's edge only through the 3 fF its stage adds on d1. Why: a narrower stage-1 NMOS compensates less for the reference's slower ramp, which lifts the hot,
+high-supply points (where fb's edge is fastest and 6 µm over-compensated) and the fast corner; 4 µm lifts ff_cold
+past +3 ps and under-compensates ss_hot; 5 µm keeps every point checked within ±4.4 ps (table below). 5.5 µm gave
++4.50 ps at ss, −40 °C, 1.26 V against +4.36 ps at 5 µm, so nothing lies between.
+
+The row's figure at both ends of supply and temperature with the 5 µm stage (the same runs: dref − dfb with the
+loop's drives less the same driven alike, each at its own point; ss with ss_hot's passives, ff with ff_cold's):
+
+| process and passives | −40 °C 1.14 V | −40 °C 1.26 V | 125 °C 1.14 V | 125 °C 1.26 V |
+|---|---|---|---|---|
+| tt | +3.83 ps | +4.44 ps | +0.98 ps | −0.17 ps |
+| ss (wcs) | +0.67 ps | +4.36 ps | −0.36 ps (ss_hot) | +1.00 ps |
+| ff (bcs) | +4.37 ps | +2.45 ps (ff_cold) | −0.47 ps | −2.96 ps |
+
+All twelve within ±5 ps (tt at 27 °C, 1.2 V: +2.62 ps); the cold points now carry the least margin (+4.44 ps at tt,
+−40 °C, 1.26 V), where fb's edge is fastest against the reference's fixed ramp and the narrower NMOS compensates
+less.
+
+The pump bench with these cells (`signoff sim signoff/pll.toml pump`, pfd and pumps extracted, fb's edge recorded
+once a bench run and replayed; cp_int's layout was being reworked meanwhile, so tt and its samples ran on one
+extraction and ss_hot and ff_cold on a later one): static phase error 8.05 ps at tt (7.67 before on the same drawn
+cells), 1.98 / 4.09 ps at ss_hot / ff_cold; the 30 mismatch samples at tt mean ± 3σ −26.9 to +41.4 ps (σ 11.4 ps;
+before, CI of cb81ea3: −29.3 to +37.9 ps). The samples cannot be compared one by one: a seed's draws follow the
+netlist's devices, and the charge runs no longer hold div4. The reference spur at tt (spur bench, same fb replay) rose from −71.1 dBc with the 6 µm stage
+to −64.1 dBc with 5 µm (runs by hand on one frozen set of extracted cells; −72.5 dBc with div4 clocked in each run
+and 6 µm), within the plan's −60 dBc budget.
