@@ -17,39 +17,19 @@ pump_pwl.spice, vi, the stop time and the step ceiling into params.spice).  Thre
 3. Transient, two runs per vi level: the PFD driven as the loop drives it (RC-6): ref from a PWL source through
    2 kOhm with 100 ps edges into the reference receiver, fb the recorded edge replayed by a PWL source at the
    matched stage's input at each asked offset (the matched stage's input current is in the recorded wave); the
-   PFD drives both pumps and the filter.  div4 is not clocked in these runs: a round-1 run at vi = 0.6 V (tt, one
-   mismatch sample, run alone) took 13366 Newton iterations and 28.3 CPU-s with fb replayed against 12615 and 39.9
-   with div4 clocked in it (fb's breakpoints add steps; div4's devices cost more a step).  At tt, with the stage-1
-   NMOS of 6 um in both receivers and the same drawn cells, the bench's ngspice runs took 118 CPU-s in all against
-   141 with div4 clocked in each run (the cell before its tap's stage), and gave spe035/060/085 7.48/3.69/2.03
-   against 7.67/4.43/2.68 ps; by hand, 1.62/1.93/-0.70 against 2.06/2.28/-0.30 ps at ss_hot and 1.60/1.10/0.33
-   against 1.65/1.49/1.41 ps at ff_cold (signoff sim pump --samples 0 and python3 benches/pump.py, extracted pfd
-   and pumps, a shared machine).  Every offset is measured, fb's
-   rising mid-supply crossing less the reference's at the receivers' inputs (where the loop bench reads its phase
-   error), and the fits below are over those measured offsets.  vi is a stiff held node (a bench source at 0.35,
-   0.6 or 0.85 V on the filter's C_i); the source's current over one reference period in steady state is the
-   integral pump's net charge per cycle.  Round 1 runs two offsets (fb - ref = -20 and +20 ps: two cycles
-   each, the second measured) and interpolates the zero of the charge; round 2 runs two
-   cycles at that offset, the second measured, and the zero of the least-squares line through the three points
-   is the static phase error at that vi.  Trap, at most 7 ps a step (each PWL corner a breakpoint); only the
-   vectors read are saved.
-
-   Neither round has a warm-up cycle: round 1 without one moved spe035/060/085 by +0.04/+0.18/+0.16 ps at tt
-   (extracted pfd and pumps, 1.185/1.693/4.285 against 1.149/1.513/4.121 ps) at 0.90 times the CPU.
-   Round 2 has no warm-up cycle: at the same offset from the start, the charge of its second cycle and of a
-   third differed by at most 0.0006 fC (0.02 ps) at tt (pump bench, schematic).  The step ceiling was 5 ps: at
-   tt, 7 ps with no warm-up in round 2 gave spe035/060/085 -0.735/2.681/9.016 ps against -0.743/2.647/9.043 ps
-   at 0.69 times the CPU of a run beside it; 10 ps moved spe035 by 0.51 ps at ff_cold and 20 ps spe060 by
-   1.1 ps at tt, and neither was taken.  spur.py's static offset keeps the 5 ps ceiling and the warm-up
-   (run_charges' defaults).
-
-   rst holds the PFD cleared through each run's operating point and falls at 1 ns, before the first edge at
-   2 ns (the deck's pfd section, so spur.py's runs take it too).  With rst low at DC the flops' state was not
-   defined and each operating point at tt took about 3000 iterations (3.3 CPU-s) and landed in the cleared
-   state anyway: at tt the nominal run and two mismatch samples gave spe_ps 4.6796, -17.4964 and 5.8727 against
-   4.6846, -17.5031 and 5.8737 ps, spe_ps -5.7151 against -5.7181 ps at ss_hot, for 42-50 against 63-77 CPU-s
-   a run at tt and 44 against 50 at ss_hot; the spur bench at tt -76.468 dBc either way in 76 against 87 CPU-s
-   (signoff sim, extracted pfd and pumps, working tree).
+   PFD drives both pumps and the filter.  div4 is not clocked in these runs (fb's shape comes from run 2).  Every
+   offset is measured, fb's rising mid-supply crossing less the reference's at the receivers' inputs (where the
+   loop bench reads its phase error), and the fits below are over those measured offsets.  vi is a stiff held
+   node (a bench source at 0.35, 0.6 or 0.85 V on the filter's C_i); the source's current over one reference
+   period in steady state is the integral pump's net charge per cycle.  Round 1 runs one offset (fb - ref =
+   0 ps: two cycles, the second measured) and steps to the zero of the charge along the integral pump's DC
+   current (the mean of I_up and I_dn at that vi, from the DC run); round 2 runs two cycles at that offset (at
+   least R2_MIN_STEP from round 1's), the second measured, and the zero of the line through the two measured
+   points is the static phase error at that vi.  Neither round has a warm-up cycle (at tt a third cycle's charge
+   differed from the second's by at most 0.0006 fC, 0.02 ps).  Trap, at most 7 ps a step (each PWL corner a
+   breakpoint; 10 ps moved spe035 by 0.51 ps at ff_cold); only the vectors read are saved.  rst holds the PFD
+   cleared through each run's operating point and falls at 1 ns, before the first edge (the deck's pfd
+   section, so spur.py's runs take it too).
 
 A 0 V source in series with the proportional pump's output reads its net charge in the same cycles: spp_ps
 is the offset at which that charge is zero (the worst of the three vi levels), the error the loop holds while
@@ -59,7 +39,7 @@ cycle at the integral pump's zero (vi = 0.6 V).
 Prints spe_ps (the worst of the three, with its sign: positive when fb lags ref at lock), spe035_ps,
 spe060_ps, spe085_ps, ip_ua, ii_ua, rp_kohm, iprp_v, prop_mismatch_pct, int_mismatch_pct (worst
 (I_up - I_dn)/mean over each pump's range, signed), qsw_fc (net charge per cycle at vi = 0.6 V less the
-current mismatch times the measured overlap: the switch charge), and tovl_ps (UP/DN overlap at zero offset).
+current mismatch times the measured overlap: the switch charge), and tovl_ps (UP/DN overlap in round 1 at vi = 0.6 V).
 All figures are schematic (transistor) figures of this corner.
 """
 import argparse
@@ -91,7 +71,8 @@ FB_TOL = 1e-3         # V: the replayed points' largest departure from the recor
 # the measured offsets)
 REF_MID = 95e-12
 VI_LEVELS = (0.35, 0.6, 0.85)
-OFFSETS_R1 = (-20e-12, 20e-12)
+OFFSET_R1 = 0.0       # round 1's one offset
+R2_MIN_STEP = 5e-12   # round 2 at least this far from round 1's measured offset, so that the line is set by both
 CELLS = ["bias", "refrx", "pfd", "cp_prop", "cp_int", "lf", "div4"]
 
 HERE = Path(__file__).resolve().parent
@@ -189,6 +170,22 @@ def zero_offset(o1, q1, o2, q2):
     if (q2 - q1) / (o2 - o1) <= 0:
         raise measure.MeasureError("the net charge falls as fb lags more: UP and DN are swapped")
     return o1 - q1 * (o2 - o1) / (q2 - q1)
+
+
+def dc_step(point, currents, min_step=R2_MIN_STEP):
+    """Round 2's offset: from a measured point {'e': offset, 'q': charge} along the slope of the integral pump's
+    DC currents (I_up, I_dn), the mean of the two, to the zero of the charge; at least min_step from the point,
+    on the zero's side."""
+    e, q = point["e"], point["q"]
+    i_up, i_dn = currents
+    if not all(math.isfinite(x) for x in (e, q, i_up, i_dn)):
+        raise measure.MeasureError("round 2's offset from a non-finite point or current")
+    if not (i_up > 0 and i_dn > 0):
+        raise measure.MeasureError(f"the integral pump's DC currents are not both positive ({i_up:.3g}, {i_dn:.3g} A)")
+    step = -q / ((i_up + i_dn) / 2)
+    if abs(step) < min_step:
+        step = math.copysign(min_step, step)
+    return e + step
 
 
 def fit_zero(offsets, charges):
@@ -462,19 +459,17 @@ def main(argv=None):
         shape = fedge.result()
     if not (ip > 0 and ii > 0 and rp > 0):
         raise BenchError(f"pump currents or R_p not positive: ip {ip} uA, ii {ii} uA, rp {rp} Ohm")
-    o1, o2 = OFFSETS_R1
     tags = {vi: f"vi{int(round(vi * 100)):03d}" for vi in VI_LEVELS}
     # two ngspice runs at a time; each level's second round starts as soon as its first is done
     r1, r2, est = {}, {}, {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (o1, o2), vdd, shape, TMAX,
+        f1 = {pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r1"), vi, (OFFSET_R1,), vdd, shape, TMAX,
                           WARM_R1): vi for vi in VI_LEVELS}
         f2 = {}
         for fu in as_completed(f1):
             vi = f1[fu]
             r1[vi] = fu.result()
-            a, b = r1[vi]
-            est[vi] = zero_offset(a["e"], a["q"], b["e"], b["q"])
+            est[vi] = dc_step(r1[vi][0], cur(vi))
             # round 2 at the zero
             f2[vi] = pool.submit(run_charges, spice.run_folder("pump", tags[vi] + "_r2"), vi, (est[vi],), vdd,
                                  shape, TMAX, WARM_R2)
@@ -503,7 +498,9 @@ def main(argv=None):
     print(f"spe085_ps = {spe[0.85] * 1e12:.4f}")
     # the proportional pump's zero: the error the loop holds until the integral path takes the offset over
     print(f"spp_ps = {measure.worst_abs(list(spp.values())) * 1e12:.4f}")
-    print(f"qprop0_fc = {np.mean([p['qp'] for p in r2[0.6]]) * 1e15:.4f}")
+    pts = r1[0.6] + r2[0.6]
+    sl, ic = np.polyfit([p["e"] for p in pts], [p["qp"] for p in pts], 1)
+    print(f"qprop0_fc = {(sl * spe[0.6] + ic) * 1e15:.4f}")
     print(f"ip_ua = {ip:.4f}")
     print(f"ii_ua = {ii:.4f}")
     print(f"rp_kohm = {rp / 1e3:.4f}")

@@ -39,6 +39,7 @@ HERE = Path(__file__).resolve().parent
 F_REF = 1 / pump.T_REF
 WARM_CYCLES = 6
 VCO_CODE = 4
+OFFSETS_R1 = (-20e-12, 20e-12)   # the static offset's round 1 (fb - ref, s)
 
 
 def tone(t, v, f, t0):
@@ -95,10 +96,11 @@ GAIN_DECK = HERE / "spur_gain.sp"
 
 
 def static_offset(vdd):
-    """Offset of zero net integral-pump charge at vi = 0.6 V (the pump bench's two rounds, offsets as measured at
-    the receivers' inputs), and fb's recorded edge (pump.run_fb_edge), which the ripple run replays too."""
+    """Offset of zero net integral-pump charge at vi = 0.6 V (round 1 at OFFSETS_R1, then the secant's zero; the
+    line through the three points; offsets as measured at the receivers' inputs), and fb's recorded edge
+    (pump.run_fb_edge), which the ripple run replays too."""
     shape = pump.run_fb_edge(spice.run_folder("spur", "fb"), vdd)
-    a, b = pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, pump.OFFSETS_R1, vdd, shape)
+    a, b = pump.run_charges(spice.run_folder("spur", "spe_r1"), 0.6, OFFSETS_R1, vdd, shape)
     est = pump.zero_offset(a["e"], a["q"], b["e"], b["q"])
     c = pump.run_charges(spice.run_folder("spur", "spe_r2"), 0.6, (est,), vdd, shape)[0]
     return pump.fit_zero((a["e"], b["e"], c["e"]), (a["q"], b["q"], c["q"])), shape

@@ -117,6 +117,20 @@ def test_zero_offset_known_and_sign():
         pump.zero_offset(-20e-12, float("nan"), 20e-12, 1e-15)
 
 
+def test_dc_step_to_the_zero_and_its_least_step():
+    # -0.4 fC at a measured 4 ps on a 20 uA pump: the zero 20 ps further on
+    assert abs(pump.dc_step({"e": 4e-12, "q": -0.4e-15}, (19e-6, 21e-6)) - 24e-12) < 1e-16
+    assert abs(pump.dc_step({"e": 4e-12, "q": 0.4e-15}, (19e-6, 21e-6)) + 16e-12) < 1e-16
+    # a point within the least step of its zero: round 2 the least step away, on the zero's side
+    assert abs(pump.dc_step({"e": 4e-12, "q": -0.01e-15}, (20e-6, 20e-6)) - (4e-12 + pump.R2_MIN_STEP)) < 1e-16
+    assert abs(pump.dc_step({"e": 4e-12, "q": 0.01e-15}, (20e-6, 20e-6)) - (4e-12 - pump.R2_MIN_STEP)) < 1e-16
+    for bad in ({"e": float("nan"), "q": 0.0}, {"e": 0.0, "q": float("inf")}):
+        with pytest.raises(measure.MeasureError):
+            pump.dc_step(bad, (20e-6, 20e-6))
+    with pytest.raises(measure.MeasureError):
+        pump.dc_step({"e": 0.0, "q": 1e-16}, (20e-6, 0.0))
+
+
 def test_sweep_mismatch_known_and_both_orders():
     x = np.linspace(0.35, 0.85, 11)
     iu = 20e-6 * (1 + 0.03 * (x - 0.35) / 0.5)          # +3 % at 0.85 V, equal at 0.35 V
