@@ -50,7 +50,6 @@ The ngspice run's CPU seconds go to stderr.
 import argparse
 import importlib.util
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -105,25 +104,10 @@ def figures(path, vdd, t0=TMEAS, t1=TSTOP, periods=PERIODS):
 
 def run(corner, temp=None, vdd=None):
     """One run at the corner (and temperature and supply, outside signoff); returns (figures, CPU seconds)."""
-    under = bool(os.environ.get("SIGNOFF_HEADER"))
-    if under:
-        header, tag = None, None
-        vdd_run = spice.corner_vdd()
-    else:
-        header = spice.corner_header(corner, temp=temp, vdd=vdd)
-        vdd_run = spice.corner_vdd(corner) if vdd is None else float(vdd)
-        tag = None if temp is None and vdd is None else \
-            "t" + ("c" if temp is None else f"{temp:g}") + "_v" + ("c" if vdd is None else f"{vdd:g}")
     cm0, dv0 = vco_settle.corner_start(start_corner(corner))
-    folder = spice.run_folder("ckout", tag)
-    (folder / "ckout.dat").unlink(missing_ok=True)
     params = {"tstop": TSTOP, "tmeas": TMEAS, "cm0": f"{cm0:.4f}", "dv0": f"{dv0:.5f}"}
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figs = spice.run_deck(DECK, folder, params=params, cells=CELLS, header=header, needs=["vdd_v", "ckout_done"])
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    if abs(figs["vdd_v"] - vdd_run) > 1e-6:
-        raise spice.BenchError(f"the deck ran at {figs['vdd_v']:g} V, the run's supply is {vdd_run:g} V")
+    _, folder, vdd_run, cpu = spice.run_at("ckout", DECK, corner, "ckout.dat", temp, vdd, params, CELLS,
+                                           ["ckout_done"])
     try:
         return figures(folder / "ckout.dat", vdd_run), cpu
     except measure.MeasureError as e:

@@ -27,7 +27,6 @@ The ngspice run's CPU seconds go to stderr.
 """
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -59,26 +58,10 @@ def figures(path, vdd, t0=TMEAS, periods=PERIODS):
 def run(corner, temp=None, vdd=None, params=None):
     """One run at the corner (and temperature and supply, outside signoff); returns (figures, CPU seconds).
     params: deck parameters in place of the bench's (tmeas, tstop, tmax, amp, vcm), for runs outside signoff."""
-    under = bool(os.environ.get("SIGNOFF_HEADER"))
-    if under:
-        header, tag = None, None
-        vdd_run = spice.corner_vdd()
-    else:
-        header = spice.corner_header(corner, temp=temp, vdd=vdd)
-        vdd_run = spice.corner_vdd(corner) if vdd is None else float(vdd)
-        tag = None if temp is None and vdd is None else \
-            "t" + ("c" if temp is None else f"{temp:g}") + "_v" + ("c" if vdd is None else f"{vdd:g}")
     p = {"tmeas": TMEAS, "tstop": TSTOP}
     p.update(params or {})
-    folder = spice.run_folder("clkbuf", tag)
-    (folder / "clkbuf.dat").unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figs = spice.run_deck(DECK, folder, params=p, cells=CELLS, header=header,
-                          needs=["vdd_v", "clkbuf_done"] + DECK_FIGURES)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    if abs(figs["vdd_v"] - vdd_run) > 1e-6:
-        raise spice.BenchError(f"the deck ran at {figs['vdd_v']:g} V, the run's supply is {vdd_run:g} V")
+    figs, folder, vdd_run, cpu = spice.run_at("clkbuf", DECK, corner, "clkbuf.dat", temp, vdd, p, CELLS,
+                                              ["clkbuf_done"] + DECK_FIGURES)
     try:
         out = figures(folder / "clkbuf.dat", vdd_run, t0=float(p["tmeas"]))
     except measure.MeasureError as e:

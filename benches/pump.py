@@ -115,11 +115,16 @@ def pwl_text(edges, vdd, high=T_REF / 2):
         pts.append((f, vdd))
         pts.append((f + T_EDGE, 0.0))
     pts.sort()
+    return pwl_lines(pts, "PWL edges", 6, 4)
+
+
+def pwl_lines(pts, what, t_digits, v_digits):
+    """A PWL source's points as continuation lines; times must rise, else `what` overlap and the run stops."""
     out, last = [], -1.0
     for t, v in pts:
         if t <= last:
-            raise BenchError("PWL edges overlap: an offset is too large for the period")
-        out.append(f"+ {t:.6e} {v:.4f}")
+            raise BenchError(f"{what} overlap: an offset is too large for the period")
+        out.append(f"+ {t:.{t_digits}e} {v:.{v_digits}f}")
         last = t
     return "\n" + "\n".join(out) + "\n+ "
 
@@ -380,13 +385,7 @@ def fb_pwl_text(edges, shape):
     for e in edges:
         pts += [(e + a, b) for a, b in zip(tr, vr)]
         pts += [(e + shape["high"] + a, b) for a, b in zip(tf, vf)]
-    out, last = [], -1.0
-    for t, v in pts:
-        if t <= last:
-            raise BenchError("fb's PWL edges overlap: an offset is too large for the period")
-        out.append(f"+ {t:.7e} {v:.5f}")
-        last = t
-    return "\n" + "\n".join(out) + "\n+ "
+    return pwl_lines(pts, "fb's PWL edges", 7, 5)
 
 
 def pwl_sources(ref, fb, vdd, shape):

@@ -170,6 +170,30 @@ def run_folder(bench, tag=None):
     return d
 
 
+def run_at(bench, deck, corner, data, temp=None, vdd=None, params=None, cells=None, needs=()):
+    """One run of deck at the corner: under signoff signoff's header and supply, outside it the corner's header at
+    temp and vdd where given (its folder tagged with them).  The deck must print vdd_v, the supply it ran at, which
+    is checked against the run's.  data: the waveform file the deck writes, removed first.  Returns (figures,
+    folder, the run's supply, the ngspice run's CPU seconds)."""
+    import resource
+    if os.environ.get("SIGNOFF_HEADER"):
+        header, tag, vdd_run = None, None, corner_vdd()
+    else:
+        header = corner_header(corner, temp=temp, vdd=vdd)
+        vdd_run = corner_vdd(corner) if vdd is None else float(vdd)
+        tag = None if temp is None and vdd is None else \
+            "t" + ("c" if temp is None else f"{temp:g}") + "_v" + ("c" if vdd is None else f"{vdd:g}")
+    folder = run_folder(bench, tag)
+    (folder / data).unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figs = run_deck(deck, folder, params=params, cells=cells, header=header, needs=["vdd_v", *needs])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if abs(figs["vdd_v"] - vdd_run) > 1e-6:
+        raise BenchError(f"the deck ran at {figs['vdd_v']:g} V, the run's supply is {vdd_run:g} V")
+    return figs, folder, vdd_run, cpu
+
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 _ERRORS = [
     re.compile(r"^\s*Error[: ]", re.I),

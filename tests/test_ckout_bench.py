@@ -301,12 +301,17 @@ def _tank(t):
     return 0.5 + 0.25 * np.sin(2 * np.pi * 4e9 * t), 0.5 - 0.25 * np.sin(2 * np.pi * 4e9 * t)
 
 
-def test_reader_known(tmp_path):
-    t, v = trapezoid(100e-12, 40e-12, 40e-12, t_start=0.05e-9)
-    t, v = t[::5], v[::5]   # 0.5 ps samples
+def _ckout_dat(tmp_path, t, v):
+    """ckout.dat of the clock v with a 4 GHz tank beside it, every 5th sample (0.5 ps); returns (path, t)."""
+    t, v = t[::5], v[::5]
     tp, tn = _tank(t)
     p = tmp_path / "ckout.dat"
     _write(p, ck.COLUMNS, [t, v, tp, tn])
+    return p, t
+
+
+def test_reader_known(tmp_path):
+    p, t = _ckout_dat(tmp_path, *trapezoid(100e-12, 40e-12, 40e-12, t_start=0.05e-9))
     f = ck.figures(p, VDD, 0.1e-9, t[-1])
     assert f["duty_pct"] == pytest.approx(56.0, abs=0.02)
     assert f["edge_ps"] == pytest.approx(24.0, abs=0.1)
@@ -351,10 +356,7 @@ def test_reader_reads_the_level_not_the_kick(tmp_path):
     x = (VDD / 2) / hi
     v = kick(t, v, [0.05e-9 + k * T_PER + t_rise + t_high + (1 - x) * t_fall - 29e-12 for k in range(12)],
              0.07 * VDD)
-    t, v = t[::5], v[::5]
-    tp, tn = _tank(t)
-    p = tmp_path / "ckout.dat"
-    _write(p, ck.COLUMNS, [t, v, tp, tn])
+    p, t = _ckout_dat(tmp_path, t, v)
     f = ck.figures(p, VDD, 0.1e-9, t[-1])
     assert f["high_pct"] == pytest.approx(85.0, abs=0.01)
     assert f["peak_pct"] == pytest.approx(92.0, abs=0.05)
