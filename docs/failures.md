@@ -461,10 +461,14 @@ the three corners' figures unchanged to the last digit.
 ## CI over its CPU budget without a store of runs (DR-39)
 Cause: the model-row fault reran the whole model bench (about 32 CPU-minutes), the vco bench made 12 runs that no
 row reads, and the pump bench clocked div4 in each of its 30 samples. Fix: the fault aimed at the gain bench
-(the filter, the pumps and the K steps alone); the vco bench's gain and pushing runs behind --gains; the samples'
-fb from one nominal div4 run. Measured and not taken: the gain mode's K read at 30 or 40 ns (K_p −1.7 and
-−0.6 %), the loop's gains at the trimmed vi (agree_pct 5.55 → 5.95 %), the monitor with breakpoint windows
-(its flag thresholds moved one 4 ps step at ss_hot).
+(the filter, the pumps and the K steps alone), its rows at tt where the fault moves them; the clock-buffer fault
+aimed at the buffer alone (the clkbuf bench) in place of the whole oscillator; the vco bench's gain and pushing
+runs behind --gains; the samples' fb from one nominal div4 run; the pump bench's round 1 at one offset, stepping
+along the pump's DC current (0.63–0.74 times the CPU). Measured and not taken: the gain mode's K read at 30 or
+40 ns (K_p −1.7 and −0.6 %), the loop's gains at the trimmed vi (agree_pct 5.55 → 5.95 %), the monitor with
+breakpoint windows (its flag thresholds moved one 4 ps step at ss_hot), the K steps at a 7 ps ceiling (12 % less
+CPU, K_i −0.5 %), the pump's transients held at 6 ps only about the edges by a pace source (16 % less CPU at tt,
+14 % more at ss_hot), KLU in the pump deck (8 % more CPU).
 
 ## refrx: 6 µm stage-1 NMOS over-compensated fb's edge at ff, 125 °C, 1.26 V (DR-35)
 Cause: with fb's tap on its own div4 stage the matched stage's input edge is fast there, and the wide stage-1

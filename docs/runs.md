@@ -62,10 +62,34 @@ clears only at 0.68 µs.
 ## make crossings
 
 Each block's shortest bench once at ss_cold, ff_hot_low, sf, fs, tt_wcs and tt_bcs (runs of 1bc8460, 28a7d28,
-7f182b2 and 9b263c3 with their working trees; about 6 CPU-hours): docs/crossings.md, generated from those runs.
-Every row met there except cp_int's net charge at ff_hot_low (+0.302 fC against ±0.3), the pfd_skew deck at
-ss_cold (its operating point fails on the merged extraction) and the model bench at ss_cold (the oscillator
-starts after 135 ns); each stands in signoff/pending.
+7f182b2 and 9b263c3 with their working trees; about 6 CPU-hours): docs/crossings.md, generated from those runs
+and not made again since. Rerun by hand after (not in that table): cp_int redrawn (61582a5), int_charge at
+ff_hot_low +0.130 fC (was +0.302 against ±0.3); the pfd_skew deck at ss_cold with its stepped start, skew
+0.471 ps (its operating point had failed); pfd_path_skew_loop at ff, 125 °C, 1.26 V −2.96 ps with fb's tap and
+the 5 µm receiver (f7d344f; transistors, pfd extracted). The table's ckout high_pct and low_pct columns are the
+old extremes of a period (peak and trough), not the phase levels that the rows read now (DR-33). Still open:
+the model bench at ss_cold (the oscillator starts after 135 ns; signoff/pending crossing_model_ss_cold).
+
+## CPU without the store (DR-39)
+
+The CI of cb81ea3 (generated table of its time, git history of this file) took 190.2 core-minutes with a store
+that copied runs: 176.0 CPU-minutes of ngspice, of which model 29.4, loop 39.3 and pump 43.7, with the model's
+fault 2.4 (23 of 27 runs copied) and the loop's gains copied from the model bench. Without the store the same
+benches would have made about 240 (the review's estimate). What changed, by bench (CPU of the benches' ngspice runs, tools/ci_cpu.py;
+by hand with `signoff sim`, schematic with pfd, cp_prop and cp_int extracted; the latest CI's table above is
+the after):
+
+| bench | change | by hand, before → after |
+|---|---|---|
+| model's fault lf_rp_decimal_slip | aimed at the gain bench (pll_model.py gain: the filter, the pumps at the lock point and the K steps), rows gain_peaking and gain_bandwidth at tt | the fault's copy: model bench at three corners, about 32 CPU-min → gain bench at tt, 3.2 CPU-min (189 s; bw 3.5375 MHz, peaking 0.646 dB, the model bench's figures at tt); the fault reads 5.06 dB |
+| clkbuf_stage_a_coupling's fault | aimed at the clkbuf bench (the buffer alone from 0.10 V a side, row clkbuf_duty at ckout_duty's limits and combinations) | ckout bench under the fault 9.2 CPU-min → clkbuf bench, 4 combinations at a corner in 16 CPU-s; the fault reads 72.5 % at ss, −40 °C, 1.14 V |
+| vco | gain and pushing runs behind --gains (no row reads them) | 22.5 CPU-min for three corners → 4.8 at tt (18 runs) |
+| pump | fb's edge from one nominal div4 run replayed in each transient run (previous landing's by-hand figures: 141 → 118 CPU-s at tt); round 1 at one offset, round 2 along the pump's DC current | nominal, alone: 79.1 / 73.9 / 74.8 → 50.1 / 54.3 / 54.6 CPU-s at tt / ss_hot / ff_cold; tt with 30 samples, eight at a time: 45.0 → 34.0 CPU-min; spe035/060/085 9.33/7.67/8.43 → 9.29/7.82/8.25 ps at tt, 1.68/2.01/−0.70 → 1.69/1.55/−1.15 at ss_hot, 3.28/2.82/3.13 → 2.75/2.98/2.76 at ff_cold; 3σ of the 30 samples 36.63 → 36.68 ps, σ 9.43 → 9.52 |
+| loop | its gains made by its own runs (they were copies), one at a time beside the transistor run | 16.7 CPU-min at tt, of which the gains 203 CPU-s |
+
+The pump's figures move by up to 0.5 ps: its charge-zero moves by about as much with the step ceiling alone (at
+tt, one round-1 run's zero at 4.3–5.0 ps over ceilings of 5, 6, 6.5 and 7 ps). Tried and not taken: docs/failures.md,
+"CI over its CPU budget without a store of runs".
 
 ## make flow
 
