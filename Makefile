@@ -15,11 +15,10 @@ export MKL_NUM_THREADS = 1
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# signoff's -j counts benches; each bench runs up to two ngspice runs (one thread each) at a time, so half the
-# cores (at least two benches, so that a long single run leaves no core idle) keeps the runs near one a core: on 8
-# cores signoff's default -j 8 had about 15 runs on 8
-NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-JOBS ?= $(if $(filter 1 2 3,$(NPROC)),2,$(shell expr $(NPROC) / 2))
+# signoff's -j counts benches; each bench runs up to two ngspice runs (one thread each) at a time. Two benches on
+# every machine, as on CI's two cores: on 8 cores four benches side by side (up to 8 runs) read each run's CPU
+# 5-19 % above the same run alone (the model bench at tt 12.6 against 10.6 CPU-minutes), and CI's budget is CPU
+JOBS ?= 2
 SIGNOFF = signoff
 
 .PHONY: test pytest signoff release flow loop-logic loop-logic-all tables layout pex loop loop-drift loop-behavioural logic noise bench-% clean plots

@@ -89,8 +89,8 @@ VI_RANGE = (0.30, 0.90)  # vi the trim may use (pumps' usable range 0.35-0.85 V,
 # lands within TRIM_TOL, the only one: one pre-run a corner in place of two or three, the same closed run.
 PRESET = {
     "tt": (4, 0.581325),  # loop bench at tt: code 4 trimmed to +0.32 MHz at vi 0.581325 V
-    "ss_hot": (4, 0.619608),  # benches/vco.py at ss_hot: search_code 4 (vi_4g0_v 0.667 V at vp 0.6 V); the loop
-    #                           bench (vp at its own 0.570 V) trimmed code 4 to -0.49 MHz at vi 0.619608 V
+    "ss_hot": (4, 0.622835),  # benches/vco.py at ss_hot: search_code 4 (vi_4g0_v 0.667 V at vp 0.6 V); the loop
+    #                           bench (vp at its own 0.570 V) trimmed code 4 to +0.21 MHz at vi 0.622835 V
     "ff_cold": (4, 0.569705),  # loop bench at ff_cold: code 4 trimmed to -0.02 MHz at vi 0.569705 V
 }
 PRESET_STANDIN = (4, 0.60)  # the stand-in oscillator's 4.0 GHz point

@@ -30,7 +30,7 @@ is docs/datasheet.md.
 
 ## Results
 
-From the CI of cb81ea3 (`make test` on a clean clone of cb81ea3; docs/runs.md), at the three corners of the
+From the CI of 29e492d (`make test` on a clean clone of 29e492d; docs/runs.md), at the three corners of the
 locked limits: tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs
 passives). Sources: **schematic**, transistor benches of the kit's devices; **extracted**, the three drawn blocks
 (pfd, cp_prop, cp_int) from their layouts through signoff's DRC, LVS and extraction, the rest schematic;
@@ -39,46 +39,47 @@ noise sources that the model bench measures on transistors at the same corner (j
 logic in Icarus around the model; **flow**, the logic through the kit's stock OpenROAD flow. The table is
 generated from the run's values (tools/docs.py); docs/datasheet.md has each row's source in full.
 
-- signoff/pll.toml: **SIGNOFF PASS** (spec 40 of 40 items passed; faults 4 of 4 items passed)
-- signoff/drawn.toml: **SIGNOFF OPEN**
+- signoff/pll.toml: **SIGNOFF PASS** (lock 2 of 2 items passed; spec 43 of 43 items passed; faults 4 of 4 items passed)
+- signoff/drawn.toml: **SIGNOFF OPEN** (lock 2 of 2 items passed; drc 3 of 3 items passed; lvs 3 of 3 items passed; pex 3 of 3 items passed; spec 4 of 9 items passed, open; faults 1 of 1 items passed)
 
 | row | source | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
 | lowest frequency of the lowest band (transistors) | schematic | ≤ 3.9 GHz | 3.6841 | 3.6551 | 3.7089 | met |
 | highest frequency of the highest band (transistors) | schematic | ≥ 4.1 GHz | 4.3049 | 4.2916 | 4.289 | met |
 | smallest overlap of two adjacent bands; adjacent bands overlap (transistors) | schematic | ≥ 0 MHz | 138.82 | 113.85 | 149.7 | met |
-| cold start to lock, band search included (model, running the logic's algorithm) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 30 us | 14.782 | 13.526 | 14.694 | met |
-| closed-loop -3 dB bandwidth (model) | model, pfd cp_prop cp_int extracted, rest schematic | 2 to 5 MHz | 3.5289 | 3.301 | 3.5375 | met |
-| closed-loop peaking (model) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 2 dB | 0.647 | 0.516 | 0.618 | met |
-| integrated rms jitter of the output clock, 10 kHz to 62.5 MHz (model, estimate) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.5 ps | 0.806 | 0.857 | 0.719 | met |
-| integrated rms jitter, stretch (model, estimate) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.1 ps (stretch) | 0.806 | 0.857 | 0.719 | met |
-| reference spur at the output: PFD, pumps and filter on transistors, with the oscillator's gains at that corner | extracted pfd cp_prop cp_int, rest schematic | ≤ -42 dBc | -76.223 | -74.722 | -61.939 | met |
-| static phase error, no trim (transistors) | extracted pfd cp_prop cp_int, rest schematic | -50 to 50 ps | 7.6659 | 7.055 | -2.7673 | met |
-| static phase error with mismatch, no trim, mean +- 3 sigma of 30 fixed-seed samples (transistors) | extracted pfd cp_prop cp_int, rest schematic | -50 to 50 ps | -29.281 to 37.887 |  |  | met |
+| cold start to lock, band search included (model, running the logic's algorithm) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 30 us | 14.822 | 13.526 | 14.726 | met |
+| closed-loop -3 dB bandwidth (model) | model, pfd cp_prop cp_int extracted, rest schematic | 2 to 5 MHz | 3.5375 | 3.2994 | 3.5326 | met |
+| closed-loop peaking (model) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 2 dB | 0.646 | 0.5 | 0.596 | met |
+| integrated rms jitter of the output clock, 10 kHz to 62.5 MHz (model, estimate) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.5 ps | 0.805 | 0.86 | 0.721 | met |
+| integrated rms jitter, stretch (model, estimate) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.1 ps (stretch) | 0.805 | 0.86 | 0.721 | met |
+| reference spur at the output: PFD, pumps and filter on transistors, with the oscillator's gains at that corner | extracted pfd cp_prop cp_int, rest schematic | ≤ -42 dBc | -64.218 | -65.747 | -66.844 | met |
+| static phase error, no trim (transistors) | extracted pfd cp_prop cp_int, rest schematic | -50 to 50 ps | 9.2861 | 1.6907 | 2.9782 | met |
+| static phase error with mismatch, no trim, mean +- 3 sigma of 30 fixed-seed samples (transistors) | extracted pfd cp_prop cp_int, rest schematic | -50 to 50 ps | -20.43 to 36.678 |  |  | met |
 | smallest phase error, of either sign, that raises the flag (transistors) | extracted pfd, rest schematic | ≥ 50 ps | 100 | 144 | 72 | met |
 | largest phase error, of either sign, that raises no flag (transistors) | extracted pfd, rest schematic | ≤ 200 ps | 100 | 148 | 72 | met |
 | largest phase error that raises no flag, stretch (transistors) | extracted pfd, rest schematic | ≤ 150 ps (stretch) | 100 | 148 | 72 | met |
-| phase error at the start of the transistor run (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≥ 200 ps | 230.25 |  |  | met |
-| largest phase error over the last 8 reference cycles (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≤ 50 ps | 22.981 |  |  | met |
-| mean output frequency over the last 8 reference cycles (transistors) | extracted pfd cp_prop cp_int, rest schematic | 3.996 to 4.004 GHz | 4 |  |  | met |
-| phase error at the start of the transistor run, every corner (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≥ 200 ps | 230.25 | 230.22 | 230.34 | met |
-| largest phase error over the last 8 reference cycles, every corner (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≤ 50 ps | 22.981 | 38.358 | 13.998 | met |
-| mean output frequency over the last 8 reference cycles, every corner (transistors) | extracted pfd cp_prop cp_int, rest schematic | 3.996 to 4.004 GHz | 4 | 4 | 4 | met |
-| largest gap between model and transistors on the phase-error response to the starting phase step, as a share of the step | extracted pfd cp_prop cp_int, rest schematic | ≤ 20 % | 5.5478 | 12.08 | 1.3672 | met |
-| supply power of the whole IP in lock, 200 fF clock load driven (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≤ 36 mW | 11.655 |  |  | met |
+| phase error at the start of the transistor run (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≥ 200 ps | 230.21 |  |  | met |
+| largest phase error over the last 8 reference cycles (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≤ 50 ps | 21.731 |  |  | met |
+| mean output frequency over the last 8 reference cycles (transistors) | extracted pfd cp_prop cp_int, rest schematic | 3.996 to 4.004 GHz | 3.9999 |  |  | met |
+| phase error at the start of the transistor run, every corner (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≥ 200 ps | 230.21 | 230.22 | 230.16 | met |
+| largest phase error over the last 8 reference cycles, every corner (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≤ 50 ps | 21.731 | 39.214 | 11.293 | met |
+| mean output frequency over the last 8 reference cycles, every corner (transistors) | extracted pfd cp_prop cp_int, rest schematic | 3.996 to 4.004 GHz | 3.9999 | 4 | 4 | met |
+| largest gap between model and transistors on the phase-error response to the starting phase step, as a share of the step | extracted pfd cp_prop cp_int, rest schematic | ≤ 20 % | 5.4482 | 11.847 | 1.3486 | met |
+| supply power of the whole IP in lock, 200 fF clock load driven (transistors) | extracted pfd cp_prop cp_int, rest schematic | ≤ 36 mW | 11.664 |  |  | met |
 | failed cases of the self-checking logic bench around the model | RTL | ≤ 0 | 0 |  |  | met |
-| cases run by the logic bench | RTL | ≥ 5 | 16 |  |  | met |
+| cases run by the logic bench | RTL | ≥ 5 | 17 |  |  | met |
 | outputs unknown after reset in Icarus | RTL | ≤ 0 | 0 |  |  | met |
 | violations after detailed routing in the kit's stock OpenROAD flow | flow | ≤ 0 | 0 |  |  | met |
-| worst setup slack at the slow and fast corners with a 5% derate | flow | ≥ 0 ns | 0.782 |  |  | met |
-| worst hold slack at the slow and fast corners with a 5% derate | flow | ≥ 0 ns | 0.0638 |  |  | met |
+| worst setup slack at the slow and fast corners with a 5% derate | flow | ≥ 0 ns | 0.919 |  |  | met |
+| worst hold slack at the slow and fast corners with a 5% derate | flow | ≥ 0 ns | 0.0592 |  |  | met |
 | duty cycle of ckout at vdd/2 into 200 fF, mean over 8 periods (transistors) | schematic | 45 to 55 % | 48.933 to 50.26 | 48.587 to 51.166 | 49.09 to 49.873 | met |
-| lowest high level of ckout over 8 periods, as a share of vdd (transistors) | schematic | ≥ 90 % | 103.79 to 105.93 | 104.01 to 106.73 | 103.42 to 105.16 | met |
-| highest low level of ckout over 8 periods, as a share of vdd; below zero is undershoot (transistors) | schematic | -15 to 10 % | -4.2407 to -2.5063 | -4.9189 to -2.7928 | -3.6006 to -2.3321 | met |
+| lowest high level of ckout over 8 periods, as a share of vdd (transistors) | schematic | ≥ 90 % | 99.742 to 100.46 | 99.779 to 101.05 | 99.736 to 99.873 | met |
+| highest low level of ckout over 8 periods, as a share of vdd; below zero is undershoot (transistors) | schematic | -15 to 10 % | -0.292 to 0.146 | -0.959 to -0.00336 | 0.0794 to 0.187 | met |
 | slowest 20-80 % edge of ckout over 8 periods into 200 fF (transistors) | schematic | ≤ 40 ps | 20.948 to 27.911 | 24.047 to 33.054 | 17.82 to 23.621 | met |
-| closed-loop peaking from the filter, pumps and K steps alone (model; gains from transistors) | extracted pfd cp_prop cp_int, rest schematic | ≤ 2 dB |  |  |  | no figure |
-| closed-loop -3 dB bandwidth from the filter, pumps and K steps alone (model; gains from transistors) | extracted pfd cp_prop cp_int, rest schematic | 2 to 5 MHz |  |  |  | no figure |
-| PFD path skew with the loop's drives: reference receiver against fb's matched stage (transistors, pfd extracted) | model, pfd cp_prop cp_int extracted, rest schematic | -5 to 5 ps | 2.808 | 0.641 | 1.422 | met |
+| duty cycle of ckout at vdd/2 into 200 fF from 0.10 V a side at the input, mean over 8 periods (transistors) | schematic | 45 to 55 % | 48.979 to 50.336 | 48.755 to 51.554 | 48.964 to 49.849 | met |
+| closed-loop peaking from the filter, pumps and K steps alone (model; gains from transistors) | extracted pfd cp_prop cp_int, rest schematic | ≤ 2 dB | 0.646 |  |  | met |
+| closed-loop -3 dB bandwidth from the filter, pumps and K steps alone (model; gains from transistors) | extracted pfd cp_prop cp_int, rest schematic | 2 to 5 MHz | 3.5375 |  |  | met |
+| PFD path skew with the loop's drives: reference receiver against fb's matched stage (transistors, pfd extracted) | model, pfd cp_prop cp_int extracted, rest schematic | -5 to 5 ps | 2.625 | -0.356 | 2.45 | met |
 | time from pd falling, supply ramped from 0 V, to every bias output within 5 % of its final value (transistors) | schematic | ≤ 1 us | 0.4 | 0.461 | 0.331 | met |
 | lowest tested input from which the chain divides correctly up to the highest (transistors) | schematic | ≤ 3.3 GHz | 3.3 | 3.3 | 3.3 | met |
 | highest tested input up to which the chain divides correctly (transistors) | schematic | ≥ 4.8 GHz | 4.8 | 4.8 | 4.8 | met |
@@ -88,9 +89,9 @@ generated from the run's values (tools/docs.py); docs/datasheet.md has each row'
 | least rising clock edge, counted after the release, on which o first rises, over 8 release phases 250 ps apart (transistors) | extracted pfd, rest schematic | ≥ 2 | 2 | 2 | 2 | met |
 | greatest rising clock edge, counted after the release, on which o first rises, over 8 release phases 250 ps apart (transistors) | extracted pfd, rest schematic | ≤ 2 | 2 | 2 | 2 | met |
 | o's pulses shorter than 3 ns or swings short of 10/90 % of vdd, over 16 releases, 8 of them within 60 ps of a clock edge (transistors) | extracted pfd, rest schematic | ≤ 0 | 0 | 0 | 0 | met |
-| UP-to-DN output skew for coincident reference and feedback edges (extracted layout) | extracted pfd | -5 to 5 ps | 0.109 | 0.07 | 0.0282 | met |
+| UP-to-DN output skew for coincident reference and feedback edges (extracted layout) | extracted pfd | -5 to 5 ps | 0.139 | 0.116 | 0.0484 | met |
 | proportional pump UP/DN current mismatch over 0.4-0.8 V (extracted layout) | extracted cp_prop | -5 to 5 % | -1.1277 | 2.3599 | -1.865 | met |
-| integral pump net charge per cycle with equal 150 ps UP and DN pulses, out 0.35-0.85 V (extracted layout) | extracted cp_int | -0.3 to 0.3 fC | 0.146 | -0.175 | 0.19 | met |
+| integral pump net charge per cycle with equal 150 ps UP and DN pulses, out 0.35-0.85 V (extracted layout) | extracted cp_int | -0.3 to 0.3 fC | 0.0442 | -0.0798 | 0.0725 | met |
 | lowest frequency of the lowest band, drawn oscillator alone (extracted layout) | not built | ≤ 3.8 GHz |  |  |  | no figure |
 | highest frequency of the highest band, drawn oscillator alone (extracted layout) | not built | ≥ 4.2 GHz |  |  |  | no figure |
 | smallest overlap of adjacent bands, drawn oscillator alone (extracted layout) | not built | ≥ 20 MHz |  |  |  | no figure |
@@ -111,7 +112,7 @@ The plots are from the CI of 67a1af7, not from the run above (docs/plots/caption
 
 `make loop` extracts the drawn blocks (`make pex`), runs benches/loop.py at tt with pfd, cp_prop and cp_int from
 their extracted netlists and every other cell from circuits/, prints which netlist each block came from and its
-figures (the run above: hold 23.0 ps, 11.65 mW at tt), and draws build/plots/lock_tt.png.
+figures (the run above: hold 21.7 ps, 11.66 mW at tt), and draws build/plots/lock_tt.png.
 `make test` ends by printing signoff/pending. Other targets (one bench at one corner, the loop run by its logic,
 the crossings, the flow, the plots, the docs) are listed in the Makefile; docs/runs.md records what they gave.
 
@@ -131,7 +132,6 @@ the crossings, the flow, the plots, the docs) are listed in the Makefile; docs/r
 The rows of signoff/pending, each key with the first clause of its reason (the whole reason is in the file and in
 docs/datasheet.md; attempts in docs/attempts/):
 
-- `logic_first_window_short`: not mended (a finding of the loop run by its logic): in ACQUIRE the monitor's first window opens with the release of div_rstb, before fb runs, and fb's enable crosses two fb flops, so that window counts 254 fb edges of 256 and reads as a frequency error
 - `DR-7`: not met: drift with band and vi frozen at the search's lock point 43.3/53.3/88.6 MHz at tt/ss_hot/ff_cold against the 40 MHz budget (vco bench --drift, schematic, vp's bench source 7.0 kOhm)
 - `vco_phase_noise`: not met (plan's budget, not a specification row): gate levels about -96 dBc/Hz at 1 MHz at tt with the follower-gate capacitors (-95 before), the core's own sources -100 dBc/Hz, about -94.6 together against the plan's -110 (noise bench, estimate)
 - `vco_ss_cold`: not met at the crossing ss_cold (ss, -40 C, 1.14 V, wcs passives; inside the specification's supply and temperature range, outside the three sign-off corners; DR-30): the oscillator's tail leaves saturation near 4.0 GHz (VSD - Vdsat -0.055 to -0.006 V) and the settled swing is 0.085-0.16 V single-ended against the 0.25 V that docs/interfaces.md promises
@@ -146,10 +146,7 @@ docs/datasheet.md; attempts in docs/attempts/):
 - `DR-26`: not built yet: the drawn oscillator's rows at <= 3.80 and >= 4.20 GHz (locked; the drawn oscillator is later work)
 - `DR-28`: not built yet (fractional-N option): the counter cell keeps div4's retimed release, its rows and its fault
 - `DR-29`: not built yet (fractional-N option): integer mode bypasses the modulator and its dither
-- `crossing_int_charge_ff_hot_low`: not met at the crossing ff_hot_low (ff, 125 C, 1.14 V, bcs passives): cp_int's net charge a cycle +0.302 fC against +-0.3 fC (int_charge deck on make pex's extraction; signoff sim signoff/drawn.toml int_charge --corner ff_cold --at temp=125 --at vdd=1.14 on signoff's own extraction: +0.30191 fC)
-- `crossing_pfd_skew_ss_cold`: not run at the crossing ss_cold: the pfd_skew deck's operating point fails at ss, -40 C (trouble with node ref; on circuits/pfd.sp and on make pex's merged extraction alike, converging at -30 C, and with the reset delay's rppd replaced by a plain resistor), while signoff's own unmerged extraction converges there: skew 0.471 ps, reset pulse 234.5 ps (signoff sim signoff/drawn.toml pfd_skew --corner ss_hot --at temp=-40 --at vdd=1.14)
 - `crossing_model_ss_cold`: not run at the crossing ss_cold: the model bench stops there: the oscillator has not started within the start check's 100 ns run (a 2 us run of benches/vco_start.sp: the tank starts about 135 ns after pd, swings 0.27 V a side at 250-600 ns and settles to 0.137 V a side by 1.7 us), and the K-step fit finds no single time constant (vp step: 240.5 / 257.0 / 257.0 MHz/V short, 12 ns, long)
-- `crossing_pfd_skew_loop_ff_hot_high`: not met at ff, 125 C, 1.26 V (bcs passives; inside the specification's range, outside the three sign-off corners, where the project's row pfd_path_skew_loop stands): the PFD's path skew with the loop's drives -6.8 ps against the plan's +-5 ps (benches/model_pfd_fb.sp run by hand with --temp 125 --vdd 1.26 at ff_cold, pfd extracted, the rest schematic)
 - `DR-34`: not built yet: the converter clock's own jitter (clkbuf's gain stages, the CML divider's and TSPC edges, the receivers' later stages) in the noise bench and the jitter row by corner, with ckout's far-out floor and its jitter from 10 kHz to 1 GHz (the noise work that follows)
 - `DR-40`: not built yet: the oscillator's noise by source at three corners, with the bias chain's low-frequency noise into the tail and the gate levels as one source through both paths added in amplitude, and the core's own devices labelled apart (the noise work that follows)
 
