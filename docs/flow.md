@@ -69,25 +69,22 @@ OpenSTA leaves the set-to-output arcs of c1 and ref_lost_r untimed; from those f
 away and are timed as refclk paths to the pins. check_setup is clean on the routed block (no unconstrained
 endpoint, no unclocked register).
 
-## Figures (the flow bench in the clean-clone CI run of 4f8c2e1, routed layout with the flow's extraction)
+## Figures (the flow bench in the clean-clone CI of 29e492d, routed layout with the flow's extraction)
 
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| setup slack, slow / fast | +0.782 / +1.456 ns |
-| hold slack, slow / fast | +0.219 / +0.064 ns |
-| setup_slack_ns, hold_slack_ns (worst of both) | +0.782, +0.064 ns |
-| cells | 2,648 |
-| core_area_um2 | 107,042 µm² |
-| CPU (user + system), wall | 382 s (6.4 CPU-minutes), 3 min 55 s: `/usr/bin/time -v python3 benches/flow.py` of the same tree (4f8c2e1) by hand on the shared machine, two threads |
+| setup slack, slow / fast | +0.919 / +1.557 ns |
+| hold slack, slow / fast | +0.210 / +0.059 ns |
+| setup_slack_ns, hold_slack_ns (worst of both) | +0.919, +0.059 ns |
+| cells | 2,657 |
+| core_area_um2 | 108,918 µm² |
+| CPU (user + system), wall | 394 s (6.6 CPU-minutes), 4 min 6 s: `/usr/bin/time python3 benches/flow.py` of the same RTL (f08d8f2) by hand on the shared machine, two threads |
 
-4f8c2e1 carries ACQUIRE's falling-edge release of pfd_rst and div_rstb (DR-3) and their 2 ns output budget
-counted from that edge (see the analog outputs above); with the rising-edge budget the same RTL gave setup
-−0.751 / −0.364 ns at slow / fast (docs/failures.md). The run of 7e0e328 (before that release) gave 0 violations,
-setup +0.920 / +1.545 ns and hold +0.203 / +0.054 ns, 2,603 cells, core 106,106 µm², 5.8 CPU-minutes; the run of
-cebb919, before RC-5's synchroniser, gave setup +0.892 / +1.520 ns and hold +0.216 / +0.057 ns, 2,565 cells, core
-104,101 µm², 5.1 CPU-minutes. The flow's power report on the routed block (slow corner, its default switching
-activity, fb at 154 MHz) gives 4.02 mW: 1.99 sequential, 1.78 clock, 0.26 combinational (an estimate).
+The RTL is that of 1429f7a (ACQUIRE's first monitor window 4 cycles after the release, DR-37); earlier runs'
+figures are in git's history of this file. The same run's power report on the routed block (slow corner, the
+flow's default switching activity, fb at 154 MHz) gives 4.14 mW: 2.15 sequential, 1.41 clock, 0.59 combinational
+(an estimate).
 
 ![routed pll_ctrl](plots/flow_layout.png)
 

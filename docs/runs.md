@@ -15,28 +15,30 @@ docs/run/ by `python3 tools/docs.py record`. `.ci/run`'s own line: wall 36 min 5
 - signoff/pll.toml: **SIGNOFF PASS** (lock 2 of 2 items passed; spec 43 of 43 items passed; faults 4 of 4 items passed)
 - signoff/drawn.toml: **SIGNOFF OPEN** (lock 2 of 2 items passed; drc 3 of 3 items passed; lvs 3 of 3 items passed; pex 3 of 3 items passed; spec 4 of 9 items passed, open; faults 1 of 1 items passed)
 
-CPU minutes of the ngspice runs by bench and corner (tools/ci_cpu.py on build/signoff/pll: user + system of each
-ngspice process; the benches' Python, Icarus and OpenROAD, and signoff/drawn.toml's decks, are not in it; a
-fault's runs under faults/NAME/run; in brackets a bench's own total where it prints one):
+CPU minutes of the ngspice runs by bench (tools/ci_cpu.py's sums on build/signoff/pll: user + system of each
+ngspice process), at each corner, at the combinations of temperature and supply and the mismatch samples
+together, and in all; and the wall minutes of those runs summed (runs side by side overlap, so the bench's own
+wall is less). A fault's copy is its own row. Not in the table: the benches' Python, Icarus and OpenROAD (the
+flow bench), and signoff/drawn.toml's decks; `.ci/run`'s line above counts them.
 
-| bench | tt | ss_hot | ff_cold | ff_cold_temp_-40_vdd_1.14 | ff_cold_temp_-40_vdd_1.26 | ff_cold_temp_125_vdd_1.14 | ff_cold_temp_125_vdd_1.26 | ss_hot_temp_-40_vdd_1.14 | ss_hot_temp_-40_vdd_1.26 | ss_hot_temp_125_vdd_1.14 | ss_hot_temp_125_vdd_1.26 | tt_sample_1 | tt_sample_10 | tt_sample_11 | tt_sample_12 | tt_sample_13 | tt_sample_14 | tt_sample_15 | tt_sample_16 | tt_sample_17 | tt_sample_18 | tt_sample_19 | tt_sample_2 | tt_sample_20 | tt_sample_21 | tt_sample_22 | tt_sample_23 | tt_sample_24 | tt_sample_25 | tt_sample_26 | tt_sample_27 | tt_sample_28 | tt_sample_29 | tt_sample_3 | tt_sample_30 | tt_sample_4 | tt_sample_5 | tt_sample_6 | tt_sample_7 | tt_sample_8 | tt_sample_9 | tt_temp_-40_vdd_1.14 | tt_temp_-40_vdd_1.26 | tt_temp_125_vdd_1.14 | tt_temp_125_vdd_1.26 | all |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ckout |  |  |  | 0.9 | 1.1 | 1.0 | 1.0 | 0.9 | 0.8 | 0.7 | 0.7 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.8 | 0.8 | 0.8 | 0.9 | 10.3 |
-| clkbuf |  |  |  | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.1 | 0.1 | 0.1 | 0.1 | 1.0 |
-| div4_release | 0.9 | 0.9 | 0.7 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 2.5 |
-| divider | 2.0 | 1.8 | 1.7 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 5.5 |
-| faults/clkbuf_stage_a_coupling/run/spec/clkbuf |  |  |  | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.1 | 0.1 | 0.1 | 0.1 | 0.8 |
-| faults/div4_master2_reset_to_one/run/spec/div4_release | 0.7 | 0.9 | 0.9 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 2.6 |
-| faults/lf_rp_decimal_slip/run/spec/gain | 3.3 (3.3) |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 3.3 |
-| gain | 3.6 (3.6) |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 3.6 |
-| loop | 17.6 (17.6) | 19.1 (19.1) | 19.9 (19.9) |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 56.6 |
-| model | 12.6 (12.7) | 12.0 (12.1) | 13.5 (13.6) |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 38.0 |
-| monitor | 2.3 | 2.4 | 2.4 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 7.2 |
-| pump | 1.1 | 1.1 | 1.0 |  |  |  |  |  |  |  |  | 1.1 | 0.9 | 1.0 | 1.1 | 1.1 | 1.0 | 1.1 | 0.9 | 1.0 | 1.1 | 1.0 | 1.1 | 0.9 | 1.0 | 1.0 | 1.0 | 0.9 | 1.0 | 0.9 | 0.9 | 0.9 | 1.0 | 1.1 | 1.0 | 1.0 | 1.1 | 1.0 | 1.0 | 1.0 | 1.0 |  |  |  |  | 33.3 |
-| spur | 2.0 | 1.8 | 2.3 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 6.0 |
-| startup | 0.1 | 0.1 | 0.1 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.4 |
-| vco | 5.4 | 5.0 | 6.0 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 16.3 |
-| all |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 187.4 |
+| bench | ngspice runs | tt | ss_hot | ff_cold | combinations and samples | CPU | wall of its runs |
+|---|---|---|---|---|---|---|---|
+| ckout | 12 |  |  |  | 10.3 (12 points) | 10.3 | 10.3 |
+| clkbuf | 12 |  |  |  | 1.0 (12 points) | 1.0 | 1.0 |
+| div4_release | 6 | 0.9 | 0.9 | 0.7 |  | 2.5 | 2.6 |
+| divider | 18 | 2.0 | 1.8 | 1.7 |  | 5.5 | 5.6 |
+| gain | 7 | 3.6 |  |  |  | 3.6 | 3.7 |
+| loop | 35 | 17.6 | 19.1 | 19.9 |  | 56.6 | 57.8 |
+| model | 81 | 12.6 | 12.0 | 13.5 |  | 38.0 | 40.9 |
+| monitor | 6 | 2.3 | 2.4 | 2.4 |  | 7.2 | 8.0 |
+| pump | 264 | 1.1 | 1.1 | 1.0 | 30.0 (30 points) | 33.3 | 34.6 |
+| spur | 24 | 2.0 | 1.8 | 2.3 |  | 6.0 | 6.4 |
+| startup | 3 | 0.1 | 0.1 | 0.1 |  | 0.4 | 0.4 |
+| vco | 54 | 5.4 | 5.0 | 6.0 |  | 16.3 | 23.9 |
+| clkbuf, the fault clkbuf_stage_a_coupling's copy | 12 |  |  |  | 0.8 (12 points) | 0.8 | 0.8 |
+| div4_release, the fault div4_master2_reset_to_one's copy | 6 | 0.7 | 0.9 | 0.9 |  | 2.6 | 2.6 |
+| gain, the fault lf_rp_decimal_slip's copy | 7 | 3.3 |  |  |  | 3.3 | 3.3 |
+| all | 547 |  |  |  |  | 187.4 | 201.9 |
 <!-- end of the generated part -->
 
 ## make loop
@@ -96,7 +98,7 @@ tt, one round-1 run's zero at 4.3–5.0 ps over ceilings of 5, 6, 6.5 and 7 ps).
 
 ## make flow
 
-`python3 benches/flow.py` (the flow bench; flow/run.sh through the kit's stock OpenROAD flow) on 4f8c2e1: 0
-routing violations, worst setup slack +0.782 ns and hold slack +0.064 ns over the slow and fast corners with a
-5 % derate, 2,648 cells, core 107 042 µm²; 382 CPU-s, 3 min 55 s of wall (docs/flow.md). CI's flow bench runs
-the same script; the CI of cb81ea3 gave the same figures.
+`python3 benches/flow.py` (the flow bench; flow/run.sh through the kit's stock OpenROAD flow) by hand on f08d8f2
+(the RTL of 1429f7a): 0 routing violations, worst setup slack +0.919 ns and hold slack +0.059 ns over the slow
+and fast corners with a 5 % derate, 2,657 cells, core 108 918 µm²; 394 CPU-s, 4 min 6 s of wall (docs/flow.md).
+CI's flow bench runs the same script; the CI of 29e492d gave the same figures.
