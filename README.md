@@ -25,7 +25,7 @@ is docs/datasheet.md.
         ─► ib_vco, ib_div, ib_buf, ib_cpp, ib_cpi
    pll_ctrl (SystemVerilog on refclk: sequencer, band search counting fb, lock and loss of lock, reference-activity
         detector on fb, frequency and phase monitor, APB registers) ─► b2 b1 b0, pre, pfd_rst, div_rstb, pd
-        ◄─ fb, pe_flag;  lock, ref_lost
+        ◄─ fbo (div4's second output stage: the PFD's fb carries only its matched stage), pe_flag;  lock, ref_lost
 ```
 
 ## Results
