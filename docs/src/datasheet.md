@@ -51,7 +51,7 @@ The IP is two parts: the analog macro (circuits/pll.sp, subcircuit `pll`) and th
 | div_rstb | pll | in | CMOS | 0: the last divider stage (div4) held in reset, fb stops |
 | pd | pll | in | CMOS | 1: analog powered down |
 | pe_flag | pll | out | CMOS | high for a reference cycle when the phase error passes the monitor's window (smallest error that flags {pll:monitor.flag_min_ps@tt:.0f} ps at tt) |
-| fb | pll (net) | out | CMOS, 125 MHz in lock | the divided clock; the controller counts it and the reference detector runs on it |
+| fbo | pll | out | CMOS, 125 MHz in lock, from div4's second output stage (the PFD's fb net carries only its matched stage); loaded in every deck by its wire and the logic's clock-tree input (docs/interfaces.md) | the divided clock for pll_ctrl's fb input: the controller counts it and the reference detector runs on it |
 | refclk | pll_ctrl | in | the reference | controller clock |
 | rst_n | pll_ctrl | in | asynchronous, active low | reset; release synchronised to refclk and to fb |
 | force_acq, force_band[2:0] | pll_ctrl | in | straps | forced acquire with a forced band, sampled at reset release |
