@@ -9,7 +9,7 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 |---|---|---|---|
 | DR-1 | divider held in reset during the band search | logic bench (`python3 benches/logic.py`, pll_ctrl in Icarus around the model's stepper): the cold-start cases check div_rstb high and fb toggling in SEARCH; search_counts_nonzero reads 256/267/263 against the band table's 256.8/267.9/262.2; the planted case fb_held_must_fail ends in search_fail; the fault logic_divider_held_in_search (div_rstb held low through SEARCH) fails the logic bench | shown (RTL around the model) |
 | DR-2 | varactors DC-coupled to the tank | vco bench: both varactor pairs AC-coupled by cap_cmim, gates biased through rppd from threshold-tracking replicas; prints kp_mhz_v at vpref, ki035/ki060/ki085_mhz_v at code 4, and each band's mean K_i (ki_avg_cK_mhz_v) over vi 0.35–0.85 V; on the repaired cell at tt K_p 212.5 MHz/V at vpref and K_i 295/492/311 MHz/V at vi 0.35/0.6/0.85 V (code 4), bands spanning at least 2.61 band steps at every corner | shown (schematic); K_i still varies from 295 to 492 MHz/V over vi at tt (about ±25 % about its mean at 0.35–0.85 V is the budget; the mid-range peak exceeds it), beyond the ±25 % budget |
-| DR-3 | transistor run can't close with the logic from reset | cocotb forced_acquire_strap: pd and pre low in reset with the forced band, ACQUIRE right after release, div_rstb low 4 cycles and released with pfd_rst on one falling reference edge (f6a1719), lock at 5.34 µs (model); transistors: make loop-logic (benches/loop_logic.py) runs the whole transistor loop with pll_ctrl in d_cosim (Icarus), forced acquire, drawn blocks extracted, until the lock pin rises and 32 cycles more: tt and ss_hot settle within 50 ps 0.116 / 0.164 µs after the release and lock 2.260 / 2.300 µs after it, holding 5.5 / 2.4 ps (docs/runs.md; docs/attempts/DR-3.md) | shown: ff_cold locks 2.852 µs after the release, holding 0.2 ps (docs/runs.md) |
+| DR-3 | transistor run can't close with the logic from reset | cocotb forced_acquire_strap: pd and pre low in reset with the forced band, ACQUIRE right after release, div_rstb low 4 cycles and released with pfd_rst on one falling reference edge (f6a1719), lock at 5.34 µs (model); transistors: make loop-logic (benches/loop_logic.py) runs the whole transistor loop with pll_ctrl in d_cosim (Icarus), forced acquire, drawn blocks extracted, until the lock pin rises and 32 cycles more: tt (f02f61f) and ss_hot (cb81ea3) settle within 50 ps 0.108 / 0.164 µs after the release and lock 2.252 / 2.300 µs after it, holding 8.6 / 2.4 ps (docs/runs.md; docs/attempts/DR-3.md) | shown: ff_cold locks 2.852 µs after the release, holding 0.2 ps (docs/runs.md) |
 | DR-4 | integral tail outlasts the run; peaking and bandwidth at corners | model bench (`benches/pll_model.py model`, gains measured at each corner through the real PFD, pfd, cp_prop and cp_int extracted): bandwidth 3.82/3.57/3.87 MHz, peaking 0.65/0.49/0.69 dB at tt/ss_hot/ff_cold (model); loop bench hold over cycles 33–40 from a 230 ps start 5.4/8.5/11.3 ps (transistors, drawn blocks extracted); both from the CI run of 00e2b82 (docs/runs.md). Behind the PFD's earlier runt pulses the pumps' charge near zero offset rose 1.7 times faster than the offset and R_p went from 8 to 5.5 kΩ; with full-swing pulses the factor is 1.25–1.35 and R_p is 7.0 kΩ (docs/failures.md; docs/attempts/lock_hold.md, attempts 8–10) | shown (model, and transistors with the drawn blocks extracted) |
 | DR-5 | start error and preset frequency not controlled | loop bench: every divider latch and the tank started by .ic (the tank at a zero crossing of tp − tn, DR-12), one open-loop pre-run of 72 ns from the corner's preset (two or three from a vi off it) on the same transistor deck trims vi to ±0.5 MHz over 56–72 ns, reference delayed to a 230 ps start at the first compared edge (56 ns); prints start_err_ps and trim_err_mhz | shown (transistors, drawn blocks extracted; CI of 00e2b82): 230.17–230.23 ps at three corners, trim +0.31/−0.49/−0.02 MHz |
 | DR-6 | band search too coarse | cocotb offcentre_nonlinear_table (steps 55–198 MHz, curved in vi, 4.0 GHz in band 6) picks band 6 and locks; ±1 count treated as zero (cold starts hold lock over two monitor windows with frequency error 0); model bench lock_us at three corners | cocotb part shown; lock_us: see the model row |

@@ -48,21 +48,24 @@ printed pfd, cp_prop and cp_int from build/pex/CELL.spice (extracted) and the ot
 (schematic), and hold_err_ps 4.70691 at tt, the figure of that commit's CI loop bench at tt to the last digit
 (start 230.23 ps, 3.99995 GHz, 11.6273 mW). Wall 12 min 59 s, user + system 780 s. Not yet run on a later commit.
 
-## make loop-logic (DR-3)
+## make loop-logic (DR-3, DR-36, DR-37)
 
-`make loop-logic CORNER=C` for tt, ss_hot and ff_cold side by side, one thread each, on the working tree of
-cb81ea3 (drawn blocks from make pex, the rest schematic; pll_ctrl in d_cosim, forced acquire), budget 600
-reference cycles, the run stopping 32 cycles after the lock pin rises. Times from the release (pfd_rst's fall at
-the pin, 70.33 ns); transistors, drawn blocks extracted.
+`make loop-logic CORNER=C`, one thread, drawn blocks from make pex, the rest schematic; pll_ctrl in d_cosim,
+forced acquire; budget 600 reference cycles, the run stopping 32 cycles after the lock pin rises and reporting the
+cycles it held (DR-36). Times from the release (pfd_rst's fall at the pin, 70.32 ns); transistors, drawn blocks
+extracted. tt on a clean clone of f02f61f (`HOME=$(mktemp -d) make loop-logic CORNER=tt`: ACQUIRE's first monitor
+window after the release, DR-37; fb's tap fbo loaded, DR-35); ss_hot and ff_cold on the working tree of cb81ea3,
+before both, not run again.
 
-| corner | first error | within 50 ps | pe_flag clear | lock pin | hold, last 8 cycles | f_out | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | −285.9 ps | 0.116 µs | 0.093 µs | 2.260 µs, held 32 cycles | 5.5 ps | 4.00000 GHz | 68.1 min |
-| ss_hot | +567.6 ps | 0.164 µs | 0.133 µs | 2.300 µs, held 32 cycles | 2.4 ps | 3.99999 GHz | 64.9 min |
-| ff_cold | −1005.5 ps | 0.788 µs | 0.684 µs | 2.852 µs, held 32 cycles | 0.2 ps | 4.0000 GHz | 95.5 min |
+| corner | run | first error | within 50 ps | pe_flag clear | lock pin | hold, last 8 cycles | f_out | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | f02f61f | −259.2 ps | 0.108 µs | 0.085 µs | 2.252 µs, held 32 cycles | 8.6 ps | 4.0000 GHz | 80.8 min (wall 82 min 33 s) |
+| ss_hot | cb81ea3 | +567.6 ps | 0.164 µs | 0.133 µs | 2.300 µs, held 32 cycles | 2.4 ps | 3.99999 GHz | 64.9 min |
+| ff_cold | cb81ea3 | −1005.5 ps | 0.788 µs | 0.684 µs | 2.852 µs, held 32 cycles | 0.2 ps | 4.0000 GHz | 95.5 min |
 
-No cycle slipped at any corner. ff_cold locks later because its first error is a whole nanosecond and pe_flag
-clears only at 0.68 µs.
+No cycle slipped. At tt the lock pin rose 2.167 µs after pe_flag cleared in both runs (256 reference cycles
+without the flag are 2.048 µs); the logic bench's case first_window_after_release shows DR-37's gain where fb
+starts with the release (lock 2.172 against 4.268 µs).
 
 ## make crossings
 
