@@ -30,7 +30,7 @@ is docs/datasheet.md.
 
 ## Results
 
-From the CI of 29e492d (`make test` on a clean clone of 29e492d; docs/runs.md), at the three corners of the
+From the CI of a9a5b87 (`make test` on a clean clone of a9a5b87; docs/runs.md), at the three corners of the
 locked limits: tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs
 passives). Sources: **schematic**, transistor benches of the kit's devices; **extracted**, the three drawn blocks
 (pfd, cp_prop, cp_int) from their layouts through signoff's DRC, LVS and extraction, the rest schematic;
