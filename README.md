@@ -30,7 +30,7 @@ is docs/datasheet.md.
 
 ## Results
 
-From the CI of a9a5b87 (`make test` on a clean clone of a9a5b87; docs/runs.md), at the three corners of the
+From the CI of b7cb3a7 (`make test` on a clean clone of b7cb3a7; docs/runs.md), at the three corners of the
 locked limits: tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs
 passives). Sources: **schematic**, transistor benches of the kit's devices; **extracted**, the three drawn blocks
 (pfd, cp_prop, cp_int) from their layouts through signoff's DRC, LVS and extraction, the rest schematic;
@@ -103,7 +103,7 @@ Drawn areas (signoff's LVS figure): pfd 926 µm², cp_prop 12,326 µm², cp_int
 
 ![lock transient at tt](docs/plots/lock_tt.png)
 
-The plots are from the CI of 67a1af7, not from the run above (docs/plots/captions.md); `make plots RUN=DIR` draws them from a run.
+The plots are from the same run (CI of b7cb3a7; docs/plots/captions.md).
 
 ## Commands
 

@@ -66,9 +66,9 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 | ID | finding | test or run that shows it | state |
 |---|---|---|---|
 | DR-32 | a store of finished runs shared results between benches and between a fault's copy and the sign-off | pllbench/runstore.py and PLL_RUN_STORE removed: every bench makes every run it reads; the clean-clone CI without it within 200 core-minutes (docs/runs.md) | shown in the tree; the CI figure with DR-39 |
-| DR-33 | ckout_high and ckout_low judged the last inverter's switching spike, not the level | tests/test_ckout_bench.py: a clock with an 85 % high level and a 7 % kick reads 85 % and fails the row; the ckout bench at tt | shown by the test; the bench figures in the next CI |
+| DR-33 | ckout_high and ckout_low judged the last inverter's switching spike, not the level | tests/test_ckout_bench.py: a clock with an 85 % high level and a 7 % kick reads 85 % and fails the row; the ckout bench at tt | shown by the test; the CI of b7cb3a7's ckout bench (schematic) reads ckout_high 99.74–101.05 % and ckout_low −0.96 to +0.15 % at the three corners, each at both ends of supply and temperature |
 | DR-34 | the converter clock's own jitter is not estimated (the buffer's gain stages, the divider's and receivers' edges) | — (later work) | not yet (signoff/pending) |
-| DR-35 | fb leaves the macro in no netlist, so the controller's load on fb is in no bench | the model bench's pfd_path_skew_loop at tt, ss_hot and ff_cold, and at ff, 125 °C, 1.26 V, with fb's tap to the controller loaded | shown in the next CI's row; the ff, 125 °C, 1.26 V run by hand |
+| DR-35 | fb leaves the macro in no netlist, so the controller's load on fb is in no bench | the model bench's pfd_path_skew_loop at tt, ss_hot and ff_cold, and at ff, 125 °C, 1.26 V, with fb's tap to the controller loaded | shown: the CI of b7cb3a7 reads 2.63 / −0.36 / 2.45 ps at tt / ss_hot / ff_cold (schematic), and the run by hand at ff, 125 °C, 1.26 V on f7d344f reads −2.96 ps |
 | DR-36 | the logic-loop bench passed a lock held for fewer cycles than it asks | tests/test_loop_logic.py: a lock rising 2 cycles before the record ends fails; benches/loop_logic.py reports the cycles held | shown by the test |
 | DR-37 | the monitor's first window in ACQUIRE is short by two edges, so lock waits for the second window | the logic bench's cocotb case first_window_after_release: lock within one window of the release (2.172 µs against 4.268 before); `make loop-logic` at tt (docs/runs.md) | shown by the logic bench |
 | DR-38 | the README and the datasheet contradicted the run they cite | tests/test_docs.py: README.md, docs/datasheet.md and docs/runs.md's CI part equal their render from the cited run's record (docs/run/, tools/docs.py), the open lists equal signoff/pending's rows, no template holds a figure outside a placeholder, and the reference's root sum is computed | shown by the test |
