@@ -48,11 +48,12 @@ def test_sums_by_bench_and_corner(tmp_path):
     text, total = ci_cpu.table(groups, ["tt", "ss_hot", "ff_cold"])
     assert total == pytest.approx(1192.0)
     lines = text.splitlines()
-    assert lines[0] == "| bench | tt | ss_hot | all |"  # locked corners in the limits file's order, none empty
-    assert "| loop | 10.2 (15.0) | 5.1 | 15.3 |" in lines
-    assert "| model | 4.1 (4.5) |  | 4.1 |" in lines
-    assert "| pump | 0.5 |  | 0.5 |" in lines
-    assert lines[-1].endswith("| 19.9 |")
+    assert lines[0] == ("| bench | ngspice runs | tt | ss_hot | ff_cold | combinations and samples | CPU | "
+                        "wall of its runs |")
+    assert any(ln.startswith("| loop | 3 | 10.2 | 5.1 |  |  | 15.3 | ") for ln in lines)
+    assert any(ln.startswith("| model | 2 | 4.1 |  |  |  | 4.1 | ") for ln in lines)
+    assert any(ln.startswith("| pump | 1 | 0.5 |  |  |  | 0.5 | ") for ln in lines)
+    assert lines[-1].startswith("| all | 6 |") and "| 19.9 |" in lines[-1]
 
 
 def test_main_prints_the_total(tmp_path, capsys):
@@ -83,10 +84,20 @@ def test_missing_empty_or_garbled_fails(tmp_path, capsys):
     assert "error" in capsys.readouterr().err
 
 
-def test_split_key():
-    assert ci_cpu.split_key("spec/vco/ss_hot") == ("vco", "ss_hot")
-    assert ci_cpu.split_key("faults/x/spec/vco") == ("faults/x/spec", "vco")
-    assert ci_cpu.split_key(".") == (".", "")
+def test_table_fault_copies_and_other_points():
+    g = {"spec/clkbuf/tt_temp=-40_vdd=1.14": {"runs": 1, "cpu_s": 60.0, "wall_s": 61.0},
+         "spec/clkbuf/tt_temp=125_vdd=1.26": {"runs": 1, "cpu_s": 120.0, "wall_s": 121.0},
+         "spec/gain/tt": {"runs": 7, "cpu_s": 180.0, "wall_s": None},
+         "faults/lf_slip/run/spec/gain/tt": {"runs": 7, "cpu_s": 174.0, "wall_s": 180.0}}
+    text, total = ci_cpu.table(g, ["tt", "ss_hot", "ff_cold"])
+    lines = text.splitlines()
+    assert "| clkbuf | 2 |  |  |  | 3.0 (2 points) | 3.0 | 3.0 |" in lines
+    assert "| gain | 7 | 3.0 |  |  |  | 3.0 | 0.0 |" in lines
+    assert lines[-2] == "| gain, the fault lf_slip's copy | 7 | 2.9 |  |  |  | 2.9 | 3.0 |"  # a fault's copy after
+    assert total == pytest.approx(534.0)
+    for bad in ("loop/tt", ".", "spec/loop"):
+        with pytest.raises(ci_cpu.CpuError, match="not spec/BENCH/POINT"):
+            ci_cpu.table({bad: {"runs": 1, "cpu_s": 1.0, "wall_s": 1.0}}, ["tt"])
 
 
 def test_run_deck_records_the_process_cpu(tmp_path):

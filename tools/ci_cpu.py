@@ -8,13 +8,13 @@ command.log: spec/BENCH/CORNER for a bench at a corner), so each figure is the C
 processes at that corner.  Not counted: the benches' own Python work (the loop model's arithmetic, the
 measurements), the logic bench's Icarus, the flow bench's OpenROAD and decks that signoff runs itself
 (signoff/drawn.toml's).  The runs of signoff's faults check, which plants each fault in a copy of the project,
-are counted under faults/NAME/run/.  Where a bench prints its own total (model_cpu_s: the model bench's process
-with its children) it is shown beside the sum.
+are counted under faults/NAME/run/, a row of their own.  Where a bench prints its own total (model_cpu_s: the
+model bench's process with its children) --detail shows it beside the folder's sum.
 
 A folder that is missing, holds no ngspice.cpu, or holds one that does not read as three 'name = number' lines
 stops the script with a message.
 
-    python3 tools/ci_cpu.py build/signoff/pll           markdown table: CPU minutes by bench and corner
+    python3 tools/ci_cpu.py build/signoff/pll           markdown table: CPU minutes by bench and corner (docs/runs.md's)
     python3 tools/ci_cpu.py build/signoff/pll --detail  also each command folder's runs, CPU s and wall s
 """
 import argparse
@@ -113,16 +113,6 @@ def collect(run):
     return groups, bare
 
 
-def split_key(key):
-    """(bench, where) of a command folder: spec/BENCH/WHERE, else (its parent path, its name)."""
-    parts = key.split("/")
-    if len(parts) == 3 and parts[0] == "spec":
-        return parts[1], parts[2]
-    if len(parts) == 1:
-        return key, ""
-    return "/".join(parts[:-1]), parts[-1]
-
-
 def corner_order(limits=LIMITS):
     try:
         with open(limits, "rb") as f:
@@ -132,34 +122,43 @@ def corner_order(limits=LIMITS):
 
 
 def table(groups, corners):
-    """Markdown: CPU minutes of each bench's ngspice runs at each corner (and any other folder), with totals."""
-    cells, wheres = {}, []
+    """Markdown: a row a bench (a fault's copy its own row) with its ngspice runs, CPU minutes at each of the
+    corners, at its other points (combinations of temperature and supply, mismatch samples) together, in all, and
+    the wall minutes of its runs summed (runs side by side overlap); a last row 'all'.  groups: {command folder:
+    {'runs', 'cpu_s', 'wall_s'}}, each folder spec/BENCH/POINT or faults/NAME/run/spec/BENCH/POINT, else
+    CpuError.  Returns (text, CPU seconds in all)."""
+    rows = {}
     for key, g in groups.items():
-        bench, where = split_key(key)
-        cells[(bench, where)] = g
-        if where not in wheres:
-            wheres.append(where)
-    cols = [c for c in corners if c in wheres] + sorted(w for w in wheres if w not in corners)
-    benches = sorted({b for b, _ in cells})
-    lines = ["| bench | " + " | ".join(c or "(no corner)" for c in cols) + " | all |",
-             "|---|" + "---|" * (len(cols) + 1)]
-    total = 0.0
-    for b in benches:
-        row, s = [], 0.0
-        for c in cols:
-            g = cells.get((b, c))
-            if g is None:
-                row.append("")
-                continue
-            s += g["cpu_s"]
-            txt = f"{g['cpu_s'] / 60:.1f}"
-            if g["own_s"] is not None:
-                txt += f" ({g['own_s'] / 60:.1f})"
-            row.append(txt)
-        total += s
-        lines.append(f"| {b} | " + " | ".join(row) + f" | {s / 60:.1f} |")
-    lines.append("| all | " + " | ".join("" for _ in cols) + f" | {total / 60:.1f} |")
-    return "\n".join(lines), total
+        parts = key.split("/")
+        if len(parts) < 3 or parts[-3] != "spec":
+            raise CpuError(f"folder {key!r} is not spec/BENCH/POINT or faults/NAME/run/spec/BENCH/POINT")
+        bench, point = parts[-2], parts[-1]
+        label = f"{bench}, the fault {parts[1]}'s copy" if parts[0] == "faults" else bench
+        row = rows.setdefault(label, {"runs": 0, "wall": 0.0, "other": 0.0, "points": 0,
+                                      **{c: None for c in corners}})
+        row["runs"] += g["runs"]
+        row["wall"] += g["wall_s"] or 0.0
+        if point in corners:
+            row[point] = (row[point] or 0.0) + g["cpu_s"]
+        else:
+            row["other"] += g["cpu_s"]
+            row["points"] += 1
+    out = ["| bench | ngspice runs | " + " | ".join(corners) + " | combinations and samples | CPU | wall of its runs |",
+           "|---|---|" + "---|" * len(corners) + "---|---|---|"]
+    tot = {"runs": 0, "cpu": 0.0, "wall": 0.0}
+    for label in sorted(rows, key=lambda k: (", the fault" in k, k)):
+        row = rows[label]
+        cpu = sum(row[c] or 0.0 for c in corners) + row["other"]
+        cells = [f"{row[c] / 60:.1f}" if row[c] is not None else "" for c in corners]
+        other = f"{row['other'] / 60:.1f} ({row['points']} points)" if row["points"] else ""
+        out.append(f"| {label} | {row['runs']} | " + " | ".join(cells) +
+                   f" | {other} | {cpu / 60:.1f} | {row['wall'] / 60:.1f} |")
+        tot["runs"] += row["runs"]
+        tot["cpu"] += cpu
+        tot["wall"] += row["wall"]
+    out.append(f"| all | {tot['runs']} | " + " | ".join("" for _ in corners) +
+               f" |  | {tot['cpu'] / 60:.1f} | {tot['wall'] / 60:.1f} |")
+    return "\n".join(out), tot["cpu"]
 
 
 def main(argv=None):
@@ -174,15 +173,17 @@ def main(argv=None):
         print(f"ci_cpu: error: {e}", file=sys.stderr)
         return 1
     print(f"CPU minutes of the ngspice runs (user + system, each process's own) by bench and corner, from "
-          f"{a.run}; in brackets the bench's own total where it prints one ({OWN_TOTAL}):")
+          f"{a.run}:")
     print(text)
     if bare:
         print("no ngspice run recorded (not counted): " + ", ".join(bare))
     if a.detail:
-        print("folder, ngspice runs, CPU s, sum of the runs' wall s (parallel runs overlap):")
+        print(f"folder, ngspice runs, CPU s, sum of the runs' wall s (parallel runs overlap), and the bench's own "
+              f"total where it prints one ({OWN_TOTAL}):")
         for key in sorted(groups):
             g = groups[key]
-            print(f"  {key}: {g['runs']} runs, {g['cpu_s']:.1f} CPU-s, {g['wall_s']:.1f} s")
+            own = "" if g["own_s"] is None else f", own total {g['own_s']:.1f} CPU-s"
+            print(f"  {key}: {g['runs']} runs, {g['cpu_s']:.1f} CPU-s, {g['wall_s']:.1f} s{own}")
     print(f"total_cpu_s = {total:.1f}")
     return 0
 

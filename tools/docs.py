@@ -472,49 +472,22 @@ def verdicts(rec):
     return "\n".join(out)
 
 
-CORNER_COLUMNS = ("tt", "ss_hot", "ff_cold")
-
-
 def cpu_table(rec, config="pll"):
-    """CPU of the ngspice runs by bench: a row a bench (a fault's copy its own row), CPU minutes at each corner,
-    at its combinations of temperature and supply and its mismatch samples together, in all, and the wall time of
-    its runs summed (runs side by side overlap)."""
-    rows = {}
+    """tools/ci_cpu.py's table of the recorded sums by command folder (cpu.csv) of one configuration."""
+    import ci_cpu
+    groups = {}
     for r in rec.cpu:
-        if r["config"] != config:
-            continue
-        parts = r["folder"].split("/")
-        if len(parts) < 3 or parts[-3] != "spec":
-            raise DocsError(f"cpu.csv: folder {r['folder']!r} is not spec/BENCH/POINT or faults/NAME/run/spec/...")
-        bench, point = parts[-2], parts[-1]
-        label = f"{bench}, the fault {parts[1]}'s copy" if parts[0] == "faults" else bench
-        row = rows.setdefault(label, {"runs": 0, "wall": 0.0, "other": 0.0, "points": 0,
-                                      **{c: None for c in CORNER_COLUMNS}})
-        cpu = number(r["cpu_s"], "cpu.csv cpu_s")
-        row["runs"] += int(number(r["runs"], "cpu.csv runs")) if r["runs"] else 0
-        row["wall"] += number(r["wall_s"], "cpu.csv wall_s") if r["wall_s"] else 0.0
-        if point in CORNER_COLUMNS:
-            row[point] = (row[point] or 0.0) + cpu
-        else:
-            row["other"] += cpu
-            row["points"] += 1
-    if not rows:
+        if r["config"] == config:
+            groups[r["folder"]] = {"runs": int(number(r["runs"], "cpu.csv runs")),
+                                   "cpu_s": number(r["cpu_s"], "cpu.csv cpu_s"),
+                                   "wall_s": number(r["wall_s"], "cpu.csv wall_s") if r["wall_s"] else None}
+    if not groups:
         raise DocsError(f"the record has no CPU of {config}")
-    out = ["| bench | ngspice runs | tt | ss_hot | ff_cold | combinations and samples | CPU | wall of its runs |",
-           "|---|---|---|---|---|---|---|---|"]
-    tot = {"runs": 0, "cpu": 0.0, "wall": 0.0}
-    for label in sorted(rows, key=lambda k: (", the fault" in k, k)):
-        row = rows[label]
-        cpu = sum(row[c] or 0.0 for c in CORNER_COLUMNS) + row["other"]
-        cells = [f"{row[c] / 60:.1f}" if row[c] is not None else "" for c in CORNER_COLUMNS]
-        other = f"{row['other'] / 60:.1f} ({row['points']} points)" if row["points"] else ""
-        out.append(f"| {label} | {row['runs']} | " + " | ".join(cells) +
-                   f" | {other} | {cpu / 60:.1f} | {row['wall'] / 60:.1f} |")
-        tot["runs"] += row["runs"]
-        tot["cpu"] += cpu
-        tot["wall"] += row["wall"]
-    out.append(f"| all | {tot['runs']} |  |  |  |  | {tot['cpu'] / 60:.1f} | {tot['wall'] / 60:.1f} |")
-    return "\n".join(out)
+    try:
+        text, _ = ci_cpu.table(groups, ci_cpu.corner_order())
+    except ci_cpu.CpuError as e:
+        raise DocsError(f"cpu.csv: {e}") from None
+    return text
 
 
 def profile():
