@@ -49,7 +49,6 @@ The ngspice run's CPU seconds go to stderr.
 """
 import argparse
 import importlib.util
-import os
 import sys
 from pathlib import Path
 
@@ -116,16 +115,10 @@ def run(corner, temp=None, vdd=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--corner", default=None, help="outside signoff: the corner or crossing (default tt)")
-    ap.add_argument("--temp", type=float, default=None, help="outside signoff: temperature (C) for the corner's")
-    ap.add_argument("--vdd", type=float, default=None, help="outside signoff: supply (V) for the corner's")
+    spice.add_point_args(ap)
     a = ap.parse_args(argv)
     try:
-        if os.environ.get("SIGNOFF_HEADER") and (a.corner or a.temp is not None or a.vdd is not None):
-            raise spice.BenchError("--corner, --temp and --vdd are for runs outside signoff")
-        if a.corner:
-            os.environ["CORNER"] = a.corner
-        corner = spice.corner_name()
+        corner = spice.point_corner(a)
         figs, cpu = run(corner, a.temp, a.vdd)
     except (spice.BenchError, measure.MeasureError) as e:
         print(f"error: ckout bench: {e}", file=sys.stderr)

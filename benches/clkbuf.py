@@ -26,7 +26,6 @@ samples, or a missing or garbled clkbuf.dat stops the bench with a message and e
 The ngspice run's CPU seconds go to stderr.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -46,10 +45,7 @@ def figures(path, vdd, t0=TMEAS, periods=PERIODS):
     w = measure.read_wrdata(path)
     t, ck, isup = measure.columns(w, COLUMNS, str(path))
     c = measure.clock_levels(t, ck, vdd, t0, periods)
-    # the same periods as clock_levels: from the first rising crossing at or after t0 with a falling one before it
-    rise, fall = measure.crossings(t, ck, 0.5 * vdd, "rise"), measure.crossings(t, ck, 0.5 * vdd, "fall")
-    r = rise[(rise >= t0) & (rise > fall[0])]
-    p = measure.mean_power(t, isup, vdd, r[0], r[periods])
+    p = measure.mean_power(t, isup, vdd, c["t_start"], c["t_end"])  # over the periods clock_levels read
     return {"duty_pct": c["duty_pct"], "high_pct": c["high_pct"], "low_pct": c["low_pct"],
             "peak_pct": c["peak_pct"], "trough_pct": c["trough_pct"], "edge_ps": c["edge_ps"],
             "f_ghz": 1e3 / c["period_ps"], "p_mw": 1e3 * p}
@@ -72,19 +68,13 @@ def run(corner, temp=None, vdd=None, params=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--corner", default=None, help="outside signoff: the corner or crossing (default tt)")
-    ap.add_argument("--temp", type=float, default=None, help="outside signoff: temperature (C) for the corner's")
-    ap.add_argument("--vdd", type=float, default=None, help="outside signoff: supply (V) for the corner's")
+    spice.add_point_args(ap)
     ap.add_argument("-p", "--param", action="append", default=[],
                     help="outside signoff: NAME=VALUE for the deck (tmeas, tstop, tmax, amp, vcm)")
     a = ap.parse_args(argv)
     try:
-        if os.environ.get("SIGNOFF_HEADER") and (a.corner or a.temp is not None or a.vdd is not None or a.param):
-            raise spice.BenchError("--corner, --temp, --vdd and -p are for runs outside signoff")
-        if a.corner:
-            os.environ["CORNER"] = a.corner
+        corner = spice.point_corner(a, **{"-p": bool(a.param)})
         params = dict(x.split("=", 1) for x in a.param)
-        corner = spice.corner_name()
         figs, cpu = run(corner, a.temp, a.vdd, params)
     except (spice.BenchError, measure.MeasureError, ValueError) as e:
         print(f"error: clkbuf bench: {e}", file=sys.stderr)

@@ -184,6 +184,7 @@ def clock_levels(t, v, vdd, t0, periods=8):
       edge_ps    the slowest 20-80 % edge (of vdd), rising or falling, of the periods' edges
       rise_ps, fall_ps   the slowest rising and the slowest falling 20-80 % edge
       period_ps  mean period
+      t_start, t_end   the first and last rising vdd/2 crossings of the periods read (s)
     Each rising edge's 20 % crossing must lie after the falling vdd/2 crossing before it and its 80 % crossing
     before the next falling one (and the other way round for a falling edge), so that a clock that does not swing
     through 20-80 % of vdd on every edge has no edge figure.  MeasureError, never a figure, when the clock never
@@ -247,4 +248,5 @@ def clock_levels(t, v, vdd, t0, periods=8):
     return {"duty_pct": d, "high_pct": 100 * min(highs) / vdd, "low_pct": 100 * max(lows) / vdd,
             "peak_pct": 100 * max(peaks) / vdd, "trough_pct": 100 * min(troughs) / vdd,
             "edge_ps": 1e12 * max(max(rises), max(falls)), "rise_ps": 1e12 * max(rises),
-            "fall_ps": 1e12 * max(falls), "period_ps": 1e12 * float(np.mean(np.diff(r)))}
+            "fall_ps": 1e12 * max(falls), "period_ps": 1e12 * float(np.mean(np.diff(r))),
+            "t_start": float(r[0]), "t_end": float(r[periods])}

@@ -30,7 +30,7 @@ def main(argv=None):
     params = dict(p.split("=", 1) for p in a.param)
     cells = a.cells.split(",") if a.cells else None
     try:
-        tag = None if a.temp is None and a.vdd is None else "t" + ("c" if a.temp is None else f"{a.temp:g}") + "_v" + ("c" if a.vdd is None else f"{a.vdd:g}")
+        tag = spice.point_tag(a.temp, a.vdd)
         folder = spice.run_folder(Path(a.deck).stem, tag)
         header = None
         if tag:

@@ -10,6 +10,7 @@ One thread a run, one run folder a run.
 """
 import os
 import re
+import resource
 import shutil
 import subprocess
 import time
@@ -170,19 +171,43 @@ def run_folder(bench, tag=None):
     return d
 
 
+def point_tag(temp=None, vdd=None):
+    """A run folder's tag for a temperature and supply in place of the corner's (None: the corner's own)."""
+    if temp is None and vdd is None:
+        return None
+    return "t" + ("c" if temp is None else f"{temp:g}") + "_v" + ("c" if vdd is None else f"{vdd:g}")
+
+
+def add_point_args(ap):
+    """A bench's --corner, --temp and --vdd, for runs outside signoff."""
+    ap.add_argument("--corner", default=None, help="outside signoff: the corner or crossing (default tt)")
+    ap.add_argument("--temp", type=float, default=None, help="outside signoff: temperature (C) for the corner's")
+    ap.add_argument("--vdd", type=float, default=None, help="outside signoff: supply (V) for the corner's")
+
+
+def point_corner(a, **others):
+    """The corner of a bench's parsed arguments (add_point_args): --corner sets it outside signoff.  Under signoff
+    --corner, --temp, --vdd and each of others (flag: whether it was given) stop the bench with BenchError."""
+    given = {"--corner": bool(a.corner), "--temp": a.temp is not None, "--vdd": a.vdd is not None, **others}
+    if os.environ.get("SIGNOFF_HEADER") and any(given.values()):
+        names = list(given)
+        raise BenchError(f"{', '.join(names[:-1])} and {names[-1]} are for runs outside signoff")
+    if a.corner:
+        os.environ["CORNER"] = a.corner
+    return corner_name()
+
+
 def run_at(bench, deck, corner, data, temp=None, vdd=None, params=None, cells=None, needs=()):
     """One run of deck at the corner: under signoff signoff's header and supply, outside it the corner's header at
     temp and vdd where given (its folder tagged with them).  The deck must print vdd_v, the supply it ran at, which
     is checked against the run's.  data: the waveform file the deck writes, removed first.  Returns (figures,
     folder, the run's supply, the ngspice run's CPU seconds)."""
-    import resource
     if os.environ.get("SIGNOFF_HEADER"):
         header, tag, vdd_run = None, None, corner_vdd()
     else:
         header = corner_header(corner, temp=temp, vdd=vdd)
         vdd_run = corner_vdd(corner) if vdd is None else float(vdd)
-        tag = None if temp is None and vdd is None else \
-            "t" + ("c" if temp is None else f"{temp:g}") + "_v" + ("c" if vdd is None else f"{vdd:g}")
+        tag = point_tag(temp, vdd)
     folder = run_folder(bench, tag)
     (folder / data).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -73,6 +73,9 @@ def test_known_trapezoid():
     assert c["low_pct"] == pytest.approx(0.0, abs=1e-6)
     assert c["edge_ps"] == pytest.approx(24.0, abs=0.05)     # 60 % of a 40 ps full-swing edge
     assert c["period_ps"] == pytest.approx(250.0, abs=0.01)
+    # the window read: the first rising crossing at or after t0, eight whole periods
+    assert 0.2e-9 <= c["t_start"] < 0.2e-9 + T_PER
+    assert c["t_end"] - c["t_start"] == pytest.approx(8 * T_PER, abs=1e-15)
 
 
 def test_duty_not_inverted_or_halved():

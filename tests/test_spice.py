@@ -64,3 +64,24 @@ def test_joined_lines_continuations_and_comments():
     assert joined_lines(text) == ["x1 a b c sub w=1u", "* note", "r1 a 0 1k"]
     # a leading continuation has nothing to join and stays a line of its own
     assert joined_lines("+ orphan\nr1 a 0 1k") == ["+ orphan", "r1 a 0 1k"]
+
+
+def test_point_tag_and_corner(monkeypatch):
+    import argparse
+    assert spice.point_tag() is None
+    assert spice.point_tag(-40, 1.14) == "t-40_v1.14"
+    assert spice.point_tag(vdd=1.26) == "tc_v1.26" and spice.point_tag(temp=125) == "t125_vc"
+    ap = argparse.ArgumentParser()
+    spice.add_point_args(ap)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("CORNER", raising=False)
+    assert spice.point_corner(ap.parse_args([])) == "tt"
+    assert spice.point_corner(ap.parse_args(["--corner", "ss_hot", "--temp", "-40"])) == "ss_hot"
+    # under signoff a point flag, or another flag given, stops the bench
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
+    assert spice.point_corner(ap.parse_args([]), **{"-p": False}) == "ff_cold"
+    for argv, others in ((["--vdd", "1.2"], {}), ([], {"-p": True})):
+        with pytest.raises(spice.BenchError, match="are for runs outside signoff"):
+            spice.point_corner(ap.parse_args(argv), **others)
