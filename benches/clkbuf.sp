@@ -2,10 +2,6 @@
 * Start: the operating point with each sine at its common mode, so the AC couplings start at their DC point and
 *   settle to the swing's rectified average (R*C 1.2-1.4 ns in the stages, 3.8 ns at the pair's gates,
 *   circuits/clkbuf.sp) before tmeas.
-* Output: clkbuf.dat, the window tmeas-tstop (time, v(ckout), i(vsb)), read by benches/clkbuf.py; the deck prints
-*   vdd_v (the supply it ran at), cin_ff and gin_us (what ip presents at 4 GHz, AC at the DC point), pd_ckout (V)
-*   and pd_ua (clkbuf's supply current) with pd = 1, and clkbuf_done.
-* Use: python3 -m pllbench.run benches/clkbuf.sp --corner ss_hot --temp -40 --vdd 1.14 --cells bias,clkbuf
 .include header.spice
 .include cells.spice
 * amp: 0.10 V peak a side, below every settled tank swing that the ckout bench reads (least 0.131 V at ss_hot's
