@@ -100,10 +100,18 @@ it on one core) read 202.0 core-minutes, 187.4 of them ngspice (loop 56.6, model
 wall 36 min 56 s); its pytest failed test_docs only, since the record of the run before it had been kept out of
 git by .gitignore's `spec/`, and its run folder is what made the record of that commit. With two benches at a
 time (as on CI's two cores) and ss_hot's loop preset at its trimmed vi (one pre-run, 112 CPU-s less) the CI of
-a9a5b87 read 177.6 core-minutes, 163.0 of them ngspice, wall 59 min 44 s: the table above. The 14.6
+a9a5b87 read 177.6 core-minutes, 163.0 of them ngspice, wall 59 min 44 s. The 14.6
 core-minutes outside ngspice are the flow bench (about 6.6 by hand), signoff/drawn.toml (about 5.5 by hand),
 the logic bench, pytest, the layout and the benches' Python.
 The CI of b7cb3a7 (the documents' changes since a9a5b87, same circuits and benches) gave every row's and every printed figure as a9a5b87's (docs/run's files differ in CPU times and the run folder named in their headers alone), 172.8 core-minutes, wall 57 min 33 s: the table above.
+The CI of 15d7768 (the tools' and benches' Python refactored and the clkbuf deck's header shortened since
+b7cb3a7; the same 546 ngspice runs) was green, with every row's figure as b7cb3a7's, but read 223.9
+core-minutes, 206.5 of them ngspice, wall 75 min 31 s: over the budget. Each bench's CPU rose alike (div4_release
+2.2 → 4.0, pump 29.2 → 41.0, loop 48.8 → 64.4 CPU-min), and one clkbuf run alone on the machine (ss_hot,
+−40 °C, 1.14 V) took 5.0 and 5.9 CPU-s after it against 3.6 CPU-s two hours before: the machine ran slower, not
+the benches. A second CI of 15d7768 was stopped after model, pump, spur and vco, whose runs took 109.5 CPU-min
+against 79.0 in the CI of b7cb3a7 (1.39 times). At the speed of the CI of b7cb3a7 the budget has 14 % to spare,
+less than this machine's speed varies from hour to hour.
 
 The pump's figures move by up to 0.5 ps: its charge-zero moves by about as much with the step ceiling alone (at
 tt, one round-1 run's zero at 4.3–5.0 ps over ceilings of 5, 6, 6.5 and 7 ps). Tried and not taken: docs/failures.md,
