@@ -149,6 +149,7 @@ docs/datasheet.md; attempts in docs/attempts/):
 - `crossing_model_ss_cold`: not run at the crossing ss_cold: the model bench stops there: the oscillator has not started within the start check's 100 ns run (a 2 us run of benches/vco_start.sp: the tank starts about 135 ns after pd, swings 0.27 V a side at 250-600 ns and settles to 0.137 V a side by 1.7 us), and the K-step fit finds no single time constant (vp step: 240.5 / 257.0 / 257.0 MHz/V short, 12 ns, long)
 - `DR-34`: not built yet: the converter clock's own jitter (clkbuf's gain stages, the CML divider's and TSPC edges, the receivers' later stages) in the noise bench and the jitter row by corner, with ckout's far-out floor and its jitter from 10 kHz to 1 GHz (the noise work that follows)
 - `DR-40`: not built yet: the oscillator's noise by source at three corners, with the bias chain's low-frequency noise into the tail and the gate levels as one source through both paths added in amplitude, and the core's own devices labelled apart (the noise work that follows)
+- `ci_time`: not met (the specification's aim, not a locked row): CI aims at 30 minutes
 
 ## Layout of the repository
 

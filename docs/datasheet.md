@@ -298,3 +298,4 @@ docs/attempts/. A release is cut only when none stands (`make release`).
 | `crossing_model_ss_cold` | not run at the crossing ss_cold: the model bench stops there: the oscillator has not started within the start check's 100 ns run (a 2 us run of benches/vco_start.sp: the tank starts about 135 ns after pd, swings 0.27 V a side at 250-600 ns and settles to 0.137 V a side by 1.7 us), and the K-step fit finds no single time constant (vp step: 240.5 / 257.0 / 257.0 MHz/V short, 12 ns, long); a replay of that run's gains with the long-time values and no doublet gives bandwidth 4.74 MHz and peaking 0.61 dB (model, an estimate outside the bench); follows the oscillator's headroom at ss_cold (vco_ss_cold) |
 | `DR-34` | not built yet: the converter clock's own jitter (clkbuf's gain stages, the CML divider's and TSPC edges, the receivers' later stages) in the noise bench and the jitter row by corner, with ckout's far-out floor and its jitter from 10 kHz to 1 GHz (the noise work that follows) |
 | `DR-40` | not built yet: the oscillator's noise by source at three corners, with the bias chain's low-frequency noise into the tail and the gate levels as one source through both paths added in amplitude, and the core's own devices labelled apart (the noise work that follows) |
+| `ci_time` | not met (the specification's aim, not a locked row): CI aims at 30 minutes; the clean-clone CI of b7cb3a7 took 57 min 33 s of wall on 8 cores with two benches at a time and 172.8 core-minutes (about 87 minutes on CI's two cores), and the CI of 15d7768, the same runs on a machine running about 1.4 times slower, 75 min 31 s and 223.9 core-minutes, over the project's 200 (docs/runs.md) |
