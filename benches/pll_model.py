@@ -64,7 +64,9 @@ above about 95-115 CPU-s a corner.  Not taken: the kicks at 3 ps (bias_vco's jit
 moves), model_pump at 7 ps (i_i +12 %), the K steps at 10 ps (K_p -1.6 % for 12 % less CPU), a shorter band-switch
 run (at ss_hot it settles 100 ns after the switch at 30 ns: 160 ns are needed).
 Figures (model unless named): bw_mhz, peaking_db, fc_mhz, pm_deg, jitter_ps and jitter_<source>_ps (model,
-estimate; benches/noise.py's sources), lock_us (the logic's RTL around model.stepper, benches/logic.py), and the
+estimate; benches/noise.py's sources, 10 kHz - 62.5 MHz), jitter_wide_ps (10 kHz - 1 GHz), ckout_floor_dbc_hz
+(L(100 MHz) at the output) and ckout_floor_<case>_dbc_hz (the clock buffer at the corner's smallest and largest
+tank swing), vco_l1m_<source>_dbc_hz and vco_l1m_all_dbc_hz (the free-running oscillator at 1 MHz), lock_us (the logic's RTL around model.stepper, benches/logic.py), and the
 gains (schematic, transistors): ip_ua, ii_ua (slope at zero offset, +-20 ps), ip_step_ua, ii_step_ua (over
 -100 .. +230 ps),
 rp_kohm, cp_pf, ci_pf, kp_mhz_v, ki_mhz_v, kp_short_mhz_v, ki_short_mhz_v, doublet_fz_mhz, doublet_fp_mhz,
@@ -563,20 +565,22 @@ def gains_view(g):
 
 
 # ---- noise ----------------------------------------------------------------------------------------------------
-def shaped_sources(p, sources):
-    """Each source at the output on one grid over the integration band: {name: (f, S_out)}."""
+def shaped_sources(p, sources, f_hi=None):
+    """Each source at the output on one grid from the band's low edge to f_hi (the jitter row's band edge by
+    default; model.loop.shape_wide carries the shaping past f_ref/2): {name: (f, S_out)}."""
     from model import noise as mnoise
-    f = np.logspace(math.log10(mnoise.BAND_LO_HZ), math.log10(mnoise.BAND_HI_HZ), 1500)
+    f_hi = mnoise.BAND_HI_HZ if f_hi is None else f_hi
+    f = np.logspace(math.log10(mnoise.BAND_LO_HZ), math.log10(f_hi), 1500 if f_hi <= p.f_ref / 2 else 2500)
     out = {}
     for s in sources:
         if s.f_hz[0] > f[0] * (1 + 1e-9) or s.f_hz[-1] < f[-1] * (1 - 1e-9):
             raise ModelBenchError(f"noise source {s.name} covers {s.f_hz[0]:.3g}-{s.f_hz[-1]:.3g} Hz, not the "
-                                  "integration band")
+                                  f"band up to {f_hi:.3g} Hz")
         sf = np.exp(np.interp(np.log(f), np.log(s.f_hz), np.log(np.maximum(s.s_rad2_hz, 1e-300))))
         name = re.sub(r"[^A-Za-z0-9_]", "_", s.name)
         if name in out:
             raise ModelBenchError(f"two noise sources named {name}")
-        out[name] = (f, mloop.shape(p, s.where, f, sf))
+        out[name] = (f, mloop.shape_wide(p, s.where, f, sf))
     if not out:
         raise ModelBenchError("the noise bench gave no source")
     return out
@@ -590,6 +594,48 @@ def jitter(p, sources):
     total = np.sum([s for _, s in shaped.values()], axis=0)
     by = {n: mnoise.integrate_jitter_s(f, s) * 1e12 for n, (_, s) in shaped.items()}
     return mnoise.integrate_jitter_s(f, total) * 1e12, by, shaped
+
+
+def dbc_hz(s_rad2_hz):
+    """L(f) in dBc/Hz of a single-sided phase PSD: 10 log10(S_phi / 2)."""
+    return 10 * math.log10(float(s_rad2_hz) / 2)
+
+
+def wide_figures(p, sources, swing_cases=None):
+    """The output's wideband figures (model, estimate): {'jitter_wide_ps': rms jitter 10 kHz - 1 GHz,
+    'ckout_floor_dbc_hz': L(100 MHz) of the whole output, and for each case of swing_cases ({label: sources that
+    stand in for the sources of the same names, e.g. the clock buffer's at another tank swing})
+    'ckout_floor_<label>_dbc_hz'}."""
+    from model import noise as mnoise
+    out = {}
+    shaped = shaped_sources(p, sources, mnoise.WIDE_HI_HZ)
+    f = next(iter(shaped.values()))[0]
+    total = np.sum([s for _, s in shaped.values()], axis=0)
+    out["jitter_wide_ps"] = mnoise.integrate_jitter_s(f, total, mnoise.BAND_LO_HZ, mnoise.WIDE_HI_HZ) * 1e12
+    floor = lambda tot: dbc_hz(np.exp(np.interp(math.log(mnoise.FLOOR_HZ), np.log(f), np.log(tot))))  # noqa: E731
+    out["ckout_floor_dbc_hz"] = floor(total)
+    for label, repl in (swing_cases or {}).items():
+        names = {s.name for s in repl}
+        missing = names - {s.name for s in sources}
+        if missing:
+            raise ModelBenchError(f"swing case {label}: {', '.join(sorted(missing))} not among the sources")
+        case = [s for s in sources if s.name not in names] + list(repl)
+        sh = shaped_sources(p, case, mnoise.WIDE_HI_HZ)
+        out[f"ckout_floor_{label}_dbc_hz"] = floor(np.sum([s for _, s in sh.values()], axis=0))
+    return out
+
+
+def oscillator_by_source(sources, f_at=1e6):
+    """The free-running oscillator at f_at by source (dBc/Hz, estimate): the 'vco'-kind sources but R_p (the
+    loop filter's, reaching the oscillator through K_p), and their sum: {name: L}, with 'all'."""
+    osc = [s for s in sources if s.where == "vco" and s.name != "rp"]
+    if not osc:
+        raise ModelBenchError("no oscillator source among the noise sources")
+    by = {s.name: float(np.exp(np.interp(math.log(f_at), np.log(s.f_hz), np.log(np.maximum(s.s_rad2_hz, 1e-300)))))
+          for s in osc}
+    out = {re.sub(r"[^A-Za-z0-9_]", "_", n): dbc_hz(v) for n, v in by.items()}
+    out["all"] = dbc_hz(sum(by.values()))
+    return out
 
 
 def save_sources(sources, path):
@@ -613,17 +659,19 @@ def load_sources(path):
 
 
 def noise_sources(corner, gains):
-    """benches/noise.py's sources, or None (with a message) while it is not there."""
+    """benches/noise.py's sources and its figures (measure_sources.info), or (None, {}) with a message while it
+    is not there."""
     try:
         import noise as bnoise
     except ImportError as e:
         print(f"pll_model: no noise bench ({e}): no jitter figure", file=sys.stderr)
-        return None
+        return None, {}
     fn = getattr(bnoise, "measure_sources", None)
     if fn is None:
         print("pll_model: benches/noise.py has no measure_sources: no jitter figure", file=sys.stderr)
-        return None
-    return fn(corner, spice.run_folder("model", "noise"), gains)
+        return None, {}
+    sources = fn(corner, spice.run_folder("model", "noise"), gains)
+    return sources, dict(getattr(fn, "info", {}) or {})
 
 
 def lock_time_us(params_json):
@@ -705,7 +753,7 @@ def model_bench(corner, plot=None):
         p = as_params(g)
     except mparams.ParamError as e:
         p, missing = None, str(e)
-    sources = noise_sources(corner, p if p is not None else view)
+    sources, ninfo = noise_sources(corner, p if p is not None else view)
     if sources is not None:
         sj = spice.run_folder("model") / f"noise_sources_{corner}.json"
         save_sources(sources, sj)
@@ -714,8 +762,12 @@ def model_bench(corner, plot=None):
         print(f"jitter_ps = {total:.6g}")
         for n, v in by.items():
             print(f"jitter_{n}_ps = {v:.6g}")
+        for k, v in wide_figures(view, sources, ninfo.get("swing_cases")).items():
+            print(f"{k} = {v:.6g}")
+        for n, v in oscillator_by_source(sources).items():
+            print(f"vco_l1m_{n}_dbc_hz = {v:.6g}")
         if plot:
-            plot_noise(view, shaped, total, corner, Path(plot))
+            plot_noise(view, sources, total, corner, Path(plot))
     elif plot:
         raise ModelBenchError("no noise sources: no phase-noise plot")
     if p is None:
@@ -799,26 +851,42 @@ def save_step(view, band, vi0, err_t, err_m, path):
     print(f"# phase-step comparison: {path}", file=sys.stderr)
 
 
-def plot_noise(p, shaped, total_ps, corner, path):
+def plot_noise(p, sources, total_ps, corner, path):
+    """Two panels (model, estimate): the output by source through the loop, 10 kHz - 1 GHz, with the jitter
+    row's band marked; the free-running oscillator by source (the 'vco'-kind sources but R_p, unshaped)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from model import noise as mnoise
 
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
+    shaped = shaped_sources(p, sources, mnoise.WIDE_HI_HZ)
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(10, 4), dpi=90, sharey=True)
     f = next(iter(shaped.values()))[0]
     tot = np.zeros_like(f)
     for n, (ff, s) in shaped.items():
         ax.semilogx(ff, 10 * np.log10(np.maximum(s, 1e-30) / 2), lw=1, label=n)
         tot = tot + s
-    ax.semilogx(f, 10 * np.log10(tot / 2), "k", lw=2, label=f"total ({total_ps:.2f} ps rms)")
+    ax.semilogx(f, 10 * np.log10(tot / 2), "k", lw=2, label=f"total ({total_ps:.2f} ps rms in the band)")
     for x in (mnoise.BAND_LO_HZ, mnoise.BAND_HI_HZ):
         ax.axvline(x, color="gray", ls="--", lw=0.8)
     ax.set_xlabel("offset from 4.0 GHz (Hz)")
-    ax.set_ylabel("L(f) at the output (dBc/Hz)")
-    ax.set_title(f"phase noise by source, {corner}: model, estimate; band 10 kHz - 62.5 MHz", fontsize=9)
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=7)
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"output by source, {corner} (band 10 kHz - 62.5 MHz marked)", fontsize=9)
+    osc = [s for s in sources if s.where == "vco" and s.name != "rp"]
+    fo = osc[0].f_hz
+    otot = np.zeros_like(fo)
+    for s in osc:
+        bx.semilogx(s.f_hz, 10 * np.log10(np.maximum(s.s_rad2_hz, 1e-30) / 2), lw=1, label=s.name)
+        otot = otot + np.interp(fo, s.f_hz, s.s_rad2_hz)
+    bx.semilogx(fo, 10 * np.log10(otot / 2), "k", lw=2,
+                label=f"oscillator ({10 * math.log10(np.interp(1e6, fo, otot) / 2):.1f} dBc/Hz at 1 MHz)")
+    bx.set_xlabel("offset (Hz)")
+    bx.set_title(f"free-running oscillator by source, {corner}", fontsize=9)
+    for a in (ax, bx):
+        a.grid(True, which="both", alpha=0.3)
+        a.legend(fontsize=6)
+        a.set_ylim(-190, -40)
+    fig.suptitle("phase noise: model, estimate (schematic sensitivities and device noise)", fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)

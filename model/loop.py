@@ -36,6 +36,8 @@ bw_hz is the -3 dB frequency of |H| (the first crossing of 1/sqrt 2 above the pe
 
     S_out = |N H|^2 S_input + |N L_p/(1 + L)|^2 S_prop + |N L_i/(1 + L)|^2 S_int + |1 - H|^2 S_vco + S_output
 
+up to f_ref/2; the wideband figures (to 1 GHz) go on above it through the continuous loop (shape_wide()).
+
 S_prop, S_int: a pump's current noise referred to the PFD input by its own K_det = I/2pi (model.noise); it moves
 fb through its own path alone.
 """
@@ -191,20 +193,46 @@ def phase_margin_deg(p, f_hz=F_GRID):
     return 180 + math.degrees(float(np.angle(open_loop(p, [fc])[0])))
 
 
-def shape(p, where, f_hz, s_rad2_hz):
-    """A source's phase PSD at the output (rad^2/Hz at f_out) by where it enters (PLACES): 'input' through
-    |N H|^2, 'prop' and 'int' (a pump's noise referred by its own K_det) through |N L_path/(1 + L)|^2, 'vco'
-    through |1 - H|^2, 'output' unshaped."""
+def _power_gain(p, where, f, sampled_loop=True):
+    """|transfer|^2 from where a source enters (PLACES) to the output at f (Hz): the sampled loop's L(z), or the
+    continuous L_c with its images left out."""
+    if where not in PLACES:
+        raise ValueError(f"a source enters at one of {PLACES}, not {where!r}")
+    if where == "output":
+        return np.ones_like(f)
+    L = open_loop(p, f) if sampled_loop else continuous(p, f)
+    if where == "input":
+        return np.abs(p.n_div * L / (1 + L)) ** 2
+    if where in ("prop", "int"):
+        Lpath = open_loop(p, f, where) if sampled_loop else continuous(p, f, where)
+        return np.abs(p.n_div * Lpath / (1 + L)) ** 2
+    return np.abs(1 / (1 + L)) ** 2     # 'vco': 1 - H
+
+
+def _checked(f_hz, s_rad2_hz):
     f = np.asarray(f_hz, dtype=float)
     s = np.asarray(s_rad2_hz, dtype=float)
     if f.shape != s.shape or f.ndim != 1 or f.size < 2:
         raise ValueError("a source's f_hz and s_rad2_hz are one-dimensional and of one length")
-    if where == "input":
-        return np.abs(p.n_div * closed_loop(p, f)) ** 2 * s
-    if where in ("prop", "int"):
-        return np.abs(p.n_div * path_gain(p, f, where)) ** 2 * s
-    if where == "vco":
-        return np.abs(1 - closed_loop(p, f)) ** 2 * s
-    if where == "output":
-        return s.copy()
-    raise ValueError(f"a source enters at one of {PLACES}, not {where!r}")
+    return f, s
+
+
+def shape(p, where, f_hz, s_rad2_hz):
+    """A source's phase PSD at the output (rad^2/Hz at f_out) by where it enters (PLACES): 'input' through
+    |N H|^2, 'prop' and 'int' (a pump's noise referred by its own K_det) through |N L_path/(1 + L)|^2, 'vco'
+    through |1 - H|^2, 'output' unshaped."""
+    f, s = _checked(f_hz, s_rad2_hz)
+    return _power_gain(p, where, f) * s
+
+
+def shape_wide(p, where, f_hz, s_rad2_hz):
+    """shape() up to f_ref/2, and above it the same transfers through the continuous loop L_c, its images left
+    out.  The sampled H(z) repeats every f_ref and says nothing of the output between the reference's edges;
+    far above the loop's bandwidth |L_c| is small, so the oscillator and the output sources pass and the rest
+    fall away (an estimate for the wideband figures; at f_ref/2 the two forms differ by the images)."""
+    f, s = _checked(f_hz, s_rad2_hz)
+    lo = f <= p.f_ref / 2
+    g = np.empty_like(s)
+    g[lo] = _power_gain(p, where, f[lo])
+    g[~lo] = _power_gain(p, where, f[~lo], sampled_loop=False)
+    return g * s

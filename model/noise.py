@@ -31,6 +31,8 @@ from .loop import PLACES   # where a source enters the loop: model.loop.shape()
 
 BAND_LO_HZ = 10e3
 BAND_HI_HZ = 62.5e6
+WIDE_HI_HZ = 1e9          # the wideband figure at the output: 10 kHz - 1 GHz
+FLOOR_HZ = 100e6          # the output's far-out floor is read here
 F_OUT_HZ = 4.0e9
 
 
@@ -82,6 +84,8 @@ class Source:
             raise NoiseError(f"source {self.name}: frequencies must be positive and ascending")
         if np.any(s < 0):
             raise NoiseError(f"source {self.name}: negative density")
+        if not np.any(s > 0):
+            raise NoiseError(f"source {self.name}: zero at every frequency (a source that was not measured)")
         self.f_hz, self.s_rad2_hz = f, s
 
     def jitter_s(self, f_lo=BAND_LO_HZ, f_hi=BAND_HI_HZ, f_out=F_OUT_HZ):

@@ -164,6 +164,41 @@ def test_jitter_by_source():
         pm.jitter(p, [])
 
 
+def test_wide_figures_and_the_floor_by_swing():
+    from model import noise
+    p = params.load(CASE)
+    f = np.logspace(3, 9, 300)
+    # a white output floor of -150 dBc/Hz and an oscillator at -100 dBc/Hz at 1 MHz falling 20 dB a decade
+    buf = noise.Source("clkbuf", "output", f, 2 * 10 ** (-150 / 10) * np.ones_like(f))
+    vco = noise.Source("vco_core", "vco", f, 2 * 10 ** (-100 / 10) * (1e6 / f) ** 2)
+    w = pm.wide_figures(p, [buf, vco], {"min_swing": [noise.Source("clkbuf", "output", f, 10 * buf.s_rad2_hz)]})
+    # at 100 MHz the loop is far away: the oscillator -140 dBc/Hz plus the floor -150 dBc/Hz
+    hand = 10 * math.log10(10 ** -14 + 10 ** -15)
+    assert w["ckout_floor_dbc_hz"] == pytest.approx(hand, abs=0.05)
+    assert w["ckout_floor_min_swing_dbc_hz"] == pytest.approx(10 * math.log10(10 ** -14 + 10 ** -14), abs=0.05)
+    # 10 kHz - 1 GHz: the floor alone integrates to sqrt(2e-15 * 1e9) rad; the whole is more than the band's
+    floor_only = math.sqrt(2e-15 * (1e9 - 1e4)) / (2 * math.pi * 4e9) * 1e12
+    assert pm.wide_figures(p, [buf])["jitter_wide_ps"] == pytest.approx(floor_only, rel=1e-3)
+    assert w["jitter_wide_ps"] > pm.jitter(p, [buf, vco])[0]
+    with pytest.raises(pm.ModelBenchError, match="not among the sources"):
+        pm.wide_figures(p, [buf, vco], {"x": [noise.Source("other", "output", f, buf.s_rad2_hz)]})
+
+
+def test_oscillator_by_source_leaves_out_rp_and_adds_in_power():
+    from model import noise
+    f = np.logspace(3, 9, 61)
+    a = noise.Source("vco_core", "vco", f, 2 * 10 ** (-116 / 10) * (1e6 / f) ** 2)
+    b = noise.Source("bias_vco", "vco", f, 2 * 10 ** (-96 / 10) * (1e6 / f) ** 2)
+    r = noise.Source("rp", "vco", f, 2 * 10 ** (-90 / 10) * (1e6 / f) ** 2)
+    o = noise.Source("clkbuf", "output", f, np.ones_like(f) * 1e-15)
+    by = pm.oscillator_by_source([a, b, r, o])
+    assert set(by) == {"vco_core", "bias_vco", "all"}
+    assert by["vco_core"] == pytest.approx(-116, abs=0.01)
+    assert by["all"] == pytest.approx(10 * math.log10(10 ** -11.6 + 10 ** -9.6), abs=0.01)
+    with pytest.raises(pm.ModelBenchError, match="no oscillator"):
+        pm.oscillator_by_source([r, o])
+
+
 def test_noise_sources_saved_and_read_back(tmp_path):
     from model import noise
     f = np.logspace(3, 8, 41)

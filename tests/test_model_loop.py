@@ -181,3 +181,33 @@ def test_shape():
         loop.shape(p, "vco", f, s[:1])
     with pytest.raises(ValueError):
         loop.open_loop(p, f, "sum")
+
+
+def test_shape_wide_is_shape_in_band_and_the_continuous_loop_above():
+    p = measured_like()
+    f = np.logspace(3, 9, 61)
+    s = np.ones_like(f)
+    lo = f <= p.f_ref / 2
+    for where in loop.PLACES:
+        w = loop.shape_wide(p, where, f, s)
+        assert np.allclose(w[lo], loop.shape(p, where, f[lo], s[lo]), rtol=1e-12)
+    # above f_ref/2, by hand from the continuous loop: L_c = (A/(s(1 + s tau)) + B/s^2) D(s)
+    fh = np.array([100e6, 1e9])
+    sh = 2j * math.pi * fh
+    A = p.i_p * p.r_p * p.kp_hz_v / p.n_div
+    B = p.i_i * p.ki_hz_v / (p.c_i * p.n_div)
+    d = (1 + sh / (2 * math.pi * p.doublet_fz_hz)) / (1 + sh / (2 * math.pi * p.doublet_fp_hz))
+    lp = A / (sh * (1 + sh * p.r_p * p.c_p)) * d
+    li = B / sh ** 2 * d
+    lc = lp + li
+    one = np.ones(2)
+    assert loop.shape_wide(p, "vco", fh, one) == pytest.approx(np.abs(1 / (1 + lc)) ** 2, rel=1e-9)
+    assert loop.shape_wide(p, "input", fh, one) == pytest.approx(np.abs(p.n_div * lc / (1 + lc)) ** 2, rel=1e-9)
+    assert loop.shape_wide(p, "prop", fh, one) == pytest.approx(np.abs(p.n_div * lp / (1 + lc)) ** 2, rel=1e-9)
+    assert loop.shape_wide(p, "int", fh, one) == pytest.approx(np.abs(p.n_div * li / (1 + lc)) ** 2, rel=1e-9)
+    assert list(loop.shape_wide(p, "output", fh, one)) == [1.0, 1.0]
+    # far above the bandwidth the oscillator passes, while the sampled H(z) would bring it back at f_ref
+    assert loop.shape_wide(p, "vco", np.array([125e6, 250e6]), one)[0] == pytest.approx(1.0, abs=0.02)
+    assert loop.shape(p, "vco", np.array([124.9e6, 125e6]), one)[1] < 1e-3
+    with pytest.raises(ValueError):
+        loop.shape_wide(p, "pfd", fh, one)

@@ -454,6 +454,34 @@ def jitter_table(rec, config="pll"):
     return "\n".join(lines)
 
 
+def wide_table(rec, config="pll"):
+    """The output's wideband figures by corner (model bench: jitter_wide_ps, ckout_floor_*_dbc_hz)."""
+    rows = [("jitter_wide_ps", "ckout's jitter, 10 kHz–1 GHz, ps rms", ".3f"),
+            ("ckout_floor_dbc_hz", "ckout's floor at 100 MHz, the lock point's tank swing, dBc/Hz", ".1f"),
+            ("ckout_floor_min_swing_dbc_hz", "the same at the corner's smallest tank swing, dBc/Hz", ".1f"),
+            ("ckout_floor_max_swing_dbc_hz", "the same at the corner's largest tank swing, dBc/Hz", ".1f")]
+    lines = ["| figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
+    for key, label, fmt in rows:
+        lines.append(f"| {label} | " + " | ".join(format(rec.figure(config, f"model.{key}", c), fmt)
+                                                 for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def oscillator_table(rec, config="pll"):
+    """The free-running oscillator at 1 MHz by source and corner (model bench: vco_l1m_SOURCE_dbc_hz)."""
+    names = sorted({k[3][len("vco_l1m_"):-len("_dbc_hz")] for k in rec.printed
+                    if k[0] == config and k[1] == "model" and re.fullmatch(r"vco_l1m_\w+_dbc_hz", k[3])})
+    if "all" not in names:
+        raise DocsError("the record has no free-running oscillator by source (model bench's vco_l1m_SOURCE_dbc_hz)")
+    label = dict(JITTER_LABELS)
+    order = [n for n, _ in JITTER_LABELS if n in names] + [n for n in names if n not in label and n != "all"]
+    lines = ["| source | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
+    for n in order + ["all"]:
+        cells = " | ".join(f"{rec.figure(config, f'model.vco_l1m_{n}_dbc_hz', c):.1f}" for c in CORNERS)
+        lines.append(f"| {'**the oscillator**' if n == 'all' else label.get(n, n)} | {cells} |")
+    return "\n".join(lines)
+
+
 def model_table(rec):
     ps = {c: rec.params(c) for c in CORNERS}
     try:
@@ -515,7 +543,7 @@ def plots_line(rec):
 
 
 BLOCKS = {"rows": rows_table, "results": lambda rec: rows_table(rec, short=True),
-          "model": model_table, "jitter": jitter_table, "open": lambda rec: open_list(pending_rows()),
+          "model": model_table, "jitter": jitter_table, "wide": wide_table, "oscillator": oscillator_table, "open": lambda rec: open_list(pending_rows()),
           "open_table": lambda rec: open_table(pending_rows()), "verdicts": verdicts, "cpu": cpu_table,
           "profile": lambda rec: profile(), "plots": plots_line}
 
