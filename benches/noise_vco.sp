@@ -1,19 +1,9 @@
 * noise_vco: impulse sensitivity of the oscillator, from small charge kicks into tp in one transient.
-* Bias cell -> vco (tail from ib_vco), the coil's pi model outside the cell, the tank loaded by its receivers
-* (div_cml with cml2cmos, clkbuf with the converter's 200 fF), as in benches/vco.sp; vp and vi held through the
-* loop filter's impedances.  A short first run measures the period T0 from the tank's differential zero
-* crossings; the second run, from t = 0 again, kicks tp with nkick triangular current pulses of charge qk
-* (4 ps rise, 0.1 ps top, 4 ps fall), the first at twarm and then every (mcyc + 1/nkick) T0, so that kick k lands about
-* k/nkick of a cycle later in its cycle than kick 0.  benches/noise.py reads the phase step of each kick from
-* the zero crossings (isf.dat) and the kick's phase from the crossing before it.
-* Parameters (params.spice, all required): vi, vp (V), code (band 0..7), qk (C), nkick, mcyc, twarm (s),
-*   cm0 (V: the tank's oscillating common mode), dv0 (V: tp - tn at t = 0), as benches/vco.sp.
-* Figures: t0_ps (period of the first run), tk0_ps, per_ps (first kick and kick spacing of the second run),
-*   tstop_ns.  Waveforms: isf.dat (time, v(tp), v(tn)) from two periods before the first kick.
-* Trap, 2 ps maximum step (125 a cycle at 4 GHz).
-* Use: python3 -m pllbench.run benches/noise_vco.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*       -p vi=0.6 -p vp=0.6 -p code=4 -p qk=5e-15 -p nkick=32 -p mcyc=5 -p twarm=5n -p cm0=0.485
-*       -p dv0=0.061
+* Start: `.ic` without `uic` holds tp and tn at cm0 +- dv0/2 for the operating point (the coil's steady peak
+* current at a zero crossing of tp - tn; DR-12).
+* Hazard: the period drifts by about 0.1 % over the kicks as the oscillator settles from its start, enough to walk
+* a fixed spacing past one period, so the run stops before each kick and places it from the tank's last crossings.
+* A level altered in a stopped run sets no breakpoints: the kick is a raised cosine, smooth at the 2 ps ceiling.
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -61,46 +51,54 @@ cld dco 0 5f
 xbuf tp tn ib_buf pd ckout vdda 0 clkbuf
 cck ckout 0 200f
 
-* the charge kicks into tp (the test charge of this bench; off in the first run)
-ikick 0 tp pulse(0 0 1n 4p 4p 0 1n 1)
+* the charge kicks into tp (the test charge of this bench): qk in a raised cosine of wk from v(tk) ns
+vtk tk 0 1e6
+bkick 0 tp i = {qk/wk}*(1 - cos(2*pi*(time - v(tk)*1e-9)/{wk}))*u(time - v(tk)*1e-9)*u(v(tk)*1e-9 + {wk} - time)
 
-* the tank starts at its oscillating state: .ic without uic holds tp and tn at cm0 +- dv0/2 for the operating
-* point, the coil's series drop at its current's peak (a zero crossing of tp - tn; DR-12)
 .ic v(tp)={cm0 + dv0/2} v(tn)={cm0 - dv0/2}
-.csparam qk={qk}
 .csparam nkick={nkick}
 .csparam mcyc={mcyc}
 .csparam twarm={twarm}
+.csparam wk={wk}
 
 .control
 set num_threads=1
 option method=trap
 set wr_singlescale
 set wr_vecnames
-* first run: the period
-let tpre = twarm*0.6
-tran 1p $&tpre 0 2p
-let vd = v(tp) - v(tn)
-let tm0 = tpre*0.4
-meas tran ta when vd=0 rise=1 td=$&tm0
-meas tran tb when vd=0 rise=7 td=$&tm0
-let t0 = (tb - ta)/6
-* a pulse width of 0 given by alter leaves the source on: 0.1 ps at the top, 4.1 ps of charge at the peak
-let ik = qk/4.1p
-let per = (mcyc + 1/nkick)*t0
-let tk0 = twarm
-let tstop = twarm + nkick*per + 1*t0
-let tsave = twarm - 2*mcyc*t0
-let t0ps = t0*1e12
-let tk0ps = tk0*1e12
-let perps = per*1e12
-let tstopns = tstop*1e9
-echo "t0_ps = $&t0ps"
-echo "tk0_ps = $&tk0ps"
-echo "per_ps = $&perps"
-echo "tstop_ns = $&tstopns"
-alter @ikick[pulse] = [ 0 $&ik $&tk0 4p 4p 0.1p $&per $&nkick ]
-tran 1p $&tstop $&tsave 2p
+save v(tp) v(tn)
+* from half the warm-up on (the bias points and the first kick's before-line); the run ends at its last stop
+let tsave = twarm/2
+let tend = twarm + (nkick + 2)*(mcyc + 1)*300p
+stop when time > $&twarm
+tran 1p $&tend $&tsave 2p
+* kick k at phase (k + 1/2)/nkick of the cycle after the last rising crossing, the period read over the last four;
+* the next stop mcyc - 1 periods after it, so that kicks fall mcyc + 1/nkick periods apart
+let k = 0
+while k < nkick
+  let vd = v(tp) - v(tn)
+  let now = time[length(time) - 1]
+  meas tran tl when vd=0 rise=LAST
+  let tw = now - 1.6n
+  meas tran ta when vd=0 rise=1 td=$&tw
+  meas tran tb when vd=0 rise=5 td=$&tw
+  let tper = (tb - ta)/4
+  let tc = tl + (1 + (k + 0.5)/nkick)*tper
+  let tkns = (tc - wk/2)*1e9
+  alter vtk dc = $&tkns
+  let tcps = tc*1e12
+  echo "kick$&k = $&tcps"
+  if k < nkick - 1
+    let tnext = tc + (mcyc - 1)*tper
+  else
+    let tnext = tc + 5.1*tper
+  end
+  delete all
+  stop when time > $&tnext
+  resume
+  let k = k + 1
+end
 wrdata isf.dat v(tp) v(tn)
+echo "kicks_done = $&nkick"
 .endc
 .end

@@ -1,19 +1,11 @@
-* noise_vco_op: device noise of the oscillator at eight bias points of its cycle (.noise), for the impulse
-* sensitivity of benches/noise_vco.sp.  The same cells as that deck (bias, vco, coil, the tank's receivers), with
-* tp and tn held by bench sources at the values the tank takes at eight phases of one cycle (read from the
-* kicked transient by benches/noise.py).  At each point, three noise outputs (1 ohm transresistances, so volts
-* are amperes): the short-circuit noise current of the holding source on tp (sp), on tn (sn), and their sum
-* (ss), which gives the correlation of the two.  Every device's contribution is written with the totals.
-* The coil stays across the tank: a DC short between the held nodes, so the holding sources carry
-* (tp - tn)/2.9 ohm at a point; its resistors' noise is counted like any device's.
-* Parameters (params.spice, all required): vi, vp (V), code (band 0..7), tp1..tp8, tn1..tn8 (V), kp, ki (Hz/V:
-*   the oscillator's gains, for the gates' frequency modulation).
+* noise_vco_op: device noise of the oscillator at eight bias points of its cycle (.noise), the tank held by bench
+* sources at the values it takes at eight phases of one cycle (read from benches/noise_vco.sp's kicked transient).
+* Outputs are currents and sums of currents through 1 ohm transresistances (volts are amperes), or Hz.
+* The coil stays across the tank: a DC short between the held nodes, so the holding sources carry (tp - tn)/2.9 ohm
+* at a point; its resistors' noise is counted like any device's.
 * The trailing 1 of each noise line writes every device's contribution at every frequency.
-* Output: files nzp<k>, nzn<k>, nzs<k> (k = 0..7, ASCII raw, the spectrum plot: onoise_spectrum and each
-*   device's onoise_<device>, A/sqrt(Hz)), from 1 kHz to 10 GHz, 4 points a decade; nzfm, the same for v(fm)
-*   (Hz/sqrt(Hz)) at the first point.
-* Use: python3 -m pllbench.run benches/noise_vco_op.sp --corner tt --cells bias,vco,div_cml,cml2cmos,clkbuf
-*       -p vi=0.6 -p vp=0.6 -p code=4 -p tp1=0.9 ... -p tn8=0.3 -p kp=200e6 -p ki=370e6
+* Hazard: bfm, the ac source itl and their outputs name the cell's inner nets by ngspice's flattened names
+* (xvco.gi1p, xvco.ts, ...); a net renamed in circuits/vco.sp leaves them on a net of their own here.
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -64,12 +56,16 @@ hsn sn 0 vsn 1
 hs1 ss sm vsp 1
 hs2 sm 0 vsn 1
 
-* frequency modulation by the varactors' gate levels: each varactor's capacitance follows its gate-to-control
-* voltage, so a gate moving by dv moves the frequency as its control moving by -dv would.  The three sub-pairs of
-* each path are taken to share its gain equally (each gate -K/6: a sub-pair's two gates together -K/3), so
-* v(fm) is the frequency deviation in Hz of the twelve gates' noise
-bfm fm 0 v = -{ki}/6*(v(xvco.gi1p)+v(xvco.gi1n)+v(xvco.gi2p)+v(xvco.gi2n)+v(xvco.gi3p)+v(xvco.gi3n))
-+ -{kp}/6*(v(xvco.gp1p)+v(xvco.gp1n)+v(xvco.gp2p)+v(xvco.gp2n)+v(xvco.gp3p)+v(xvco.gp3n))
+* frequency deviation (Hz) of the twelve gates: each gate weighted by half its sub-pair's own gain (kg1..kg6,
+* Hz/V of the pair's level, gi1 gi2 gi3 gp1 gp2 gp3)
+bfm fm 0 v = {kg1/2}*(v(xvco.gi1p)+v(xvco.gi1n)) + {kg2/2}*(v(xvco.gi2p)+v(xvco.gi2n))
++ + {kg3/2}*(v(xvco.gi3p)+v(xvco.gi3n)) + {kg4/2}*(v(xvco.gp1p)+v(xvco.gp1n))
++ + {kg5/2}*(v(xvco.gp2p)+v(xvco.gp2n)) + {kg6/2}*(v(xvco.gp3p)+v(xvco.gp3n))
+* the tail's current into the tank (ss) at weight w0 (Hz/A) with the gates' deviation: each device's correlation
+* between the two paths
+bfc fc 0 v = {w0}*v(ss) + v(fm)
+* a current into the tail node, for the transfer from it to ss (ac only)
+itl 0 xvco.ts dc 0 ac 0
 
 .csparam tp1={tp1}
 .csparam tp2={tp2}
@@ -112,12 +108,22 @@ while k < 8
   setplot const
   let k = k + 1
 end
-* the gates' frequency modulation at the first bias point (the gates are AC-coupled: the tank's point barely moves them)
+* both paths at the first bias point (the gates are AC-coupled: the tank's point barely moves them)
 alter vtp dc = $&tp1
 alter vtn dc = $&tn1
 noise v(fm) vtp dec 4 1k 10g 1
 setplot previous
 write nzfm
+noise v(fc) vtp dec 4 1k 10g 1
+setplot previous
+write nzfc
+setplot const
+* the transfer from a current into the tail node to ss at 1 kHz, at the same point
+alter @vtp[acmag] = 0
+alter @itl[acmag] = 1
+ac lin 1 1k 1k
+let atl = real(v(ss))
+echo "a_tail = $&atl"
 echo "points_done = 8"
 .endc
 .end

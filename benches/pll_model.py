@@ -43,7 +43,9 @@ ngspice runs at a time:
                            capacitance on vp and vi
   benches/model_pemon.sp   the monitor's window: +-50 .. 190 ps in 20 ps steps through the real PFD
   benches/startup.py       bias start-up from 0 V; benches/vco.py: band_switch_settle_s, osc_start_s
-CPU of the model mode (signoff sim at tt, drawn blocks extracted, working tree; CPU-s of each ngspice run on a
+CPU of the model mode with the whole noise estimate (the oscillator's gain runs, 24 phase-placed kicks, the clock
+path of benches/noise_clock.py): 671 CPU-s at tt (working tree, by hand, schematic).  Earlier, before it
+(signoff sim at tt, drawn blocks extracted, working tree; CPU-s of each ngspice run on a
 loaded machine, where runs that did not change moved by up to 20 % between two runs): band switch 128, oscillator
 start 100, the three K steps 120, the band table 120, the noise sources 182 (the oscillator's kicks 89 and its bias
 points 18, the pumps' three pulsing runs 50, the edges 22), pemon 38, model_pump 33, model_pfd_fb 23, bias start 6,

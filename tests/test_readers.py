@@ -181,18 +181,6 @@ def test_lock_point_from_band_table():
         noise_bench.lock_point(g)
 
 
-def test_edge_slew_known_ramps():
-    t = np.linspace(0, 200e-12, 2001)
-    up = np.clip((t - 50e-12) / 30e-12, 0, 1) * 1.2           # 1.2 V in 30 ps: 4e10 V/s
-    assert abs(noise_bench.edge_slew(t, up, 0.6, 0.0, "rise") - 4e10) < 4e10 * 1e-6
-    dn = 1.2 - np.clip((t - 50e-12) / 60e-12, 0, 1) * 1.2      # falling, half the slope
-    assert abs(noise_bench.edge_slew(t, dn, 0.6, 0.0, "fall") - 2e10) < 2e10 * 1e-6
-    with pytest.raises(measure.MeasureError):
-        noise_bench.edge_slew(t, up, 0.6, 0.0, "fall")        # no falling edge there
-    with pytest.raises(measure.MeasureError):
-        noise_bench.edge_slew(t, up, 0.6, 150e-12, "rise")    # none after 150 ps
-
-
 def test_white_edge_psd_integrates_to_the_edge_jitter():
     # 100 fs an edge at 125 MHz: the PSD over 0 .. f/2 holds (2 pi f sigma)^2
     s = noise_bench.white_edge_psd(100e-15, 125e6)
@@ -208,18 +196,6 @@ def fake_spectrum(f, device, flicker=None):
     sp.flicker = {k: np.asarray(v, dtype=float) for k, v in (flicker or {}).items()}
     sp.total = sum(sp.device.values())
     return sp
-
-
-def test_node_jitter_known_capacitor_node():
-    # a 1e-23 A^2/Hz noise current on 10 fF: S_v = S_i / (C w)^2; an edge of 4e10 V/s at 1.2 V (30 ps)
-    f = np.logspace(3, 11, 81)
-    s_v = 1e-23 / (10e-15 * 2 * math.pi * f) ** 2
-    sp = fake_spectrum(f, {"n.xpfd.xmbr1p.nsg13_lv_pmos": s_v, "n.xpfd.xother.nsg13_lv_nmos": 100 * s_v})
-    got = noise_bench.node_jitter(sp, ("xpfd.xmbr1p",), 4e10, 1.2)
-    want = math.sqrt(1e-23 / (10e-15) ** 2 * 30e-12 / 2) / 4e10      # 30.6 fs
-    assert abs(got - want) < 1e-6 * want and abs(want - 30.62e-15) < 0.01e-15
-    with pytest.raises(BenchError):
-        noise_bench.node_jitter(sp, ("xpfd.xnone",), 4e10, 1.2)
 
 
 def test_vco_phase_noise_white_and_flicker():

@@ -282,7 +282,7 @@ docs/attempts/. A release is cut only when none stands (`make release`).
 | item | where it stands (signoff/pending) |
 |---|---|
 | `DR-7` | not met: drift with band and vi frozen at the search's lock point 43.3/53.3/88.6 MHz at tt/ss_hot/ff_cold against the 40 MHz budget (vco bench --drift, schematic, vp's bench source 7.0 kOhm); W >= S + 2(D + delta) short by 12.1 MHz at ss_hot and 43.3 MHz at ff_cold, though the picked band's headroom covers the measured drift at each corner; the ladder following vdd gives 35.6 of ss_hot's 53.3 MHz, the tail current rising with temperature nearly all of ff_cold's 88.6 MHz (docs/attempts/DR-7.md) |
-| `vco_phase_noise` | not met (plan's budget, not a specification row): gate levels about -96 dBc/Hz at 1 MHz at tt with the follower-gate capacitors (-95 before), the core's own sources -100 dBc/Hz, about -94.6 together against the plan's -110 (noise bench, estimate); the integrated jitter row and its stretch are met (docs/attempts/vco_phase_noise.md) |
+| `vco_phase_noise` | not met (plan's budget, not a specification row): the free-running oscillator reads -89.9 dBc/Hz at 1 MHz at tt by the whole estimate (model bench at tt by hand on the working tree, schematic): the bias chain -90.8 (its tail current through K_tail -26 MHz/mA and its gate levels through the sub-pairs' own gains, added in amplitude, correlation +0.98), the gate levels -97.4, the core -114.6, the tail device -119.7, the tank's loss -120.2, against the plan's -110; the jitter row and its stretch are met (docs/attempts/vco_phase_noise.md) |
 | `vco_ss_cold` | not met at the crossing ss_cold (ss, -40 C, 1.14 V, wcs passives; inside the specification's supply and temperature range, outside the three sign-off corners; DR-30): the oscillator's tail leaves saturation near 4.0 GHz (VSD - Vdsat -0.055 to -0.006 V) and the settled swing is 0.085-0.16 V single-ended against the 0.25 V that docs/interfaces.md promises; the oscillator settles slowly there (code 4 at vi 0.6 V: 4.010 GHz in the vco bench's 12-18 ns window, 3.973 GHz at 150 ns); started from pd, the middle gate level is 0.67 V against its final 1.00 V at 600 ns, before the search's first count window at 2.5 us (review runs of benches/vco.sp and benches/vco_start.sp, schematic). The divider chain divides from that swing (down to 0.085 V); the clock buffer is judged there by the ckout rows. The oscillator's own headroom is mended in the oscillator work that follows |
 | `drawn:spec:vco_alone_band_low` | not built yet: the drawn oscillator (layout, extraction and its vco_alone bench) is later work, taken after the oscillator's phase noise, drift and headroom are finished so that it is drawn once |
 | `drawn:spec:vco_alone_band_high` | not built yet: the drawn oscillator and its vco_alone bench (as vco_alone_band_low) |
@@ -296,6 +296,5 @@ docs/attempts/. A release is cut only when none stands (`make release`).
 | `DR-28` | not built yet (fractional-N option): the counter cell keeps div4's retimed release, its rows and its fault |
 | `DR-29` | not built yet (fractional-N option): integer mode bypasses the modulator and its dither |
 | `crossing_model_ss_cold` | not run at the crossing ss_cold: the model bench stops there: the oscillator has not started within the start check's 100 ns run (a 2 us run of benches/vco_start.sp: the tank starts about 135 ns after pd, swings 0.27 V a side at 250-600 ns and settles to 0.137 V a side by 1.7 us), and the K-step fit finds no single time constant (vp step: 240.5 / 257.0 / 257.0 MHz/V short, 12 ns, long); a replay of that run's gains with the long-time values and no doublet gives bandwidth 4.74 MHz and peaking 0.61 dB (model, an estimate outside the bench); follows the oscillator's headroom at ss_cold (vco_ss_cold) |
-| `DR-34` | not built yet: the converter clock's own jitter (clkbuf's gain stages, the CML divider's and TSPC edges, the receivers' later stages) in the noise bench and the jitter row by corner, with ckout's far-out floor and its jitter from 10 kHz to 1 GHz (the noise work that follows) |
-| `DR-40` | not built yet: the oscillator's noise by source at three corners, with the bias chain's low-frequency noise into the tail and the gate levels as one source through both paths added in amplitude, and the core's own devices labelled apart (the noise work that follows) |
+| `DR-34` | not built yet in part: the CML divider's, cml2cmos's, the two TSPC stages' and div4's own edges that reach fb are in no noise source (fb's matched receiver is driven by a noiseless edge of div4's 20-80 % figures); the converter clock's stages from the tank to ckout, the buffer's bias lines, the receivers' four stages and the PFD's input buffers are in the noise bench (benches/noise_clock.py) and the jitter row |
 | `ci_time` | not met (the specification's aim, not a locked row): CI aims at 30 minutes; the clean-clone CI of b7cb3a7 took 57 min 33 s of wall on 8 cores with two benches at a time and 172.8 core-minutes (about 87 minutes on CI's two cores), and the CI of 15d7768, the same runs on a machine running about 1.4 times slower, 75 min 31 s and 223.9 core-minutes, over the project's 200 (docs/runs.md) |

@@ -481,3 +481,18 @@ Cause: the supply's branch at 16 ns at tt with a 2 ps ceiling. Fix: 5 ps.
 ## pump bench: fb's replayed edge cost steps
 Cause: the recorded edge kept to 0.3 mV gave 111 breakpoints a cycle and 14 % more iterations. Fix: 1 mV,
 which moves the 20–80 % crossings by at most 10 fs and gives 7 % fewer iterations.
+
+## Noise bench: the oscillator's largest source read only at 4 GHz, and the converter clock's stages left out (DR-40, DR-34)
+Cause: the bias chain's noise reached the estimate only through the impulse sensitivity's white term at f_osc,
+where the tail-gate capacitor has removed it, while at the offsets that count it moves the tail current and the
+gate levels together; the gate path took the loop's K/6 a gate; and the clock buffer was counted by stage A's edge
+at its DC point alone. Fix: gain runs at the lock point (K_tail and each sub-pair's own gain), the tail, bias
+chain and levels through those gains, the bias chain's two paths added in amplitude with their signs per device;
+the clock buffer's stages by kicks and held points of the cycle, its gates and bias lines by delay runs; the
+receivers' four stages and the PFD's buffers alike.
+
+## Noise bench: the kicks' fixed spacing walked past one period
+Cause: the kicks were spaced by a period read from a first run; the oscillator's period drifts about 0.1 % from
+its start, so 32 kicks covered 1.147 periods and about 15 % of the cycle was kicked twice. Fix: each kick placed
+from the tank's own last crossings (the run stops before each kick), 24 kicks; the bench fails when the kicks'
+phases do not advance once through one period.
