@@ -425,22 +425,28 @@ def rows_table(rec, short=False):
 
 
 JITTER_LABELS = (
-    ("vco_gates", "varactor gate levels (their frequency modulation)"),
+    ("bias_vco", "the oscillator's bias chain (tail current and gate levels, added in amplitude)"),
+    ("vco_levels", "the varactor gate levels (references, followers, gate resistors)"),
+    ("vco_core", "the oscillator core (cross-coupled pairs)"),
+    ("vco_tank", "the tank's loss (coil, bank, varactors, receivers' inputs)"),
+    ("vco_tail", "the oscillator's tail device"),
     ("cp_prop", "cp_prop (proportional pump, through N·L_p/(1 + L))"),
-    ("bias_vco", "oscillator tail bias"),
-    ("vco", "oscillator core"),
     ("cp_int", "cp_int (integral pump, through N·L_i/(1 + L))"),
     ("bias_cpp", "cp_prop's bias"),
     ("bias_cpi", "cp_int's bias"),
     ("rp", "R_p (C_p read from the netlist)"),
-    ("pfd_edges", "reference receiver, fb's matched stage and the PFD's input buffers (edges)"),
-    ("clkbuf", "clkbuf"),
+    ("ref_path", "the reference receiver and the PFD's ref buffers (edges)"),
+    ("fb_rx", "fb's matched receiver and the PFD's fb buffers (edges)"),
+    ("clk_gates", "clkbuf: AC-coupled gates (delay through their levels)"),
+    ("clk_bias", "clkbuf: bias lines"),
+    ("clk_pair_gain", "clkbuf: CML pair and gain stages (edges)"),
+    ("clk_cmos", "clkbuf: stage A and the taper (edges)"),
 )
 
 
 def jitter_table(rec, config="pll"):
     names = sorted({k[3][len("jitter_"):-len("_ps")] for k in rec.printed
-                    if k[0] == config and k[1] == "model" and re.fullmatch(r"jitter_\w+_ps", k[3])})
+                    if k[0] == config and k[1] == "model" and re.fullmatch(r"jitter_\w+_ps", k[3])} - {"wide"})
     if not names:
         raise DocsError("the record has no jitter by source (model bench's jitter_SOURCE_ps)")
     label = dict(JITTER_LABELS)

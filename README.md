@@ -30,7 +30,7 @@ is docs/datasheet.md.
 
 ## Results
 
-From the CI of b7cb3a7 (`make test` on a clean clone of b7cb3a7; docs/runs.md), at the three corners of the
+From the CI of 40d137a (`make test` on a clean clone of 40d137a; docs/runs.md), at the three corners of the
 locked limits: tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, wcs passives) and ff_cold (ff, 1.26 V, −40 °C, bcs
 passives). Sources: **schematic**, transistor benches of the kit's devices; **extracted**, the three drawn blocks
 (pfd, cp_prop, cp_int) from their layouts through signoff's DRC, LVS and extraction, the rest schematic;
@@ -50,8 +50,8 @@ generated from the run's values (tools/docs.py); docs/datasheet.md has each row'
 | cold start to lock, band search included (model, running the logic's algorithm) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 30 us | 14.822 | 13.526 | 14.726 | met |
 | closed-loop -3 dB bandwidth (model) | model, pfd cp_prop cp_int extracted, rest schematic | 2 to 5 MHz | 3.5375 | 3.2994 | 3.5326 | met |
 | closed-loop peaking (model) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 2 dB | 0.646 | 0.5 | 0.596 | met |
-| integrated rms jitter of the output clock, 10 kHz to 62.5 MHz (model, estimate) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.5 ps | 0.805 | 0.86 | 0.721 | met |
-| integrated rms jitter, stretch (model, estimate) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.1 ps (stretch) | 0.805 | 0.86 | 0.721 | met |
+| integrated rms jitter of the output clock, 10 kHz to 62.5 MHz (model, estimate) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.5 ps | 1.0891 | 1.0209 | 1.1213 | met |
+| integrated rms jitter, stretch (model, estimate) | model, pfd cp_prop cp_int extracted, rest schematic | ≤ 1.1 ps (stretch) | 1.0891 | 1.0209 | 1.1213 | missed (stretch) |
 | reference spur at the output: PFD, pumps and filter on transistors, with the oscillator's gains at that corner | extracted pfd cp_prop cp_int, rest schematic | ≤ -42 dBc | -64.218 | -65.747 | -66.844 | met |
 | static phase error, no trim (transistors) | extracted pfd cp_prop cp_int, rest schematic | -50 to 50 ps | 9.2861 | 1.6907 | 2.9782 | met |
 | static phase error with mismatch, no trim, mean +- 3 sigma of 30 fixed-seed samples (transistors) | extracted pfd cp_prop cp_int, rest schematic | -50 to 50 ps | -20.43 to 36.678 |  |  | met |
@@ -103,7 +103,7 @@ Drawn areas (signoff's LVS figure): pfd 926 µm², cp_prop 12,326 µm², cp_int
 
 ![lock transient at tt](docs/plots/lock_tt.png)
 
-The plots are from the same run (CI of b7cb3a7; docs/plots/captions.md).
+The plots are from the CI of b7cb3a7, not from the run above (docs/plots/captions.md); `make plots RUN=DIR` draws them from a run.
 
 ## Commands
 
@@ -133,7 +133,7 @@ The rows of signoff/pending, each key with the first clause of its reason (the w
 docs/datasheet.md; attempts in docs/attempts/):
 
 - `DR-7`: not met: drift with band and vi frozen at the search's lock point 43.3/53.3/88.6 MHz at tt/ss_hot/ff_cold against the 40 MHz budget (vco bench --drift, schematic, vp's bench source 7.0 kOhm)
-- `vco_phase_noise`: not met (plan's budget, not a specification row): the free-running oscillator reads -89.9 dBc/Hz at 1 MHz at tt by the whole estimate (model bench at tt by hand on the working tree, schematic): the bias chain -90.8 (its tail current through K_tail -26 MHz/mA and its gate levels through the sub-pairs' own gains, added in amplitude, correlation +0.98), the gate levels -97.4, the core -114.6, the tail device -119.7, the tank's loss -120.2, against the plan's -110
+- `vco_phase_noise`: not met (plan's budget, not a specification row): the free-running oscillator reads -89.9 / -91.5 / -89.6 dBc/Hz at 1 MHz at tt / ss_hot / ff_cold by the whole estimate (the CI of 40d137a's model bench, schematic oscillator): the bias chain -90.8 / -92.8 / -90.3 (its tail current through K_tail and its gate levels through the sub-pairs' own gains, added in amplitude), the gate levels -97.4 / -97.6 / -98.2, the core -114.6 / -114.1 / -115.5, against the plan's -110 at tt
 - `vco_ss_cold`: not met at the crossing ss_cold (ss, -40 C, 1.14 V, wcs passives; inside the specification's supply and temperature range, outside the three sign-off corners; DR-30): the oscillator's tail leaves saturation near 4.0 GHz (VSD - Vdsat -0.055 to -0.006 V) and the settled swing is 0.085-0.16 V single-ended against the 0.25 V that docs/interfaces.md promises
 - `drawn:spec:vco_alone_band_low`: not built yet: the drawn oscillator (layout, extraction and its vco_alone bench) is later work, taken after the oscillator's phase noise, drift and headroom are finished so that it is drawn once
 - `drawn:spec:vco_alone_band_high`: not built yet: the drawn oscillator and its vco_alone bench (as vco_alone_band_low)

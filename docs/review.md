@@ -67,10 +67,10 @@ handled. "Not yet" rows stand in signoff/pending under their ID.
 |---|---|---|---|
 | DR-32 | a store of finished runs shared results between benches and between a fault's copy and the sign-off | pllbench/runstore.py and PLL_RUN_STORE removed: every bench makes every run it reads; the clean-clone CI without it within 200 core-minutes (docs/runs.md) | shown in the tree; the CI figure with DR-39 |
 | DR-33 | ckout_high and ckout_low judged the last inverter's switching spike, not the level | tests/test_ckout_bench.py: a clock with an 85 % high level and a 7 % kick reads 85 % and fails the row; the ckout bench at tt | shown by the test; the CI of b7cb3a7's ckout bench (schematic) reads ckout_high 99.74–101.05 % and ckout_low −0.96 to +0.15 % at the three corners, each at both ends of supply and temperature |
-| DR-34 | the converter clock's own jitter is not estimated (the buffer's gain stages, the divider's and receivers' edges) | — (later work) | not yet (signoff/pending) |
+| DR-34 | the converter clock's own jitter is not estimated (the buffer's gain stages, the divider's and receivers' edges) | tests/test_noise_clock.py: a known stage noise referred through the chain to the phase at ckout and at the PFD, failing on a factor of 2; the model bench's clock sources at the three corners (benches/noise_clock.py: the CML pair, g1–g4, stage A, the taper, the gates and bias lines, the receivers' four stages and the PFD's buffers) | shown in part: the CI of 40d137a reads the clock buffer's four sources at 0.081 / 0.100 / 0.065 ps (root sum) and the two edge paths at 0.083 / 0.139 / 0.049 ps in the jitter row at tt / ss_hot / ff_cold, ckout's floor at 100 MHz −144.1 / −138.0 / −146.3 dBc/Hz and its jitter 10 kHz–1 GHz 1.105 / 1.089 / 1.125 ps (model, estimate); the CML divider's, cml2cmos's, the TSPC stages' and div4's own edges are not built yet (signoff/pending) |
 | DR-35 | fb leaves the macro in no netlist, so the controller's load on fb is in no bench | the model bench's pfd_path_skew_loop at tt, ss_hot and ff_cold, and at ff, 125 °C, 1.26 V, with fb's tap to the controller loaded | shown: the CI of b7cb3a7 reads 2.63 / −0.36 / 2.45 ps at tt / ss_hot / ff_cold (schematic), and the run by hand at ff, 125 °C, 1.26 V on f7d344f reads −2.96 ps |
 | DR-36 | the logic-loop bench passed a lock held for fewer cycles than it asks | tests/test_loop_logic.py: a lock rising 2 cycles before the record ends fails; benches/loop_logic.py reports the cycles held | shown by the test |
 | DR-37 | the monitor's first window in ACQUIRE is short by two edges, so lock waits for the second window | the logic bench's cocotb case first_window_after_release: lock within one window of the release (2.172 µs against 4.268 before); `make loop-logic` at tt (docs/runs.md) | shown by the logic bench |
 | DR-38 | the README and the datasheet contradicted the run they cite | tests/test_docs.py: README.md, docs/datasheet.md and docs/runs.md's CI part equal their render from the cited run's record (docs/run/, tools/docs.py), the open lists equal signoff/pending's rows, no template holds a figure outside a placeholder, and the reference's root sum is computed | shown by the test |
 | DR-39 | CI is over its CPU time without the store | docs/runs.md: CPU by bench (tools/ci_cpu.py) of a clean-clone CI without the store, within 200 core-minutes, wall recorded; what changed by bench with its before and after (section "CPU without the store") | shown with the latest CI's record |
-| DR-40 | the oscillator's noise estimate misses the bias chain's noise into the tail and mislabels the core | — (later work) | not yet (signoff/pending) |
+| DR-40 | the oscillator's noise estimate misses the bias chain's noise into the tail and mislabels the core | tests/test_noise_vco.py: one source feeding the tail and the gate paths adds in amplitude (against the power sum and the swapped sign); the model bench's oscillator by source at the three corners, from gain runs at the lock point (K_tail, each sub-pair's own gain) | shown: the CI of 40d137a reads the free-running oscillator at 1 MHz −89.9 / −91.5 / −89.6 dBc/Hz at tt / ss_hot / ff_cold, the bias chain −90.8 / −92.8 / −90.3, the core −114.6 / −114.1 / −115.5 (model, estimate, schematic oscillator) |

@@ -103,3 +103,29 @@ estimate), so the oscillator stands near −94.6 dBc/Hz against the plan's −11
 cell's and nb's noise filtered too (attempt 5) and a shifter and mirror of larger area; the core's own −100 dBc/Hz
 (tail bias and the core devices through the ISF) needs the tail's noise filtered and more swing or Q, which is a
 new core. The integrated jitter row does not need it (Attempts at jitter_stretch).
+
+## The whole estimate (the figures to design against)
+
+The figures above came from a bench that read the bias chain's noise only at 4 GHz, lumped the core with the
+coil, the bank and the levels' devices, and weighted the gates by the plan's K/6. The noise bench now takes every
+source at its own offset (benches/noise.py's docstring; DR-40): gain runs at the lock point give K_tail and each
+varactor sub-pair's own gain, and the bias chain reaches the frequency through the tail current and through the
+gate levels at once, added in amplitude with their signs per device. The model bench at tt by hand on the working
+tree that landed as 40d137a (schematic, estimate; lock point code 4, vi 0.6126 V; the same figures as the CI of
+40d137a at tt, whose pfd and pumps are extracted):
+
+| source | L(1 MHz), dBc/Hz |
+|---|---|
+| bias chain (tail current through K_tail −26.0 MHz/mA and the gate levels, correlation +0.98) | −90.8 |
+| gate levels (references, shifters, followers, gate resistors) | −97.4 |
+| core (cross-coupled pairs) | −114.6 |
+| tail device | −119.7 |
+| tank's loss (coil, bank, varactors, receivers) | −120.2 |
+| **the oscillator** | **−89.9** |
+
+The sub-pairs' own gains sum to 469 MHz/V on the integral path and 208 on the proportional one (the model's K_i
+500.4 and K_p 214.5 MHz/V from its K steps). Of the bias chain at 1 MHz (designer's run, code 4 at vi = vp =
+0.6 V): the bias cell's PMOS mirror 37.7 %, its 50 kΩ filter resistor 22.8 %, its NMOS 17.4 %, R_s 9.2 %, the
+tail-gate switch and the pd inverter 9.2 %, the tail diode 3.7 %. The oscillator stands 20 dB from the plan's
+−110; the core alone is within 5 dB of it, so the work is in the bias chain's noise into the tail gate and the
+level references (the oscillator work that follows). The jitter row reads 0.955 ps at tt in that run (schematic pfd and pumps) and 1.089 ps in the CI.

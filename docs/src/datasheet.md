@@ -146,14 +146,35 @@ it (docs/flow.md has the flow's power report, an estimate).
 
 All noise figures are **estimates**: ngspice has no periodic noise analysis and its devices are silent in
 transient, so each source is built from simulated sensitivities and the device noise of .noise at bias points
-(benches/noise.py), and referred through the model's loop at the corner. The jitter row takes the reference as
-noiseless.
+(benches/noise.py, benches/noise_clock.py), and referred through the model's loop at the corner. The jitter row
+takes the reference as noiseless.
+
+The oscillator's sources, each at its own offset: the core and the tank's loss by the impulse sensitivity (kicks
+into the tank, .noise at eight points of the cycle, flicker through the sensitivity's DC term); the tail device,
+the bias chain and the gate levels by their low-frequency noise through the gains measured at the lock point (the
+tail current's K_tail and each varactor sub-pair's own gain), the bias chain as one source through both the tail
+and the gate levels, added in amplitude with their signs. The converter clock's own stages (the CML pair, the
+four gain stages, stage A, the taper) by charge kicks and .noise with the chain held at points of its cycle, its
+AC-coupled gates and bias lines by delay runs; the receivers' four stages and the PFD's input buffers alike. The
+CML divider's, cml2cmos's, the TSPC stages' and div4's own edges are not in the estimate yet (signoff/pending,
+DR-34).
 
 Jitter by source, ps rms over 10 kHz–62.5 MHz at 4.0 GHz (the run's model bench: each source's PSD from
 simulated sensitivities and .noise device noise at the corner, through the model's sampled loop, each pump by its
 own K_det = I/2π through its own path; pfd, cp_prop and cp_int extracted, the rest schematic):
 
 {{jitter}}
+
+The output over a wider band and ckout's far-out floor (model, estimate; above f_ref/2 through the continuous
+loop, its images left out), the floor also with the clock buffer's sources at the corner's smallest and largest
+tank swing of the oscillator's gain runs (band codes 0 and 7 and the lock point):
+
+{{wide}}
+
+The free-running oscillator at 1 MHz by source, dBc/Hz (the same run; against the plan's budget in section 10,
+vco_phase_noise):
+
+{{oscillator}}
 
 The reference is taken as noiseless in that row. Its own share, stated apart: for a 125 MHz crystal oscillator
 of {{profile}} (an assumed profile, not a measured part; tools/reference_jitter.py), the model's loop with the
