@@ -103,7 +103,7 @@ Drawn areas (signoff's LVS figure): pfd 926 µm², cp_prop 12,326 µm², cp_int
 
 ![lock transient at tt](docs/plots/lock_tt.png)
 
-The plots are from the CI of b7cb3a7, not from the run above (docs/plots/captions.md); `make plots RUN=DIR` draws them from a run.
+The plots are from the same run (CI of 40d137a; docs/plots/captions.md).
 
 ## Commands
 

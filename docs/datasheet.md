@@ -293,7 +293,7 @@ Frequency against vi for the 8 band codes at tt (vco bench, schematic).
 
 ![lock transient at tt](plots/lock_tt.png)
 
-The plots are from the CI of b7cb3a7, not from the run above (docs/plots/captions.md); `make plots RUN=DIR` draws them from a run.
+The plots are from the same run (CI of 40d137a; docs/plots/captions.md).
 
 The loop bench (transistors, pfd, cp_prop and cp_int extracted, the rest schematic): a phase step of
 230 ps (fb lagging) after an open-loop pre-run that trims vi near 4.0 GHz; over the last 8 of 40 reference cycles
