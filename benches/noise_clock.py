@@ -87,7 +87,7 @@ from pllbench import measure, spice  # noqa: E402
 from pllbench.spice import BenchError  # noqa: E402
 from model import noise as nz  # noqa: E402
 import vco_settle  # noqa: E402  (the tank's common mode and swing by corner, for the standalone run)
-from noise import F_SRC, Spectrum, group_of, loglog, read_raw, white_edge_psd  # noqa: E402,F401
+from noise import F_SRC, Spectrum, dbc_at, group_of, loglog, read_raw, white_edge_psd  # noqa: E402,F401
 
 F_REF = 125e6
 F_WHITE = 1e9              # the white density of a bias point: its total less its flicker, at 1 GHz
@@ -752,10 +752,6 @@ def clock_sources(corner, folder, tank):
     return clk["lock"] + [ref, fbr], info
 
 
-def l_dbc(src, f):
-    return 10 * math.log10(float(loglog(src.f_hz, src.s_rad2_hz, f)) / 2)
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the converter clock's and the PFD edges' own noise at one corner")
     ap.add_argument("--corner", default="tt")
@@ -802,8 +798,9 @@ def main(argv=None):
     for key, lst in (("lock", [s for s in srcs if s.where == "output"]), ("min", info["clk_min"]),
                      ("max", info["clk_max"])):
         tot = nz.Source("all", "output", F_SRC, sum(s.s_rad2_hz for s in lst))
-        print(f"  L(100 MHz) clkbuf, {key} swing: " + " ".join(f"{s.name} {l_dbc(s, 1e8):.1f}" for s in lst) +
-              f"; all {l_dbc(tot, 1e8):.1f} dBc/Hz")
+        print(f"  L(100 MHz) clkbuf, {key} swing: "
+              + " ".join(f"{s.name} {dbc_at(s.f_hz, s.s_rad2_hz, 1e8):.1f}" for s in lst) +
+              f"; all {dbc_at(tot.f_hz, tot.s_rad2_hz, 1e8):.1f} dBc/Hz")
     print("  CPU (s): " + " ".join(f"{k} {v:.1f}" for k, v in info["cpu"].items()) +
           f"; all {sum(info['cpu'].values()):.1f}")
     return 0

@@ -445,6 +445,7 @@ JITTER_LABELS = (
 
 
 def jitter_table(rec, config="pll"):
+    # jitter_wide_ps (10 kHz - 1 GHz, wide_table's) has the form of a source's figure but is not one
     names = sorted({k[3][len("jitter_"):-len("_ps")] for k in rec.printed
                     if k[0] == config and k[1] == "model" and re.fullmatch(r"jitter_\w+_ps", k[3])} - {"wide"})
     if not names:

@@ -124,8 +124,8 @@ tree that landed as 40d137a (schematic, estimate; lock point code 4, vi 0.6126 V
 | **the oscillator** | **−89.9** |
 
 The sub-pairs' own gains sum to 469 MHz/V on the integral path and 208 on the proportional one (the model's K_i
-500.4 and K_p 214.5 MHz/V from its K steps). Of the bias chain at 1 MHz (designer's run, code 4 at vi = vp =
-0.6 V): the bias cell's PMOS mirror 37.7 %, its 50 kΩ filter resistor 22.8 %, its NMOS 17.4 %, R_s 9.2 %, the
+500.4 and K_p 214.5 MHz/V from its K steps). Of the bias chain at 1 MHz (the designer's run `python3 benches/noise.py --corner tt` on
+the same tree, schematic, code 4 at vi = vp = 0.6 V): the bias cell's PMOS mirror 37.7 %, its 50 kΩ filter resistor 22.8 %, its NMOS 17.4 %, R_s 9.2 %, the
 tail-gate switch and the pd inverter 9.2 %, the tail diode 3.7 %. The oscillator stands 20 dB from the plan's
 −110; the core alone is within 5 dB of it, so the work is in the bias chain's noise into the tail gate and the
 level references (the oscillator work that follows). The jitter row reads 0.955 ps at tt in that run (schematic pfd and pumps) and 1.089 ps in the CI.
